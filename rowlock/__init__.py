@@ -1,0 +1,1 @@
+"""rowlock receiver slice: benches, measurements and link model."""

@@ -1,0 +1,223 @@
+"""ngspice runner"""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "rowlock.limits.toml"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# Lines that mean ngspice gave up, even when it exits 0
+ABORT_PATTERNS = [
+    r"simulation aborted",
+    r"timestep too small",
+    r"doanalyses:",
+    r"run simulation\(s\) aborted",
+    r"error on line",
+    r"unknown subckt",
+    r"could not find a valid modelname",
+    r"no such vector",
+    r"fatal error",
+    r"singular matrix",
+    r"gmin stepping failed",
+    r"too few nodes",
+    r"undefined parameter",
+    r"^error",
+]
+FAILED_MEASURE = re.compile(r"^\s*(?:meas\w*\s+)?(?:tran|ac|dc)?\s*(\S+)\s*.*failed!?", re.IGNORECASE)
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+(?:[eE][-+]?\d+)?)\b")
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, aborted, or a measure it was asked for is missing"""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SpiceError("PDK_ROOT does not hold the asap7 kit")
+    return Path(root)
+
+
+def corners():
+    """Corner table of the locked limits, by name"""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_header(name, seed=1):
+    """Header text equal in content to the one signoff writes for a corner"""
+    corner = corners()[name]
+    model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    lines = [f"* {name}", f".include {model}", f".option seed={seed}", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    for key, value in corner["params"].items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist(cells):
+    """Concatenated leaf subcircuits from circuits/"""
+    parts = []
+    for cell in cells:
+        path = ROOT / "circuits" / f"{cell}.spice"
+        if not path.is_file():
+            raise SpiceError(f"no circuit for cell {cell}: {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+class Context:
+    """Where a run takes its corner, header and cells from
+
+    Under signoff the header and netlist come from $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST. Standalone runs write both from the locked corner table
+    and circuits/.
+    """
+
+    def __init__(self, corner=None, workdir=None, cells=None):
+        self.under_signoff = "SIGNOFF_HEADER" in os.environ
+        if self.under_signoff:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.workdir = Path(os.environ.get("SIGNOFF_DIR") or workdir or ".")
+            for path in (self.header, self.netlist):
+                if not path.is_file():
+                    raise SpiceError(f"signoff file missing: {path}")
+        else:
+            self.corner = corner or os.environ.get("ROWLOCK_CORNER", "tt")
+            self.workdir = Path(workdir or ROOT / "build" / "runs" / self.corner)
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            self.header = self.workdir / "header.spice"
+            self.header.write_text(corner_header(self.corner))
+            self.netlist = self.workdir / "cells.spice"
+            self.netlist.write_text(cell_netlist(cells or []))
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        table = corners()[self.corner]
+        self.vdd = float(table["vdd"])
+        self.temp = float(table["temp"])
+        self.params = dict(table["params"])
+
+    def netlist_cells(self):
+        """Subcircuit names defined in the netlist"""
+        names = re.findall(r"^\s*\.subckt\s+(\S+)", self.netlist.read_text(), re.MULTILINE | re.IGNORECASE)
+        return [name.lower() for name in names]
+
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    Path(folder, ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
+
+
+def run(context, name, body, timeout=3600, expect=()):
+    """Run one deck and return its printed values
+
+    body is the deck after the title line, without models or cells; the
+    header and the cell netlist are included ahead of it. Every name in
+    expect must come back as a number, or the run fails.
+    """
+    folder = Path(context.workdir) / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{name}\n.include {context.header}\n.include {context.netlist}\n{body}\n.end\n")
+    log = folder / f"{name}.log"
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not installed")
+    with open(log, "w") as handle:
+        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                 stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    check_log(text, log, process.returncode)
+    values = parse_values(text)
+    missing = [key for key in expect if key not in values]
+    if missing:
+        raise SpiceError(f"{log}: no value for {', '.join(missing)}")
+    return values, folder
+
+
+def check_log(text, log, returncode=0):
+    if returncode != 0:
+        raise SpiceError(f"ngspice exit {returncode}, see {log}")
+    lower = text.lower()
+    for pattern in ABORT_PATTERNS:
+        if re.search(pattern, lower, re.MULTILINE):
+            raise SpiceError(f"ngspice reported '{pattern}', see {log}")
+    for line in text.splitlines():
+        if "failed" in line.lower() and ("meas" in line.lower() or "measure" in line.lower()
+                                         or re.match(r"^\s*\S+\s*.*failed", line)):
+            raise SpiceError(f"failed measure '{line.strip()}', see {log}")
+
+
+def parse_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of (time, value) pairs into arrays
+
+    columns names the vectors in the order they were written. Returns the
+    time axis and a dict of value arrays.
+    """
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SpiceError(f"no waveform data in {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SpiceError(f"{path}: {data.shape[1]} columns for {len(columns)} vectors")
+    time = data[:, 0]
+    return time, {column: data[:, 2 * index + 1] for index, column in enumerate(columns)}
+
+
+def run_file(context, path, timeout=3600, expect=()):
+    """Run a bench deck from benches/: its title line, then the header and cells"""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SpiceError(f"empty deck {path}")
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    return run(context, path.stem, body, timeout=timeout, expect=expect)
+
+
+def all_cells():
+    return sorted(path.stem for path in (ROOT / "circuits").glob("*.spice"))
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="run one bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
+    parser.add_argument("--workdir")
+    parser.add_argument("--expect", default="", help="comma-separated figures that must be printed")
+    args = parser.parse_args(argv)
+    context = Context(corner=args.corner, workdir=args.workdir, cells=all_cells())
+    expect = [name for name in args.expect.split(",") if name]
+    print(f"running {args.deck} at {context.corner} in {context.workdir}", flush=True)
+    values, folder = run_file(context, args.deck, expect=expect)
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    print(f"log in {folder}")
+
+
+if __name__ == "__main__":
+    main()
