@@ -201,6 +201,30 @@ def all_cells():
     return sorted(path.stem for path in (ROOT / "circuits").glob("*.spice"))
 
 
+KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.cdl"
+
+
+def kit_cell(name):
+    """One standard cell of the kit's schematic netlist, with devices renamed for OSDI
+
+    The kit names its transistors M..., which ngspice maps to its built-in
+    MOSFETs; the BSIM-CMG OSDI devices need the N prefix and take no W.
+    The extracted .sp view fails its operating point in ngspice 45, so the
+    schematic view is used for the few kit cells that load the lane.
+    """
+    text = (pdk_root() / KIT_NETLIST).read_text(errors="replace")
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b", text,
+                      re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
+        raise SpiceError(f"kit cell {name} not found")
+    lines = []
+    for line in match.group(0).splitlines():
+        if re.match(r"^m\S*\s", line, re.IGNORECASE):
+            line = "N" + re.sub(r"\sw=\S+", "", line, flags=re.IGNORECASE)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     import argparse
 
@@ -221,3 +245,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     main()
+
