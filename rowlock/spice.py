@@ -88,13 +88,13 @@ class Context:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.workdir = Path(os.environ.get("SIGNOFF_DIR") or workdir or ".")
+            self.workdir = Path(os.environ.get("SIGNOFF_DIR") or workdir or ".").resolve()
             for path in (self.header, self.netlist):
                 if not path.is_file():
                     raise SpiceError(f"signoff file missing: {path}")
         else:
             self.corner = corner or os.environ.get("ROWLOCK_CORNER", "tt")
-            self.workdir = Path(workdir or ROOT / "build" / "runs" / self.corner)
+            self.workdir = Path(workdir or ROOT / "build" / "runs" / self.corner).resolve()
             self.workdir.mkdir(parents=True, exist_ok=True)
             self.header = self.workdir / "header.spice"
             self.header.write_text(corner_header(self.corner))

@@ -1,0 +1,160 @@
+"""Lane bench checks"""
+
+import numpy as np
+import pytest
+
+from rowlock import lane, measure, model, tx
+
+LEAF = """* cell
+.subckt {name} a b vdd vss
+.param ajf=7.29e-16
+Nn1 a b vss vss nmos_slvt l=20n nfin=2 delvtrand={{agauss(0,8m,1)*mismatch}}
+Cw_a a vss {{0.15f*cscale*wscale}}
+{extra}
+.ends
+"""
+
+
+def netlist(extra=None, skip=None):
+    parts = []
+    for cell in lane.LEAF_CELLS:
+        if cell == skip:
+            continue
+        parts.append(LEAF.format(name=cell, extra=(extra or {}).get(cell, "")))
+    return "\n".join(parts)
+
+
+def test_netlist_of_transistors_passes():
+    print("checking a netlist of transistor leaves")
+    counts = lane.check_transistor_netlist(netlist())
+    assert counts["ctle"] == 1
+
+
+@pytest.mark.parametrize("line", [
+    "E1 a vss b vss 2",
+    "B1 a vss v=0.3",
+    "Vx a vss 0.3",
+    "S1 a b c vss sw",
+    "Aand [a b] y gate",
+    "Mx a b vss vss nmos_slvt",
+])
+def test_ideal_element_in_a_leaf_fails(line):
+    print(f"planting '{line}' in the ctle")
+    with pytest.raises(lane.LaneError):
+        lane.check_transistor_netlist(netlist({"ctle": line}))
+
+
+def test_device_without_mismatch_fails():
+    print("a device without delvtrand")
+    with pytest.raises(lane.LaneError, match="mismatch"):
+        lane.check_transistor_netlist(netlist({"pi": "Nn2 a b vss vss nmos_slvt nfin=1"}))
+
+
+def test_missing_cell_fails():
+    print("a netlist without the slicer")
+    with pytest.raises(lane.LaneError, match="slicer"):
+        lane.check_transistor_netlist(netlist(skip="slicer"))
+
+
+def test_unknown_subcircuit_fails():
+    print("a leaf that instantiates a cell the netlist lacks")
+    with pytest.raises(lane.LaneError, match="ideal_amp"):
+        lane.check_transistor_netlist(netlist({"demux": "X1 a b ideal_amp"}))
+
+
+def decisions_for(crossing_code):
+    """Decision record of a trim sweep that turns to ones at crossing_code"""
+    times, ones = [], []
+    for index, code in enumerate(lane.TRIM_CODES):
+        start = lane.OFFSET_SETTLE + index * lane.OFFSET_HOLD
+        for tick in range(4):
+            times.append(start + (tick + 0.5) * 250e-12)
+            ones.append(code >= crossing_code)
+    return np.array(times), np.array(ones)
+
+
+@pytest.mark.parametrize("crossing", [-7, -1, 0, 3, 7])
+def test_calibration_code_is_the_first_code_with_ones(crossing):
+    print(f"trim sweep crossing at {crossing}")
+    times, ones = decisions_for(crossing)
+    assert lane.calibration_code(times, ones) == crossing
+
+
+def test_calibration_out_of_range_fails_both_ways():
+    print("offsets beyond each end of the trim range")
+    times, ones = decisions_for(-8)
+    with pytest.raises(lane.LaneError, match="-8"):
+        lane.calibration_code(times, ones)
+    times, ones = decisions_for(8)
+    with pytest.raises(lane.LaneError, match="7"):
+        lane.calibration_code(times, ones)
+
+
+def test_calibration_without_decisions_fails():
+    print("a sweep with no decisions")
+    with pytest.raises(lane.LaneError):
+        lane.calibration_code(np.array([]), np.array([], dtype=bool))
+
+
+def nrz(bits, t0, delay, step=1e-12):
+    axis = np.arange(0, t0 + len(bits) * 125e-12 + delay, step)
+    index = np.floor((axis - t0 - delay) / 125e-12).astype(int)
+    wave = np.where((index >= 0) & (index < len(bits)), 0.0, 0.0)
+    inside = (index >= 0) & (index < len(bits))
+    wave[inside] = np.where(np.array(bits)[index[inside]] > 0, 0.1, -0.1)
+    return axis, wave
+
+
+@pytest.mark.parametrize("delay", [37e-12, 190e-12, 402e-12])
+def test_align_delay_finds_a_known_delay(delay):
+    print(f"aligning NRZ delayed by {delay * 1e12:.0f} ps")
+    bits = tx.prbs7(100)
+    axis, wave = nrz(bits, 100e-12, delay)
+    assert model.align_delay(axis, wave, bits, 100e-12) == pytest.approx(delay, abs=1e-12)
+
+
+def test_align_delay_garbled_input_fails():
+    print("aligning a garbled waveform")
+    bits = tx.prbs7(100)
+    axis, wave = nrz(bits, 100e-12, 50e-12)
+    wave[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        model.align_delay(axis, wave, bits, 100e-12)
+    with pytest.raises(measure.MeasureError):
+        model.align_delay(axis[:5], wave[:4], bits, 100e-12)
+    with pytest.raises(measure.MeasureError):
+        model.align_delay(axis, np.nan_to_num(wave), [1] * 50, 100e-12)
+
+
+def test_sampling_code_picks_the_nearest_instant_either_clock_edge():
+    print("PI code nearest an eye centre")
+    table = 30e-12 + np.arange(64) * 250e-12 / 64
+    # centre 100 ps after the clock start: code 18 lands at 100.3 ps
+    code, error = model.sampling_code(table, 0.0, 0.0, 100e-12)
+    assert code in (18, 50)
+    assert abs(error) < 2e-12
+    # a sampling delay of 20 ps moves the code back by five
+    code_late, _ = model.sampling_code(table, 0.0, 20e-12, 100e-12)
+    assert code_late % 32 == (code - 5) % 32
+
+
+def test_sampling_code_garbled_table_fails():
+    print("PI table with too few codes")
+    with pytest.raises(measure.MeasureError):
+        model.sampling_code(np.arange(10) * 1e-12, 0.0, 0.0, 0.0)
+
+
+def test_phase_distance_wraps_at_one_ui():
+    print("phase distances across the UI wrap")
+    assert model.phase_distance(10e-12, 120e-12) == pytest.approx(15 / 125)
+    assert model.phase_distance(120e-12, 10e-12) == pytest.approx(15 / 125)
+    assert model.phase_distance(0.0, 62.5e-12) == pytest.approx(0.5)
+
+
+def test_seed_check_takes_the_named_seed_only():
+    print("header seeds")
+    lane.check_seed("* tt\n.option seed=1\n.temp 25\n")
+    with pytest.raises(lane.LaneError):
+        lane.check_seed("* tt\n.option seed=2\n")
+    with pytest.raises(lane.LaneError):
+        lane.check_seed("* tt\n.temp 25\n")
