@@ -30,13 +30,14 @@ LANE_SEED = 1
 # Bench timing. The run starts from a supply ramp rather than an operating
 # point, which the latches and dividers make ambiguous.
 SUPPLY_RAMP = 200e-12
-TIME_STEP = "2p"
+TIME_STEP = "4p"
 CLOCK_START = 100e-12
 TX_START = 100e-12
-OFFSET_SETTLE = 3e-9
-OFFSET_HOLD = 1e-9
-PRBS_BITS = 216
-PRBS_SKIP = 6e-9
+OFFSET_SETTLE = 2.5e-9
+OFFSET_HOLD = 0.5e-9
+PRBS_BITS = 168
+PRBS_SKIP = 3e-9
+PI_TABLE_CODES = list(range(0, 64, 4))
 WORD_SAMPLE_DELAY = 500e-12
 
 # Element letters that a transistor-level leaf may hold
@@ -236,10 +237,12 @@ def read_mismatch(text):
 
 
 def sample_decisions(time_axis, clock, decision, vdd, edge):
-    """Slicer decision just before each following sampling edge"""
+    """Each sampling edge and the decision it made, read just before the next edge"""
     edges = measure.crossings(time_axis, clock, vdd / 2, edge)
+    if edges.size < 2:
+        raise LaneError("the slicer clock has fewer than two edges")
     picks = np.interp(edges[1:] - 5e-12, time_axis, decision)
-    return edges[1:], picks > vdd / 2
+    return edges[:-1], picks > vdd / 2
 
 
 def offset_run(context, netlist_text, nbias):
@@ -329,8 +332,8 @@ def lane_figures(context, time_axis, waves, bits):
 def model_figures(context):
     """Block runs at this corner for the first-cut model
 
-    The PI table is taken at nominal devices, so the model knows nothing of
-    the lane's own mismatch sample.
+    The PI table is taken at nominal devices on every fourth code, so the
+    model knows nothing of the lane's own mismatch sample.
     """
     from rowlock import ctle as ctle_block
     from rowlock import pi as pi_block
@@ -338,12 +341,13 @@ def model_figures(context):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         ctle_job = pool.submit(ctle_block.Ctle.from_bench, context)
-        pi_job = pool.submit(pi_block.delay_table, context, "data", 0)
+        pi_job = pool.submit(pi_block.delay_table, context, "data", 0, 3, PI_TABLE_CODES)
         fitted, ctle_values, _ = ctle_job.result()
+        sampling = slicer_block.sampling_delay(context)
         table = pi_job.result()
-    delays = np.asarray(table["delay_ps"], dtype=float) * 1e-12
+    delays = model.interpolate_table(PI_TABLE_CODES, np.asarray(table["delay_ps"], dtype=float) * 1e-12)
     pin_lag = clock_pin_lag(table["folder"], context.vdd, pi_block)
-    sampling_delay = slicer_block.sampling_delay(context)
+    sampling_delay = sampling["sampling_delay_ps"] * 1e-12
     log(f"CTLE fit {fitted!r}; PI code 0 at {delays[0] * 1e12:.1f} ps after the ck0 pin, "
         f"pin {pin_lag * 1e12:.1f} ps after its source; slicer samples {sampling_delay * 1e12:.1f} ps "
         f"after its clock pin")
@@ -363,9 +367,15 @@ def clock_pin_lag(folder, vdd, pi_block):
 def run_lane(context, netlist_text, started):
     bits = tx.prbs7(PRBS_BITS)
 
-    # fit the model to this corner's blocks
+    # find the trims on the lane's own mismatch sample beside the model's block runs
+    nbias = bias_point(context)
+    log(f"bias operating point: nbias {nbias:.4f} V")
     log("block runs for the model: CTLE AC, PI table, slicer sampling delay")
-    fitted, ctle_values, table, pin_lag, sampling_delay = model_figures(context)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        offset_job = pool.submit(offset_run, context, netlist_text, nbias)
+        fitted, ctle_values, table, pin_lag, sampling_delay = model_figures(context)
+        trims, offset_draws = offset_job.result()
+    log("trim codes kept: " + ", ".join(f"{slicer} {code:+d}" for slicer, code in trims.items()))
     link = model.Link(ctle=fitted, receiver=model.Receiver(
         ctle_input=ctle_values["input_cap_ff"] * 1e-15,
         rscale=context.params["rscale"], cscale=context.params["cscale"]))
@@ -379,12 +389,8 @@ def run_lane(context, netlist_text, started):
     log(f"model: eye width {model_eye.width:.3f} UI, centre {model_eye.centre * 1e12:.1f} ps, "
         f"PI code {pid} lands {model_error * 1e12:+.1f} ps from it")
 
-    # find the trims on the lane's own mismatch sample
-    trims, offset_draws = offset_run(context, netlist_text)
-    log("trim codes kept: " + ", ".join(f"{slicer} {code:+d}" for slicer, code in trims.items()))
-
     # carry PRBS7 through channel and lane
-    time_axis, waves, prbs_draws, folder = prbs_run(context, netlist_text, trims, pid, pie, bits)
+    time_axis, waves, prbs_draws, folder = prbs_run(context, netlist_text, trims, pid, pie, bits, nbias)
     if not np.allclose(offset_draws, prbs_draws, rtol=0, atol=1e-9):
         raise LaneError(f"the two runs drew different mismatch: {offset_draws} against {prbs_draws}")
     log("mismatch draws equal in both runs: " + ", ".join(f"{value * 1e3:+.3f} mV" for value in prbs_draws))

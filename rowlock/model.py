@@ -137,3 +137,19 @@ def sampling_code(table, clock_start, sampling_delay, centre):
 def phase_distance(first, second):
     """Distance between two instants modulo one UI, in UI"""
     return float(abs(np.mod(first - second + UI / 2, UI) - UI / 2) / UI)
+
+
+def interpolate_table(codes, delays, period=2 * UI, size=64):
+    """Full PI table from delays measured on some codes, linear between them
+
+    The table is periodic: code size sits one period after code 0.
+    """
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if codes.size < 2 or codes.size != delays.size or not np.all(np.isfinite(delays)):
+        raise measure.MeasureError("the PI table needs at least two finite delays, one per code")
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(delays) <= 0):
+        raise measure.MeasureError("PI codes and their delays must both rise")
+    wrapped_codes = np.append(codes, codes[0] + size)
+    wrapped_delays = np.append(delays, delays[0] + period)
+    return np.interp(np.arange(size), wrapped_codes, wrapped_delays)

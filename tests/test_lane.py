@@ -67,7 +67,7 @@ def decisions_for(crossing_code):
     times, ones = [], []
     for index, code in enumerate(lane.TRIM_CODES):
         start = lane.OFFSET_SETTLE + index * lane.OFFSET_HOLD
-        for tick in range(4):
+        for tick in range(int(round(lane.OFFSET_HOLD / 250e-12))):
             times.append(start + (tick + 0.5) * 250e-12)
             ones.append(code >= crossing_code)
     return np.array(times), np.array(ones)
@@ -158,3 +158,26 @@ def test_seed_check_takes_the_named_seed_only():
         lane.check_seed("* tt\n.option seed=2\n")
     with pytest.raises(lane.LaneError):
         lane.check_seed("* tt\n.temp 25\n")
+
+
+def test_interpolated_table_is_linear_between_codes_and_wraps():
+    print("PI table from every fourth code")
+    codes = list(range(0, 64, 4))
+    delays = 100e-12 + np.array(codes) * 250e-12 / 64
+    delays[3] += 2e-12
+    table = model.interpolate_table(codes, delays)
+    assert table.size == 64
+    assert table[12] == pytest.approx(delays[3], abs=1e-15)
+    assert table[14] == pytest.approx((delays[3] + delays[4]) / 2, abs=1e-15)
+    # the last codes run up to code 0 one period later
+    assert table[62] == pytest.approx((delays[15] + delays[0] + 250e-12) / 2, abs=1e-15)
+
+
+def test_interpolated_table_garbled_input_fails():
+    print("PI tables that do not rise, or hold a NaN")
+    with pytest.raises(measure.MeasureError):
+        model.interpolate_table([0, 4, 8], [10e-12, 5e-12, 20e-12])
+    with pytest.raises(measure.MeasureError):
+        model.interpolate_table([0, 4], [10e-12, np.nan])
+    with pytest.raises(measure.MeasureError):
+        model.interpolate_table([0], [10e-12])
