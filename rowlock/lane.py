@@ -30,7 +30,8 @@ LANE_SEED = 1
 # Bench timing. The run starts from a supply ramp rather than an operating
 # point, which the latches and dividers make ambiguous.
 SUPPLY_RAMP = 200e-12
-TIME_STEP = "4p"
+# A 4 ps step stalls on a Newton failure near 0.58 ns, so 3 ps it is, with 1.5 ps as the retry
+TIME_STEPS = ("3p", "1.5p")
 CLOCK_START = 100e-12
 TX_START = 100e-12
 OFFSET_SETTLE = 2.5e-9
@@ -178,6 +179,17 @@ print v(nbias)
     return nbias
 
 
+def run_deck(context, name, body):
+    """Run a lane deck, once more at the finer step when the simulator stalls"""
+    for step in TIME_STEPS:
+        try:
+            return spice.run(context, name, body.replace("{TIME_STEP}", step))
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error) or step == TIME_STEPS[-1]:
+                raise
+            log(f"{name}: the simulator stalled at a {step} step, running again at {TIME_STEPS[-1]}")
+
+
 def deck(netlist_text, transmitter_text, cal, trims, pid, pie, stop, probes, data_file, nbias):
     """Lane bench deck body
 
@@ -215,7 +227,7 @@ Rcal cal_src cal 1k
 .ic v(xlane.nbias)={nbias:.6g}
 .save {save}
 .control
-tran {TIME_STEP} {stop:.6g} uic
+tran {{TIME_STEP}} {stop:.6g} uic
 {mismatch_probe}
 wrdata {data_file} {save}
 .endc
@@ -260,7 +272,7 @@ def offset_run(context, netlist_text, nbias):
               "v(xlane.d0p)", "v(xlane.d1p)", "v(xlane.e0p)", "v(xlane.e1p)"]
     body = deck(netlist_text, tx.quiet(), "{vdd}", trims, 0, 16, stop, probes, "offset.dat", nbias)
     log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns")
-    values, folder = spice.run(context, "lane_offset", body)
+    values, folder = run_deck(context, "lane_offset", body)
     draws = read_mismatch((folder / "lane_offset.log").read_text())
     time_axis, waves = spice.read_wrdata(folder / "offset.dat", probes)
     clocks = {"d0": ("v(xlane.clk_d)", "rise"), "d1": ("v(xlane.clk_db)", "rise"),
@@ -298,7 +310,7 @@ def prbs_run(context, netlist_text, trims, pid, pie, bits, nbias):
     body = deck(netlist_text, tx.transmitter(bits, t0=TX_START), 0, trims, pid, pie, stop, probes, "prbs.dat",
                 nbias)
     log(f"PRBS run: {len(bits)} bits, pid {pid}, pie {pie}, {stop * 1e9:.1f} ns")
-    values, folder = spice.run(context, "lane_prbs", body)
+    values, folder = run_deck(context, "lane_prbs", body)
     draws = read_mismatch((folder / "lane_prbs.log").read_text())
     time_axis, waves = spice.read_wrdata(folder / "prbs.dat", probes)
     return time_axis, waves, draws, folder

@@ -18,7 +18,7 @@ ABORT_PATTERNS = [
     r"simulation aborted",
     r"timestep too small",
     r"doanalyses:",
-    r"run simulation\(s\) aborted",
+    r"simulation\(s\) aborted",
     r"error on line",
     r"unknown subckt",
     r"could not find a valid modelname",
@@ -147,12 +147,12 @@ def run(context, name, body, timeout=3600, expect=()):
 
 
 def check_log(text, log, returncode=0):
-    if returncode != 0:
-        raise SpiceError(f"ngspice exit {returncode}, see {log}")
     lower = text.lower()
     for pattern in ABORT_PATTERNS:
         if re.search(pattern, lower, re.MULTILINE):
-            raise SpiceError(f"ngspice reported '{pattern}', see {log}")
+            raise SpiceError(f"ngspice reported '{pattern}' (exit {returncode}), see {log}")
+    if returncode != 0:
+        raise SpiceError(f"ngspice exit {returncode}, see {log}")
     for line in text.splitlines():
         if "failed" in line.lower() and ("meas" in line.lower() or "measure" in line.lower()
                                          or re.match(r"^\s*\S+\s*.*failed", line)):

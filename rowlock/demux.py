@@ -1,0 +1,398 @@
+"""Demultiplexer bench"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from rowlock import spice
+
+CELLS = ["clkdiv", "demux"]
+LOAD_CELL = "DFFHQNx1_ASAP7_75t_R"
+PERIOD = 250e-12
+SOURCE_START = 200e-12
+EDGE = 25e-12
+DATA_EDGE = 15e-12
+SAMPLE_DELAY = 500e-12
+WARMUP = 2.5e-9
+POWER_WINDOW = 8e-9
+INSTANCES = ("data", "edge")
+
+# Delay from the clock source's start to the clk crossing, and from the PWL
+# midpoint to the slicer output crossing, trimmed from the nominal runs; every
+# run still reports the settling it actually produced.
+ESTIMATED_DELAYS = {"tt": (29e-12, 8e-12), "ss": (32.5e-12, 10e-12), "ff": (26.5e-12, 7e-12)}
+
+# Internal flip-flop outputs and local clocks probed for timing
+INTERNAL_NODES = ["retime0_slave_xb", "retime1_slave_xb", "align0_slave_xb", "clk_2g_p", "half_fall0_slave_xb",
+                  "half_sync0_slave_xb", "half_rise0_slave_xb", "clk_1g_p", "word_fall0_slave_xb"]
+
+# Internal capture points: flip-flop, its data node, its clock node and capture edges
+CAPTURES = [("align0", "retime0_slave_xb", "clkb", (True,)),
+            ("half_fall0 and half_rise0", "align0_slave_xb", "clk_2g_p", (True, False)),
+            ("half_fall1 and half_rise1", "retime1_slave_xb", "clk_2g_p", (True, False)),
+            ("half_sync0", "half_fall0_slave_xb", "clk_2g_p", (True,)),
+            ("word_fall0 and word_rise0", "half_sync0_slave_xb", "clk_1g_p", (True, False)),
+            ("word_fall2 and word_rise2", "half_rise0_slave_xb", "clk_1g_p", (True, False)),
+            ("word_sync0", "word_fall0_slave_xb", "clk_1g_p", (True,))]
+
+# Settling of the slicer latch after its clock edge: data slicers settle in 30 to
+# 60 ps, edge slicers are clocked half a UI later and settle up to 80 ps late.
+EARLIEST = 30e-12
+NOMINAL = {"data": 45e-12, "edge": 62.5e-12 + 80e-12}
+LATEST = NOMINAL["edge"]
+
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) bits, oldest first"""
+    if not 0 < state < 128:
+        raise ValueError("PRBS7 state must be 1 to 127")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits, dtype=int)
+
+
+def crossings(time, wave, level, rising=True):
+    """Interpolated times at which wave crosses level in one direction"""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2 or not np.all(np.isfinite(wave)):
+        raise ValueError("waveform is empty, garbled or not on the time axis")
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1]] if rising else index[~above[index + 1]]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def read_words(time, outputs, instants, vdd):
+    """Logic levels of the eight outputs at each instant, -1 where a level is undecided"""
+    if len(outputs) != 8:
+        raise ValueError(f"expected 8 word outputs, got {len(outputs)}")
+    words = np.empty((len(instants), 8), dtype=int)
+    for bit, wave in enumerate(outputs):
+        level = np.interp(instants, time, wave)
+        if not np.all(np.isfinite(level)):
+            raise ValueError(f"output w{bit} holds non-numbers")
+        words[:, bit] = np.where(level > 0.8 * vdd, 1, np.where(level < 0.2 * vdd, 0, -1))
+    return words
+
+
+def word_errors(words, bits, base):
+    """Bits of words (w0 oldest) that differ from bits[base + 8 j + k]"""
+    words = np.asarray(words)
+    end = base + 8 * len(words)
+    if base < 0 or end > len(bits):
+        raise ValueError(f"alignment {base} runs outside the {len(bits)} bits sent")
+    expected = np.asarray(bits[base:end]).reshape(len(words), 8)
+    return int(np.count_nonzero(words != expected))
+
+
+def align(words, bits):
+    """Bit offset of the first word that gives the fewest errors, and that count"""
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[1] != 8 or len(words) == 0:
+        raise ValueError(f"words must be rows of 8 bits, got shape {words.shape}")
+    if not np.all(np.isin(words, (-1, 0, 1))):
+        raise ValueError("words hold values other than 0, 1 and undecided")
+    last = len(bits) - 8 * len(words)
+    if last < 0:
+        raise ValueError("fewer bits sent than words read")
+    counts = [word_errors(words, bits, base) for base in range(last + 1)]
+    base = int(np.argmin(counts))
+    return base, counts[base]
+
+
+def slicer_pwl(bits, times, vdd, inverted=True):
+    """PWL text of a bit stream whose n-th bit switches at times[n]"""
+    levels = (1 - np.asarray(bits)) if inverted else np.asarray(bits)
+    points = [(0.0, levels[0] * vdd)]
+    for n in range(1, len(levels)):
+        if levels[n] == levels[n - 1]:
+            continue
+        points.append((times[n] - DATA_EDGE / 2, levels[n - 1] * vdd))
+        points.append((times[n] + DATA_EDGE / 2, levels[n] * vdd))
+    return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+
+
+def settle_times(count, delay, first):
+    """Switching instants of count bits, one a period, each delay after its clock edge"""
+    delay = np.broadcast_to(np.asarray(delay, dtype=float), (count,)) if np.ndim(delay) == 0 else np.asarray(delay)
+    if len(delay) < count:
+        delay = np.concatenate([delay, np.full(count - len(delay), delay[-1])])
+    return first + PERIOD * np.arange(count) + delay[:count]
+
+
+def device(name, drain, gate, source, kind, fins, flavor="lvt"):
+    bulk = "0" if kind == "n" else "vdd_bench"
+    return (f"N{name} {drain} {gate} {source} {bulk} {kind}mos_{flavor} l=20n nfin={fins} "
+            f"delvtrand={{agauss(0,8m,1)*mismatch}} asej={{{fins}*ajf}} adej={{{fins}*ajf}} "
+            f"psej={{{fins}*pjf}} pdej={{{fins}*pjf}}")
+
+
+def inverter(name, a, y, fins):
+    return [device(f"{name}_n", y, a, "0", "n", fins), device(f"{name}_p", y, a, "vdd_bench", "p", fins)]
+
+
+def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text):
+    """Bench body: clock buffers, slicer-like drivers, clkdiv, two demux and their kit loads"""
+    lines = [".param mismatch=1", ".param ajf=7.29e-16 pjf=54n", load_text,
+             "Vdd_bench vdd_bench 0 {vdd}", "Vdd_clkdiv vdd_clkdiv 0 {vdd}"]
+    for name in INSTANCES:
+        lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
+
+    # clock sources and buffers
+    # Start clkb high so that clk and clkb are complementary from the first instant;
+    # with both low every divider stage is a ring oscillator.
+    width = PERIOD / 2 - EDGE
+    for name, levels in (("clk", "0 {vdd}"), ("clkb", "{vdd} 0")):
+        lines.append(f"V{name}_source {name}_source 0 pulse({levels} {SOURCE_START * 1e12:.3f}p {EDGE * 1e12:.1f}p "
+                     f"{EDGE * 1e12:.1f}p {width * 1e12:.3f}p {PERIOD * 1e12:.1f}p)")
+        lines.append(f"R{name}_source {name}_source {name}_gate 100")
+        lines += inverter(f"{name}_first", f"{name}_gate", f"{name}_mid", 3)
+        lines += inverter(f"{name}_last", f"{name}_mid", name, 8)
+
+    # clock divider and its loads
+    lines.append("Xclkdiv clk clkb clk_2g clk_1g clk_word vdd_clkdiv 0 clkdiv")
+    for k in range(4):
+        lines.append(f"Xword_load{k} clk_word 0 word_load_qn{k} vdd_bench 0 {LOAD_CELL}")
+
+    # slicer-like drivers, demux and kit flip-flop loads
+    for name in INSTANCES:
+        for lane, offset in (("s0", 0.0), ("s1", PERIOD / 2)):
+            lane_bits = bits[0::2] if lane == "s0" else bits[1::2]
+            first = SOURCE_START + buffer_delay + offset - driver_delay
+            times = settle_times(len(lane_bits), delays[name], first)
+            lines.append(f"V{name}_{lane} {name}_{lane}_pwl 0 pwl({slicer_pwl(lane_bits, times, vdd)})")
+            lines.append(f"R{name}_{lane} {name}_{lane}_pwl {name}_{lane}_gate 100")
+            lines += inverter(f"{name}_{lane}_driver", f"{name}_{lane}_gate", f"{name}_{lane}", 2)
+        outputs = " ".join(f"{name}_w{k}" for k in range(8))
+        lines.append(f"X{name} {name}_s0 {name}_s1 clk clkb clk_2g clk_1g {outputs} vdd_{name} 0 demux")
+        for k in range(8):
+            lines.append(f"X{name}_load{k} clk_1g {name}_w{k} {name}_qn{k} vdd_bench 0 {LOAD_CELL}")
+
+    vectors = ["clk", "clkb", "clk_1g", "clk_2g", "clk_word", "clk_source"]
+    for name in INSTANCES:
+        vectors += [f"{name}_s0", f"{name}_s1", f"{name}_s0_pwl", f"{name}_s1_pwl"]
+        vectors += [f"{name}_w{k}" for k in range(8)] + [f"{name}_qn{k}" for k in range(8)]
+        vectors += [f"x{name}.{node}" for node in INTERNAL_NODES]
+    currents = ["vdd_clkdiv"] + [f"vdd_{name}" for name in INSTANCES]
+    saved = " ".join(f"v({v})" for v in vectors) + " " + " ".join(f"i({c})" for c in currents)
+    # Start from zero with uic because the kit flip-flop loads leave the operating
+    # point without a solution; the warm-up covers the power-up.
+    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 1p uic", f"wrdata waves.dat {saved}",
+              "echo bench_done = 1", ".endc"]
+    return "\n".join(lines), vectors + [f"i_{c}" for c in currents]
+
+
+def simulate(context, name, bits, delays, driver_delay, buffer_delay, stop):
+    print(f"  simulating {name} at {context.corner}", flush=True)
+    body, columns = deck(context.vdd, bits, delays, driver_delay, buffer_delay, stop, spice.kit_cell(LOAD_CELL))
+    _, folder = spice.run(context, name, body, expect=["bench_done"])
+    time, waves = spice.read_wrdata(folder / "waves.dat", columns)
+    return time, waves
+
+
+def nearest_before(events, instants):
+    """Time from the latest event at or before each instant (NaN if none)"""
+    index = np.searchsorted(events, instants, side="right") - 1
+    result = np.full(len(instants), np.nan)
+    valid = index >= 0
+    result[valid] = np.asarray(instants)[valid] - events[index[valid]]
+    return result
+
+
+def capture_slack(time, data, clock, vdd, directions):
+    """Least time from a data change to the next capture edge, and from an edge to the next change"""
+    half = vdd / 2
+    changes = np.sort(np.concatenate([crossings(time, data, half, rising) for rising in (True, False)]))
+    edges = np.sort(np.concatenate([crossings(time, clock, half, rising) for rising in directions]))
+    if len(changes) < 2 or len(edges) < 2:
+        raise ValueError("too few data changes or clock edges to time a capture")
+    edges = edges[(edges > changes[0]) & (edges < changes[-1])]
+    following = np.searchsorted(changes, edges, side="right")
+    return float(np.min(nearest_before(changes, edges))), float(np.min(changes[following] - edges))
+
+
+def analyse(time, waves, vdd, bits):
+    """Words, errors, realised slicer delays, clock delays and power of one run"""
+    half = vdd / 2
+    clock_rise = crossings(time, waves["clk"], half)
+    clockb_rise = crossings(time, waves["clkb"], half)
+    divided_rise = crossings(time, waves["clk_1g"], half)
+    divided_rise = divided_rise[divided_rise > WARMUP]
+    instants = divided_rise + SAMPLE_DELAY
+    instants = instants[instants < time[-1]]
+    result = {"clk_to_clk_1g_ps": 1e12 * np.median(nearest_before(clock_rise, divided_rise))}
+
+    for name in INSTANCES:
+        words = read_words(time, [waves[f"{name}_w{k}"] for k in range(8)], instants, vdd)
+        base, errors = align(words, bits)
+        result[f"{name}_base"] = base
+        result[f"{name}_errors"] = errors
+        result[f"{name}_words"] = len(words)
+
+        # slicer output timing as seen at the demux pins
+        settle = []
+        for lane, reference in (("s0", clock_rise), ("s1", clockb_rise)):
+            edges = np.sort(np.concatenate([crossings(time, waves[f"{name}_{lane}"], half, rising)
+                                            for rising in (True, False)]))
+            settle.append(nearest_before(reference, edges[edges > WARMUP]))
+        settle = np.concatenate(settle)
+        result[f"{name}_settle_min_ps"] = 1e12 * np.nanmin(settle)
+        result[f"{name}_settle_max_ps"] = 1e12 * np.nanmax(settle)
+
+        # word output changes after clk_1g rising
+        changes = np.sort(np.concatenate([
+            crossings(time, waves[f"{name}_w{k}"], half, rising) for k in range(8) for rising in (True, False)]))
+        changes = changes[changes > divided_rise[0]]
+        delay = nearest_before(divided_rise, changes)
+        if len(delay) == 0 or np.any(np.isnan(delay)):
+            raise spice.SpiceError(f"{name}: no word output changes after warm-up")
+        result[f"{name}_word_delay_min_ps"] = 1e12 * np.min(delay)
+        result[f"{name}_word_delay_max_ps"] = 1e12 * np.max(delay)
+
+        # data to clock timing inside the demux, without each flip-flop's own setup and hold
+        if name == "data":
+            keep = time > WARMUP
+            for flop, data, clock, directions in CAPTURES:
+                clock_wave = waves[clock] if clock == "clkb" else waves[f"x{name}.{clock}"]
+                setup, hold = capture_slack(time[keep], waves[f"x{name}.{data}"][keep], clock_wave[keep],
+                                            vdd, directions)
+                print(f"  {flop}: data settles {1e12 * setup:.1f} ps before and holds {1e12 * hold:.1f} ps "
+                      f"after its edge", flush=True)
+                result["internal_setup_ps"] = min(result.get("internal_setup_ps", np.inf), 1e12 * setup)
+                result["internal_hold_ps"] = min(result.get("internal_hold_ps", np.inf), 1e12 * hold)
+
+        # kit flip-flop loads capture each word one clk_1g period later, inverted
+        loaded = 1 - read_words(time, [waves[f"{name}_qn{k}"] for k in range(8)], instants, vdd)
+        loaded[loaded == 2] = -1
+        result[f"{name}_load_errors"] = word_errors(loaded[1:], bits, result[f"{name}_base"])
+
+    # supply power over whole clk_word periods after warm-up
+    window = (time > WARMUP) & (time <= WARMUP + POWER_WINDOW)
+    if time[-1] < WARMUP + POWER_WINDOW:
+        raise spice.SpiceError("run too short for the power window")
+    for supply in ["clkdiv"] + list(INSTANCES):
+        current = waves[f"i_vdd_{supply}"][window]
+        average = -np.trapezoid(current, time[window]) / (time[window][-1] - time[window][0])
+        result[f"power_{supply}_uw"] = 1e6 * vdd * average
+    return result
+
+
+def nominal(context, stop):
+    """One run with slicer timing of the data and edge slicers"""
+    buffer_delay, driver_delay = ESTIMATED_DELAYS[context.corner]
+    print(f"  clock buffer {buffer_delay * 1e12:.1f} ps, slicer driver {driver_delay * 1e12:.1f} ps", flush=True)
+    bits = prbs7(int(stop / (PERIOD / 2)) + 8)
+    time, waves = simulate(context, "nominal", bits, NOMINAL, driver_delay, buffer_delay, stop)
+    return analyse(time, waves, context.vdd, bits)
+
+
+def window_edge(delays, passed, failing_below):
+    """Passing delay nearest the failures: the lowest pass above every failure, or the reverse"""
+    delays, passed = np.asarray(delays), np.asarray(passed, dtype=bool)
+    if not np.any(~passed):
+        return None
+    if failing_below:
+        worst = np.max(delays[~passed])
+        good = delays[passed & (delays > worst)]
+        return np.min(good) if len(good) else None
+    worst = np.min(delays[~passed])
+    good = delays[passed & (delays < worst)]
+    return np.max(good) if len(good) else None
+
+
+def retime_window(context, periods=34, lead=4):
+    """Hold and setup margins of the retiming flip-flops
+
+    The data instance's settling is ramped early and the edge instance's late,
+    one step a clock period, and each retimed bit is read at the flip-flop
+    output 100 ps after its capture edge.
+    """
+    buffer_delay, driver_delay = ESTIMATED_DELAYS[context.corner]
+    count = lead + periods
+    ramps = {"data": np.concatenate([np.full(lead, NOMINAL["data"]), np.linspace(NOMINAL["data"], -55e-12, periods)]),
+             "edge": np.concatenate([np.full(lead, NOMINAL["edge"]), np.linspace(NOMINAL["edge"], 262.5e-12, periods)])}
+    bits = np.tile([0, 0, 1, 1], count // 2 + 2)
+    stop = SOURCE_START + (count + 2) * PERIOD
+    time, waves = simulate(context, "window", bits, ramps, driver_delay, buffer_delay, stop)
+    half = context.vdd / 2
+    edges = {"s0": crossings(time, waves["clk"], half), "s1": crossings(time, waves["clkb"], half)}
+    result = {}
+    for name in INSTANCES:
+        delays, passed = [], []
+        for k, lane in enumerate(("s0", "s1")):
+            lane_bits = (bits[0::2] if lane == "s0" else bits[1::2])[:count]
+            first = SOURCE_START + buffer_delay + k * PERIOD / 2 - driver_delay
+            planned = settle_times(count, ramps[name], first)
+            switching = np.sort(np.concatenate([crossings(time, waves[f"{name}_{lane}"], half, rising)
+                                                for rising in (True, False)]))
+            retimed = waves[f"x{name}.retime{k}_slave_xb"]
+            for n in range(lead, count - 1):
+                clock = edges[lane][np.argmin(np.abs(edges[lane] - (planned[n] - ramps[name][n])))]
+                following = edges[lane][edges[lane] > clock + PERIOD / 2]
+                if len(following) == 0:
+                    continue
+                level = np.interp(following[0] + 100e-12, time, retimed)
+                correct = (level > 0.8 * context.vdd) if lane_bits[n] else (level < 0.2 * context.vdd)
+                # the hold side is judged by the next bit's arrival, the setup side by this one's
+                judged = n + 1 if name == "data" else n
+                nearest = switching[np.argmin(np.abs(switching - planned[judged]))]
+                delays.append(nearest - (following[0] if judged > n else clock))
+                passed.append(correct)
+        delays = np.array(delays)
+        print(f"  {name}: {int(np.sum(passed))} of {len(passed)} retimed bits correct, settling "
+              f"{1e12 * delays.min():.1f} to {1e12 * delays.max():.1f} ps", flush=True)
+        edge = window_edge(delays, passed, failing_below=(name == "data"))
+        if name == "data":
+            result["hold_ps"] = 1e12 * (EARLIEST - (edge if edge is not None else delays.min()))
+            result["hold_found"] = int(edge is not None)
+        else:
+            result["setup_ps"] = 1e12 * ((edge if edge is not None else delays.max()) - LATEST)
+            result["setup_found"] = int(edge is not None)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="clkdiv and demux bench at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workdir")
+    parser.add_argument("--stop", type=float, default=11e-9, help="nominal run length in seconds")
+    parser.add_argument("--margins", action="store_true", help="also sweep the slicer timing for margins")
+    args = parser.parse_args(argv)
+    context = spice.Context(corner=args.corner, workdir=args.workdir, cells=CELLS)
+    missing = [cell for cell in CELLS if cell not in context.netlist_cells()]
+    if missing:
+        raise spice.SpiceError(f"netlist lacks {', '.join(missing)}")
+
+    print(f"demux bench at {context.corner} in {context.workdir}", flush=True)
+    result = nominal(context, args.stop)
+    if result["data_base"] != result["edge_base"]:
+        raise spice.SpiceError("data and edge words are not aligned alike")
+    figures = {
+        "errors": result["data_errors"] + result["edge_errors"],
+        "load_errors": result["data_load_errors"] + result["edge_load_errors"],
+        "words": result["data_words"] + result["edge_words"],
+        "power_clkdiv_uw": result["power_clkdiv_uw"],
+        "power_demux_uw": max(result["power_data_uw"], result["power_edge_uw"]),
+        "clk_to_clk_1g_ps": result["clk_to_clk_1g_ps"],
+        "word_delay_min_ps": min(result[f"{n}_word_delay_min_ps"] for n in INSTANCES),
+        "word_delay_max_ps": max(result[f"{n}_word_delay_max_ps"] for n in INSTANCES),
+        "internal_setup_ps": result["internal_setup_ps"],
+        "internal_hold_ps": result["internal_hold_ps"],
+    }
+    for key, value in result.items():
+        print(f"  {key}: {value:.6g}")
+    if args.margins:
+        figures.update(retime_window(context))
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0 if figures["errors"] == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

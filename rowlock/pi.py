@@ -1,0 +1,508 @@
+"""Phase interpolator benches"""
+
+import argparse
+import csv
+import math
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from rowlock import spice
+
+PERIOD = 250e-12
+CODES = 64
+CODE_STEP = PERIOD / CODES
+QUADRANT = PERIOD / 4
+CLOCK_EDGE = 25e-12
+CLOCK_SOURCE = 100
+CODE_EDGE = 20e-12
+CODE_SOURCE = 1000
+START = 1.0e-9
+TIME_STEP = "4p"
+HOLD_CYCLES = 3
+MEASURED_CYCLES = 1
+SETTLE_CYCLES = 3
+BOUNDARIES = (16, 32, 48, 0)
+SKEWS = (0.0, 10e-12, 20e-12, 30e-12)
+INSTANTS = (0.0, 62.5e-12, 125e-12, 187.5e-12)
+PI_CELLS = ("pi", "clkbuf")
+
+
+class PiError(RuntimeError):
+    """A PI measurement got input it cannot use"""
+
+
+# Measurement
+
+def _series(name, values, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise PiError(f"{name} is not numeric") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise PiError(f"{name} needs at least {minimum} values in one dimension")
+    if not np.all(np.isfinite(array)):
+        raise PiError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def rising_crossings(time, wave, level):
+    """Times where wave rises through level, by linear interpolation"""
+    axis = _series("time", time, 2)
+    values = _series("wave", wave, 2)
+    if axis.size != values.size:
+        raise PiError("time and wave differ in length")
+    if np.any(np.diff(axis) <= 0):
+        raise PiError("time is not increasing")
+    below = values < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return axis[index] + fraction * (axis[index + 1] - axis[index])
+
+
+def delays_in_windows(reference_edges, output_edges, windows, period=PERIOD):
+    """Mean delay, folded into one period, of the output edges inside each window
+
+    reference_edges and output_edges are rising crossing times; windows is a
+    list of (start, stop). Each output edge is measured from the last reference
+    edge at or before it.
+    """
+    reference = _series("reference_edges", reference_edges, 2)
+    output = _series("output_edges", output_edges, 1)
+    delays = []
+    for start, stop in windows:
+        picked = output[(output >= start) & (output < stop)]
+        if picked.size == 0:
+            raise PiError(f"no output edge between {start:.4g} and {stop:.4g} s")
+        position = np.searchsorted(reference, picked, side="right") - 1
+        if np.any(position < 0):
+            raise PiError("an output edge comes before the first reference edge")
+        folded = np.mod(picked - reference[position], period)
+
+        # Average around the first edge so a spread across the fold stays together
+        offset = np.mod(folded - folded[0] + period / 2, period) - period / 2
+        delays.append(float(np.mod(folded[0] + offset.mean(), period)))
+    return np.array(delays)
+
+
+def unwrap_table(delays, period=PERIOD):
+    """Code table that starts in [0, period) and grows by each folded step"""
+    values = _series("delays", delays, 2)
+    first = float(np.mod(values[0], period))
+    steps = np.mod(np.diff(values) + period / 2, period) - period / 2
+    return first + np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def step_figures(table, period=PERIOD):
+    """Largest and smallest step, turns and INL of an unwrapped code table
+
+    The step from the last code back to code 0 counts, because the code wraps
+    there in operation. INL is measured against the ideal slope of one turn
+    over the table, with the best offset.
+    """
+    values = _series("table", table, 2)
+    steps = np.diff(values)
+    if np.any(np.abs(steps) >= period / 2):
+        raise PiError("a step reaches half a period, so the table is not unwrapped")
+    wrap = np.mod(values[0] - values[-1] + period / 2, period) - period / 2
+    steps = np.append(steps, wrap)
+    advance = float(steps.sum()) / period
+    turns = round(advance)
+    if abs(advance - turns) > 1e-6:
+        raise PiError(f"the table advances {advance} periods")
+    codes = np.arange(values.size)
+    ideal = codes * period / values.size
+    residual = values - ideal
+    residual -= 0.5 * (residual.max() + residual.min())
+    return {"step_max": float(steps.max()), "step_min": float(steps.min()), "turns": int(turns),
+            "inl": float(np.abs(residual).max())}
+
+
+def period_error(edges, period=PERIOD):
+    """Largest departure of any period between consecutive edges from the nominal one"""
+    times = _series("edges", edges, 2)
+    periods = np.diff(times)
+    if np.any(periods <= 0):
+        raise PiError("edges are not increasing")
+    departure = periods - period
+    return float(departure[np.argmax(np.abs(departure))])
+
+
+# Bench decks
+
+def _device(name, drain, gate, source, model, nfin):
+    bulk = "vss" if model.startswith("nmos") else "vdd_load"
+    return (f"N{name} {drain} {gate} {source} {bulk} {model} l=20n nfin={nfin} "
+            f"delvtrand={{agauss(0,8m,1)*mismatch}} asej={{{nfin}*ajf}} adej={{{nfin}*ajf}} "
+            f"psej={{{nfin}*pjf}} pdej={{{nfin}*pjf}}")
+
+
+def clock_sources():
+    """Quadrant clocks at 4 GHz through the bench source resistance"""
+    lines = []
+    for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        delay = START / 2 + index * QUADRANT
+        width = PERIOD / 2 - CLOCK_EDGE
+        lines.append(f"V{name} {name}_drive 0 pulse(0 {{vdd}} {delay:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+                     f"{width:.6g} {PERIOD:.6g})")
+        lines.append(f"R{name} {name}_drive {name} {CLOCK_SOURCE}")
+    return lines
+
+
+def code_pwl(schedule, bit, skew=None):
+    """PWL points of one code bit
+
+    schedule is a list of (time, code) with the first entry at time 0. skew
+    gives each bit its own delay after the scheduled time.
+    """
+    delay = 0.0 if skew is None else skew[bit]
+    value = (schedule[0][1] >> bit) & 1
+    points = [(0.0, value)]
+    for when, code in schedule[1:]:
+        new = (code >> bit) & 1
+        if new != value:
+            start = when + delay
+            if start <= points[-1][0]:
+                raise PiError(f"code bit {bit} changes again before its last edge ends")
+            points += [(start, value), (start + CODE_EDGE, new)]
+            value = new
+    return points
+
+
+def code_sources(prefix, schedule, skew=None):
+    lines = []
+    for bit in range(6):
+        points = " ".join(f"{when:.6g} {{{level}*vdd}}" for when, level in code_pwl(schedule, bit, skew))
+        lines.append(f"V{prefix}code{bit} {prefix}code{bit}_drive 0 pwl({points})")
+        lines.append(f"R{prefix}code{bit} {prefix}code{bit}_drive {prefix}code{bit} {CODE_SOURCE}")
+    return lines
+
+
+def slicer_load(pin):
+    """Stand-in for one StrongARM clock pin: its clock NMOS and two precharge PMOS"""
+    return [_device(f"load_{pin}_n", "vss", pin, "vss", "nmos_slvt", 4),
+            _device(f"load_{pin}_p1", "vdd_load", pin, "vdd_load", "pmos_slvt", 2),
+            _device(f"load_{pin}_p2", "vdd_load", pin, "vdd_load", "pmos_slvt", 2),
+            f"Cpin_{pin} {pin} 0 {{0.3f*cscale*wscale}}"]
+
+
+def divider_load(pin):
+    """Stand-in for the clock divider input: one inverter"""
+    return [_device(f"div_{pin}_p", f"div_{pin}", pin, "vdd_load", "pmos_slvt", 2),
+            _device(f"div_{pin}_n", f"div_{pin}", pin, "vss", "nmos_slvt", 2),
+            f"Cw_div_{pin} div_{pin} 0 {{0.15f*cscale*wscale}}"]
+
+
+def pi_lane(prefix, which):
+    """One PI with its clock buffer and the loads of its slicer clock pins"""
+    codes = " ".join(f"{prefix}code{bit}" for bit in range(5, -1, -1))
+    clk, clkb = f"{prefix}clk", f"{prefix}clkb"
+    lines = [f"X{prefix}pi ck0 ck90 ck180 ck270 {codes} {prefix}pi_out {prefix}pi_outb vdd_pi vss pi",
+             f"X{prefix}buf {prefix}pi_out {prefix}pi_outb {clk} {clkb} vdd_pi vss clkbuf"]
+    lines += slicer_load(clk) + slicer_load(clkb)
+    if which == "data":
+        lines += divider_load(clk)
+    return lines
+
+
+def supplies():
+    return [".param ajf=7.29e-16 pjf=54n",
+            "Vdd_pi vdd_pi 0 {vdd}", "Vdd_load vdd_load 0 {vdd}", "Vss vss 0 0"]
+
+
+def deck(lines, stop, probes, data_name, mismatch, step=TIME_STEP):
+    # Start from zero with uic. The code flops leave the operating point without a unique
+    # solution, and gmin stepping reports a singular matrix on the way.
+    control = [".control", f"tran {step} {stop:.6g} uic",
+               f"wrdata {data_name} " + " ".join(probes), "echo bench_done = 1", ".endc"]
+    return "\n".join([f".param mismatch={mismatch}"] + supplies() + clock_sources() + lines + control)
+
+
+def waves(folder, data_name, columns):
+    return spice.read_wrdata(Path(folder) / data_name, columns)
+
+
+def run_deck(context, name, body):
+    started = clock.monotonic()
+    print(f"[pi] {name} at {context.corner} in {context.workdir}", flush=True)
+    values, folder = spice.run(context, name, body, expect=["bench_done"])
+    print(f"[pi] {name} done in {clock.monotonic() - started:.0f} s", flush=True)
+    return folder
+
+
+def supply_power(time_axis, current, vdd, start, stop):
+    """Mean power drawn from a supply between two instants"""
+    mask = (time_axis >= start) & (time_axis <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise PiError("no samples in the power window")
+    energy = -np.trapezoid(current[mask], time_axis[mask]) * vdd
+    return energy / (time_axis[mask][-1] - time_axis[mask][0])
+
+
+# Code table
+
+def table_schedule(codes, hold=HOLD_CYCLES, phase=0.0):
+    """Times at which each code is applied, one hold of whole cycles each"""
+    first = START + phase
+    return [(0.0, codes[0])] + [(first + index * hold * PERIOD, code)
+                                 for index, code in enumerate(codes) if index > 0]
+
+
+def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None, step=TIME_STEP):
+    """Absolute delay of every code from ck0 to the slicer clock pin"""
+    codes = list(range(CODES)) if codes is None else list(codes)
+    schedule = table_schedule(codes, hold)
+    stop = START + len(codes) * hold * PERIOD
+    lines = code_sources("", schedule) + pi_lane("", which)
+    data_name = "table.dat"
+    folder = run_deck(context, f"pi_table_{which}",
+                      deck(lines, stop, ["v(ck0)", "v(clk)", "v(clkb)", "i(vdd_pi)"], data_name, mismatch, step))
+    axis, wave = waves(folder, data_name, ["ck0", "clk", "clkb", "supply"])
+    level = context.vdd / 2
+    reference = rising_crossings(axis, wave["ck0"], level)
+    output = rising_crossings(axis, wave["clk"], level)
+    ends = [START + (index + 1) * hold * PERIOD for index in range(len(codes))]
+    windows = [(end - MEASURED_CYCLES * PERIOD, end) for end in ends]
+    delays = delays_in_windows(reference, output, windows)
+    table = unwrap_table(delays)
+    figures = step_figures(table) if len(codes) == CODES else {}
+    power = supply_power(axis, wave["supply"], context.vdd, START, stop)
+    result = {"codes": codes, "delay_ps": table * 1e12, "power_uw": power * 1e6, "folder": folder}
+    for key, value in figures.items():
+        result[f"{key}_ps" if key != "turns" else key] = value * 1e12 if key != "turns" else value
+    return result
+
+
+# Clock buffer and data-to-edge spacing
+
+def falling_crossings(time, wave, level):
+    return rising_crossings(time, -np.asarray(wave, dtype=float), -level)
+
+
+def transition_times(time, wave, low, high, rising=True):
+    """Time from the low to the high level of each full edge (fall: high to low)"""
+    if rising:
+        starts, ends = rising_crossings(time, wave, low), rising_crossings(time, wave, high)
+    else:
+        starts, ends = falling_crossings(time, wave, high), falling_crossings(time, wave, low)
+    position = np.searchsorted(starts, ends, side="right") - 1
+    keep = position >= 0
+    if not np.any(keep):
+        raise PiError("no complete edge")
+    return ends[keep] - starts[position[keep]]
+
+
+def pair_offsets(first, second, period=PERIOD):
+    """Offset of each edge in second from the nearest edge in first, in (-period/2, period/2]"""
+    first = _series("first", first, 1)
+    second = _series("second", second, 1)
+    index = np.clip(np.searchsorted(first, second), 1, first.size - 1) if first.size > 1 else np.zeros(
+        second.size, dtype=int)
+    before, after = first[index - 1], first[index]
+    nearest = np.where(np.abs(second - before) <= np.abs(second - after), before, after)
+    return np.mod(second - nearest + period / 2, period) - period / 2
+
+
+def worst_signed(values):
+    array = _series("values", values, 1)
+    return float(array[np.argmax(np.abs(array))])
+
+
+def spacing(context, mismatch=1, data_codes=(0, 21, 42, 63), hold=HOLD_CYCLES, step=TIME_STEP):
+    """clk/clkb skew, duty and edges at the slicer pins, and data-to-edge spacing"""
+    data_schedule = table_schedule(list(data_codes), hold)
+    edge_schedule = [(when, (code + 16) % CODES) for when, code in data_schedule]
+    stop = START + len(data_codes) * hold * PERIOD
+    lines = code_sources("d", data_schedule) + code_sources("e", edge_schedule)
+    lines += pi_lane("d", "data") + pi_lane("e", "edge")
+    data_name = "spacing.dat"
+    probes = ["v(dclk)", "v(dclkb)", "v(eclk)", "v(eclkb)"]
+    folder = run_deck(context, "pi_spacing", deck(lines, stop, probes, data_name, mismatch, step))
+    axis, wave = waves(folder, data_name, ["dclk", "dclkb", "eclk", "eclkb"])
+    vdd = context.vdd
+    windows = [(START + ((index + 1) * hold - MEASURED_CYCLES) * PERIOD, START + (index + 1) * hold * PERIOD)
+               for index in range(len(data_codes))]
+
+    def inside(edges):
+        return np.concatenate([edges[(edges >= start) & (edges < stop)] for start, stop in windows])
+
+    skews, duties, edges = [], [], []
+    for prefix in ("d", "e"):
+        clk, clkb = wave[f"{prefix}clk"], wave[f"{prefix}clkb"]
+        rise, fall = rising_crossings(axis, clk, vdd / 2), falling_crossings(axis, clk, vdd / 2)
+        rise_b, fall_b = rising_crossings(axis, clkb, vdd / 2), falling_crossings(axis, clkb, vdd / 2)
+        skews += list(pair_offsets(fall, inside(rise_b))) + list(pair_offsets(rise, inside(fall_b)))
+        picked = inside(rise)
+        following = fall[np.searchsorted(fall, picked)[np.searchsorted(fall, picked) < fall.size]]
+        duties += list((following - picked[:following.size]) / PERIOD * 100 - 50)
+        for signal in (clk, clkb):
+            for rising in (True, False):
+                edges += list(inside_edges(axis, signal, vdd, rising, windows))
+    data_rise = inside(rising_crossings(axis, wave["dclk"], vdd / 2))
+    edge_rise = rising_crossings(axis, wave["eclk"], vdd / 2)
+    spacing_error = pair_offsets(data_rise, inside(edge_rise))
+    spacing_error = np.mod(spacing_error, PERIOD) - QUADRANT
+    return {"clkbuf_skew_ps": worst_signed(skews) * 1e12, "clkbuf_duty_pct": 50 + worst_signed(duties),
+            "clkbuf_edge_ps": float(np.max(edges)) * 1e12,
+            "de_spacing_error_ps": worst_signed(spacing_error) * 1e12, "folder": folder}
+
+
+def inside_edges(axis, signal, vdd, rising, windows):
+    """20 to 80 percent edge times of the edges that end inside the windows"""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    durations = transition_times(axis, signal, low, high, rising)
+    ends = rising_crossings(axis, signal, high) if rising else falling_crossings(axis, signal, low)
+    ends = ends[-durations.size:]
+    keep = np.zeros(ends.size, dtype=bool)
+    for start, stop in windows:
+        keep |= (ends >= start) & (ends < stop)
+    return durations[keep]
+
+
+# Code steps across quadrant boundaries
+
+def glitch_steps(boundaries=BOUNDARIES, sizes=(1, 2)):
+    """Code pairs that cross each quadrant boundary, by one and by two codes"""
+    pairs = []
+    for boundary in boundaries:
+        for size in sizes:
+            low = (boundary - 1) % CODES
+            pairs.append((low, (low + size) % CODES))
+    return pairs
+
+
+def skew_pattern(skew, order):
+    """Delay of each code bit, spread evenly over the skew in the given bit order"""
+    delays = [0.0] * 6
+    for rank, bit in enumerate(order):
+        delays[bit] = skew * rank / 5
+    return delays
+
+
+def glitch_schedule(pairs, skews=SKEWS, instants=INSTANTS, settle=SETTLE_CYCLES):
+    """Code changes there and back for every pair and skew, rotating the instant
+
+    Returns the schedule, the bit delays of every change, the windows to leave
+    out of the period check and the stop time. A move from one pair to the
+    next is not a step under test, so its settling time is left out.
+    """
+    current = pairs[0][0]
+    schedule, delays, excluded = [(0.0, current)], [None], []
+    cycle = 0
+    count = 0
+    for low, high in pairs:
+        if low != current:
+            start = START + cycle * PERIOD
+            schedule.append((start, low))
+            delays.append([0.0] * 6)
+            cycle += 2 * settle
+            excluded.append((start, START + cycle * PERIOD))
+            current = low
+        for skew in skews:
+            for target in (high, low):
+                instant = instants[count % len(instants)]
+                order = list(range(6)) if count % 2 == 0 else list(range(5, -1, -1))
+                schedule.append((START + cycle * PERIOD + instant, target))
+                delays.append(skew_pattern(skew, order))
+                current = target
+                cycle += settle
+                count += 1
+    return schedule, delays, excluded, START + (cycle + settle) * PERIOD
+
+
+def periods_outside(edges, excluded):
+    """Periods between consecutive edges, without those that end inside an excluded window"""
+    times = _series("edges", edges, 2)
+    keep = np.ones(times.size - 1, dtype=bool)
+    for start, stop in excluded:
+        keep &= ~((times[1:] >= start) & (times[1:] < stop))
+    return np.diff(times)[keep]
+
+
+def skewed_sources(prefix, schedule, delays):
+    """Code sources where every change carries its own bit delays"""
+    lines = []
+    for bit in range(6):
+        value = (schedule[0][1] >> bit) & 1
+        points = [(0.0, value)]
+        for (when, code), delay in zip(schedule[1:], delays[1:]):
+            new = (code >> bit) & 1
+            if new != value:
+                start = when + delay[bit]
+                points += [(start, value), (start + CODE_EDGE, new)]
+                value = new
+        text = " ".join(f"{when:.6g} {{{level}*vdd}}" for when, level in points)
+        lines.append(f"V{prefix}code{bit} {prefix}code{bit}_drive 0 pwl({text})")
+        lines.append(f"R{prefix}code{bit} {prefix}code{bit}_drive {prefix}code{bit} {CODE_SOURCE}")
+    return lines
+
+
+def glitch(context, mismatch=1, pairs=None, step=TIME_STEP, name="pi_glitch"):
+    """Largest clk and clkb period error while the code steps across the boundaries"""
+    pairs = glitch_steps() if pairs is None else pairs
+    schedule, delays, excluded, stop = glitch_schedule(pairs)
+    lines = skewed_sources("", schedule, delays) + pi_lane("", "data")
+    data_name = "glitch.dat"
+    folder = run_deck(context, name, deck(lines, stop, ["v(clk)", "v(clkb)"], data_name, mismatch, step))
+    axis, wave = waves(folder, data_name, ["clk", "clkb"])
+    settle = START + PERIOD
+    errors = {}
+    for signal in ("clk", "clkb"):
+        edges = rising_crossings(axis, wave[signal], context.vdd / 2)
+        periods = periods_outside(edges[edges > settle], excluded)
+        errors[signal] = worst_signed(periods - PERIOD)
+    worst = max(errors.values(), key=abs)
+    return {"pi_step_period_error_ps": abs(worst) * 1e12, "changes": len(schedule) - 1 - len(excluded),
+            "clk_period_error_ps": errors["clk"] * 1e12, "clkb_period_error_ps": errors["clkb"] * 1e12,
+            "folder": folder}
+
+
+# Command line
+
+def write_table(path, codes, delays):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "delay_ps"])
+        for code, delay in zip(codes, delays):
+            writer.writerow([code, f"{delay:.3f}"])
+
+
+def print_figures(figures):
+    for key, value in figures.items():
+        if isinstance(value, (int, float)):
+            print(f"{key} = {value:.6g}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase interpolator benches at one corner")
+    parser.add_argument("bench", choices=("table", "spacing", "glitch"))
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    parser.add_argument("--which", default="data", choices=("data", "edge"))
+    parser.add_argument("--mismatch", type=int, default=1, choices=(0, 1))
+    parser.add_argument("--step", default=TIME_STEP, help="transient time step")
+    parser.add_argument("--boundaries", default=",".join(str(value) for value in BOUNDARIES),
+                        help="quadrant boundaries for the glitch bench")
+    parser.add_argument("--workdir")
+    args = parser.parse_args(argv)
+    workdir = args.workdir or spice.ROOT / "build" / "pi" / args.corner
+    context = spice.Context(corner=args.corner, workdir=workdir, cells=list(PI_CELLS))
+    if args.bench == "table":
+        result = delay_table(context, args.which, args.mismatch, step=args.step)
+        path = Path(context.workdir) / f"pi_table_{args.which}.csv"
+        write_table(path, result["codes"], result["delay_ps"])
+        for code, delay in zip(result["codes"], result["delay_ps"]):
+            print(f"code {code:2d}  {delay:8.3f} ps")
+        print(f"table written to {path}")
+        result["delay_code0_ps"] = float(result["delay_ps"][0])
+        print_figures({f"pi_{args.which}_{key}": value for key, value in result.items()
+                       if key not in ("codes", "delay_ps", "folder")})
+    elif args.bench == "spacing":
+        print_figures(spacing(context, args.mismatch, step=args.step))
+    else:
+        boundaries = [int(value) for value in args.boundaries.split(",")]
+        print_figures(glitch(context, args.mismatch, glitch_steps(boundaries), step=args.step))
+
+
+if __name__ == "__main__":
+    main()

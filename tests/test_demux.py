@@ -1,0 +1,136 @@
+"""Demultiplexer bench measurements"""
+
+import numpy as np
+import pytest
+
+from rowlock import demux
+
+
+def words_from(bits, base, count):
+    return np.asarray(bits[base:base + 8 * count]).reshape(count, 8)
+
+
+def test_prbs7_known_answer():
+    bits = demux.prbs7(254)
+    assert "".join(map(str, bits[:16])) == "0000001000001100"
+    history = [1] * 7 + list(bits)
+    assert all(history[n + 7] == history[n] ^ history[n + 1] for n in range(len(bits)))
+    assert bits[:127].sum() == 64
+    assert np.array_equal(bits[:127], bits[127:])
+
+
+def test_prbs7_rejects_zero_state():
+    with pytest.raises(ValueError):
+        demux.prbs7(10, state=0)
+
+
+def test_align_finds_offset():
+    bits = demux.prbs7(200)
+    base, errors = demux.align(words_from(bits, 13, 12), bits)
+    assert (base, errors) == (13, 0)
+
+
+def test_align_counts_single_error():
+    bits = demux.prbs7(200)
+    words = words_from(bits, 21, 12).copy()
+    words[5, 3] ^= 1
+    assert demux.align(words, bits) == (21, 1)
+
+
+def test_swapped_bit_order_fails():
+    bits = demux.prbs7(200)
+    words = words_from(bits, 13, 12)[:, ::-1]
+    _, errors = demux.align(words, bits)
+    assert errors > 10
+
+
+def test_swapped_pair_fails():
+    bits = demux.prbs7(200)
+    words = words_from(bits, 13, 12)[:, [1, 0, 2, 3, 4, 5, 6, 7]]
+    _, errors = demux.align(words, bits)
+    assert errors > 5
+
+
+def test_undecided_level_is_an_error():
+    bits = demux.prbs7(200)
+    words = words_from(bits, 8, 10).copy()
+    words[2, 6] = -1
+    assert demux.align(words, bits) == (8, 1)
+
+
+@pytest.mark.parametrize("words", [np.zeros((4, 7), dtype=int), np.full((4, 8), 2), np.zeros((0, 8), dtype=int)])
+def test_garbled_words_fail(words):
+    with pytest.raises(ValueError):
+        demux.align(words, demux.prbs7(100))
+
+
+def test_too_few_bits_fail():
+    with pytest.raises(ValueError):
+        demux.align(np.zeros((20, 8), dtype=int), demux.prbs7(100))
+
+
+def test_fixed_alignment_outside_bits_fails():
+    with pytest.raises(ValueError):
+        demux.word_errors(np.zeros((4, 8), dtype=int), demux.prbs7(40), 20)
+
+
+def test_crossings_direction_and_time():
+    time = np.linspace(0.1e-9, 0.9e-9, 801)
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * 2e9 * time)
+    rising = demux.crossings(time, wave, 0.35, rising=True)
+    falling = demux.crossings(time, wave, 0.35, rising=False)
+    assert np.allclose(rising, [500e-12], atol=1e-13)
+    assert np.allclose(falling, [250e-12, 750e-12], atol=1e-13)
+
+
+def test_crossings_garbled_fail():
+    with pytest.raises(ValueError):
+        demux.crossings(np.arange(5.0), np.arange(4.0), 1.0)
+    with pytest.raises(ValueError):
+        demux.crossings(np.arange(3.0), np.array([0.0, np.nan, 1.0]), 0.5)
+
+
+def test_read_words_levels():
+    time = np.array([0.0, 1e-9, 2e-9])
+    high, low, middle = np.full(3, 0.7), np.zeros(3), np.full(3, 0.35)
+    outputs = [high, low, middle, high, low, low, high, high]
+    words = demux.read_words(time, outputs, np.array([0.5e-9]), 0.7)
+    assert words.tolist() == [[1, 0, -1, 1, 0, 0, 1, 1]]
+
+
+def test_read_words_missing_output_fails():
+    time = np.array([0.0, 1e-9])
+    with pytest.raises(ValueError):
+        demux.read_words(time, [np.zeros(2)] * 7, np.array([0.5e-9]), 0.7)
+
+
+def test_window_edge_both_sides():
+    delays = np.array([-40, -30, -20, -10, 0, 10]) * 1e-12
+    passed = [False, False, True, True, True, True]
+    assert demux.window_edge(delays, passed, failing_below=True) == pytest.approx(-20e-12)
+    late = np.array([150, 170, 190, 210, 230]) * 1e-12
+    assert demux.window_edge(late, [True, True, True, False, False], failing_below=False) == pytest.approx(190e-12)
+    assert demux.window_edge(late[::-1], [False, False, True, True, True], failing_below=False) == pytest.approx(190e-12)
+
+
+def test_window_edge_without_failure_is_none():
+    assert demux.window_edge(np.array([1.0, 2.0]), [True, True], failing_below=True) is None
+
+
+def test_capture_slack_known_answer():
+    time = np.arange(0, 4e-9, 1e-12)
+    clock = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 1e9 * time + 0.1))
+    data = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 0.5e9 * (time - 300e-12) + 0.05))
+    setup, hold = demux.capture_slack(time, data, clock, 0.7, (True,))
+    assert setup == pytest.approx(700e-12, abs=20e-12)
+    assert hold == pytest.approx(300e-12, abs=20e-12)
+    setup, hold = demux.capture_slack(time, data, clock, 0.7, (False,))
+    assert setup == pytest.approx(200e-12, abs=20e-12)
+    assert hold == pytest.approx(800e-12, abs=20e-12)
+
+
+def test_capture_slack_without_changes_fails():
+    time = np.arange(0, 2e-9, 1e-12)
+    clock = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 1e9 * time + 0.1))
+    with pytest.raises(ValueError):
+        demux.capture_slack(time, np.zeros_like(time), clock, 0.7, (True,))

@@ -1,0 +1,67 @@
+"""Runner checks"""
+
+import pytest
+
+from rowlock import spice
+
+CLEAN = """Circuit: probe
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+tpd                 =  2.335718e-12 targ=  2.997935e-11 trig=  2.764363e-11
+power_uw = 12.5
+"""
+
+
+def test_values_are_read_by_name():
+    print("reading printed values")
+    values = spice.parse_values(CLEAN)
+    assert values["tpd"] == pytest.approx(2.335718e-12, rel=1e-9)
+    assert values["power_uw"] == 12.5
+    assert "circuit" not in values
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 5.76e-10",
+    "tran simulation(s) aborted",
+    "Error: no such vector v(xlane.ctp)",
+    "Error on line 12 or its substitute:",
+    "Error: unknown subckt: xdut",
+])
+def test_aborted_run_fails_even_with_exit_zero(line):
+    print(f"log with '{line}'")
+    with pytest.raises(spice.SpiceError):
+        spice.check_log(CLEAN + line + "\n", "probe.log", 0)
+
+
+def test_failed_measure_fails():
+    print("log with a failed measure")
+    text = CLEAN + " meas tran tpd trig v(a) val=0.95 fall=1 targ v(b) val=0.35 rise=1 failed!\n"
+    with pytest.raises(spice.SpiceError, match="failed measure"):
+        spice.check_log(text, "probe.log", 0)
+
+
+def test_nonzero_exit_fails():
+    print("clean log with exit 1")
+    with pytest.raises(spice.SpiceError, match="exit 1"):
+        spice.check_log(CLEAN, "probe.log", 1)
+
+
+def test_clean_log_passes():
+    print("clean log")
+    spice.check_log(CLEAN, "probe.log", 0)
+
+
+def test_unknown_corner_and_cell_fail():
+    print("unknown corner and cell")
+    with pytest.raises(KeyError):
+        spice.corner_header("nokit")
+    with pytest.raises(spice.SpiceError):
+        spice.cell_netlist(["no_such_block"])
+
+
+def test_header_matches_the_corner_table():
+    print("ss header")
+    header = spice.corner_header("ss")
+    assert "7nm_SS.pm" in header
+    assert ".temp 125" in header
+    assert ".param vdd=0.665" in header
+    assert ".param rscale=1.2" in header
