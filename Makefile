@@ -4,18 +4,22 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables ladder plots lane pytest signoff test clean
+.PHONY: all build tables ladder pi plots lane pytest signoff test clean
 
 all: build
 
 # Build from source
-build: tables ladder
+build: tables ladder pi
 
 tables:
 	$(PYTHON) -m rowlock.tables --out build/tables
 
 ladder:
 	$(PYTHON) -m channel.make_ladder --out build/channel/stripline_ladder.spice
+
+pi:
+	mkdir -p build/circuits
+	$(PYTHON) circuits/gen/make_pi.py --out build/circuits/pi.spice
 
 plots:
 	$(PYTHON) -m channel.plot

@@ -33,3 +33,15 @@ Each entry gives what failed, its cause and the fix now in the tree.
 **The channel delay was 143 ps.** The skin term's internal inductance is 53% of the external inductance at 4 GHz on a line this lossy. A relative permittivity of 3.1 gives 131.9 ps.
 
 **A factor of 2 in pJ/bit passed its test.** `pytest.approx` adds an absolute tolerance of 1e-12, as large as the values near 1e-12 under test. The energy tests pass `abs=0`.
+
+**The PI stopped at start-up.** Gating every leg of a port while its select moved stopped the output clock, because at code 0 all legs sit on one port and the flops that release the gate are clocked by that output. Only the edge legs (0, 1, 14 and 15) are gated now.
+
+**The PI ports collapsed at ss.** A stacked tristate mux of one fin, driving 16 leg gates and 3 fF, could not finish an edge in half a period at 0.665 V and 125 °C, so the mixer stopped crossing its threshold and the select flops stopped. Each port is now a pass-gate mux ahead of a real inverter that drives a fixed 2 fF and the legs.
+
+**The PI jumped 17.6 ps at ff.** The port edges ended before the later phase started, so the mixer node rested on a ratioed plateau that crossed the restoring inverter's threshold between two codes. 24 fF on each mixer node brings the largest ff step to 8.7 ps on the codes measured, which is still over the specification's 8 ps. Slower ports cannot be used, because the ss edges are about 1.75 times longer.
+
+**The PI table was S-shaped within a quadrant.** With 60 to 70 ps port edges the legs on the two ports fought, and steps ranged from 1.5 to 7.6 ps. Slower, centred port edges bring the tt steps to 1.8 to 6.4 ps.
+
+**The divider bench oscillated.** With both bench clock sources starting low every divider stage was a ring oscillator. The clkb source starts high, so the two clocks are complementary from time zero.
+
+**A fixed slicer delay hid a demultiplexer slip.** Sweeping one fixed settling time only shifted the stream by two bits, and re-alignment hid it. The margin bench ramps the settling by one step a period and compares each retimed bit with its own expected bit at the flop output.
