@@ -433,7 +433,7 @@ def run_lane(context, netlist_text, started):
     for slicer, code in trims.items():
         print(f"trim_{slicer} = {code}")
     print(f"cpu_seconds_per_bit = {cpu / simulated_bits:.3f}")
-    write_eye_plot(eye, model_eye, context.workdir / f"lane_eye_{context.corner}.png", context.corner)
+    write_eye_plot(eye, sampling_instant, context.workdir / f"lane_eye_{context.corner}.png", context.corner)
     return 0
 
 
@@ -442,7 +442,7 @@ def child_cpu():
     return usage.children_user + usage.children_system
 
 
-def write_eye_plot(eye, model_eye, path, corner):
+def write_eye_plot(eye, sampling_instant, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -451,6 +451,13 @@ def write_eye_plot(eye, model_eye, path, corner):
     phase = eye.phase / UI
     for trace in eye.traces:
         axes.plot(phase, trace * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
+
+    # mark the transistor eye centre and the model's sampling instant
+    centre = np.mod(eye.centre - eye.origin, UI) / UI
+    sample = np.mod(sampling_instant - eye.origin, UI) / UI
+    axes.axvline(centre, color="black", linewidth=0.8, label="eye centre (schematic)")
+    axes.axvline(sample, color="tab:red", linestyle="--", linewidth=0.8, label="sampling instant (model)")
+    axes.legend(fontsize=7, loc="lower right")
     axes.set_xlabel("phase (UI)")
     axes.set_ylabel("slicer input (mV)")
     axes.set_title(f"Lane eye at {corner}, schematic, python3 -m rowlock.lane lane", fontsize=8)

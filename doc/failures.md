@@ -45,3 +45,13 @@ Each entry gives what failed, its cause and the fix now in the tree.
 **The divider bench oscillated.** With both bench clock sources starting low every divider stage was a ring oscillator. The clkb source starts high, so the two clocks are complementary from time zero.
 
 **A fixed slicer delay hid a demultiplexer slip.** Sweeping one fixed settling time only shifted the stream by two bits, and re-alignment hid it. The margin bench ramps the settling by one step a period and compares each retimed bit with its own expected bit at the flop output.
+
+**The slicer showed +46 to +60 mV of offset at code 0.** Single-ended trim capacitors left a different number of switched bottom nets, each with its wire load, on the two integrating nodes. Each weight is now a pair of cells, one per node, and the code turns on exactly one of them, so the node load is the same at every code.
+
+**The trim weights were not binary.** The off-state coupling of an NMOS switch does not scale with its capacitor. A weight of w is now w unit cells merged, each with its own unit switch and wire.
+
+**The slicer had ±6.4 mV of hysteresis.** With the NAND latch inputs at the top of the NMOS stacks, the load on the StrongARM output nodes followed the held bit. The latch inputs sit at the bottom of the stacks now, and the hysteresis is under 1 mV.
+
+**The slicer resolved in 68 ps at ss** under the trim load. A larger core (tail 16 fins, pair 10, cross-coupled NMOS 8 and PMOS 5, NAND 4) resolves 20 mV in 46 ps.
+
+**The slicer input capacitance read 2.5 fF.** The raw charge included the kick-back of each precharge. The difference between a falling and a rising input step gives 0.38 fF.
