@@ -30,8 +30,9 @@ LANE_SEED = 1
 # Bench timing. The run starts from a supply ramp rather than an operating
 # point, which the latches and dividers make ambiguous.
 SUPPLY_RAMP = 200e-12
-# A 4 ps step stalls on a Newton failure near 0.58 ns, so 3 ps it is, with 1.5 ps as the retry
-TIME_STEPS = ("3p", "1.5p")
+# Steps of 2.5 ps and more can stall during a bench clock edge in the first
+# nanosecond (at ff, and at tt with 4 ps), so a stalled run is repeated finer
+TIME_STEPS = ("3p", "2p", "1p")
 CLOCK_START = 100e-12
 TX_START = 100e-12
 OFFSET_SETTLE = 2.5e-9
@@ -180,14 +181,26 @@ print v(nbias)
 
 
 def run_deck(context, name, body):
-    """Run a lane deck, once more at the finer step when the simulator stalls"""
-    for step in TIME_STEPS:
+    """Run a lane deck, once more at the finer step when the simulator stalls
+
+    The stalled run keeps its own folder and log.
+    """
+    for index, step in enumerate(TIME_STEPS):
+        folder_name = name if index == 0 else f"{name}_{step}"
         try:
-            return spice.run(context, name, body.replace("{TIME_STEP}", step))
+            return spice.run(context, folder_name, body.replace("{TIME_STEP}", step))
         except spice.SpiceError as error:
             if "timestep too small" not in str(error) or step == TIME_STEPS[-1]:
                 raise
-            log(f"{name}: the simulator stalled at a {step} step, running again at {TIME_STEPS[-1]}")
+            stall = stall_line(Path(context.workdir) / folder_name / f"{folder_name}.log")
+            log(f"{name}: the simulator stalled at a {step} step ({stall}), running again at {TIME_STEPS[index + 1]}")
+
+
+def stall_line(path):
+    """Where the simulator gave up, from its log"""
+    text = path.read_text(errors="replace").replace("\r", "\n")
+    match = re.search(r"Timestep too small;([^\n]*)", text)
+    return match.group(1).strip() if match else "no stall line in the log"
 
 
 def deck(netlist_text, transmitter_text, cal, trims, pid, pie, stop, probes, data_file, nbias):

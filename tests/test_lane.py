@@ -181,3 +181,33 @@ def test_interpolated_table_garbled_input_fails():
         model.interpolate_table([0, 4], [10e-12, np.nan])
     with pytest.raises(measure.MeasureError):
         model.interpolate_table([0], [10e-12])
+
+
+class FakeContext:
+    def __init__(self, folder):
+        self.workdir = folder
+
+
+def test_stalled_run_is_repeated_finer_and_other_errors_are_not(tmp_path, monkeypatch):
+    print("a run that stalls twice, then one that fails outright")
+    steps = []
+
+    def fake_run(context, name, body):
+        steps.append(body)
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.9e-10\n")
+        if len(steps) < 3:
+            raise lane.spice.SpiceError("ngspice reported 'timestep too small'")
+        return {}, folder
+
+    monkeypatch.setattr(lane.spice, "run", fake_run)
+    lane.run_deck(FakeContext(tmp_path), "probe", "tran {TIME_STEP} 1n uic")
+    assert steps == [f"tran {step} 1n uic" for step in lane.TIME_STEPS]
+
+    def broken_run(context, name, body):
+        raise lane.spice.SpiceError("ngspice reported 'unknown subckt'")
+
+    monkeypatch.setattr(lane.spice, "run", broken_run)
+    with pytest.raises(lane.spice.SpiceError, match="unknown subckt"):
+        lane.run_deck(FakeContext(tmp_path), "broken", "tran {TIME_STEP} 1n uic")
