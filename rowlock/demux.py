@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from rowlock import spice
+from rowlock import measure, spice, tx
 
 CELLS = ["clkdiv", "demux"]
 LOAD_CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -43,29 +43,9 @@ NOMINAL = {"data": 45e-12, "edge": 62.5e-12 + 80e-12}
 LATEST = NOMINAL["edge"]
 
 
-def prbs7(count, state=0x7F):
-    """PRBS7 (x^7 + x^6 + 1) bits, oldest first"""
-    if not 0 < state < 128:
-        raise ValueError("PRBS7 state must be 1 to 127")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return np.array(bits, dtype=int)
-
-
 def crossings(time, wave, level, rising=True):
     """Interpolated times at which wave crosses level in one direction"""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.shape != wave.shape or time.size < 2 or not np.all(np.isfinite(wave)):
-        raise ValueError("waveform is empty, garbled or not on the time axis")
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1]] if rising else index[~above[index + 1]]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return measure.crossings(time, wave, level, "rise" if rising else "fall")
 
 
 def read_words(time, outputs, instants, vdd):
@@ -287,7 +267,7 @@ def nominal(context, stop):
     """One run with slicer timing of the data and edge slicers"""
     buffer_delay, driver_delay = ESTIMATED_DELAYS[context.corner]
     print(f"  clock buffer {buffer_delay * 1e12:.1f} ps, slicer driver {driver_delay * 1e12:.1f} ps", flush=True)
-    bits = prbs7(int(stop / (PERIOD / 2)) + 8)
+    bits = np.array(tx.prbs7(int(stop / (PERIOD / 2)) + 8), dtype=int)
     time, waves = simulate(context, "nominal", bits, NOMINAL, driver_delay, buffer_delay, stop)
     return analyse(time, waves, context.vdd, bits)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rowlock import spice
+from rowlock import measure, spice
 
 PERIOD = 250e-12
 CODES = 64
@@ -49,16 +49,10 @@ def _series(name, values, minimum=1):
 
 def rising_crossings(time, wave, level):
     """Times where wave rises through level, by linear interpolation"""
-    axis = _series("time", time, 2)
-    values = _series("wave", wave, 2)
-    if axis.size != values.size:
-        raise PiError("time and wave differ in length")
-    if np.any(np.diff(axis) <= 0):
-        raise PiError("time is not increasing")
-    below = values < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return axis[index] + fraction * (axis[index + 1] - axis[index])
+    try:
+        return measure.crossings(time, wave, level, "rise")
+    except measure.MeasureError as error:
+        raise PiError(str(error)) from error
 
 
 def delays_in_windows(reference_edges, output_edges, windows, period=PERIOD):

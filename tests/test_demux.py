@@ -3,56 +3,46 @@
 import numpy as np
 import pytest
 
-from rowlock import demux
+from rowlock import demux, tx
+
+
+def prbs(count):
+    return np.array(tx.prbs7(count), dtype=int)
 
 
 def words_from(bits, base, count):
     return np.asarray(bits[base:base + 8 * count]).reshape(count, 8)
 
 
-def test_prbs7_known_answer():
-    bits = demux.prbs7(254)
-    assert "".join(map(str, bits[:16])) == "0000001000001100"
-    history = [1] * 7 + list(bits)
-    assert all(history[n + 7] == history[n] ^ history[n + 1] for n in range(len(bits)))
-    assert bits[:127].sum() == 64
-    assert np.array_equal(bits[:127], bits[127:])
-
-
-def test_prbs7_rejects_zero_state():
-    with pytest.raises(ValueError):
-        demux.prbs7(10, state=0)
-
-
 def test_align_finds_offset():
-    bits = demux.prbs7(200)
+    bits = prbs(200)
     base, errors = demux.align(words_from(bits, 13, 12), bits)
     assert (base, errors) == (13, 0)
 
 
 def test_align_counts_single_error():
-    bits = demux.prbs7(200)
+    bits = prbs(200)
     words = words_from(bits, 21, 12).copy()
     words[5, 3] ^= 1
     assert demux.align(words, bits) == (21, 1)
 
 
 def test_swapped_bit_order_fails():
-    bits = demux.prbs7(200)
+    bits = prbs(200)
     words = words_from(bits, 13, 12)[:, ::-1]
     _, errors = demux.align(words, bits)
     assert errors > 10
 
 
 def test_swapped_pair_fails():
-    bits = demux.prbs7(200)
+    bits = prbs(200)
     words = words_from(bits, 13, 12)[:, [1, 0, 2, 3, 4, 5, 6, 7]]
     _, errors = demux.align(words, bits)
     assert errors > 5
 
 
 def test_undecided_level_is_an_error():
-    bits = demux.prbs7(200)
+    bits = prbs(200)
     words = words_from(bits, 8, 10).copy()
     words[2, 6] = -1
     assert demux.align(words, bits) == (8, 1)
@@ -61,17 +51,17 @@ def test_undecided_level_is_an_error():
 @pytest.mark.parametrize("words", [np.zeros((4, 7), dtype=int), np.full((4, 8), 2), np.zeros((0, 8), dtype=int)])
 def test_garbled_words_fail(words):
     with pytest.raises(ValueError):
-        demux.align(words, demux.prbs7(100))
+        demux.align(words, prbs(100))
 
 
 def test_too_few_bits_fail():
     with pytest.raises(ValueError):
-        demux.align(np.zeros((20, 8), dtype=int), demux.prbs7(100))
+        demux.align(np.zeros((20, 8), dtype=int), prbs(100))
 
 
 def test_fixed_alignment_outside_bits_fails():
     with pytest.raises(ValueError):
-        demux.word_errors(np.zeros((4, 8), dtype=int), demux.prbs7(40), 20)
+        demux.word_errors(np.zeros((4, 8), dtype=int), prbs(40), 20)
 
 
 def test_crossings_direction_and_time():

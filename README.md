@@ -16,7 +16,28 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-RESULTS_TABLE
+The lane figures below come from the lane bench of `signoff run signoff/rowlock.toml` (`python3 -m rowlock.lane lane`), run on the netlists of this tree with the lane's own mismatch sample. All are schematic figures unless marked as model.
+
+| Figure | tt | ss | Specification |
+|---|---|---|---|
+| PRBS7 bit errors, transistor lane | 0 of 144 bits | 0 of 144 bits | 0, at least 127 bits |
+| Eye height at the slicer input, 0.45 UI window | 257 mV | 266 mV | at least 60 mV at ss |
+| Horizontal eye at the slicer input | 0.938 UI | 0.914 UI | |
+| Horizontal eye, model | 0.938 UI | 0.905 UI | |
+| Model against transistors, eye width | 0.06% | 0.99% | at most 20% |
+| Model sampling instant from the transistor eye centre | 0.060 UI | 0.078 UI | at most 0.1 UI |
+| Edge samples that differ from the held data | 0 of 72 | 0 of 72 | 0 |
+| Lane energy | 0.128 pJ/bit | 0.102 pJ/bit | at most 1.2 pJ/bit at tt |
+| Trim codes kept (d0, d1, e0, e1) | −2, −1, +2, −1 | −1, −1, +2, −1 | |
+| Data and edge PI codes | 24, 40 | 18, 34 | |
+
+FF_LINE
+
+![Lane eye at tt](doc/img/lane_eye_tt.png)
+
+The block figures, with the command behind each, are in the rowlock datasheet draft. The channel's loss is plotted below.
+
+![Channel loss](doc/img/channel_loss.png)
 
 A figure marked schematic comes from a transistor simulation of the netlists in `circuits/`. A figure marked model comes from the Python link model. Nothing in this tree is extracted from a layout. A transient run proves no low error rate, because ngspice's devices are silent in transient: each error count states how many bits were compared.
 
