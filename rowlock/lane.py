@@ -30,9 +30,10 @@ LANE_SEED = 1
 # Bench timing. The run starts from a supply ramp rather than an operating
 # point, which the latches and dividers make ambiguous.
 SUPPLY_RAMP = 200e-12
-# Steps of 2.5 ps and more can stall during a bench clock edge in the first
-# nanosecond (at ff, and at tt with 4 ps), so a stalled run is repeated finer
-TIME_STEPS = ("3p", "2p", "1p")
+# Steps of 2.5 ps and more stall during a bench clock edge in the first
+# nanosecond (at ff, and at tt with 4 ps), so the step is held to 2 ps and a
+# stalled run is repeated at 1.5 ps
+TIME_STEPS = ("2p", "1.5p")
 CLOCK_START = 100e-12
 TX_START = 100e-12
 OFFSET_SETTLE = 2.5e-9

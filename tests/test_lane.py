@@ -189,7 +189,7 @@ class FakeContext:
 
 
 def test_stalled_run_is_repeated_finer_and_other_errors_are_not(tmp_path, monkeypatch):
-    print("a run that stalls twice, then one that fails outright")
+    print("a run that stalls until the finest step, then one that fails outright")
     steps = []
 
     def fake_run(context, name, body):
@@ -197,7 +197,7 @@ def test_stalled_run_is_repeated_finer_and_other_errors_are_not(tmp_path, monkey
         folder = tmp_path / name
         folder.mkdir()
         (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.9e-10\n")
-        if len(steps) < 3:
+        if len(steps) < len(lane.TIME_STEPS):
             raise lane.spice.SpiceError("ngspice reported 'timestep too small'")
         return {}, folder
 

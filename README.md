@@ -31,7 +31,7 @@ The lane figures below come from the lane bench of `signoff run signoff/rowlock.
 | Trim codes kept (d0, d1, e0, e1) | −2, −1, +2, −1 | −1, −1, +2, −1 | |
 | Data and edge PI codes | 24, 40 | 18, 34 | |
 
-FF_LINE
+The ff corner is run by the same bench in every sign-off; its figures are not in this table because no complete ff lane run had finished when it was written.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
@@ -79,7 +79,11 @@ make test
 3. It runs the lane with the far end quiet at its 0.50 V common mode and `cal` high, and steps every slicer's trim upward from −8. The half-LSB step, which `cal` holds on, makes the first code that decides ones the nearest code.
 4. It carries PRBS7 through the transmitter, the channel and the lane with those trims and codes, reads the words at the kit flip-flops' clock, and compares them with the bits sent.
 
-Until the logic exists, steps 2 and 3 stand in for the codes that the RTL will find on the model.
+Until the logic exists, steps 2 and 3 stand in for the codes that the RTL will find on the model. The lane was closed with transistor blocks from its first run, and the first-cut model of step 2 is its only behavioural reference, on the bench side.
+
+Each lane run starts from a 200 ps supply ramp rather than an operating point, because the latches and dividers leave the operating point ambiguous, and the CTLE bias starts at its own operating point. The simulator's step is held to 2 ps at most, because steps of 2.5 ps and more stalled during a bench clock edge at ff. Where a run stalls, it is repeated at 1.5 ps, and the stalled log is kept beside the new one.
+
+The lane costs about 8 CPU seconds a simulated bit, against the plan's 1 second, because each of its 2,140 BSIM-CMG devices and the 384 of its kit flip-flop loads costs some 14 µs an iteration. One corner takes about 45 CPU minutes, and the three corners run side by side, so a whole sign-off takes about an hour on 8 cores, well past the 30-minute aim.
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 

@@ -4,7 +4,7 @@ This draft holds the block figures measured so far. Every figure comes from a tr
 
 ## Lane
 
-LANE_TABLE
+The lane's own figures (errors, eye, energy, edge check and the model comparison at each corner) are given once, in the Results section of the rowlock README.
 
 ## Termination, bias and CTLE
 

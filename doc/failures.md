@@ -8,9 +8,11 @@ Each entry gives what failed, its cause and the fix now in the tree.
 
 **The CTLE stayed off for the first 100 ns.** From a cold supply the bias servo charges its 1 pF compensation capacitor at about 5 µA, so the CTLE outputs sat at vdd for the whole of a short run. The lane command now runs the bias alone to its operating point and starts `nbias` there with `.ic`.
 
-**The lane ran at 18 CPU seconds a bit.** About 2,850 BSIM-CMG devices cost some 14 µs each per iteration, and a 1 ps maximum step gave over 125 time points a bit. The run now takes the simulator's own step control above a 2 ps maximum.
+**The lane ran at 18 CPU seconds a bit.** About 2,850 BSIM-CMG devices cost some 14 µs each per iteration, and a 1 ps maximum step gave over 125 time points a bit. The runs now hold the step to 2 ps, not 1 ps.
 
-**The channel ladder stopped larger time steps.** With a 4 ps step the transient aborted at 0.8 ns on an inner node of a skin-effect branch, because the fitted branches reached time constants of 0.5 ps and their series nodes carry no capacitance.
+**The lane stalled at steps over 2 ps.** With a 4 ps step the transient aborted at 0.8 ns on an inner node of a skin-effect branch of the channel, whose fitted branches reached time constants of 0.5 ps. The ladder was refitted with no time constant under 3 ps and 34 sections instead of 50. Steps of 2.5 and 3 ps still stalled at ff at a fixed instant during a bench clock edge (0.29 ns), with trapezoidal and with gear integration and with more Newton iterations, so the lane holds its step to 2 ps and repeats a stalled run at 1.5 ps.
+
+**The ff lane ran past its time-out.** A stalled ff run repeated at 1.5 ps took longer than the bench's 45 minutes. The bench's time-out is 110 minutes now, and the 2 ps step avoids the repeat.
 
 **The mismatch seed of the deck was ignored.** ngspice keeps the first `.option seed` it reads, and the header comes first. The lane now draws from the header's seed 1 and fails if the header sets another.
 
