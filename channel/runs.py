@@ -1,6 +1,5 @@
 """Ladder runs in ngspice"""
 
-import numpy as np
 
 from channel import make_ladder
 from rowlock import spice

@@ -178,7 +178,7 @@ def pole_frequency(freq, h):
 
 def offset_deck():
     """Operating point of the receiver with cal asserted and one mismatch draw"""
-    return f"""
+    return """
 .param mismatch=1
 
 Vdd_ctle vdd_ctle 0 {{vdd}}

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,7 +18,6 @@ LOAD_FLOP = "DFFHQNx1_ASAP7_75t_R"
 
 UI = 125e-12
 BIT_RATE = 1 / UI
-CLOCK_PERIOD = 2 * UI
 SLICERS = ("d0", "d1", "e0", "e1")
 TRIM_CODES = list(range(-8, 8))
 

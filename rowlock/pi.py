@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import time as clock
 from pathlib import Path
 

@@ -1,6 +1,5 @@
 """Slicer measurement tests"""
 
-import math
 
 import numpy as np
 import pytest
