@@ -181,19 +181,19 @@ def offset_deck():
     return """
 .param mismatch=1
 
-Vdd_ctle vdd_ctle 0 {{vdd}}
-Vdd_bias vdd_bias 0 {{vdd}}
+Vdd_ctle vdd_ctle 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
 Vtxp txp 0 0.5
 Vtxn txn 0 0.5
 Rtxp txp rxp 50
 Rtxn txn rxn 50
-Vcal cal_src 0 {{vdd}}
+Vcal cal_src 0 {vdd}
 Rcal cal_src cal 1k
 Xterm rxp rxn 0 rx_term
 Xctle rxp rxn outp outn cal nbias vdd_ctle 0 ctle
 Xbias nbias vdd_bias 0 bias
-Cslicerp outp 0 {{4*3f*cscale}}
-Cslicern outn 0 {{4*3f*cscale}}
+Cslicerp outp 0 {4*3f*cscale}
+Cslicern outn 0 {4*3f*cscale}
 .option noopiter
 
 .control
