@@ -58,19 +58,20 @@ class Link:
         """Receiver pad voltage over open-circuit source voltage, by ABCD of one side"""
         result = np.empty(freq.shape, dtype=complex)
         positive = freq > 0
-        omega = 2 * np.pi * freq[positive]
-        line = stripline.line(freq[positive]).a
-        source = np.zeros_like(line)
-        source[:, 0, 0] = 1
-        source[:, 0, 1] = self.transmitter.source_ohms
-        source[:, 1, 1] = 1
-        pad = np.zeros_like(line)
-        pad[:, 0, 0] = 1
-        pad[:, 1, 0] = 1j * omega * self.transmitter.pad
-        pad[:, 1, 1] = 1
-        chain = source @ pad @ line
-        load = self.receiver.admittance(freq[positive])
-        result[positive] = 1 / (chain[:, 0, 0] + chain[:, 0, 1] * load)
+        if np.any(positive):
+            omega = 2 * np.pi * freq[positive]
+            line = stripline.line(freq[positive]).a
+            source = np.zeros_like(line)
+            source[:, 0, 0] = 1
+            source[:, 0, 1] = self.transmitter.source_ohms
+            source[:, 1, 1] = 1
+            pad = np.zeros_like(line)
+            pad[:, 0, 0] = 1
+            pad[:, 1, 0] = 1j * omega * self.transmitter.pad
+            pad[:, 1, 1] = 1
+            chain = source @ pad @ line
+            load = self.receiver.admittance(freq[positive])
+            result[positive] = 1 / (chain[:, 0, 0] + chain[:, 0, 1] * load)
 
         # divide DC by the series resistances alone
         dc_load = self.receiver.ohms * self.receiver.rscale
