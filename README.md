@@ -16,22 +16,20 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench of `signoff run signoff/rowlock.toml` (`python3 -m rowlock.lane lane`), run on the netlists of this tree with the lane's own mismatch sample. All are schematic figures unless marked as model.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in one `signoff run signoff/rowlock.toml` made by `.ci/run` on a clean clone of commit a4364ad, with the lane's own mismatch sample. All are schematic figures unless marked as model.
 
-| Figure | tt | ss | Specification |
-|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 of 144 bits | 0 of 144 bits | 0, at least 127 bits |
-| Eye height at the slicer input, 0.45 UI window | 257 mV | 266 mV | at least 60 mV at ss |
-| Horizontal eye at the slicer input | 0.938 UI | 0.914 UI | |
-| Horizontal eye, model | 0.938 UI | 0.905 UI | |
-| Model against transistors, eye width | 0.06% | 0.99% | at most 20% |
-| Model sampling instant from the transistor eye centre | 0.060 UI | 0.078 UI | at most 0.1 UI |
-| Edge samples that differ from the held data | 0 of 72 | 0 of 72 | 0 |
-| Lane energy | 0.128 pJ/bit | 0.102 pJ/bit | at most 1.2 pJ/bit at tt |
-| Trim codes kept (d0, d1, e0, e1) | −2, −1, +2, −1 | −1, −1, +2, −1 | |
-| Data and edge PI codes | 24, 40 | 18, 34 | |
-
-The ff corner is run by the same bench in every sign-off; its figures are not in this table because no complete ff lane run had finished when it was written.
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane | 0 of 144 bits | 0 of 144 bits | 0 of 144 bits | 0, at least 127 bits |
+| Eye height at the slicer input, 0.45 UI window | 257 mV | 266 mV | 218 mV | at least 60 mV at ss |
+| Horizontal eye at the slicer input | 0.938 UI | 0.913 UI | 0.951 UI | |
+| Horizontal eye (model) | 0.938 UI | 0.905 UI | 0.960 UI | |
+| Model against transistors, eye width | 0.01% | 0.88% | 0.87% | at most 20% |
+| Model sampling instant from the transistor eye centre | 0.061 UI | 0.080 UI | 0.014 UI | at most 0.1 UI |
+| Edge samples that differ from the held data | 0 of 72 | 0 of 72 | 0 of 72 | 0 |
+| Lane energy | 0.128 pJ/bit | 0.102 pJ/bit | 0.136 pJ/bit | at most 1.2 pJ/bit at tt |
+| Trim codes kept (d0, d1, e0, e1) | −2, −1, +2, −1 | −1, −1, +2, −1 | −2, −1, +2, −1 | |
+| Data and edge PI codes | 24, 40 | 18, 34 | 32, 48 | |
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
@@ -83,7 +81,7 @@ Until the logic exists, steps 2 and 3 stand in for the codes that the RTL will f
 
 Each lane run starts from a 200 ps supply ramp rather than an operating point, because the latches and dividers leave the operating point ambiguous, and the CTLE bias starts at its own operating point. The simulator's step is held to 2 ps at most, because steps of 2.5 ps and more stalled during a bench clock edge at ff. Where a run stalls, it is repeated at 1.5 ps, and the stalled log is kept beside the new one.
 
-The lane costs about 8 CPU seconds a simulated bit, against the plan's 1 second, because each of its 2,140 BSIM-CMG devices and the 384 of its kit flip-flop loads costs some 14 µs an iteration. One corner takes about 45 CPU minutes, and the three corners run side by side, so a whole sign-off takes about an hour on 8 cores, well past the 30-minute aim.
+The lane costs about 10 CPU seconds a simulated bit, against the 1 second that was expected, because each of its 2,140 BSIM-CMG devices and the 384 of its kit flip-flop loads costs some 14 µs an iteration. The three corners run side by side, so `.ci/run` took 45 minutes on 8 cores and 135 CPU minutes in all, past the 30-minute aim but inside the CI budget of 180 CPU minutes.
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 

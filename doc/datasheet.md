@@ -38,7 +38,7 @@ From `python3 -m rowlock.slicer resolve|trim|sampling|noise --corner C` with nom
 | Input-referred noise, estimate (mV rms) | 1.43 | 1.80 | 1.28 |
 | Power at 4 GHz (µW) | 28.0 | 28.3 | 28.5 |
 
-At tt the worst residual offset after the calibration rule is 5.0 mV over 20 mismatch samples, with 13.6 mV sigma of slicer offset before trim. Note that the ff LSB lies only 0.1 mV above the 8.7 mV floor of the plan.
+At tt the worst residual offset after the calibration rule is 5.0 mV over 20 mismatch samples, with 13.6 mV sigma of slicer offset before trim. Note that the ff LSB lies only 0.1 mV above the 8.7 mV floor of the trim design.
 
 ## Phase interpolator and clock buffer
 
