@@ -191,8 +191,13 @@ def run_deck(context, name, body):
         except spice.SpiceError as error:
             if "timestep too small" not in str(error) or step == TIME_STEPS[-1]:
                 raise
-            stall = stall_line(Path(context.workdir) / folder_name / f"{folder_name}.log")
+            stall = stall_line(run_log(Path(context.workdir) / folder_name))
             log(f"{name}: the simulator stalled at a {step} step ({stall}), running again at {TIME_STEPS[index + 1]}")
+
+
+def run_log(folder):
+    """The log of a run folder, which a repeated run names after its step"""
+    return Path(folder) / f"{Path(folder).name}.log"
 
 
 def stall_line(path):
@@ -285,7 +290,7 @@ def offset_run(context, netlist_text, nbias):
     body = deck(netlist_text, tx.quiet(), "{vdd}", trims, 0, 16, stop, probes, "offset.dat", nbias)
     log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns")
     values, folder = run_deck(context, "lane_offset", body)
-    draws = read_mismatch((folder / "lane_offset.log").read_text())
+    draws = read_mismatch(run_log(folder).read_text())
     time_axis, waves = spice.read_wrdata(folder / "offset.dat", probes)
     clocks = {"d0": ("v(xlane.clk_d)", "rise"), "d1": ("v(xlane.clk_db)", "rise"),
               "e0": ("v(xlane.clk_e)", "rise"), "e1": ("v(xlane.clk_eb)", "rise")}
@@ -323,7 +328,7 @@ def prbs_run(context, netlist_text, trims, pid, pie, bits, nbias):
                 nbias)
     log(f"PRBS run: {len(bits)} bits, pid {pid}, pie {pie}, {stop * 1e9:.1f} ns")
     values, folder = run_deck(context, "lane_prbs", body)
-    draws = read_mismatch((folder / "lane_prbs.log").read_text())
+    draws = read_mismatch(run_log(folder).read_text())
     time_axis, waves = spice.read_wrdata(folder / "prbs.dat", probes)
     return time_axis, waves, draws, folder
 

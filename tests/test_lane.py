@@ -202,8 +202,10 @@ def test_stalled_run_is_repeated_finer_and_other_errors_are_not(tmp_path, monkey
         return {}, folder
 
     monkeypatch.setattr(lane.spice, "run", fake_run)
-    lane.run_deck(FakeContext(tmp_path), "probe", "tran {TIME_STEP} 1n uic")
+    _, folder = lane.run_deck(FakeContext(tmp_path), "probe", "tran {TIME_STEP} 1n uic")
     assert steps == [f"tran {step} 1n uic" for step in lane.TIME_STEPS]
+    assert lane.run_log(folder).is_file()
+    assert folder.name == f"probe_{lane.TIME_STEPS[-1]}"
 
     def broken_run(context, name, body):
         raise lane.spice.SpiceError("ngspice reported 'unknown subckt'")
