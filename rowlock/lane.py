@@ -265,9 +265,9 @@ def read_mismatch(text):
     return [float(value) for value in values]
 
 
-def sample_decisions(time_axis, clock, decision, vdd, edge):
-    """Each sampling edge and the decision it made, read just before the next edge"""
-    edges = measure.crossings(time_axis, clock, vdd / 2, edge)
+def sample_decisions(time_axis, clock, decision, vdd):
+    """Each rising clock edge and the decision it made, read just before the next edge"""
+    edges = measure.crossings(time_axis, clock, vdd / 2, "rise")
     if edges.size < 2:
         raise LaneError("the slicer clock has fewer than two edges")
     picks = np.interp(edges[1:] - 5e-12, time_axis, decision)
@@ -292,12 +292,10 @@ def offset_run(context, netlist_text, nbias):
     values, folder = run_deck(context, "lane_offset", body)
     draws = read_mismatch(run_log(folder).read_text())
     time_axis, waves = spice.read_wrdata(folder / "offset.dat", probes)
-    clocks = {"d0": ("v(xlane.clk_d)", "rise"), "d1": ("v(xlane.clk_db)", "rise"),
-              "e0": ("v(xlane.clk_e)", "rise"), "e1": ("v(xlane.clk_eb)", "rise")}
+    clocks = {"d0": "v(xlane.clk_d)", "d1": "v(xlane.clk_db)", "e0": "v(xlane.clk_e)", "e1": "v(xlane.clk_eb)"}
     found = {}
     for slicer in SLICERS:
-        clock, edge = clocks[slicer]
-        edges, ones = sample_decisions(time_axis, waves[clock], waves[f"v(xlane.{slicer}p)"], context.vdd, edge)
+        edges, ones = sample_decisions(time_axis, waves[clocks[slicer]], waves[f"v(xlane.{slicer}p)"], context.vdd)
         found[slicer] = calibration_code(edges, ones)
     return found, draws
 
