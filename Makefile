@@ -4,35 +4,52 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables ladder pi plots lane pytest signoff test clean
+.PHONY: all setup build tables ladder pi plots lane logic synth pytest signoff test clean
 
 all: build
 
-# Build from source
-build: tables ladder pi
+# Install the pinned Python packages once
+setup: build/.setup
 
-tables:
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	mkdir -p build
+	touch $@
+
+# Build from source
+build: setup tables ladder pi
+
+tables: setup
 	$(PYTHON) -m rowlock.tables --out build/tables
 
-ladder:
+ladder: setup
 	$(PYTHON) -m channel.make_ladder --out build/channel/stripline_ladder.spice
 
-pi:
+pi: setup
 	mkdir -p build/circuits
 	$(PYTHON) circuits/gen/make_pi.py --out build/circuits/pi.spice
 
-plots:
+# PRBS7 through channel and transistor lane at one corner, printing each step
+lane: build
+	$(PYTHON) -m rowlock.lane lane --corner $(CORNER)
+
+# Logic bench and reset test around the model
+logic: setup
+	$(PYTHON) tests/logic/run.py
+
+# Map the logic to the kit's cells
+synth: setup
+	$(PYTHON) -m rowlock.rtl synth
+
+# Refresh the committed plots from the last runs under build/
+plots: setup
 	$(PYTHON) -m channel.plot
+	$(PYTHON) -m rowlock.plots
 
-# PRBS7 through channel and transistor lane at one corner
-lane:
-	signoff sim signoff/rowlock.toml lane --corner $(CORNER)
-	cp build/signoff/rowlock.sim.lane/spec/lane/$(CORNER)/lane_eye_$(CORNER).png doc/img/
-
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup
 	signoff run signoff/rowlock.toml
 
 # The README's test command

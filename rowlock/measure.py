@@ -331,26 +331,55 @@ def eye(time, diff, ui, bits=None, delay=None, window_ui=0.45, t_start=None):
                phase=phase, traces=traces, levels=levels)
 
 
+def _window(axis, t_start, t_stop):
+    begin = _number("t_start", t_start)
+    end = _number("t_stop", t_stop)
+    if not axis[0] <= begin < end <= axis[-1]:
+        raise MeasureError(f"window {begin} to {end} s does not lie inside the record")
+    return begin, end
+
+
+def _window_mean(axis, values, begin, end):
+    # Integrate over the window with its ends interpolated
+    inside = (axis > begin) & (axis < end)
+    points = np.concatenate([[begin], axis[inside], [end]])
+    samples = np.interp(points, axis, values)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)) / (end - begin))
+
+
 def energy_per_bit(time, current, vdd, bit_rate, t_start, t_stop):
     axis = _time(time)
     supply_current = _array("current", current, length=axis.size)
     supply = _number("vdd", vdd, positive=True)
     rate = _number("bit_rate", bit_rate, positive=True)
-    begin = _number("t_start", t_start)
-    end = _number("t_stop", t_stop)
-    if not axis[0] <= begin < end <= axis[-1]:
-        raise MeasureError(f"window {begin} to {end} s does not lie inside the record")
-
-    # Integrate over the window with its ends interpolated
-    inside = (axis > begin) & (axis < end)
-    points = np.concatenate([[begin], axis[inside], [end]])
-    samples = np.interp(points, axis, supply_current)
-    mean = float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)) / (end - begin))
+    begin, end = _window(axis, t_start, t_stop)
+    mean = _window_mean(axis, supply_current, begin, end)
 
     # Reject a source that takes power, because ngspice gives a delivering supply a negative current
     if mean >= 0:
         raise MeasureError(f"mean supply current is {mean:.4e} A, not negative as for a supply that delivers power")
     return supply * abs(mean) / rate
+
+
+def delivered_energy_per_bit(time, pin_voltages, source_currents, bit_rate, t_start, t_stop):
+    """Energy a bit that sources deliver into pins, from each pin voltage and its source current
+
+    ngspice counts a source's current positive into its plus node, so a
+    source that delivers power carries a negative current.
+    """
+    axis = _time(time)
+    if len(pin_voltages) == 0 or len(pin_voltages) != len(source_currents):
+        raise MeasureError("one source current is needed for each pin voltage")
+    rate = _number("bit_rate", bit_rate, positive=True)
+    begin, end = _window(axis, t_start, t_stop)
+    power = 0.0
+    for index, (voltage, current) in enumerate(zip(pin_voltages, source_currents)):
+        pin = _array(f"pin_voltages[{index}]", voltage, length=axis.size)
+        source = _array(f"source_currents[{index}]", current, length=axis.size)
+        power += _window_mean(axis, -pin * source, begin, end)
+    if power <= 0:
+        raise MeasureError(f"the sources deliver {power:.4e} W, not a positive power")
+    return power / rate
 
 
 def pi_steps(delays, period):

@@ -117,12 +117,30 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
 
 
-def run(context, name, body, timeout=3600, expect=()):
+PROGRESS_SECONDS = 60
+REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def simulated_time(log):
+    """Last transient time that ngspice wrote to its log, or None"""
+    try:
+        with open(log, "rb") as handle:
+            handle.seek(0, os.SEEK_END)
+            handle.seek(max(0, handle.tell() - 4096))
+            tail = handle.read().decode(errors="replace")
+    except OSError:
+        return None
+    values = REFERENCE_VALUE.findall(tail)
+    return float(values[-1]) if values else None
+
+
+def run(context, name, body, timeout=3600, expect=(), progress=None):
     """Run one deck and return its printed values
 
     body is the deck after the title line, without models or cells; the
     header and the cell netlist are included ahead of it. Every name in
-    expect must come back as a number, or the run fails.
+    expect must come back as a number, or the run fails. progress, when
+    given, is called with the simulated time about once a minute.
     """
     folder = Path(context.workdir) / name
     if folder.exists():
@@ -135,8 +153,22 @@ def run(context, name, body, timeout=3600, expect=()):
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not installed")
     with open(log, "w") as handle:
-        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                 stderr=subprocess.STDOUT, timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        waited = 0
+        while True:
+            try:
+                process.wait(timeout=PROGRESS_SECONDS if progress else timeout)
+                break
+            except subprocess.TimeoutExpired:
+                waited += PROGRESS_SECONDS if progress else timeout
+                if waited >= timeout:
+                    process.kill()
+                    process.wait()
+                    raise SpiceError(f"ngspice ran past its {timeout} s time-out, see {log}")
+                now = simulated_time(log)
+                if now is not None:
+                    progress(now)
     text = log.read_text(errors="replace")
     check_log(text, log, process.returncode)
     values = parse_values(text)

@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from rowlock.measure import (MeasureError, crossings, edge_word_errors, energy_per_bit, eye,
+from rowlock.measure import (MeasureError, crossings, delivered_energy_per_bit, edge_word_errors,
+                             energy_per_bit, eye,
                              pi_steps, period_error, prbs_compare, sample_bus, words_to_bits, worst)
 
 UI = 125e-12
@@ -430,3 +431,37 @@ def test_period_error_rejects_garbled_input():
                            ([1e-9, float("nan")], 250e-12), ([1e-9, 1.25e-9], 0.0)):
         with pytest.raises(MeasureError):
             period_error(edges, nominal)
+
+
+# delivered_energy_per_bit
+
+def test_delivered_energy_of_a_square_clock_into_a_resistor():
+    print("delivered_energy_per_bit: 0.7 V square wave into 1 kohm, 50% duty, is 0.245 mW")
+    axis = np.linspace(0, 2e-9, 4001)
+    pin = np.where(np.mod(axis, 250e-12) < 125e-12, VDD, 0.0)
+    current = -pin / 1e3
+    expected = VDD ** 2 / 1e3 / 2 / 8e9
+    energy = delivered_energy_per_bit(axis, [pin], [current], 8e9, 0.0, 2e-9)
+    assert energy == pytest.approx(expected, rel=2e-3, abs=0)
+
+    # Four pins deliver four times the energy, and a second source of twice the current doubles its share
+    four = delivered_energy_per_bit(axis, [pin] * 4, [current] * 4, 8e9, 0.0, 2e-9)
+    assert four == pytest.approx(4 * expected, rel=2e-3, abs=0)
+    uneven = delivered_energy_per_bit(axis, [pin, pin], [current, 2 * current], 8e9, 0.0, 2e-9)
+    assert uneven == pytest.approx(3 * expected, rel=2e-3, abs=0)
+
+
+def test_delivered_energy_rejects_a_sign_swap_and_bad_input():
+    print("delivered_energy_per_bit: a source that takes power, and garbled inputs")
+    axis = np.linspace(0, 1e-9, 101)
+    pin = np.full(axis.size, VDD)
+    with pytest.raises(MeasureError, match="positive power"):
+        delivered_energy_per_bit(axis, [pin], [pin / 1e3], 8e9, 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        delivered_energy_per_bit(axis, [pin], [], 8e9, 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        delivered_energy_per_bit(axis, [pin], [-pin[:50] / 1e3], 8e9, 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        delivered_energy_per_bit(axis, [pin * np.nan], [-pin / 1e3], 8e9, 0.0, 1e-9)
+    with pytest.raises(MeasureError, match="window"):
+        delivered_energy_per_bit(axis, [pin], [-pin / 1e3], 8e9, 0.0, 2e-9)

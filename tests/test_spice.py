@@ -65,3 +65,13 @@ def test_header_matches_the_corner_table():
     assert ".temp 125" in header
     assert ".param vdd=0.665" in header
     assert ".param rscale=1.2" in header
+
+
+def test_simulated_time_reads_the_last_reference_value(tmp_path):
+    print("simulated time from an ngspice log with carriage returns")
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: lane\n Reference value :  1.82300e-09\r Reference value :  2.5e-09\r")
+    assert spice.simulated_time(log) == pytest.approx(2.5e-9)
+    log.write_text("Circuit: lane\nno progress yet\n")
+    assert spice.simulated_time(log) is None
+    assert spice.simulated_time(tmp_path / "missing.log") is None
