@@ -1,0 +1,333 @@
+"""Model rows and budgets at one corner"""
+
+import dataclasses
+import json
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from rowlock import loop, model, stateye, trials
+
+UI = model.UI
+LATENCY_WORDS = 3
+LOCK_TRIALS = 1000
+LOCK_PPM = 100.0
+TRACK_SETTLE_WORDS = 64
+TRACK_WORDS = 448
+SJ_FREQUENCY = 10e6
+SJ_AMPLITUDES = np.round(np.arange(0.05, 1.0001, 0.05), 2)
+SJ_TRIALS = 8
+SJ_PERIODS = 4
+SLICER_RESOLVES = 10e-3
+BER_FLOOR = 1e-30
+PLOT_COMMAND = "python3 -m rowlock.lane blocks"
+
+
+@dataclass
+class Evaluation:
+    """Everything the rows, the budgets and the plots of one corner are made from"""
+    rows: dict
+    eye: object
+    rates: np.ndarray
+    rates_rj: np.ndarray
+    rates_all: np.ndarray
+    sampling_phase: float
+    corner: str
+
+
+_EVALUATIONS = {}
+
+
+def worst_lock(lock_words):
+    """Longest lock of a set of trials, in UI"""
+    lock_words = np.asarray(lock_words)
+    if lock_words.size == 0:
+        raise ValueError("no lock trials")
+    return int(lock_words.max()) * loop.WORD_BITS
+
+
+def worst_side(deviations):
+    """Larger of the two one-sided extents of a set of deviations"""
+    deviations = np.asarray(deviations, dtype=float)
+    if deviations.size == 0 or not np.all(np.isfinite(deviations)):
+        raise ValueError("no finite deviations")
+    return float(max(deviations.max(), -deviations.min(), 0.0))
+
+
+def worst_residuals(offsets, codes, lsb):
+    """Residual offset of largest magnitude of each slicer over calibration runs, with its sign"""
+    residual = np.asarray(offsets, dtype=float)[None, :] + np.atleast_2d(codes) * lsb
+    pick = np.argmax(np.abs(residual), axis=0)
+    return residual[pick, np.arange(residual.shape[1])]
+
+
+def sj_tolerance(amplitudes, passed):
+    """Largest amplitude of a rising grid up to which every amplitude passed"""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    passed = np.asarray(passed, dtype=bool)
+    if amplitudes.size == 0 or amplitudes.size != passed.size or np.any(np.diff(amplitudes) <= 0):
+        raise ValueError("amplitudes must rise and match the pass list")
+    failed = np.flatnonzero(~passed)
+    last = failed[0] if failed.size else amplitudes.size
+    return float(amplitudes[last - 1]) if last > 0 else 0.0
+
+
+def lock_trials(parameters, rng, log):
+    """Calibrate, acquire and track 1,000 random start phases at each of +-100 ppm
+
+    A trial whose calibration ends in cal_timeout stops there, as the RTL
+    does, and its lock time counts as the lock time-out. Returns the lock
+    time of every trial in words, the trials that acquired, the
+    calibration codes and time-outs, and the frequency offsets.
+    """
+    count = 2 * LOCK_TRIALS
+    ppm = np.where(np.arange(count) < LOCK_TRIALS, LOCK_PPM, -LOCK_PPM)
+    start = rng.uniform(0.0, 2.0, count)
+    offsets = [parameters.offsets_v[name] for name in model.SLICERS]
+    codes, slicer_timeouts = loop.calibrate(offsets, parameters.trim_lsb_v, parameters.noise_rms(), rng,
+                                            trials=count)
+    cal_timeouts = np.any(slicer_timeouts, axis=1)
+    log(f"calibration: {count} runs of the trim rule, {loop.CAL_DECISIONS} decisions a code, "
+        f"{int(cal_timeouts.sum())} in cal_timeout; codes most often "
+        + ", ".join(f"{name} {int(np.bincount(codes[:, index] + 8).argmax()) - 8:+d}"
+                    for index, name in enumerate(model.SLICERS)))
+    log(f"lock trials: {count} at +-{LOCK_PPM:g} ppm, random start phases over 2 UI, latency "
+        f"{LATENCY_WORDS} words, time-out {loop.LOCK_TIMEOUT} words")
+    lock_words = np.full(count, loop.LOCK_TIMEOUT)
+    calibrated = np.flatnonzero(~cal_timeouts)
+    result = None
+    if calibrated.size:
+        lane = trials.BatchLane(parameters, calibrated.size, rng, ppm[calibrated], start[calibrated])
+        result = trials.run(lane, codes[calibrated], LATENCY_WORDS, TRACK_WORDS, TRACK_SETTLE_WORDS)
+        lock_words[calibrated] = result.lock_words
+    return lock_words, result, codes, cal_timeouts, ppm
+
+
+def sj_trials(parameters, rng, log):
+    """Tracking with sinusoidal jitter from lock onwards, errors counted over whole periods
+
+    A trial whose calibration times out cannot track, so it fails without a run.
+    """
+    amplitudes = np.repeat(SJ_AMPLITUDES, SJ_TRIALS)
+    count = amplitudes.size
+    ppm = np.tile(np.where(np.arange(SJ_TRIALS) % 2 == 0, LOCK_PPM, -LOCK_PPM), SJ_AMPLITUDES.size)
+    words = int(round(SJ_PERIODS / SJ_FREQUENCY / (loop.WORD_BITS * UI)))
+    log(f"jitter tolerance: {SJ_FREQUENCY / 1e6:g} MHz, {SJ_AMPLITUDES[0]:g} to {SJ_AMPLITUDES[-1]:g} UIpp, "
+        f"{SJ_TRIALS} trials an amplitude at +-{LOCK_PPM:g} ppm, errors over {words} tracking words "
+        f"({SJ_PERIODS} periods) from lock")
+    offsets = [parameters.offsets_v[name] for name in model.SLICERS]
+    codes, slicer_timeouts = loop.calibrate(offsets, parameters.trim_lsb_v, parameters.noise_rms(), rng,
+                                            trials=count)
+    failed = np.any(slicer_timeouts, axis=1)
+    errors = np.zeros(count, dtype=np.int64)
+    calibrated = np.flatnonzero(~failed)
+    if calibrated.size:
+        lane = trials.BatchLane(parameters, calibrated.size, rng, ppm[calibrated],
+                                rng.uniform(0.0, 2.0, calibrated.size))
+        lane.sj_amplitude[:] = amplitudes[calibrated]
+        lane.sj_frequency = SJ_FREQUENCY
+        lane.sj_phase[:] = rng.uniform(0.0, 2 * np.pi, calibrated.size)
+        result = trials.run(lane, codes[calibrated], LATENCY_WORDS, words, 0, sj_after_lock=True)
+        errors[calibrated] = result.track_errors
+        failed[calibrated] = (result.track_errors > 0) | result.timed_out
+    by_amplitude = failed.reshape(SJ_AMPLITUDES.size, SJ_TRIALS)
+    passed = ~by_amplitude.any(axis=1)
+    for amplitude, ok, fails, count_errors in zip(SJ_AMPLITUDES, passed, by_amplitude.sum(axis=1),
+                                                  errors.reshape(SJ_AMPLITUDES.size, SJ_TRIALS).sum(axis=1)):
+        log(f"  SJ {amplitude:.2f} UIpp: {'pass' if ok else 'fail'}, {int(fails)} of {SJ_TRIALS} trials failed, "
+            f"{int(count_errors)} checker errors")
+    return sj_tolerance(SJ_AMPLITUDES, passed)
+
+
+def evaluate(parameters, seed=1, log=print):
+    """Run every model figure of one corner"""
+    if not isinstance(parameters, model.LaneParameters):
+        raise model.ModelError("the model rows need LaneParameters")
+    key = (json.dumps(dataclasses.asdict(parameters), sort_keys=True), seed)
+    if key in _EVALUATIONS:
+        return _EVALUATIONS[key]
+    started = time.process_time()
+    rng = np.random.default_rng(seed)
+    corner = parameters.corner
+    log(f"model rows at {corner}: seed {seed}")
+
+    # Lock and tracking
+    lock_words, result, codes, cal_timeouts, ppm = lock_trials(parameters, rng, log)
+    lock_ui = worst_lock(lock_words)
+    for sign in (1, -1):
+        chosen = lock_words[np.sign(ppm) == sign]
+        log(f"  {sign * LOCK_PPM:+g} ppm: worst lock {worst_lock(chosen)} UI, median "
+            f"{int(np.median(chosen)) * loop.WORD_BITS} UI, {int((chosen >= loop.LOCK_TIMEOUT).sum())} at the "
+            f"time-out")
+    lock_timeouts = int(result.timed_out.sum()) if result else 0
+    locked = result is not None and not np.all(result.timed_out)
+    if locked:
+        log(f"  largest code step {result.largest_step}, checker errors over {TRACK_WORDS} tracking words "
+            f"of every trial {int(result.track_errors.sum())}, {result.words} words stepped")
+        deviations, means = trials.dither(result.phases[~result.timed_out])
+        dither = worst_side(deviations)
+        log(f"  tracking dither from {deviations.size} words: {deviations.min():+.4f} to "
+            f"{deviations.max():+.4f} UI, {deviations.std():.4f} UI rms")
+    else:
+        deviations, means, dither = None, None, float("nan")
+        log("  no trial locked, so the dither, the timing margin, the voltage margin and the error rate "
+            "cannot be formed and are given as nan")
+
+    # Take the data slicers' residual offsets, at the sweep's end where calibration timed out
+    offsets = np.array([parameters.offsets_v[name] for name in model.SLICERS])
+    kept = codes[~cal_timeouts] if np.any(~cal_timeouts) else codes
+    data_residuals = worst_residuals(offsets, kept, parameters.trim_lsb_v)[:2]
+
+    # Statistical eye
+    log("statistical eye: bits independent and equally likely, pulse response through the slicer aperture")
+    eye = stateye.StatEye.from_parameters(parameters)
+    deterministic, _ = stateye.deterministic_eye(parameters)
+    rj_ui = parameters.jitter_rms() / UI
+    rates = eye.worst_error_rate(data_residuals)
+    rates_rj = stateye.with_jitter(rates, stateye.jitter_pdf(rj_ui))
+    stat_width, left, right = stateye.opening(eye.phases, rates_rj)
+    inl = max(model.PhaseInterpolator(parameters.pi_data_table_s).inl(),
+              model.PhaseInterpolator(parameters.pi_edge_table_s).inl()) / UI
+    q = stateye.q_factor(stateye.TARGET_BER)
+    sampling = (left + right) / 2
+    rates_all = np.full(rates.size, np.nan)
+    jitter_width = timing_margin = voltage = ber = float("nan")
+    if locked:
+        total_jitter = stateye.jitter_pdf(rj_ui, deviations, parameters.link().transmitter.dj_s / UI)
+        rates_all = stateye.with_jitter(rates, total_jitter)
+        jitter_width, left, right = stateye.opening(eye.phases, rates_all)
+        timing_margin = jitter_width - inl
+
+        # Place the loop's mean sampling instant in the eye's phases
+        mean_phase = float(np.angle(np.mean(np.exp(2j * np.pi * means))) / (2 * np.pi))
+        centre = (left + right) / 2
+        sampling = mean_phase + np.round(centre - mean_phase)
+        row = int(np.argmin(np.abs(eye.phases - sampling)))
+        ber = max(float(rates_all[row]), BER_FLOOR)
+        voltage, _ = stateye.voltage_margin(eye, sampling, data_residuals, total_jitter)
+        log(f"sampling point: loop mean {sampling - centre:+.3f} UI from the centre of the 1e-12 opening")
+
+    # Jitter tolerance
+    tolerance = sj_trials(parameters, rng, log)
+
+    # Budgets
+    noise_text = (f"CTLE {parameters.ctle_noise_v_rms * 1e3:.3f} mV rms, slicer {parameters.slicer_noise_v_rms * 1e3:.3f} "
+                  f"mV rms (estimate), long ISI tail {eye.tail_rms * 1e3:.3f} mV rms, {eye.sigma * 1e3:.3f} mV rms "
+                  f"together")
+    jitter_text = (f"clock RJ {parameters.clock_rj_s * 1e12:.2f} ps rms and transmitter RJ "
+                   f"{parameters.tx_rj_s * 1e12:.2f} ps rms (assumed), tracking dither +-{dither:.3f} UI")
+    log(f"voltage budget at {corner} (model, 0.45 UI window):")
+    half = deterministic.height / 2
+    worst_residual = float(np.max(np.abs(data_residuals)))
+    left_per_side = half - worst_residual - q * parameters.noise_rms() - SLICER_RESOLVES
+    log(f"  deterministic eye after channel and CTLE (PRBS7): {deterministic.height * 1e3:.1f} mV, "
+        f"{half * 1e3:.1f} mV per side")
+    log(f"  residual offset after trim, worse data slicer: {worst_residual * 1e3:.2f} mV")
+    log(f"  CTLE and slicer noise at 1e-12 ({q:.2f} sigma): {q * parameters.noise_rms() * 1e3:.2f} mV")
+    log(f"  left per side against the {SLICER_RESOLVES * 1e3:.0f} mV half of the 20 mV the slicer resolves: "
+        f"{left_per_side * 1e3:.1f} mV")
+    rj_line = 2 * q * rj_ui
+    remaining = deterministic.width - inl - 2 * dither - rj_line
+    log(f"timing budget at {corner} (model):")
+    log(f"  deterministic eye width at 0 V (PRBS7): {deterministic.width:.3f} UI")
+    log(f"  PI nonlinearity, worse of the data and edge tables: {inl:.3f} UI")
+    log(f"  bang-bang dither, latency {LATENCY_WORDS} words: 2 x {dither:.3f} UI")
+    log("  clk/clkb and data/edge spacing error: not in the model, which clocks both slicers of a pair "
+        "exactly half a period apart")
+    log(f"  clock and transmitter random jitter at 1e-12 ({parameters.clock_rj_s * 1e12:.1f} and "
+        f"{parameters.tx_rj_s * 1e12:.1f} ps rms, assumed): {rj_line:.3f} UI")
+    log(f"  remaining margin: {remaining:.3f} UI")
+    log(f"statistical eye width at 1e-12: {stat_width:.3f} UI with noise ({noise_text}), residual offsets "
+        f"{', '.join(f'{value * 1e3:+.2f}' for value in data_residuals)} mV and RJ; {jitter_width:.3f} UI with the "
+        f"tracking dither as well; timing margin {timing_margin:.3f} UI after the PI nonlinearity")
+    log(f"voltage margin at the sampling point: {voltage * 1e3:.1f} mV per side at 1e-12, with {noise_text}, "
+        f"{jitter_text}")
+    log(f"error rate estimate at the sampling point: {'below ' if ber <= BER_FLOOR else ''}{ber:.1e}, with "
+        f"{noise_text}, {jitter_text}")
+
+    rows = {
+        "model_lock_ui": int(lock_ui),
+        "model_lock_trials": int(lock_words.size),
+        "model_lock_timeouts": lock_timeouts,
+        "model_cal_timeouts": int(cal_timeouts.sum()),
+        "model_largest_code_step": int(result.largest_step) if result else float("nan"),
+        "model_dither_ui": round(float(dither), 4),
+        "model_pi_inl_ui": round(float(inl), 4),
+        "model_eye_width_ui": round(float(deterministic.width), 4),
+        "model_eye_height_mv": round(float(deterministic.height) * 1e3, 2),
+        "model_stat_eye_width_ui": round(float(stat_width), 4),
+        "model_timing_margin_ui": round(float(timing_margin), 4),
+        "model_voltage_margin_mv": round(float(voltage) * 1e3, 2),
+        "model_ber_estimate": float(f"{ber:.2e}"),
+        "model_sj_tolerance_uipp": float(tolerance),
+    }
+    log(f"model rows at {corner}: {time.process_time() - started:.1f} CPU seconds")
+    evaluation = Evaluation(rows=rows, eye=eye, rates=rates, rates_rj=rates_rj, rates_all=rates_all,
+                            sampling_phase=sampling, corner=corner)
+    _EVALUATIONS.clear()
+    _EVALUATIONS[key] = evaluation
+    return evaluation
+
+
+def model_rows(parameters, seed=1, log=print):
+    """Figures of the model's rows at one corner, keyed by their printed names"""
+    return dict(evaluate(parameters, seed, log).rows)
+
+
+def write_plots(parameters, folder, seed=1, log=print):
+    """Statistical eye and bathtub of one corner as small PNGs; returns their paths"""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    evaluation = evaluate(parameters, seed, log)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = evaluation.corner
+    eye = evaluation.eye
+    paths = []
+
+    # Eye contours of the error rate over phase and threshold
+    levels = np.linspace(-0.3, 0.3, 241)
+    rates = np.clip(eye.map(levels), 1e-300, 1.0)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    image = axes.contourf(eye.phases - eye.peak, levels * 1e3, np.log10(rates).T, levels=np.arange(-16, 1, 1),
+                          cmap="viridis", extend="min")
+    axes.contour(eye.phases - eye.peak, levels * 1e3, np.log10(rates).T, levels=[-12], colors="white",
+                 linewidths=0.8)
+    axes.axvline(evaluation.sampling_phase - eye.peak, color="tab:red", linestyle="--", linewidth=0.8,
+                 label="loop sampling point")
+    figure.colorbar(image, ax=axes, label="log10 error rate")
+    axes.legend(fontsize=7, loc="lower right")
+    axes.set_xlabel("phase from pulse peak (UI)")
+    axes.set_ylabel("slicer threshold (mV)")
+    axes.set_title(f"Statistical eye at {corner}, model, {PLOT_COMMAND}", fontsize=8)
+    figure.tight_layout()
+    path = folder / f"stat_eye_{corner}.png"
+    figure.savefig(path)
+    plt.close(figure)
+    paths.append(path)
+
+    # Bathtub with each timing spread added in turn
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    phases = eye.phases - eye.peak
+    for values, label in ((evaluation.rates, "noise and offset"), (evaluation.rates_rj, "with RJ"),
+                          (evaluation.rates_all, "with RJ and dither")):
+        axes.semilogy(phases, np.clip(values, 1e-30, 1.0), linewidth=0.9, label=label)
+    axes.axhline(stateye.TARGET_BER, color="black", linewidth=0.6)
+    axes.axvline(evaluation.sampling_phase - eye.peak, color="tab:red", linestyle="--", linewidth=0.8)
+    axes.set_ylim(1e-30, 1)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_xlabel("phase from pulse peak (UI)")
+    axes.set_ylabel("error rate estimate")
+    axes.set_title(f"Bathtub at {corner}, model, {PLOT_COMMAND}", fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    path = folder / f"bathtub_{corner}.png"
+    figure.savefig(path)
+    plt.close(figure)
+    paths.append(path)
+    log("plots: " + ", ".join(str(path) for path in paths))
+    return paths

@@ -1,0 +1,169 @@
+"""Lock, tracking and jitter trials on the model"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from rowlock import loop, model
+from rowlock.loop import CODES, EDGE_OFFSET, FRACTION_BITS, GAINS, LOCK_TIMEOUT, LOCK_WORDS, WORD_BITS
+
+UI = model.UI
+ACQUIRE, TRACK, DONE = 0, 1, 2
+SLICER_OF_SLOT = np.tile([0, 1], WORD_BITS // 2)
+
+
+class BatchLane:
+    """Many copies of the model lane, each with its own clock, stepped a 16-bit word at a time
+
+    Every copy receives PRBS7 that has run for ever, so the slicer input is
+    the periodic steady state, tails included, looked up at each instant on
+    a 1/1000 UI grid. Each copy has its own start phase, frequency offset,
+    sinusoidal jitter, trims, noise and random jitter.
+    """
+
+    def __init__(self, parameters, trials, rng, ppm=0.0, start_phase_ui=0.0):
+        link = parameters.link()
+        _, self.wave = link.periodic_input(2.0 * model.PRBS7 - 1, parameters.slicer("d0").window())
+        self.points_per_ui = model.NEAR_POINTS_PER_UI
+        self.trials = trials
+        self.rng = rng
+        self.data_table = np.asarray(parameters.pi_data_table_s) / UI
+        self.edge_table = np.asarray(parameters.pi_edge_table_s) / UI
+        self.base = (parameters.clock_start_s + parameters.sampling_delay_s - parameters.launch_s) / UI
+        self.rate = 1 + np.broadcast_to(np.asarray(ppm, dtype=float), (trials,)) * 1e-6
+        self.start = np.broadcast_to(np.asarray(start_phase_ui, dtype=float), (trials,)).copy()
+        self.offsets = np.array([parameters.offsets_v[name] for name in model.SLICERS])
+        self.lsb = parameters.trim_lsb_v
+        self.noise = parameters.noise_rms()
+        self.jitter = parameters.jitter_rms() / UI
+        self.slot = np.zeros(trials, dtype=np.int64)
+        self.sj_amplitude = np.zeros(trials)
+        self.sj_frequency = 0.0
+        self.sj_phase = np.zeros(trials)
+
+    def word(self, rows, codes, trims):
+        """Data and edge bits of the next 16-bit word of the given copies
+
+        codes are unwrapped data PI codes, one per row, and the edge code is
+        16 above each. trims has a row of four codes (d0, d1, e0, e1) per
+        row. Returns both words, oldest bit first, and the data sampling
+        instant of each row's first slot in UI after the launch.
+        """
+        code = codes % CODES
+        clock = self.base + self.data_table[code] + (codes // CODES) * 2.0
+        spacing = np.mod(self.edge_table[(code + EDGE_OFFSET) % CODES] - self.data_table[code], 2.0)
+        slots = self.slot[rows, None] + np.arange(WORD_BITS)
+        instants = clock[:, None] + (slots + self.start[rows, None]) * self.rate[rows, None]
+        if np.any(self.sj_amplitude[rows]):
+            angle = 2 * np.pi * self.sj_frequency * slots * UI + self.sj_phase[rows, None]
+            instants = instants + self.sj_amplitude[rows, None] / 2 * np.sin(angle)
+        self.slot[rows] += WORD_BITS
+
+        # Decide at the data and edge instants with random jitter and noise
+        count = len(rows)
+        times = np.concatenate([instants, instants + spacing[:, None]], axis=1)
+        times = times + self.rng.standard_normal((count, 2 * WORD_BITS)) * self.jitter
+        index = np.rint(times * self.points_per_ui).astype(np.int64) % self.wave.size
+        thresholds = self.offsets[None, :] + trims * self.lsb
+        slicer = np.concatenate([SLICER_OF_SLOT, SLICER_OF_SLOT + 2])
+        levels = self.wave[index] + thresholds[:, slicer] + self.rng.standard_normal((count, 2 * WORD_BITS)) * self.noise
+        decisions = (levels > 0).astype(np.int8)
+        return decisions[:, :WORD_BITS], decisions[:, WORD_BITS:], instants[:, 0]
+
+
+@dataclass
+class TrialResult:
+    lock_words: np.ndarray      # words from the start of acquisition to lock, LOCK_TIMEOUT for a time-out
+    timed_out: np.ndarray
+    phases: np.ndarray          # data sampling instant of each recorded tracking word, UI after the launch
+    track_errors: np.ndarray    # checker errors over the recorded tracking words
+    largest_step: int           # largest change of the data code in one word, in codes
+    words: int                  # words stepped by the slowest trial
+
+
+def run(lane, trims, latency_words=3, track_words=256, settle_words=64, sj_after_lock=False):
+    """Acquire and track on every copy of a BatchLane, all stepping together
+
+    Each copy starts at phase 0 with the integral at zero, acquires until the
+    checker has seen LOCK_WORDS clean words with transitions (or
+    LOCK_TIMEOUT words pass), then tracks for settle_words and records
+    track_words more. With sj_after_lock the lane's sinusoidal jitter starts
+    at each copy's lock.
+    """
+    trials = lane.trials
+    sj_amplitude = lane.sj_amplitude.copy()
+    if sj_after_lock:
+        lane.sj_amplitude[:] = 0.0
+    pending = np.zeros((trials, latency_words), dtype=np.int64)
+    unwrapped = np.zeros(trials, dtype=np.int64)
+    integ = np.zeros(trials, dtype=np.int64)
+    mode = np.full(trials, ACQUIRE)
+    good = np.zeros(trials, dtype=np.int64)
+    lock_words = np.full(trials, LOCK_TIMEOUT)
+    tracked = np.zeros(trials, dtype=np.int64)
+    phases = np.full((trials, track_words), np.nan)
+    track_errors = np.zeros(trials, dtype=np.int64)
+    largest = 0
+
+    # Take one word before acquisition for the detector's and the checker's history
+    every = np.arange(trials)
+    data, edges, _ = lane.word(every, pending[:, 0] >> FRACTION_BITS, trims)
+    history, last_data, last_edge = data[:, -7:], data[:, -1], edges[:, -1]
+
+    words = 0
+    while True:
+        rows = np.flatnonzero(mode != DONE)
+        if rows.size == 0:
+            break
+        codes = pending[rows, 0] >> FRACTION_BITS
+        data, edges, instants = lane.word(rows, codes, trims[rows])
+        votes = loop.word_votes(data, edges, last_data[rows], last_edge[rows])
+        errors, moving = loop.prbs_errors(history[rows], data)
+        history[rows], last_data[rows], last_edge[rows] = data[:, -7:], data[:, -1], edges[:, -1]
+
+        # Record tracking words after the settling words
+        tracking = mode[rows] == TRACK
+        tracked[rows[tracking]] += 1
+        column = tracked[rows] - settle_words - 1
+        recorded = tracking & (column >= 0)
+        phases[rows[recorded], column[recorded]] = instants[recorded]
+        track_errors[rows[recorded]] += errors[recorded]
+
+        # Step the loop with the gains of each copy's mode
+        proportional = np.where(tracking, GAINS["track"][0], GAINS["acquire"][0])
+        integral = np.where(tracking, GAINS["track"][1], GAINS["acquire"][1])
+        unwrapped[rows], integ[rows] = loop.loop_update(unwrapped[rows], integ[rows], votes, (proportional, integral))
+        pending[rows] = np.concatenate([pending[rows, 1:], unwrapped[rows, None]], axis=1)
+        step = np.abs((pending[rows, 0] >> FRACTION_BITS) - codes)
+        largest = max(largest, int(step.max()))
+        words += 1
+
+        # End acquisition on clean words with transitions, or on the time-out
+        acquiring = rows[~tracking]
+        good[acquiring] = np.where((errors[~tracking] == 0) & moving[~tracking], good[acquiring] + 1, 0)
+        locked = acquiring[good[acquiring] >= LOCK_WORDS]
+        lock_words[locked] = words
+        mode[locked] = TRACK
+        if sj_after_lock:
+            lane.sj_amplitude[locked] = sj_amplitude[locked]
+        if words >= LOCK_TIMEOUT:
+            mode[acquiring[good[acquiring] < LOCK_WORDS]] = DONE
+        mode[rows[tracked[rows] >= settle_words + track_words]] = DONE
+
+    return TrialResult(lock_words=lock_words, timed_out=lock_words >= LOCK_TIMEOUT, phases=phases,
+                       track_errors=track_errors, largest_step=largest, words=words)
+
+
+def dither(phases):
+    """Deviation of each recorded sampling instant from its own trial's mean, in UI
+
+    Instants are taken modulo one UI about a circular mean, so a trial that
+    slips whole UIs under a frequency offset still gives its dither alone.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 2 or not np.any(np.isfinite(phases)):
+        raise ValueError("no recorded tracking words")
+    angle = np.exp(2j * np.pi * phases)
+    mean = np.angle(np.nanmean(angle, axis=1)) / (2 * np.pi)
+    deviation = np.mod(phases - mean[:, None] + 0.5, 1.0) - 0.5
+    return deviation[np.isfinite(deviation)], np.mod(mean, 1.0)

@@ -1,0 +1,96 @@
+// Second-order loop and PI code flops
+
+module rowlock_loop (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               acquire,
+    input  logic               track,
+    input  logic               up,
+    input  logic               down,
+    output logic        [15:0] phase,
+    output logic signed [12:0] integ,
+    output logic        [5:0]  pid,
+    output logic        [5:0]  pie
+);
+
+    // Gains in 2^-10 code
+    localparam logic signed [13:0] ACQUIRE_KP = 14'sd2048;
+    localparam logic signed [13:0] ACQUIRE_KI = 14'sd32;
+    localparam logic signed [13:0] TRACK_KP   = 14'sd512;
+    localparam logic signed [13:0] TRACK_KI   = 14'sd4;
+    localparam logic signed [13:0] LIMIT      = 14'sd2048;
+
+    logic               acquiring;
+    logic               tracking;
+    logic signed [13:0] kp;
+    logic signed [13:0] ki;
+    (* keep *) logic [34:0] rise;
+    (* keep *) logic [34:0] hold;
+    (* keep *) logic [34:0] fall;
+    logic        [34:0] chosen;
+    logic        [15:0] phase_next;
+    logic signed [12:0] integ_next;
+    logic        [5:0]  pie_next;
+    logic               running;
+
+    function automatic logic signed [13:0] clamp(input logic signed [13:0] value);
+        if (value > LIMIT)
+            return LIMIT;
+        else if (value < -LIMIT)
+            return -LIMIT;
+        else
+            return value;
+    endfunction
+
+    // One word of the loop for a given vote, as {edge code, phase, integral}
+    function automatic logic [34:0] update(input logic [15:0] phase_now, input logic signed [12:0] integ_now,
+                                           input logic signed [13:0] kp_now, input logic signed [13:0] ki_now,
+                                           input logic signed [1:0] vote);
+        logic signed [13:0] integ_sum;
+        logic signed [13:0] delta;
+        logic        [15:0] phase_sum;
+        integ_sum = clamp(14'(integ_now) + 14'(vote) * ki_now);
+        delta     = clamp(14'(vote) * kp_now + integ_sum);
+        phase_sum = phase_now + 16'(delta);
+        return {phase_sum[15:10] + 6'd16, phase_sum, 13'(integ_sum)};
+    endfunction
+
+    // Work out all three outcomes from the falling-edge flops, a whole word
+    // ahead, so that the vote, which settles in the half word before the
+    // falling edge, only selects one. The keep attributes and the AND-OR
+    // select stop synthesis from sharing one adder among the outcomes or
+    // moving adder stages behind the select.
+    assign kp   = tracking ? TRACK_KP : ACQUIRE_KP;
+    assign ki   = tracking ? TRACK_KI : ACQUIRE_KI;
+    assign rise = update(phase, integ, kp, ki, 2'sd1);
+    assign hold = update(phase, integ, kp, ki, 2'sd0);
+    assign fall = update(phase, integ, kp, ki, -2'sd1);
+
+    assign chosen = (rise & {35{up}}) | (fall & {35{down}}) | (hold & {35{!up && !down}});
+
+    // Block the votes and hold the integral at zero outside acquire and track
+    assign running    = acquiring || tracking;
+    assign phase_next = running ? chosen[28:13] : phase;
+    assign integ_next = running ? chosen[12:0] : '0;
+    assign pie_next   = running ? chosen[34:29] : pie;
+
+    // Update the loop and launch the codes on the falling edge
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            acquiring <= 1'b0;
+            tracking  <= 1'b0;
+            phase     <= '0;
+            integ     <= '0;
+            pid       <= 6'd0;
+            pie       <= 6'd16;
+        end else begin
+            acquiring <= acquire;
+            tracking  <= track;
+            phase     <= phase_next;
+            integ     <= integ_next;
+            pid       <= phase_next[15:10];
+            pie       <= pie_next;
+        end
+    end
+
+endmodule

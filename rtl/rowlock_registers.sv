@@ -1,0 +1,92 @@
+// Register block
+
+// Address  Name       Access         Bits
+// 0x0      control    read/write     [0] enable, [1] data_present, [2] idle (reserved, reads 0)
+// 0x1      status     read           [2:0] state, [3] cal_done, [4] cal_timeout, [5] data_timeout,
+//                                    [6] lock_timeout, [7] locked, [8] idle_ready (reserved, reads 0),
+//                                    [12:9] trim at an end of its range (d0, d1, e0, e1)
+// 0x2      trims      read           [3:0] d0, [7:4] d1, [11:8] e0, [15:12] e1, two's complement
+// 0x3      codes      read           [5:0] pid, [13:8] pie
+// 0x4      frequency  read           loop integral in 2^-10 code a word, two's complement (0 outside
+//                                    acquire and track)
+// 0x5      phase      read           phase accumulator, 6.10 fixed point
+// 0x6      errors     read, clear    PRBS7 checker errors while tracking, saturating (one line error counts 3)
+//
+// State codes: 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track,
+// 5 reserved for idle, 7 failed. Any write to errors clears it. Unlisted bits
+// and addresses read 0.
+
+module rowlock_registers (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic        [3:0]  reg_addr,
+    input  logic        [15:0] reg_wdata,
+    input  logic               reg_we,
+    output logic        [15:0] reg_rdata,
+    output logic               enable,
+    output logic               data_present,
+    output logic               clear_errors,
+    input  logic        [2:0]  state,
+    input  logic               cal_done,
+    input  logic               cal_timeout,
+    input  logic               data_timeout,
+    input  logic               lock_timeout,
+    input  logic               locked,
+    input  logic        [3:0]  trim_end,
+    input  logic        [3:0]  trim_d0,
+    input  logic        [3:0]  trim_d1,
+    input  logic        [3:0]  trim_e0,
+    input  logic        [3:0]  trim_e1,
+    input  logic        [5:0]  pid,
+    input  logic        [5:0]  pie,
+    input  logic signed [12:0] integ,
+    input  logic        [15:0] phase,
+    input  logic        [15:0] error_count
+);
+
+    localparam logic [3:0] CONTROL   = 4'h0;
+    localparam logic [3:0] STATUS    = 4'h1;
+    localparam logic [3:0] TRIMS     = 4'h2;
+    localparam logic [3:0] CODES     = 4'h3;
+    localparam logic [3:0] FREQUENCY = 4'h4;
+    localparam logic [3:0] PHASE     = 4'h5;
+    localparam logic [3:0] ERRORS    = 4'h6;
+
+    logic [15:0] read_value;
+
+    // Write the control bits
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable       <= 1'b0;
+            data_present <= 1'b0;
+        end else if (reg_we && reg_addr == CONTROL) begin
+            enable       <= reg_wdata[0];
+            data_present <= reg_wdata[1];
+        end
+    end
+
+    assign clear_errors = reg_we && reg_addr == ERRORS;
+
+    // Select and register the read value
+    always_comb begin
+        case (reg_addr)
+            CONTROL:   read_value = {14'd0, data_present, enable};
+            STATUS:    read_value = {3'd0, trim_end, 1'b0, locked, lock_timeout, data_timeout,
+                                     cal_timeout, cal_done, state};
+            TRIMS:     read_value = {trim_e1, trim_e0, trim_d1, trim_d0};
+            CODES:     read_value = {2'd0, pie, 2'd0, pid};
+            FREQUENCY: read_value = 16'(integ);
+            PHASE:     read_value = phase;
+            ERRORS:    read_value = error_count;
+            default:   read_value = '0;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reg_rdata <= '0;
+        else
+            reg_rdata <= read_value;
+    end
+
+endmodule

@@ -1,0 +1,109 @@
+"""Model row tests"""
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from rowlock import loop, model, rows
+
+EXPECTED_ROWS = {
+    "model_lock_ui", "model_lock_trials", "model_lock_timeouts", "model_cal_timeouts", "model_largest_code_step",
+    "model_dither_ui", "model_pi_inl_ui", "model_eye_width_ui", "model_eye_height_mv", "model_stat_eye_width_ui",
+    "model_timing_margin_ui", "model_voltage_margin_mv", "model_ber_estimate", "model_sj_tolerance_uipp",
+}
+
+
+@pytest.fixture(scope="module")
+def nominal_rows():
+    lines = []
+    figures = rows.model_rows(model.LaneParameters.nominal(), seed=1, log=lines.append)
+    print("\n".join(lines))
+    return figures, lines
+
+
+def test_worst_lock_is_the_longest_in_either_order():
+    assert rows.worst_lock([32, 40, 35]) == 640
+    assert rows.worst_lock([40, 32, 35][::-1]) == 640
+    assert rows.worst_lock([loop.LOCK_TIMEOUT, 32]) == 65536
+    with pytest.raises(ValueError):
+        rows.worst_lock([])
+
+
+def test_worst_side_takes_the_larger_extent_in_either_order():
+    assert rows.worst_side([-0.1, 0.05]) == pytest.approx(0.1)
+    assert rows.worst_side([0.05, -0.1]) == pytest.approx(0.1)
+    assert rows.worst_side([0.12, -0.1]) == pytest.approx(0.12)
+    for garbled in ([], [np.nan, 0.1]):
+        with pytest.raises(ValueError):
+            rows.worst_side(garbled)
+
+
+def test_worst_residuals_keep_their_sign_in_either_order():
+    offsets = [10e-3, -3e-3]
+    first = rows.worst_residuals(offsets, [[-1, 0], [-2, 1]], 10e-3)
+    second = rows.worst_residuals(offsets, [[-2, 1], [-1, 0]], 10e-3)
+    assert first == pytest.approx([-10e-3, 7e-3])
+    assert second == pytest.approx([-10e-3, 7e-3])
+
+
+def test_sj_tolerance_stops_at_the_first_failure():
+    grid = [0.1, 0.2, 0.3]
+    assert rows.sj_tolerance(grid, [True, True, False]) == pytest.approx(0.2)
+    assert rows.sj_tolerance(grid, [True, False, True]) == pytest.approx(0.1)
+    assert rows.sj_tolerance(grid, [False, True, True]) == 0.0
+    assert rows.sj_tolerance(grid, [True, True, True]) == pytest.approx(0.3)
+    for amplitudes, passed in (([0.2, 0.1], [True, True]), ([0.1], [True, True]), ([], [])):
+        with pytest.raises(ValueError):
+            rows.sj_tolerance(amplitudes, passed)
+
+
+def test_nominal_rows_are_all_there_and_sound(nominal_rows):
+    figures, lines = nominal_rows
+    assert set(figures) == EXPECTED_ROWS
+    assert figures["model_lock_trials"] == 2000
+    assert figures["model_lock_ui"] % 16 == 0
+    assert 32 * 16 <= figures["model_lock_ui"] < 2000
+    assert figures["model_lock_timeouts"] == 0 and figures["model_cal_timeouts"] == 0
+    assert figures["model_largest_code_step"] == 2
+    assert figures["model_pi_inl_ui"] == pytest.approx(0.0, abs=1e-6)
+    assert 0.85 < figures["model_eye_width_ui"] < 1.0
+    assert figures["model_timing_margin_ui"] < figures["model_stat_eye_width_ui"] < figures["model_eye_width_ui"]
+    assert 0.03 < figures["model_dither_ui"] < 0.15
+    assert 60 < figures["model_voltage_margin_mv"] < figures["model_eye_height_mv"] / 2
+    assert figures["model_ber_estimate"] <= 1e-12
+    assert 0.05 <= figures["model_sj_tolerance_uipp"] <= 1.0
+
+
+def test_rows_print_their_assumptions(nominal_rows):
+    _, lines = nominal_rows
+    text = "\n".join(lines)
+    assert "lock trials: 2000 at +-100 ppm" in text
+    assert "error rate estimate" in text and "(assumed)" in text
+    assert "remaining margin" in text and "left per side" in text
+
+
+def test_plots_name_the_corner_and_come_from_the_cached_run(nominal_rows, tmp_path):
+    lines = []
+    paths = rows.write_plots(model.LaneParameters.nominal(), tmp_path, log=lines.append)
+    assert [path.name for path in paths] == ["stat_eye_nominal.png", "bathtub_nominal.png"]
+    assert all(path.stat().st_size > 5000 for path in paths)
+    assert not any("lock trials" in line for line in lines)
+
+
+def test_rows_need_parameters():
+    with pytest.raises(model.ModelError):
+        rows.model_rows(None)
+
+
+def test_slicer_beyond_the_trim_counts_every_trial_at_the_time_out():
+    print("d0 offset beyond -7.5 LSB: every calibration times out")
+    parameters = dataclasses.replace(model.LaneParameters.nominal(), corner="beyond",
+                                     offsets_v={"d0": -0.09, "d1": 0.0, "e0": 0.0, "e1": 0.0})
+    lines = []
+    figures = rows.model_rows(parameters, log=lines.append)
+    assert figures["model_cal_timeouts"] == 2000
+    assert figures["model_lock_ui"] == loop.LOCK_TIMEOUT * 16
+    assert figures["model_sj_tolerance_uipp"] == 0.0
+    assert np.isnan(figures["model_timing_margin_ui"]) and np.isnan(figures["model_ber_estimate"])
+    assert any("no trial locked" in line for line in lines)
