@@ -39,7 +39,7 @@ logic: setup
 
 # Map the logic to the kit's cells
 synth: setup
-	$(PYTHON) -m rowlock.rtl synth
+	yosys -q -c rtl/synth.tcl
 
 # Refresh the committed plots from the last runs under build/
 plots: setup
@@ -53,7 +53,7 @@ signoff: setup
 	signoff run signoff/rowlock.toml
 
 # The README's test command
-test: build pytest signoff
+test: build synth pytest signoff
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has a failing case, its severity, the fix carried into the design, and the test or run that covers it. A second set of cases (S1 to S5) was found later by reading the plan and the specification. Status says what exists in this tree now.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has a failing case, its severity, the fix carried into the design, and the test or run that covers it. A second set of cases (S1 to S5) was found later by reading the plan and the specification, and a third (R1 to R5) by reading the revised plan after the first lane. Status says what exists in this tree now.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +109,33 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Quiet means both far-end outputs driven to the 0.50 V common mode with zero differential until cal falls.
      - The lane's offset run and ``rowlock.tx.quiet`` drive exactly that.
      - done
+   * - R1
+     - With a proportional step of 2 codes and a positive integral, acquisition carries into 3-code steps (11.7 ps), outside the glitch row, and one clk_word period falls to 1,988 ps.
+     - high
+     - The code change is clamped to 2 codes a word in acquire and track, in the RTL and in the model's ClockRecovery alike. The flow times clk_word at 1,984 ps.
+     - Every case of the logic bench checks that no word changes the code by more than 2 and prints the largest step. ``tests/test_loop.py`` pins the clamp at exactly 2,048 LSB. The flow is not built.
+     - partly done
+   * - R2
+     - Two PI tables and the glitch run cost about 24 CPU-minutes a corner, and faults rerun their benches at every corner, so the CI budget cannot close.
+     - high
+     - Faults enter the budget at their bench's cost. The blocks bench holds 10 CPU-minutes with a PI of about half today's devices.
+     - The blocks bench prints cpu_minutes, the lane prints cpu_seconds_per_bit and ``.ci/run`` prints its CPU minutes. The smaller PI is not built.
+     - open
+   * - R3
+     - A PI leg enabled one code late moves no binding row, so it cannot serve as the fault that moves a model row.
+     - medium
+     - The model-row fault is chosen from the margin of a binding model row and shown on the model before it is planted.
+     - Not built. No fault is planted yet.
+     - pending (faults)
+   * - R4
+     - The lane's data code, a mean of codes that straddle 63 and 0, lands half a UI off.
+     - medium
+     - The mean is taken on the unwrapped phase accumulator and wrapped afterwards.
+     - ``tests/test_lane.py`` holds codes that straddle the wrap in both orders and with unequal splits.
+     - done
+   * - R5
+     - The lane's cost cuts came after the step that needs the most lane runs, and the idle state would leave the study tables stale.
+     - medium
+     - Logic and model first, then the PI, the lane's cost and both studies, which are run again after the idle state.
+     - The study tables will name the commit that made them. No study is run yet.
+     - open

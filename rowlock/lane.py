@@ -1,6 +1,8 @@
 """Lane bench"""
 
 import argparse
+import dataclasses
+import json
 import os
 import re
 import time
@@ -15,9 +17,11 @@ LEAF_CELLS = ["rx_term", "bias", "ctle", "slicer", "pi", "clkbuf", "clkdiv", "de
 TOP = spice.ROOT / "circuits" / "top" / "rowlock_lane.spice"
 LADDER = spice.ROOT / "channel" / "stripline_ladder.spice"
 LOAD_FLOP = "DFFHQNx1_ASAP7_75t_R"
+CLOCK_NODES = ("ck0", "ck90", "ck180", "ck270")
 
 UI = 125e-12
 BIT_RATE = 1 / UI
+CLOCK_FREQUENCY = BIT_RATE / 2
 SLICERS = ("d0", "d1", "e0", "e1")
 TRIM_CODES = list(range(-8, 8))
 
@@ -35,6 +39,7 @@ TIME_STEPS = ("2p", "1.5p")
 CLOCK_START = 100e-12
 TX_START = 100e-12
 OFFSET_SETTLE = 2.5e-9
+OFFSET_CODES = {"data": 0, "edge": 16}
 OFFSET_HOLD = 0.5e-9
 PRBS_BITS = 168
 PRBS_SKIP = 3e-9
@@ -179,15 +184,20 @@ print v(nbias)
     return nbias
 
 
-def run_deck(context, name, body):
+def run_deck(context, name, body, stop=None):
     """Run a lane deck, once more at the finer step when the simulator stalls
 
-    The stalled run keeps its own folder and log.
+    The stalled run keeps its own folder and log. With stop given, the
+    simulated time is printed as the run goes.
     """
+    def progress(now):
+        log(f"{name}: {now * 1e9:.2f} of {stop * 1e9:.2f} ns simulated")
+
     for index, step in enumerate(TIME_STEPS):
         folder_name = name if index == 0 else f"{name}_{step}"
         try:
-            return spice.run(context, folder_name, body.replace("{TIME_STEP}", step))
+            return spice.run(context, folder_name, body.replace("{TIME_STEP}", step),
+                             progress=progress if stop else None)
         except spice.SpiceError as error:
             if "timestep too small" not in str(error) or step == TIME_STEPS[-1]:
                 raise
@@ -275,33 +285,42 @@ def sample_decisions(time_axis, clock, decision, vdd):
 
 
 def offset_run(context, netlist_text, nbias):
-    """Trim codes that calibration would keep, found on the lane's own mismatch sample
+    """Trim code at which each slicer of the lane's own mismatch sample turns to ones
 
     The far end is quiet at its common mode, cal shorts the CTLE inputs and
     holds the half-LSB step on, and every slicer steps its code upward from
-    -8. The first code that decides ones leaves at most half an LSB with the
-    half step off.
+    -8, as calibration does.
     """
     schedule = [(OFFSET_SETTLE + index * OFFSET_HOLD, code) for index, code in enumerate(TRIM_CODES)][1:]
     trims = {slicer: (TRIM_CODES[0], schedule) for slicer in SLICERS}
     stop = OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD
     probes = ["v(xlane.clk_d)", "v(xlane.clk_db)", "v(xlane.clk_e)", "v(xlane.clk_eb)",
-              "v(xlane.d0p)", "v(xlane.d1p)", "v(xlane.e0p)", "v(xlane.e1p)"]
-    body = deck(netlist_text, tx.quiet(), "{vdd}", trims, 0, 16, stop, probes, "offset.dat", nbias)
+              "v(xlane.d0p)", "v(xlane.d1p)", "v(xlane.e0p)", "v(xlane.e1p)", "v(ck0)"]
+    body = deck(netlist_text, tx.quiet(), "{vdd}", trims, OFFSET_CODES["data"], OFFSET_CODES["edge"], stop, probes,
+                "offset.dat", nbias)
     log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns")
-    values, folder = run_deck(context, "lane_offset", body)
+    values, folder = run_deck(context, "lane_offset", body, stop)
     draws = read_mismatch(run_log(folder).read_text())
     time_axis, waves = spice.read_wrdata(folder / "offset.dat", probes)
     clocks = {"d0": "v(xlane.clk_d)", "d1": "v(xlane.clk_db)", "e0": "v(xlane.clk_e)", "e1": "v(xlane.clk_eb)"}
     found = {}
     for slicer in SLICERS:
         edges, ones = sample_decisions(time_axis, waves[clocks[slicer]], waves[f"v(xlane.{slicer}p)"], context.vdd)
-        found[slicer] = calibration_code(edges, ones)
-    return found, draws
+        found[slicer] = crossing_code(edges, ones)
+
+    # time both slicer clocks from the ck0 pin under the lane's own loads and mismatch
+    clock_timing = {"ck0_s": float(measure.crossings(time_axis, waves["v(ck0)"], context.vdd / 2, "rise")[0])}
+    for which, clock in (("data", "v(xlane.clk_d)"), ("edge", "v(xlane.clk_e)")):
+        clock_timing[which] = measure.edge_lag(time_axis, waves["v(ck0)"], waves[clock], context.vdd / 2,
+                                               2 * UI, OFFSET_SETTLE)
+    return found, draws, clock_timing
 
 
-def calibration_code(edge_times, ones):
-    """First code, stepping upward, whose settled decisions are all ones"""
+def crossing_code(edge_times, ones):
+    """First code, stepping upward, whose settled decisions are all ones
+
+    A slicer that never turns to ones up to +7 gives 8, one code past the range.
+    """
     for index, code in enumerate(TRIM_CODES):
         start = OFFSET_SETTLE + index * OFFSET_HOLD
         stop = OFFSET_SETTLE + (index + 1) * OFFSET_HOLD
@@ -310,10 +329,51 @@ def calibration_code(edge_times, ones):
         if not np.any(window):
             raise LaneError(f"no decisions at trim code {code}")
         if np.all(ones[window]):
-            if code == TRIM_CODES[0]:
-                raise LaneError("offset beyond the trim range: ones already at code -8")
             return code
-    raise LaneError("offset beyond the trim range: no ones up to code +7")
+    return TRIM_CODES[-1] + 1
+
+
+def offsets_from_crossings(crossings, lsb):
+    """Input-referred offsets that put each slicer's crossing where the lane found it
+
+    With the half step on, a slicer that turns to ones at code c has its
+    offset between -(c + 1/2) and -(c - 1/2) LSB, and the middle, -c LSB, is
+    given to the model. Codes -8 and 8 stand for offsets at or beyond the ends.
+    """
+    if not lsb > 0:
+        raise LaneError(f"trim LSB {lsb} is not positive")
+    offsets = {}
+    for slicer in SLICERS:
+        code = crossings[slicer]
+        if not TRIM_CODES[0] <= code <= TRIM_CODES[-1] + 1:
+            raise LaneError(f"crossing code {code} of {slicer} lies outside -8 to 8")
+        offsets[slicer] = -code * lsb
+    return offsets
+
+
+PHASE_STEPS = 1 << 16
+CODE_STEPS = 1 << 10
+PI_CODES = 64
+TRACKING_WORDS = 64
+
+
+def tracking_code(phases):
+    """Mean data code of the last tracking words, taken on the unwrapped accumulator
+
+    A mean of wrapped codes that straddle 63 and 0 lands half a UI away, so
+    the 6.10 accumulator is unwrapped first, each word's code is its integer
+    part, and only the rounded mean is wrapped.
+    """
+    values = np.asarray(phases, dtype=float)
+    if values.size < TRACKING_WORDS:
+        raise LaneError(f"{values.size} tracking words, fewer than the {TRACKING_WORDS} the code is taken over")
+    if not np.all(np.isfinite(values)) or np.any(values < 0) or np.any(values >= PHASE_STEPS):
+        raise LaneError("the phase accumulator holds values outside 0 to 65535")
+    if np.any(values != np.round(values)):
+        raise LaneError("the phase accumulator holds fractions")
+    unwrapped = np.unwrap(values[-TRACKING_WORDS:], period=PHASE_STEPS)
+    codes = np.floor(unwrapped / CODE_STEPS)
+    return int(np.round(np.mean(codes))) % PI_CODES
 
 
 def prbs_run(context, netlist_text, trims, pid, pie, bits, nbias):
@@ -321,11 +381,12 @@ def prbs_run(context, netlist_text, trims, pid, pie, bits, nbias):
     stop = TX_START + len(bits) * UI
     dword = [f"v(dword{bit})" for bit in range(8)]
     eword = [f"v(eword{bit})" for bit in range(8)]
-    probes = ["v(xlane.ctp)", "v(xlane.ctn)", "v(xlane.clk_d)", "v(ck0)", "v(clk_1g)", "i(vdd)"] + dword + eword
+    clocks = [f"v({node})" for node in CLOCK_NODES] + [f"i(v{node})" for node in CLOCK_NODES]
+    probes = ["v(xlane.ctp)", "v(xlane.ctn)", "v(xlane.clk_d)", "v(clk_1g)", "i(vdd)"] + clocks + dword + eword
     body = deck(netlist_text, tx.transmitter(bits, t0=TX_START), 0, trims, pid, pie, stop, probes, "prbs.dat",
                 nbias)
     log(f"PRBS run: {len(bits)} bits, pid {pid}, pie {pie}, {stop * 1e9:.1f} ns")
-    values, folder = run_deck(context, "lane_prbs", body)
+    values, folder = run_deck(context, "lane_prbs", body, stop)
     draws = read_mismatch(run_log(folder).read_text())
     time_axis, waves = spice.read_wrdata(folder / "prbs.dat", probes)
     return time_axis, waves, draws, folder
@@ -349,18 +410,25 @@ def lane_figures(context, time_axis, waves, bits):
     delay = model.align_delay(time_axis, diff, bits, TX_START)
     eye = measure.eye(time_axis, diff, UI, bits=bits, delay=TX_START + delay, t_start=PRBS_SKIP)
     energy = measure.energy_per_bit(time_axis, waves["i(vdd)"], vdd, BIT_RATE, PRBS_SKIP, time_axis[-1])
+
+    # take whole clock periods, so that the pins' stored charge cancels
+    periods = np.floor((time_axis[-1] - PRBS_SKIP) * CLOCK_FREQUENCY)
+    clock_energy = measure.delivered_energy_per_bit(
+        time_axis, [waves[f"v({node})"] for node in CLOCK_NODES], [waves[f"i(v{node})"] for node in CLOCK_NODES],
+        BIT_RATE, PRBS_SKIP, PRBS_SKIP + periods / CLOCK_FREQUENCY)
     return {
         "errors": errors, "bits": compared, "rotation": rotation,
         "edge_word_errors": edge_errors, "edge_bits_checked": edge_checked,
-        "eye": eye, "delay": delay, "energy": energy,
+        "eye": eye, "delay": delay, "energy": energy, "clock_energy": clock_energy,
     }
 
 
-def model_figures(context):
-    """Block runs at this corner for the first-cut model
+def model_runs(context):
+    """Block runs at this corner for the model that the RTL trains on
 
     The PI table is taken at nominal devices on every fourth code, so the
-    model knows nothing of the lane's own mismatch sample.
+    model knows nothing of the lane's own mismatch sample beyond the four
+    slicer offsets that the offset run gives it.
     """
     from rowlock import ctle as ctle_block
     from rowlock import pi as pi_block
@@ -368,53 +436,156 @@ def model_figures(context):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         ctle_job = pool.submit(ctle_block.Ctle.from_bench, context)
+        noise_job = pool.submit(spice.run_file, context, ctle_block.NOISE_BENCH, expect=["noise_out_uv_rms"])
         pi_job = pool.submit(pi_block.delay_table, context, "data", 0, 3, PI_TABLE_CODES)
-        fitted, ctle_values, _ = ctle_job.result()
+        trim_job = pool.submit(trim_lsb, context, slicer_block)
         sampling = slicer_block.sampling_delay(context)
+        slicer_noise = slicer_block.noise(context)
+        fitted, ctle_values, _ = ctle_job.result()
+        ctle_noise = noise_job.result()[0]["noise_out_uv_rms"] * 1e-6
         table = pi_job.result()
+        trim = trim_job.result()
     delays = model.interpolate_table(PI_TABLE_CODES, np.asarray(table["delay_ps"], dtype=float) * 1e-12)
-    pin_lag = clock_pin_lag(table["folder"], context.vdd, pi_block)
-    sampling_delay = sampling["sampling_delay_ps"] * 1e-12
-    log(f"CTLE fit {fitted!r}; PI code 0 at {delays[0] * 1e12:.1f} ps after the ck0 pin, "
-        f"pin {pin_lag * 1e12:.1f} ps after its source; slicer samples {sampling_delay * 1e12:.1f} ps "
-        f"after its clock pin")
-    return fitted, ctle_values, delays, pin_lag, sampling_delay
+    runs = {
+        "ctle": fitted, "ctle_values": ctle_values, "ctle_noise_v_rms": ctle_noise,
+        "pi_table_s": delays,
+        "sampling_delay_s": sampling["sampling_delay_ps"] * 1e-12, "aperture_s": sampling["aperture_ps"] * 1e-12,
+        "trim_lsb_v": trim, "slicer_noise_v_rms": slicer_noise["slicer_noise_mv"] * 1e-3,
+    }
+    log(f"CTLE fit {fitted!r}, output noise {ctle_noise * 1e3:.3f} mV rms; PI code 0 at "
+        f"{delays[0] * 1e12:.1f} ps after the ck0 pin; "
+        f"slicer samples {runs['sampling_delay_s'] * 1e12:.1f} ps after its clock pin, trim LSB "
+        f"{trim * 1e3:.2f} mV, noise {slicer_noise['slicer_noise_mv']:.2f} mV rms (estimate)")
+    return runs
 
 
-def clock_pin_lag(folder, vdd, pi_block):
-    """Delay of the ck0 pin crossing behind the bench source's own 50% instant"""
-    axis, wave = spice.read_wrdata(Path(folder) / "table.dat", ["ck0", "clk", "clkb", "supply"])
-    pins = measure.crossings(axis, wave["ck0"], vdd / 2, "rise")
-    source = pi_block.START / 2 + pi_block.CLOCK_EDGE / 2
-    if pins.size == 0 or not 0 <= pins[0] - source < pi_block.QUADRANT:
-        raise LaneError("the PI table run shows no ck0 pin edge after its source edge")
-    return float(pins[0] - source)
+def trim_lsb(context, slicer_block):
+    """Trim LSB from the offsets at the two end codes, at nominal devices
+
+    The 4 mV ramp step puts the LSB within 0.3 mV, which is all the model
+    needs, and costs a fifth of the block bench's fine ladder.
+    """
+    ends = slicer_block.offsets(context, "trim_ends", [
+        (slicer_block.static_trims(-8, 0), 0.0, 200.0), (slicer_block.static_trims(7, 0), 0.0, 200.0)],
+        step_mv=4.0)
+    lsb = (ends[0] - ends[1]) / (len(TRIM_CODES) - 1) * 1e-3
+    if not lsb > 0:
+        raise LaneError(f"the trim ends give an LSB of {lsb * 1e3:.2f} mV")
+    return lsb
+
+
+def anchored_table(table, code, lag):
+    """PI table moved so that one code's delay equals a lag measured in the lane
+
+    The lag is known modulo one clock period, so the table moves by the
+    smallest shift that brings that code onto it.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.size != PI_CODES or not np.all(np.isfinite(table)):
+        raise LaneError("the PI table must hold 64 finite delays")
+    period = 2 * UI
+    shift = np.mod(lag - table[code] + period / 2, period) - period / 2
+    return table + shift
+
+
+def lane_parameters(context, runs, offsets, clock_timing):
+    """Model parameters of this corner, with the lane's own slicer offsets and clock timing
+
+    The PI block bench loads its buffer with stand-ins for the slicer clock
+    pins alone, and its devices are nominal, so its table is moved onto the
+    clock delays that the offset run measured at codes 0 and 16 under the
+    lane's whole load (slicers, divider and demultiplexer retiming flops).
+    """
+    fitted = runs["ctle"]
+    data_table = anchored_table(runs["pi_table_s"], OFFSET_CODES["data"], clock_timing["data"])
+    edge_table = anchored_table(runs["pi_table_s"], OFFSET_CODES["edge"], clock_timing["edge"])
+    log(f"PI tables moved onto the lane's clocks: data {(data_table[0] - runs['pi_table_s'][0]) * 1e12:+.2f} ps, "
+        f"edge {(edge_table[0] - runs['pi_table_s'][0]) * 1e12:+.2f} ps")
+    return model.LaneParameters(
+        corner=context.corner,
+        ctle_gain=fitted.gain, ctle_zeros_hz=list(fitted.zeros), ctle_poles_hz=list(fitted.poles),
+        ctle_input_cap_f=runs["ctle_values"]["input_cap_ff"] * 1e-15,
+        ctle_noise_v_rms=runs["ctle_noise_v_rms"],
+        rscale=context.params["rscale"], cscale=context.params["cscale"],
+        trim_lsb_v=runs["trim_lsb_v"], offsets_v=dict(offsets),
+        slicer_noise_v_rms=runs["slicer_noise_v_rms"], aperture_s=runs["aperture_s"],
+        sampling_delay_s=runs["sampling_delay_s"],
+        pi_data_table_s=[float(value) for value in data_table],
+        pi_edge_table_s=[float(value) for value in edge_table],
+        clock_start_s=clock_timing["ck0_s"], launch_s=TX_START)
+
+
+TIMEOUT_FLAGS = ("cal_timeout", "data_timeout", "lock_timeout")
+
+
+def accept_training(result):
+    """Trims and PI codes of an RTL run that ended in tracking with no time-out
+
+    A failed calibration leaves trims at the sweep's end and the PI at its
+    reset code, and such codes can still carry a short PRBS, so any other
+    ending stops the lane.
+    """
+    flags = result["flags"]
+    log(f"RTL ended in {result['state']} after {result['words']} words, flags "
+        + ", ".join(f"{name} {int(value)}" for name, value in flags.items()))
+    log("RTL trims: " + ", ".join(f"{slicer} {result['trims'][slicer]:+d}" for slicer in SLICERS)
+        + f"; last codes pid {result['pid']}, pie {result['pie']}")
+    raised = [name for name in TIMEOUT_FLAGS if flags.get(name)]
+    missing = [name for name in TIMEOUT_FLAGS if name not in flags]
+    if missing:
+        raise LaneError(f"the RTL run reports no {', '.join(missing)} flag")
+    if raised or result["state"] != "track":
+        raise LaneError(f"the RTL did not end in tracking: state {result['state']}, "
+                        f"time-outs {', '.join(raised) or 'none'}")
+    pid = tracking_code(result["phases"])
+    return dict(result["trims"]), pid, (pid + 16) % PI_CODES
+
+
+def train(parameters, folder):
+    """Run the RTL on the model of these parameters and take its codes"""
+    from rowlock import rtl
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "lane_parameters.json"
+    parameters.to_json(path)
+    log(f"RTL training on the model in Icarus, parameters in {path}")
+    result = rtl.train(path, folder / "rtl", seed=LANE_SEED, ppm=0.0, log=log)
+    trims, pid, pie = accept_training(result)
+    log(f"mean data code of the last {TRACKING_WORDS} tracking words {pid}, edge code {pie}")
+    return trims, pid, pie
 
 
 def run_lane(context, netlist_text, started):
     bits = tx.prbs7(PRBS_BITS)
 
-    # find the trims on the lane's own mismatch sample beside the model's block runs
+    # measure the slicer offsets of the lane's own mismatch sample beside the model's block runs
     nbias = bias_point(context)
     log(f"bias operating point: nbias {nbias:.4f} V")
-    log("block runs for the model: CTLE AC, PI table, slicer sampling delay")
+    log("block runs for the model: CTLE AC and noise, PI table, slicer sampling delay, trim LSB and noise")
     with ThreadPoolExecutor(max_workers=1) as pool:
         offset_job = pool.submit(offset_run, context, netlist_text, nbias)
-        fitted, ctle_values, table, pin_lag, sampling_delay = model_figures(context)
-        trims, offset_draws = offset_job.result()
-    log("trim codes kept: " + ", ".join(f"{slicer} {code:+d}" for slicer, code in trims.items()))
-    link = model.Link(ctle=fitted, receiver=model.Receiver(
-        ctle_input=ctle_values["input_cap_ff"] * 1e-15,
-        rscale=context.params["rscale"], cscale=context.params["cscale"]))
+        runs = model_runs(context)
+        crossings, offset_draws, clock_timing = offset_job.result()
+    offsets = offsets_from_crossings(crossings, runs["trim_lsb_v"])
+    log("slicer offsets of the lane: " + ", ".join(
+        f"{slicer} {offsets[slicer] * 1e3:+.1f} mV (turns at code {crossings[slicer]:+d})" for slicer in SLICERS))
+
+    # let the RTL find trims and PI codes on the model
+    parameters = lane_parameters(context, runs, offsets, clock_timing)
+    trims, pid, pie = train(parameters, Path(context.workdir) / "training")
+    link = model.Link(ctle=runs["ctle"], receiver=model.Receiver(
+        ctle_input=parameters.ctle_input_cap_f, rscale=parameters.rscale, cscale=parameters.cscale))
     duration = TX_START + len(bits) * UI
     model_axis, model_diff = link.slicer_input(bits, TX_START, duration)
     model_delay = model.align_delay(model_axis, model_diff, bits, TX_START)
     model_eye = measure.eye(model_axis, model_diff, UI, bits=bits, delay=TX_START + model_delay, t_start=PRBS_SKIP)
-    clock_start = CLOCK_START + pin_lag
-    pid, model_error = model.sampling_code(table, clock_start, sampling_delay, model_eye.centre)
-    pie = (pid + 16) % 64
-    log(f"model: eye width {model_eye.width:.3f} UI, centre {model_eye.centre * 1e12:.1f} ps, "
-        f"PI code {pid} lands {model_error * 1e12:+.1f} ps from it")
+    table = np.asarray(parameters.pi_data_table_s)
+    clock_start = parameters.clock_start_s
+    sampling_delay = parameters.sampling_delay_s
+    log(f"model: eye width {model_eye.width:.3f} UI, centre {model_eye.centre * 1e12:.1f} ps; the RTL's code {pid} "
+        f"samples {model.phase_distance(clock_start + table[pid] + sampling_delay, model_eye.centre):.3f} UI "
+        f"from that centre")
 
     # carry PRBS7 through channel and lane
     time_axis, waves, prbs_draws, folder = prbs_run(context, netlist_text, trims, pid, pie, bits, nbias)
@@ -438,6 +609,7 @@ def run_lane(context, netlist_text, started):
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width:.4f}")
     print(f"energy_pj_per_bit = {figures['energy'] * 1e12:.4f}")
+    print(f"clock_input_pj_per_bit = {figures['clock_energy'] * 1e12:.4f}")
     print(f"edge_word_errors = {figures['edge_word_errors']}")
     print(f"edge_bits_checked = {figures['edge_bits_checked']}")
     print(f"model_eye_width_ui = {model_eye.width:.4f}")
@@ -482,18 +654,47 @@ def write_eye_plot(eye, sampling_instant, path, corner):
     plt.close(figure)
 
 
+def train_case(path, folder):
+    """The lane's training step on the nominal model with a case's fields in place of its own"""
+    case = json.loads(Path(path).read_text())
+    parameters = model.LaneParameters.nominal()
+    unknown = [key for key in case if not hasattr(parameters, key)]
+    if unknown:
+        raise LaneError(f"{path}: unknown model fields {', '.join(unknown)}")
+    log(f"training case {path}: " + ", ".join(f"{key} {value}" for key, value in case.items()))
+    return train(dataclasses.replace(parameters, **case), folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rowlock lane bench at one corner")
-    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("bench", choices=["blocks", "lane", "train"])
     parser.add_argument("--corner", help="corner when run outside signoff")
+    parser.add_argument("--case", help="model fields for the train step alone, as JSON")
+    parser.add_argument("--workdir", help="run folder of the train step")
     args = parser.parse_args(argv)
     started = time.process_time()
+    if args.bench == "train":
+        if not args.case:
+            parser.error("train needs --case")
+        folder = Path(args.workdir or spice.ROOT / "build" / "train" / Path(args.case).stem)
+        try:
+            trims, pid, pie = train_case(args.case, folder)
+        except LaneError as error:
+            log(f"training failed: {error}")
+            raise SystemExit(1)
+        print("trims = " + ", ".join(f"{slicer} {trims[slicer]:+d}" for slicer in SLICERS))
+        print(f"pi_data_code = {pid}")
+        print(f"pi_edge_code = {pie}")
+        raise SystemExit(0)
     context = spice.Context(corner=args.corner, cells=LEAF_CELLS)
     log(f"corner {context.corner}, run folder {context.workdir}")
     netlist_text = context.netlist.read_text()
     counts = check_transistor_netlist(netlist_text)
     check_seed(context.header.read_text())
     log("transistor leaves: " + ", ".join(f"{cell} {count}" for cell, count in counts.items()))
+    if args.bench == "blocks":
+        from rowlock import blocks
+        raise SystemExit(blocks.run(context, started))
     raise SystemExit(run_lane(context, netlist_text, started))
 
 

@@ -331,6 +331,27 @@ def eye(time, diff, ui, bits=None, delay=None, window_ui=0.45, t_start=None):
                phase=phase, traces=traces, levels=levels)
 
 
+def edge_lag(time, reference, clock, level, period, start):
+    """Median delay of each rising clock crossing behind the reference crossing before it, modulo period"""
+    axis = _time(time)
+    span = _number("period", period, positive=True)
+    begin = _number("start", start)
+    references = crossings(axis, reference, level, "rise")
+    edges = crossings(axis, clock, level, "rise")
+    references = references[references >= begin]
+    edges = edges[edges >= begin]
+    if references.size < 2 or edges.size < 2:
+        raise MeasureError("fewer than two rising crossings after the start")
+
+    # Pair each clock edge with the last reference edge at or before it
+    index = np.searchsorted(references, edges, side="right") - 1
+    paired = index >= 0
+    if np.count_nonzero(paired) < 2:
+        raise MeasureError("no clock edge follows a reference edge")
+    lags = np.mod(edges[paired] - references[index[paired]], span)
+    return float(np.median(lags))
+
+
 def _window(axis, t_start, t_stop):
     begin = _number("t_start", t_start)
     end = _number("t_stop", t_stop)

@@ -73,27 +73,38 @@ def decisions_for(crossing_code):
     return np.array(times), np.array(ones)
 
 
-@pytest.mark.parametrize("crossing", [-7, -1, 0, 3, 7])
-def test_calibration_code_is_the_first_code_with_ones(crossing):
+@pytest.mark.parametrize("crossing", [-8, -7, -1, 0, 3, 7])
+def test_crossing_code_is_the_first_code_with_ones(crossing):
     print(f"trim sweep crossing at {crossing}")
     times, ones = decisions_for(crossing)
-    assert lane.calibration_code(times, ones) == crossing
+    assert lane.crossing_code(times, ones) == crossing
 
 
-def test_calibration_out_of_range_fails_both_ways():
-    print("offsets beyond each end of the trim range")
-    times, ones = decisions_for(-8)
-    with pytest.raises(lane.LaneError, match="-8"):
-        lane.calibration_code(times, ones)
+def test_crossing_code_past_the_range_is_eight():
+    print("a slicer that never turns to ones")
     times, ones = decisions_for(8)
-    with pytest.raises(lane.LaneError, match="7"):
-        lane.calibration_code(times, ones)
+    assert lane.crossing_code(times, ones) == 8
 
 
-def test_calibration_without_decisions_fails():
+def test_crossing_code_without_decisions_fails():
     print("a sweep with no decisions")
     with pytest.raises(lane.LaneError):
-        lane.calibration_code(np.array([]), np.array([], dtype=bool))
+        lane.crossing_code(np.array([]), np.array([], dtype=bool))
+
+
+def test_offsets_from_crossings_sit_mid_interval():
+    print("offsets of crossings -3, 0, +5 and 8 at a 10 mV LSB")
+    offsets = lane.offsets_from_crossings({"d0": -3, "d1": 0, "e0": 5, "e1": 8}, 10e-3)
+    assert offsets["d0"] == pytest.approx(30e-3, abs=1e-12)
+    assert offsets["d1"] == 0
+    assert offsets["e0"] == pytest.approx(-50e-3, abs=1e-12)
+    assert offsets["e1"] == pytest.approx(-80e-3, abs=1e-12)
+    with pytest.raises(lane.LaneError):
+        lane.offsets_from_crossings({"d0": 9, "d1": 0, "e0": 0, "e1": 0}, 10e-3)
+    with pytest.raises(lane.LaneError):
+        lane.offsets_from_crossings({"d0": 0, "d1": 0, "e0": 0, "e1": 0}, -1e-3)
+    with pytest.raises(KeyError):
+        lane.offsets_from_crossings({"d0": 0}, 10e-3)
 
 
 def nrz(bits, t0, delay, step=1e-12):
@@ -192,7 +203,7 @@ def test_stalled_run_is_repeated_finer_and_other_errors_are_not(tmp_path, monkey
     print("a run that stalls until the finest step, then one that fails outright")
     steps = []
 
-    def fake_run(context, name, body):
+    def fake_run(context, name, body, **options):
         steps.append(body)
         folder = tmp_path / name
         folder.mkdir()
@@ -207,9 +218,97 @@ def test_stalled_run_is_repeated_finer_and_other_errors_are_not(tmp_path, monkey
     assert lane.run_log(folder).is_file()
     assert folder.name == f"probe_{lane.TIME_STEPS[-1]}"
 
-    def broken_run(context, name, body):
+    def broken_run(context, name, body, **options):
         raise lane.spice.SpiceError("ngspice reported 'unknown subckt'")
 
     monkeypatch.setattr(lane.spice, "run", broken_run)
     with pytest.raises(lane.spice.SpiceError, match="unknown subckt"):
         lane.run_deck(FakeContext(tmp_path), "broken", "tran {TIME_STEP} 1n uic")
+
+
+def phases_of(codes, fraction=300):
+    return [code * lane.CODE_STEPS + fraction for code in codes]
+
+
+@pytest.mark.parametrize("codes, expected", [
+    ([63] * 48 + [0] * 16, 63),
+    ([0] * 16 + [63] * 48, 63),
+    ([63] * 16 + [0] * 48, 0),
+    ([0] * 48 + [63] * 16, 0),
+    ([62] * 20 + [63] * 20 + [0] * 20 + [1] * 4, 63),
+    ([1] * 4 + [0] * 20 + [63] * 20 + [62] * 20, 63),
+])
+def test_tracking_code_straddling_the_wrap(codes, expected):
+    print(f"tracking codes {codes[0]}..{codes[-1]} across the wrap")
+    assert lane.tracking_code(phases_of(codes)) == expected
+
+
+def test_tracking_code_is_the_mean_away_from_the_wrap():
+    print("tracking codes 20 and 24, unequal shares")
+    assert lane.tracking_code(phases_of([20] * 48 + [24] * 16)) == 21
+    assert lane.tracking_code(phases_of([24] * 48 + [20] * 16)) == 23
+    # only the last 64 words count
+    assert lane.tracking_code(phases_of([40] * 100 + [10] * 64)) == 10
+
+
+def test_tracking_code_garbled_input_fails():
+    print("too few words, values outside the accumulator, fractions")
+    with pytest.raises(lane.LaneError, match="fewer"):
+        lane.tracking_code(phases_of([5] * 63))
+    with pytest.raises(lane.LaneError, match="outside"):
+        lane.tracking_code([70000] * 64)
+    with pytest.raises(lane.LaneError, match="outside"):
+        lane.tracking_code([-1] * 64)
+    with pytest.raises(lane.LaneError, match="fractions"):
+        lane.tracking_code([100.5] * 64)
+
+
+def run_train(case, tmp_path):
+    import subprocess
+    import sys
+    command = [sys.executable, "-m", "rowlock.lane", "train", "--case", str(lane.spice.ROOT / "tests" / "cases" / case),
+               "--workdir", str(tmp_path)]
+    return subprocess.run(command, cwd=lane.spice.ROOT, capture_output=True, text=True, timeout=600)
+
+
+def test_lane_stops_on_a_slicer_beyond_the_trim_range(tmp_path):
+    print("lane training with one slicer 90 mV below zero, past -7.5 LSB")
+    result = run_train("train_slicer_beyond_range.json", tmp_path)
+    print(result.stdout[-2000:])
+    assert result.returncode == 1
+    assert "cal_timeout" in result.stdout
+    assert "pi_data_code" not in result.stdout
+
+
+def test_lane_takes_the_codes_of_a_slicer_inside_the_range(tmp_path):
+    print("the same lane with that slicer 60 mV below zero, inside the range")
+    result = run_train("train_slicer_in_range.json", tmp_path)
+    print(result.stdout[-2000:])
+    assert result.returncode == 0
+    assert "pi_data_code = " in result.stdout
+    assert "e1 +6" in result.stdout
+
+
+def test_anchored_table_moves_onto_the_measured_lag():
+    print("a linear PI table moved onto a lag measured at code 0 and at code 16")
+    table = 106e-12 + np.arange(64) * 250e-12 / 64
+    moved = lane.anchored_table(table, 0, 110e-12)
+    assert moved[0] == pytest.approx(110e-12, abs=1e-15)
+    assert moved[63] - moved[0] == pytest.approx(table[63] - table[0], abs=1e-15)
+    edge = lane.anchored_table(table, 16, 165e-12)
+    assert edge[16] == pytest.approx(165e-12, abs=1e-15)
+    assert edge[0] == pytest.approx(165e-12 - 62.5e-12, abs=1e-15)
+
+    # a lag known modulo the 250 ps period moves the table by the short way
+    late = lane.anchored_table(table, 32, 10e-12)
+    assert late[32] == pytest.approx(260e-12, abs=1e-15)
+
+
+def test_anchored_table_garbled_input_fails():
+    print("anchoring a short table or one with a NaN")
+    with pytest.raises(lane.LaneError):
+        lane.anchored_table(np.arange(10) * 1e-12, 0, 0.0)
+    table = np.arange(64) * 1e-12
+    table[5] = np.nan
+    with pytest.raises(lane.LaneError):
+        lane.anchored_table(table, 0, 0.0)

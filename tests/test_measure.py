@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from rowlock.measure import (MeasureError, crossings, delivered_energy_per_bit, edge_word_errors,
+from rowlock.measure import (MeasureError, crossings, delivered_energy_per_bit, edge_lag, edge_word_errors,
                              energy_per_bit, eye,
                              pi_steps, period_error, prbs_compare, sample_bus, words_to_bits, worst)
 
@@ -465,3 +465,46 @@ def test_delivered_energy_rejects_a_sign_swap_and_bad_input():
         delivered_energy_per_bit(axis, [pin * np.nan], [-pin / 1e3], 8e9, 0.0, 1e-9)
     with pytest.raises(MeasureError, match="window"):
         delivered_energy_per_bit(axis, [pin], [-pin / 1e3], 8e9, 0.0, 2e-9)
+
+
+# edge_lag
+
+def square(axis, period, delay, rise=10e-12):
+    phase = np.mod(axis - delay, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / rise, 0, 1)
+    return VDD * (up - down)
+
+
+@pytest.mark.parametrize("lag", [12e-12, 106e-12, 240e-12])
+def test_edge_lag_of_a_delayed_clock(lag):
+    print(f"edge_lag: a 4 GHz clock {lag * 1e12:.0f} ps behind its reference")
+    axis = np.arange(0, 5e-9, 0.5e-12)
+    reference = square(axis, 250e-12, 100e-12)
+    clock = square(axis, 250e-12, 100e-12 + lag)
+    assert edge_lag(axis, reference, clock, VDD / 2, 250e-12, 1e-9) == pytest.approx(lag, abs=0.2e-12)
+
+    # the reverse pairing is the rest of the period, not the same lag
+    assert edge_lag(axis, clock, reference, VDD / 2, 250e-12, 1e-9) == pytest.approx(250e-12 - lag, abs=0.2e-12)
+
+
+def test_edge_lag_takes_rising_edges_only():
+    print("edge_lag: an inverted clock lags by half a period more")
+    axis = np.arange(0, 5e-9, 0.5e-12)
+    reference = square(axis, 250e-12, 100e-12)
+    clock = VDD - square(axis, 250e-12, 130e-12)
+    assert edge_lag(axis, reference, clock, VDD / 2, 250e-12, 1e-9) == pytest.approx(155e-12, abs=0.5e-12)
+
+
+def test_edge_lag_garbled_input_fails():
+    print("edge_lag: a flat clock, a NaN and a start past the record")
+    axis = np.arange(0, 2e-9, 0.5e-12)
+    reference = square(axis, 250e-12, 100e-12)
+    with pytest.raises(MeasureError):
+        edge_lag(axis, reference, np.zeros(axis.size), VDD / 2, 250e-12, 0.0)
+    broken = reference.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        edge_lag(axis, broken, reference, VDD / 2, 250e-12, 0.0)
+    with pytest.raises(MeasureError):
+        edge_lag(axis, reference, reference, VDD / 2, 250e-12, 3e-9)
