@@ -381,7 +381,7 @@ def prbs_run(context, netlist_text, trims, pid, pie, bits, nbias):
     stop = TX_START + len(bits) * UI
     dword = [f"v(dword{bit})" for bit in range(8)]
     eword = [f"v(eword{bit})" for bit in range(8)]
-    clocks = [f"v({node})" for node in CLOCK_NODES] + [f"i(v{node})" for node in CLOCK_NODES]
+    clocks = [f"v({node}_src)" for node in CLOCK_NODES] + [f"i(v{node})" for node in CLOCK_NODES]
     probes = ["v(xlane.ctp)", "v(xlane.ctn)", "v(xlane.clk_d)", "v(clk_1g)", "i(vdd)"] + clocks + dword + eword
     body = deck(netlist_text, tx.transmitter(bits, t0=TX_START), 0, trims, pid, pie, stop, probes, "prbs.dat",
                 nbias)
@@ -411,10 +411,10 @@ def lane_figures(context, time_axis, waves, bits):
     eye = measure.eye(time_axis, diff, UI, bits=bits, delay=TX_START + delay, t_start=PRBS_SKIP)
     energy = measure.energy_per_bit(time_axis, waves["i(vdd)"], vdd, BIT_RATE, PRBS_SKIP, time_axis[-1])
 
-    # take whole clock periods, so that the pins' stored charge cancels
+    # take the clock drive at the sources, because a capacitive pin returns over a cycle what it takes
     periods = np.floor((time_axis[-1] - PRBS_SKIP) * CLOCK_FREQUENCY)
     clock_energy = measure.delivered_energy_per_bit(
-        time_axis, [waves[f"v({node})"] for node in CLOCK_NODES], [waves[f"i(v{node})"] for node in CLOCK_NODES],
+        time_axis, [waves[f"v({node}_src)"] for node in CLOCK_NODES], [waves[f"i(v{node})"] for node in CLOCK_NODES],
         BIT_RATE, PRBS_SKIP, PRBS_SKIP + periods / CLOCK_FREQUENCY)
     return {
         "errors": errors, "bits": compared, "rotation": rotation,

@@ -383,7 +383,7 @@ def energy_per_bit(time, current, vdd, bit_rate, t_start, t_stop):
 
 
 def delivered_energy_per_bit(time, pin_voltages, source_currents, bit_rate, t_start, t_stop):
-    """Energy a bit that sources deliver into pins, from each pin voltage and its source current
+    """Energy a bit that sources deliver, from the voltage at each source's node and its current
 
     ngspice counts a source's current positive into its plus node, so a
     source that delivers power carries a negative current.

@@ -508,3 +508,18 @@ def test_edge_lag_garbled_input_fails():
         edge_lag(axis, broken, reference, VDD / 2, 250e-12, 0.0)
     with pytest.raises(MeasureError):
         edge_lag(axis, reference, reference, VDD / 2, 250e-12, 3e-9)
+
+
+def test_delivered_energy_of_a_clock_into_a_capacitor_is_cv2_at_the_source():
+    print("delivered_energy_per_bit: a 4 GHz square wave through 100 ohm into 10 fF draws C V^2 a cycle")
+    resistance, capacitance, period = 100.0, 10e-15, 250e-12
+    axis = np.arange(0, 20 * period, 0.01e-12)
+    source = np.where(np.mod(axis, period) < period / 2, VDD, 0.0)
+    pin = np.zeros(axis.size)
+    step = axis[1] - axis[0]
+    for index in range(1, axis.size):
+        pin[index] = pin[index - 1] + (source[index - 1] - pin[index - 1]) * step / (resistance * capacitance)
+    current = -(source - pin) / resistance
+    expected = capacitance * VDD ** 2 / period / 8e9
+    energy = delivered_energy_per_bit(axis, [source], [current], 8e9, 2 * period, 18 * period)
+    assert energy == pytest.approx(expected, rel=0.02, abs=0)
