@@ -100,23 +100,27 @@ def worst_abs(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def trim_figures(offsets):
-    """LSB, end offsets and monotonicity from offsets (mV) by code"""
-    missing = [code for code in CODES if code not in offsets]
-    if missing:
-        raise ValueError(f"no offset for codes {missing}")
-    ladder = np.array([offsets[code] for code in CODES], dtype=float)
+def trim_figures(offsets, codes=CODES):
+    """LSB and end offsets from offsets (mV) by code, and the steps when every code is there"""
+    missing = [code for code in codes if code not in offsets]
+    if missing or CODES[0] not in codes or CODES[-1] not in codes:
+        raise ValueError(f"no offset for codes {missing or [CODES[0], CODES[-1]]}")
+    ladder = np.array([offsets[code] for code in codes], dtype=float)
     if not np.all(np.isfinite(ladder)):
         raise ValueError("non-finite offset in the trim ladder")
-    steps = -np.diff(ladder)
-    return {
-        "trim_lsb_mv": (ladder[0] - ladder[-1]) / (len(CODES) - 1),
+    figures = {
+        "trim_lsb_mv": (offsets[CODES[0]] - offsets[CODES[-1]]) / (len(CODES) - 1),
         "offset_code_plus7_mv": offsets[7],
         "offset_code_minus8_mv": offsets[-8],
-        "trim_step_min_mv": float(steps.min()),
-        "trim_step_max_mv": float(steps.max()),
-        "trim_monotonic": int(np.all(steps > 0)),
     }
+    if list(codes) == CODES:
+        steps = -np.diff(ladder)
+        figures.update({
+            "trim_step_min_mv": float(steps.min()),
+            "trim_step_max_mv": float(steps.max()),
+            "trim_monotonic": int(np.all(steps > 0)),
+        })
+    return figures
 
 
 def noise_estimate(gm, capacitance, integration_time, temperature_c, gamma=1.0):
@@ -278,8 +282,15 @@ def offsets(context, name, cases, mismatch=0, step_mv=1.0):
 
 # Figures
 
-def trim(context, window_mv=10.0, step_mv=0.5):
-    """Trim ladder at mismatch 0, the half step, from two transients"""
+def trim(context, codes=CODES, window_mv=10.0, step_mv=0.5):
+    """Trim ladder at mismatch 0, the half step, from two transients
+
+    The LSB is taken between codes -8 and +7 and the half step at code 0, so
+    a ladder of those three codes gives both. The other codes add the steps.
+    """
+    codes = sorted(set(codes))
+    if not {CODES[0], 0, CODES[-1]} <= set(codes) or not set(codes) <= set(CODES):
+        raise ValueError(f"the ladder needs codes -8, 0 and +7 inside -8..7, got {codes}")
     print(f"trim ladder at {context.corner}: codes -8 and +7 first", flush=True)
     ends = offsets(context, "trim_ends",
                    [(static_trims(-8, 0), 0.0, 200.0), (static_trims(7, 0), 0.0, 200.0)],
@@ -289,17 +300,17 @@ def trim(context, window_mv=10.0, step_mv=0.5):
     print(f"  coarse LSB {lsb_guess:.2f} mV, centre {centre:.2f} mV", flush=True)
 
     cases = []
-    for code in CODES:
+    for code in codes:
         expected = centre - (code + 0.5) * lsb_guess
         cases.append((static_trims(code, 0), expected, window_mv))
     cases.append((static_trims(0, 1), centre - lsb_guess, window_mv))
     print(f"  fine ramps, {len(cases)} instances", flush=True)
     found = offsets(context, "trim_ladder", cases, step_mv=step_mv)
-    ladder = dict(zip(CODES, found[:len(CODES)]))
-    figures = trim_figures(ladder)
+    ladder = dict(zip(codes, found[:len(codes)]))
+    figures = trim_figures(ladder, codes)
     figures["offset_code0_mv"] = ladder[0]
     figures["trimh_mv"] = ladder[0] - found[-1]
-    for code in CODES:
+    for code in codes:
         print(f"  code {code:+d}: offset {ladder[code]:.2f} mV", flush=True)
     return figures
 
@@ -337,12 +348,16 @@ def seeded_context(context, seed):
     return seeded
 
 
-def calibrate_one(context, seed, half_window_mv=60.0, residual_window_mv=12.0, settle_cycles=2):
-    """Offset at code 0, calibration sweep and residual of one mismatch sample"""
-    # Ramp at code 0, then sweep the code at 0 V, in one transient
-    ramp_cycles = int(2 * half_window_mv)
+def calibrate_one(context, seed, half_window_mv=60.0, residual_window_mv=12.0, settle_cycles=2, ramp=True):
+    """Offset at code 0, calibration sweep and residual of one mismatch sample
+
+    Without the ramp the offset comes back as None, and the caller takes it
+    from the code and the residual with offset_at_code0.
+    """
+    # Ramp at code 0 if asked, then sweep the code at 0 V, in one transient
+    ramp_cycles = int(2 * half_window_mv) if ramp else 0
     sweep_start = START + (ramp_cycles + 2) * PERIOD
-    inputs = ramp_points(-half_window_mv, half_window_mv, ramp_cycles)
+    inputs = ramp_points(-half_window_mv, half_window_mv, ramp_cycles) if ramp else [(0.0, 0.0)]
     inputs.append((sweep_start - 0.5 * PERIOD, 0.0))
     cycles = ramp_cycles + 2 + settle_cycles * len(CODES)
     context = seeded_context(context, seed)
@@ -352,11 +367,13 @@ def calibrate_one(context, seed, half_window_mv=60.0, residual_window_mv=12.0, s
         raise SlicerError(f"seed {seed}: the deck holds more than one seed option")
     edges, decisions = read_decisions(folder, 1, context.vdd)[0]
 
-    ramp = (edges > START) & (edges < START + ramp_cycles * PERIOD)
-    try:
-        offset = crossing(ramp_value_mv(inputs[:3], edges[ramp]), decisions[ramp])
-    except ValueError as error:
-        raise SlicerError(f"seed {seed}: {error}") from error
+    offset = None
+    if ramp:
+        inside = (edges > START) & (edges < START + ramp_cycles * PERIOD)
+        try:
+            offset = crossing(ramp_value_mv(inputs[:3], edges[inside]), decisions[inside])
+        except ValueError as error:
+            raise SlicerError(f"seed {seed}: {error}") from error
 
     # Take the last decision at each code
     sweep_decisions = []
@@ -368,11 +385,27 @@ def calibrate_one(context, seed, half_window_mv=60.0, residual_window_mv=12.0, s
         sweep_decisions.append(int(decisions[index]))
     code = calibration_code(CODES, sweep_decisions)
     if code is None:
-        raise SlicerError(f"seed {seed}: no code gives ones, offset {offset:.1f} mV is out of range")
+        raise SlicerError(f"seed {seed}: no code gives ones, so the offset lies beyond the trim range")
 
     residual = offsets(context, f"residual_{seed}", [(static_trims(code, 0), 0.0, residual_window_mv)],
                        mismatch=1, step_mv=0.5)[0]
     return offset, code, residual
+
+
+def offset_at_code0(code, residual_mv, lsb_mv):
+    """Offset (mV) at code 0 of a slicer whose offset at a kept code is its residual
+
+    Each code moves the offset down by one LSB. Taken through the nominal
+    LSB, the model's own calibration keeps the same code and residual.
+    """
+    if not -8 <= code <= 7 or int(code) != code:
+        raise ValueError(f"trim code {code} outside -8..7")
+    for name, value in (("residual", residual_mv), ("LSB", lsb_mv)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number, got {value!r}")
+    if lsb_mv <= 0:
+        raise ValueError(f"LSB must be positive, got {lsb_mv}")
+    return residual_mv + code * lsb_mv
 
 
 def residual(context, seeds=range(1, 21), workers=1):
@@ -388,8 +421,20 @@ def residual(context, seeds=range(1, 21), workers=1):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, seeds))
-    offsets_mv = np.array([result[0] for result in results])
-    residuals = np.array([result[2] for result in results])
+    return residual_figures(results)
+
+
+def residual_figures(results):
+    """Worst residual and offset spread from (offset, code, residual) of each sample"""
+    if len(results) < 2:
+        raise SlicerError("the residual needs at least two mismatch samples")
+    offsets_mv = np.array([result[0] for result in results], dtype=float)
+    residuals = np.array([result[2] for result in results], dtype=float)
+    if not (np.all(np.isfinite(offsets_mv)) and np.all(np.isfinite(residuals))):
+        raise SlicerError("a mismatch sample holds a non-finite offset or residual")
+    # Equal offsets in every sample mean the seeds did not reach the mismatch draws
+    if np.ptp(offsets_mv) == 0:
+        raise SlicerError("every sample gave the same offset, so the mismatch draws did not change")
     return {
         "slicer_residual_mv": abs(worst_abs(residuals)),
         "slicer_samples": len(results),

@@ -80,6 +80,16 @@ def test_trim_figures_catch_reversed_and_missing_codes():
         slicer.trim_figures({code: 0.0 for code in range(-8, 7)})
 
 
+def test_trim_figures_of_the_end_codes_alone():
+    ladder = {-8: 84.0, 0: 4.0, 7: -66.0}
+    figures = slicer.trim_figures(ladder, codes=[-8, 0, 7])
+    assert figures["trim_lsb_mv"] == pytest.approx(10.0)
+    assert figures["offset_code_minus8_mv"] == pytest.approx(84.0)
+    assert "trim_monotonic" not in figures
+    with pytest.raises(ValueError):
+        slicer.trim_figures({-8: 84.0, 0: 4.0}, codes=[-8, 0])
+
+
 # Calibration rule and residual
 
 def sweep_decisions(offset_mv, lsb_mv):
@@ -93,6 +103,26 @@ def test_calibration_code_first_one(offset_mv, expected):
     code = slicer.calibration_code(slicer.CODES, sweep_decisions(offset_mv, lsb))
     assert code == expected
     assert abs(offset_mv - lsb * code) <= lsb / 2
+
+
+@pytest.mark.parametrize("offset_mv", [23.0, -23.0, 4.9, -71.0])
+def test_offset_at_code0_undoes_the_kept_code(offset_mv):
+    lsb = 10.0
+    code = slicer.calibration_code(slicer.CODES, sweep_decisions(offset_mv, lsb))
+    residual = offset_mv - lsb * code
+    assert slicer.offset_at_code0(code, residual, lsb) == pytest.approx(offset_mv)
+
+
+def test_offset_at_code0_hand_worked():
+    assert slicer.offset_at_code0(2, -3.56, 10.23) == pytest.approx(16.90)
+    assert slicer.offset_at_code0(-3, -2.12, 10.23) == pytest.approx(-32.81)
+
+
+@pytest.mark.parametrize("code, residual, lsb", [(8, 0.0, 10.0), (1.5, 0.0, 10.0), (1, float("nan"), 10.0),
+                                                 (1, 0.0, 0.0), (1, 0.0, -10.0), (1, None, 10.0)])
+def test_offset_at_code0_rejects_garbage(code, residual, lsb):
+    with pytest.raises(ValueError):
+        slicer.offset_at_code0(code, residual, lsb)
 
 
 def test_calibration_code_out_of_range():
@@ -198,3 +228,27 @@ def test_seeded_context_rejects_two_seeds(tmp_path):
     header.write_text(".option seed=1\n.option seed=2\n")
     with pytest.raises(slicer.SlicerError):
         slicer.seeded_context(FakeContext(header, tmp_path), 3)
+
+
+# Residual over mismatch samples
+
+@pytest.mark.parametrize("residuals", [[3.0, -6.5, 5.0], [5.0, 3.0, -6.5], [-6.5, 5.0, 3.0]])
+def test_residual_figures_take_the_worst_in_any_order(residuals):
+    results = [(offset, 0, residual) for offset, residual in zip([13.0, -3.0, 5.0], residuals)]
+    figures = slicer.residual_figures(results)
+    assert figures["slicer_residual_mv"] == pytest.approx(6.5)
+    assert figures["slicer_samples"] == 3
+    assert figures["offset_mean_mv"] == pytest.approx(5.0)
+    assert figures["offset_sigma_mv"] == pytest.approx(8.0)
+
+
+def test_residual_figures_fail_when_the_seeds_draw_nothing():
+    print("three samples with one offset")
+    with pytest.raises(slicer.SlicerError, match="mismatch"):
+        slicer.residual_figures([(5.5, 1, -4.7)] * 3)
+
+
+@pytest.mark.parametrize("results", [[], [(5.5, 1, -4.7)], [(5.5, 1, -4.7), (3.0, 0, float("nan"))]])
+def test_residual_figures_fail_on_missing_samples(results):
+    with pytest.raises(slicer.SlicerError):
+        slicer.residual_figures(results)
