@@ -4,6 +4,7 @@ CTLE AC response
 * Supplies
 Vdd_ctle vdd_ctle 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
+Vdd_load vdd_load 0 {vdd}
 Vdd_cal vdd_cal 0 {vdd}
 
 * Transmitter, 50 ohm per side at 0.50 V common mode
@@ -25,9 +26,13 @@ Vsensen rxn inn 0
 Xctle inp inn outp outn cal_low nbias vdd_ctle 0 ctle
 Xbias nbias vdd_bias 0 bias
 
-* Slicer stand-in, four 3 fF inputs per side
-Cslicerp outp 0 {4*3f*cscale}
-Cslicern outn 0 {4*3f*cscale}
+* Four slicers on each output pair, as in the lane. Their clocks are held low, so each
+* input pair shows its precharge-phase gate load, and trims and the half step are off.
+Vclk_low clk_low 0 0
+Xload0 outp outn clk_low load0p load0n 0 0 0 0 0 vdd_load 0 slicer
+Xload1 outp outn clk_low load1p load1n 0 0 0 0 0 vdd_load 0 slicer
+Xload2 outp outn clk_low load2p load2n 0 0 0 0 0 vdd_load 0 slicer
+Xload3 outp outn clk_low load3p load3n 0 0 0 0 0 vdd_load 0 slicer
 Cw_rxp rxp 0 {0.15f*cscale*wscale}
 Cw_rxn rxn 0 {0.15f*cscale*wscale}
 Cw_outp outp 0 {0.15f*cscale*wscale}
@@ -41,8 +46,10 @@ Rtxn_cal txn_cal rxn_cal 50
 Xterm_cal rxp_cal rxn_cal 0 rx_term
 Xctle_cal rxp_cal rxn_cal outp_cal outn_cal cal_high nbias_cal vdd_cal 0 ctle
 Xbias_cal nbias_cal vdd_cal 0 bias
-Cslicerp_cal outp_cal 0 {4*3f*cscale}
-Cslicern_cal outn_cal 0 {4*3f*cscale}
+Xload0_cal outp_cal outn_cal clk_low load0p_cal load0n_cal 0 0 0 0 0 vdd_load 0 slicer
+Xload1_cal outp_cal outn_cal clk_low load1p_cal load1n_cal 0 0 0 0 0 vdd_load 0 slicer
+Xload2_cal outp_cal outn_cal clk_low load2p_cal load2n_cal 0 0 0 0 0 vdd_load 0 slicer
+Xload3_cal outp_cal outn_cal clk_low load3p_cal load3n_cal 0 0 0 0 0 vdd_load 0 slicer
 
 * Go straight to gmin stepping, because the first plain iteration of the shorted inputs can be singular
 .option noopiter

@@ -8,6 +8,7 @@ CTLE output noise
 * Supplies
 Vdd_ctle vdd_ctle 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
+Vdd_load vdd_load 0 {vdd}
 
 * Transmitter, 50 ohm per side at 0.50 V common mode
 Vtxp txp 0 dc 0.5 ac 1
@@ -24,9 +25,13 @@ Xterm rxp rxn 0 rx_term
 Xctle rxp rxn outp outn cal nbias vdd_ctle 0 ctle
 Xbias nbias vdd_bias 0 bias
 
-* Slicer stand-in, four 3 fF inputs per side
-Cslicerp outp 0 {4*3f*cscale}
-Cslicern outn 0 {4*3f*cscale}
+* Four slicers on each output pair, as in the lane. Their clocks are held low, so each
+* input pair shows its precharge-phase gate load, and trims and the half step are off.
+Vclk_low clk_low 0 0
+Xload0 outp outn clk_low load0p load0n 0 0 0 0 0 vdd_load 0 slicer
+Xload1 outp outn clk_low load1p load1n 0 0 0 0 0 vdd_load 0 slicer
+Xload2 outp outn clk_low load2p load2n 0 0 0 0 0 vdd_load 0 slicer
+Xload3 outp outn clk_low load3p load3n 0 0 0 0 0 vdd_load 0 slicer
 Cw_rxp rxp 0 {0.15f*cscale*wscale}
 Cw_rxn rxn 0 {0.15f*cscale*wscale}
 Cw_outp outp 0 {0.15f*cscale*wscale}

@@ -173,8 +173,12 @@ def check_table(name, values):
         raise ModelError(f"{name} is not numeric") from None
     if table.shape != (CODES,) or not np.all(np.isfinite(table)):
         raise ModelError(f"{name} must hold {CODES} finite delays")
-    if np.any(np.diff(table) <= 0) or table[-1] - table[0] >= 2 * UI:
-        raise ModelError(f"{name} must rise within one turn of {2 * UI * 1e12:.0f} ps")
+    # A measured table may step back by a little, which the loop must then live with, but a step of
+    # an eighth of a turn either way means a table that was unwrapped wrongly
+    steps = np.diff(table)
+    if np.any(np.abs(steps) >= 2 * UI / 8) or not 0 < table[-1] - table[0] < 2 * UI:
+        raise ModelError(f"{name} must run over less than one turn of {2 * UI * 1e12:.0f} ps in steps "
+                         f"under {2 * UI / 8 * 1e12:.2f} ps")
     return table
 
 

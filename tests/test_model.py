@@ -338,3 +338,17 @@ def test_phase_interpolator_inl_of_a_bowed_table():
     assert 0.9e-12 < interpolator.inl() < 1.4e-12
     assert model.PhaseInterpolator(100e-12 + codes * 3.90625e-12).inl() < 1e-18
     assert interpolator.delay(64) == pytest.approx(interpolator.table[0] + 250e-12)
+
+
+def test_pi_table_with_a_small_step_back_is_accepted_and_a_jump_is_not():
+    print("a measured PI table that steps back 0.3 ps at one code, and one that jumps 40 ps")
+    table = np.asarray(LaneParameters.nominal().pi_data_table_s)
+    back = table.copy()
+    back[28] = back[29] + 0.3e-12
+    assert model.check_table("table", back)[28] > model.check_table("table", back)[29]
+    jump = table.copy()
+    jump[30:] += 40e-12
+    with pytest.raises(ModelError):
+        model.check_table("table", jump)
+    with pytest.raises(ModelError):
+        model.check_table("table", table[::-1])
