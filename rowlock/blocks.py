@@ -62,19 +62,6 @@ def worker_count(environ=os.environ):
     return count
 
 
-def positive(name, value):
-    """A model parameter that must be a positive finite number"""
-    if value is None or isinstance(value, (bool, np.bool_)):
-        raise BlocksError(f"{name} is missing")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise BlocksError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number) or number <= 0:
-        raise BlocksError(f"{name} must be positive and finite, got {number}")
-    return number
-
-
 def finite(name, value):
     if value is None or isinstance(value, (bool, np.bool_)):
         raise BlocksError(f"{name} is missing")
@@ -84,6 +71,14 @@ def finite(name, value):
         raise BlocksError(f"{name} is not a number: {value!r}") from None
     if not math.isfinite(number):
         raise BlocksError(f"{name} is not finite: {number}")
+    return number
+
+
+def positive(name, value):
+    """A model parameter that must be a positive finite number"""
+    number = finite(name, value)
+    if number <= 0:
+        raise BlocksError(f"{name} must be positive and finite, got {number}")
     return number
 
 

@@ -80,8 +80,10 @@ class Ctle:
             zero_start = sign * np.linspace(start, start + 0.3, zeros) if zeros else []
             pole_start = np.linspace(start + 0.4, high, poles) if poles else []
             x0 = np.concatenate([[h[0].real], zero_start, pole_start])
+            # a start can send a pole far past the sweep, where 10**x overflows harmlessly
             try:
-                result = least_squares(residual, x0, method="lm", max_nfev=4000)
+                with np.errstate(over="ignore", invalid="ignore"):
+                    result = least_squares(residual, x0, method="lm", max_nfev=4000)
             except ValueError:
                 continue
             if best is None or result.cost < best.cost:
