@@ -12,41 +12,15 @@ rowlock is an 8 Gb/s NRZ receiver slice for a die-to-die port on an organic pack
  bias ── ctle tails         pid[5:0], pie[5:0], trims 4 × [3:0], cal
 ```
 
-The circuits are hand-written ngspice netlists in `circuits/`, one block a file, sized from the gm/ID and inverter delay tables that `make tables` builds. The lane's top level is `circuits/top/rowlock_lane.spice`. The receiver logic (1:2 stage, sequencer, calibration, clock recovery, PRBS7 and registers) and the link model's training loops are not built yet, and every part still missing is listed in `signoff/pending`.
-
-## Results
-
-The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in one `signoff run signoff/rowlock.toml` made by `.ci/run` on a clean clone of commit a4364ad, with the lane's own mismatch sample. All are schematic figures unless marked as model.
-
-| Figure | tt | ss | ff | Specification |
-|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 of 144 bits | 0 of 144 bits | 0 of 144 bits | 0, at least 127 bits |
-| Eye height at the slicer input, 0.45 UI window | 257 mV | 266 mV | 218 mV | at least 60 mV at ss |
-| Horizontal eye at the slicer input | 0.938 UI | 0.913 UI | 0.951 UI | |
-| Horizontal eye (model) | 0.938 UI | 0.905 UI | 0.960 UI | |
-| Model against transistors, eye width | 0.01% | 0.88% | 0.87% | at most 20% |
-| Model sampling instant from the transistor eye centre | 0.061 UI | 0.080 UI | 0.014 UI | at most 0.1 UI |
-| Edge samples that differ from the held data | 0 of 72 | 0 of 72 | 0 of 72 | 0 |
-| Lane energy | 0.128 pJ/bit | 0.102 pJ/bit | 0.136 pJ/bit | at most 1.2 pJ/bit at tt |
-| Trim codes kept (d0, d1, e0, e1) | −2, −1, +2, −1 | −1, −1, +2, −1 | −2, −1, +2, −1 | |
-| Data and edge PI codes | 24, 40 | 18, 34 | 32, 48 | |
-
-![Lane eye at tt](doc/img/lane_eye_tt.png)
-
-The block figures, with the command behind each, are in the rowlock datasheet draft. The channel's loss is plotted below.
-
-![Channel loss](doc/img/channel_loss.png)
-
-A figure marked schematic comes from a transistor simulation of the netlists in `circuits/`. A figure marked model comes from the Python link model. Nothing in this tree is extracted from a layout. A transient run proves no low error rate, because ngspice's devices are silent in transient: each error count states how many bits were compared.
+The circuits are hand-written ngspice netlists in `circuits/`, one block a file, sized from the gm/ID and inverter delay tables that `make tables` builds. The lane's top level is `circuits/top/rowlock_lane.spice`. The receiver logic in `rtl/` runs on clk_word at 500 MHz: a 1:2 stage on both edges of clk_word, a sequencer with time-outs, slicer offset calibration, a second-order bang-bang loop, a PRBS7 generator and checker, and a register block. The Python link model in `rowlock/` gives each block a class with COM-style parameters taken from block simulations at the corner, and the logic trains the lane's trims and PI codes on it.
 
 ## Running
 
-You need ngspice 45 with the kit's OSDI models under `$PDK_ROOT/asap7`, Python 3.11 with NumPy, SciPy, scikit-rf and matplotlib, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it: only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need ngspice 45 with the kit's OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with pip, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it: only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Set up the tables and the channel ladder, then carry PRBS7 through channel and transistor lane at the typical corner:
+Carry PRBS7 through channel and transistor lane at the typical corner:
 
 ```
-make build
 make lane
 ```
 
@@ -56,34 +30,57 @@ Run the tests and the whole sign-off, which is what CI runs:
 make test
 ```
 
-`make lane CORNER=ss` runs another corner. Each block has its own bench command, which prints its figures as `name = value`:
+Both commands first install the pinned Python packages of `requirements.txt` (NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb) through `make setup`, and then build the tables and the channel ladder. `make lane CORNER=ss` runs another corner. The lane prints each step and its simulated time as it goes and writes its run folder, logs and eye plot under `build/runs/CORNER/`. `make plots` copies the newest lane eyes, statistical eyes and bathtubs from `build/` into `doc/img/`, and nothing else writes to the committed tree.
 
-| Command | Block figures |
+| Command | What it runs |
 |---|---|
+| `python3 -m rowlock.lane lane --corner tt` | the lane bench of the sign-off at one corner |
+| `python3 -m rowlock.blocks --corner tt` | the blocks bench at one corner, in `build/blocks/CORNER/` |
+| `python3 -m rowlock.lane train --case tests/cases/train_slicer_in_range.json` | the lane's training step alone, on the nominal model with a case's fields |
+| `make logic` | the logic bench and the reset test in Icarus |
+| `make synth` | Yosys maps the logic to the kit's cells, fails on a latch and prints the cell count |
+| `python3 -m rowlock.rtl train PARAMS.json --out RESULT.json` | the RTL trained on the model of a parameter file |
 | `python3 -m rowlock.ctle ac --corner tt` | CTLE DC gain, peaking at 4 GHz, zero, output common mode, power |
 | `python3 -m rowlock.ctle offset --corner tt --samples 30` | CTLE output offset sigma over fixed seeds |
 | `python3 -m rowlock.slicer resolve --corner ss` | slicer resolve time for 20 mV, power, input capacitance |
-| `python3 -m rowlock.slicer trim --corner tt` | trim LSB and the offsets at codes +7 and −8 |
 | `python3 -m rowlock.pi table --corner tt` | PI absolute delay table, steps, turns |
 | `python3 -m rowlock.demux --corner tt` | demultiplexer word errors, power |
-| `python3 -m rowlock.spice benches/channel_tb.sp --corner tt` | channel pulse response and loss |
 
 ## The lane bench
 
-`python3 -m rowlock.lane lane` is the signed-off bench. At each corner it reads the header and the leaf netlists that `signoff` hands it in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and it fails unless every leaf is a transistor netlist with mismatch on each device. It then does the following:
+`python3 -m rowlock.lane lane` is the signed-off lane bench. At each corner it reads the header and the leaf netlists that `signoff` hands it in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and it fails unless every leaf is a transistor netlist with mismatch on each device. It then does the following:
 
-1. It runs the CTLE AC bench, the data PI delay table and the slicer sampling delay at the corner, and fits the first-cut model to them.
-2. It builds the model's eye at the slicer input and picks the data PI code whose sampling instant lands at the eye centre. The edge PI code is that code plus 16.
-3. It runs the lane with the far end quiet at its 0.50 V common mode and `cal` high, and steps every slicer's trim upward from −8. The half-LSB step, which `cal` holds on, makes the first code that decides ones the nearest code.
-4. It carries PRBS7 through the transmitter, the channel and the lane with those trims and codes, reads the words at the kit flip-flops' clock, and compares them with the bits sent.
-
-Until the logic exists, steps 2 and 3 stand in for the codes that the RTL will find on the model. The lane was closed with transistor blocks from its first run, and the first-cut model of step 2 is its only behavioural reference, on the bench side.
+1. It runs the block benches that the model needs at the corner (CTLE AC and noise, the data PI table at nominal devices, the slicer sampling delay, the trim LSB from the end codes and the slicer noise estimate), and fits the CTLE in magnitude and phase.
+2. Beside them, it runs the whole lane with the far end quiet at its 0.50 V common mode and `cal` high, and steps every slicer's trim upward from −8 as calibration does. The code at which each slicer turns to ones gives its offset to within half an LSB, and the model takes the middle of that interval. The same run times clk_d and clk_e from the ck0 pin at codes 0 and 16 under the lane's own loads and mismatch, and the PI table is moved onto those delays.
+3. It runs the RTL in Icarus around the model of the corner, through calibration, wait for data, acquisition and 256 words of tracking. It stops with an error unless the RTL ends in tracking with no time-out, and prints the state, the flags, the trims and the codes.
+4. It carries PRBS7 through the transmitter, the channel and the lane with the RTL's trims and the mean data code of its last 64 tracking words, reads the words at the kit flip-flops' clock, and compares them with the bits sent. The mean is taken on the unwrapped phase accumulator and wrapped afterwards, because codes that straddle 63 and 0 would otherwise average half a UI away.
+5. It compares the model with the transistors on the eye width and on the distance of the model's sampling instant from the transistor eye centre, and prints the energy from the lane's supply and, beside it, the energy that the four quadrature clock sources deliver into the ck pins (`clock_input_pj_per_bit`).
 
 Each lane run starts from a 200 ps supply ramp rather than an operating point, because the latches and dividers leave the operating point ambiguous, and the CTLE bias starts at its own operating point. The simulator's step is held to 2 ps at most, because steps of 2.5 ps and more stalled during a bench clock edge at ff. Where a run stalls, it is repeated at 1.5 ps, and the stalled log is kept beside the new one.
 
-The lane costs about 10 CPU seconds a simulated bit, against the 1 second that was expected, because each of its 2,140 BSIM-CMG devices and the 384 of its kit flip-flop loads costs some 14 µs an iteration. The three corners run side by side, so `.ci/run` took 45 minutes on 8 cores and 135 CPU minutes in all, past the 30-minute aim but inside the CI budget of 180 CPU minutes.
-
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
+
+The lane costs 10.7 CPU seconds a simulated bit at tt (`python3 -m rowlock.lane lane --corner tt`, its own block runs included), against a budget of 5, because each of its 2,140 BSIM-CMG devices and the 384 of its kit flip-flop loads costs some 14 µs an iteration. This stands in `signoff/pending` until the smaller PI and demultiplexers are built.
+
+## The blocks bench
+
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It costs 34 to 39 CPU-minutes a corner against a budget of 10, most of it in the PI runs, and `cpu_minutes` is its last figure.
+
+## The logic
+
+The logic bench (`tests/logic/`) runs cocotb on Icarus around the model with its typical parameters. Its cases are calibration, wait for data, acquisition and tracking at +100 and −100 ppm, a slicer beyond the trim range that must end in cal_timeout, a quiet line that must end in lock_timeout, offsets half an LSB inside each end of the trim range, data that arrives 100 words after calibration, an all-zero stream, no data_present at all, every quadrant boundary and the wrap crossed at +100 ppm, and the model's loop against the RTL word by word over 2,000 words. Every case also checks that no word moves the code by more than 2. The reset test drives every input unknown before reset and counts the unknown outputs after it.
+
+| Address | Register | Access | Bits |
+|---|---|---|---|
+| 0x0 | control | read and write | [0] enable, [1] data_present, [2] idle (reserved) |
+| 0x1 | status | read | [2:0] state, [3] cal_done, [4] cal_timeout, [5] data_timeout, [6] lock_timeout, [7] locked, [8] idle_ready (reserved), [12:9] trim at an end of its range |
+| 0x2 | trims | read | [3:0] d0, [7:4] d1, [11:8] e0, [15:12] e1, two's complement |
+| 0x3 | codes | read | [5:0] pid, [13:8] pie |
+| 0x4 | frequency | read | loop integral in 2^−10 code a word, two's complement |
+| 0x5 | phase | read | phase accumulator, 6.10 fixed point |
+| 0x6 | errors | read, a write clears | PRBS7 checker errors while tracking, saturating |
+
+The states are 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track and 7 failed, and 5 is kept for idle. Calibration settles each code for 4 words and counts 64 decisions. Acquire uses a proportional step of 2 codes and an integral step of 1/32 code a vote, and track 1/2 and 1/256. The code change is clamped to 2 codes a word. The phase, the integral, pid and pie update on the falling edge of clk_word, so a code reaches the PI 2.5 words after the oldest decision of its word. `make synth` maps the logic to 2,374 cells of the kit (323.6 µm²) with no latch. The OpenROAD flow is not built yet.
 
 ## Layout of the tree
 
@@ -93,6 +90,7 @@ The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 m
 | `benches/` | plain ngspice block benches |
 | `channel/` | stripline equations, ladder generator and the generated ladder |
 | `rowlock/` | runner, benches, measurements and model |
+| `rtl/` | receiver logic in SystemVerilog and its synthesis script |
 | `signoff/` | locked limits, the configuration and the pending list |
-| `tests/` | pytest tests; `tests/cases/` holds inputs the project writes |
+| `tests/` | pytest tests; `tests/logic/` holds the logic bench and `tests/cases/` the inputs the project writes |
 | `doc/` | design review, failures and plots |

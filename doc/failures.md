@@ -18,6 +18,10 @@ Each entry gives what failed, its cause and the fix now in the tree.
 
 **The kit's extracted flip-flop had no operating point.** The extractor's `$` annotations put `w=` and `l=` on the parasitic resistors, and even with them removed ngspice 45 returned NaN at every node. The load flops use the kit's schematic netlist, with its devices renamed for OSDI and without `W`.
 
+**The model sampled 0.06 UI from the transistor eye centre.** At tt the model's eye at the slicer input sat 6.1 ps later than the transistor eye, and the lane's data clock 3.3 ps later than the PI table said (lane run of commit f97377b with `signoff sim`, schematic). The CTLE AC bench loaded each output with 12 fF of capacitors standing in for four slicers, so its fitted output pole sat at 17.3 GHz, where four real slicer inputs put it at 97 GHz. The PI bench loads its buffer with stand-ins for one slicer clock pin and nominal devices, while the lane's clk_d also drives the divider and both demultiplexers' retiming flops. The CTLE benches now carry four real slicers per output pair, and the lane moves the PI table onto the clock delays that its own offset run measures at codes 0 and 16.
+
+**The clock input energy read 0.2 fJ a bit.** The first figure integrated the power into the ck pins, which are capacitive and return over a cycle what they take. The lane now integrates the power that the four sources deliver through their 100 Ω, which is what a clock driver pays.
+
 ## Blocks
 
 **A relative run folder broke the runner.** The deck included the header by a path relative to the project root while ngspice ran inside the run folder. `rowlock.spice.Context` now resolves the folder first.
@@ -57,3 +61,15 @@ Each entry gives what failed, its cause and the fix now in the tree.
 **The slicer resolved in 68 ps at ss** under the trim load. A larger core (tail 16 fins, pair 10, cross-coupled NMOS 8 and PMOS 5, NAND 4) resolves 20 mV in 46 ps.
 
 **The slicer input capacitance read 2.5 fF.** The raw charge included the kick-back of each precharge. The difference between a falling and a rising input step gives 0.38 fF.
+
+**The model rejected the ss PI table.** The model required a strictly rising table, and the data PI steps back 0.27 ps at code 28 at ss, so the blocks bench stopped at ss before it printed its rows. The model now takes a table that steps back by less than an eighth of a turn, and the loop lives with the step, while the row pi_data_step_min still reports it.
+
+**The slicer offsets of the blocks bench cost 29 CPU-minutes.** Each of the 20 samples ran a 120-cycle input ramp at code 0 before its calibration sweep. The raw offset of a sample is now its residual plus its kept code times the LSB, which agreed with the ramp within 0.76 mV on all 20 samples at tt and costs 10.6 CPU-minutes.
+
+## Logic
+
+**The loop update did not fit half a word.** With the vote and the phase update on the rising edge of clk_word after the word's newer half arrived on the falling edge, the path from the 1:2 stage through the vote, the integral and the clamp needed about 2 ns at the slow corner against the 0.99 ns half cycle (OpenSTA on the mapped netlist, ideal clocks, no wires). Edges 0 to 7 are now summed and registered on the rising edge, edges 8 to 15 are summed after it, and the vote picks one of three loop outcomes (vote -1, 0 and +1) computed a word earlier. The phase, the integral, pid and pie all update on the falling edge, with the same latency as before.
+
+## Model
+
+**Pulse-response tails wrapped in the FFT.** The first-cut model filtered the whole bit sequence by FFT, which wrapped the channel's microsecond tail onto the start of the record by up to 8.6 mV after 5 ns. The model now sums each bit's pulse response with its whole tail.
