@@ -17,7 +17,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The 4-bit trim cannot cover the CTLE and slicer offset together (14 to 18 mV sigma). At a 5 mV LSB, 3 to 12% of lanes reach cal_timeout.
      - high
      - Trim LSB 8.7 to 16 mV so +7 LSB is 3.5 sigma. Calibration keeps the first code that decides ones with a half-LSB step held on, which leaves at most half an LSB. CTLE output offset at most 12 mV sigma with tails that do not dominate it.
-     - ``python3 -m rowlock.slicer trim`` prints the LSB and the offsets at codes +7 and -8. ``python3 -m rowlock.ctle offset`` prints the CTLE sigma. The model run of 1,000 mismatch draws and the RTL case are not built.
+     - The blocks bench prints the LSB and the worst residual over 20 mismatch samples at every corner. The logic bench case trim_range_ends puts offsets half an LSB inside each end of the range and must calibrate to codes -8 and +7. The model run of 1,000 mismatch draws that prints the share reaching cal_timeout is not built.
      - partly done
    * - 2
      - Binary PI codes glitch at quadrant changes and at the wrap, so clk_d loses or gains up to 62.5 ps and the divider slips.
@@ -29,8 +29,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A quiet line still shows transitions, and a self-synchronising PRBS7 checker passes an all-zero stream.
      - high
      - Idle is entered and left by a control bit that blocks the votes. Acquire ends on 32 error-free PRBS7 words that hold transitions.
-     - RTL bench idle and no-transition cases, model idle row.
-     - pending (logic)
+     - The logic bench cases quiet_line (a quiet line with residual offsets and slicer noise must end in lock_timeout) and all_zero_stream (never declares lock). The idle case and the model idle row are not built.
+     - partly done
    * - 4
      - Idle holds a raw integral, which drifts up to 16 codes in 1 us.
      - high
@@ -52,9 +52,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 7
      - The lane bench trusts a failed RTL run, whose reset codes can still pass 127 bits.
      - medium
-     - The lane command stops with an error when calibration finds a slicer beyond the trim range. The check on the RTL's final state comes with the logic.
-     - ``tests/test_lane.py`` holds sweeps beyond each end of the range, which must fail, and crossings inside it, which must pass.
-     - partly done
+     - The lane command stops with an error unless the RTL run ends in tracking with no time-out, and prints the state, flags, trims and codes.
+     - ``tests/test_lane.py`` runs the lane's training step on tests/cases/train_slicer_beyond_range.json, which must fail with cal_timeout, and on the same case with the slicer inside the range, which must pass.
+     - done
    * - 8
      - The timing budget under-counted dither, duty error and SJ slew.
      - medium
@@ -83,14 +83,14 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - pid and pie reach the PI's retiming flops with no defined arrival window, so a 31 to 32 step can be caught half old and half new.
      - high
      - Register pid and pie in the lane on the falling edge of clk_word, constrain the logic outputs to that edge, and time the short path into each PI's retiming flops.
-     - Not built. The PI's own retiming is covered by the glitch bench with up to 30 ps of skew.
-     - pending (logic)
+     - pid and pie leave the logic from flops on the falling edge of clk_word. The timing of the path into the PI's retiming flops needs the flow, which is not built. The PI's own retiming is covered by the glitch bench with up to 30 ps of skew.
+     - partly done
    * - S2
      - Acquisition starts on a quiet line right after calibration, votes of one sign wind up the integral, and lock times out on a good link.
      - high
      - After calibration the votes stay blocked and the integral held at zero until a control bit says PRBS7 is present. That wait has its own time-out.
-     - RTL case with data arriving 100 words after calibration.
-     - pending (logic)
+     - The logic bench case late_data sets data_present 100 words after calibration and must lock within 2,000 UI, and no_data_present must end in data_timeout.
+     - done
    * - S3
      - With a 16 mV LSB the two codes around the crossing can leave +11 and -5 mV, and a count-nearest-half rule cannot choose.
      - high

@@ -609,7 +609,7 @@ def run_lane(context, netlist_text, started):
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width:.4f}")
     print(f"energy_pj_per_bit = {figures['energy'] * 1e12:.4f}")
-    print(f"clock_input_pj_per_bit = {figures['clock_energy'] * 1e12:.4f}")
+    print(f"clock_input_pj_per_bit = {figures['clock_energy'] * 1e12:.6f}")
     print(f"edge_word_errors = {figures['edge_word_errors']}")
     print(f"edge_bits_checked = {figures['edge_bits_checked']}")
     print(f"model_eye_width_ui = {model_eye.width:.4f}")

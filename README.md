@@ -14,6 +14,37 @@ rowlock is an 8 Gb/s NRZ receiver slice for a die-to-die port on an organic pack
 
 The circuits are hand-written ngspice netlists in `circuits/`, one block a file, sized from the gm/ID and inverter delay tables that `make tables` builds. The lane's top level is `circuits/top/rowlock_lane.spice`. The receiver logic in `rtl/` runs on clk_word at 500 MHz: a 1:2 stage on both edges of clk_word, a sequencer with time-outs, slicer offset calibration, a second-order bang-bang loop, a PRBS7 generator and checker, and a register block. The Python link model in `rowlock/` gives each block a class with COM-style parameters taken from block simulations at the corner, and the logic trains the lane's trims and PI codes on it.
 
+## Results
+
+The lane figures below come from the lane bench, `python3 -m rowlock.lane lane --corner C` (`make lane`), run on its own at commit 83c654e with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane | 0 of 144 bits | TT_SS_ERR | TT_FF_ERR | 0, at least 127 bits |
+| Eye height at the slicer input, 0.45 UI window | 256.4 mV | TT_SS_EYE | TT_FF_EYE | at least 60 mV at ss |
+| Horizontal eye at the slicer input | 0.938 UI | TT_SS_W | TT_FF_W | |
+| Horizontal eye (model) | 0.932 UI | TT_SS_MW | TT_FF_MW | |
+| Model against transistors, eye width | 0.66% | TT_SS_WE | TT_FF_WE | at most 20% |
+| Model sampling instant from the transistor eye centre | 0.0048 UI | TT_SS_SO | TT_FF_SO | at most 0.1 UI |
+| Edge samples that differ from the held data | 0 of 72 | TT_SS_EDGE | TT_FF_EDGE | 0 |
+| Lane energy from its supply | 0.128 pJ/bit | TT_SS_EN | TT_FF_EN | at most 1.2 pJ/bit at tt |
+| Clock input energy from the four ck sources | 0.00021 pJ/bit | TT_SS_CK | TT_FF_CK | |
+| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | TT_SS_TRIM | TT_FF_TRIM | |
+| Data and edge PI codes, RTL | 54, 6 | TT_SS_CODE | TT_FF_CODE | |
+| Lane CPU time a simulated bit | 9.5 s | TT_SS_CPU | TT_FF_CPU | budget 5 s |
+
+![Lane eye at tt](doc/img/lane_eye_tt.png)
+
+The model's sampling instant sat 0.061 UI from the transistor eye centre at tt in the first lane. Two causes were found, and both are mended: the CTLE AC bench loaded the CTLE with 12 fF of capacitors in place of four slicers, which put the model's eye 6.1 ps late, and the PI bench's table ran 3.3 ps ahead of the lane's own data clock, whose loads and mismatch it lacks. The block figures and the model rows at every corner are in the rowlock datasheet draft, and the register map is in the section on the logic below. The model's statistical eye and bathtub at tt come from the blocks bench (`python3 -m rowlock.blocks --corner tt` at commit 83c654e), and the channel's loss from its analytic model.
+
+![Statistical eye at tt](doc/img/stat_eye_tt.png)
+
+![Bathtub at tt](doc/img/bathtub_tt.png)
+
+![Channel loss](doc/img/channel_loss.png)
+
+A figure marked schematic comes from a transistor simulation of the netlists in `circuits/`. A figure marked model comes from the Python link model. Nothing in this tree is extracted from a layout. A transient run proves no low error rate, because ngspice's devices are silent in transient: each error count states how many bits were compared.
+
 ## Running
 
 You need ngspice 45 with the kit's OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with pip, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it: only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.

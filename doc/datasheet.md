@@ -1,59 +1,86 @@
 # rowlock datasheet draft
 
-This draft holds the block figures measured so far. Every figure comes from a transistor simulation of the netlists in `circuits/` (schematic) unless it is marked as model, and each table names the command that made it. Figures at ss and ff that no run has produced are left out rather than estimated. The published datasheet, with every row of the specification at every corner, is not written yet.
+This draft holds the block and model figures measured so far. Every figure comes from a transistor simulation of the netlists in `circuits/` (schematic) unless it is marked as model, and each table names the command that made it. The blocks bench figures come from `python3 -m rowlock.blocks --corner C`, run at commit 7ce3a23 for ss and ff and at commit 83c654e for tt, which hold the same circuits, benches and model. The published datasheet, with every row of the specification at every corner, is not written yet.
 
 ## Lane
 
-The lane's own figures (errors, eye, energy, edge check and the model comparison at each corner) are given once, in the Results section of the rowlock README.
+The lane's own figures (errors, eye, energy, edge check and the model comparison at each corner) are given in the Results section of the rowlock README.
 
 ## Termination, bias and CTLE
 
-From `python3 -m rowlock.ctle ac --corner C` with nominal devices. The CTLE is loaded by four 3 fF slicer stand-ins per side, which is more than the slicer's own 0.38 fF input.
+From the blocks bench, with nominal devices except the offset. Each CTLE output pair is loaded by four real slicers with their clocks held low.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | DC gain (dB) | −1.49 | −2.43 | −0.99 |
-| Peaking at 4 GHz (dB) | 6.41 | 5.83 | 5.98 |
-| Gain 3 dB above DC (GHz) | 1.11 | 0.82 | 1.68 |
-| Fitted zero / poles (GHz) | 0.89 / 2.11, 17.3 | 0.61 / 1.31, 12.4 | 1.40 / 3.55, 26.3 |
+| Peaking at 4 GHz (dB) | 6.66 | 6.30 | 6.11 |
+| Gain 3 dB above DC (GHz) | 1.11 | 0.81 | 1.67 |
+| Fitted zero / poles, magnitude and phase (GHz) | 0.89 / 2.12, 96.7, 626 | 0.61 / 1.32, 83.0, 472 | 1.40 / 3.57, 120, 768 |
+| Largest fit error, relative | 0.0092 | 0.0168 | 0.0056 |
 | Output common mode (V) | 0.505 | 0.478 | 0.537 |
-| Tail current × load resistance (V) | 0.195 | 0.187 | 0.198 |
-| CTLE / bias power (µW) | 369 / 22.6 | 280 / 16.6 | 493 / 31.3 |
-| Input capacitance beyond the pad, per side (fF) | 2.05 | 2.04 | 2.09 |
+| CTLE power (µW) | 391 | 297 | 524 |
+| Input capacitance beyond the pad, per side (fF) | 2.04 | 2.03 | 2.09 |
+| Output noise, 10 MHz to 20 GHz (µV rms) | 1,103 | 1,293 | 919 |
+| Output offset, mismatch from the header's seed (mV) | −10.0 | −9.4 | −10.3 |
 
-At tt the output noise is 948 µV rms from 10 MHz to 20 GHz (`python3 -m rowlock.ctle noise`), and the output offset is 9.84 mV sigma over 30 fixed seeds (`python3 -m rowlock.ctle offset --samples 30`), of which 3.7 mV comes from the tails.
+Over 30 fixed seeds at tt the output offset is 9.84 mV sigma (`python3 -m rowlock.ctle offset --samples 30`, first lane), of which 3.7 mV comes from the tails.
 
 ## Slicer
 
-From `python3 -m rowlock.slicer resolve|trim|sampling|noise --corner C` with nominal devices, and `residual` with 20 mismatch samples at tt.
+From the blocks bench. The residual offset applies the calibration rule to 20 mismatch samples (seeds 1 to 20); the other figures are at nominal devices.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Resolve time for 20 mV (ps) | 33.0 | 46.2 | 24.0 |
+| Residual offset after trim, worst of 20 samples (mV) | 5.00 | 5.00 | 4.53 |
+| Offset before trim, sigma of 20 samples (mV) | 13.9 | 14.6 | 13.5 |
 | Trim LSB (mV) | 10.23 | 11.11 | 8.82 |
-| Offset at code +7 / −8 (mV) | −71.5 / +81.9 | −77.9 / +88.8 | −61.7 / +70.6 |
 | Half step held by cal (mV) | 5.10 | 5.62 | 4.31 |
 | Sampling instant after the clock pin (ps) | 6.32 | 8.32 | 4.10 |
-| Aperture, 10 to 90% (ps) | 13 | 16 | 11 |
+| Aperture, 10 to 90% (ps) | 13.0 | 16.0 | 11.0 |
 | Input-referred noise, estimate (mV rms) | 1.43 | 1.80 | 1.28 |
+| Input capacitance (fF) | 0.38 | 0.35 | 0.43 |
 | Power at 4 GHz (µW) | 28.0 | 28.3 | 28.5 |
 
-At tt the worst residual offset after the calibration rule is 5.0 mV over 20 mismatch samples, with 13.6 mV sigma of slicer offset before trim. Note that the ff LSB lies only 0.1 mV above the 8.7 mV floor of the trim design.
+Note that the ff LSB lies only 0.1 mV above the 8.7 mV floor of the trim design.
 
 ## Phase interpolator and clock buffer
 
-From `python3 -m rowlock.pi table --corner C` with mismatch on, seed 1.
+From the blocks bench, with mismatch on (data PI seed 1, edge PI seed 2). The glitch figure is the largest clk or clkb period error while the code steps by one and two codes across every quadrant boundary and the wrap, both ways, with 0 to 30 ps of bit skew at four instants.
 
-| Figure | tt | ss |
-|---|---|---|
-| Largest step (ps) | 6.38 | 7.62 |
-| Smallest step (ps) | 1.80 | −0.27 |
-| Turns over 64 codes | 1 | 1 |
-| INL (ps) | 4.52 | 3.27 |
-| Code 0, ck0 pin to slicer clock pin (ps) | 106.0 | 141.5 |
-| PI and clock buffer power (µW) | 220 | 184 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Data PI largest / smallest step (ps) | 6.38 / 1.80 | 7.62 / −0.27 | 8.73 / 1.30 |
+| Edge PI largest / smallest step (ps) | 6.22 / 2.04 | 6.94 / 0.32 | 9.56 / 1.43 |
+| Turns over 64 codes (data, edge) | 1, 1 | 1, 1 | 1, 1 |
+| Data / edge PI INL (ps) | 4.52 / 4.68 | 3.27 / 3.42 | 7.66 / 7.93 |
+| Code 0, ck0 pin to slicer clock pin, data PI (ps) | 106.0 | 141.5 | 74.4 |
+| Largest period error on code steps (ps) | 248.6 | 22.2 | 3.96 |
+| PI and clock buffer power, data PI (µW) | 220 | 184 | 255 |
 
-At ss one code (28) sits about 4 ps late, so the table is not monotonic there. A run over 14 codes at ff found a step of 8.7 ps, over the specification's 8 ps. The clock buffer's skew and duty and the glitch bench have not been run.
+The PI misses the specification's 8 ps step at ff and is not monotonic at ss (code 28 sits 0.27 ps late). At tt clk_d loses a pulse (a 498.6 ps period) on a 32 to 31 step when the code bits arrive 30 ps apart about 194 ps after a clk rising edge, and clkb is 10 to 15 ps off on down steps at any skew. These rows stand in `signoff/pending` until the PI is redesigned.
+
+## Model rows
+
+From the blocks bench (model, with parameters from the block runs above at the same corner). Lock is counted from the start of acquisition over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, after the model's own calibration by the RTL's rule. The statistical eye treats the bits as independent and equally likely. Error rates are estimates, with the CTLE noise from `.noise`, the slicer noise estimate, the residual offsets, clock random jitter of 0.4 ps rms and transmitter random jitter of 0.3 ps rms, both assumed.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| Lock time, worst of 2,000 trials (UI) | 688 | 640 | 656 | at most 2,000 |
+| Trials at a lock time-out | 0 | 0 | 0 | |
+| Largest code step a word | 2 | 2 | 2 | |
+| Tracking dither, one-sided (UI) | 0.117 | 0.109 | 0.160 | |
+| PI nonlinearity (UI) | 0.044 | 0.029 | 0.075 | |
+| Deterministic eye width at 0 V, PRBS7 (UI) | 0.946 | 0.917 | 0.962 | |
+| Deterministic eye height, 0.45 UI window (mV) | 265.8 | 268.4 | 224.8 | |
+| Statistical eye width at 1e-12 (UI) | 0.874 | 0.842 | 0.894 | |
+| Timing margin at 1e-12, estimate (UI) | 0.621 | 0.622 | 0.535 | at least 0.2 (stretch) |
+| Voltage margin per side at 1e-12, estimate (mV) | 112.8 | 117.5 | 94.4 | |
+| Sinusoidal jitter tolerated at 10 MHz (UIpp) | 0.55 | 0.55 | 0.60 | at least 0.3 (stretch) |
+| Error rate at the sampling point, estimate | below 1e-30 | below 1e-30 | below 1e-30 | |
+| Blocks bench CPU time (minutes) | 35.2 | 37.3 | 38.9 | budget 10 |
+
+The model clocks both slicers of a pair exactly half a period apart, so the clk/clkb and data/edge spacing line of the timing budget is not in it.
 
 ## Divider and demultiplexer
 
