@@ -427,8 +427,8 @@ def model_runs(context):
     """Block runs at this corner for the model that the RTL trains on
 
     The PI table is taken at nominal devices on every fourth code, so the
-    model knows nothing of the lane's own mismatch sample beyond the four
-    slicer offsets that the offset run gives it.
+    model knows of the lane's own mismatch sample only the four slicer
+    offsets and the two clock delays that the offset run gives it.
     """
     from rowlock import ctle as ctle_block
     from rowlock import pi as pi_block
