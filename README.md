@@ -16,26 +16,26 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench, `python3 -m rowlock.lane lane --corner C` (`make lane`), run on its own at commit 83c654e with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in one `signoff run signoff/rowlock.toml` made by `.ci/run` on a clean clone of commit 949af24, with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 of 144 bits | TT_SS_ERR | TT_FF_ERR | 0, at least 127 bits |
-| Eye height at the slicer input, 0.45 UI window | 256.4 mV | TT_SS_EYE | TT_FF_EYE | at least 60 mV at ss |
-| Horizontal eye at the slicer input | 0.938 UI | TT_SS_W | TT_FF_W | |
-| Horizontal eye (model) | 0.932 UI | TT_SS_MW | TT_FF_MW | |
-| Model against transistors, eye width | 0.66% | TT_SS_WE | TT_FF_WE | at most 20% |
-| Model sampling instant from the transistor eye centre | 0.0048 UI | TT_SS_SO | TT_FF_SO | at most 0.1 UI |
-| Edge samples that differ from the held data | 0 of 72 | TT_SS_EDGE | TT_FF_EDGE | 0 |
-| Lane energy from its supply | 0.128 pJ/bit | TT_SS_EN | TT_FF_EN | at most 1.2 pJ/bit at tt |
-| Clock input energy from the four ck sources | 0.00021 pJ/bit | TT_SS_CK | TT_FF_CK | |
-| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | TT_SS_TRIM | TT_FF_TRIM | |
-| Data and edge PI codes, RTL | 54, 6 | TT_SS_CODE | TT_FF_CODE | |
-| Lane CPU time a simulated bit | 9.5 s | TT_SS_CPU | TT_FF_CPU | budget 5 s |
+| PRBS7 bit errors, transistor lane | 0 of 144 bits | 0 of 144 bits | 0 of 144 bits | 0, at least 127 bits |
+| Eye height at the slicer input, 0.45 UI window | 256.4 mV | 265.3 mV | 217.8 mV | at least 60 mV at ss |
+| Horizontal eye at the slicer input | 0.938 UI | 0.911 UI | 0.949 UI | |
+| Horizontal eye (model) | 0.932 UI | 0.908 UI | 0.952 UI | |
+| Model against transistors, eye width | 0.66% | 0.34% | 0.27% | at most 20% |
+| Model sampling instant from the transistor eye centre | 0.0048 UI | 0.0023 UI | 0.0092 UI | at most 0.1 UI |
+| Edge samples that differ from the held data | 0 of 72 | 0 of 72 | 0 of 72 | 0 |
+| Lane energy from its supply | 0.128 pJ/bit | 0.103 pJ/bit | 0.145 pJ/bit | at most 1.2 pJ/bit at tt |
+| Clock input energy from the four ck sources | 0.00021 pJ/bit | 0.00026 pJ/bit | 0.00020 pJ/bit | |
+| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −1, −1, +2, −1 | −2, −1, +2, −1 | |
+| Data and edge PI codes, RTL | 54, 6 | 14, 30 | 62, 14 | |
+| Lane CPU time a simulated bit | 9.3 s | 8.4 s | 9.7 s | budget 5 s |
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
-The model's sampling instant sat 0.061 UI from the transistor eye centre at tt in the first lane. Two causes were found, and both are mended: the CTLE AC bench loaded the CTLE with 12 fF of capacitors in place of four slicers, which put the model's eye 6.1 ps late, and the PI bench's table ran 3.3 ps ahead of the lane's own data clock, whose loads and mismatch it lacks. The block figures and the model rows at every corner are in the rowlock datasheet draft, and the register map is in the section on the logic below. The model's statistical eye and bathtub at tt come from the blocks bench (`python3 -m rowlock.blocks --corner tt` at commit 83c654e), and the channel's loss from its analytic model.
+The model's sampling instant sat 0.061 UI from the transistor eye centre at tt in the first lane. Two causes were found, and both are mended: the CTLE AC bench loaded the CTLE with 12 fF of capacitors in place of four slicers, which put the model's eye 6.1 ps late, and the PI bench's table ran 3.3 ps ahead of the lane's own data clock, whose loads and mismatch it lacks. The block figures and the model rows at every corner are in the rowlock datasheet draft, and the register map is in the section on the logic below. The plots come from the same run: the lane eye at tt from the lane bench, and the model's statistical eye and bathtub at tt from the blocks bench (the ss and ff plots are beside them in `doc/img/`). The channel's loss comes from its analytic model.
 
 ![Statistical eye at tt](doc/img/stat_eye_tt.png)
 
@@ -91,11 +91,11 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane costs 10.7 CPU seconds a simulated bit at tt (`python3 -m rowlock.lane lane --corner tt`, its own block runs included), against a budget of 5, because each of its 2,140 BSIM-CMG devices and the 384 of its kit flip-flop loads costs some 14 µs an iteration. This stands in `signoff/pending` until the smaller PI and demultiplexers are built.
+The lane costs 8.4 to 9.7 CPU seconds a simulated bit (the CI run of commit 949af24, its own block runs included), against a budget of 5, because each of its 2,140 BSIM-CMG devices and the 384 of its kit flip-flop loads costs some 14 µs an iteration. This stands in `signoff/pending` until the smaller PI and demultiplexers are built.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It costs 34 to 39 CPU-minutes a corner against a budget of 10, most of it in the PI runs, and `cpu_minutes` is its last figure.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It costs 36 to 38 CPU-minutes a corner (the CI run of commit 949af24) against a budget of 10, most of it in the PI runs, and `cpu_minutes` is its last figure. All seven sign-off runs start together, and that CI run took 45 minutes on 8 cores and 230 CPU-minutes in all.
 
 ## The logic
 
