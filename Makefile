@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build tables ladder pi plots lane logic synth pytest signoff test clean
+.PHONY: all setup build tables ladder plots lane logic synth pytest signoff test wireload cross studies clean
 
 all: build
 
@@ -17,17 +17,13 @@ build/.setup: requirements.txt
 	touch $@
 
 # Build from source
-build: setup tables ladder pi
+build: setup tables ladder
 
 tables: setup
 	$(PYTHON) -m rowlock.tables --out build/tables
 
 ladder: setup
 	$(PYTHON) -m channel.make_ladder --out build/channel/stripline_ladder.spice
-
-pi: setup
-	mkdir -p build/circuits
-	$(PYTHON) circuits/gen/make_pi.py --out build/circuits/pi.spice
 
 # PRBS7 through channel and transistor lane at one corner, printing each step
 lane: build
@@ -45,6 +41,21 @@ synth: setup
 plots: setup
 	$(PYTHON) -m channel.plot
 	$(PYTHON) -m rowlock.plots
+
+# Studies outside CI, their tables committed under doc/studies
+wireload: build
+	$(PYTHON) -m rowlock.studies run baseline wscale2
+	$(PYTHON) -m rowlock.studies table wireload
+
+cross: build
+	$(PYTHON) -m rowlock.studies run baseline slow_cold fast_hot_low passives_low passives_high
+	$(PYTHON) -m rowlock.studies table cross
+
+# Both studies from one baseline run
+studies: build
+	$(PYTHON) -m rowlock.studies run baseline wscale2 slow_cold fast_hot_low passives_low passives_high
+	$(PYTHON) -m rowlock.studies table wireload
+	$(PYTHON) -m rowlock.studies table cross
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -47,7 +47,7 @@ Nkeepp slave master vdd vdd pmos_rvt l=20n nfin=1
 .ends flop_input
 
 .control
-tran 0.5p 3.1n uic
+tran 0.5p 2.1n uic
 let half = v(vdd)[0]/2
 meas tran clock_rise when v(clk)=$&half rise=1 td=1.0n
 meas tran clock_rise_next when v(clk)=$&half rise=1 td=1.25n
@@ -57,7 +57,7 @@ meas tran plus_outn when v(outn)=$&half fall=1 td=1.0n
 meas tran minus_outp when v(outp)=$&half fall=1 td=1.25n
 meas tran minus_outn when v(outn)=$&half rise=1 td=1.25n
 meas tran edge_rise trig v(clk) val=0.1 rise=1 td=1.0n targ v(clk) val=0.6 rise=1 td=1.0n
-meas tran supply_current avg i(vslicer) from=1.0n to=3.0n
+meas tran supply_current avg i(vslicer) from=1.0n to=2.0n
 let plus_delay = max(plus_outp, plus_outn) - clock_rise
 let minus_delay = max(minus_outp, minus_outn) - clock_rise_next
 let resolve_ps = max(plus_delay, minus_delay)*1e12

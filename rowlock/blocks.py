@@ -1,9 +1,13 @@
 """Blocks bench"""
 
 import argparse
+import contextlib
 import copy
+import io
 import math
 import os
+import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -28,6 +32,34 @@ EDGE_SEED = 2
 
 class BlocksError(RuntimeError):
     """The blocks bench could not form a figure"""
+
+
+class WholeLines(io.TextIOBase):
+    """Output that writes every thread's lines whole
+
+    print() writes its text and its newline in two calls, so a progress line
+    from a worker thread could split a figure line and hide the figure from
+    signoff. Each thread's text is held until its newline.
+    """
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.lock = threading.Lock()
+        self.pending = threading.local()
+
+    def write(self, text):
+        held = getattr(self.pending, "text", "") + text
+        lines, newline, rest = held.rpartition("\n")
+        self.pending.text = rest
+        if newline:
+            with self.lock:
+                self.stream.write(lines + newline)
+                self.stream.flush()
+        return len(text)
+
+    def flush(self):
+        with self.lock:
+            self.stream.flush()
 
 
 def log(message):
@@ -110,6 +142,7 @@ def pi_figures(which, result):
         f"pi_{which}_inl_ps": float(result["inl_ps"]),
         f"pi_{which}_code0_ps": float(table[0]),
         f"pi_{which}_power_uw": float(result["power_uw"]),
+        f"pi_{which}_clkb_skew_ps": float(result["clkb_skew_ps"]),
     }
 
 
@@ -141,6 +174,8 @@ def lane_parameters(corner, params, fitted, measured):
         sampling_delay_s=finite("slicer sampling delay", measured["slicer_sampling_delay_ps"]) * 1e-12,
         pi_data_table_s=seconds_table("data PI", measured["pi_data_table_ps"]),
         pi_edge_table_s=seconds_table("edge PI", measured["pi_edge_table_ps"]),
+        clock_pair_skew_s={which: finite(f"{which} clkb skew", measured[f"pi_{which}_clkb_skew_ps"]) * 1e-12
+                           for which in ("data", "edge")},
         # The model's lock trials start at random phases, so no absolute instant is needed
         clock_start_s=0.0,
         launch_s=0.0,
@@ -194,7 +229,7 @@ def submit_runs(jobs, context, edge_context):
         "ctle_noise": jobs.submit("CTLE noise", ctle_noise, context),
         "ctle_offset": jobs.submit("CTLE offset", ctle_offset, context),
     }
-    runs["calibrate"] = [jobs.submit(f"slicer seed {seed}", slicer.calibrate_one, context, seed, ramp=False)
+    runs["calibrate"] = [jobs.submit(f"slicer seed {seed}", slicer.calibrate_one, context, seed)
                          for seed in SLICER_SEEDS]
     runs["resolve"] = jobs.submit("slicer resolve", slicer.resolve, context)
     runs["trim"] = jobs.submit("slicer trim", slicer.trim, context, TRIM_CODES)
@@ -235,13 +270,12 @@ def slicer_offset_figures(runs, measured):
     """Residual after calibration, and the offset at code 0, of every mismatch sample
 
     The offset at code 0 is taken from the residual and the kept code through
-    the nominal LSB, because a ramp at code 0 would cost more than the
-    calibration and residual runs together.
+    the nominal LSB, so no sample needs a run at code 0.
     """
     lsb_mv = runs["trim"].result()["trim_lsb_mv"]
     results = []
     for seed, future in zip(SLICER_SEEDS, runs["calibrate"]):
-        _, code, residual = future.result()
+        code, residual = future.result()
         offset = slicer.offset_at_code0(code, residual, lsb_mv)
         log(f"slicer seed {seed}: offset {offset:+.2f} mV, code {code:+d}, residual {residual:+.2f} mV")
         results.append((offset, code, residual))
@@ -284,6 +318,7 @@ def pi_table_figures(runs, measured, folder):
         for name, value in pi_figures(which, result).items():
             report(name, value)
         measured[f"pi_{which}_table_ps"] = list(result["delay_ps"])
+        measured[f"pi_{which}_clkb_skew_ps"] = result["clkb_skew_ps"]
 
 
 def glitch_figures(runs):
@@ -320,6 +355,11 @@ def model_figures(context, fitted, measured):
 
 
 def run(context, started):
+    with contextlib.redirect_stdout(WholeLines(sys.stdout)):
+        return run_bench(context, started)
+
+
+def run_bench(context, started):
     workers = worker_count()
     log(f"corner {context.corner}, {workers} workers, run folder {context.workdir}")
     edge_context = seeded_copy(context, EDGE_SEED, "pi_edge")

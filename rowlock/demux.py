@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -18,23 +19,41 @@ WARMUP = 2.5e-9
 POWER_WINDOW = 8e-9
 INSTANCES = ("data", "edge")
 
+# Load flip-flop pin charge: a 1 GHz clock and data edges in the middle of its high and low phases
+PINS_FILE = spice.ROOT / "benches" / "flop_pins.sp"
+PINS_CLOCK_START = 500e-12
+PINS_PERIOD = 1e-9
+PINS_DATA_EDGES = [(1.75e-9, True, "clk_high"), (2.75e-9, False, "clk_high"),
+                   (3.25e-9, True, "clk_low"), (4.25e-9, False, "clk_low"),
+                   (5.75e-9, True, "clk_high"), (6.75e-9, False, "clk_high"),
+                   (7.25e-9, True, "clk_low"), (8.25e-9, False, "clk_low")]
+PINS_FIRST_CLOCK = 1.4e-9
+PINS_STOP = 8.6e-9
+PINS_LEAD = 10e-12
+PINS_SPAN = 200e-12
+PINS_TOLERANCE = 0.10
+
 # Delay from the clock source's start to the clk crossing, and from the PWL
 # midpoint to the slicer output crossing, trimmed from the nominal runs; every
 # run still reports the settling it actually produced.
 ESTIMATED_DELAYS = {"tt": (29e-12, 8e-12), "ss": (32.5e-12, 10e-12), "ff": (26.5e-12, 7e-12)}
 
-# Internal flip-flop outputs and local clocks probed for timing
-INTERNAL_NODES = ["retime0_slave_xb", "retime1_slave_xb", "align0_slave_xb", "clk_2g_p", "half_fall0_slave_xb",
-                  "half_sync0_slave_xb", "half_rise0_slave_xb", "clk_1g_p", "word_fall0_slave_xb"]
+# Internal latch outputs and local clocks probed for timing
+INTERNAL_NODES = ["ret0", "ret1", "clk_2g_b", "branch0", "branch1", "branch2", "branch3", "clk_1g_b", "word_fall0"]
 
-# Internal capture points: flip-flop, its data node, its clock node and capture edges
-CAPTURES = [("align0", "retime0_slave_xb", "clkb", (True,)),
-            ("half_fall0 and half_rise0", "align0_slave_xb", "clk_2g_p", (True, False)),
-            ("half_fall1 and half_rise1", "retime1_slave_xb", "clk_2g_p", (True, False)),
-            ("half_sync0", "half_fall0_slave_xb", "clk_2g_p", (True,)),
-            ("word_fall0 and word_rise0", "half_sync0_slave_xb", "clk_1g_p", (True, False)),
-            ("word_fall2 and word_rise2", "half_rise0_slave_xb", "clk_1g_p", (True, False)),
-            ("word_sync0", "word_fall0_slave_xb", "clk_1g_p", (True,))]
+# Clocks that the bench drives or the divider makes, read at the demux pins
+PIN_CLOCKS = ("clk", "clkb", "clk_2g", "clk_1g")
+
+# Internal capture points: stage, its data node, its clock node and capture edges
+CAPTURES = [("2 GHz split of s0", "ret0", "clk_2g", (True, False)),
+            ("2 GHz split of s1", "ret1", "clk_2g", (True, False)),
+            ("1 GHz split of branch0", "branch0", "clk_1g", (True, False)),
+            ("1 GHz split of branch1", "branch1", "clk_1g", (True, False)),
+            ("1 GHz split of branch2", "branch2", "clk_1g", (True, False)),
+            ("1 GHz split of branch3", "branch3", "clk_1g", (True, False))]
+
+# Retiming latch output of each slicer lane, and whether it carries the inverse of the bit
+RETIMED = {"s0": ("ret0", False), "s1": ("ret1", True)}
 
 # Settling of the slicer latch after its clock edge: data slicers settle in 30 to
 # 60 ps, edge slicers are clocked half a UI later and settle up to 80 ps late.
@@ -125,8 +144,7 @@ def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text):
         lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
 
     # clock sources and buffers
-    # Start clkb high so that clk and clkb are complementary from the first instant;
-    # with both low every divider stage is a ring oscillator.
+    # Start clkb high so that clk and clkb are complementary from the first instant.
     width = PERIOD / 2 - EDGE
     for name, levels in (("clk", "0 {vdd}"), ("clkb", "{vdd} 0")):
         lines.append(f"V{name}_source {name}_source 0 pulse({levels} {SOURCE_START * 1e12:.3f}p {EDGE * 1e12:.1f}p "
@@ -235,11 +253,11 @@ def analyse(time, waves, vdd, bits):
         result[f"{name}_word_delay_min_ps"] = 1e12 * np.min(delay)
         result[f"{name}_word_delay_max_ps"] = 1e12 * np.max(delay)
 
-        # data to clock timing inside the demux, without each flip-flop's own setup and hold
+        # data to clock timing between demux stages, without the hand-offs inside each latch chain
         if name == "data":
             keep = time > WARMUP
             for flop, data, clock, directions in CAPTURES:
-                clock_wave = waves[clock] if clock == "clkb" else waves[f"x{name}.{clock}"]
+                clock_wave = waves[clock] if clock in PIN_CLOCKS else waves[f"x{name}.{clock}"]
                 setup, hold = capture_slack(time[keep], waves[f"x{name}.{data}"][keep], clock_wave[keep],
                                             vdd, directions)
                 print(f"  {flop}: data settles {1e12 * setup:.1f} ps before and holds {1e12 * hold:.1f} ps "
@@ -287,10 +305,10 @@ def window_edge(delays, passed, failing_below):
 
 
 def retime_window(context, periods=34, lead=4):
-    """Hold and setup margins of the retiming flip-flops
+    """Hold and setup margins of the retiming stage
 
     The data instance's settling is ramped early and the edge instance's late,
-    one step a clock period, and each retimed bit is read at the flip-flop
+    one step a clock period, and each retimed bit is read at the retiming
     output 100 ps after its capture edge.
     """
     buffer_delay, driver_delay = ESTIMATED_DELAYS[context.corner]
@@ -311,14 +329,16 @@ def retime_window(context, periods=34, lead=4):
             planned = settle_times(count, ramps[name], first)
             switching = np.sort(np.concatenate([crossings(time, waves[f"{name}_{lane}"], half, rising)
                                                 for rising in (True, False)]))
-            retimed = waves[f"x{name}.retime{k}_slave_xb"]
+            node, inverted = RETIMED[lane]
+            retimed = waves[f"x{name}.{node}"]
             for n in range(lead, count - 1):
                 clock = edges[lane][np.argmin(np.abs(edges[lane] - (planned[n] - ramps[name][n])))]
                 following = edges[lane][edges[lane] > clock + PERIOD / 2]
                 if len(following) == 0:
                     continue
                 level = np.interp(following[0] + 100e-12, time, retimed)
-                correct = (level > 0.8 * context.vdd) if lane_bits[n] else (level < 0.2 * context.vdd)
+                high = bool(lane_bits[n]) != inverted
+                correct = (level > 0.8 * context.vdd) if high else (level < 0.2 * context.vdd)
                 # the hold side is judged by the next bit's arrival, the setup side by this one's
                 judged = n + 1 if name == "data" else n
                 nearest = switching[np.argmin(np.abs(switching - planned[judged]))]
@@ -337,14 +357,138 @@ def retime_window(context, periods=34, lead=4):
     return result
 
 
+def edge_charge(time, current, start, stop):
+    """Charge carried by current between start and stop, by the trapezoid rule"""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
+        raise ValueError("time and current must be matching 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("time or current holds non-numbers")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    axis = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(axis, time, current)
+    return float(np.trapezoid(values, axis))
+
+
+def pin_charges(time, current, edges, span, lead=PINS_LEAD):
+    """Mean charge a pin draws on each kind of edge
+
+    current flows into the pin, and edges holds (start, rising, label) of
+    each source ramp. The charge of a rising edge is what flows in, of a
+    falling edge what flows back out; both must come out positive.
+    """
+    if len(edges) == 0:
+        raise ValueError("no edges to measure")
+    groups = {}
+    for start, rising, label in edges:
+        charge = edge_charge(time, current, start - lead, start + span)
+        charge = charge if rising else -charge
+        if charge <= 0:
+            raise ValueError(f"{'rising' if rising else 'falling'} edge at {start:.4g} s moves no charge "
+                             f"the expected way ({charge:.3g} C)")
+        key = f"{label}_{'rise' if rising else 'fall'}" if label else ("rise" if rising else "fall")
+        groups.setdefault(key, []).append(charge)
+    return {key: float(np.mean(values)) for key, values in groups.items()}
+
+
+def worst_mismatch(reference, candidate):
+    """Key and relative error of the candidate charge furthest from its reference"""
+    if not reference:
+        raise ValueError("no reference charges")
+    missing = sorted(set(reference) ^ set(candidate))
+    if missing:
+        raise ValueError(f"charges missing on one side: {', '.join(missing)}")
+    errors = {}
+    for key, value in reference.items():
+        if not np.isfinite(value) or value <= 0 or not np.isfinite(candidate[key]):
+            raise ValueError(f"charge {key} is not a positive number")
+        errors[key] = (candidate[key] - value) / value
+    key = max(errors, key=lambda name: abs(errors[name]))
+    return key, errors[key]
+
+
+def pins_deck(vdd, kit_text, stand_in_text):
+    """Kit flip-flop and its stand-in, each pin on its own source of the same shape"""
+    points = [(0.0, 0.0)]
+    for start, rising, _ in PINS_DATA_EDGES:
+        before, after = (0.0, vdd) if rising else (vdd, 0.0)
+        points += [(start, before), (start + EDGE, after)]
+    data = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+    width = PINS_PERIOD / 2 - EDGE
+    clock = (f"pulse(0 {{vdd}} {PINS_CLOCK_START * 1e12:.1f}p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p "
+             f"{width * 1e12:.1f}p {PINS_PERIOD * 1e12:.1f}p)")
+    lines = [".param mismatch=0", kit_text, stand_in_text, "Vdd_bench vdd_bench 0 {vdd}"]
+    for name in ("kit", "pins"):
+        lines += [f"Vd_{name} d_{name}_source 0 pwl({data})", f"Rd_{name} d_{name}_source d_{name} 100",
+                  f"Vclk_{name} clk_{name}_source 0 {clock}", f"Rclk_{name} clk_{name}_source clk_{name} 100"]
+    lines.append(f"Xkit clk_kit d_kit qn_kit vdd_bench 0 {LOAD_CELL}")
+    lines.append("Xpins d_pins clk_pins vdd_bench 0 flop_pins")
+    currents = ["vd_kit", "vclk_kit", "vd_pins", "vclk_pins"]
+    saved = " ".join(f"i({name})" for name in currents) + " v(d_kit) v(clk_kit)"
+    lines += [".control", f"tran 0.5p {PINS_STOP * 1e12:.0f}p 0 0.5p uic", f"wrdata pins.dat {saved}",
+              "echo bench_done = 1", ".endc"]
+    return "\n".join(lines), currents + ["d_kit", "clk_kit"]
+
+
+def clock_edges(first, stop):
+    """Ramp starts of the pin bench clock from first to stop"""
+    edges = []
+    start = PINS_CLOCK_START
+    while start < stop:
+        for offset, rising in ((0.0, True), (PINS_PERIOD / 2, False)):
+            if first <= start + offset and start + offset + PINS_SPAN < stop:
+                edges.append((start + offset, rising, ""))
+        start += PINS_PERIOD
+    return edges
+
+
+def pin_loads(context, stand_in=PINS_FILE):
+    """Charge that the kit flip-flop and its stand-in draw on D and CLK"""
+    stand_in = Path(stand_in)
+    if not stand_in.is_file():
+        raise spice.SpiceError(f"no stand-in netlist {stand_in}")
+    print(f"  simulating pin loads at {context.corner}", flush=True)
+    body, columns = pins_deck(context.vdd, spice.kit_cell(LOAD_CELL), stand_in.read_text())
+    _, folder = spice.run(context, "pins", body, expect=["bench_done"])
+    time, waves = spice.read_wrdata(folder / "pins.dat", columns)
+    result = {}
+    for name in ("kit", "pins"):
+        # ngspice counts source current from its positive node through the source
+        data = pin_charges(time, -waves[f"vd_{name}"], PINS_DATA_EDGES, PINS_SPAN)
+        clock = pin_charges(time, -waves[f"vclk_{name}"], clock_edges(PINS_FIRST_CLOCK, PINS_STOP), PINS_SPAN)
+        result[name] = {**{f"d_{key}": value for key, value in data.items()},
+                        **{f"clk_{key}": value for key, value in clock.items()}}
+    for key in result["kit"]:
+        error = (result["pins"][key] - result["kit"][key]) / result["kit"][key]
+        print(f"  {key}: kit {1e15 * result['kit'][key]:.4f} fC, stand-in {1e15 * result['pins'][key]:.4f} fC, "
+              f"{100 * error:+.1f}%", flush=True)
+    key, error = worst_mismatch(result["kit"], result["pins"])
+    print(f"  worst: {key}", flush=True)
+    return {"pins_worst_error_pct": 100 * error, "pins_within_tolerance": int(abs(error) <= PINS_TOLERANCE)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="clkdiv and demux bench at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workdir")
     parser.add_argument("--stop", type=float, default=11e-9, help="nominal run length in seconds")
     parser.add_argument("--margins", action="store_true", help="also sweep the slicer timing for margins")
+    parser.add_argument("--pins", action="store_true",
+                        help="only compare the load flip-flop's pin charge with its stand-in")
+    parser.add_argument("--stand-in", default=str(PINS_FILE), help="stand-in netlist for --pins")
     args = parser.parse_args(argv)
     context = spice.Context(corner=args.corner, workdir=args.workdir, cells=CELLS)
+    if args.pins:
+        print(f"pin load bench at {context.corner} in {context.workdir}", flush=True)
+        figures = pin_loads(context, args.stand_in)
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
+        return 0 if figures["pins_within_tolerance"] else 1
+
     missing = [cell for cell in CELLS if cell not in context.netlist_cells()]
     if missing:
         raise spice.SpiceError(f"netlist lacks {', '.join(missing)}")

@@ -16,7 +16,7 @@ from rowlock import measure, model, spice, tx
 LEAF_CELLS = ["rx_term", "bias", "ctle", "slicer", "pi", "clkbuf", "clkdiv", "demux"]
 TOP = spice.ROOT / "circuits" / "top" / "rowlock_lane.spice"
 LADDER = spice.ROOT / "channel" / "stripline_ladder.spice"
-LOAD_FLOP = "DFFHQNx1_ASAP7_75t_R"
+LOAD_PINS = spice.ROOT / "benches" / "flop_pins.sp"
 CLOCK_NODES = ("ck0", "ck90", "ck180", "ck270")
 
 UI = 125e-12
@@ -38,9 +38,13 @@ SUPPLY_RAMP = 200e-12
 TIME_STEPS = ("2p", "1.5p")
 CLOCK_START = 100e-12
 TX_START = 100e-12
-OFFSET_SETTLE = 2.5e-9
+OFFSET_SETTLE = 1.5e-9
 OFFSET_CODES = {"data": 0, "edge": 16}
-OFFSET_HOLD = 0.5e-9
+# Each slicer decides once every 250 ps at its own phase, so a hold of 312.5 ps
+# gives every slicer one or two decisions that start at least 50 ps after
+# its trim moved
+OFFSET_HOLD = 312.5e-12
+TRIM_SETTLE = 50e-12
 PRBS_BITS = 168
 PRBS_SKIP = 3e-9
 PI_TABLE_CODES = list(range(0, 64, 4))
@@ -83,37 +87,46 @@ def subckt_bodies(text):
 def check_transistor_netlist(text, cells=LEAF_CELLS):
     """Fail unless every leaf is a transistor subcircuit with mismatch on each device
 
-    Returns the device count of each cell.
+    A leaf may instantiate its own repeated cells (a flop, a leg), which are
+    held to the same rules. Returns the device count of each leaf, through
+    its sub-circuits.
     """
     bodies = subckt_bodies(text)
     counts = {}
     for cell in cells:
         if cell not in bodies:
             raise LaneError(f"cell {cell} is missing from the netlist")
-        devices = 0
-        for line in bodies[cell]:
-            if line.startswith("+") or line.startswith("."):
-                continue
-            letter = line[0].upper()
-            if letter not in ALLOWED_ELEMENTS:
-                raise LaneError(f"cell {cell} holds a non-transistor element: {line}")
-            if letter == "N":
-                fields = line.lower().split()
-                if not any(re.fullmatch(r"[np]mos_(slvt|lvt|rvt)", field) for field in fields):
-                    raise LaneError(f"cell {cell}: device without a kit model: {line}")
-                if "delvtrand" not in line.lower():
-                    raise LaneError(f"cell {cell}: device without mismatch: {line}")
-                devices += 1
-            if letter == "X":
-                target = line.split()[-1].lower()
-                if "=" in target:
-                    target = [field for field in line.split() if "=" not in field][-1].lower()
-                if target not in bodies:
-                    raise LaneError(f"cell {cell} instantiates {target}, which the netlist does not hold")
+        devices = cell_devices(bodies, cell, cell, ())
         if devices == 0 and cell not in PASSIVE_CELLS:
             raise LaneError(f"cell {cell} holds no transistor")
         counts[cell] = devices
     return counts
+
+
+def cell_devices(bodies, cell, leaf, within):
+    """Transistors of one subcircuit and those it instantiates, each held to the leaf rules"""
+    if cell in within:
+        raise LaneError(f"cell {leaf}: {cell} instantiates itself")
+    devices = 0
+    for line in bodies[cell]:
+        if line.startswith("+") or line.startswith("."):
+            continue
+        letter = line[0].upper()
+        if letter not in ALLOWED_ELEMENTS:
+            raise LaneError(f"cell {leaf} holds a non-transistor element in {cell}: {line}")
+        if letter == "N":
+            fields = line.lower().split()
+            if not any(re.fullmatch(r"[np]mos_(slvt|lvt|rvt)", field) for field in fields):
+                raise LaneError(f"cell {leaf}: device without a kit model in {cell}: {line}")
+            if "delvtrand" not in line.lower():
+                raise LaneError(f"cell {leaf}: device without mismatch in {cell}: {line}")
+            devices += 1
+        if letter == "X":
+            target = [field for field in line.split("$")[0].split() if "=" not in field][-1].lower()
+            if target not in bodies:
+                raise LaneError(f"cell {leaf} instantiates {target}, which the netlist does not hold")
+            devices += cell_devices(bodies, target, leaf, within + (cell,))
+    return devices
 
 
 def first_device(text, cell):
@@ -139,11 +152,11 @@ def lane_instance():
 
 
 def load_flops():
-    """Kit flip-flops on every word output, on their own supply"""
+    """Kit flip-flop pin loads on every word output, on their own supply"""
     lines = []
     for bus in ("dword", "eword"):
         for bit in range(8):
-            lines.append(f"Xload_{bus}{bit} clk_1g {bus}{bit} q_{bus}{bit} vddl 0 {LOAD_FLOP}")
+            lines.append(f"Xload_{bus}{bit} {bus}{bit} clk_1g vddl 0 flop_pins")
     return "\n".join(lines) + "\n"
 
 
@@ -233,7 +246,7 @@ def deck(netlist_text, transmitter_text, cal, trims, pid, pie, stop, probes, dat
 .param mismatch=1
 .include {TOP}
 .include {LADDER}
-{spice.kit_cell(LOAD_FLOP)}
+{LOAD_PINS.read_text()}
 * supplies ramp up from zero, the lane alone on vdd, bench loads on vddl
 Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.6g} {{vdd}})
 Vddl vddl 0 PWL(0 0 {SUPPLY_RAMP:.6g} {{vdd}})
@@ -252,6 +265,7 @@ Rcal cal_src cal 1k
 {lane_instance()}
 {load_flops()}
 .ic v(xlane.nbias)={nbias:.6g}
+.option klu
 .save {save}
 .control
 tran {{TIME_STEP}} {stop:.6g} uic
@@ -313,6 +327,13 @@ def offset_run(context, netlist_text, nbias):
     for which, clock in (("data", "v(xlane.clk_d)"), ("edge", "v(xlane.clk_e)")):
         clock_timing[which] = measure.edge_lag(time_axis, waves["v(ck0)"], waves[clock], context.vdd / 2,
                                                2 * UI, OFFSET_SETTLE)
+
+    # skew of each clkb from half a period after its clk
+    clock_timing["pair_skew"] = {}
+    for which, clock, complement in (("data", "v(xlane.clk_d)", "v(xlane.clk_db)"),
+                                     ("edge", "v(xlane.clk_e)", "v(xlane.clk_eb)")):
+        lag = measure.edge_lag(time_axis, waves[clock], waves[complement], context.vdd / 2, 2 * UI, OFFSET_SETTLE)
+        clock_timing["pair_skew"][which] = lag - UI
     return found, draws, clock_timing
 
 
@@ -324,8 +345,8 @@ def crossing_code(edge_times, ones):
     for index, code in enumerate(TRIM_CODES):
         start = OFFSET_SETTLE + index * OFFSET_HOLD
         stop = OFFSET_SETTLE + (index + 1) * OFFSET_HOLD
-        # skip the first half of each hold, while the trim node settles
-        window = (edge_times > start + OFFSET_HOLD / 2) & (edge_times < stop)
+        # skip decisions taken while the trim moves
+        window = (edge_times > start + TRIM_SETTLE) & (edge_times <= stop)
         if not np.any(window):
             raise LaneError(f"no decisions at trim code {code}")
         if np.all(ones[window]):
@@ -437,14 +458,14 @@ def model_runs(context):
     with ThreadPoolExecutor(max_workers=2) as pool:
         ctle_job = pool.submit(ctle_block.Ctle.from_bench, context)
         noise_job = pool.submit(spice.run_file, context, ctle_block.NOISE_BENCH, expect=["noise_out_uv_rms"])
-        pi_job = pool.submit(pi_block.delay_table, context, "data", 0, 3, PI_TABLE_CODES)
-        trim_job = pool.submit(trim_lsb, context, slicer_block)
+        pi_job = pool.submit(pi_block.delay_table, context, "data", 0, pi_block.HOLD_CYCLES, PI_TABLE_CODES)
+        trim_job = pool.submit(slicer_block.trim_lsb, context)
         sampling = slicer_block.sampling_delay(context)
         slicer_noise = slicer_block.noise(context)
         fitted, ctle_values, _ = ctle_job.result()
         ctle_noise = noise_job.result()[0]["noise_out_uv_rms"] * 1e-6
         table = pi_job.result()
-        trim = trim_job.result()
+        trim = trim_job.result()["trim_lsb_mv"] * 1e-3
     delays = model.interpolate_table(PI_TABLE_CODES, np.asarray(table["delay_ps"], dtype=float) * 1e-12)
     runs = {
         "ctle": fitted, "ctle_values": ctle_values, "ctle_noise_v_rms": ctle_noise,
@@ -457,21 +478,6 @@ def model_runs(context):
         f"slicer samples {runs['sampling_delay_s'] * 1e12:.1f} ps after its clock pin, trim LSB "
         f"{trim * 1e3:.2f} mV, noise {slicer_noise['slicer_noise_mv']:.2f} mV rms (estimate)")
     return runs
-
-
-def trim_lsb(context, slicer_block):
-    """Trim LSB from the offsets at the two end codes, at nominal devices
-
-    The 4 mV ramp step puts the LSB within 0.3 mV, which is all the model
-    needs, and costs a fifth of the block bench's fine ladder.
-    """
-    ends = slicer_block.offsets(context, "trim_ends", [
-        (slicer_block.static_trims(-8, 0), 0.0, 200.0), (slicer_block.static_trims(7, 0), 0.0, 200.0)],
-        step_mv=4.0)
-    lsb = (ends[0] - ends[1]) / (len(TRIM_CODES) - 1) * 1e-3
-    if not lsb > 0:
-        raise LaneError(f"the trim ends give an LSB of {lsb * 1e3:.2f} mV")
-    return lsb
 
 
 def anchored_table(table, code, lag):
@@ -501,6 +507,9 @@ def lane_parameters(context, runs, offsets, clock_timing):
     edge_table = anchored_table(runs["pi_table_s"], OFFSET_CODES["edge"], clock_timing["edge"])
     log(f"PI tables moved onto the lane's clocks: data {(data_table[0] - runs['pi_table_s'][0]) * 1e12:+.2f} ps, "
         f"edge {(edge_table[0] - runs['pi_table_s'][0]) * 1e12:+.2f} ps")
+    skew = clock_timing["pair_skew"]
+    log(f"clkb skew from half a period after clk: data {skew['data'] * 1e12:+.2f} ps, "
+        f"edge {skew['edge'] * 1e12:+.2f} ps")
     return model.LaneParameters(
         corner=context.corner,
         ctle_gain=fitted.gain, ctle_zeros_hz=list(fitted.zeros), ctle_poles_hz=list(fitted.poles),
@@ -512,6 +521,7 @@ def lane_parameters(context, runs, offsets, clock_timing):
         sampling_delay_s=runs["sampling_delay_s"],
         pi_data_table_s=[float(value) for value in data_table],
         pi_edge_table_s=[float(value) for value in edge_table],
+        clock_pair_skew_s={which: float(value) for which, value in clock_timing["pair_skew"].items()},
         clock_start_s=clock_timing["ck0_s"], launch_s=TX_START)
 
 
@@ -619,6 +629,8 @@ def run_lane(context, netlist_text, started):
     print(f"pi_edge_code = {pie}")
     for slicer, code in trims.items():
         print(f"trim_{slicer} = {code}")
+    print(f"simulated_bits = {simulated_bits:.0f}")
+    print(f"cpu_minutes = {cpu / 60:.2f}")
     print(f"cpu_seconds_per_bit = {cpu / simulated_bits:.3f}")
     write_eye_plot(eye, sampling_instant, context.workdir / f"lane_eye_{context.corner}.png", context.corner)
     return 0

@@ -25,6 +25,9 @@ SLICER_SET = set(SLICERS)
 SLOT_SLICERS = ("d0", "d1") * 4 + ("e0", "e1") * 4
 SLOT_UI = np.tile(np.arange(8.0), 2)
 EDGE_MASK = np.repeat([0.0, 1.0], 8)
+# Slots clocked by clkb, whose pair skew moves them
+DATA_COMPLEMENT_MASK = np.array([name == "d1" for name in SLOT_SLICERS], dtype=float)
+EDGE_COMPLEMENT_MASK = np.array([name == "e1" for name in SLOT_SLICERS], dtype=float)
 
 # Pulse response grids. The fine grid holds the first TAPS UIs of a pulse
 # and the coarse one its tail, which lasts about a microsecond. Each FFT
@@ -296,6 +299,7 @@ class LaneParameters:
     sampling_delay_s: float
     pi_data_table_s: list
     pi_edge_table_s: list
+    clock_pair_skew_s: dict      # clkb rising crossing less half a period after clk's, data and edge pairs
     clock_start_s: float
     launch_s: float
     clock_rj_s: float = 0.4e-12
@@ -326,6 +330,7 @@ class LaneParameters:
             trim_lsb_v=10.23e-3, offsets_v={slicer: 0.0 for slicer in SLICERS},
             slicer_noise_v_rms=1.43e-3, aperture_s=13e-12, sampling_delay_s=6.32e-12,
             pi_data_table_s=list(table), pi_edge_table_s=list(table),
+            clock_pair_skew_s={"data": 0.0, "edge": 0.0},
             clock_start_s=100e-12, launch_s=100e-12)
 
     def check(self):
@@ -357,6 +362,13 @@ class LaneParameters:
         for slicer, value in self.offsets_v.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"offset of {slicer} must be a finite number, got {value!r}")
+        if not isinstance(self.clock_pair_skew_s, dict) or sorted(self.clock_pair_skew_s) != ["data", "edge"]:
+            raise ModelError(f"clock_pair_skew_s must give data and edge, got {self.clock_pair_skew_s!r}")
+        for pair, value in self.clock_pair_skew_s.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"clock pair skew of {pair} must be a finite number, got {value!r}")
+            if abs(value) >= UI / 2:
+                raise ModelError(f"clock pair skew of {pair} is {value * 1e12:.1f} ps, not a skew")
         check_table("pi_data_table_s", self.pi_data_table_s)
         check_table("pi_edge_table_s", self.pi_edge_table_s)
         try:
@@ -632,7 +644,9 @@ class LaneModel:
         key = (pid, pie, rate)
         if key not in self._spacings:
             spacing = (self.edge_pi.table[pie] - self.data_pi.table[pid]) % (2 * UI) / UI
-            self._spacings[key] = SLOT_UI * rate + EDGE_MASK * spacing
+            skew = p.clock_pair_skew_s
+            self._spacings[key] = (SLOT_UI * rate + EDGE_MASK * spacing + DATA_COMPLEMENT_MASK * skew["data"] / UI
+                                   + EDGE_COMPLEMENT_MASK * skew["edge"] / UI)
         since = self._spacings[key] + (start + draws[:16])
         first = np.floor(since).astype(np.int64)
         self.slot += 8

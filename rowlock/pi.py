@@ -1,7 +1,9 @@
 """Phase interpolator benches"""
 
 import argparse
+import copy
 import csv
+import re
 import time as clock
 from pathlib import Path
 
@@ -19,9 +21,17 @@ CODE_EDGE = 20e-12
 CODE_SOURCE = 1000
 START = 1.0e-9
 TIME_STEP = "4p"
-HOLD_CYCLES = 3
+HOLD_CYCLES = 2
+SPACING_HOLD_CYCLES = 8
+SPACING_SETTLE_CYCLES = 5
 MEASURED_CYCLES = 1
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 2
+MOVE_CYCLES = 6
+LEAD_CYCLES = 2
+# Table codes arrive about half a period after the clk edge, as they do from the logic,
+# for code-0 delays from 80 to 170 ps. On a fixed ck0 grid the arrival swept the whole
+# cycle over the table, and at one code the PI's flops took a count half old and half new.
+TABLE_ARRIVAL = 230e-12
 BOUNDARIES = (16, 32, 48, 0)
 SKEWS = (0.0, 10e-12, 20e-12, 30e-12)
 INSTANTS = (0.0, 62.5e-12, 125e-12, 187.5e-12)
@@ -235,18 +245,52 @@ def supply_power(time_axis, current, vdd, start, stop):
 
 # Code table
 
-def table_schedule(codes, hold=HOLD_CYCLES, phase=0.0):
-    """Times at which each code is applied, one hold of whole cycles each"""
-    first = START + phase
-    return [(0.0, codes[0])] + [(first + index * hold * PERIOD, code)
-                                 for index, code in enumerate(codes) if index > 0]
+def table_arrivals(codes, hold=HOLD_CYCLES, phase=0.0, track=False):
+    """Arrival time of each code after the first, one hold of whole cycles apart
+
+    With track set, each arrival also moves by the ideal delay of its code from
+    the first one, so the code reaches the PI at one phase of its own output
+    clock, as it does from the logic.
+    """
+    arrivals = []
+    for index, code in enumerate(codes):
+        when = START + phase + index * hold * PERIOD
+        if track:
+            when += ((code - codes[0]) % CODES) * CODE_STEP
+        arrivals.append(when)
+    return arrivals
+
+
+def table_schedule(codes, hold=HOLD_CYCLES, phase=0.0, track=False):
+    """Times at which each code is applied, the first one from time 0"""
+    arrivals = table_arrivals(codes, hold, phase, track)
+    return [(0.0, codes[0])] + [(arrivals[index], code) for index, code in enumerate(codes) if index > 0]
+
+
+def table_windows(codes, hold, phase=0.0, track=False):
+    """Measured cycle of each code: the first cycle after the next code arrives
+
+    The PI takes a new code on its own output edge, which can fall anywhere
+    in the cycle after the code arrives. Arrivals are at least one cycle apart
+    beyond that, so the output edge in the first cycle after the next arrival
+    was formed by the held code at least one cycle after it took effect, and
+    the next code can only act after it.
+    """
+    arrivals = table_arrivals(codes, hold, phase, track)
+    ends = arrivals[1:] + [arrivals[-1] + hold * PERIOD]
+    return [(end, end + MEASURED_CYCLES * PERIOD) for end in ends]
 
 
 def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None, step=TIME_STEP):
     """Absolute delay of every code from ck0 to the slicer clock pin"""
     codes = list(range(CODES)) if codes is None else list(codes)
-    schedule = table_schedule(codes, hold)
-    stop = START + len(codes) * hold * PERIOD
+    if hold < 2:
+        raise PiError("a code needs a hold of at least 2 cycles")
+    # Give the first code a longer hold, because the deck starts from zero
+    lead = LEAD_CYCLES * PERIOD
+    schedule = table_schedule(codes, hold, lead + TABLE_ARRIVAL, track=True)
+    windows = table_windows(codes, hold, lead + TABLE_ARRIVAL, track=True)
+    stop = windows[-1][1]
     lines = code_sources("", schedule) + pi_lane("", which)
     data_name = "table.dat"
     folder = run_deck(context, f"pi_table_{which}",
@@ -255,19 +299,25 @@ def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None,
     level = context.vdd / 2
     reference = rising_crossings(axis, wave["ck0"], level)
     output = rising_crossings(axis, wave["clk"], level)
-    ends = [START + (index + 1) * hold * PERIOD for index in range(len(codes))]
-    windows = [(end - MEASURED_CYCLES * PERIOD, end) for end in ends]
     delays = delays_in_windows(reference, output, windows)
     table = unwrap_table(delays)
     figures = step_figures(table) if len(codes) == CODES else {}
     power = supply_power(axis, wave["supply"], context.vdd, START, stop)
-    result = {"codes": codes, "delay_ps": table * 1e12, "power_uw": power * 1e6, "folder": folder}
+
+    skew = pair_skew(axis, wave["clk"], wave["clkb"], level, START)
+    result = {"codes": codes, "delay_ps": table * 1e12, "power_uw": power * 1e6, "clkb_skew_ps": skew * 1e12,
+              "folder": folder}
     for key, value in figures.items():
         result[f"{key}_ps" if key != "turns" else key] = value * 1e12 if key != "turns" else value
     return result
 
 
 # Clock buffer and data-to-edge spacing
+
+def pair_skew(time, clk, clkb, level, start):
+    """Median of clkb's rising crossings less half a period after clk's, from start on"""
+    return measure.edge_lag(time, clk, clkb, level, PERIOD, start) - PERIOD / 2
+
 
 def falling_crossings(time, wave, level):
     return rising_crossings(time, -np.asarray(wave, dtype=float), -level)
@@ -302,7 +352,19 @@ def worst_signed(values):
     return float(array[np.argmax(np.abs(array))])
 
 
-def spacing(context, mismatch=1, data_codes=(0, 21, 42, 63), hold=HOLD_CYCLES, step=TIME_STEP):
+def spacing_windows(count, hold=SPACING_HOLD_CYCLES, settle=SPACING_SETTLE_CYCLES):
+    """Settled cycles of each code: from settle cycles after it arrives up to the next code
+
+    The spacing codes jump by many codes at once, which moves the quadrant inputs
+    while they carry legs, so the first cycles after a jump are left out.
+    """
+    if not 0 <= settle < hold:
+        raise PiError(f"a hold of {hold} cycles leaves nothing after {settle} settling cycles")
+    return [(START + (index * hold + settle) * PERIOD, START + (index + 1) * hold * PERIOD)
+            for index in range(count)]
+
+
+def spacing(context, mismatch=1, data_codes=(0, 21, 42, 63), hold=SPACING_HOLD_CYCLES, step=TIME_STEP):
     """clk/clkb skew, duty and edges at the slicer pins, and data-to-edge spacing"""
     data_schedule = table_schedule(list(data_codes), hold)
     edge_schedule = [(when, (code + 16) % CODES) for when, code in data_schedule]
@@ -314,8 +376,7 @@ def spacing(context, mismatch=1, data_codes=(0, 21, 42, 63), hold=HOLD_CYCLES, s
     folder = run_deck(context, "pi_spacing", deck(lines, stop, probes, data_name, mismatch, step))
     axis, wave = waves(folder, data_name, ["dclk", "dclkb", "eclk", "eclkb"])
     vdd = context.vdd
-    windows = [(START + ((index + 1) * hold - MEASURED_CYCLES) * PERIOD, START + (index + 1) * hold * PERIOD)
-               for index in range(len(data_codes))]
+    windows = spacing_windows(len(data_codes), hold)
 
     def inside(edges):
         return np.concatenate([edges[(edges >= start) & (edges < stop)] for start, stop in windows])
@@ -373,7 +434,7 @@ def skew_pattern(skew, order):
     return delays
 
 
-def glitch_schedule(pairs, skews=SKEWS, instants=INSTANTS, settle=SETTLE_CYCLES):
+def glitch_schedule(pairs, skews=SKEWS, instants=INSTANTS, settle=SETTLE_CYCLES, move=MOVE_CYCLES):
     """Code changes there and back for every pair and skew, rotating the instant
 
     Returns the schedule, the bit delays of every change, the windows to leave
@@ -389,7 +450,7 @@ def glitch_schedule(pairs, skews=SKEWS, instants=INSTANTS, settle=SETTLE_CYCLES)
             start = START + cycle * PERIOD
             schedule.append((start, low))
             delays.append([0.0] * 6)
-            cycle += 2 * settle
+            cycle += move
             excluded.append((start, START + cycle * PERIOD))
             current = low
         for skew in skews:
@@ -461,6 +522,28 @@ def write_table(path, codes, delays):
             writer.writerow([code, f"{delay:.3f}"])
 
 
+def replace_line(text, pattern, line):
+    """Text with the one line that matches pattern replaced"""
+    text, count = re.subn(pattern, line, text, flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise PiError(f"the header holds {count} lines for '{line}', not one")
+    return text
+
+
+def header_copy(context, seed=1, wscale=None):
+    """Copy of a context whose header draws another mismatch seed or scales the wire loads"""
+    text = replace_line(Path(context.header).read_text(), r"^\s*\.options?\s+seed\s*=.*$", f".option seed={seed}")
+    name = f"header_seed{seed}"
+    if wscale is not None:
+        text = replace_line(text, r"^\s*\.param\s+wscale\s*=.*$", f".param wscale={wscale:g}")
+        name += f"_wscale{wscale:g}"
+    header = Path(context.workdir) / f"{name}.spice"
+    header.write_text(text)
+    copied = copy.copy(context)
+    copied.header = header
+    return copied
+
+
 def print_figures(figures):
     for key, value in figures.items():
         if isinstance(value, (int, float)):
@@ -476,10 +559,14 @@ def main(argv=None):
     parser.add_argument("--step", default=TIME_STEP, help="transient time step")
     parser.add_argument("--boundaries", default=",".join(str(value) for value in BOUNDARIES),
                         help="quadrant boundaries for the glitch bench")
+    parser.add_argument("--seed", type=int, default=1, help="mismatch seed written into the header")
+    parser.add_argument("--wscale", type=float, help="wire-load scale written into the header")
     parser.add_argument("--workdir")
     args = parser.parse_args(argv)
     workdir = args.workdir or spice.ROOT / "build" / "pi" / args.corner
     context = spice.Context(corner=args.corner, workdir=workdir, cells=list(PI_CELLS))
+    if args.seed != 1 or args.wscale is not None:
+        context = header_copy(context, args.seed, args.wscale)
     if args.bench == "table":
         result = delay_table(context, args.which, args.mismatch, step=args.step)
         path = Path(context.workdir) / f"pi_table_{args.which}.csv"

@@ -190,6 +190,9 @@ def evaluate(parameters, seed=1, log=print):
     stat_width, left, right = stateye.opening(eye.phases, rates_rj)
     inl = max(model.PhaseInterpolator(parameters.pi_data_table_s).inl(),
               model.PhaseInterpolator(parameters.pi_edge_table_s).inl()) / UI
+    # A clkb that rises off half a period moves each slicer of the data pair half the skew from where the
+    # pair would share the eye, so the pair loses the whole skew from its common opening
+    spacing = abs(parameters.clock_pair_skew_s["data"]) / UI
     q = stateye.q_factor(stateye.TARGET_BER)
     sampling = (left + right) / 2
     rates_all = np.full(rates.size, np.nan)
@@ -198,7 +201,7 @@ def evaluate(parameters, seed=1, log=print):
         total_jitter = stateye.jitter_pdf(rj_ui, deviations, parameters.link().transmitter.dj_s / UI)
         rates_all = stateye.with_jitter(rates, total_jitter)
         jitter_width, left, right = stateye.opening(eye.phases, rates_all)
-        timing_margin = jitter_width - inl
+        timing_margin = jitter_width - inl - spacing
 
         # Place the loop's mean sampling instant in the eye's phases
         mean_phase = float(np.angle(np.mean(np.exp(2j * np.pi * means))) / (2 * np.pi))
@@ -229,19 +232,22 @@ def evaluate(parameters, seed=1, log=print):
     log(f"  left per side against the {SLICER_RESOLVES * 1e3:.0f} mV half of the 20 mV the slicer resolves: "
         f"{left_per_side * 1e3:.1f} mV")
     rj_line = 2 * q * rj_ui
-    remaining = deterministic.width - inl - 2 * dither - rj_line
+    remaining = deterministic.width - inl - 2 * dither - spacing - rj_line
     log(f"timing budget at {corner} (model):")
     log(f"  deterministic eye width at 0 V (PRBS7): {deterministic.width:.3f} UI")
     log(f"  PI nonlinearity, worse of the data and edge tables: {inl:.3f} UI")
     log(f"  bang-bang dither, latency {LATENCY_WORDS} words: 2 x {dither:.3f} UI")
-    log("  clk/clkb and data/edge spacing error: not in the model, which clocks both slicers of a pair "
-        "exactly half a period apart")
+    skew = parameters.clock_pair_skew_s
+    log(f"  clk/clkb spacing error, data pair {skew['data'] * 1e12:+.2f} ps and edge pair "
+        f"{skew['edge'] * 1e12:+.2f} ps, half the data pair's each side: {spacing:.3f} UI (the data/edge "
+        "spacing error is in the PI tables that the loop runs on)")
     log(f"  clock and transmitter random jitter at 1e-12 ({parameters.clock_rj_s * 1e12:.1f} and "
         f"{parameters.tx_rj_s * 1e12:.1f} ps rms, assumed): {rj_line:.3f} UI")
     log(f"  remaining margin: {remaining:.3f} UI")
     log(f"statistical eye width at 1e-12: {stat_width:.3f} UI with noise ({noise_text}), residual offsets "
         f"{', '.join(f'{value * 1e3:+.2f}' for value in data_residuals)} mV and RJ; {jitter_width:.3f} UI with the "
-        f"tracking dither as well; timing margin {timing_margin:.3f} UI after the PI nonlinearity")
+        f"tracking dither as well; timing margin {timing_margin:.3f} UI after the PI nonlinearity and clk/clkb "
+        "spacing")
     log(f"voltage margin at the sampling point: {voltage * 1e3:.1f} mV per side at 1e-12, with {noise_text}, "
         f"{jitter_text}")
     log(f"error rate estimate at the sampling point: {'below ' if ber <= BER_FLOOR else ''}{ber:.1e}, with "
@@ -255,6 +261,7 @@ def evaluate(parameters, seed=1, log=print):
         "model_largest_code_step": int(result.largest_step) if result else float("nan"),
         "model_dither_ui": round(float(dither), 4),
         "model_pi_inl_ui": round(float(inl), 4),
+        "model_clock_spacing_ui": round(float(spacing), 4),
         "model_eye_width_ui": round(float(deterministic.width), 4),
         "model_eye_height_mv": round(float(deterministic.height) * 1e3, 2),
         "model_stat_eye_width_ui": round(float(stat_width), 4),

@@ -19,8 +19,17 @@ STEP = "1p"
 CODES = list(range(-8, 8))
 BOLTZMANN = 1.380649e-23
 
-# Decisions inside a chatter band wider than this are not a crossing
-MAX_CHATTER = 6
+# Search accumulators move inside a 20 ps window a cycle, after the decision
+SEARCH_CAP = 1e-12
+WINDOW = 20e-12
+WINDOW_RAMP = 2e-12
+# The input and trim searches move 135 ps after the clock source's edge, as
+# the clock pin falls. The delay search moves at 160 ps, so that the step
+# wave sits at its low level over the whole span of delays.
+LEVEL_WINDOW = 135e-12
+DELAY_WINDOW = 160e-12
+CODE_STEPS = (4, 2, 1, 1)
+BIT_GAIN = 4.0
 
 # D input stage of the kit's DFFHQNx1_ASAP7_75t_R with its clock held low
 FLOP_INPUT = """
@@ -49,47 +58,73 @@ def code_bits(code):
     return tuple((word >> bit) & 1 for bit in (3, 2, 1, 0))
 
 
-def crossing(values, decisions):
-    """Input where decisions of a rising ramp turn from 0 to 1
+def bracket(values, decisions):
+    """Input where decisions turn from 0 to 1, from inputs tested in any order
 
-    Returns the midpoint between the last 0 and the first 1. Where the
-    decisions chatter, the midpoint of the band's outer edges is returned.
+    Returns the midpoint between the highest input that gave 0 and the
+    lowest that gave 1. Both must be there, and every 0 must lie below
+    every 1.
     """
     values = np.asarray(values, dtype=float)
     decisions = np.asarray(decisions)
     if values.ndim != 1 or values.shape != decisions.shape or len(values) < 2:
-        raise ValueError("ramp values and decisions must be equal-length sequences")
-    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
-        raise ValueError("ramp values must be finite and rising")
+        raise ValueError("tested inputs and decisions must be equal-length sequences")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("tested inputs must be finite")
     if not np.all((decisions == 0) | (decisions == 1)):
         raise ValueError("decisions must be 0 or 1")
-    if decisions[0] != 0 or decisions[-1] != 1:
-        raise ValueError("no 0 to 1 crossing inside the ramp")
-
-    ones = np.flatnonzero(decisions == 1)
-    zeros = np.flatnonzero(decisions == 0)
-    first_one, last_zero = ones[0], zeros[-1]
-    if last_zero < first_one:
-        return 0.5 * (values[last_zero] + values[first_one])
-    if last_zero - first_one + 1 > MAX_CHATTER:
-        raise ValueError(f"decisions chatter over {last_zero - first_one + 1} steps")
-    return 0.5 * (values[first_one - 1] + values[last_zero + 1])
+    if np.all(decisions == 0) or np.all(decisions == 1):
+        raise ValueError("the crossing lies outside the tested inputs")
+    highest_zero = values[decisions == 0].max()
+    lowest_one = values[decisions == 1].min()
+    if highest_zero >= lowest_one:
+        raise ValueError(f"a 0 at {highest_zero:.4g} lies at or above a 1 at {lowest_one:.4g}")
+    return 0.5 * (highest_zero + lowest_one)
 
 
 def calibration_code(codes, decisions):
-    """First code of an upward sweep whose decision is 1, or None"""
+    """First code of an upward sweep whose decision is 1, or None, from codes tested in any order
+
+    Decisions rise with the code, so the first code with 1 is known once it
+    gave 1 and the code below it gave 0, or it is -8. A code tested twice
+    counts by its last decision, as a sweep reads the last decision at each
+    code, and a code that gave both sits on the boundary. None means that
+    +7 gave 0, so the offset lies beyond the trim range.
+    """
     codes = list(codes)
     decisions = list(decisions)
     if len(codes) != len(decisions) or not codes:
         raise ValueError("codes and decisions must be equal-length sequences")
-    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
-        raise ValueError("the calibration sweep must step upward")
+    last, boundary = {}, set()
     for code, decision in zip(codes, decisions):
+        code_bits(code)
         if decision not in (0, 1):
             raise ValueError(f"decision {decision!r} is not 0 or 1")
-        if decision == 1:
-            return code
-    return None
+        if last.get(code, decision) != decision:
+            boundary.add(code)
+        last[code] = decision
+    zeros = {code for code, decision in last.items() if decision == 0}
+    ones = {code for code, decision in last.items() if decision == 1}
+    if zeros and ones and max(zeros) >= min(ones):
+        raise ValueError(f"code {max(zeros)} gave 0 at or above code {min(ones)}, which gave 1")
+    if len(boundary) > 1:
+        raise ValueError(f"codes {sorted(boundary)} each gave both 0 and 1")
+
+    # Take the code after a boundary code whose last decision was 0
+    if boundary:
+        code = boundary.pop()
+        first = code if last[code] else code + 1
+        if first in zeros:
+            raise ValueError(f"code {first} gave 0 above code {code}, which gave both")
+        return first if first <= CODES[-1] else None
+    if not ones:
+        if CODES[-1] in zeros:
+            return None
+        raise ValueError("no code gave 1, and code +7 was not tested")
+    first = min(ones)
+    if first != CODES[0] and first - 1 not in zeros:
+        raise ValueError(f"code {first} gave 1 but code {first - 1} was not tested")
+    return first
 
 
 def worst_abs(values):
@@ -145,30 +180,41 @@ def noise_estimate(gm, capacitance, integration_time, temperature_c, gamma=1.0):
 
 # Decks
 
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
+
+
 def instance_text(index, inputs, trims):
     """One slicer with its own clock driver, input sources, trim sources and loads
 
-    inputs is a PWL list of (time, differential volts); trims maps each trim
-    pin to a PWL list of (time, logic level).
+    inputs is a PWL list of (time, differential volts) or an expression of
+    the differential input in volts; trims maps each trim pin to a PWL list
+    of (time, logic level) or to an expression of the pin voltage.
     """
     name = f"s{index}"
-    plus = " ".join(f"{time:.6g} {COMMON_MODE + value / 2:.6g}" for time, value in inputs)
-    minus = " ".join(f"{time:.6g} {COMMON_MODE - value / 2:.6g}" for time, value in inputs)
+    if isinstance(inputs, str):
+        sources = [f"Binp_{name} inpsrc_{name} 0 v={COMMON_MODE:g}+({inputs})/2",
+                   f"Binn_{name} innsrc_{name} 0 v={COMMON_MODE:g}-({inputs})/2"]
+    else:
+        sources = [f"Vinp_{name} inpsrc_{name} 0 " + pwl((time, f"{COMMON_MODE + value / 2:.6g}") for time, value in inputs),
+                   f"Vinn_{name} innsrc_{name} 0 " + pwl((time, f"{COMMON_MODE - value / 2:.6g}") for time, value in inputs)]
     lines = [
         f"Rclock_{name} clocksrc clockin_{name} 100",
         f"Ndriverp_{name} clk_{name} clockin_{name} vdd vdd pmos_slvt l=20n nfin=6 $ as the resolve bench driver",
         f"Ndrivern_{name} clk_{name} clockin_{name} vss vss nmos_slvt l=20n nfin=4 $ as the resolve bench driver",
         f"Cw_clk_{name} clk_{name} vss {{0.15f*cscale*wscale}}",
-        f"Vinp_{name} inpsrc_{name} 0 pwl({plus})",
-        f"Vinn_{name} innsrc_{name} 0 pwl({minus})",
+        *sources,
         f"Rinp_{name} inpsrc_{name} inp_{name} 50",
         f"Rinn_{name} innsrc_{name} inn_{name} 50",
         f"Cw_inp_{name} inp_{name} vss {{0.15f*cscale*wscale}}",
         f"Cw_inn_{name} inn_{name} vss {{0.15f*cscale*wscale}}",
     ]
     for pin in ("trim3", "trim2", "trim1", "trim0", "trimh"):
-        levels = " ".join(f"{time:.6g} {{{level}*vdd}}" for time, level in trims[pin])
-        lines.append(f"V{pin}_{name} {pin}src_{name} 0 pwl({levels})")
+        wave = trims[pin]
+        if isinstance(wave, str):
+            lines.append(f"B{pin}_{name} {pin}src_{name} 0 v={wave}")
+        else:
+            lines.append(f"V{pin}_{name} {pin}src_{name} 0 " + pwl((time, f"{{{level}*vdd}}") for time, level in wave))
         lines.append(f"R{pin}_{name} {pin}src_{name} {pin}_{name} 1k")
     lines += [
         f"X{name} inp_{name} inn_{name} clk_{name} outp_{name} outn_{name} "
@@ -185,9 +231,11 @@ def static_trims(code, trimh):
     return {pin: [(0.0, level)] for pin, level in bits.items()}
 
 
-def deck_body(instances, cycles, mismatch=0, extra_saves=()):
-    """Deck body for instances of (inputs, trims) over a number of clock cycles"""
-    stop = START + (cycles + 1) * PERIOD
+def deck_body(instances, stop, mismatch=0, extra_saves=(), extra_lines=(), searches=()):
+    """Deck body for instances of (inputs, trims), simulated to stop
+
+    searches names the vectors that go to searches.dat beside the decisions.
+    """
     # Start from zero with uic because the latch makes the operating point fail to converge
     lines = [
         f".param mismatch={mismatch}",
@@ -201,12 +249,15 @@ def deck_body(instances, cycles, mismatch=0, extra_saves=()):
         lines.append(instance_text(index, inputs, trims))
         vectors += [f"v(clk_s{index})", f"v(outp_s{index})", f"v(outn_s{index})"]
     vectors += list(extra_saves)
+    lines += list(extra_lines)
     lines += [
         ".control",
         f"tran {STEP} {stop:.6g} uic",
         f"wrdata decisions.dat {' '.join(vectors)}",
-        ".endc",
     ]
+    if searches:
+        lines.append(f"wrdata searches.dat {' '.join(f'v({node})' for node in searches)}")
+    lines.append(".endc")
     return "\n".join(lines), vectors
 
 
@@ -242,47 +293,141 @@ def read_decisions(folder, count, vdd):
     return results
 
 
-def ramp_points(start_mv, stop_mv, cycles):
-    """PWL of a differential ramp across a number of clock cycles, in volts"""
-    begin = START
-    end = START + cycles * PERIOD
-    return [(0.0, start_mv * 1e-3), (begin, start_mv * 1e-3), (end, stop_mv * 1e-3)]
+# Searches
+
+# A search instance carries a bench source that follows its own decisions
+# (successive approximation), so a crossing is bracketed to a fraction of a
+# mV or ps in a handful of cycles instead of along a ramp. The sources sense
+# the outputs without loading them.
+
+def cycle_reference(cycle):
+    """Mid-point of the clock source's edge that starts counted cycle number cycle"""
+    return START + 12.5e-12 + cycle * PERIOD
 
 
-def ramp_value_mv(points, times):
-    pwl_time = np.array([time for time, _ in points])
-    pwl_value = np.array([value for _, value in points]) * 1e3
-    return np.interp(times, pwl_time, pwl_value)
+def search_steps(window, resolution):
+    """Halving steps of a search over centre +- window that ends with a step of at most resolution
+
+    A search makes one more test than it has steps. Its tests bracket the
+    crossing within the last step, as long as the crossing lies within
+    window less the last step of the centre.
+    """
+    if not (math.isfinite(window) and math.isfinite(resolution)) or not 0 < resolution < window:
+        raise ValueError(f"a search needs 0 < resolution < window, got {resolution} and {window}")
+    count = math.ceil(math.log2(window / resolution) - 1e-9)
+    return [window / 2**step for step in range(1, count + 1)]
+
+
+def search_text(index, node, updates, window_start):
+    """Accumulator that moves after each decision of one instance, by bias + gain * sign
+
+    updates is a list of (cycle, gain, bias); sign is +1 after a decision of
+    1 and -1 after a 0. The move takes place inside a window that starts
+    window_start after the cycle's reference, while the SR latch holds the
+    decision.
+    """
+    name = f"{node}_s{index}"
+    gain, bias = [(0.0, 0.0)], [(0.0, 0.0)]
+    for cycle, step_gain, step_bias in updates:
+        begin = cycle_reference(cycle) + window_start
+        for wave, height in ((gain, step_gain), (bias, step_bias)):
+            wave += [(begin, 0.0), (begin + WINDOW_RAMP, height),
+                     (begin + WINDOW, height), (begin + WINDOW + WINDOW_RAMP, 0.0)]
+    sign = f"(v(outp_s{index})-v(outn_s{index}))/v(vdd)"
+    return "\n".join([
+        f"C{name} {name} 0 {SEARCH_CAP:g}",
+        f"R{name} {name} 0 1e12",
+        f"V{name}_gain {name}_gain 0 " + pwl((time, f"{value:.6g}") for time, value in gain),
+        f"V{name}_bias {name}_bias 0 " + pwl((time, f"{value:.6g}") for time, value in bias),
+        f"B{name} 0 {name} i={SEARCH_CAP / WINDOW:.6g}*(v({name}_bias)+v({name}_gain)*{sign})",
+    ])
+
+
+def bit_expression(position, bit):
+    """Level of one bit of an offset-binary position, 0 or 1 at whole positions and smooth between"""
+    angle = f"3.14159265358979*({position}-{(2**bit - 1) / 2:g})/{2**bit}"
+    return f"max(0,min(1,0.5-{BIT_GAIN:g}*cos({angle})))"
+
+
+def code_trims(index, trimh):
+    """Trim pins that follow the code accumulator of one instance, and a trimh PWL"""
+    position = f"max(0,min(15,v(code_s{index})+8))"
+    trims = {"trim3": f"v(vdd)*(1-{bit_expression(position, 3)})"}
+    for bit in (2, 1, 0):
+        trims[f"trim{bit}"] = f"v(vdd)*{bit_expression(position, bit)}"
+    trims["trimh"] = trimh
+    return trims
+
+
+def level_search(index, centre_mv, window_mv, resolution_mv, first_cycle=0):
+    """Input expression and accumulator of a search for the input where decisions turn to 1"""
+    steps = search_steps(window_mv, resolution_mv)
+    updates = [(first_cycle + step, -size * 1e-3, 0.0) for step, size in enumerate(steps)]
+    return (f"{centre_mv * 1e-3:.6g}+v(level_s{index})", search_text(index, "level", updates, LEVEL_WINDOW),
+            len(steps) + 1)
+
+
+def search_stop(tests):
+    """End of a deck whose last counted decision is test number tests"""
+    return START + tests * PERIOD
+
+
+def counted(edges, decisions, tests, label):
+    """The first tests edges and decisions after the start"""
+    inside = edges > START
+    edges, decisions = edges[inside][:tests], decisions[inside][:tests]
+    if len(edges) < tests:
+        raise SlicerError(f"{label}: {len(edges)} clock edges for {tests} tests")
+    late = edges - np.array([cycle_reference(cycle) for cycle in range(tests)])
+    stray = np.flatnonzero((late < 0) | (late > 0.2 * PERIOD))
+    if stray.size:
+        raise SlicerError(f"{label}: the clock edge of cycle {stray[0]} lies {late[stray[0]] * 1e12:.1f} ps "
+                          f"from the clock source")
+    return edges, decisions
 
 
 def offsets(context, name, cases, mismatch=0, step_mv=1.0):
     """Input-referred offset (mV) of each case from one transient
 
     cases is a list of (trims, centre_mv, half_window_mv). Every instance
-    gets its own ramp around its centre.
+    searches its own window by halving steps, and its offset is bracketed
+    within step_mv.
     """
-    cycles = max(int(math.ceil(2 * half / step_mv)) for _, _, half in cases) + 2
-    instances, ramps = [], []
-    for trims, centre, half in cases:
-        points = ramp_points(centre - half, centre + half, cycles)
-        ramps.append(points)
-        instances.append((points, trims))
-    body, _ = deck_body(instances, cycles, mismatch=mismatch)
+    instances, lines, tests = [], [], []
+    for index, (trims, centre, half) in enumerate(cases):
+        inputs, text, count = level_search(index, centre, half, step_mv)
+        instances.append((inputs, trims))
+        lines.append(text)
+        tests.append(count)
+    nodes = [f"level_s{index}" for index in range(len(cases))]
+    body, _ = deck_body(instances, search_stop(max(tests)), mismatch=mismatch, extra_lines=lines, searches=nodes)
     _, folder = spice.run(context, name, body)
+    time, levels = spice.read_wrdata(folder / "searches.dat", nodes)
     found = []
-    for (edges, decisions), points in zip(read_decisions(folder, len(cases), context.vdd), ramps):
-        values = ramp_value_mv(points, edges)
-        inside = (edges > START) & (edges < points[-1][0])
+    for index, ((edges, decisions), (_, centre, _)) in enumerate(zip(read_decisions(folder, len(cases), context.vdd),
+                                                                     cases)):
+        edges, decisions = counted(edges, decisions, tests[index], f"{name} instance {index}")
+        values = centre + 1e3 * np.interp(edges, time, levels[nodes[index]])
         try:
-            found.append(crossing(values[inside], decisions[inside]))
+            found.append(bracket(values, decisions))
         except ValueError as error:
-            raise SlicerError(f"{name}: {error}") from error
+            raise SlicerError(f"{name} instance {index}: {error}") from error
     return found
 
 
 # Figures
 
-def trim(context, codes=CODES, window_mv=10.0, step_mv=0.5):
+def trim_lsb(context, window_mv=128.0, resolution_mv=0.5):
+    """Trim LSB and the offsets (mV) at codes -8 and +7, at nominal devices"""
+    ends = offsets(context, "trim_ends", [(static_trims(CODES[0], 0), 0.0, window_mv),
+                                          (static_trims(CODES[-1], 0), 0.0, window_mv)], step_mv=resolution_mv)
+    lsb = (ends[0] - ends[1]) / (len(CODES) - 1)
+    if not lsb > 0:
+        raise SlicerError(f"the trim ends give an LSB of {lsb:.2f} mV")
+    return {"trim_lsb_mv": lsb, "offset_code_minus8_mv": ends[0], "offset_code_plus7_mv": ends[1]}
+
+
+def trim(context, codes=CODES, window_mv=8.0, resolution_mv=0.25):
     """Trim ladder at mismatch 0, the half step, from two transients
 
     The LSB is taken between codes -8 and +7 and the half step at code 0, so
@@ -292,39 +437,25 @@ def trim(context, codes=CODES, window_mv=10.0, step_mv=0.5):
     if not {CODES[0], 0, CODES[-1]} <= set(codes) or not set(codes) <= set(CODES):
         raise ValueError(f"the ladder needs codes -8, 0 and +7 inside -8..7, got {codes}")
     print(f"trim ladder at {context.corner}: codes -8 and +7 first", flush=True)
-    ends = offsets(context, "trim_ends",
-                   [(static_trims(-8, 0), 0.0, 200.0), (static_trims(7, 0), 0.0, 200.0)],
-                   step_mv=4.0)
-    lsb_guess = (ends[0] - ends[1]) / 15
-    centre = 0.5 * (ends[0] + ends[1])
-    print(f"  coarse LSB {lsb_guess:.2f} mV, centre {centre:.2f} mV", flush=True)
+    ends = trim_lsb(context)
+    lsb = ends["trim_lsb_mv"]
+    centre = 0.5 * (ends["offset_code_minus8_mv"] + ends["offset_code_plus7_mv"])
+    print(f"  LSB {lsb:.2f} mV, centre {centre:.2f} mV", flush=True)
 
-    cases = []
-    for code in codes:
-        expected = centre - (code + 0.5) * lsb_guess
-        cases.append((static_trims(code, 0), expected, window_mv))
-    cases.append((static_trims(0, 1), centre - lsb_guess, window_mv))
-    print(f"  fine ramps, {len(cases)} instances", flush=True)
-    found = offsets(context, "trim_ladder", cases, step_mv=step_mv)
-    ladder = dict(zip(codes, found[:len(codes)]))
+    inner = [code for code in codes if code not in (CODES[0], CODES[-1])]
+    cases = [(static_trims(code, 0), centre - (code + 0.5) * lsb, window_mv) for code in inner]
+    cases.append((static_trims(0, 1), centre - lsb, window_mv))
+    print(f"  inner codes and the half step, {len(cases)} instances", flush=True)
+    found = offsets(context, "trim_ladder", cases, step_mv=resolution_mv)
+    ladder = dict(zip(inner, found))
+    ladder[CODES[0]] = ends["offset_code_minus8_mv"]
+    ladder[CODES[-1]] = ends["offset_code_plus7_mv"]
     figures = trim_figures(ladder, codes)
     figures["offset_code0_mv"] = ladder[0]
     figures["trimh_mv"] = ladder[0] - found[-1]
     for code in codes:
         print(f"  code {code:+d}: offset {ladder[code]:.2f} mV", flush=True)
     return figures
-
-
-def sweep_trims(start, settle_cycles):
-    """Trim PWLs from start on, stepping the code upward from -8 with trimh set"""
-    bits = {code: dict(zip(("trim3", "trim2", "trim1", "trim0"), code_bits(code))) for code in CODES}
-    trims = {pin: [(0.0, 0)] for pin in ("trim3", "trim2", "trim1", "trim0", "trimh")}
-    for step, code in enumerate(CODES):
-        change = start + (step * settle_cycles - 0.5) * PERIOD
-        for pin, level in bits[code].items():
-            trims[pin] += [(change, trims[pin][-1][1]), (change + 20e-12, level)]
-    trims["trimh"] += [(start - 0.5 * PERIOD, 0), (start - 0.5 * PERIOD + 20e-12, 1)]
-    return trims
 
 
 def seeded_context(context, seed):
@@ -348,48 +479,57 @@ def seeded_context(context, seed):
     return seeded
 
 
-def calibrate_one(context, seed, half_window_mv=60.0, residual_window_mv=12.0, settle_cycles=2, ramp=True):
-    """Offset at code 0, calibration sweep and residual of one mismatch sample
+def calibrate_one(context, seed, window_mv=12.0, resolution_mv=0.25):
+    """Kept code and residual (mV) of one mismatch sample, from one transient
 
-    Without the ramp the offset comes back as None, and the caller takes it
-    from the code and the residual with offset_at_code0.
+    With the half step set and 0 V at the input, the code is searched from
+    code 0 by halving steps for the first code whose decision is 1, which is
+    the code that an upward sweep from -8 keeps. The code then stays, the
+    half step is released, and the input is searched around 0 V for the
+    residual.
     """
-    # Ramp at code 0 if asked, then sweep the code at 0 V, in one transient
-    ramp_cycles = int(2 * half_window_mv) if ramp else 0
-    sweep_start = START + (ramp_cycles + 2) * PERIOD
-    inputs = ramp_points(-half_window_mv, half_window_mv, ramp_cycles) if ramp else [(0.0, 0.0)]
-    inputs.append((sweep_start - 0.5 * PERIOD, 0.0))
-    cycles = ramp_cycles + 2 + settle_cycles * len(CODES)
+    code_cycles = list(range(len(CODE_STEPS) + 1))
+    code_updates = [(cycle, -size, 0.0) for cycle, size in zip(code_cycles, CODE_STEPS)]
+    # Move the code after the last code test by one up after a 0, which leaves the first code with 1
+    code_updates.append((code_cycles[-1], -0.5, 0.5))
+    release = cycle_reference(code_cycles[-1]) + LEVEL_WINDOW
+    trims = code_trims(0, [(0.0, 1), (release, 1), (release + WINDOW, 0)])
+    first_level = code_cycles[-1] + 1
+    inputs, level_text, level_tests = level_search(0, 0.0, window_mv, resolution_mv, first_cycle=first_level)
+    level_cycles = list(range(first_level, first_level + level_tests))
+    extra = [search_text(0, "code", code_updates, LEVEL_WINDOW), level_text]
+
     context = seeded_context(context, seed)
-    body, _ = deck_body([(inputs, sweep_trims(sweep_start, settle_cycles))], cycles, mismatch=1)
-    _, folder = spice.run(context, f"calibrate_{seed}", body)
-    if "multiple 'option seed" in (folder / f"calibrate_{seed}.log").read_text().lower():
+    name = f"calibrate_{seed}"
+    body, _ = deck_body([(inputs, trims)], search_stop(level_cycles[-1] + 1), mismatch=1,
+                        extra_lines=extra, searches=["code_s0", "level_s0"])
+    _, folder = spice.run(context, name, body)
+    if "multiple 'option seed" in (folder / f"{name}.log").read_text().lower():
         raise SlicerError(f"seed {seed}: the deck holds more than one seed option")
     edges, decisions = read_decisions(folder, 1, context.vdd)[0]
+    edges, decisions = counted(edges, decisions, level_cycles[-1] + 1, f"seed {seed}")
+    time, data = spice.read_wrdata(folder / "searches.dat", ["code", "level"])
 
-    offset = None
-    if ramp:
-        inside = (edges > START) & (edges < START + ramp_cycles * PERIOD)
-        try:
-            offset = crossing(ramp_value_mv(inputs[:3], edges[inside]), decisions[inside])
-        except ValueError as error:
-            raise SlicerError(f"seed {seed}: {error}") from error
-
-    # Take the last decision at each code
-    sweep_decisions = []
-    for step in range(len(CODES)):
-        last = sweep_start + ((step + 1) * settle_cycles - 1) * PERIOD
-        index = int(np.argmin(np.abs(edges - last)))
-        if abs(edges[index] - last) > 0.3 * PERIOD:
-            raise SlicerError(f"seed {seed}: no clock edge near {last * 1e12:.0f} ps")
-        sweep_decisions.append(int(decisions[index]))
-    code = calibration_code(CODES, sweep_decisions)
+    # Read the tested codes, which sit on whole codes between moves
+    positions = np.interp(edges[code_cycles + level_cycles], time, data["code"])
+    if np.any(np.abs(positions - np.round(positions)) > 0.1):
+        raise SlicerError(f"seed {seed}: the code accumulator lies between codes ({positions})")
+    tested = np.clip(np.round(positions).astype(int), CODES[0], CODES[-1])
+    try:
+        code = calibration_code(tested[:len(code_cycles)], decisions[code_cycles])
+    except ValueError as error:
+        raise SlicerError(f"seed {seed}: {error}") from error
     if code is None:
         raise SlicerError(f"seed {seed}: no code gives ones, so the offset lies beyond the trim range")
+    if np.any(tested[len(code_cycles):] != code):
+        raise SlicerError(f"seed {seed}: the residual search ran at codes {tested[len(code_cycles):]}, not {code}")
 
-    residual = offsets(context, f"residual_{seed}", [(static_trims(code, 0), 0.0, residual_window_mv)],
-                       mismatch=1, step_mv=0.5)[0]
-    return offset, code, residual
+    levels = 1e3 * np.interp(edges[level_cycles], time, data["level"])
+    try:
+        residual = bracket(levels, decisions[level_cycles])
+    except ValueError as error:
+        raise SlicerError(f"seed {seed}: {error}") from error
+    return code, residual
 
 
 def offset_at_code0(code, residual_mv, lsb_mv):
@@ -412,12 +552,13 @@ def residual(context, seeds=range(1, 21), workers=1):
     """Worst residual after calibration over fixed mismatch seeds"""
     seeds = list(seeds)
     print(f"residual at {context.corner} over seeds {seeds[0]}..{seeds[-1]}", flush=True)
+    lsb = trim_lsb(context)["trim_lsb_mv"]
 
     def one(seed):
-        result = calibrate_one(context, seed)
-        print(f"  seed {seed}: offset {result[0]:+.2f} mV, code {result[1]:+d}, "
-              f"residual {result[2]:+.2f} mV", flush=True)
-        return result
+        code, residual_mv = calibrate_one(context, seed)
+        offset = offset_at_code0(code, residual_mv, lsb)
+        print(f"  seed {seed}: offset {offset:+.2f} mV, code {code:+d}, residual {residual_mv:+.2f} mV", flush=True)
+        return offset, code, residual_mv
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, seeds))
@@ -443,16 +584,21 @@ def residual_figures(results):
     }
 
 
-def step_inputs(baseline_mv, amplitude_mv, delays, reference):
-    """PWL of one short differential step a cycle, each at its own delay from a reference edge"""
+def step_wave(index, baseline_mv, amplitude_mv, centre):
+    """Differential input of one instance: a short step a cycle, at the delay its search holds
+
+    The step rises over 10 ps around its instant, holds for 0.4 of a
+    period and falls over 10 ps. The delay accumulator holds nanoseconds.
+    """
     low = (baseline_mv - amplitude_mv) * 1e-3
     high = (baseline_mv + amplitude_mv) * 1e-3
-    points = [(0.0, low)]
-    for cycle, delay in enumerate(delays):
-        step = reference + cycle * PERIOD + delay
-        points += [(step - 5e-12, low), (step + 5e-12, high),
-                   (step + 0.4 * PERIOD, high), (step + 0.4 * PERIOD + 10e-12, low)]
-    return points
+    period_ps = PERIOD * 1e12
+    hold_ps = 0.4 * period_ps
+    since = f"(time*1e12-{(cycle_reference(0) + centre) * 1e12:.6g}-v(delay_s{index})*1e3)"
+    # Wrap inside the low level, so the wave is periodic and continuous
+    phase = f"({since}-{period_ps:g}*floor(({since}+5)/{period_ps:g}))"
+    shape = f"(min(1,max(0,({phase}+5)/10))-min(1,max(0,({phase}-{hold_ps:g})/10)))"
+    return f"{low:.6g}+{high - low:.6g}*{shape}"
 
 
 def sampling_delay(context, amplitude_mv=40.0, span=(-30e-12, 50e-12), resolution=1e-12):
@@ -462,30 +608,37 @@ def sampling_delay(context, amplitude_mv=40.0, span=(-30e-12, 50e-12), resolutio
     sensitivity before the step holds (amplitude + b)/(2 amplitude) of the
     total, so baselines of -0.8 and +0.8 amplitude give the 10 and 90 percent
     points, on the assumption that the slicer is linear before it regenerates.
+    Each instance searches the step delay by halving steps, later after a 1
+    and earlier after a 0.
     """
-    delays = np.arange(span[0], span[1] + resolution / 2, resolution)
-    reference = START + 12.5e-12
+    centre = 0.5 * (span[0] + span[1])
+    steps = search_steps(0.5 * (span[1] - span[0]), resolution)
+    tests = len(steps) + 1
     baselines = [0.0, -0.8 * amplitude_mv, 0.8 * amplitude_mv]
-    instances = [(step_inputs(baseline, amplitude_mv, delays, reference), static_trims(0, 0))
-                 for baseline in baselines]
-    print(f"sampling delay at {context.corner}: {len(delays)} step delays, "
-          f"{len(baselines)} baselines", flush=True)
-    body, _ = deck_body(instances, len(delays) + 1, mismatch=0)
+    instances, lines = [], []
+    for index, baseline in enumerate(baselines):
+        instances.append((step_wave(index, baseline, amplitude_mv, centre), static_trims(0, 0)))
+        updates = [(cycle, size * 1e9, 0.0) for cycle, size in enumerate(steps)]
+        lines.append(search_text(index, "delay", updates, DELAY_WINDOW))
+    nodes = [f"delay_s{index}" for index in range(len(baselines))]
+    print(f"sampling delay at {context.corner}: {tests} step delays, {len(baselines)} baselines", flush=True)
+    body, _ = deck_body(instances, search_stop(tests), mismatch=0, extra_lines=lines, searches=nodes)
     _, folder = spice.run(context, "sampling_delay", body)
+    time, delays = spice.read_wrdata(folder / "searches.dat", nodes)
 
     instants = []
-    for (edges, decisions), baseline in zip(read_decisions(folder, len(baselines), context.vdd), baselines):
-        inside = edges > START
-        edges, decisions = edges[inside][:len(delays)], decisions[inside][:len(delays)]
-        if len(edges) < len(delays):
-            raise SlicerError("fewer clock edges than step delays")
-        steps = reference + np.arange(len(delays)) * PERIOD + delays
-        # Late steps give zeros, so the step delay rises as the decisions fall
+    for index, ((edges, decisions), baseline) in enumerate(zip(read_decisions(folder, len(baselines), context.vdd),
+                                                               baselines)):
+        label = f"baseline {baseline:+.0f} mV"
+        edges, decisions = counted(edges, decisions, tests, label)
+        steps_at = (np.array([cycle_reference(cycle) for cycle in range(tests)]) + centre
+                    + 1e-9 * np.interp(edges, time, delays[nodes[index]]))
+        # Late steps give zeros, so the decisions fall as the step delay rises
         try:
-            instants.append(crossing(steps - edges, 1 - decisions))
+            instants.append(bracket(steps_at - edges, 1 - decisions))
         except ValueError as error:
-            raise SlicerError(f"baseline {baseline:+.0f} mV: {error}") from error
-        print(f"  baseline {baseline:+.0f} mV: flip {instants[-1] * 1e12:.2f} ps after the clock pin", flush=True)
+            raise SlicerError(f"{label}: {error}") from error
+        print(f"  {label}: flip {instants[-1] * 1e12:.2f} ps after the clock pin", flush=True)
     return {"sampling_delay_ps": instants[0] * 1e12,
             "aperture_ps": (instants[2] - instants[1]) * 1e12}
 
@@ -495,7 +648,8 @@ def noise(context, input_mv=20.0, cycles=6):
     saves = ["v(xs0.intn)", "v(xs0.intp)", "v(xs0.regn)", "v(xs0.regp)",
              "@n.xs0.ninp[gm]", "@n.xs0.ninp[ids]", "@n.xs0.nlatchn[ids]"]
     inputs = [(0.0, input_mv * 1e-3)]
-    body, vectors = deck_body([(inputs, static_trims(0, 0))], cycles, mismatch=0, extra_saves=saves)
+    body, vectors = deck_body([(inputs, static_trims(0, 0))], START + (cycles + 1) * PERIOD, mismatch=0,
+                              extra_saves=saves)
     body = body.replace(".control\n", ".control\nsave " + " ".join(vectors) + "\n")
     print(f"noise estimate at {context.corner}: {cycles} cycles at {input_mv:+.0f} mV", flush=True)
     _, folder = spice.run(context, "noise", body)

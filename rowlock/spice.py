@@ -63,6 +63,28 @@ def corner_header(name, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def corner_values(name, environ):
+    """Supply, temperature and parameters of a corner, with signoff's overrides
+
+    signoff sim --at changes vdd, temp or a parameter and says so in
+    SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_<PARAMETER>, so a crossed corner
+    keeps its locked name while its values move.
+    """
+    table = corners()[name]
+    values = {"vdd": table["vdd"], "temp": table["temp"]}
+    values.update(table["params"])
+    for key in values:
+        text = environ.get(f"SIGNOFF_{key.upper()}", "")
+        if text.strip():
+            try:
+                values[key] = float(text)
+            except ValueError as error:
+                raise SpiceError(f"SIGNOFF_{key.upper()} is not a number: {text!r}") from error
+    vdd = float(values.pop("vdd"))
+    temp = float(values.pop("temp"))
+    return vdd, temp, {key: float(value) for key, value in values.items()}
+
+
 def cell_netlist(cells):
     """Concatenated leaf subcircuits from circuits/"""
     parts = []
@@ -101,10 +123,7 @@ class Context:
             self.netlist = self.workdir / "cells.spice"
             self.netlist.write_text(cell_netlist(cells or []))
         self.workdir.mkdir(parents=True, exist_ok=True)
-        table = corners()[self.corner]
-        self.vdd = float(table["vdd"])
-        self.temp = float(table["temp"])
-        self.params = dict(table["params"])
+        self.vdd, self.temp, self.params = corner_values(self.corner, os.environ if self.under_signoff else {})
 
     def netlist_cells(self):
         """Subcircuit names defined in the netlist"""

@@ -1,5 +1,7 @@
 """Blocks bench checks"""
 
+import io
+import threading
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -29,6 +31,39 @@ def test_report_refuses_a_placeholder(value):
     print(f"printing {value!r} as a figure")
     with pytest.raises(blocks.BlocksError):
         blocks.report("slicer_residual_mv", value)
+
+
+# Whole lines
+
+def test_whole_lines_keep_a_figure_line_whole():
+    print("two threads that print halves of their lines in turn")
+    stream = io.StringIO()
+    lines = blocks.WholeLines(stream)
+    ready = [threading.Event(), threading.Event()]
+
+    def progress():
+        lines.write("[blocks] PI edge table: started")
+        ready[0].set()
+        ready[1].wait()
+        lines.write("\n")
+
+    worker = threading.Thread(target=progress)
+    worker.start()
+    ready[0].wait()
+    lines.write("slicer_resolve_ps = 46.166")
+    lines.write("\n")
+    ready[1].set()
+    worker.join()
+    assert stream.getvalue().splitlines() == ["slicer_resolve_ps = 46.166", "[blocks] PI edge table: started"]
+
+
+def test_whole_lines_hold_a_line_until_its_newline():
+    stream = io.StringIO()
+    lines = blocks.WholeLines(stream)
+    lines.write("slicer_samples")
+    assert stream.getvalue() == ""
+    lines.write(" = 20\nslicer_")
+    assert stream.getvalue() == "slicer_samples = 20\n"
 
 
 # Worker count
@@ -96,7 +131,7 @@ def table_result(delays_ps):
     figures = pi.step_figures(np.asarray(delays_ps) * 1e-12)
     return {"codes": list(range(64)), "delay_ps": np.asarray(delays_ps), "power_uw": 220.0,
             "step_max_ps": figures["step_max"] * 1e12, "step_min_ps": figures["step_min"] * 1e12,
-            "turns": figures["turns"], "inl_ps": figures["inl"] * 1e12}
+            "turns": figures["turns"], "inl_ps": figures["inl"] * 1e12, "clkb_skew_ps": 0.4}
 
 
 def test_pi_figures_name_each_figure():
@@ -187,8 +222,8 @@ class Stand:
                   "power_uw": 391.0, "input_cap_ff": 2.05}
         return fitted, values, None
 
-    def calibrate_one(self, context, seed, ramp=True, settle_cycles=2):
-        return None, CODES[seed - 1], RESIDUALS_MV[seed - 1]
+    def calibrate_one(self, context, seed):
+        return CODES[seed - 1], RESIDUALS_MV[seed - 1]
 
     def delay_table(self, context, which, mismatch):
         self.calls.append((which, Path(context.header).read_text()))

@@ -1,9 +1,11 @@
 """Demultiplexer bench measurements"""
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from rowlock import demux, tx
+from rowlock import demux, spice, tx
 
 
 def prbs(count):
@@ -124,3 +126,96 @@ def test_capture_slack_without_changes_fails():
     clock = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 1e9 * time + 0.1))
     with pytest.raises(ValueError):
         demux.capture_slack(time, np.zeros_like(time), clock, 0.7, (True,))
+
+
+def ramp_current(time, start, charge, edge=25e-12):
+    """Current of a capacitor charged by a linear ramp: charge spread over the edge"""
+    return np.where((time >= start) & (time < start + edge), charge / edge, 0.0)
+
+
+def test_edge_charge_known_answer():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    current = ramp_current(time, 300e-12, 0.7e-15)
+    assert demux.edge_charge(time, current, 280e-12, 500e-12) == pytest.approx(0.7e-15, rel=0.01)
+    assert demux.edge_charge(time, current, 400e-12, 500e-12) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_pin_charges_both_edges():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    current = ramp_current(time, 300e-12, 0.7e-15) - ramp_current(time, 1300e-12, 0.4e-15)
+    edges = [(300e-12, True, "clk_high"), (1300e-12, False, "clk_high")]
+    charges = demux.pin_charges(time, current, edges, 200e-12)
+    assert charges["clk_high_rise"] == pytest.approx(0.7e-15, rel=0.01)
+    assert charges["clk_high_fall"] == pytest.approx(0.4e-15, rel=0.01)
+
+
+def test_pin_charges_swapped_edge_fails():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    current = ramp_current(time, 300e-12, 0.7e-15) - ramp_current(time, 1300e-12, 0.4e-15)
+    with pytest.raises(ValueError):
+        demux.pin_charges(time, current, [(300e-12, False, ""), (1300e-12, True, "")], 200e-12)
+
+
+def test_pin_charges_reversed_current_fails():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    current = ramp_current(time, 300e-12, 0.7e-15)
+    with pytest.raises(ValueError):
+        demux.pin_charges(time, -current, [(300e-12, True, "")], 200e-12)
+
+
+@pytest.mark.parametrize("time, current", [(np.zeros(0), np.zeros(0)),
+                                           (np.arange(4.0), np.array([0.0, np.nan, 0.0, 0.0])),
+                                           (np.arange(4.0), np.zeros(3))])
+def test_edge_charge_garbled_fails(time, current):
+    with pytest.raises(ValueError):
+        demux.edge_charge(time, current, 0.5, 2.5)
+
+
+def test_edge_charge_window_outside_run_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        demux.edge_charge(time, np.zeros_like(time), 900e-12, 1.1e-9)
+
+
+def test_pin_charges_without_edges_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        demux.pin_charges(time, np.zeros_like(time), [], 200e-12)
+
+
+def test_worst_mismatch_either_order():
+    reference = {"d_rise": 1.0e-15, "clk_rise": 2.0e-15}
+    assert demux.worst_mismatch(reference, {"d_rise": 1.05e-15, "clk_rise": 1.6e-15}) == \
+        ("clk_rise", pytest.approx(-0.2))
+    assert demux.worst_mismatch(reference, {"d_rise": 1.3e-15, "clk_rise": 2.1e-15}) == \
+        ("d_rise", pytest.approx(0.3))
+
+
+def test_worst_mismatch_missing_or_bad_charge_fails():
+    with pytest.raises(ValueError):
+        demux.worst_mismatch({"d_rise": 1e-15, "clk_rise": 2e-15}, {"d_rise": 1e-15})
+    with pytest.raises(ValueError):
+        demux.worst_mismatch({"d_rise": 0.0}, {"d_rise": 1e-15})
+    with pytest.raises(ValueError):
+        demux.worst_mismatch({}, {})
+
+
+def test_pins_deck_drives_both_flops_alike():
+    body, columns = demux.pins_deck(0.7, "* kit", "* stand-in")
+    lines = body.splitlines()
+    kit = [line.split(None, 3)[3] for line in lines if line.startswith(("Vd_kit", "Vclk_kit"))]
+    pins = [line.split(None, 3)[3] for line in lines if line.startswith(("Vd_pins", "Vclk_pins"))]
+    assert kit == pins and len(kit) == 2
+    assert columns[:4] == ["vd_kit", "vclk_kit", "vd_pins", "vclk_pins"]
+
+
+def test_missing_stand_in_fails(tmp_path):
+    context = SimpleNamespace(corner="tt", vdd=0.7, workdir=tmp_path)
+    with pytest.raises(spice.SpiceError):
+        demux.pin_loads(context, tmp_path / "missing.sp")
+
+
+def test_clock_edges_alternate_after_warm_up():
+    edges = demux.clock_edges(1.4e-9, 4.0e-9)
+    assert [start for start, _, _ in edges] == pytest.approx([1.5e-9, 2.0e-9, 2.5e-9, 3.0e-9, 3.5e-9])
+    assert [rising for _, rising, _ in edges] == [True, False, True, False, True]

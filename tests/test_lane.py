@@ -50,6 +50,35 @@ def test_device_without_mismatch_fails():
         lane.check_transistor_netlist(netlist({"pi": "Nn2 a b vss vss nmos_slvt nfin=1"}))
 
 
+REPEATED = """
+.subckt demux_flop d q vdd vss
+Nf1 q d vss vss nmos_lvt l=20n nfin=1 delvtrand={{agauss(0,8m,1)*mismatch}}
+Nf2 q d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={{agauss(0,8m,1)*mismatch}}
+{extra}
+.ends demux_flop
+"""
+
+
+def test_devices_of_repeated_cells_count_in_their_leaf():
+    print("a demux with three flops of two devices each")
+    flops = "\n".join(f"Xflop{index} a b vdd vss demux_flop $ one of three flops" for index in range(3))
+    counts = lane.check_transistor_netlist(netlist({"demux": flops}) + REPEATED.format(extra=""))
+    assert counts["demux"] == 7
+    assert counts["clkdiv"] == 1
+
+
+@pytest.mark.parametrize("line, match", [
+    ("Nf3 q d vss vss nmos_lvt l=20n nfin=1", "mismatch"),
+    ("Ef q vss d vss 2", "non-transistor"),
+    ("Xinner a b vdd vss demux_flop", "itself"),
+])
+def test_repeated_cell_is_held_to_the_leaf_rules(line, match):
+    print(f"planting '{line}' in the demux flop")
+    flops = "Xflop0 a b vdd vss demux_flop"
+    with pytest.raises(lane.LaneError, match=match):
+        lane.check_transistor_netlist(netlist({"demux": flops}) + REPEATED.format(extra=line))
+
+
 def test_missing_cell_fails():
     print("a netlist without the slicer")
     with pytest.raises(lane.LaneError, match="slicer"):
@@ -62,22 +91,40 @@ def test_unknown_subcircuit_fails():
         lane.check_transistor_netlist(netlist({"demux": "X1 a b ideal_amp"}))
 
 
-def decisions_for(crossing_code):
-    """Decision record of a trim sweep that turns to ones at crossing_code"""
-    times, ones = [], []
-    for index, code in enumerate(lane.TRIM_CODES):
-        start = lane.OFFSET_SETTLE + index * lane.OFFSET_HOLD
-        for tick in range(int(round(lane.OFFSET_HOLD / 250e-12))):
-            times.append(start + (tick + 0.5) * 250e-12)
+def decisions_for(crossing_code, phase=0.0, unsettled=None):
+    """Decisions every 250 ps at a clock phase through a trim sweep that turns to ones at crossing_code
+
+    A decision taken less than 20 ps after the trim moved gives unsettled,
+    where that is given.
+    """
+    stop = lane.OFFSET_SETTLE + len(lane.TRIM_CODES) * lane.OFFSET_HOLD
+    times = np.arange(phase, stop, 250e-12)
+    ones = []
+    for time in times:
+        index = int((time - lane.OFFSET_SETTLE) // lane.OFFSET_HOLD)
+        code = lane.TRIM_CODES[max(index, 0)]
+        moved = time - (lane.OFFSET_SETTLE + index * lane.OFFSET_HOLD)
+        if unsettled is not None and index > 0 and moved < 20e-12:
+            ones.append(unsettled)
+        else:
             ones.append(code >= crossing_code)
-    return np.array(times), np.array(ones)
+    return times, np.array(ones)
 
 
 @pytest.mark.parametrize("crossing", [-8, -7, -1, 0, 3, 7])
-def test_crossing_code_is_the_first_code_with_ones(crossing):
-    print(f"trim sweep crossing at {crossing}")
-    times, ones = decisions_for(crossing)
+@pytest.mark.parametrize("phase", [0.0, 10e-12, 70e-12, 187.5e-12, 249e-12])
+def test_crossing_code_is_the_first_code_with_ones(crossing, phase):
+    print(f"trim sweep crossing at {crossing}, clock phase {phase * 1e12:.1f} ps")
+    times, ones = decisions_for(crossing, phase)
     assert lane.crossing_code(times, ones) == crossing
+
+
+@pytest.mark.parametrize("unsettled", [True, False])
+def test_decisions_while_the_trim_moves_are_skipped(unsettled):
+    print(f"decisions just after each trim step read {unsettled}")
+    for phase in np.arange(0.0, 250e-12, 12.5e-12):
+        times, ones = decisions_for(2, phase, unsettled)
+        assert lane.crossing_code(times, ones) == 2
 
 
 def test_crossing_code_past_the_range_is_eight():

@@ -240,6 +240,28 @@ def test_edge_sample_spacing_follows_the_edge_code():
     assert np.array_equal(edges[100:], data[100:])
 
 
+@pytest.mark.parametrize("skew_ui, odd_moves", [(0.3, True), (-0.3, False)])
+def test_data_pair_skew_moves_the_odd_bits_alone(skew_ui, odd_moves):
+    print(f"d0 sampling 0.375 UI late, clk_db {skew_ui:+.1f} UI off half a period")
+    code = (centre_code(quiet_parameters()) + 12) % 64
+    reference, _ = received(LaneModel(quiet_parameters()), 80, code, (code + 16) % 64)
+    parameters = quiet_parameters(clock_pair_skew_s={"data": skew_ui * UI, "edge": 0.0})
+    data, _ = received(LaneModel(parameters), 80, code, (code + 16) % 64)
+    assert np.array_equal(data[160::2], reference[160::2])
+    if odd_moves:
+        assert np.array_equal(data[161:-1:2], reference[162::2])
+    else:
+        assert np.array_equal(data[161::2], reference[161::2])
+
+
+def test_pair_skew_of_half_a_ui_fails():
+    print("a clkb skew of half a UI is a code error, not a skew")
+    with pytest.raises(ModelError):
+        quiet_parameters(clock_pair_skew_s={"data": 0.0, "edge": UI / 2})
+    with pytest.raises(ModelError):
+        quiet_parameters(clock_pair_skew_s={"data": 0.0})
+
+
 def test_later_start_phase_and_code_delay_the_stream_alike():
     print("one UI of start phase against 32 codes")
     parameters = quiet_parameters()

@@ -1,9 +1,11 @@
 # PI measurement tests
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from rowlock import pi
+from rowlock import measure, pi
 
 PERIOD = pi.PERIOD
 LSB = PERIOD / 64
@@ -166,3 +168,144 @@ def test_glitch_schedule_steps_both_ways():
 def test_code_pwl_follows_the_code():
     points = pi.code_pwl([(0.0, 15), (1e-9, 16)], bit=4)
     assert points == [(0.0, 0), (1e-9, 0), (1e-9 + pi.CODE_EDGE, 1)]
+
+
+# Table windows
+
+def simulated_edges(delays, hold, lead, capture_phase, arrivals=None):
+    """Output edges of a PI that takes each code on its first edge after the code arrives
+
+    Code index i arrives at START + lead + i * hold * PERIOD (the first one at 0).
+    Its delay holds from the edge after the one that captured it, and a capture
+    phase near a whole period makes that edge fall almost one period late.
+    """
+    reference = np.arange(0, 400) * PERIOD
+    if arrivals is None:
+        arrivals = [0.0] + [pi.START + lead + index * hold * PERIOD for index in range(1, len(delays))]
+    edges = []
+    current = 0
+    for ck in reference[:-1]:
+        edge = ck + delays[current] + capture_phase
+        edges.append(edge)
+        arrived = [index for index, when in enumerate(arrivals) if when < edge]
+        current = arrived[-1]
+    return reference, np.array(edges)
+
+
+@pytest.mark.parametrize("capture_phase", [5e-12, 248e-12])
+def test_windows_after_the_hold_see_each_code_whatever_the_capture_phase(capture_phase):
+    delays = np.array([0.0, 4e-12, 9e-12, 13e-12, 20e-12])
+    hold, lead = 2, pi.LEAD_CYCLES * PERIOD
+    reference, output = simulated_edges(delays, hold, lead, capture_phase)
+    windows = pi.table_windows(list(range(delays.size)), hold, lead)
+    print("windows:", [(round(start * 1e9, 3), round(stop * 1e9, 3)) for start, stop in windows])
+    measured = pi.delays_in_windows(reference, output, windows)
+    expected = np.mod(delays + capture_phase, PERIOD)
+    assert measured == pytest.approx(expected, abs=1e-15)
+
+
+def test_table_windows_follow_the_hold():
+    windows = pi.table_windows([7, 8, 9], 2, phase=2 * PERIOD)
+    assert windows[0] == pytest.approx((pi.START + 4 * PERIOD, pi.START + 5 * PERIOD))
+    assert windows[2] == pytest.approx((pi.START + 8 * PERIOD, pi.START + 9 * PERIOD))
+
+
+def test_tracked_arrivals_move_by_the_code_step():
+    arrivals = pi.table_arrivals([62, 63, 0], 2, phase=1e-12, track=True)
+    print("tracked arrivals:", [round(when * 1e12, 3) for when in arrivals])
+    assert arrivals[0] == pytest.approx(pi.START + 1e-12)
+    assert arrivals[1] == pytest.approx(pi.START + 1e-12 + 2 * PERIOD + LSB)
+    assert arrivals[2] == pytest.approx(pi.START + 1e-12 + 4 * PERIOD + 2 * LSB)
+    fixed = pi.table_arrivals([62, 63, 0], 2, phase=1e-12)
+    assert fixed[2] == pytest.approx(pi.START + 1e-12 + 4 * PERIOD)
+
+
+@pytest.mark.parametrize("capture_phase", [5e-12, 248e-12])
+def test_tracked_windows_see_each_code(capture_phase):
+    codes = list(range(8))
+    delays = LSB * np.arange(8) + np.array([0, 1, -1, 2, 0, -2, 1, 0]) * 1e-12
+    hold, phase = 2, pi.LEAD_CYCLES * PERIOD + pi.TABLE_ARRIVAL
+    schedule = pi.table_schedule(codes, hold, phase, track=True)
+    reference, output = simulated_edges(delays, hold, phase, capture_phase, [when for when, _ in schedule])
+    windows = pi.table_windows(codes, hold, phase, track=True)
+    measured = pi.delays_in_windows(reference, output, windows)
+    assert measured == pytest.approx(np.mod(delays + capture_phase, PERIOD), abs=1e-15)
+
+
+def test_table_needs_two_cycles_of_hold():
+    with pytest.raises(pi.PiError):
+        pi.delay_table(None, "data", 0, hold=1, codes=[0, 1])
+
+
+# Glitch schedule lengths
+
+def test_glitch_schedule_spaces_steps_by_the_settle_and_moves_by_the_move():
+    schedule, delays, excluded, stop = pi.glitch_schedule([(15, 16), (31, 32)], settle=2, move=6)
+    changes = [when for when, _ in schedule[1:]]
+    assert changes[1] - changes[0] == pytest.approx(2 * PERIOD + pi.INSTANTS[1] - pi.INSTANTS[0])
+    start, end = excluded[0]
+    assert end - start == pytest.approx(6 * PERIOD)
+    assert stop == pytest.approx(pi.START + (8 * 2 + 6 + 8 * 2 + 2) * PERIOD)
+
+
+# Header copies
+
+HEADER = "* ss\n.include models\n.option seed=1\n.temp 125\n.param vdd=0.665\n.param wscale=1.0\n"
+
+
+def header_context(tmp_path, text=HEADER):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    return SimpleNamespace(header=header, workdir=tmp_path)
+
+
+def test_header_copy_sets_seed_and_wire_scale(tmp_path):
+    copied = pi.header_copy(header_context(tmp_path), seed=2, wscale=2)
+    text = copied.header.read_text()
+    assert ".option seed=2\n" in text and ".param wscale=2\n" in text
+    assert ".option seed=1" not in text and "wscale=1.0" not in text
+    assert ".temp 125" in text
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".option seed=1\n", ""),
+                                  HEADER + ".option seed=3\n",
+                                  HEADER.replace(".param wscale=1.0\n", "")])
+def test_header_copy_fails_on_a_missing_or_doubled_line(tmp_path, text):
+    with pytest.raises(pi.PiError):
+        pi.header_copy(header_context(tmp_path, text), seed=2, wscale=2)
+
+
+# Spacing windows
+
+def test_spacing_windows_leave_out_the_settling_cycles():
+    windows = pi.spacing_windows(3, hold=8, settle=5)
+    print("spacing windows:", [(round(start * 1e9, 3), round(stop * 1e9, 3)) for start, stop in windows])
+    assert windows[0] == pytest.approx((pi.START + 5 * PERIOD, pi.START + 8 * PERIOD))
+    assert windows[2] == pytest.approx((pi.START + 21 * PERIOD, pi.START + 24 * PERIOD))
+
+
+@pytest.mark.parametrize("hold, settle", [(3, 3), (3, 4), (3, -1)])
+def test_spacing_windows_need_a_settled_cycle(hold, settle):
+    with pytest.raises(pi.PiError):
+        pi.spacing_windows(2, hold=hold, settle=settle)
+
+
+def square(time, delay, period=pi.PERIOD):
+    """Unit square wave whose rising crossings fall at delay plus whole periods"""
+    return (np.mod(time - delay, period) < period / 2).astype(float)
+
+
+@pytest.mark.parametrize("skew", [3e-12, -3e-12])
+def test_pair_skew_gives_the_sign_of_a_late_or_early_clkb(skew):
+    print(f"clkb {skew * 1e12:+.0f} ps off half a period after clk")
+    time = np.arange(0, 5e-9, 0.1e-12)
+    clk = square(time, 40e-12)
+    clkb = square(time, 40e-12 + pi.PERIOD / 2 + skew)
+    assert pi.pair_skew(time, clk, clkb, 0.5, 1e-9) == pytest.approx(skew, abs=0.2e-12)
+
+
+def test_pair_skew_without_edges_fails():
+    print("a clkb that never rises")
+    time = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        pi.pair_skew(time, square(time, 40e-12), np.zeros_like(time), 0.5, 0.5e-9)

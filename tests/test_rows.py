@@ -9,7 +9,7 @@ from rowlock import loop, model, rows
 
 EXPECTED_ROWS = {
     "model_lock_ui", "model_lock_trials", "model_lock_timeouts", "model_cal_timeouts", "model_largest_code_step",
-    "model_dither_ui", "model_pi_inl_ui", "model_eye_width_ui", "model_eye_height_mv", "model_stat_eye_width_ui",
+    "model_dither_ui", "model_pi_inl_ui", "model_clock_spacing_ui", "model_eye_width_ui", "model_eye_height_mv", "model_stat_eye_width_ui",
     "model_timing_margin_ui", "model_voltage_margin_mv", "model_ber_estimate", "model_sj_tolerance_uipp",
 }
 

@@ -75,3 +75,21 @@ def test_simulated_time_reads_the_last_reference_value(tmp_path):
     log.write_text("Circuit: lane\nno progress yet\n")
     assert spice.simulated_time(log) is None
     assert spice.simulated_time(tmp_path / "missing.log") is None
+
+
+def test_crossed_corner_values_follow_signoff():
+    vdd, temp, params = spice.corner_values("ff", {"SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "125.0",
+                                                   "SIGNOFF_WSCALE": "2"})
+    assert (vdd, temp) == (0.665, 125.0)
+    assert params == {"rscale": 0.8, "cscale": 0.8, "wscale": 2.0}
+
+
+def test_locked_corner_values_without_overrides():
+    vdd, temp, params = spice.corner_values("ss", {"SIGNOFF_SEED": ""})
+    assert (vdd, temp) == (0.665, 125.0)
+    assert params["rscale"] == 1.2
+
+
+def test_garbled_override_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.corner_values("tt", {"SIGNOFF_RSCALE": "high"})

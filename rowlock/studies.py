@@ -1,0 +1,260 @@
+"""Wire-load and crossed-corner studies"""
+
+import argparse
+import csv
+import json
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from rowlock import spice
+
+CONFIG = "signoff/rowlock.toml"
+BENCHES = ("blocks", "lane")
+STUDY_ROOT = spice.ROOT / "build" / "studies"
+TABLE_ROOT = spice.ROOT / "doc" / "studies"
+
+# Each run is one signoff sim call: corners and the values it moves
+RUNS = {
+    "baseline": {"corners": "tt,ss,ff", "at": [],
+                 "about": "locked corners as they stand"},
+    "wscale2": {"corners": "tt,ss,ff", "at": ["wscale=2"],
+                "about": "every estimated wire load doubled"},
+    "slow_cold": {"corners": "ss", "at": ["temp=-40"],
+                  "about": "slow devices and passives, 0.665 V, -40 C"},
+    "fast_hot_low": {"corners": "ff", "at": ["vdd=0.665", "temp=125"],
+                     "about": "fast devices and passives, 0.665 V, 125 C"},
+    "passives_low": {"corners": "ss", "at": ["rscale=0.8", "cscale=0.8"],
+                     "about": "slow devices, 0.665 V, 125 C, passives 0.8"},
+    "passives_high": {"corners": "ff", "at": ["rscale=1.2", "cscale=1.2"],
+                      "about": "fast devices, 0.735 V, -40 C, passives 1.2"},
+}
+
+STUDIES = {
+    "wireload": {"title": "Doubled wire loads", "runs": ["baseline", "wscale2"]},
+    "cross": {"title": "Crossed corners",
+              "runs": ["baseline", "slow_cold", "fast_hot_low", "passives_low", "passives_high"]},
+}
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class StudyError(RuntimeError):
+    """A study run or table could not be made"""
+
+
+def log(message):
+    print(f"[studies] {message}", flush=True)
+
+
+def commit_state():
+    """Commit of the tree and whether it differs from it"""
+    def git(*args):
+        result = subprocess.run(["git", *args], cwd=spice.ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise StudyError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+    commit = git("rev-parse", "--short=12", "HEAD")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/studies")
+    return commit, bool(changed)
+
+
+def sim_command(name, folder):
+    run = RUNS[name]
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", run["corners"], "--out", str(folder)]
+    for item in run["at"]:
+        command += ["--at", item]
+    return command
+
+
+def run_study(name):
+    """One signoff sim call, its output streamed and kept, its CPU time and state recorded"""
+    if name not in RUNS:
+        raise StudyError(f"no run named {name}")
+    folder = STUDY_ROOT / name
+    folder.mkdir(parents=True, exist_ok=True)
+    commit, changed = commit_state()
+    command = sim_command(name, folder / "signoff")
+    log(f"{name}: {' '.join(command)}")
+    started = time.time()
+    with open(folder / "sim.log", "w") as output:
+        process = subprocess.Popen(command, cwd=spice.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True)
+        for line in process.stdout:
+            output.write(line)
+            print(f"[{name}] {line}", end="", flush=True)
+        returncode = process.wait()
+    cpu = bench_cpu_seconds(folder / "signoff")
+    record = {"name": name, "command": " ".join(command), "commit": commit, "changed": changed,
+              "returncode": returncode, "bench_cpu_minutes": round(cpu / 60, 1),
+              "wall_minutes": round((time.time() - started) / 60, 1),
+              "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(started))}
+    (folder / "run.json").write_text(json.dumps(record, indent=2) + "\n")
+    log(f"{name}: exit {returncode}, benches report {record['bench_cpu_minutes']} CPU-minutes, "
+        f"{record['wall_minutes']} minutes")
+    return record
+
+
+def bench_cpu_seconds(folder):
+    """CPU seconds that the bench commands of one run report in their cpu_minutes lines
+
+    Several runs share this process, so its child times cannot be split
+    between them. A bench that failed before its last line adds nothing.
+    """
+    total = 0.0
+    for path in Path(folder).glob("spec/*/*/command.log"):
+        total += 60 * read_figures(path.read_text(errors="replace")).get("cpu_minutes", 0.0)
+    return total
+
+
+# Reading the runs
+
+def read_figures(text):
+    """Figures a bench printed as name = number, the last value of a name kept"""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def last_words(text):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[-1] if lines else "empty log"
+
+
+def run_figures(folder):
+    """Figures of every bench and place of one run, with a note where a run gave none"""
+    spec = Path(folder) / "signoff" / "spec"
+    found = {}
+    for bench in BENCHES:
+        logs = sorted((spec / bench).glob("*/command.log"))
+        if not logs:
+            raise StudyError(f"{spec / bench} holds no run")
+        for path in logs:
+            text = path.read_text(errors="replace")
+            figures = read_figures(text)
+            note = "" if figures else f"no figures: {last_words(text)}"
+            found[(bench, path.parent.name)] = (figures, note)
+    return found
+
+
+def read_rows(folder):
+    """signoff's own row table of one run, as its lines"""
+    path = Path(folder) / "signoff" / "spec" / "table.md"
+    if not path.is_file():
+        raise StudyError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise StudyError(f"{path} holds no rows")
+    return lines
+
+
+def read_record(folder):
+    path = Path(folder) / "run.json"
+    if not path.is_file():
+        raise StudyError(f"{path} is missing: run the study first")
+    return json.loads(path.read_text())
+
+
+def place_order(place):
+    corner = place.split("_")[0]
+    return ({"tt": 0, "ss": 1, "ff": 2}.get(corner, 3), place)
+
+
+def format_value(value):
+    if value is None:
+        return ""
+    return f"{value:.4g}"
+
+
+# Tables
+
+def write_table(study, out=None):
+    if study not in STUDIES:
+        raise StudyError(f"no study named {study}")
+    names = STUDIES[study]["runs"]
+    records = {name: read_record(STUDY_ROOT / name) for name in names}
+    commits = {(record["commit"], record["changed"]) for record in records.values()}
+    if len(commits) != 1:
+        raise StudyError(f"the runs of {study} come from different trees: {sorted(commits)}")
+    commit, changed = commits.pop()
+
+    lines = [f"# {STUDIES[study]['title']}", "",
+             f"Written by `python3 -m rowlock.studies table {study}` from the runs below, made at commit {commit}"
+             + (" with uncommitted changes" if changed else "") + ". Figures named model_ come from the "
+             "model, fitted to the same corner's block runs; every other figure comes from the schematic. "
+             "Row status is signoff's own table for each run.", "",
+             "| Run | What moves | Command | Exit | Bench CPU-minutes | Started |", "|---|---|---|---|---|---|"]
+    for name in names:
+        record = records[name]
+        lines.append(f"| {name} | {RUNS[name]['about']} | `{record['command']}` | {record['returncode']} | "
+                     f"{record['bench_cpu_minutes']} | {record['date']} |")
+
+    for name in names:
+        lines += ["", f"## Rows, {name}", ""] + read_rows(STUDY_ROOT / name)
+
+    figures = {name: run_figures(STUDY_ROOT / name) for name in names}
+    columns = []
+    for name in names:
+        for bench, place in sorted(figures[name], key=lambda key: (key[0], place_order(key[1]))):
+            columns.append((name, bench, place))
+    for bench in BENCHES:
+        bench_columns = [column for column in columns if column[1] == bench]
+        keys = []
+        for name, _, place in bench_columns:
+            for key in figures[name][(bench, place)][0]:
+                if key not in keys:
+                    keys.append(key)
+        lines += ["", f"## Figures, {bench} bench", "",
+                  "| Figure | " + " | ".join(f"{name} {place}" for name, _, place in bench_columns) + " |",
+                  "|---|" + "---|" * len(bench_columns)]
+        for key in keys:
+            cells = [format_value(figures[name][(bench, place)][0].get(key)) for name, _, place in bench_columns]
+            lines.append(f"| {bench}.{key} | " + " | ".join(cells) + " |")
+        notes = [(name, place, figures[name][(bench, place)][1]) for name, _, place in bench_columns
+                 if figures[name][(bench, place)][1]]
+        for name, place, note in notes:
+            lines.append(f"\nRun {name} at {place} failed, {note}")
+
+    path = Path(out) if out else TABLE_ROOT / f"{study}.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    log(f"{study}: table written to {path}")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a study at its corners, or write its table")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run")
+    run.add_argument("names", nargs="+", choices=sorted(RUNS))
+    table = commands.add_parser("table")
+    table.add_argument("study", choices=sorted(STUDIES))
+    table.add_argument("--out")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "run":
+            # Start every run at once; each signoff sim spreads its own benches over the cores
+            with ThreadPoolExecutor(max_workers=len(args.names)) as pool:
+                records = list(pool.map(run_study, args.names))
+            failed = [record["name"] for record in records if record["returncode"] != 0]
+            if failed:
+                log(f"signoff sim gave a non-zero exit for {', '.join(failed)}; their tables say so")
+            return 0
+        write_table(args.study, args.out)
+        return 0
+    except StudyError as error:
+        log(f"error: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

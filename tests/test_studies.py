@@ -1,0 +1,96 @@
+"""Study tables"""
+
+import json
+
+import pytest
+
+from rowlock import studies
+
+LOG = """[blocks] corner tt, 3 workers
+ctle_peaking_db = 6.12
+slicer_resolve_ps = 33.0
+a line = with words
+pi_step_changes = 64
+slicer_resolve_ps = 34.5
+"""
+
+
+def test_figures_are_read_by_name_and_the_last_value_kept():
+    print("a bench log with a repeated figure and a line of words")
+    figures = studies.read_figures(LOG)
+    assert figures == {"ctle_peaking_db": 6.12, "slicer_resolve_ps": 34.5, "pi_step_changes": 64.0}
+
+
+def test_garbled_values_are_not_figures():
+    print("a value that is not a number")
+    assert studies.read_figures("eye_width_ui = wide\nerrors = 0\n") == {"errors": 0.0}
+
+
+def write_run(root, name, places, commit="abc", changed=False, logs=None):
+    folder = root / name
+    for bench in studies.BENCHES:
+        for place in places:
+            run = folder / "signoff" / "spec" / bench / place
+            run.mkdir(parents=True)
+            text = (logs or {}).get((bench, place), f"{bench}_figure = {len(place)}\ncpu_minutes = 2\n")
+            (run / "command.log").write_text(text)
+    (folder / "signoff" / "spec" / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| eye | at least 60 | 90 | mV | ss | 90 | 90 | met on the schematic |\n")
+    record = {"name": name, "command": "signoff sim", "commit": commit, "changed": changed, "returncode": 0,
+              "bench_cpu_minutes": 4.0, "wall_minutes": 1.0, "date": "today"}
+    (folder / "run.json").write_text(json.dumps(record))
+    return folder
+
+
+def test_table_holds_every_run_side_by_side(tmp_path, monkeypatch):
+    print("a baseline at three corners and a doubled-load run at three corners")
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
+    write_run(tmp_path, "baseline", ["tt", "ss", "ff"])
+    write_run(tmp_path, "wscale2", ["tt_wscale_2.0", "ss_wscale_2.0", "ff_wscale_2.0"],
+              logs={("lane", "ss_wscale_2.0"): "Traceback\nLaneError: the eye is closed\n"})
+    path = studies.write_table("wireload", tmp_path / "wireload.md")
+    text = path.read_text()
+    assert "| blocks.blocks_figure | 2 | 2 | 2 | 13 | 13 | 13 |" in text
+    assert "Run wscale2 at ss_wscale_2.0 failed, no figures: LaneError: the eye is closed" in text
+    assert text.count("met on the schematic") == 2
+    assert "commit abc." in text
+
+
+def test_cpu_of_a_run_sums_its_benches(tmp_path):
+    print("two benches at two places, 2 CPU-minutes each")
+    folder = write_run(tmp_path, "baseline", ["tt", "ss"])
+    assert studies.bench_cpu_seconds(folder / "signoff") == pytest.approx(8 * 60)
+
+
+def test_runs_of_different_trees_fail(tmp_path, monkeypatch):
+    print("a baseline and a doubled-load run from different commits")
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
+    write_run(tmp_path, "baseline", ["tt"], commit="abc")
+    write_run(tmp_path, "wscale2", ["tt_wscale_2.0"], commit="def")
+    with pytest.raises(studies.StudyError, match="different trees"):
+        studies.write_table("wireload", tmp_path / "wireload.md")
+
+
+def test_missing_run_fails(tmp_path, monkeypatch):
+    print("a study whose runs were never made")
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
+    with pytest.raises(studies.StudyError, match="run the study first"):
+        studies.write_table("cross", tmp_path / "cross.md")
+
+
+def test_run_without_a_row_table_fails(tmp_path, monkeypatch):
+    print("a run whose signoff table is missing")
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
+    write_run(tmp_path, "baseline", ["tt"])
+    write_run(tmp_path, "wscale2", ["tt_wscale_2.0"])
+    (tmp_path / "wscale2" / "signoff" / "spec" / "table.md").unlink()
+    with pytest.raises(studies.StudyError, match="table.md is missing"):
+        studies.write_table("wireload", tmp_path / "wireload.md")
+
+
+def test_crossed_runs_move_the_named_values():
+    print("the commands of the crossed corners")
+    assert studies.sim_command("fast_hot_low", "out")[-4:] == ["--at", "vdd=0.665", "--at", "temp=125"]
+    assert "--corner" in studies.sim_command("slow_cold", "out")
+    assert studies.sim_command("slow_cold", "out")[studies.sim_command("slow_cold", "out").index("--corner") + 1] == "ss"
