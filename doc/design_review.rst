@@ -23,7 +23,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Binary PI codes glitch at quadrant changes and at the wrap, so clk_d loses or gains up to 62.5 ps and the divider slips.
      - high
      - The PI retimes its code on its own output clock. Every one-code step moves one leg, and a quadrant input switches only while it carries no leg.
-     - ``python3 -m rowlock.pi glitch`` steps across all four boundaries with 0 to 30 ps of bit skew. The row pi_step_glitch needs the blocks bench, which is pending.
+     - Row pi_step_glitch: the blocks bench steps across all four boundaries and the wrap with 0 to 30 ps of bit skew at tt, ss and ff (4.4, 6.2 and 6.3 ps in the studies run of commit 89bc895). The crossed corners at ff and 0.665 V give 11.1 and 11.4 ps, which stand in signoff/pending.
      - partly done
    * - 3
      - A quiet line still shows transitions, and a self-synchronising PRBS7 checker passes an all-zero stream.
@@ -59,7 +59,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The timing budget under-counted dither, duty error and SJ slew.
      - medium
      - Latency at most 3 words, clkbuf duty 50 +- 1% and skew at most 1.5 ps, budget lines kept apart.
-     - ``python3 -m rowlock.pi spacing`` prints the clkbuf skew, duty and data-to-edge spacing. The jitter and margin rows need the model.
+     - ``python3 -m rowlock.pi spacing`` prints the clkbuf skew, duty and data-to-edge spacing, and the rows jitter_tolerance and timing_margin run at every corner. The one-mixer PI misses the duty target (61.2% at ss), which stands in signoff/pending as clock_duty; the model takes the measured clkb skew into the d1 and e1 sampling instants and into the timing margin.
      - partly done
    * - 9
      - The slicer's noise cannot come from .noise.
@@ -119,8 +119,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Two PI tables and the glitch run cost about 24 CPU-minutes a corner, and faults rerun their benches at every corner, so the CI budget cannot close.
      - high
      - Faults enter the budget at their bench's cost. The blocks bench holds 10 CPU-minutes with a PI of about half today's devices.
-     - The blocks bench prints cpu_minutes, the lane prints cpu_seconds_per_bit and ``.ci/run`` prints its CPU minutes. The smaller PI is not built.
-     - open
+     - The blocks bench prints cpu_minutes, the lane prints cpu_seconds_per_bit and ``.ci/run`` prints its CPU minutes. The PI is 292 devices, and the blocks bench costs 12.4 to 13.7 CPU-minutes a corner in the studies run of commit 89bc895, which stands in signoff/pending.
+     - partly done
    * - R3
      - A PI leg enabled one code late moves no binding row, so it cannot serve as the fault that moves a model row.
      - medium
@@ -137,5 +137,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The lane's cost cuts came after the step that needs the most lane runs, and the idle state would leave the study tables stale.
      - medium
      - Logic and model first, then the PI, the lane's cost and both studies, which are run again after the idle state.
-     - The study tables will name the commit that made them. No study is run yet.
-     - open
+     - ``make wireload`` and ``make cross`` write doc/studies/wireload.md and doc/studies/cross.md, which name their runs and the commit. They are run again after the idle state lands.
+     - partly done

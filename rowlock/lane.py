@@ -33,9 +33,10 @@ LANE_SEED = 1
 # point, which the latches and dividers make ambiguous.
 SUPPLY_RAMP = 200e-12
 # Steps of 2.5 ps and more stall during a bench clock edge in the first
-# nanosecond (at ff, and at tt with 4 ps), so the step is held to 2 ps and a
-# stalled run is repeated at 1.5 ps
-TIME_STEPS = ("2p", "1.5p")
+# nanosecond (at ff, and at tt with 4 ps), so the step is held to 2 ps. At ff
+# the lane can still stall at 2 and at 1.5 ps where an edge clock edge meets a
+# word clock edge, so a stalled run is repeated at 1 ps.
+TIME_STEPS = ("2p", "1p")
 CLOCK_START = 100e-12
 TX_START = 100e-12
 OFFSET_SETTLE = 1.5e-9

@@ -77,7 +77,7 @@ def run_study(name):
     folder = STUDY_ROOT / name
     folder.mkdir(parents=True, exist_ok=True)
     commit, changed = commit_state()
-    command = sim_command(name, folder / "signoff")
+    command = sim_command(name, (folder / "signoff").relative_to(spice.ROOT))
     log(f"{name}: {' '.join(command)}")
     started = time.time()
     with open(folder / "sim.log", "w") as output:
@@ -195,7 +195,8 @@ def write_table(study, out=None):
              "| Run | What moves | Command | Exit | Bench CPU-minutes | Started |", "|---|---|---|---|---|---|"]
     for name in names:
         record = records[name]
-        lines.append(f"| {name} | {RUNS[name]['about']} | `{record['command']}` | {record['returncode']} | "
+        command = record["command"].replace(f"{spice.ROOT}/", "")
+        lines.append(f"| {name} | {RUNS[name]['about']} | `{command}` | {record['returncode']} | "
                      f"{record['bench_cpu_minutes']} | {record['date']} |")
 
     for name in names:
@@ -226,7 +227,8 @@ def write_table(study, out=None):
 
     path = Path(out) if out else TABLE_ROOT / f"{study}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    # Name files from the project root, never from this machine's folders
+    path.write_text("\n".join(lines).replace(f"{spice.ROOT}/", "") + "\n")
     log(f"{study}: table written to {path}")
     return path
 

@@ -48,11 +48,13 @@ def test_table_holds_every_run_side_by_side(tmp_path, monkeypatch):
     monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
     write_run(tmp_path, "baseline", ["tt", "ss", "ff"])
     write_run(tmp_path, "wscale2", ["tt_wscale_2.0", "ss_wscale_2.0", "ff_wscale_2.0"],
-              logs={("lane", "ss_wscale_2.0"): "Traceback\nLaneError: the eye is closed\n"})
+              logs={("lane", "ss_wscale_2.0"): f"Traceback\nLaneError: the eye is closed, see "
+                                                f"{studies.spice.ROOT}/build/lane.log\n"})
     path = studies.write_table("wireload", tmp_path / "wireload.md")
     text = path.read_text()
     assert "| blocks.blocks_figure | 2 | 2 | 2 | 13 | 13 | 13 |" in text
-    assert "Run wscale2 at ss_wscale_2.0 failed, no figures: LaneError: the eye is closed" in text
+    assert "Run wscale2 at ss_wscale_2.0 failed, no figures: LaneError: the eye is closed, see build/lane.log" in text
+    assert str(studies.spice.ROOT) not in text
     assert text.count("met on the schematic") == 2
     assert "commit abc." in text
 

@@ -16,26 +16,27 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in one `signoff run signoff/rowlock.toml` made by `.ci/run` on a clean clone of commit 949af24, with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the baseline run of the studies (`make studies`, which runs `signoff sim` at tt, ss and ff) at commit 89bc895, with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner. The ff lane of that run stalled in the simulator at a 1.5 ps step, and a stalled run is now repeated at 1 ps, so the ff column is left to the next sign-off run. The ff blocks figures of the same run are in `doc/studies/`.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 of 144 bits | 0 of 144 bits | 0 of 144 bits | 0, at least 127 bits |
-| Eye height at the slicer input, 0.45 UI window | 256.4 mV | 265.3 mV | 217.8 mV | at least 60 mV at ss |
-| Horizontal eye at the slicer input | 0.938 UI | 0.911 UI | 0.949 UI | |
-| Horizontal eye (model) | 0.932 UI | 0.908 UI | 0.952 UI | |
-| Model against transistors, eye width | 0.66% | 0.34% | 0.27% | at most 20% |
-| Model sampling instant from the transistor eye centre | 0.0048 UI | 0.0023 UI | 0.0092 UI | at most 0.1 UI |
-| Edge samples that differ from the held data | 0 of 72 | 0 of 72 | 0 of 72 | 0 |
-| Lane energy from its supply | 0.128 pJ/bit | 0.103 pJ/bit | 0.145 pJ/bit | at most 1.2 pJ/bit at tt |
-| Clock input energy from the four ck sources | 0.00021 pJ/bit | 0.00026 pJ/bit | 0.00020 pJ/bit | |
-| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −1, −1, +2, −1 | −2, −1, +2, −1 | |
-| Data and edge PI codes, RTL | 54, 6 | 14, 30 | 62, 14 | |
-| Lane CPU time a simulated bit | 9.3 s | 8.4 s | 9.7 s | budget 5 s |
+| PRBS7 bit errors, transistor lane | 0 of 136 bits | 0 of 144 bits | not run | 0, at least 127 bits |
+| Eye height at the slicer input, 0.45 UI window | 255.6 mV | 265.8 mV | not run | at least 60 mV at ss |
+| Horizontal eye at the slicer input | 0.938 UI | 0.914 UI | not run | |
+| Horizontal eye (model) | 0.932 UI | 0.908 UI | not run | |
+| Model against transistors, eye width | 0.65% | 0.65% | not run | at most 20% |
+| Model sampling instant from the transistor eye centre | 0.028 UI | 0.021 UI | not run | at most 0.1 UI |
+| Edge samples that differ from the held data | 0 of 67 | 0 of 72 | not run | 0 |
+| Lane energy from its supply | 0.139 pJ/bit | 0.115 pJ/bit | not run | at most 1.2 pJ/bit at tt |
+| Clock input energy from the four ck sources | 0.00090 pJ/bit | 0.00079 pJ/bit | not run | |
+| clk_db and clk_eb late of half a period, lane's own sample | 7.7 and 8.4 ps | 25.4 and 27.9 ps | not run | |
+| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −2, −1, +2, −1 | not run | |
+| Data and edge PI codes, RTL | 52, 4 | 12, 28 | not run | |
+| Lane CPU time a simulated bit | 5.1 s | 4.7 s | not run | budget 5 s |
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
-The model's sampling instant sat 0.061 UI from the transistor eye centre at tt in the first lane. Two causes were found, and both are mended: the CTLE AC bench loaded the CTLE with 12 fF of capacitors in place of four slicers, which put the model's eye 6.1 ps late, and the PI bench's table ran 3.3 ps ahead of the lane's own data clock, whose loads and mismatch it lacks. The block figures and the model rows at every corner are in the rowlock datasheet draft, and the register map is in the section on the logic below. The plots come from the same run: the lane eye at tt from the lane bench, and the model's statistical eye and bathtub at tt from the blocks bench (the ss and ff plots are beside them in `doc/img/`). The channel's loss comes from its analytic model.
+The PI makes clk and clkb from one mixer, so its duty follows the mixer's PMOS and NMOS legs, and clk_db rises up to 25 ps late of half a period at ss. The model takes the clkb skew of each pair into the d1 and e1 sampling instants, from the PI table run in the blocks bench and from the offset run in the lane bench. The block figures and the model rows at every corner are in the rowlock datasheet draft, and the register map is in the section on the logic below. The plots in `doc/img/` come from the CI run of commit 949af24, before the PI, demultiplexers and divider were written anew: the lane eye at tt from the lane bench, and the model's statistical eye and bathtub at tt from the blocks bench. The channel's loss comes from its analytic model.
 
 ![Statistical eye at tt](doc/img/stat_eye_tt.png)
 
@@ -75,7 +76,7 @@ Both commands first install the pinned Python packages of `requirements.txt` (Nu
 | `python3 -m rowlock.ctle offset --corner tt --samples 30` | CTLE output offset sigma over fixed seeds |
 | `python3 -m rowlock.slicer resolve --corner ss` | slicer resolve time for 20 mV, power, input capacitance |
 | `python3 -m rowlock.pi table --corner tt` | PI absolute delay table, steps, turns |
-| `python3 -m rowlock.demux --corner tt` | demultiplexer word errors, power |
+| `python3 -m rowlock.demux --corner tt` | demultiplexer word errors, power, with `--pins` the charge of the word-load stand-in against the whole kit flop |
 
 ## The lane bench
 
@@ -87,15 +88,29 @@ Both commands first install the pinned Python packages of `requirements.txt` (Nu
 4. It carries PRBS7 through the transmitter, the channel and the lane with the RTL's trims and the mean data code of its last 64 tracking words, reads the words at the kit flip-flops' clock, and compares them with the bits sent. The mean is taken on the unwrapped phase accumulator and wrapped afterwards, because codes that straddle 63 and 0 would otherwise average half a UI away.
 5. It compares the model with the transistors on the eye width and on the distance of the model's sampling instant from the transistor eye centre, and prints the energy from the lane's supply and, beside it, the energy that the four quadrature clock sources deliver into the ck pins (`clock_input_pj_per_bit`).
 
-Each lane run starts from a 200 ps supply ramp rather than an operating point, because the latches and dividers leave the operating point ambiguous, and the CTLE bias starts at its own operating point. The simulator's step is held to 2 ps at most, because steps of 2.5 ps and more stalled during a bench clock edge at ff. Where a run stalls, it is repeated at 1.5 ps, and the stalled log is kept beside the new one.
+Each lane run starts from a 200 ps supply ramp rather than an operating point, because the latches and dividers leave the operating point ambiguous, and the CTLE bias starts at its own operating point. The simulator's step is held to 2 ps at most, because steps of 2.5 ps and more stalled during a bench clock edge at ff. Where a run stalls, it is repeated at 1 ps, and the stalled log is kept beside the new one. The runs use the KLU solver.
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane costs 8.4 to 9.7 CPU seconds a simulated bit (the CI run of commit 949af24, its own block runs included), against a budget of 5, because each of its 2,140 BSIM-CMG devices and the 384 of its kit flip-flop loads costs some 14 µs an iteration. This stands in `signoff/pending` until the smaller PI and demultiplexers are built.
+The lane holds 1,150 devices: two PIs of 292, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, within 0.4% of the whole flop's charge). It costs 5.1 CPU seconds a simulated bit at tt and 4.7 at ss, its own block runs included (the studies run of commit 89bc895, with 20 bench runs sharing 8 cores), against a budget of 5. With doubled wire loads the ff lane took 6.4, and a stalled ff run repeated at 1 ps costs more, so the lane's cost stays in `signoff/pending`.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It costs 36 to 38 CPU-minutes a corner (the CI run of commit 949af24) against a budget of 10, most of it in the PI runs, and `cpu_minutes` is its last figure. All seven sign-off runs start together, and that CI run took 45 minutes on 8 cores and 230 CPU-minutes in all.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It costs 12.4 to 13.7 CPU-minutes a corner (the studies run of commit 89bc895) against a budget of 10, of which the two PI tables and the glitch run take about 6.7 and the 20 slicer samples about 2, and `cpu_minutes` is its last figure. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. All seven sign-off runs start together.
+
+## Studies
+
+Two longer sweeps run outside CI, and their tables are committed in `doc/studies/` with the runs and the commit that made them. Each runs the blocks and lane benches through `signoff sim`, so each figure is judged by the same rows as in CI, and the tables hold every figure, failures included.
+
+| Command | What it runs | Table |
+|---|---|---|
+| `make wireload` | tt, ss and ff as locked, and again with every estimated wire load doubled (`--at wscale=2`), because nothing analog is drawn on ASAP7 and doubled loads stand in for the layout | `doc/studies/wireload.md` |
+| `make cross` | the locked corners, then the crossings the specification's ranges allow: ss at −40 °C (slow and cold, where FinFETs at 0.665 V are slowest), ff at 0.665 V and 125 °C, ss with `rscale` and `cscale` at 0.8, and ff with both at 1.2 | `doc/studies/cross.md` |
+| `make studies` | both, from one run at the locked corners | both |
+
+All runs start together, and `python3 -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits.
+
+The runs of commit 89bc895 found the following. With doubled wire loads every block row holds at tt, ss and ff (largest PI step 7.8 ps, glitch 7.2 ps, slicer resolve 52.0 ps at ss), and the lane carries PRBS7 with no error at every corner, but the model's sampling instant lies 0.148 UI from the transistor eye centre at ss, against 0.1. At the crossings the lane carries PRBS7 with no error and every lane row holds, and the PI glitch run gives 11.1 ps at ff, 0.665 V and 125 °C and 11.4 ps at ff with the passives at 1.2, against 8. Both misses stand in `signoff/pending` with their figures. The baseline ff lane stalled in the simulator, which is mended as described under the lane bench, so its figures are missing from both tables.
 
 ## The logic
 

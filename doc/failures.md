@@ -22,6 +22,10 @@ Each entry gives what failed, its cause and the fix now in the tree.
 
 **The clock input energy read 0.2 fJ a bit.** The first figure integrated the power into the ck pins, which are capacitive and return over a cycle what they take. The lane now integrates the power that the four sources deliver through their 100 Ω, which is what a clock driver pays.
 
+**The lane ran at 10 CPU seconds a bit.** Its 2,520 devices cost about 12 µs each per Newton iteration, and the PIs, demultiplexers and kit load flops held 2,256 of them. `.option klu` and an offset sweep cut from 10.5 to 6.5 ns of simulated time (a hold of 312.5 ps a code, which gives every slicer a settled decision at its own phase) brought the old lane to 37.7 CPU-minutes for 220 simulated bits, still 10.3 s a bit on a loaded machine (lane run at tt outside signoff, schematic). The hand-written PI (292 devices), demultiplexer (164) and divider (36), and the kit flop's own D and CK pin stages as word loads (8 devices, within 0.4% of the whole flop's charge on both pins at every corner), bring the lane to 1,150 devices.
+
+**The ff lane stalled at 2 and at 1.5 ps.** With the hand-written PI, demultiplexers and divider, the ff offset run stopped with a timestep too small 2 to 3 ps after a clk_e edge that fell near a word clock edge, at 1.0 ns with a 2 ps step and at 5.0 ns with 1.5 ps (studies run of commit 89bc895, schematic). A 1 ps step ran the same deck to its end in 6.6 CPU-minutes, and a 1e12 Ω shunt on every node did not help. A stalled run is now repeated at 1 ps.
+
 ## Blocks
 
 **A relative run folder broke the runner.** The deck included the header by a path relative to the project root while ngspice ran inside the run folder. `rowlock.spice.Context` now resolves the folder first.
@@ -64,7 +68,29 @@ Each entry gives what failed, its cause and the fix now in the tree.
 
 **The model rejected the ss PI table.** The model required a strictly rising table, and the data PI steps back 0.27 ps at code 28 at ss, so the blocks bench stopped at ss before it printed its rows. The model now takes a table that steps back by less than an eighth of a turn, and the loop lives with the step, while the row pi_data_step_min still reports it.
 
-**The slicer offsets of the blocks bench cost 29 CPU-minutes.** Each of the 20 samples ran a 120-cycle input ramp at code 0 before its calibration sweep. The raw offset of a sample is now its residual plus its kept code times the LSB, which agreed with the ramp within 0.76 mV on all 20 samples at tt and costs 10.6 CPU-minutes.
+**The slicer offsets of the blocks bench cost 29 CPU-minutes.** Each of the 20 samples ran a 120-cycle input ramp at code 0 before its calibration sweep. The raw offset of a sample is now its residual plus its kept code times the LSB, which agreed with the ramp within 0.76 mV on all 20 samples at tt and costs 10.6 CPU-minutes. The calibration and residual of each sample are now found by a successive-approximation search in one transient of 12 cycles, and the 20 samples cost about 2 CPU-minutes.
+
+**The first hand-written PI stalled or skipped codes.** A binary comparison tree of one-fin pass gates that swapped the port nodes with code4 (280 devices) left the port nodes swinging 0.19 to 0.43 V, and the clock stopped. With stronger shaping the legs four selects deep saw a smaller swing than those one deep, and the depth changed with the code. A row and column tree of fixed depth replaced it.
+
+**An ideal mixer capacitor suited no corner.** Without mismatch, ff needed about 60 fF on the mixer node to lose its S-shaped steps, and ss stopped toggling above 40 to 45 fF, because an ideal capacitor shrinks with cscale at ff while the devices speed up. The mixer node is loaded with gate capacitance instead, which follows the devices (largest steps 4.7, 5.6 and 6.3 ps at ss, tt and ff in the first table runs of that mixer).
+
+**Swapping the port nodes at a quadrant boundary lost pulses.** The swap and the tree re-routed every leg 20 to 30 ps apart while the ports were mid-edge, so the glitch run lost pulses even without bit skew (264 ps at ss). The code is now folded for the odd quadrants before the retiming flops, so the legs stand still when code4 and the count flip together.
+
+**Three legs waiting on one row port slowed it.** At a boundary the three legs that wait for the port to settle all sat on one row port, which moved its first edge 3.3 ps and gave 93 ps in the glitch run at ss. They are spread over three row ports now.
+
+**The one-mixer PI misses the clock buffer's duty target.** The hand-written PI makes clk and clkb from one mixer through a phase splitter, so the rising edge of clk comes from the mixer's PMOS legs and that of clkb from its NMOS legs. Duty on settled cycles is 53.0, 61.2 and 48.3% at tt, ss and ff (spacing bench, mismatch on) against 50 ± 1%, and moves with the code. A self-biased AC-coupled duty corrector at the restoring inverter made it worse (55.9, 70.9 and 58.1%). A complement mixer fed from the other polarity of each quadrant input (436 devices, 554 µW at tt) brought the clk to clkb rising spacing to 122 to 128 ps at ss, but the clk falling edge still came from the NMOS legs, duty stayed at 51.3, 57.1 and 48.8%, and the glitch run lost whole pulses at ff on the 31 to 32 boundary with 20 ps of bit skew (126 ps), because with shared selects the legs switch only half a period before the complement's own rising edge. The one-mixer PI is kept, and the model and the lane take the measured clkb skew into the sampling instants of the d1 and e1 slicers.
+
+**The PI table bench applied codes at a drifting phase.** It changed the code on a fixed ck0 grid while the PI delay grew by a code each step, so over the table the code change swept past the PI's own capture edge. Where the flops captured within 20 to 60 ps of the change they took a count half old and half new, and at ss with doubled wire loads the table lost a pulse at the 39 to 40 step. Each table code now arrives half a period after the clk edge, as the logic delivers it.
+
+**The spacing bench counted settling cycles.** After its 21-code jumps the first cycles still moved, which read as 75% duty at ss. Each code is held 8 cycles now and the first 5 are left out.
+
+**The first word-load stand-in drew 21% less charge on its D pin.** The clock inverter and the master's input pair alone matched the CK pin, but with the clock low the master's clocked devices were missing, so its inner nodes never swung. Adding them and the second clock inverter brings both pins within 0.4% of the whole kit flop at tt, ss and ff.
+
+**The first hand-written demultiplexer's retime window was lopsided.** With two input inverters per stream (168 devices) the ss window gave 58.5 ps of hold and 41.7 ps of setup. One inverter balances it to 47.2 and 52.2 ps (demux bench, mismatch on).
+
+**The blocks bench lost a figure.** A worker thread's progress line was written into the middle of the line that printed `slicer_resolve_ps`, so the figure could not be read. Each thread's lines are now written whole.
+
+**A threshold search reads a slicer's memory.** The slicer keeps about 0.5 mV of memory of its last decision at ss, so a ramp and a successive-approximation search read thresholds up to 0.74 mV apart on three of the 20 samples (worst residual and offset sigma unchanged). The search treats a code tested twice by its last decision, as the old sweep did.
 
 ## Logic
 
