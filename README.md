@@ -16,23 +16,23 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the baseline run of the studies (`make studies`, which runs `signoff sim` at tt, ss and ff) at commit 89bc895, with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner. The ff lane of that run stalled in the simulator at a 1.5 ps step, and a stalled run is now repeated at 1 ps, so the ff column is left to the next sign-off run. The ff blocks figures of the same run are in `doc/studies/`.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in one `signoff run signoff/rowlock.toml` made by `.ci/run` on a clean clone of commit 4b4c8b2, with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| PRBS7 bit errors, transistor lane | 0 of 136 bits | 0 of 144 bits | not run | 0, at least 127 bits |
-| Eye height at the slicer input, 0.45 UI window | 255.6 mV | 265.8 mV | not run | at least 60 mV at ss |
-| Horizontal eye at the slicer input | 0.938 UI | 0.914 UI | not run | |
-| Horizontal eye (model) | 0.932 UI | 0.908 UI | not run | |
-| Model against transistors, eye width | 0.65% | 0.65% | not run | at most 20% |
-| Model sampling instant from the transistor eye centre | 0.028 UI | 0.021 UI | not run | at most 0.1 UI |
-| Edge samples that differ from the held data | 0 of 67 | 0 of 72 | not run | 0 |
-| Lane energy from its supply | 0.139 pJ/bit | 0.115 pJ/bit | not run | at most 1.2 pJ/bit at tt |
-| Clock input energy from the four ck sources | 0.00090 pJ/bit | 0.00079 pJ/bit | not run | |
-| clk_db and clk_eb late of half a period, lane's own sample | 7.7 and 8.4 ps | 25.4 and 27.9 ps | not run | |
-| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −2, −1, +2, −1 | not run | |
-| Data and edge PI codes, RTL | 52, 4 | 12, 28 | not run | |
-| Lane CPU time a simulated bit | 5.1 s | 4.7 s | not run | budget 5 s |
+| PRBS7 bit errors, transistor lane | 0 of 136 bits | 0 of 144 bits | 0 of 136 bits | 0, at least 127 bits |
+| Eye height at the slicer input, 0.45 UI window | 255.6 mV | 265.8 mV | 216.7 mV | at least 60 mV at ss |
+| Horizontal eye at the slicer input | 0.938 UI | 0.914 UI | 0.949 UI | |
+| Horizontal eye (model) | 0.932 UI | 0.908 UI | 0.952 UI | |
+| Model against transistors, eye width | 0.65% | 0.65% | 0.34% | at most 20% |
+| Model sampling instant from the transistor eye centre | 0.028 UI | 0.021 UI | 0.011 UI | at most 0.1 UI |
+| Edge samples that differ from the held data | 0 of 67 | 0 of 72 | 0 of 67 | 0 |
+| Lane energy from its supply | 0.139 pJ/bit | 0.115 pJ/bit | 0.171 pJ/bit | at most 1.2 pJ/bit at tt |
+| Clock input energy from the four ck sources | 0.00090 pJ/bit | 0.00079 pJ/bit | 0.00102 pJ/bit | |
+| clk_db and clk_eb late of half a period, lane's own sample | 7.7 and 8.4 ps | 25.4 and 27.9 ps | 3.2 and 3.5 ps | |
+| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −2, −1, +2, −1 | −2, −1, +2, −1 | |
+| Data and edge PI codes, RTL | 52, 4 | 12, 28 | 58, 10 | |
+| Lane CPU time a simulated bit | 4.3 s | 3.8 s | 7.1 s | budget 5 s |
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
@@ -92,11 +92,11 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,150 devices: two PIs of 292, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, within 0.4% of the whole flop's charge). It costs 5.1 CPU seconds a simulated bit at tt and 4.7 at ss, its own block runs included (the studies run of commit 89bc895, with 20 bench runs sharing 8 cores), against a budget of 5. With doubled wire loads the ff lane took 6.4, and a stalled ff run repeated at 1 ps costs more, so the lane's cost stays in `signoff/pending`.
+The lane holds 1,150 devices: two PIs of 292, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, within 0.4% of the whole flop's charge). It costs 4.3 CPU seconds a simulated bit at tt and 3.8 at ss, its own block runs included (the CI run of commit 4b4c8b2), against a budget of 5. At ff the offset run stalled at 2 ps and was repeated at 1 ps, which brought the ff lane to 7.1, so the lane's cost stays in `signoff/pending`.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It costs 12.4 to 13.7 CPU-minutes a corner (the studies run of commit 89bc895) against a budget of 10, of which the two PI tables and the glitch run take about 6.7 and the 20 slicer samples about 2, and `cpu_minutes` is its last figure. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. All seven sign-off runs start together.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It costs 11.9 to 12.7 CPU-minutes a corner (the CI run of commit 4b4c8b2) against a budget of 10, of which the two PI tables and the glitch run take about 6.7 and the 20 slicer samples about 2, and `cpu_minutes` is its last figure. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. All seven sign-off runs start together, and that CI run took 29 minutes on 8 cores and 96.5 CPU-minutes in all.
 
 ## Studies
 
