@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rowlock import measure, model, spice, tx
+from rowlock import measure, model, pi, spice, tx
 
 LEAF_CELLS = ["rx_term", "bias", "ctle", "slicer", "pi", "clkbuf", "clkdiv", "demux"]
 TOP = spice.ROOT / "circuits" / "top" / "rowlock_lane.spice"
@@ -34,8 +34,8 @@ LANE_SEED = 1
 SUPPLY_RAMP = 200e-12
 # Steps of 2.5 ps and more stall during a bench clock edge in the first
 # nanosecond (at ff, and at tt with 4 ps), so the step is held to 2 ps. At ff
-# the lane can still stall at 2 and at 1.5 ps where an edge clock edge meets a
-# word clock edge, so a stalled run is repeated at 1 ps.
+# the lane can still stall at 2 and at 1.5 ps a few ps after a clk_e edge, so a
+# stalled run is repeated at 1 ps.
 TIME_STEPS = ("2p", "1p")
 CLOCK_START = 100e-12
 TX_START = 100e-12
@@ -330,11 +330,10 @@ def offset_run(context, netlist_text, nbias):
                                                2 * UI, OFFSET_SETTLE)
 
     # skew of each clkb from half a period after its clk
-    clock_timing["pair_skew"] = {}
-    for which, clock, complement in (("data", "v(xlane.clk_d)", "v(xlane.clk_db)"),
-                                     ("edge", "v(xlane.clk_e)", "v(xlane.clk_eb)")):
-        lag = measure.edge_lag(time_axis, waves[clock], waves[complement], context.vdd / 2, 2 * UI, OFFSET_SETTLE)
-        clock_timing["pair_skew"][which] = lag - UI
+    clock_timing["pair_skew"] = {
+        which: pi.pair_skew(time_axis, waves[clock], waves[complement], context.vdd / 2, OFFSET_SETTLE)
+        for which, clock, complement in (("data", "v(xlane.clk_d)", "v(xlane.clk_db)"),
+                                         ("edge", "v(xlane.clk_e)", "v(xlane.clk_eb)"))}
     return found, draws, clock_timing
 
 
@@ -453,13 +452,12 @@ def model_runs(context):
     offsets and the two clock delays that the offset run gives it.
     """
     from rowlock import ctle as ctle_block
-    from rowlock import pi as pi_block
     from rowlock import slicer as slicer_block
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         ctle_job = pool.submit(ctle_block.Ctle.from_bench, context)
         noise_job = pool.submit(spice.run_file, context, ctle_block.NOISE_BENCH, expect=["noise_out_uv_rms"])
-        pi_job = pool.submit(pi_block.delay_table, context, "data", 0, pi_block.HOLD_CYCLES, PI_TABLE_CODES)
+        pi_job = pool.submit(pi.delay_table, context, "data", 0, pi.HOLD_CYCLES, PI_TABLE_CODES)
         trim_job = pool.submit(slicer_block.trim_lsb, context)
         sampling = slicer_block.sampling_delay(context)
         slicer_noise = slicer_block.noise(context)
