@@ -5,6 +5,11 @@
 * Like the kit cell, the devices carry no junction areas and no mismatch.
 * Keep NMM4 and NMM1 with clkn and clkb, because without them pd1 and pu1 never swing while
 * the master is open and the D pin draws 21% less charge on those edges.
+* Cmh stands for the load that the rest of the master latch puts on mh: the gates of its inverter
+* and the drains of its keeper, 1 fin each, which draw 0.092 fC on a 0 to 0.7 V ramp at tt with
+* the keeper off (0.13 fF). With nothing on mh but the drains of NMM4 and NMM1, the ff lane
+* stopped with "timestep too small" at the first clk_1g edges. The latch's own six devices ran
+* the ff lane too, at 11% more CPU time over the first 4 ns of its PRBS run.
 .subckt flop_pins d clk vdd vss
 
 * clock inverters
@@ -18,4 +23,7 @@ NMM5 pd1 d vss vss nmos_rvt l=20n nfin=3
 NMM4 mh clkn pd1 vss nmos_rvt l=20n nfin=3
 NMM3 pu1 d vdd vdd pmos_rvt l=20n nfin=3
 NMM1 mh clkb pu1 vdd pmos_rvt l=20n nfin=3
+
+* load of the master latch on mh
+Cmh mh vss 0.13f
 .ends flop_pins

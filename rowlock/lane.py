@@ -34,8 +34,9 @@ LANE_SEED = 1
 SUPPLY_RAMP = 200e-12
 # Steps of 2.5 ps and more stall during a bench clock edge in the first
 # nanosecond (at ff, and at tt with 4 ps), so the step is held to 2 ps. At ff
-# the lane can still stall at 2 and at 1.5 ps a few ps after a clk_e edge, so a
-# stalled run is repeated at 1 ps.
+# the lane also stalled at 2 and at 1.5 ps while the word loads' master node
+# floated with nothing on it; the stand-in carries that node's load now, and a
+# stalled run is still repeated at 1 ps.
 TIME_STEPS = ("2p", "1p")
 CLOCK_START = 100e-12
 TX_START = 100e-12

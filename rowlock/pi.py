@@ -217,7 +217,7 @@ def supplies():
 def deck(lines, stop, probes, data_name, mismatch, step=TIME_STEP):
     # Start from zero with uic. The code flops leave the operating point without a unique
     # solution, and gmin stepping reports a singular matrix on the way.
-    control = [".control", f"tran {step} {stop:.6g} uic",
+    control = [".option klu", ".control", f"tran {step} {stop:.6g} uic",
                f"wrdata {data_name} " + " ".join(probes), "echo bench_done = 1", ".endc"]
     return "\n".join([f".param mismatch={mismatch}"] + supplies() + clock_sources() + lines + control)
 
@@ -284,6 +284,8 @@ def table_windows(codes, hold, phase=0.0, track=False):
 def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None, step=TIME_STEP):
     """Absolute delay of every code from ck0 to the slicer clock pin"""
     codes = list(range(CODES)) if codes is None else list(codes)
+    # With a hold of one cycle the measured edge still carried the code before: the table
+    # moved by up to 2.6 ps where several bits change (ss), so two cycles stay.
     if hold < 2:
         raise PiError("a code needs a hold of at least 2 cycles")
     # Give the first code a longer hold, because the deck starts from zero

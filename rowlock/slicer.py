@@ -251,6 +251,7 @@ def deck_body(instances, stop, mismatch=0, extra_saves=(), extra_lines=(), searc
     vectors += list(extra_saves)
     lines += list(extra_lines)
     lines += [
+        ".option klu",
         ".control",
         f"tran {STEP} {stop:.6g} uic",
         f"wrdata decisions.dat {' '.join(vectors)}",

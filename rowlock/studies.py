@@ -51,15 +51,15 @@ def log(message):
 
 
 def commit_state():
-    """Commit of the tree and whether it differs from it"""
+    """Commit of the tree and the tracked paths that differ from it"""
     def git(*args):
         result = subprocess.run(["git", *args], cwd=spice.ROOT, capture_output=True, text=True)
         if result.returncode != 0:
             raise StudyError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
         return result.stdout.strip()
     commit = git("rev-parse", "--short=12", "HEAD")
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/studies")
-    return commit, bool(changed)
+    status = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/studies")
+    return commit, sorted(line[3:] for line in status.splitlines() if line.strip())
 
 
 def sim_command(name, folder):
@@ -182,14 +182,20 @@ def write_table(study, out=None):
         raise StudyError(f"no study named {study}")
     names = STUDIES[study]["runs"]
     records = {name: read_record(STUDY_ROOT / name) for name in names}
-    commits = {(record["commit"], record["changed"]) for record in records.values()}
+    commits = set()
+    for name, record in records.items():
+        changed = record["changed"]
+        if not isinstance(changed, list) or not all(isinstance(path, str) for path in changed):
+            raise StudyError(f"run {name}: 'changed' must list the paths that differed from the commit")
+        commits.add((record["commit"], tuple(changed)))
     if len(commits) != 1:
         raise StudyError(f"the runs of {study} come from different trees: {sorted(commits)}")
     commit, changed = commits.pop()
 
     lines = [f"# {STUDIES[study]['title']}", "",
              f"Written by `python3 -m rowlock.studies table {study}` from the runs below, made at commit {commit}"
-             + (" with uncommitted changes" if changed else "") + ". Figures named model_ come from the "
+             + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
+             + ". Figures named model_ come from the "
              "model, fitted to the same corner's block runs; every other figure comes from the schematic. "
              "Row status is signoff's own table for each run.", "",
              "| Run | What moves | Command | Exit | Bench CPU-minutes | Started |", "|---|---|---|---|---|---|"]

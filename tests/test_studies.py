@@ -26,7 +26,7 @@ def test_garbled_values_are_not_figures():
     assert studies.read_figures("eye_width_ui = wide\nerrors = 0\n") == {"errors": 0.0}
 
 
-def write_run(root, name, places, commit="abc", changed=False, logs=None):
+def write_run(root, name, places, commit="abc", changed=(), logs=None):
     folder = root / name
     for bench in studies.BENCHES:
         for place in places:
@@ -37,7 +37,7 @@ def write_run(root, name, places, commit="abc", changed=False, logs=None):
     (folder / "signoff" / "spec" / "table.md").write_text(
         "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
         "| eye | at least 60 | 90 | mV | ss | 90 | 90 | met on the schematic |\n")
-    record = {"name": name, "command": "signoff sim", "commit": commit, "changed": changed, "returncode": 0,
+    record = {"name": name, "command": "signoff sim", "commit": commit, "changed": list(changed), "returncode": 0,
               "bench_cpu_minutes": 4.0, "wall_minutes": 1.0, "date": "today"}
     (folder / "run.json").write_text(json.dumps(record))
     return folder
@@ -71,6 +71,30 @@ def test_runs_of_different_trees_fail(tmp_path, monkeypatch):
     write_run(tmp_path, "baseline", ["tt"], commit="abc")
     write_run(tmp_path, "wscale2", ["tt_wscale_2.0"], commit="def")
     with pytest.raises(studies.StudyError, match="different trees"):
+        studies.write_table("wireload", tmp_path / "wireload.md")
+
+
+def test_runs_name_the_paths_that_differed(tmp_path, monkeypatch):
+    print("both runs made with the same two files changed, then one with a different set")
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
+    write_run(tmp_path, "baseline", ["tt"], changed=["circuits/pi.spice", "rowlock/lane.py"])
+    write_run(tmp_path, "wscale2", ["tt_wscale_2.0"], changed=["circuits/pi.spice", "rowlock/lane.py"])
+    text = studies.write_table("wireload", tmp_path / "wireload.md").read_text()
+    assert "commit abc with uncommitted changes to circuits/pi.spice, rowlock/lane.py." in text
+    write_run(tmp_path, "wscale2", ["tt_wscale_3.0"], changed=["circuits/pi.spice"])
+    with pytest.raises(studies.StudyError, match="different trees"):
+        studies.write_table("wireload", tmp_path / "wireload.md")
+
+
+def test_a_record_without_the_changed_paths_fails(tmp_path, monkeypatch):
+    print("an old record that only says whether the tree differed")
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
+    write_run(tmp_path, "baseline", ["tt"])
+    folder = write_run(tmp_path, "wscale2", ["tt_wscale_2.0"])
+    record = json.loads((folder / "run.json").read_text())
+    record["changed"] = True
+    (folder / "run.json").write_text(json.dumps(record))
+    with pytest.raises(studies.StudyError, match="must list the paths"):
         studies.write_table("wireload", tmp_path / "wireload.md")
 
 
