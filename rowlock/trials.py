@@ -30,6 +30,7 @@ class BatchLane:
         self.data_table = np.asarray(parameters.pi_data_table_s) / UI
         self.edge_table = np.asarray(parameters.pi_edge_table_s) / UI
         self.base = (parameters.clock_start_s + parameters.sampling_delay_s - parameters.launch_s) / UI
+        self.pair_skew = {which: value / UI for which, value in parameters.clock_pair_skew_s.items()}
         self.rate = 1 + np.broadcast_to(np.asarray(ppm, dtype=float), (trials,)) * 1e-6
         self.start = np.broadcast_to(np.asarray(start_phase_ui, dtype=float), (trials,)).copy()
         self.offsets = np.array([parameters.offsets_v[name] for name in model.SLICERS])
@@ -59,9 +60,14 @@ class BatchLane:
             instants = instants + self.sj_amplitude[rows, None] / 2 * np.sin(angle)
         self.slot[rows] += WORD_BITS
 
+        # Move the d1 and e1 slots by their clkb skew
+        complement = SLICER_OF_SLOT[None, :] == 1
+        data_times = instants + complement * self.pair_skew["data"]
+        edge_times = instants + spacing[:, None] + complement * self.pair_skew["edge"]
+
         # Decide at the data and edge instants with random jitter and noise
         count = len(rows)
-        times = np.concatenate([instants, instants + spacing[:, None]], axis=1)
+        times = np.concatenate([data_times, edge_times], axis=1)
         times = times + self.rng.standard_normal((count, 2 * WORD_BITS)) * self.jitter
         index = np.rint(times * self.points_per_ui).astype(np.int64) % self.wave.size
         thresholds = self.offsets[None, :] + trims * self.lsb

@@ -25,9 +25,11 @@ def centre_code(parameters):
     return int(np.argmin(np.abs(np.mod(instants - peak + 0.5, 1.0) - 0.5)))
 
 
-def test_batch_lane_decides_as_the_lane_model_does():
-    print("BatchLane against LaneModel at two codes, data and edge words")
-    parameters = quiet_parameters()
+@pytest.mark.parametrize("data_skew_ui, edge_skew_ui", [(0.0, 0.0), (0.3, -0.2), (-0.2, 0.3)])
+def test_batch_lane_decides_as_the_lane_model_does(data_skew_ui, edge_skew_ui):
+    print(f"BatchLane against LaneModel at two codes, data and edge words, clkb skews {data_skew_ui:+.1f} "
+          f"and {edge_skew_ui:+.1f} UI")
+    parameters = quiet_parameters(clock_pair_skew_s={"data": data_skew_ui * UI, "edge": edge_skew_ui * UI})
     centre = centre_code(parameters)
     for code in (centre, centre + 5):
         lane = LaneModel(parameters, start_phase_ui=0.3)

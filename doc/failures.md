@@ -70,6 +70,8 @@ Each entry gives what failed, its cause and the fix now in the tree.
 
 **The slicer offsets of the blocks bench cost 29 CPU-minutes.** Each of the 20 samples ran a 120-cycle input ramp at code 0 before its calibration sweep. The raw offset of a sample is now its residual plus its kept code times the LSB, which agreed with the ramp within 0.76 mV on all 20 samples at tt and costs 10.6 CPU-minutes. The calibration and residual of each sample are now found by a successive-approximation search in one transient of 12 cycles, and the 20 samples cost about 2 CPU-minutes.
 
+**The lock and jitter trials left out the clkb skew.** The batch lane that runs the blocks bench's lock, tracking and jitter-tolerance trials placed d1 and e1 exactly half a period after d0 and e0, while the lane model that trains the RTL took each pair's measured clkb skew. With the skews in (25.4 and 27.9 ps at ss), the ss model rows move from 0.55 to 0.35 UIpp of jitter tolerance, from 0.379 to 0.339 UI of timing margin, from 0.125 to 0.147 UI of dither and from 640 to 864 UI of lock time (model rows from the blocks run at ss of commit f382516 outside CI, before and after). A test now holds the batch lane's decisions equal to the lane model's with unequal data and edge skews of both signs.
+
 **The first hand-written PI stalled or skipped codes.** A binary comparison tree of one-fin pass gates that swapped the port nodes with code4 (280 devices) left the port nodes swinging 0.19 to 0.43 V, and the clock stopped. With stronger shaping the legs four selects deep saw a smaller swing than those one deep, and the depth changed with the code. A row and column tree of fixed depth replaced it.
 
 **An ideal mixer capacitor suited no corner.** Without mismatch, ff needed about 60 fF on the mixer node to lose its S-shaped steps, and ss stopped toggling above 40 to 45 fF, because an ideal capacitor shrinks with cscale at ff while the devices speed up. The mixer node is loaded with gate capacitance instead, which follows the devices (largest steps 4.7, 5.6 and 6.3 ps at ss, tt and ff in the first table runs of that mixer).
