@@ -23,7 +23,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Binary PI codes glitch at quadrant changes and at the wrap, so clk_d loses or gains up to 62.5 ps and the divider slips.
      - high
      - The PI retimes its code on its own output clock. Every one-code step moves one leg, and a quadrant input switches only while it carries no leg.
-     - Row pi_step_glitch: the blocks bench steps across all four boundaries and the wrap with 0 to 30 ps of bit skew at tt, ss and ff (4.4, 6.2 and 6.3 ps in the studies run of commit 89bc895). The crossed corners at ff and 0.665 V give 11.1 and 11.4 ps, which stand in signoff/pending.
+     - Row pi_step_glitch: the blocks bench steps across all four boundaries and the wrap with 0 to 30 ps of bit skew at tt, ss and ff (4.4, 6.2 and 6.3 ps in the studies run of commit bf87f3d). The crossed corners at ff with 0.665 V and 125 °C and at ff with the passives at 1.2 give 11.1 and 11.4 ps, because the skewed bits settle inside the retiming flops' window there. They stand in signoff/pending, with four attempts at a capture that takes a count only when two successive samples agree in the design failures.
      - partly done
    * - 3
      - A quiet line still shows transitions, and a self-synchronising PRBS7 checker passes an all-zero stream.
@@ -119,7 +119,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Two PI tables and the glitch run cost about 24 CPU-minutes a corner, and faults rerun their benches at every corner, so the CI budget cannot close.
      - high
      - Faults enter the budget at their bench's cost. The blocks bench holds 10 CPU-minutes with a PI of about half today's devices.
-     - The blocks bench prints cpu_minutes, the lane prints cpu_seconds_per_bit and ``.ci/run`` prints its CPU minutes. The PI is 292 devices, and the blocks bench costs 12.4 to 13.7 CPU-minutes a corner in the studies run of commit 89bc895, which stands in signoff/pending.
+     - The blocks bench prints cpu_minutes, the lane prints cpu_seconds_per_bit and ``.ci/run`` prints its CPU minutes. The PI is 292 devices, and the blocks bench cost 9.7 CPU-minutes at ss with one lane run beside it and 12.3 to 12.9 a corner in the studies run of commit bf87f3d, where ten sign-off runs shared the 8 cores. Its cost stands in signoff/pending with three attempts.
      - partly done
    * - R3
      - A PI leg enabled one code late moves no binding row, so it cannot serve as the fault that moves a model row.
@@ -137,5 +137,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The lane's cost cuts came after the step that needs the most lane runs, and the idle state would leave the study tables stale.
      - medium
      - Logic and model first, then the PI, the lane's cost and both studies, which are run again after the idle state.
-     - ``make wireload`` and ``make cross`` write doc/studies/wireload.md and doc/studies/cross.md, which name their runs and the commit. They are run again after the idle state lands.
+     - ``make wireload`` and ``make cross`` write doc/studies/wireload.md and doc/studies/cross.md, which name their runs, the commit and any paths that differed from it. The tables of commit bf87f3d hold every figure at every corner and crossing. They are run again after the idle state lands.
      - partly done

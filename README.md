@@ -16,7 +16,7 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in one `signoff run signoff/rowlock.toml` made by `.ci/run` on a clean clone of commit 4b4c8b2, with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the baseline of the studies run of commit bf87f3d, which runs the blocks and lane benches at tt, ss and ff through `signoff sim` as CI does, with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -24,15 +24,14 @@ The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`)
 | Eye height at the slicer input, 0.45 UI window | 255.6 mV | 265.8 mV | 216.7 mV | at least 60 mV at ss |
 | Horizontal eye at the slicer input | 0.938 UI | 0.914 UI | 0.949 UI | |
 | Horizontal eye (model) | 0.932 UI | 0.908 UI | 0.952 UI | |
-| Model against transistors, eye width | 0.65% | 0.65% | 0.34% | at most 20% |
+| Model against transistors, eye width | 0.65% | 0.65% | 0.33% | at most 20% |
 | Model sampling instant from the transistor eye centre | 0.028 UI | 0.021 UI | 0.011 UI | at most 0.1 UI |
 | Edge samples that differ from the held data | 0 of 67 | 0 of 72 | 0 of 67 | 0 |
 | Lane energy from its supply | 0.139 pJ/bit | 0.115 pJ/bit | 0.171 pJ/bit | at most 1.2 pJ/bit at tt |
 | Clock input energy from the four ck sources | 0.00090 pJ/bit | 0.00079 pJ/bit | 0.00102 pJ/bit | |
-| clk_db and clk_eb late of half a period, lane's own sample | 7.7 and 8.4 ps | 25.4 and 27.9 ps | 3.2 and 3.5 ps | |
+| clk_db and clk_eb late of half a period, lane's own sample | 7.7 and 8.4 ps | 25.4 and 27.9 ps | 3.3 and 3.6 ps | |
 | RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −2, −1, +2, −1 | −2, −1, +2, −1 | |
 | Data and edge PI codes, RTL | 52, 4 | 12, 28 | 58, 10 | |
-| Lane CPU time a simulated bit | 4.3 s | 3.8 s | 7.1 s | budget 5 s |
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
@@ -92,11 +91,11 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,150 devices: two PIs of 292, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, within 0.4% of the whole flop's charge). It costs 4.3 CPU seconds a simulated bit at tt and 3.8 at ss, its own block runs included (the CI run of commit 4b4c8b2), against a budget of 5. At ff the offset run stalled at 2 ps and was repeated at 1 ps, which brought the ff lane to 7.1, so the lane's cost stays in `signoff/pending`.
+The lane holds 1,150 devices: two PIs of 292, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Its CPU time a simulated bit, its own block runs included, depends on how busy the machine is. It was 3.5 s at tt and 3.7 s at ff with two lane runs on the 8 cores (`signoff sim` with the code of commit f382516), and 5.1, 4.7 and 5.4 s at tt, ss and ff in the studies run of commit bf87f3d, where ten sign-off runs shared the cores at a load average of about 45. The budget is 5 s, and the lane's cost stays in `signoff/pending` until a CI run meets it at every corner. The ff lane used to stall at 2 ps, because the inner node of the load stand-in floated; it now runs through at 2 ps.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It costs 11.9 to 12.7 CPU-minutes a corner (the CI run of commit 4b4c8b2) against a budget of 10, of which the two PI tables and the glitch run take about 6.7 and the 20 slicer samples about 2, and `cpu_minutes` is its last figure. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. All seven sign-off runs start together, and that CI run took 29 minutes on 8 cores and 96.5 CPU-minutes in all.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It cost 9.7 CPU-minutes at ss with one lane run beside it (`signoff sim` with the code of commit f382516), of which the two PI tables and the glitch run took about 6.8 and the 20 slicer samples about 2.1, and 12.3 to 12.9 a corner in the studies run of commit bf87f3d, against a budget of 10. Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. All seven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run.
 
 ## Studies
 
@@ -110,7 +109,7 @@ Two longer sweeps run outside CI, and their tables are committed in `doc/studies
 
 All runs start together, and `python3 -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits.
 
-The runs of commit 89bc895 found the following. With doubled wire loads every block row holds at tt, ss and ff (largest PI step 7.8 ps, glitch 7.2 ps, slicer resolve 52.0 ps at ss), and the lane carries PRBS7 with no error at every corner, but the model's sampling instant lies 0.148 UI from the transistor eye centre at ss, against 0.1. At the crossings the lane carries PRBS7 with no error and every lane row holds, and the PI glitch run gives 11.1 ps at ff, 0.665 V and 125 °C and 11.4 ps at ff with the passives at 1.2, against 8. Both misses stand in `signoff/pending` with their figures. The baseline ff lane stalled in the simulator, which is mended as described under the lane bench, so its figures are missing from both tables.
+The runs of commit bf87f3d found the following. Every sign-off run of both studies exits 1, because the idle_recovery row is not built yet; the tables give every other row and figure. With doubled wire loads every block row holds at tt, ss and ff (largest PI step 7.8 ps, glitch 7.2 ps and slicer resolve 52.0 ps at ss), and the lane carries PRBS7 with no error at every corner. The model's jitter tolerance and timing margin at ss fall to 0.30 UIpp and 0.215 UI, at and just inside their limits of 0.3 and 0.2, because clk_db and clk_eb rise 33.6 and 27.6 ps late there (blocks bench). The model's sampling instant lies 0.148 UI from the transistor eye centre at ss, against 0.1, because with that skew the loop has a band of phases in which the e0 and e1 votes cancel. At the crossings the lane carries PRBS7 with no error and every lane row holds, and the PI glitch run gives 11.1 ps at ff, 0.665 V and 125 °C and 11.4 ps at ff with the passives at 1.2, against 8. Both misses stand in `signoff/pending` with their figures, and the design failures give their causes and the attempts made.
 
 ## The logic
 

@@ -70,7 +70,22 @@ Each entry gives what failed, its cause and the fix now in the tree.
 
 **The slicer offsets of the blocks bench cost 29 CPU-minutes.** Each of the 20 samples ran a 120-cycle input ramp at code 0 before its calibration sweep. The raw offset of a sample is now its residual plus its kept code times the LSB, which agreed with the ramp within 0.76 mV on all 20 samples at tt and costs 10.6 CPU-minutes. The calibration and residual of each sample are now found by a successive-approximation search in one transient of 12 cycles, and the 20 samples cost about 2 CPU-minutes.
 
-**The lock and jitter trials left out the clkb skew.** The batch lane that runs the blocks bench's lock, tracking and jitter-tolerance trials placed d1 and e1 exactly half a period after d0 and e0, while the lane model that trains the RTL took each pair's measured clkb skew. With the skews in (25.4 and 27.9 ps at ss), the ss model rows move from 0.55 to 0.35 UIpp of jitter tolerance, from 0.379 to 0.339 UI of timing margin, from 0.125 to 0.147 UI of dither and from 640 to 864 UI of lock time (model rows from the blocks run at ss of commit f382516 outside CI, before and after). A test now holds the batch lane's decisions equal to the lane model's with unequal data and edge skews of both signs.
+**The lock and jitter trials left out the clkb skew.** The batch lane that runs the blocks bench's lock, tracking and jitter-tolerance trials placed d1 and e1 exactly half a period after d0 and e0, while the lane model that trains the RTL took each pair's measured clkb skew. With the skews in (24.7 ps on the data pair and 21.1 ps on the edge pair at ss), the ss model rows move from 0.55 to 0.35 UIpp of jitter tolerance, from 0.379 to 0.339 UI of timing margin, from 0.125 to 0.147 UI of dither and from 640 to 864 UI of lock time (model rows from the blocks run at ss of commit f382516 outside CI, before and after). A test now holds the batch lane's decisions equal to the lane model's with unequal data and edge skews of both signs.
+
+**The blocks bench still costs more than 10 CPU-minutes a corner in CI.** The third attempt ran the PI and slicer decks on KLU, which saved 5% on a PI table and 3% on a slicer sample at ss. Two more cuts were measured and not kept. Holding each table code for one cycle instead of two halved a table, but the measured edge still carried the code before, and the ss table moved by up to 2.6 ps, by more than 1.3 ps at codes 4, 12, 16, 20, 24, 32, 44, 48, 52 and 56, where three or more bits change. Moving between the glitch run's boundaries in 3 cycles instead of 6 saved 3%, but the tt figure went from 4.36 to 4.90 ps, so the PI was still settling when the next step came. With KLU the blocks bench cost 9.7 CPU-minutes at ss beside one lane run (`signoff sim` with the code of commit f382516, schematic), and more in CI, where all the sign-off runs share the 8 cores.
+
+**A skewed clock pair leaves the loop a dead band.** The loop votes with e0 on clk_e and e1 on clkb_e. Where clkb_e rises later than half a period after clk_e by more than the spread of the data crossings, e0 votes early and e1 votes late over a band of phases, the votes cancel, and the loop rests wherever acquisition leaves it inside that band. Over 400 model acquisitions from random start phases at 0 ppm, the data instant at which the loop settles spreads over 0.027 UI at tt, 0.097 UI at ss and 0.155 UI at ss with doubled wire loads (model, blocks parameters of the studies run of commit bf87f3d, whose clkb skews are 3.8, 24.7 and 33.6 ps on the data pair). The lane's one RTL acquisition at ss with doubled loads settled 0.138 UI from the model's eye centre and 0.148 UI from the transistors', against the specification's 0.1, and at ss with the locked loads 0.011 and 0.021 UI, so the figure at ss records where acquisition stopped, not a margin. The skew comes from the one-mixer PI's duty error, whose three recorded attempts are described under the clock buffer's duty target, and model_sampling_offset at ss with doubled loads waits on that fix.
+
+**Skewed code bits meet the PI's retiming edge at two crossings.** The glitch run applies each change at one of four instants a quarter period apart on the ck0 grid, with the six bits spread over up to 30 ps. At ff with 0.665 V and 125 °C and at ff with the passives at 1.2, the worst period (11.1 and 11.4 ps, against 8, studies run of commit bf87f3d) follows the 15 to 16 step with 30 ps of skew at the instant 125 ps into the period. The last bits settle about 15 ps before the retiming flops' clock edge, so the flops take a count partly old and partly new for one cycle. A change, with its skew and the flops' window, covers some 50 of the 62.5 ps between instants, and the clock edge moves with the PI delay from corner to corner, so at tt, ss and ff no instant falls in the window because of where that edge lies, not by a margin. Moving the retiming edge would only move the corner where the collision happens.
+
+Four captures that take a new count only when two successive samples agree were tried on a copy of the PI, each on the glitch run at both crossings first (schematic, mismatch on, seed 1):
+
+1. Transmission gates sampled the folded bits at the end of the falling edge, and a shared compare node gated the slave clock (332 devices). The crossings gave 4.5 and 5.6 ps, but ff gave 36.5 ps: a mismatch left the shared node at 0.25 to 0.45 V, where its inverter still passed the load, so counts that were never applied reached the legs.
+2. The raw bits were sampled and folded after the sample, with a skewed latch holding the verdict (334 devices). The hot crossing lost pulses (282 ps), because a refused load left c4 floating while c4d switched, and the half-selected leg 15 and port request stopped the clock.
+3. c4 drove only its select gates (334 devices). The crossings gave 4.5 and 3.8 ps, but ss gave 8.25 ps, because two quadrant changes loaded on consecutive edges and hold fell for 50 ps.
+4. One more device refused the load right after a quadrant change (335 devices). The crossings, tt, ss and ff gave 4.55, 3.85, 4.55, 6.89 and 3.78 ps, and the data table stayed inside its rows (largest steps 6.87, 6.25 and 7.59 ps, smallest 1.43, 1.69 and 0.25 ps at tt, ss and ff).
+
+The fourth is not in the tree yet. Its slave clock closes only 0.5 to 2 ps before the masters open, its compare is ratioed rather than regenerative, the smallest ff step fell from 1.13 to 0.25 ps, and it has not run on the spacing bench, with doubled wire loads or in the lane, where its 43 devices would take the lane from 1,150 to 1,236 devices.
 
 **The first hand-written PI stalled or skipped codes.** A binary comparison tree of one-fin pass gates that swapped the port nodes with code4 (280 devices) left the port nodes swinging 0.19 to 0.43 V, and the clock stopped. With stronger shaping the legs four selects deep saw a smaller swing than those one deep, and the depth changed with the code. A row and column tree of fixed depth replaced it.
 

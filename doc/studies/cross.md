@@ -1,42 +1,42 @@
 # Crossed corners
 
-Written by `python3 -m rowlock.studies table cross` from the runs below, made at commit 89bc89530b30 with uncommitted changes. Figures named model_ come from the model, fitted to the same corner's block runs; every other figure comes from the schematic. Row status is signoff's own table for each run.
+Written by `python3 -m rowlock.studies table cross` from the runs below, made at commit bf87f3d44169. Figures named model_ come from the model, fitted to the same corner's block runs; every other figure comes from the schematic. Row status is signoff's own table for each run.
 
 | Run | What moves | Command | Exit | Bench CPU-minutes | Started |
 |---|---|---|---|---|---|
-| baseline | locked corners as they stand | `signoff sim signoff/rowlock.toml blocks lane --corner tt,ss,ff --out build/studies/baseline/signoff` | 1 | 75.0 | 2026-12-20 16:51 UTC |
-| slow_cold | slow devices and passives, 0.665 V, -40 C | `signoff sim signoff/rowlock.toml blocks lane --corner ss --out build/studies/slow_cold/signoff --at temp=-40` | 1 | 31.8 | 2026-12-20 16:51 UTC |
-| fast_hot_low | fast devices and passives, 0.665 V, 125 C | `signoff sim signoff/rowlock.toml blocks lane --corner ff --out build/studies/fast_hot_low/signoff --at vdd=0.665 --at temp=125` | 1 | 31.4 | 2026-12-20 16:51 UTC |
-| passives_low | slow devices, 0.665 V, 125 C, passives 0.8 | `signoff sim signoff/rowlock.toml blocks lane --corner ss --out build/studies/passives_low/signoff --at rscale=0.8 --at cscale=0.8` | 1 | 30.7 | 2026-12-20 16:51 UTC |
-| passives_high | fast devices, 0.735 V, -40 C, passives 1.2 | `signoff sim signoff/rowlock.toml blocks lane --corner ff --out build/studies/passives_high/signoff --at rscale=1.2 --at cscale=1.2` | 1 | 38.3 | 2026-12-20 16:51 UTC |
+| baseline | locked corners as they stand | `signoff sim signoff/rowlock.toml blocks lane --corner tt,ss,ff --out build/studies/baseline/signoff` | 1 | 93.6 | 2026-12-20 20:15 UTC |
+| slow_cold | slow devices and passives, 0.665 V, -40 C | `signoff sim signoff/rowlock.toml blocks lane --corner ss --out build/studies/slow_cold/signoff --at temp=-40` | 1 | 32.3 | 2026-12-20 20:15 UTC |
+| fast_hot_low | fast devices and passives, 0.665 V, 125 C | `signoff sim signoff/rowlock.toml blocks lane --corner ff --out build/studies/fast_hot_low/signoff --at vdd=0.665 --at temp=125` | 1 | 31.1 | 2026-12-20 20:15 UTC |
+| passives_low | slow devices, 0.665 V, 125 C, passives 0.8 | `signoff sim signoff/rowlock.toml blocks lane --corner ss --out build/studies/passives_low/signoff --at rscale=0.8 --at cscale=0.8` | 1 | 30.2 | 2026-12-20 20:15 UTC |
+| passives_high | fast devices, 0.735 V, -40 C, passives 1.2 | `signoff sim signoff/rowlock.toml blocks lane --corner ff --out build/studies/passives_high/signoff --at rscale=1.2 --at cscale=1.2` | 1 | 32.1 | 2026-12-20 20:15 UTC |
 
 ## Rows, baseline
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| PRBS7 bit errors at the typical corner (schematic) | at most 0 |  | errors |  |  |  | not measured |
-| PRBS7 bit errors at every corner (schematic) | at most 0 |  | errors |  |  |  | not measured |
-| PRBS7 bits compared with those sent (schematic) | at least 127 |  | bits |  |  |  | not measured |
-| Eye height at the slicer input over a 0.45 UI window (schematic) | at least 60 |  | mV |  |  |  | not measured |
-| Lane energy per bit from the supply (schematic) | at most 1.2 |  | pJ/bit |  |  |  | not measured |
-| Model against transistors, horizontal eye at the slicer input (model and schematic) | at most 20 |  | % |  |  |  | not measured |
-| Model against transistors, distance of the sampling instant from the transistor eye centre (model and schematic) | at most 0.1 |  | UI |  |  |  | not measured |
-| Edge samples that differ from the data where the data holds (schematic) | at most 0 |  | bits |  |  |  | not measured |
+| PRBS7 bit errors at the typical corner (schematic) | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| PRBS7 bit errors at every corner (schematic) | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| PRBS7 bits compared with those sent (schematic) | at least 127 | 136 | bits | tt | 136 | 144 | met on the schematic |
+| Eye height at the slicer input over a 0.45 UI window (schematic) | at least 60 | 217.06 | mV | ff | 217.06 | 265.78 | met on the schematic |
+| Lane energy per bit from the supply (schematic) | at most 1.2 | 0.1712 | pJ/bit | ff | 0.1151 | 0.1712 | met on the schematic |
+| Model against transistors, horizontal eye at the slicer input (model and schematic) | at most 20 | 0.65 | % | tt | 0.33 | 0.65 | met on the schematic |
+| Model against transistors, distance of the sampling instant from the transistor eye centre (model and schematic) | at most 0.1 | 0.028 | UI | tt | 0.0112 | 0.028 | met on the schematic |
+| Edge samples that differ from the data where the data holds (schematic) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Slicer residual offset after trim, worst mismatch sample (schematic) | at most 10 | 4.9988 | mV | tt | 4.2442 | 4.9988 | met on the schematic |
 | Mismatch samples behind the residual offset (schematic) | at least 20 | 20 | samples | tt | 20 | 20 | met on the schematic |
 | Slicer clock to output for a 20 mV input (schematic) | at most 60 | 46.166 | ps | ss | 24.025 | 46.166 | met on the schematic |
-| Data PI largest step over 64 codes (schematic) | at most 8 | 7.6143 | ps | ff | 6.7387 | 7.6143 | met on the schematic |
-| Data PI smallest step, monotonic (schematic) | at least 0 | 1.131 | ps | ff | 1.131 | 1.9057 | met on the schematic |
+| Data PI largest step over 64 codes (schematic) | at most 8 | 7.6143 | ps | ff | 6.7386 | 7.6143 | met on the schematic |
+| Data PI smallest step, monotonic (schematic) | at least 0 | 1.123 | ps | ff | 1.123 | 1.9057 | met on the schematic |
 | Data PI phase turns over 64 codes, 360 degrees (schematic) | at least 1, at most 1 | 1 | turns | tt | 1 | 1 | met on the schematic |
-| Edge PI largest step over 64 codes (schematic) | at most 8 | 7.6837 | ps | ff | 6.5044 | 7.6837 | met on the schematic |
-| Edge PI smallest step, monotonic (schematic) | at least 0 | 1.1491 | ps | ff | 1.1491 | 1.6112 | met on the schematic |
+| Edge PI largest step over 64 codes (schematic) | at most 8 | 7.6836 | ps | ff | 6.5044 | 7.6836 | met on the schematic |
+| Edge PI smallest step, monotonic (schematic) | at least 0 | 1.1484 | ps | ff | 1.1484 | 1.6115 | met on the schematic |
 | Edge PI phase turns over 64 codes, 360 degrees (schematic) | at least 1, at most 1 | 1 | turns | tt | 1 | 1 | met on the schematic |
-| Largest clk_d period error on one- and two-code steps across quadrants and the wrap (schematic) | at most 8 | 6.3317 | ps | ff | 4.3631 | 6.3317 | met on the schematic |
-| Lock after offset calibration, worst of random phases at plus and minus 100 ppm (model) | at most 2000 | 768 | UI | ff | 640 | 768 | met on the schematic |
+| Largest clk_d period error on one- and two-code steps across quadrants and the wrap (schematic) | at most 8 | 6.332 | ps | ff | 4.3631 | 6.332 | met on the schematic |
+| Lock after offset calibration, worst of random phases at plus and minus 100 ppm (model) | at most 2000 | 864 | UI | ss | 640 | 864 | met on the schematic |
 | Random start phases behind the lock time (model) | at least 1000 | 2000 | trials | tt | 2000 | 2000 | met on the schematic |
 | Errors end after a 1 us idle at plus and minus 100 ppm (model) | at most 256 |  | UI |  |  |  | not measured |
-| Sinusoidal jitter tolerated at 10 MHz (model) | at least 0.3 | 0.55 | UIpp | ss | 0.55 | 0.65 | met on the schematic (stretch) |
-| Estimated timing margin at a bit error rate of 1e-12 (model) | at least 0.2 | 0.3793 | UI | ss | 0.3793 | 0.5993 | met on the schematic (stretch) |
+| Sinusoidal jitter tolerated at 10 MHz (model) | at least 0.3 | 0.35 | UIpp | ss | 0.35 | 0.6 | met on the schematic (stretch) |
+| Estimated timing margin at a bit error rate of 1e-12 (model) | at least 0.2 | 0.3387 | UI | ss | 0.3387 | 0.6039 | met on the schematic (stretch) |
 
 ## Rows, slow_cold
 
@@ -53,18 +53,18 @@ Written by `python3 -m rowlock.studies table cross` from the runs below, made at
 | Slicer residual offset after trim, worst mismatch sample (schematic) | at most 10 | 5.3703 | mV | ss temp=-40.0 | 5.3703 | 5.3703 | met on the schematic |
 | Mismatch samples behind the residual offset (schematic) | at least 20 | 20 | samples | ss temp=-40.0 | 20 | 20 | met on the schematic |
 | Slicer clock to output for a 20 mV input (schematic) | at most 60 | 40.385 | ps | ss temp=-40.0 | 40.385 | 40.385 | met on the schematic |
-| Data PI largest step over 64 codes (schematic) | at most 8 | 6.0023 | ps | ss temp=-40.0 | 6.0023 | 6.0023 | met on the schematic |
+| Data PI largest step over 64 codes (schematic) | at most 8 | 6.0024 | ps | ss temp=-40.0 | 6.0024 | 6.0024 | met on the schematic |
 | Data PI smallest step, monotonic (schematic) | at least 0 | 1.4559 | ps | ss temp=-40.0 | 1.4559 | 1.4559 | met on the schematic |
 | Data PI phase turns over 64 codes, 360 degrees (schematic) | at least 1, at most 1 | 1 | turns | ss temp=-40.0 | 1 | 1 | met on the schematic |
-| Edge PI largest step over 64 codes (schematic) | at most 8 | 5.9876 | ps | ss temp=-40.0 | 5.9876 | 5.9876 | met on the schematic |
-| Edge PI smallest step, monotonic (schematic) | at least 0 | 1.4248 | ps | ss temp=-40.0 | 1.4248 | 1.4248 | met on the schematic |
+| Edge PI largest step over 64 codes (schematic) | at most 8 | 5.9877 | ps | ss temp=-40.0 | 5.9877 | 5.9877 | met on the schematic |
+| Edge PI smallest step, monotonic (schematic) | at least 0 | 1.4238 | ps | ss temp=-40.0 | 1.4238 | 1.4238 | met on the schematic |
 | Edge PI phase turns over 64 codes, 360 degrees (schematic) | at least 1, at most 1 | 1 | turns | ss temp=-40.0 | 1 | 1 | met on the schematic |
 | Largest clk_d period error on one- and two-code steps across quadrants and the wrap (schematic) | at most 8 | 5.6847 | ps | ss temp=-40.0 | 5.6847 | 5.6847 | met on the schematic |
-| Lock after offset calibration, worst of random phases at plus and minus 100 ppm (model) | at most 2000 | 688 | UI | ss temp=-40.0 | 688 | 688 | met on the schematic |
+| Lock after offset calibration, worst of random phases at plus and minus 100 ppm (model) | at most 2000 | 704 | UI | ss temp=-40.0 | 704 | 704 | met on the schematic |
 | Random start phases behind the lock time (model) | at least 1000 | 2000 | trials | ss temp=-40.0 | 2000 | 2000 | met on the schematic |
 | Errors end after a 1 us idle at plus and minus 100 ppm (model) | at most 256 |  | UI |  |  |  | not measured |
-| Sinusoidal jitter tolerated at 10 MHz (model) | at least 0.3 | 0.55 | UIpp | ss temp=-40.0 | 0.55 | 0.55 | met on the schematic (stretch) |
-| Estimated timing margin at a bit error rate of 1e-12 (model) | at least 0.2 | 0.5246 | UI | ss temp=-40.0 | 0.5246 | 0.5246 | met on the schematic (stretch) |
+| Sinusoidal jitter tolerated at 10 MHz (model) | at least 0.3 | 0.45 | UIpp | ss temp=-40.0 | 0.45 | 0.45 | met on the schematic (stretch) |
+| Estimated timing margin at a bit error rate of 1e-12 (model) | at least 0.2 | 0.5125 | UI | ss temp=-40.0 | 0.5125 | 0.5125 | met on the schematic (stretch) |
 
 ## Rows, fast_hot_low
 
@@ -84,15 +84,15 @@ Written by `python3 -m rowlock.studies table cross` from the runs below, made at
 | Data PI largest step over 64 codes (schematic) | at most 8 | 6.797 | ps | ff temp=125.0 vdd=0.665 | 6.797 | 6.797 | met on the schematic |
 | Data PI smallest step, monotonic (schematic) | at least 0 | 1.4448 | ps | ff temp=125.0 vdd=0.665 | 1.4448 | 1.4448 | met on the schematic |
 | Data PI phase turns over 64 codes, 360 degrees (schematic) | at least 1, at most 1 | 1 | turns | ff temp=125.0 vdd=0.665 | 1 | 1 | met on the schematic |
-| Edge PI largest step over 64 codes (schematic) | at most 8 | 6.5525 | ps | ff temp=125.0 vdd=0.665 | 6.5525 | 6.5525 | met on the schematic |
-| Edge PI smallest step, monotonic (schematic) | at least 0 | 1.4743 | ps | ff temp=125.0 vdd=0.665 | 1.4743 | 1.4743 | met on the schematic |
+| Edge PI largest step over 64 codes (schematic) | at most 8 | 6.5597 | ps | ff temp=125.0 vdd=0.665 | 6.5597 | 6.5597 | met on the schematic |
+| Edge PI smallest step, monotonic (schematic) | at least 0 | 1.4745 | ps | ff temp=125.0 vdd=0.665 | 1.4745 | 1.4745 | met on the schematic |
 | Edge PI phase turns over 64 codes, 360 degrees (schematic) | at least 1, at most 1 | 1 | turns | ff temp=125.0 vdd=0.665 | 1 | 1 | met on the schematic |
 | Largest clk_d period error on one- and two-code steps across quadrants and the wrap (schematic) | at most 8 | 11.135 | ps | ff temp=125.0 vdd=0.665 | 11.135 | 11.135 | missed on the schematic |
-| Lock after offset calibration, worst of random phases at plus and minus 100 ppm (model) | at most 2000 | 640 | UI | ff temp=125.0 vdd=0.665 | 640 | 640 | met on the schematic |
+| Lock after offset calibration, worst of random phases at plus and minus 100 ppm (model) | at most 2000 | 704 | UI | ff temp=125.0 vdd=0.665 | 704 | 704 | met on the schematic |
 | Random start phases behind the lock time (model) | at least 1000 | 2000 | trials | ff temp=125.0 vdd=0.665 | 2000 | 2000 | met on the schematic |
 | Errors end after a 1 us idle at plus and minus 100 ppm (model) | at most 256 |  | UI |  |  |  | not measured |
-| Sinusoidal jitter tolerated at 10 MHz (model) | at least 0.3 | 0.6 | UIpp | ff temp=125.0 vdd=0.665 | 0.6 | 0.6 | met on the schematic (stretch) |
-| Estimated timing margin at a bit error rate of 1e-12 (model) | at least 0.2 | 0.6166 | UI | ff temp=125.0 vdd=0.665 | 0.6166 | 0.6166 | met on the schematic (stretch) |
+| Sinusoidal jitter tolerated at 10 MHz (model) | at least 0.3 | 0.55 | UIpp | ff temp=125.0 vdd=0.665 | 0.55 | 0.55 | met on the schematic (stretch) |
+| Estimated timing margin at a bit error rate of 1e-12 (model) | at least 0.2 | 0.5963 | UI | ff temp=125.0 vdd=0.665 | 0.5963 | 0.5963 | met on the schematic (stretch) |
 
 ## Rows, passives_low
 
@@ -116,11 +116,11 @@ Written by `python3 -m rowlock.studies table cross` from the runs below, made at
 | Edge PI smallest step, monotonic (schematic) | at least 0 | 1.6337 | ps | ss cscale=0.8 rscale=0.8 | 1.6337 | 1.6337 | met on the schematic |
 | Edge PI phase turns over 64 codes, 360 degrees (schematic) | at least 1, at most 1 | 1 | turns | ss cscale=0.8 rscale=0.8 | 1 | 1 | met on the schematic |
 | Largest clk_d period error on one- and two-code steps across quadrants and the wrap (schematic) | at most 8 | 6.1997 | ps | ss cscale=0.8 rscale=0.8 | 6.1997 | 6.1997 | met on the schematic |
-| Lock after offset calibration, worst of random phases at plus and minus 100 ppm (model) | at most 2000 | 736 | UI | ss cscale=0.8 rscale=0.8 | 736 | 736 | met on the schematic |
+| Lock after offset calibration, worst of random phases at plus and minus 100 ppm (model) | at most 2000 | 688 | UI | ss cscale=0.8 rscale=0.8 | 688 | 688 | met on the schematic |
 | Random start phases behind the lock time (model) | at least 1000 | 2000 | trials | ss cscale=0.8 rscale=0.8 | 2000 | 2000 | met on the schematic |
 | Errors end after a 1 us idle at plus and minus 100 ppm (model) | at most 256 |  | UI |  |  |  | not measured |
 | Sinusoidal jitter tolerated at 10 MHz (model) | at least 0.3 | 0.5 | UIpp | ss cscale=0.8 rscale=0.8 | 0.5 | 0.5 | met on the schematic (stretch) |
-| Estimated timing margin at a bit error rate of 1e-12 (model) | at least 0.2 | 0.5536 | UI | ss cscale=0.8 rscale=0.8 | 0.5536 | 0.5536 | met on the schematic (stretch) |
+| Estimated timing margin at a bit error rate of 1e-12 (model) | at least 0.2 | 0.5111 | UI | ss cscale=0.8 rscale=0.8 | 0.5111 | 0.5111 | met on the schematic (stretch) |
 
 ## Rows, passives_high
 
@@ -129,26 +129,26 @@ Written by `python3 -m rowlock.studies table cross` from the runs below, made at
 | PRBS7 bit errors at the typical corner (schematic) | at most 0 | 0 | errors | ff cscale=1.2 rscale=1.2 | 0 | 0 | met on the schematic |
 | PRBS7 bit errors at every corner (schematic) | at most 0 | 0 | errors | ff cscale=1.2 rscale=1.2 | 0 | 0 | met on the schematic |
 | PRBS7 bits compared with those sent (schematic) | at least 127 | 136 | bits | ff cscale=1.2 rscale=1.2 | 136 | 136 | met on the schematic |
-| Eye height at the slicer input over a 0.45 UI window (schematic) | at least 60 | 310.21 | mV | ff cscale=1.2 rscale=1.2 | 310.21 | 310.21 | met on the schematic |
-| Lane energy per bit from the supply (schematic) | at most 1.2 | 0.1725 | pJ/bit | ff cscale=1.2 rscale=1.2 | 0.1725 | 0.1725 | met on the schematic |
-| Model against transistors, horizontal eye at the slicer input (model and schematic) | at most 20 | 1.35 | % | ff cscale=1.2 rscale=1.2 | 1.35 | 1.35 | met on the schematic |
+| Eye height at the slicer input over a 0.45 UI window (schematic) | at least 60 | 310.83 | mV | ff cscale=1.2 rscale=1.2 | 310.83 | 310.83 | met on the schematic |
+| Lane energy per bit from the supply (schematic) | at most 1.2 | 0.1726 | pJ/bit | ff cscale=1.2 rscale=1.2 | 0.1726 | 0.1726 | met on the schematic |
+| Model against transistors, horizontal eye at the slicer input (model and schematic) | at most 20 | 1.33 | % | ff cscale=1.2 rscale=1.2 | 1.33 | 1.33 | met on the schematic |
 | Model against transistors, distance of the sampling instant from the transistor eye centre (model and schematic) | at most 0.1 | 0.0165 | UI | ff cscale=1.2 rscale=1.2 | 0.0165 | 0.0165 | met on the schematic |
 | Edge samples that differ from the data where the data holds (schematic) | at most 0 | 0 | bits | ff cscale=1.2 rscale=1.2 | 0 | 0 | met on the schematic |
 | Slicer residual offset after trim, worst mismatch sample (schematic) | at most 10 | 4.997 | mV | ff cscale=1.2 rscale=1.2 | 4.997 | 4.997 | met on the schematic |
 | Mismatch samples behind the residual offset (schematic) | at least 20 | 20 | samples | ff cscale=1.2 rscale=1.2 | 20 | 20 | met on the schematic |
 | Slicer clock to output for a 20 mV input (schematic) | at most 60 | 27.488 | ps | ff cscale=1.2 rscale=1.2 | 27.488 | 27.488 | met on the schematic |
-| Data PI largest step over 64 codes (schematic) | at most 8 | 7.0606 | ps | ff cscale=1.2 rscale=1.2 | 7.0606 | 7.0606 | met on the schematic |
-| Data PI smallest step, monotonic (schematic) | at least 0 | 1.5679 | ps | ff cscale=1.2 rscale=1.2 | 1.5679 | 1.5679 | met on the schematic |
+| Data PI largest step over 64 codes (schematic) | at most 8 | 7.061 | ps | ff cscale=1.2 rscale=1.2 | 7.061 | 7.061 | met on the schematic |
+| Data PI smallest step, monotonic (schematic) | at least 0 | 1.5631 | ps | ff cscale=1.2 rscale=1.2 | 1.5631 | 1.5631 | met on the schematic |
 | Data PI phase turns over 64 codes, 360 degrees (schematic) | at least 1, at most 1 | 1 | turns | ff cscale=1.2 rscale=1.2 | 1 | 1 | met on the schematic |
-| Edge PI largest step over 64 codes (schematic) | at most 8 | 7.15 | ps | ff cscale=1.2 rscale=1.2 | 7.15 | 7.15 | met on the schematic |
-| Edge PI smallest step, monotonic (schematic) | at least 0 | 1.2623 | ps | ff cscale=1.2 rscale=1.2 | 1.2623 | 1.2623 | met on the schematic |
+| Edge PI largest step over 64 codes (schematic) | at most 8 | 7.1502 | ps | ff cscale=1.2 rscale=1.2 | 7.1502 | 7.1502 | met on the schematic |
+| Edge PI smallest step, monotonic (schematic) | at least 0 | 1.2622 | ps | ff cscale=1.2 rscale=1.2 | 1.2622 | 1.2622 | met on the schematic |
 | Edge PI phase turns over 64 codes, 360 degrees (schematic) | at least 1, at most 1 | 1 | turns | ff cscale=1.2 rscale=1.2 | 1 | 1 | met on the schematic |
 | Largest clk_d period error on one- and two-code steps across quadrants and the wrap (schematic) | at most 8 | 11.433 | ps | ff cscale=1.2 rscale=1.2 | 11.433 | 11.433 | missed on the schematic |
-| Lock after offset calibration, worst of random phases at plus and minus 100 ppm (model) | at most 2000 | 672 | UI | ff cscale=1.2 rscale=1.2 | 672 | 672 | met on the schematic |
+| Lock after offset calibration, worst of random phases at plus and minus 100 ppm (model) | at most 2000 | 736 | UI | ff cscale=1.2 rscale=1.2 | 736 | 736 | met on the schematic |
 | Random start phases behind the lock time (model) | at least 1000 | 2000 | trials | ff cscale=1.2 rscale=1.2 | 2000 | 2000 | met on the schematic |
 | Errors end after a 1 us idle at plus and minus 100 ppm (model) | at most 256 |  | UI |  |  |  | not measured |
-| Sinusoidal jitter tolerated at 10 MHz (model) | at least 0.3 | 0.55 | UIpp | ff cscale=1.2 rscale=1.2 | 0.55 | 0.55 | met on the schematic (stretch) |
-| Estimated timing margin at a bit error rate of 1e-12 (model) | at least 0.2 | 0.5539 | UI | ff cscale=1.2 rscale=1.2 | 0.5539 | 0.5539 | met on the schematic (stretch) |
+| Sinusoidal jitter tolerated at 10 MHz (model) | at least 0.3 | 0.45 | UIpp | ff cscale=1.2 rscale=1.2 | 0.45 | 0.45 | met on the schematic (stretch) |
+| Estimated timing margin at a bit error rate of 1e-12 (model) | at least 0.2 | 0.5517 | UI | ff cscale=1.2 rscale=1.2 | 0.5517 | 0.5517 | met on the schematic (stretch) |
 
 ## Figures, blocks bench
 
@@ -175,22 +175,22 @@ Written by `python3 -m rowlock.studies table cross` from the runs below, made at
 | blocks.slicer_aperture_ps | 12.51 | 15.65 | 10.63 | 15.02 | 11.87 | 14.39 | 11.88 |
 | blocks.slicer_noise_mv | 1.434 | 1.799 | 1.277 | 1.115 | 1.874 | 1.9 | 1.109 |
 | blocks.pi_data_step_max_ps | 6.739 | 6.839 | 7.614 | 6.002 | 6.797 | 6.426 | 7.061 |
-| blocks.pi_data_step_min_ps | 1.555 | 1.906 | 1.131 | 1.456 | 1.445 | 1.659 | 1.568 |
+| blocks.pi_data_step_min_ps | 1.555 | 1.906 | 1.123 | 1.456 | 1.445 | 1.659 | 1.563 |
 | blocks.pi_data_turns | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| blocks.pi_data_inl_ps | 5.508 | 4.872 | 6.987 | 4.956 | 5.519 | 5.259 | 5.778 |
+| blocks.pi_data_inl_ps | 5.508 | 4.872 | 6.988 | 4.956 | 5.519 | 5.259 | 5.779 |
 | blocks.pi_data_code0_ps | 111.9 | 141.1 | 83.7 | 133.5 | 101.7 | 132.1 | 95.59 |
 | blocks.pi_data_power_uw | 288 | 243.1 | 329.9 | 247.3 | 265.7 | 212.9 | 390.8 |
-| blocks.pi_data_clkb_skew_ps | 3.829 | 24.7 | 0.8502 | 9.08 | 2.578 | 9.094 | 1.308 |
-| blocks.pi_edge_step_max_ps | 6.505 | 6.504 | 7.684 | 5.988 | 6.552 | 6.315 | 7.15 |
-| blocks.pi_edge_step_min_ps | 1.486 | 1.611 | 1.149 | 1.425 | 1.474 | 1.634 | 1.262 |
+| blocks.pi_data_clkb_skew_ps | 3.83 | 24.7 | 0.85 | 9.081 | 2.578 | 9.094 | 1.312 |
+| blocks.pi_edge_step_max_ps | 6.505 | 6.504 | 7.684 | 5.988 | 6.56 | 6.315 | 7.15 |
+| blocks.pi_edge_step_min_ps | 1.486 | 1.612 | 1.148 | 1.424 | 1.475 | 1.634 | 1.262 |
 | blocks.pi_edge_turns | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| blocks.pi_edge_inl_ps | 5.346 | 4.292 | 7.051 | 4.563 | 5.442 | 4.976 | 5.739 |
-| blocks.pi_edge_code0_ps | 111.8 | 142.3 | 83.34 | 134 | 101.4 | 132.3 | 95.37 |
+| blocks.pi_edge_inl_ps | 5.346 | 4.292 | 7.05 | 4.563 | 5.442 | 4.976 | 5.74 |
+| blocks.pi_edge_code0_ps | 111.7 | 142.3 | 83.34 | 134 | 101.4 | 132.3 | 95.37 |
 | blocks.pi_edge_power_uw | 287.7 | 243.7 | 329.2 | 247.2 | 265.3 | 212.8 | 390.2 |
-| blocks.pi_edge_clkb_skew_ps | 3.056 | 21.11 | 0.6266 | 7.43 | 2.011 | 8.515 | 0.8427 |
+| blocks.pi_edge_clkb_skew_ps | 3.055 | 21.11 | 0.6271 | 7.431 | 2.011 | 8.515 | 0.8417 |
 | blocks.pi_step_period_error_ps | 4.363 | 6.187 | 6.332 | 5.685 | 11.13 | 6.2 | 11.43 |
 | blocks.pi_step_changes | 64 | 64 | 64 | 64 | 64 | 64 | 64 |
-| blocks.pi_clk_period_error_ps | -3.375 | 4.723 | 5.572 | 3.752 | 9.766 | 3.732 | 11.28 |
+| blocks.pi_clk_period_error_ps | -3.375 | 4.723 | 5.573 | 3.753 | 9.766 | 3.732 | 11.29 |
 | blocks.pi_clkb_period_error_ps | 4.363 | 6.187 | -6.332 | 5.685 | 11.13 | 6.2 | 11.43 |
 | blocks.model_ctle_gain | 0.8419 | 0.7557 | 0.8927 | 0.8847 | 0.7433 | 0.6424 | 0.8682 |
 | blocks.model_ctle_zero0_ghz | 0.8909 | 0.6115 | 1.396 | 0.6293 | 1.368 | 1.336 | 0.5212 |
@@ -198,46 +198,44 @@ Written by `python3 -m rowlock.studies table cross` from the runs below, made at
 | blocks.model_ctle_pole1_ghz | 96.74 | 82.99 | 119.5 | 80.65 | 125.3 | 131.4 | 76.29 |
 | blocks.model_ctle_pole2_ghz | 625.8 | 471.6 | 767.6 | 630.9 | 538.4 | 456.6 | 754.9 |
 | blocks.model_ctle_fit_max_error | 0.009234 | 0.01678 | 0.005603 | 0.01029 | 0.009732 | 0.01195 | 0.00799 |
-| blocks.model_lock_ui | 672 | 640 | 768 | 688 | 640 | 736 | 672 |
+| blocks.model_lock_ui | 640 | 864 | 656 | 704 | 704 | 688 | 736 |
 | blocks.model_lock_trials | 2000 | 2000 | 2000 | 2000 | 2000 | 2000 | 2000 |
 | blocks.model_lock_timeouts | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | blocks.model_cal_timeouts | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | blocks.model_largest_code_step | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| blocks.model_dither_ui | 0.114 | 0.125 | 0.1301 | 0.1164 | 0.1138 | 0.1079 | 0.1303 |
+| blocks.model_dither_ui | 0.1238 | 0.147 | 0.1268 | 0.1261 | 0.1289 | 0.1348 | 0.134 |
 | blocks.model_pi_inl_ui | 0.0475 | 0.0432 | 0.0571 | 0.0473 | 0.0469 | 0.0494 | 0.0454 |
 | blocks.model_clock_spacing_ui | 0.0306 | 0.1976 | 0.0068 | 0.0726 | 0.0206 | 0.0727 | 0.0105 |
 | blocks.model_eye_width_ui | 0.9465 | 0.9167 | 0.9621 | 0.9147 | 0.96 | 0.9594 | 0.8993 |
 | blocks.model_eye_height_mv | 265.8 | 268.4 | 224.8 | 326.2 | 188.2 | 163.1 | 325.2 |
 | blocks.model_stat_eye_width_ui | 0.8745 | 0.8419 | 0.8952 | 0.8509 | 0.8748 | 0.8599 | 0.8447 |
-| blocks.model_timing_margin_ui | 0.5906 | 0.3793 | 0.5993 | 0.5246 | 0.6166 | 0.5536 | 0.5539 |
-| blocks.model_voltage_margin_mv | 112.8 | 117.5 | 94.66 | 144 | 72.13 | 60.46 | 147 |
+| blocks.model_timing_margin_ui | 0.5721 | 0.3387 | 0.6039 | 0.5125 | 0.5963 | 0.5111 | 0.5517 |
+| blocks.model_voltage_margin_mv | 112.8 | 104.1 | 94.63 | 144 | 72.09 | 60.39 | 147 |
 | blocks.model_ber_estimate | 1e-30 | 1e-30 | 1e-30 | 1e-30 | 1e-30 | 1e-30 | 1e-30 |
-| blocks.model_sj_tolerance_uipp | 0.6 | 0.55 | 0.65 | 0.55 | 0.6 | 0.5 | 0.55 |
-| blocks.cpu_minutes | 12.62 | 12.57 | 13.66 | 12.89 | 12.81 | 12.72 | 13.73 |
+| blocks.model_sj_tolerance_uipp | 0.55 | 0.35 | 0.6 | 0.45 | 0.55 | 0.5 | 0.45 |
+| blocks.cpu_minutes | 12.41 | 12.35 | 12.93 | 12.46 | 12.45 | 12.41 | 12.72 |
 
 ## Figures, lane bench
 
 | Figure | baseline tt | baseline ss | baseline ff | slow_cold ss_temp_-40.0 | fast_hot_low ff_temp_125.0_vdd_0.665 | passives_low ss_cscale_0.8_rscale_0.8 | passives_high ff_cscale_1.2_rscale_1.2 |
 |---|---|---|---|---|---|---|---|
-| lane.errors | 0 | 0 |  | 0 | 0 | 0 | 0 |
-| lane.bits | 136 | 144 |  | 144 | 136 | 144 | 136 |
-| lane.eye_height_mv | 255.6 | 265.8 |  | 314.4 | 180.4 | 160.1 | 310.2 |
-| lane.eye_width_ui | 0.9376 | 0.9137 |  | 0.9104 | 0.9464 | 0.9488 | 0.8828 |
-| lane.energy_pj_per_bit | 0.1386 | 0.1151 |  | 0.114 | 0.1407 | 0.1069 | 0.1725 |
-| lane.clock_input_pj_per_bit | 0.000901 | 0.000789 |  | 0.000711 | 0.001082 | 0.000812 | 0.00104 |
-| lane.edge_word_errors | 0 | 0 |  | 0 | 0 | 0 | 0 |
-| lane.edge_bits_checked | 67 | 72 |  | 72 | 67 | 72 | 67 |
-| lane.model_eye_width_ui | 0.9315 | 0.9078 |  | 0.9059 | 0.9476 | 0.9441 | 0.8947 |
-| lane.model_eye_width_error_pct | 0.65 | 0.65 |  | 0.5 | 0.12 | 0.5 | 1.35 |
-| lane.model_sampling_offset_ui | 0.028 | 0.0207 |  | 0.0117 | 0.0334 | 0.0033 | 0.0165 |
-| lane.pi_data_code | 52 | 12 |  | 15 | 54 | 15 | 56 |
-| lane.pi_edge_code | 4 | 28 |  | 31 | 6 | 31 | 8 |
-| lane.trim_d0 | -2 | -2 |  | -2 | -2 | -1 | -2 |
-| lane.trim_d1 | -1 | -1 |  | -1 | -1 | -1 | -1 |
-| lane.trim_e0 | 2 | 2 |  | 1 | 2 | 2 | 1 |
-| lane.trim_e1 | -1 | -1 |  | -1 | -1 | -1 | -1 |
-| lane.simulated_bits | 220 | 220 |  | 220 | 220 | 220 | 220 |
-| lane.cpu_minutes | 18.79 | 17.35 |  | 18.95 | 18.6 | 17.99 | 24.6 |
-| lane.cpu_seconds_per_bit | 5.125 | 4.732 |  | 5.169 | 5.074 | 4.907 | 6.709 |
-
-Run baseline at ff failed, no figures: rowlock.spice.SpiceError: ngspice reported 'timestep too small' (exit 1), see build/studies/baseline/signoff/spec/lane/ff/lane_offset_1.5p/lane_offset_1.5p.log
+| lane.errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lane.bits | 136 | 144 | 136 | 144 | 136 | 144 | 136 |
+| lane.eye_height_mv | 255.6 | 265.8 | 217.1 | 314.4 | 180.4 | 160.1 | 310.8 |
+| lane.eye_width_ui | 0.9376 | 0.9137 | 0.9487 | 0.9104 | 0.9464 | 0.9488 | 0.883 |
+| lane.energy_pj_per_bit | 0.1386 | 0.1151 | 0.1712 | 0.114 | 0.1407 | 0.1069 | 0.1726 |
+| lane.clock_input_pj_per_bit | 0.000901 | 0.000789 | 0.001023 | 0.000711 | 0.001082 | 0.000812 | 0.001043 |
+| lane.edge_word_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lane.edge_bits_checked | 67 | 72 | 67 | 72 | 67 | 72 | 67 |
+| lane.model_eye_width_ui | 0.9315 | 0.9078 | 0.9518 | 0.9059 | 0.9476 | 0.9441 | 0.8947 |
+| lane.model_eye_width_error_pct | 0.65 | 0.65 | 0.33 | 0.5 | 0.12 | 0.5 | 1.33 |
+| lane.model_sampling_offset_ui | 0.028 | 0.0207 | 0.0112 | 0.0117 | 0.0334 | 0.0033 | 0.0165 |
+| lane.pi_data_code | 52 | 12 | 58 | 15 | 54 | 15 | 56 |
+| lane.pi_edge_code | 4 | 28 | 10 | 31 | 6 | 31 | 8 |
+| lane.trim_d0 | -2 | -2 | -2 | -2 | -2 | -1 | -2 |
+| lane.trim_d1 | -1 | -1 | -1 | -1 | -1 | -1 | -1 |
+| lane.trim_e0 | 2 | 2 | 2 | 1 | 2 | 2 | 1 |
+| lane.trim_e1 | -1 | -1 | -1 | -1 | -1 | -1 | -1 |
+| lane.simulated_bits | 220 | 220 | 220 | 220 | 220 | 220 | 220 |
+| lane.cpu_minutes | 18.77 | 17.38 | 19.76 | 19.85 | 18.61 | 17.76 | 19.37 |
+| lane.cpu_seconds_per_bit | 5.118 | 4.74 | 5.39 | 5.415 | 5.076 | 4.843 | 5.282 |
