@@ -43,6 +43,12 @@ def write_run(root, name, places, commit="abc", changed=(), logs=None):
     return folder
 
 
+def two_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
+    write_run(tmp_path, "baseline", ["tt"])
+    return write_run(tmp_path, "wscale2", ["tt_wscale_2.0"])
+
+
 def test_table_holds_every_run_side_by_side(tmp_path, monkeypatch):
     print("a baseline at three corners and a doubled-load run at three corners")
     monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
@@ -88,9 +94,7 @@ def test_runs_name_the_paths_that_differed(tmp_path, monkeypatch):
 
 def test_a_record_without_the_changed_paths_fails(tmp_path, monkeypatch):
     print("an old record that only says whether the tree differed")
-    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
-    write_run(tmp_path, "baseline", ["tt"])
-    folder = write_run(tmp_path, "wscale2", ["tt_wscale_2.0"])
+    folder = two_runs(tmp_path, monkeypatch)
     record = json.loads((folder / "run.json").read_text())
     record["changed"] = True
     (folder / "run.json").write_text(json.dumps(record))
@@ -107,10 +111,8 @@ def test_missing_run_fails(tmp_path, monkeypatch):
 
 def test_run_without_a_row_table_fails(tmp_path, monkeypatch):
     print("a run whose signoff table is missing")
-    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
-    write_run(tmp_path, "baseline", ["tt"])
-    write_run(tmp_path, "wscale2", ["tt_wscale_2.0"])
-    (tmp_path / "wscale2" / "signoff" / "spec" / "table.md").unlink()
+    folder = two_runs(tmp_path, monkeypatch)
+    (folder / "signoff" / "spec" / "table.md").unlink()
     with pytest.raises(studies.StudyError, match="table.md is missing"):
         studies.write_table("wireload", tmp_path / "wireload.md")
 
