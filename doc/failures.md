@@ -87,6 +87,15 @@ Four captures that take a new count only when two successive samples agree were 
 
 The fourth is not in the tree yet. Its slave clock closes only 0.5 to 2 ps before the masters open, its compare is ratioed rather than regenerative, the smallest ff step fell from 1.13 to 0.25 ps, and it has not run on the spacing bench, with doubled wire loads or in the lane, where its 43 devices would take the lane from 1,150 to 1,236 devices.
 
+**Four more attempts at the clk/clkb pair missed the duty target.** Probes on the spacing bench put the ss error in the port shapers: their 12-fin PMOS is weak, so slowi rises in 96 ps, falls in 72 ps and peaks at 0.54 of 0.665 V, and the mixer node itself runs at 60% duty (50.7% at ff). The restore, output and clock buffer add only 0.3 to 0.6%. The duty also moves with the code (57.6 to 61.1% over the bench's four codes at ss). All four attempts ran on a copy of the PI (schematic, mismatch on, seed 1):
+
+1. Shaper PMOS of 15 fins (292 devices) gave 45.4, 45.5 and 46.5% at ss, tt and ff. Three fins moved ss ten times as far as ff, so one fixed ratio cannot hold the corners, and mid-quadrant codes still read 3 to 5% below codes 0 and 63.
+2. Adding lvt leg NMOS and a 4-fin restore PMOS (292 devices) gave 56.1, 48.3 and 48.1%. At ss the ports stop at 0.59 V, so the lvt legs turn on late.
+3. Shaper PMOS of 17 fins with lvt leg NMOS (292 devices) gave 53.0, 48.0 and 48.3% (54.2% at ss with doubled wire loads) and a clkb skew within 2.7 ps at every corner, but the glitch run at ss lost half a period (129.8 ps) when all six bits stepped from 31 to 32 or 33, most likely because the 11 ps longer ss delay moved that change into the retiming flops' window (not probed).
+4. A duty loop on top (301 devices: 100 kΩ and 10 fF averages of out and outb, a five-transistor amplifier integrating onto 240 fF, and a trim PMOS on each shaper) brought the table's clkb skew to 0.44, −0.68 and −0.75 ps at ss, tt and ff and 0.82 ps at ss with doubled loads. The spacing bench still read 53.1% at ss, because the loop starts 60 mV off for its first 3 ns and every 21-code jump pushes it off again within the bench's 8-cycle holds, and the ss glitch run failed as in the third attempt.
+
+A loop that settles within one or two cycles, or a mixer whose falling edges interpolate like its rising ones at every corner, is still needed, and any change of the ss delay has to be checked against the retiming window.
+
 **The first hand-written PI stalled or skipped codes.** A binary comparison tree of one-fin pass gates that swapped the port nodes with code4 (280 devices) left the port nodes swinging 0.19 to 0.43 V, and the clock stopped. With stronger shaping the legs four selects deep saw a smaller swing than those one deep, and the depth changed with the code. A row and column tree of fixed depth replaced it.
 
 **An ideal mixer capacitor suited no corner.** Without mismatch, ff needed about 60 fF on the mixer node to lose its S-shaped steps, and ss stopped toggling above 40 to 45 fF, because an ideal capacitor shrinks with cscale at ff while the devices speed up. The mixer node is loaded with gate capacitance instead, which follows the devices (largest steps 4.7, 5.6 and 6.3 ps at ss, tt and ff in the first table runs of that mixer).
