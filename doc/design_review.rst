@@ -119,7 +119,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Two PI tables and the glitch run cost about 24 CPU-minutes a corner, and faults rerun their benches at every corner, so the CI budget cannot close.
      - high
      - Faults enter the budget at their bench's cost. The blocks bench holds 10 CPU-minutes with a PI of about half today's devices.
-     - The blocks bench prints cpu_minutes, the lane prints cpu_seconds_per_bit and ``.ci/run`` prints its CPU minutes. The PI is 292 devices, and the blocks bench cost 9.7 CPU-minutes at ss with one lane run beside it and 12.3 to 12.9 a corner in the studies run of commit bf87f3d, where ten sign-off runs shared the 8 cores. Its cost stands in signoff/pending with three attempts.
+     - The blocks bench prints cpu_minutes, the lane prints cpu_seconds_per_bit and ``.ci/run`` prints its CPU minutes. The PI is 292 devices. The blocks bench costs 11.9 to 12.3 CPU-minutes a corner in the CI run of commit 187c57a and stands in signoff/pending with three attempts, and the lane costs 3.9 to 4.3 CPU seconds a simulated bit, within its budget. That CI run took 85.6 CPU-minutes in all.
      - partly done
    * - R3
      - A PI leg enabled one code late moves no binding row, so it cannot serve as the fault that moves a model row.

@@ -91,11 +91,11 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,150 devices: two PIs of 292, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Its CPU time a simulated bit, its own block runs included, depends on how busy the machine is. It was 3.5 s at tt and 3.7 s at ff with two lane runs on the 8 cores (`signoff sim` with the code of commit f382516), and 5.1, 4.7 and 5.4 s at tt, ss and ff in the studies run of commit bf87f3d, where ten sign-off runs shared the cores at a load average of about 45. The budget is 5 s, and the lane's cost stays in `signoff/pending` until a CI run meets it at every corner. The ff lane used to stall at 2 ps, because the inner node of the load stand-in floated; it now runs through at 2 ps.
+The lane holds 1,150 devices: two PIs of 292, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). It costs 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. The figure grows with the load on the machine: it was 5.1, 4.7 and 5.4 s in the studies run of commit bf87f3d, where ten sign-off runs shared the 8 cores. The ff lane used to stall at 2 ps, because the inner node of the load stand-in floated, and it now runs through at 2 ps.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It cost 9.7 CPU-minutes at ss with one lane run beside it (`signoff sim` with the code of commit f382516), of which the two PI tables and the glitch run took about 6.8 and the 20 slicer samples about 2.1, and 12.3 to 12.9 a corner in the studies run of commit bf87f3d, against a budget of 10. Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. All seven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It costs 11.9, 11.9 and 12.3 CPU-minutes at tt, ss and ff in the CI run of commit 187c57a, against a budget of 10, so its cost stands in `signoff/pending`. With one lane run beside it, it cost 9.7 at ss (`signoff sim` with the code of commit f382516), of which the two PI tables and the glitch run took about 6.8 and the 20 slicer samples about 2.1. Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. All seven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run: that CI run took 19 minutes and 85.6 CPU-minutes in all.
 
 ## Studies
 

@@ -22,7 +22,7 @@ Each entry gives what failed, its cause and the fix now in the tree.
 
 **The clock input energy read 0.2 fJ a bit.** The first figure integrated the power into the ck pins, which are capacitive and return over a cycle what they take. The lane now integrates the power that the four sources deliver through their 100 Ω, which is what a clock driver pays.
 
-**The lane ran at 10 CPU seconds a bit.** Its 2,520 devices cost about 12 µs each per Newton iteration, and the PIs, demultiplexers and kit load flops held 2,256 of them. `.option klu` and an offset sweep cut from 10.5 to 6.5 ns of simulated time (a hold of 312.5 ps a code, which gives every slicer a settled decision at its own phase) brought the old lane to 37.7 CPU-minutes for 220 simulated bits, still 10.3 s a bit on a loaded machine (lane run at tt outside signoff, schematic). The hand-written PI (292 devices), demultiplexer (164) and divider (36), and the kit flop's own D and CK pin stages as word loads (8 devices, within 0.4% of the whole flop's charge on both pins at every corner), bring the lane to 1,150 devices.
+**The lane ran at 10 CPU seconds a bit.** Its 2,520 devices cost about 12 µs each per Newton iteration, and the PIs, demultiplexers and kit load flops held 2,256 of them. `.option klu` and an offset sweep cut from 10.5 to 6.5 ns of simulated time (a hold of 312.5 ps a code, which gives every slicer a settled decision at its own phase) brought the old lane to 37.7 CPU-minutes for 220 simulated bits, still 10.3 s a bit on a loaded machine (lane run at tt outside signoff, schematic). The hand-written PI (292 devices), demultiplexer (164) and divider (36), and the kit flop's own D and CK pin stages as word loads (8 devices, within 0.4% of the whole flop's charge on both pins at every corner), bring the lane to 1,150 devices. The CI run of commit 187c57a measured 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff.
 
 **The ff lane stalled at 2 and at 1.5 ps.** With the hand-written PI, demultiplexers and divider, the ff offset run stopped with a timestep too small 2 to 3 ps after a clk_e edge, at 1.0 ns with a 2 ps step and at 5.0 ns with 1.5 ps (studies run of commit 89bc895, schematic). A 1 ps step ran the same deck to its end in 6.6 CPU-minutes, and a 1e12 Ω shunt on every node did not help. A stalled run is now repeated at 1 ps. The cause was the word-load stand-in: the master node of each of the 16 load flops sat on the drains of its two clocked input devices and nothing else, and it floated while the master was shut. At ff, Newton failed at the first clk_1g edges (0.99 ns in the PRBS run of the CI of commit 5f8004f, and 1.0 ns in its offset run), though ngspice named unrelated nodes (a trim input, a channel section), and a clock grid shifted by 0.1 ps or a 1.9 or 2.1 ps step ran past it. A 0.1 fF capacitor on that node ran both decks past that point at 2 ps (to 1.1 and 1.2 ns), and the kit flop's whole master latch (14 devices) ran the whole ff lane at 2 ps, but took 11% more CPU time than the capacitor over the first 4 ns of the PRBS run; the master inverter alone still stopped at 0.42 ns. The stand-in keeps its 8 devices and puts 0.13 fF on the node, the charge that the master's inverter gates and keeper drains draw at tt, and both pins stay within 0.5% of the whole flop's charge at tt, ss and ff (`python3 -m rowlock.demux --pins`). The 1 ps repeat stays as a guard.
 
