@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build tables ladder plots lane logic synth pytest signoff test wireload cross studies clean
+.PHONY: all setup build tables ladder plots lane logic synth flow pytest signoff test wireload cross studies clean
 
 all: build
 
@@ -36,6 +36,11 @@ logic: setup
 # Map the logic to the kit's cells
 synth: setup
 	yosys -q -c rtl/synth.tcl
+
+# Place and route the logic on the stock OpenROAD flow, in build/flow
+FLOW_CORES ?= 2
+flow: setup
+	$(PYTHON) -m rowlock.flow --cores $(FLOW_CORES)
 
 # Refresh the committed plots from the last runs under build/
 plots: setup

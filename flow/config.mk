@@ -1,0 +1,36 @@
+# rowlock_logic on the stock ASAP7 flow
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+export PLATFORM    = asap7
+export DESIGN_NAME = rowlock_logic
+
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/rowlock_logic.sdc
+
+# The flow unsets SDC_FILE before the post-tree step
+export ROWLOCK_SDC = $(SDC_FILE)
+
+# Synthesis at the slow corner; ABC aims at the half-word paths
+export CORNER                 = WC
+export ABC_CLOCK_PERIOD_IN_PS = 992
+
+# Repair at both corners
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export SETUP_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN  = 20
+
+# Floorplan
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
+
+# Repair timing after the tree with the ports' constraints read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# Fixed seed for the router
+export OR_SEED = 1
