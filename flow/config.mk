@@ -16,6 +16,11 @@ export ROWLOCK_SDC = $(SDC_FILE)
 export CORNER                 = WC
 export ABC_CLOCK_PERIOD_IN_PS = 992
 
+# Leave adders to ABC. Mapped to the kit's half and full adders, the loop's
+# increments became ripple chains that ABC cannot restructure, and the
+# loop update missed the word by 47 ps at the slow corner.
+export ADDER_MAP_FILE =
+
 # Repair at both corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
@@ -24,7 +29,8 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
 
-# Floorplan
+# Floorplan, with the loop's outcome nets kept
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
 

@@ -15,15 +15,18 @@ read_spef $::env(ROWLOCK_SPEF)
 set ::clock_tree_built 1
 source $::env(ROWLOCK_SDC)
 
-# Clock arrival at every register clock pin, latest and earliest
+# Clock tree delay to every register clock pin, latest and earliest
+# The earlier of the two transitions is the one that counts from the edge at
+# time 0, for registers behind a clock inverter too.
 proc clock_arrivals {} {
     set arrivals {}
     foreach pin [get_pins -of_objects [all_registers] -filter "is_clock"] {
-        set late [get_property $pin arrival_max_rise]
-        set early [get_property $pin arrival_min_rise]
-        if {$late ne "" && $early ne "" && $late > 0 && $early > 0} {
-            lappend arrivals [list $late $early]
+        set late [expr {min([get_property $pin arrival_max_rise], [get_property $pin arrival_max_fall])}]
+        set early [expr {min([get_property $pin arrival_min_rise], [get_property $pin arrival_min_fall])}]
+        if {$late <= 0 || $early <= 0} {
+            error "no clock tree delay at [get_full_name $pin]"
         }
+        lappend arrivals [list $late $early]
     }
     return $arrivals
 }
@@ -56,19 +59,19 @@ report_checks -path_delay max -group_path_count 1 -format full -digits 2
 puts "== hold =="
 report_checks -path_delay min -group_path_count 1 -format full -digits 2
 puts "== kept =="
-foreach outcome {rise hold fall} {
-    set driven 0
-    foreach net [[ord::get_db_block] getNets] {
-        if {![regexp "^loop\\.$outcome\\\[\\d+\\\]\$" [$net getName]]} {
-            continue
-        }
-        foreach iterm [$net getITerms] {
-            if {[$iterm isOutputSignal]} {
-                incr driven
-                break
-            }
+set driven [dict create rise 0 hold 0 fall 0]
+foreach net [[ord::get_db_block] getNets] {
+    if {![regexp {^loop\.(rise|hold|fall)\\?\[\d+\\?\]$} [$net getName] -> outcome]} {
+        continue
+    }
+    foreach iterm [$net getITerms] {
+        if {[$iterm isOutputSignal]} {
+            dict incr driven $outcome
+            break
         }
     }
-    puts "$outcome $driven"
+}
+dict for {outcome count} $driven {
+    puts "$outcome $count"
 }
 puts "== end =="
