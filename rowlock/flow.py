@@ -226,7 +226,7 @@ def corner_libs(make, corner, cwd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cores", type=int, default=2, help="NUM_CORES of the flow")
-    parser.add_argument("--minutes", type=float, default=25, help="time-out of the whole run")
+    parser.add_argument("--minutes", type=float, default=50, help="time-out of the whole run")
     parser.add_argument("--out", type=Path, default=None, help="run folder (default build/flow)")
     args = parser.parse_args(argv)
 
