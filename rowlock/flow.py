@@ -236,7 +236,7 @@ def main(argv=None):
             log(f"error: missing tool {tool}")
             return 1
     flow_home = os.environ.get("FLOW_HOME", "")
-    if not (Path(flow_home) / "Makefile").exists():
+    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         log(f"error: FLOW_HOME ({flow_home or 'unset'}) holds no OpenROAD flow Makefile")
         return 1
 
