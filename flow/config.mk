@@ -31,8 +31,12 @@ export HOLD_SLACK_MARGIN  = 20
 
 # Floorplan, with the loop's outcome nets kept
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+
+# A site of padding each side halves the cost of global routing's pin access
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Repair timing after the tree with the ports' constraints read again
 export SKIP_CTS_REPAIR_TIMING = 1
