@@ -34,7 +34,7 @@ export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
-# A site of padding each side halves the cost of global routing's pin access
+# A site of padding each side makes pin access about four times faster
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 

@@ -126,7 +126,7 @@ A loop that settles within one or two cycles, or a mixer whose falling edges int
 
 **The routed design lost the names of the loop's outcome nets.** Synthesis kept all 35 bits of loop.rise, loop.hold and loop.fall, but the buffer removal at the floorplan merged 12, 8 and 12 of them into the nets of their drivers, and the routed design showed 20, 26 and 20. A hook before the floorplan now sets dont_touch on the 105 nets, and the flow bench fails unless both the synthesised netlist and the routed design hold all of them with a driver.
 
-**The flow costs more than its budget.** The flow bench took 25.6 CPU-minutes and 16 minutes on 2 cores in two runs (commits 0b3d409 and e2b8f2b, with other jobs on the machine's 8 cores), against the 15 CPU-minutes that it shares with the logic bench (1.4 in the same session). Detailed routing takes 16.8 of them, and pin access runs twice, once in global and once in detailed routing, at about 2 CPU-minutes each. At 30% utilization instead of 45%, the first detailed routing pass cost the same (5.5 CPU-minutes against 5.8, with 610 violations against 687), so density is not the lever.
+**The flow costs more than its budget.** The flow bench took 24.2 CPU-minutes and 15.4 minutes on 2 cores (signoff sim at commit ec2044b, with other jobs on the machine's 8 cores), against the 15 CPU-minutes that it shares with the logic bench, which took 1.4 in the same session. Detailed routing takes 16.6 of them, 5.7 in its first pass alone. Pin access ran twice, in global and in detailed routing, at about 2 CPU-minutes each (commit e2b8f2b, 25.6 CPU-minutes in all), until a site of padding each side of every cell cut it to 20 s of wall time and 38 CPU-seconds. At 30% utilization instead of 45%, the first detailed routing pass cost the same (5.5 CPU-minutes against 5.8, with 610 violations against 687), so density is not the lever.
 
 ## Model
 
