@@ -122,7 +122,7 @@ A loop that settles within one or two cycles, or a mixer whose falling edges int
 
 **The loop update did not fit half a word.** With the vote and the phase update on the rising edge of clk_word after the word's newer half arrived on the falling edge, the path from the 1:2 stage through the vote, the integral and the clamp needed about 2 ns at the slow corner against the 0.99 ns half cycle (OpenSTA on the mapped netlist, ideal clocks, no wires). Edges 0 to 7 are now summed and registered on the rising edge, edges 8 to 15 are summed after it, and the vote picks one of three loop outcomes (vote -1, 0 and +1) computed a word earlier. The phase, the integral, pid and pie all update on the falling edge, with the same latency as before.
 
-**The loop update missed the word in the first flow run.** The stock flow maps adders onto the kit's half and full adders before ABC, so the loop's additions and constant steps became ripple chains that ABC cannot restructure. The path from the falling-edge `tracking` flop through the integral step, the phase sum and the edge code to pie[5] missed the word by 47 ps at the slow corner with the 5% derate, after the repair that follows the clock tree (the flow of commit fe314c1). The flow now leaves adders to ABC, which maps the logic to 2,480 cells and 329.2 µm² instead of 2,136 and 286.1, and the worst setup path at the slow corner has 49 ps of slack.
+**The loop update missed the word in the first flow run.** The stock flow maps adders onto the kit's half and full adders before ABC, so the loop's additions and constant steps became ripple chains that ABC cannot restructure. The path from the falling-edge `tracking` flop through the integral step, the phase sum and the edge code to pie[5] missed the word by 47 ps at the slow corner with the 5% derate, after the repair that follows the clock tree (the flow of commit fe314c1). The flow now leaves adders to ABC, which maps the logic to 2,480 cells and 329.2 µm² instead of 2,136 and 286.1, and the worst setup path at the slow corner now has 56 ps of slack (signoff sim at commit ec2044b).
 
 **The routed design lost the names of the loop's outcome nets.** Synthesis kept all 35 bits of loop.rise, loop.hold and loop.fall, but the buffer removal at the floorplan merged 12, 8 and 12 of them into the nets of their drivers, and the routed design showed 20, 26 and 20. A hook before the floorplan now sets dont_touch on the 105 nets, and the flow bench fails unless both the synthesised netlist and the routed design hold all of them with a driver.
 
