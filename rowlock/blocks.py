@@ -135,6 +135,9 @@ def pi_figures(which, result):
     table = np.asarray(result["delay_ps"], dtype=float)
     if table.size != pi.CODES or not np.all(np.isfinite(table)):
         raise BlocksError(f"the {which} PI table holds missing or non-finite delays")
+    spacings = np.asarray(result.get("clkb_spacing_ps", []), dtype=float)
+    if spacings.size != pi.CODES or not np.all(np.isfinite(spacings)):
+        raise BlocksError(f"the {which} PI table holds no finite clkb spacing for each of its {pi.CODES} codes")
     return {
         f"pi_{which}_step_max_ps": float(result["step_max_ps"]),
         f"pi_{which}_step_min_ps": float(result["step_min_ps"]),
@@ -143,6 +146,7 @@ def pi_figures(which, result):
         f"pi_{which}_code0_ps": float(table[0]),
         f"pi_{which}_power_uw": float(result["power_uw"]),
         f"pi_{which}_clkb_skew_ps": float(result["clkb_skew_ps"]),
+        f"pi_{which}_pair_spacing_ps": pi.worst_signed(spacings),
     }
 
 
@@ -312,10 +316,15 @@ def slicer_timing_figures(runs, measured):
 def pi_table_figures(runs, measured, folder):
     for which in ("data", "edge"):
         result = runs[f"pi_{which}"].result()
+        figures = pi_figures(which, result)
         path = Path(folder) / f"pi_table_{which}.csv"
         pi.write_table(path, result["codes"], result["delay_ps"])
         log(f"PI {which} table written to {path}")
-        for name, value in pi_figures(which, result).items():
+        spacings = np.asarray(result["clkb_spacing_ps"], dtype=float)
+        log(f"PI {which} clkb spacing from half a period: {spacings.min():+.2f} to {spacings.max():+.2f} ps over "
+            f"the codes, worst at code {int(np.argmax(np.abs(spacings)))}; the model takes the median skew "
+            f"{result['clkb_skew_ps']:+.2f} ps")
+        for name, value in figures.items():
             report(name, value)
         measured[f"pi_{which}_table_ps"] = list(result["delay_ps"])
         measured[f"pi_{which}_clkb_skew_ps"] = result["clkb_skew_ps"]

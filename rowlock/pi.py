@@ -307,7 +307,9 @@ def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None,
     power = supply_power(axis, wave["supply"], context.vdd, START, stop)
 
     skew = pair_skew(axis, wave["clk"], wave["clkb"], level, START)
+    spacings = pair_spacing_in_windows(output, rising_crossings(axis, wave["clkb"], level), windows)
     result = {"codes": codes, "delay_ps": table * 1e12, "power_uw": power * 1e6, "clkb_skew_ps": skew * 1e12,
+              "clkb_spacing_ps": spacings * 1e12, "pair_spacing_ps": worst_signed(spacings) * 1e12,
               "folder": folder}
     for key, value in figures.items():
         result[f"{key}_ps" if key != "turns" else key] = value * 1e12 if key != "turns" else value
@@ -319,6 +321,28 @@ def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None,
 def pair_skew(time, clk, clkb, level, start):
     """Median of clkb's rising crossings less half a period after clk's, from start on"""
     return measure.edge_lag(time, clk, clkb, level, PERIOD, start) - PERIOD / 2
+
+
+def pair_spacing_in_windows(clk_edges, clkb_edges, windows, period=PERIOD):
+    """Mean lag of clkb's rising crossing behind half a period after clk's, over each window
+
+    Each clk rising crossing inside a window is paired with the clkb rising
+    crossing nearest half a period after it, which may lie past the window's
+    end under the same code. A late clkb gives a positive spacing.
+    """
+    clk = _series("clk_edges", clk_edges, 1)
+    clkb = _series("clkb_edges", clkb_edges, 1)
+    spacings = []
+    for start, stop in windows:
+        picked = clk[(clk >= start) & (clk < stop)]
+        if picked.size == 0:
+            raise PiError(f"no clk edge between {start:.4g} and {stop:.4g} s")
+        targets = picked + period / 2
+        if targets[-1] > clkb[-1] + period / 2 or targets[0] < clkb[0] - period / 2:
+            raise PiError(f"no clkb edge near half a period after the clk edges between {start:.4g} and "
+                          f"{stop:.4g} s")
+        spacings.append(float(np.mean(-pair_offsets(clkb, targets, period))))
+    return np.array(spacings)
 
 
 def falling_crossings(time, wave, level):

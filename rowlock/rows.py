@@ -23,6 +23,7 @@ SJ_PERIODS = 4
 SLICER_RESOLVES = 10e-3
 BER_FLOOR = 1e-30
 PLOT_COMMAND = "python3 -m rowlock.lane blocks"
+DATA_SLICERS = ("d0", "d1")
 
 
 @dataclass
@@ -61,6 +62,47 @@ def worst_residuals(offsets, codes, lsb):
     residual = np.asarray(offsets, dtype=float)[None, :] + np.atleast_2d(codes) * lsb
     pick = np.argmax(np.abs(residual), axis=0)
     return residual[pick, np.arange(residual.shape[1])]
+
+
+@dataclass
+class SlicerFigures:
+    """Margins of one data slicer taken at its own instants"""
+    name: str
+    count: int
+    mean_offset: float
+    earliest: float
+    latest: float
+    dither: float
+    rates: np.ndarray
+    timing_margin: float
+    voltage: float
+    ber: float
+
+
+def data_slicer_figures(eye, centre, deviations, residuals, rj_ui, dj_ui=0.0):
+    """Timing margin, voltage margin and error rate of d0 and d1, each at its own instants
+
+    deviations holds, for d0 and then d1, the distance of each recorded
+    instant from the eye centre (UI, positive late), and residuals the
+    residual offset of each slicer. The instants, spread by random jitter
+    and DJ, are looked up on the eye about the centre.
+    """
+    if len(deviations) != len(DATA_SLICERS) or len(residuals) != len(DATA_SLICERS):
+        raise ValueError(f"need the instants and the residual of each of {', '.join(DATA_SLICERS)}")
+    row = int(np.argmin(np.abs(eye.phases - centre)))
+    figures = []
+    for name, spread, residual in zip(DATA_SLICERS, deviations, residuals):
+        spread = np.asarray(spread, dtype=float)
+        dither = worst_side(spread)
+        jitter = stateye.jitter_pdf(rj_ui, spread, dj_ui)
+        rates = stateye.with_jitter(eye.error_rate(residual), jitter)
+        voltage, _ = stateye.voltage_margin(eye, centre, [residual], jitter)
+        figures.append(SlicerFigures(
+            name=name, count=int(spread.size), mean_offset=float(spread.mean()), earliest=float(spread.min()),
+            latest=float(spread.max()), dither=dither, rates=rates,
+            timing_margin=stateye.centred_margin(eye.phases, rates, centre), voltage=float(voltage),
+            ber=float(rates[row])))
+    return figures
 
 
 def sj_tolerance(amplitudes, passed):
@@ -166,12 +208,7 @@ def evaluate(parameters, seed=1, log=print):
     if locked:
         log(f"  largest code step {result.largest_step}, checker errors over {TRACK_WORDS} tracking words "
             f"of every trial {int(result.track_errors.sum())}, {result.words} words stepped")
-        deviations, means = trials.dither(result.phases[~result.timed_out])
-        dither = worst_side(deviations)
-        log(f"  tracking dither from {deviations.size} words: {deviations.min():+.4f} to "
-            f"{deviations.max():+.4f} UI, {deviations.std():.4f} UI rms")
     else:
-        deviations, means, dither = None, None, float("nan")
         log("  no trial locked, so the dither, the timing margin, the voltage margin and the error rate "
             "cannot be formed and are given as nan")
 
@@ -188,29 +225,30 @@ def evaluate(parameters, seed=1, log=print):
     rates = eye.worst_error_rate(data_residuals)
     rates_rj = stateye.with_jitter(rates, stateye.jitter_pdf(rj_ui))
     stat_width, left, right = stateye.opening(eye.phases, rates_rj)
+    centre = (left + right) / 2
     inl = max(model.PhaseInterpolator(parameters.pi_data_table_s).inl(),
               model.PhaseInterpolator(parameters.pi_edge_table_s).inl()) / UI
-    # A clkb that rises off half a period moves each slicer of the data pair half the skew from where the
-    # pair would share the eye, so the pair loses the whole skew from its common opening
     spacing = abs(parameters.clock_pair_skew_s["data"]) / UI
     q = stateye.q_factor(stateye.TARGET_BER)
-    sampling = (left + right) / 2
     rates_all = np.full(rates.size, np.nan)
-    jitter_width = timing_margin = voltage = ber = float("nan")
+    jitter_width = timing_margin = voltage = ber = dither = float("nan")
     if locked:
-        total_jitter = stateye.jitter_pdf(rj_ui, deviations, parameters.link().transmitter.dj_s / UI)
-        rates_all = stateye.with_jitter(rates, total_jitter)
-        jitter_width, left, right = stateye.opening(eye.phases, rates_all)
-        timing_margin = jitter_width - inl - spacing
-
-        # Place the loop's mean sampling instant in the eye's phases
-        mean_phase = float(np.angle(np.mean(np.exp(2j * np.pi * means))) / (2 * np.pi))
-        centre = (left + right) / 2
-        sampling = mean_phase + np.round(centre - mean_phase)
-        row = int(np.argmin(np.abs(eye.phases - sampling)))
-        ber = max(float(rates_all[row]), BER_FLOOR)
-        voltage, _ = stateye.voltage_margin(eye, sampling, data_residuals, total_jitter)
-        log(f"sampling point: loop mean {sampling - centre:+.3f} UI from the centre of the 1e-12 opening")
+        # Take d0 and d1 at their own recorded instants, each from the centre of the 1e-12 opening
+        phases = result.phases[~result.timed_out]
+        deviations = [trials.offsets_from_centre(phases[..., index], centre) for index in range(len(DATA_SLICERS))]
+        slicers = data_slicer_figures(eye, centre, deviations, data_residuals, rj_ui,
+                                      parameters.link().transmitter.dj_s / UI)
+        for figure in slicers:
+            log(f"  {figure.name}: {figure.mean_offset:+.4f} UI from the eye centre on average, "
+                f"{figure.earliest:+.4f} to {figure.latest:+.4f} UI over {figure.count} words, timing margin "
+                f"{figure.timing_margin:.3f} UI, voltage margin {figure.voltage * 1e3:.1f} mV, error rate "
+                f"{figure.ber:.1e}")
+        dither = max(figure.dither for figure in slicers)
+        timing_margin = min(figure.timing_margin for figure in slicers) - inl
+        voltage = min(figure.voltage for figure in slicers)
+        ber = max(max(figure.ber for figure in slicers), BER_FLOOR)
+        rates_all = np.max([figure.rates for figure in slicers], axis=0)
+        jitter_width, _, _ = stateye.opening(eye.phases, rates_all)
 
     # Jitter tolerance
     tolerance = sj_trials(parameters, rng, log)
@@ -220,7 +258,8 @@ def evaluate(parameters, seed=1, log=print):
                   f"mV rms (estimate), long ISI tail {eye.tail_rms * 1e3:.3f} mV rms, {eye.sigma * 1e3:.3f} mV rms "
                   f"together")
     jitter_text = (f"clock RJ {parameters.clock_rj_s * 1e12:.2f} ps rms and transmitter RJ "
-                   f"{parameters.tx_rj_s * 1e12:.2f} ps rms (assumed), tracking dither +-{dither:.3f} UI")
+                   f"{parameters.tx_rj_s * 1e12:.2f} ps rms (assumed), d0 and d1 at their own instants within "
+                   f"+-{dither:.3f} UI of the eye centre")
     log(f"voltage budget at {corner} (model, 0.45 UI window):")
     half = deterministic.height / 2
     worst_residual = float(np.max(np.abs(data_residuals)))
@@ -232,25 +271,26 @@ def evaluate(parameters, seed=1, log=print):
     log(f"  left per side against the {SLICER_RESOLVES * 1e3:.0f} mV half of the 20 mV the slicer resolves: "
         f"{left_per_side * 1e3:.1f} mV")
     rj_line = 2 * q * rj_ui
-    remaining = deterministic.width - inl - 2 * dither - spacing - rj_line
+    remaining = deterministic.width - inl - 2 * dither - rj_line
     log(f"timing budget at {corner} (model):")
     log(f"  deterministic eye width at 0 V (PRBS7): {deterministic.width:.3f} UI")
     log(f"  PI nonlinearity, worse of the data and edge tables: {inl:.3f} UI")
-    log(f"  bang-bang dither, latency {LATENCY_WORDS} words: 2 x {dither:.3f} UI")
+    log(f"  d0 and d1 about the eye centre, worse side of either, latency {LATENCY_WORDS} words: "
+        f"2 x {dither:.3f} UI")
     skew = parameters.clock_pair_skew_s
     log(f"  clk/clkb spacing error, data pair {skew['data'] * 1e12:+.2f} ps and edge pair "
-        f"{skew['edge'] * 1e12:+.2f} ps, half the data pair's each side: {spacing:.3f} UI (the data/edge "
-        "spacing error is in the PI tables that the loop runs on)")
+        f"{skew['edge'] * 1e12:+.2f} ps ({spacing:.3f} UI for the data pair), inside the d1 and e1 instants "
+        "above (the data/edge spacing error is in the PI tables that the loop runs on)")
     log(f"  clock and transmitter random jitter at 1e-12 ({parameters.clock_rj_s * 1e12:.1f} and "
         f"{parameters.tx_rj_s * 1e12:.1f} ps rms, assumed): {rj_line:.3f} UI")
     log(f"  remaining margin: {remaining:.3f} UI")
     log(f"statistical eye width at 1e-12: {stat_width:.3f} UI with noise ({noise_text}), residual offsets "
         f"{', '.join(f'{value * 1e3:+.2f}' for value in data_residuals)} mV and RJ; {jitter_width:.3f} UI with the "
-        f"tracking dither as well; timing margin {timing_margin:.3f} UI after the PI nonlinearity and clk/clkb "
-        "spacing")
-    log(f"voltage margin at the sampling point: {voltage * 1e3:.1f} mV per side at 1e-12, with {noise_text}, "
+        f"d0 and d1 instants as well (worse slicer); timing margin {timing_margin:.3f} UI, twice the worse "
+        "slicer's distance to the nearer edge of its opening, after the PI nonlinearity")
+    log(f"voltage margin at the eye centre, worse data slicer: {voltage * 1e3:.1f} mV per side at 1e-12, with {noise_text}, "
         f"{jitter_text}")
-    log(f"error rate estimate at the sampling point: {'below ' if ber <= BER_FLOOR else ''}{ber:.1e}, with "
+    log(f"error rate estimate at the eye centre, worse data slicer: {'below ' if ber <= BER_FLOOR else ''}{ber:.1e}, with "
         f"{noise_text}, {jitter_text}")
 
     rows = {
@@ -272,7 +312,7 @@ def evaluate(parameters, seed=1, log=print):
     }
     log(f"model rows at {corner}: {time.process_time() - started:.1f} CPU seconds")
     evaluation = Evaluation(rows=rows, eye=eye, rates=rates, rates_rj=rates_rj, rates_all=rates_all,
-                            sampling_phase=sampling, corner=corner)
+                            sampling_phase=centre, corner=corner)
     _EVALUATIONS.clear()
     _EVALUATIONS[key] = evaluation
     return evaluation
@@ -305,7 +345,7 @@ def write_plots(parameters, folder, seed=1, log=print):
     axes.contour(eye.phases - eye.peak, levels * 1e3, np.log10(rates).T, levels=[-12], colors="white",
                  linewidths=0.8)
     axes.axvline(evaluation.sampling_phase - eye.peak, color="tab:red", linestyle="--", linewidth=0.8,
-                 label="loop sampling point")
+                 label="eye centre")
     figure.colorbar(image, ax=axes, label="log10 error rate")
     axes.legend(fontsize=7, loc="lower right")
     axes.set_xlabel("phase from pulse peak (UI)")

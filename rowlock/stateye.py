@@ -213,6 +213,16 @@ def opening(phases, rates, target=TARGET_BER):
     return float(right_edge - left_edge), float(left_edge), float(right_edge)
 
 
+def centred_margin(phases, rates, centre, target=TARGET_BER):
+    """Twice the distance from a sampling phase to the nearer edge of the target-rate opening
+
+    A phase outside the opening, or an eye with no opening, gives a margin
+    below zero.
+    """
+    _, left, right = opening(phases, rates, target)
+    return float(2 * min(centre - left, right - centre))
+
+
 def voltage_margin(eye, phase, offsets, jitter=None, target=TARGET_BER):
     """Smallest distance from a slicer's threshold to the target-rate edge of the inputs, at one phase
 

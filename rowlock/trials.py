@@ -47,8 +47,9 @@ class BatchLane:
 
         codes are unwrapped data PI codes, one per row, and the edge code is
         16 above each. trims has a row of four codes (d0, d1, e0, e1) per
-        row. Returns both words, oldest bit first, and the data sampling
-        instant of each row's first slot in UI after the launch.
+        row. Returns both words, oldest bit first, and the sampling instants
+        of each row's first d0 and first d1 slot, in UI after the launch and
+        before random jitter.
         """
         code = codes % CODES
         clock = self.base + self.data_table[code] + (codes // CODES) * 2.0
@@ -74,14 +75,14 @@ class BatchLane:
         slicer = np.concatenate([SLICER_OF_SLOT, SLICER_OF_SLOT + 2])
         levels = self.wave[index] + thresholds[:, slicer] + self.rng.standard_normal((count, 2 * WORD_BITS)) * self.noise
         decisions = (levels > 0).astype(np.int8)
-        return decisions[:, :WORD_BITS], decisions[:, WORD_BITS:], instants[:, 0]
+        return decisions[:, :WORD_BITS], decisions[:, WORD_BITS:], data_times[:, :2]
 
 
 @dataclass
 class TrialResult:
     lock_words: np.ndarray      # words from the start of acquisition to lock, LOCK_TIMEOUT for a time-out
     timed_out: np.ndarray
-    phases: np.ndarray          # data sampling instant of each recorded tracking word, UI after the launch
+    phases: np.ndarray          # d0 and d1 instants of each recorded tracking word, UI after the launch (last axis)
     track_errors: np.ndarray    # checker errors over the recorded tracking words
     largest_step: int           # largest change of the data code in one word, in codes
     words: int                  # words stepped by the slowest trial
@@ -107,7 +108,7 @@ def run(lane, trims, latency_words=3, track_words=256, settle_words=64, sj_after
     good = np.zeros(trials, dtype=np.int64)
     lock_words = np.full(trials, LOCK_TIMEOUT)
     tracked = np.zeros(trials, dtype=np.int64)
-    phases = np.full((trials, track_words), np.nan)
+    phases = np.full((trials, track_words, 2), np.nan)
     track_errors = np.zeros(trials, dtype=np.int64)
     largest = 0
 
@@ -160,16 +161,17 @@ def run(lane, trims, latency_words=3, track_words=256, settle_words=64, sj_after
                        track_errors=track_errors, largest_step=largest, words=words)
 
 
-def dither(phases):
-    """Deviation of each recorded sampling instant from its own trial's mean, in UI
+def offsets_from_centre(phases, centre):
+    """Signed distance of every recorded instant from the eye centre, in UI, positive late
 
-    Instants are taken modulo one UI about a circular mean, so a trial that
-    slips whole UIs under a frequency offset still gives its dither alone.
+    Instants are taken modulo one UI, so a trial that slips whole UIs under a
+    frequency offset still gives its distance from the centre alone.
+    Returns the finite distances as one flat array.
     """
     phases = np.asarray(phases, dtype=float)
-    if phases.ndim != 2 or not np.any(np.isfinite(phases)):
+    if phases.ndim < 1 or not np.any(np.isfinite(phases)):
         raise ValueError("no recorded tracking words")
-    angle = np.exp(2j * np.pi * phases)
-    mean = np.angle(np.nanmean(angle, axis=1)) / (2 * np.pi)
-    deviation = np.mod(phases - mean[:, None] + 0.5, 1.0) - 0.5
-    return deviation[np.isfinite(deviation)], np.mod(mean, 1.0)
+    if not np.isfinite(centre):
+        raise ValueError(f"eye centre {centre!r} is not finite")
+    offsets = np.mod(phases - centre + 0.5, 1.0) - 0.5
+    return offsets[np.isfinite(offsets)]

@@ -127,11 +127,13 @@ def test_model_offsets_fail_on_missing_samples(thresholds, ctle_offset):
 
 # PI tables
 
-def table_result(delays_ps):
+def table_result(delays_ps, spacings_ps=None):
     figures = pi.step_figures(np.asarray(delays_ps) * 1e-12)
+    spacings_ps = np.full(64, 0.4) if spacings_ps is None else np.asarray(spacings_ps, dtype=float)
     return {"codes": list(range(64)), "delay_ps": np.asarray(delays_ps), "power_uw": 220.0,
             "step_max_ps": figures["step_max"] * 1e12, "step_min_ps": figures["step_min"] * 1e12,
-            "turns": figures["turns"], "inl_ps": figures["inl"] * 1e12, "clkb_skew_ps": 0.4}
+            "turns": figures["turns"], "inl_ps": figures["inl"] * 1e12, "clkb_skew_ps": 0.4,
+            "clkb_spacing_ps": spacings_ps}
 
 
 def test_pi_figures_name_each_figure():
@@ -145,6 +147,17 @@ def test_pi_figures_name_each_figure():
     assert figures["pi_edge_code0_ps"] == pytest.approx(106.0)
 
 
+@pytest.mark.parametrize("late, early", [(6.5, -2.0), (2.0, -6.5)])
+def test_pi_figures_keep_the_sign_of_the_worst_pair_spacing(late, early):
+    print(f"clkb {late:+.1f} ps at code 9 and {early:+.1f} ps at code 40, 0.4 ps elsewhere")
+    delays = 106.0 + 3.90625 * np.arange(64)
+    spacings = np.full(64, 0.4)
+    spacings[9], spacings[40] = late, early
+    figures = blocks.pi_figures("data", table_result(delays, spacings))
+    assert figures["pi_data_pair_spacing_ps"] == pytest.approx(late if abs(late) > abs(early) else early)
+    assert figures["pi_data_clkb_skew_ps"] == pytest.approx(0.4)
+
+
 def test_pi_figures_fail_on_a_short_or_garbled_table():
     delays = 106.0 + 3.90625 * np.arange(64)
     short = table_result(delays)
@@ -155,6 +168,13 @@ def test_pi_figures_fail_on_a_short_or_garbled_table():
     garbled["delay_ps"] = np.where(np.arange(64) == 5, np.nan, delays)
     with pytest.raises(blocks.BlocksError):
         blocks.pi_figures("data", garbled)
+    for spacings in (np.full(63, 0.4), np.where(np.arange(64) == 5, np.nan, 0.4)):
+        with pytest.raises(blocks.BlocksError):
+            blocks.pi_figures("data", table_result(delays, spacings))
+    missing = table_result(delays)
+    del missing["clkb_spacing_ps"]
+    with pytest.raises(blocks.BlocksError):
+        blocks.pi_figures("data", missing)
 
 
 def test_seconds_table_converts_picoseconds():

@@ -309,3 +309,33 @@ def test_pair_skew_without_edges_fails():
     time = np.arange(0, 2e-9, 1e-12)
     with pytest.raises(measure.MeasureError):
         pi.pair_skew(time, square(time, 40e-12), np.zeros_like(time), 0.5, 0.5e-9)
+
+
+# Pair spacing per code window
+
+def pair_edges(lags_ps, period=pi.PERIOD):
+    """clk rising every period from 1 ns, clkb rising half a period plus each window's lag after it"""
+    clk = 1e-9 + np.arange(2 * len(lags_ps) + 1) * period
+    lags = np.repeat(np.asarray(lags_ps) * 1e-12, 2)
+    lags = np.append(lags, lags[-1])
+    windows = [(clk[2 * index] - 1e-12, clk[2 * index] + period - 1e-12) for index in range(len(lags_ps))]
+    return clk, clk + period / 2 + lags, windows
+
+
+@pytest.mark.parametrize("lags", [[0.0, 7.5, 0.0, -3.0], [0.0, -7.5, 0.0, 3.0]])
+def test_pair_spacing_gives_each_windows_clkb_lag_with_its_sign(lags):
+    print(f"clkb lags {lags} ps from half a period, one per window")
+    clk, clkb, windows = pair_edges(lags)
+    spacings = pi.pair_spacing_in_windows(clk, clkb, windows)
+    assert spacings * 1e12 == pytest.approx(lags, abs=1e-6)
+    assert pi.worst_signed(spacings) * 1e12 == pytest.approx(lags[1])
+
+
+def test_pair_spacing_fails_on_a_window_without_edges():
+    clk, clkb, windows = pair_edges([0.0, 2.0])
+    with pytest.raises(pi.PiError):
+        pi.pair_spacing_in_windows(clk, clkb, windows + [(20e-9, 21e-9)])
+    with pytest.raises(pi.PiError):
+        pi.pair_spacing_in_windows(clk, clkb[:1], windows)
+    with pytest.raises(pi.PiError):
+        pi.pair_spacing_in_windows(clk, np.where(np.arange(clkb.size) == 1, np.nan, clkb), windows)

@@ -79,19 +79,36 @@ def test_loop_follows_the_frequency_offset():
     assert not np.any(result.timed_out)
     # the sampling instant keeps its place in the data, 16 UI a word, where it would drift 0.008 UI a word
     slope = np.diff(result.phases, axis=1).mean(axis=1)
-    assert slope == pytest.approx([16.0, 16.0], abs=5e-4)
-    deviations, _ = trials.dither(result.phases)
-    assert np.max(np.abs(deviations)) < 0.2
+    assert slope == pytest.approx(np.full((2, 2), 16.0), abs=5e-4)
+    offsets = trials.offsets_from_centre(result.phases, float(np.mean(result.phases[0, :, 0]) % 1.0))
+    assert np.max(np.abs(offsets)) < 0.2
 
 
-def test_dither_is_taken_about_each_trials_own_mean():
-    print("two trials, one about 0.3 UI and one straddling the UI boundary")
+@pytest.mark.parametrize("data_skew_ui", [0.15, -0.15])
+def test_recorded_instants_carry_the_data_pair_skew(data_skew_ui):
+    print(f"d1 recorded one UI after d0 and {data_skew_ui:+.2f} UI of clkb skew further")
+    parameters = quiet_parameters(clock_pair_skew_s={"data": data_skew_ui * UI, "edge": 0.0})
+    lane = trials.BatchLane(parameters, 2, np.random.default_rng(3), [100.0, -100.0], 0.2)
+    result = trials.run(lane, np.zeros((2, 4), dtype=int), track_words=32, settle_words=16)
+    gap = result.phases[..., 1] - result.phases[..., 0]
+    assert gap == pytest.approx(1.0 + data_skew_ui, abs=1e-3)
+
+
+def test_offsets_are_taken_about_the_eye_centre_with_their_sign():
+    print("one trial 0.05 UI late of a centre at 0.3 UI, one 0.1 UI early of it across the UI boundary")
     steps = np.arange(200)
-    wave = 0.05 * np.sin(2 * np.pi * 5 * steps / 200)
-    phases = np.vstack([0.3 + wave, 7.99 + wave])
-    deviations, means = trials.dither(phases)
-    assert np.max(deviations) == pytest.approx(0.05, abs=1e-3)
-    assert np.min(deviations) == pytest.approx(-0.05, abs=1e-3)
-    assert means == pytest.approx([0.3, 0.99], abs=2e-3)
+    wave = 0.02 * np.sin(2 * np.pi * 5 * steps / 200)
+    phases = np.vstack([7.35 + wave, 0.2 + wave])
+    offsets = trials.offsets_from_centre(phases, 0.3)
+    assert offsets[:200].mean() == pytest.approx(0.05, abs=1e-3)
+    assert offsets[200:].mean() == pytest.approx(-0.1, abs=1e-3)
+    assert offsets.max() == pytest.approx(0.07, abs=1e-3)
+    assert offsets.min() == pytest.approx(-0.12, abs=1e-3)
+    wrapped = trials.offsets_from_centre(np.array([0.98, 1.02]), 0.0)
+    assert wrapped == pytest.approx([-0.02, 0.02])
+
+
+@pytest.mark.parametrize("phases, centre", [(np.full((2, 3), np.nan), 0.3), (np.zeros((2, 3)), float("nan"))])
+def test_offsets_fail_on_no_words_or_no_centre(phases, centre):
     with pytest.raises(ValueError):
-        trials.dither(np.full((2, 3), np.nan))
+        trials.offsets_from_centre(phases, centre)
