@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import json
+import math
 import os
 import re
 import time
@@ -525,6 +526,38 @@ def lane_parameters(context, runs, offsets, clock_timing):
         clock_start_s=clock_timing["ck0_s"], launch_s=TX_START)
 
 
+def slicer_offsets(parameters, pid, pie, centre):
+    """Signed distance of each slicer's sampling instant from its target, in UI (model.signed_phase)
+
+    d0 and d1 are taken from the eye centre and e0 and e1 from the crossing
+    centre half a UI after it. Each instant comes from its PI table and the
+    sampling delay, and d1 and e1 add their pair's clkb skew to the UI after
+    d0 and e0.
+    """
+    if not isinstance(parameters, model.LaneParameters):
+        raise LaneError("the slicer offsets need LaneParameters")
+    pid, pie = model.check_code("pid", pid), model.check_code("pie", pie)
+    data = parameters.clock_start_s + parameters.pi_data_table_s[pid] + parameters.sampling_delay_s
+    edge = parameters.clock_start_s + parameters.pi_edge_table_s[pie] + parameters.sampling_delay_s
+    skew = parameters.clock_pair_skew_s
+    instants = {"d0": data, "d1": data + UI + skew["data"], "e0": edge, "e1": edge + UI + skew["edge"]}
+    try:
+        return {slicer: model.signed_phase(instants[slicer], centre + (UI / 2 if slicer[0] == "e" else 0.0))
+                for slicer in SLICERS}
+    except (model.ModelError, TypeError) as error:
+        raise LaneError(f"no slicer offsets from an eye centre of {centre!r}: {error}") from None
+
+
+def worst_data_offset(offsets):
+    """Distance of the worse data slicer from the eye centre, in UI"""
+    if not isinstance(offsets, dict) or not {"d0", "d1"} <= offsets.keys():
+        raise LaneError(f"the offsets of d0 and d1 are needed, got {offsets!r}")
+    values = [offsets[slicer] for slicer in ("d0", "d1")]
+    if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        raise LaneError(f"the offsets of d0 and d1 must be finite, got {values}")
+    return max(abs(value) for value in values)
+
+
 TIMEOUT_FLAGS = ("cal_timeout", "data_timeout", "lock_timeout")
 
 
@@ -607,7 +640,10 @@ def run_lane(context, netlist_text, started):
 
     # compare the model with the transistors
     sampling_instant = clock_start + table[pid] + sampling_delay
-    offset_ui = model.phase_distance(sampling_instant, eye.centre)
+    offsets = slicer_offsets(parameters, pid, pie, eye.centre)
+    offset_ui = worst_data_offset(offsets)
+    log("model sampling instants from the transistor eye, positive late: " + ", ".join(
+        f"{slicer} {offsets[slicer]:+.4f} UI" for slicer in SLICERS) + " (e0 and e1 from the crossing centre)")
     if eye.width <= 0:
         raise LaneError("the transistor eye is closed, so the model cannot be compared on width")
     width_error = abs(model_eye.width - eye.width) / eye.width * 100
@@ -625,6 +661,8 @@ def run_lane(context, netlist_text, started):
     print(f"model_eye_width_ui = {model_eye.width:.4f}")
     print(f"model_eye_width_error_pct = {width_error:.2f}")
     print(f"model_sampling_offset_ui = {offset_ui:.4f}")
+    for slicer in SLICERS:
+        print(f"model_offset_{slicer}_ui = {offsets[slicer]:.4f}")
     print(f"pi_data_code = {pid}")
     print(f"pi_edge_code = {pie}")
     for slicer, code in trims.items():

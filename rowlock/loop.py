@@ -14,6 +14,11 @@ STEP_LIMIT = 2048
 GAINS = {"acquire": (2048, 32), "track": (512, 4)}
 MODES = ("hold", "acquire", "track")
 
+# Words from the oldest decision of a word to the PI code its vote sets. pid
+# and pie leave the logic on the falling edge of clk_word, and the lane's
+# code register takes them on the next rising edge.
+LATENCY_WORDS = 3
+
 # Sequencer limits, in 16-bit words
 LOCK_WORDS = 32
 CAL_TIMEOUT = 16384
@@ -64,7 +69,7 @@ class ClockRecovery:
     step() returns the data code for the word after the one just voted on.
     """
 
-    def __init__(self, latency_words=3, phase=0, mode="hold"):
+    def __init__(self, latency_words=LATENCY_WORDS, phase=0, mode="hold"):
         if isinstance(latency_words, bool) or not isinstance(latency_words, (int, np.integer)) \
                 or latency_words < 1:
             raise LoopError(f"latency_words must be a positive integer, got {latency_words!r}")

@@ -764,9 +764,18 @@ def sampling_code(table, clock_start, sampling_delay, centre):
     return code, float(distance[code])
 
 
+def signed_phase(instant, reference):
+    """Signed distance of an instant from a reference modulo one UI, in UI, positive when the instant is late"""
+    for name, value in (("instant", instant), ("reference", reference)):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not math.isfinite(value):
+            raise ModelError(f"{name} must be a finite time, got {value!r}")
+    return float((np.mod(instant - reference + UI / 2, UI) - UI / 2) / UI)
+
+
 def phase_distance(first, second):
     """Distance between two instants modulo one UI, in UI"""
-    return float(abs(np.mod(first - second + UI / 2, UI) - UI / 2) / UI)
+    return abs(signed_phase(first, second))
 
 
 def interpolate_table(codes, delays, period=2 * UI, size=64):

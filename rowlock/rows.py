@@ -11,7 +11,7 @@ import numpy as np
 from rowlock import loop, model, stateye, trials
 
 UI = model.UI
-LATENCY_WORDS = 3
+LATENCY_WORDS = loop.LATENCY_WORDS
 LOCK_TRIALS = 1000
 LOCK_PPM = 100.0
 TRACK_SETTLE_WORDS = 64

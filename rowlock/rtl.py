@@ -30,9 +30,10 @@ CODES = 64
 BOUNDARIES = (16, 32, 48, 0)
 TRIM_RANGE = range(-8, 8)
 
-# Lane words between a decision and its delivery to the logic. With two, the
-# code that a word's vote causes reaches the lane 2.5 words after the word's
-# oldest decision, as in the lane.
+# Lane words between a decision and its delivery to the logic. With two, and
+# the code register on the rising edge of clk_word, the code that a word's
+# vote causes reaches the lane 3 words after the word's oldest decision, as
+# in the lane.
 DEMUX_WORDS = 2
 
 # Sequencer limits in words, as the specification gives them
@@ -175,7 +176,9 @@ class Harness:
     clk_word's edges fall halfway between. Each 2 ns word runs a lane call,
     the falling edge (older half in, loop and PI codes updated with the vote
     of the word before), a second lane call and the rising edge (newer half
-    in, word complete).
+    in, word complete). The lane's code register takes pid and pie on the
+    rising edge, so both lane calls of a word see the codes that the falling
+    edge of the word before set.
     """
 
     def __init__(self, dut, lane, log=log_line):
@@ -193,6 +196,7 @@ class Harness:
         self.lane = lane
         self.lane.data = "quiet"
         self.in_flight = deque([(0, 0)] * DEMUX_WORDS)
+        self.applied = None
         self.words = 0
         self.state = 0
         self.locked_seen = False
@@ -237,10 +241,15 @@ class Harness:
     def integ(self):
         return self.dut.loop.integ.value.to_signed()
 
+    def _register_codes(self):
+        self.applied = (self.dut.pid.value.to_unsigned(), self.dut.pie.value.to_unsigned())
+
     def _lane_call(self):
+        """One lane word at the registered codes; returns the data code it ran at"""
         dut = self.dut
-        pid = dut.pid.value.to_unsigned()
-        pie = dut.pie.value.to_unsigned()
+        if self.applied is None:
+            self._register_codes()
+        pid, pie = self.applied
         if self.last_pid is not None:
             self.largest_step = max(self.largest_step, abs(code_step(self.last_pid, pid)))
             if self.state == 4:
@@ -251,6 +260,7 @@ class Harness:
         dword, eword = self.in_flight.popleft()
         dut.dword.value = dword
         dut.eword.value = eword
+        return pid
 
     async def word(self):
         """One 16-bit word of the lane and the logic"""
@@ -262,7 +272,7 @@ class Harness:
         vote = int(dut.phase_detector.up.value) - int(dut.phase_detector.down.value)
 
         # Deliver the older half and let the falling edge take it and update the loop
-        self._lane_call()
+        lane_pids = [self._lane_call()]
         await Timer(500, "ps")
         dut.clk_word.value = 0
         await Timer(500, "ps")
@@ -271,16 +281,18 @@ class Harness:
             self.track_words += 1
             self.track_phases.append(phase)
         if self.record is not None:
-            self.record.append({"mode": mode, "vote": vote, "phase": phase, "pid": dut.pid.value.to_unsigned()})
+            self.record.append({"mode": mode, "vote": vote, "phase": phase, "pid": dut.pid.value.to_unsigned(),
+                                "lane_pids": lane_pids})
 
         # Deliver the newer half and set up the register port
-        self._lane_call()
+        lane_pids.append(self._lane_call())
         if self._write is not None:
             dut.reg_addr.value, dut.reg_wdata.value = self._write
             dut.reg_we.value = 1
         elif self._read_address is not None:
             dut.reg_addr.value = self._read_address
         await Timer(500, "ps")
+        self._register_codes()
         dut.clk_word.value = 1
         await Timer(500, "ps")
 

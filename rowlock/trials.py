@@ -88,7 +88,7 @@ class TrialResult:
     words: int                  # words stepped by the slowest trial
 
 
-def run(lane, trims, latency_words=3, track_words=256, settle_words=64, sj_after_lock=False):
+def run(lane, trims, latency_words=loop.LATENCY_WORDS, track_words=256, settle_words=64, sj_after_lock=False):
     """Acquire and track on every copy of a BatchLane, all stepping together
 
     Each copy starts at phase 0 with the integral at zero, acquires until the

@@ -1,5 +1,7 @@
 """Lane bench checks"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -207,6 +209,58 @@ def test_phase_distance_wraps_at_one_ui():
     assert model.phase_distance(10e-12, 120e-12) == pytest.approx(15 / 125)
     assert model.phase_distance(120e-12, 10e-12) == pytest.approx(15 / 125)
     assert model.phase_distance(0.0, 62.5e-12) == pytest.approx(0.5)
+
+
+def test_signed_phase_is_positive_late_and_wraps():
+    print("an instant 15 ps late and 15 ps early of its reference, across the UI wrap")
+    assert model.signed_phase(10e-12, 120e-12) == pytest.approx(15 / 125)
+    assert model.signed_phase(120e-12, 10e-12) == pytest.approx(-15 / 125)
+    assert model.signed_phase(1015e-12, 0.0) == pytest.approx(-110 / 125 + 1)
+    for garbled in (float("nan"), None, "1e-12"):
+        with pytest.raises(model.ModelError):
+            model.signed_phase(garbled, 0.0)
+
+
+def skewed_parameters(data_skew_ps, edge_skew_ps):
+    return dataclasses.replace(model.LaneParameters.nominal(),
+                               clock_pair_skew_s={"data": data_skew_ps * 1e-12, "edge": edge_skew_ps * 1e-12})
+
+
+def d0_instant(parameters, pid):
+    return parameters.clock_start_s + parameters.pi_data_table_s[pid] + parameters.sampling_delay_s
+
+
+@pytest.mark.parametrize("d0_late_ps, data_skew_ps, edge_skew_ps, worst", [
+    (5.0, 20.0, -10.0, "d1"),
+    (5.0, -2.0, 3.0, "d0"),
+    (-7.5, 3.0, -3.0, "d0"),
+    (-2.5, -15.0, 10.0, "d1"),
+])
+def test_slicer_offsets_place_each_slicer_from_its_centre(d0_late_ps, data_skew_ps, edge_skew_ps, worst):
+    print(f"d0 {d0_late_ps:+.1f} ps from the eye centre, clkb skews {data_skew_ps:+.1f} and {edge_skew_ps:+.1f} ps, "
+          f"{worst} worse")
+    parameters = skewed_parameters(data_skew_ps, edge_skew_ps)
+    pid = 20
+    centre = d0_instant(parameters, pid) - d0_late_ps * 1e-12
+    offsets = lane.slicer_offsets(parameters, pid, pid + 16, centre)
+    expected = {"d0": d0_late_ps, "d1": d0_late_ps + data_skew_ps, "e0": d0_late_ps, "e1": d0_late_ps + edge_skew_ps}
+    for slicer, value in expected.items():
+        assert offsets[slicer] == pytest.approx(value / 125, abs=1e-9), slicer
+    assert lane.worst_data_offset(offsets) == pytest.approx(abs(offsets[worst]))
+    assert lane.worst_data_offset(offsets) == pytest.approx(abs(expected[worst]) / 125)
+
+
+def test_slicer_offsets_fail_on_missing_or_garbled_input():
+    parameters = skewed_parameters(20.0, 0.0)
+    with pytest.raises(lane.LaneError):
+        lane.slicer_offsets(parameters, 20, 36, float("nan"))
+    with pytest.raises(lane.LaneError):
+        lane.slicer_offsets({"corner": "tt"}, 20, 36, 0.0)
+    with pytest.raises(model.ModelError):
+        lane.slicer_offsets(parameters, 64, 36, 0.0)
+    for offsets in ({"d0": 0.01}, {"d0": 0.01, "d1": float("nan")}, {"d0": 0.01, "d1": "0.2"}, None):
+        with pytest.raises(lane.LaneError):
+            lane.worst_data_offset(offsets)
 
 
 def test_seed_check_takes_the_named_seed_only():

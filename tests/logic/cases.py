@@ -6,7 +6,7 @@ import time
 
 import cocotb
 
-from rowlock import rtl
+from rowlock import rows, rtl
 from rowlock.model import ClockRecovery, LaneModel, LaneParameters
 
 CASES = []
@@ -274,13 +274,17 @@ async def model_agreement(harness, checks):
     record = harness.record[:words]
     harness.record = None
 
-    loop = ClockRecovery(latency_words=3, phase=start, mode="hold")
+    # Compare the code the lane ran at in the word before, both halves, with the model's latency
+    loop = ClockRecovery(latency_words=rows.LATENCY_WORDS, phase=start, mode="hold")
     mismatches = []
+    late = []
     for index, entry in enumerate(record):
         loop.mode = entry["mode"]
-        loop.step(entry["vote"])
+        lane_pid = loop.step(entry["vote"])
         if loop.phase != entry["phase"] or loop.pid != entry["pid"]:
             mismatches.append((index, loop.phase, entry["phase"], loop.pid, entry["pid"]))
+        if index > 0 and record[index - 1]["lane_pids"] != [lane_pid, lane_pid]:
+            late.append((index, lane_pid, record[index - 1]["lane_pids"]))
     acquire = sum(entry["mode"] == "acquire" for entry in record)
     track = sum(entry["mode"] == "track" for entry in record)
     votes = sum(entry["vote"] != 0 for entry in record)
@@ -288,11 +292,16 @@ async def model_agreement(harness, checks):
         index, model_phase, rtl_phase, model_pid, rtl_pid = mismatches[0]
         checks.check(False, f"{len(mismatches)} words differ, first at word {index}: model phase {model_phase} "
                             f"pid {model_pid}, RTL phase {rtl_phase} pid {rtl_pid}")
+    if late:
+        index, model_pid, lane_pids = late[0]
+        checks.check(False, f"{len(late)} words ran the lane at other codes than the model's latency of "
+                            f"{rows.LATENCY_WORDS} words gives, first at word {index}: model {model_pid}, "
+                            f"lane {lane_pids}")
     checks.check(track > 0, "the vote stream never reached tracking")
     checks.check(harness.lock_ui() is not None and harness.lock_ui() <= rtl.LOCK_TIME_UI,
                  f"lock took {harness.lock_ui()} UI")
     return (f"{len(record)} words ({acquire} acquire, {track} track, {votes} votes), "
-            f"{len(mismatches)} differ")
+            f"{len(mismatches)} differ, {len(late)} ran the lane at other codes")
 
 
 @cocotb.test()
