@@ -105,6 +105,20 @@ def data_slicer_figures(eye, centre, deviations, residuals, rj_ui, dj_ui=0.0):
     return figures
 
 
+def worst_slicer(figures):
+    """Worse of the data slicers on each figure: smaller margins, larger dither and error rate"""
+    figures = list(figures)
+    if not figures:
+        raise ValueError("no data slicer figures")
+    return {
+        "timing_margin": min(figure.timing_margin for figure in figures),
+        "voltage": min(figure.voltage for figure in figures),
+        "ber": max(figure.ber for figure in figures),
+        "dither": max(figure.dither for figure in figures),
+        "rates": np.max([figure.rates for figure in figures], axis=0),
+    }
+
+
 def sj_tolerance(amplitudes, passed):
     """Largest amplitude of a rising grid up to which every amplitude passed"""
     amplitudes = np.asarray(amplitudes, dtype=float)
@@ -243,11 +257,10 @@ def evaluate(parameters, seed=1, log=print):
                 f"{figure.earliest:+.4f} to {figure.latest:+.4f} UI over {figure.count} words, timing margin "
                 f"{figure.timing_margin:.3f} UI, voltage margin {figure.voltage * 1e3:.1f} mV, error rate "
                 f"{figure.ber:.1e}")
-        dither = max(figure.dither for figure in slicers)
-        timing_margin = min(figure.timing_margin for figure in slicers) - inl
-        voltage = min(figure.voltage for figure in slicers)
-        ber = max(max(figure.ber for figure in slicers), BER_FLOOR)
-        rates_all = np.max([figure.rates for figure in slicers], axis=0)
+        worst = worst_slicer(slicers)
+        dither, voltage, rates_all = worst["dither"], worst["voltage"], worst["rates"]
+        timing_margin = worst["timing_margin"] - inl
+        ber = max(worst["ber"], BER_FLOOR)
         jitter_width, _, _ = stateye.opening(eye.phases, rates_all)
 
     # Jitter tolerance

@@ -5,7 +5,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from rowlock import loop, model, rows
+from rowlock import loop, model, rows, stateye
 
 EXPECTED_ROWS = {
     "model_lock_ui", "model_lock_trials", "model_lock_timeouts", "model_cal_timeouts", "model_largest_code_step",
@@ -107,3 +107,54 @@ def test_slicer_beyond_the_trim_counts_every_trial_at_the_time_out():
     assert figures["model_sj_tolerance_uipp"] == 0.0
     assert np.isnan(figures["model_timing_margin_ui"]) and np.isnan(figures["model_ber_estimate"])
     assert any("no trial locked" in line for line in lines)
+
+
+@pytest.fixture(scope="module")
+def nominal_eye():
+    parameters = model.LaneParameters.nominal()
+    eye = stateye.StatEye.from_parameters(parameters)
+    rj_ui = parameters.jitter_rms() / model.UI
+    rates_rj = stateye.with_jitter(eye.worst_error_rate([0.0, 0.0]), stateye.jitter_pdf(rj_ui))
+    width, left, right = stateye.opening(eye.phases, rates_rj)
+    return eye, rj_ui, width, (left + right) / 2
+
+
+@pytest.mark.parametrize("d0_ui, d1_ui", [(-0.048, 0.2), (0.2, -0.048), (0.1, -0.16)])
+def test_margins_take_the_worse_data_slicer_at_its_own_instant(nominal_eye, d0_ui, d1_ui):
+    print(f"d0 held {d0_ui:+.3f} UI and d1 {d1_ui:+.3f} UI from the eye centre, no residual offset")
+    eye, rj_ui, width, centre = nominal_eye
+    figures = rows.data_slicer_figures(eye, centre, [np.full(100, d0_ui), np.full(100, d1_ui)], [0.0, 0.0], rj_ui)
+    assert [figure.name for figure in figures] == ["d0", "d1"]
+
+    # A slicer held delta from the centre keeps the opening less twice delta
+    for figure, delta in zip(figures, (d0_ui, d1_ui)):
+        assert figure.mean_offset == pytest.approx(delta)
+        assert figure.timing_margin == pytest.approx(width - 2 * abs(delta), abs=2 * stateye.PHASE_STEP_UI)
+    farther = int(abs(d1_ui) > abs(d0_ui))
+    worst = rows.worst_slicer(figures)
+    assert worst["timing_margin"] == figures[farther].timing_margin
+    assert worst["voltage"] == figures[farther].voltage < figures[1 - farther].voltage
+    assert worst["ber"] == figures[farther].ber >= figures[1 - farther].ber
+    assert worst["dither"] == pytest.approx(max(abs(d0_ui), abs(d1_ui)))
+
+
+def test_a_slicer_outside_the_opening_has_a_negative_margin(nominal_eye):
+    eye, rj_ui, width, centre = nominal_eye
+    outside = width / 2 + 0.04
+    figures = rows.data_slicer_figures(eye, centre, [np.zeros(10), np.full(10, outside)], [0.0, 0.0], rj_ui)
+    print(f"d1 {outside:.3f} UI late: margin {figures[1].timing_margin:.3f} UI, error rate {figures[1].ber:.1e}")
+    assert figures[1].timing_margin < 0
+    assert figures[1].ber > stateye.TARGET_BER
+    assert rows.worst_slicer(figures)["timing_margin"] == figures[1].timing_margin
+
+
+def test_slicer_figures_fail_on_missing_or_garbled_instants(nominal_eye):
+    eye, rj_ui, _, centre = nominal_eye
+    with pytest.raises(ValueError):
+        rows.data_slicer_figures(eye, centre, [np.zeros(10)], [0.0, 0.0], rj_ui)
+    with pytest.raises(ValueError):
+        rows.data_slicer_figures(eye, centre, [np.zeros(10), np.array([0.0, np.nan])], [0.0, 0.0], rj_ui)
+    with pytest.raises(ValueError):
+        rows.data_slicer_figures(eye, centre, [np.zeros(10), np.zeros(0)], [0.0, 0.0], rj_ui)
+    with pytest.raises(ValueError):
+        rows.worst_slicer([])
