@@ -327,8 +327,9 @@ def pair_spacing_in_windows(clk_edges, clkb_edges, windows, period=PERIOD):
     """Mean lag of clkb's rising crossing behind half a period after clk's, over each window
 
     Each clk rising crossing inside a window is paired with the clkb rising
-    crossing nearest half a period after it, which may lie past the window's
-    end under the same code. A late clkb gives a positive spacing.
+    crossing nearest half a period before it. The PI retimes a new code on
+    that clk edge, so the clkb edge after it can already carry the next
+    code. A late clkb gives a positive spacing.
     """
     clk = _series("clk_edges", clk_edges, 1)
     clkb = _series("clkb_edges", clkb_edges, 1)
@@ -337,9 +338,9 @@ def pair_spacing_in_windows(clk_edges, clkb_edges, windows, period=PERIOD):
         picked = clk[(clk >= start) & (clk < stop)]
         if picked.size == 0:
             raise PiError(f"no clk edge between {start:.4g} and {stop:.4g} s")
-        targets = picked + period / 2
-        if targets[-1] > clkb[-1] + period / 2 or targets[0] < clkb[0] - period / 2:
-            raise PiError(f"no clkb edge near half a period after the clk edges between {start:.4g} and "
+        targets = picked - period / 2
+        if targets[0] < clkb[0] - period / 2 or targets[-1] > clkb[-1] + period / 2:
+            raise PiError(f"no clkb edge near half a period before the clk edges between {start:.4g} and "
                           f"{stop:.4g} s")
         spacings.append(float(np.mean(-pair_offsets(clkb, targets, period))))
     return np.array(spacings)

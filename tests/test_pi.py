@@ -314,12 +314,14 @@ def test_pair_skew_without_edges_fails():
 # Pair spacing per code window
 
 def pair_edges(lags_ps, period=pi.PERIOD):
-    """clk rising every period from 1 ns, clkb rising half a period plus each window's lag after it"""
+    """clk rising every period from 1 ns, and clkb half a period plus each window's lag after the clk edge
+    before the window's own; the clkb edge after the window's clk edge already carries the next lag"""
     clk = 1e-9 + np.arange(2 * len(lags_ps) + 1) * period
-    lags = np.repeat(np.asarray(lags_ps) * 1e-12, 2)
-    lags = np.append(lags, lags[-1])
-    windows = [(clk[2 * index] - 1e-12, clk[2 * index] + period - 1e-12) for index in range(len(lags_ps))]
-    return clk, clk + period / 2 + lags, windows
+    lags = np.asarray(lags_ps) * 1e-12
+    following = np.append(lags[1:], lags[-1])
+    clkb = clk[:-1] + period / 2 + np.column_stack([lags, following]).reshape(-1)
+    windows = [(clk[2 * index + 1] - 1e-12, clk[2 * index + 1] + period - 1e-12) for index in range(len(lags_ps))]
+    return clk, clkb, windows
 
 
 @pytest.mark.parametrize("lags", [[0.0, 7.5, 0.0, -3.0], [0.0, -7.5, 0.0, 3.0]])
