@@ -66,42 +66,51 @@ def worst_residuals(offsets, codes, lsb):
 
 @dataclass
 class SlicerFigures:
-    """Margins of one data slicer taken at its own instants"""
+    """Margins of one data slicer at its own instants, the worst trial of each"""
     name: str
+    trials: int
     count: int
     mean_offset: float
     earliest: float
     latest: float
     dither: float
-    rates: np.ndarray
+    rates: np.ndarray           # error rate against phase of the trial with the least timing margin
     timing_margin: float
+    median_margin: float
+    worst_trial_offset: float   # mean distance of that trial's instants from the eye centre
     voltage: float
     ber: float
 
 
 def data_slicer_figures(eye, centre, deviations, residuals, rj_ui, dj_ui=0.0):
-    """Timing margin, voltage margin and error rate of d0 and d1, each at its own instants
+    """Timing margin, voltage margin and error rate of d0 and d1, each at its own instants, trial by trial
 
     deviations holds, for d0 and then d1, the distance of each recorded
-    instant from the eye centre (UI, positive late), and residuals the
-    residual offset of each slicer. The instants, spread by random jitter
-    and DJ, are looked up on the eye about the centre.
+    instant from the eye centre (UI, positive late), one row a trial, and
+    residuals the residual offset of each slicer. Each trial's instants,
+    spread by random jitter and DJ, are looked up on the eye about the
+    centre, and the worst trial of each figure is kept.
     """
     if len(deviations) != len(DATA_SLICERS) or len(residuals) != len(DATA_SLICERS):
         raise ValueError(f"need the instants and the residual of each of {', '.join(DATA_SLICERS)}")
     row = int(np.argmin(np.abs(eye.phases - centre)))
     figures = []
     for name, spread, residual in zip(DATA_SLICERS, deviations, residuals):
-        spread = np.asarray(spread, dtype=float)
-        dither = worst_side(spread)
-        jitter = stateye.jitter_pdf(rj_ui, spread, dj_ui)
-        rates = stateye.with_jitter(eye.error_rate(residual), jitter)
-        voltage, _ = stateye.voltage_margin(eye, centre, [residual], jitter)
+        spread = np.atleast_2d(np.asarray(spread, dtype=float))
+        if spread.ndim != 2 or spread.size == 0 or not np.all(np.isfinite(spread)):
+            raise ValueError(f"the instants of {name} are missing or not finite")
+        grid, pdfs = stateye.jitter_pdfs(rj_ui, spread, dj_ui)
+        rates = stateye.with_jitters(eye.error_rate(residual), grid, pdfs)
+        margins = np.array([stateye.centred_margin(eye.phases, rates[:, trial], centre)
+                            for trial in range(spread.shape[0])])
+        voltages = stateye.voltage_edges(eye, centre, grid, pdfs) - abs(residual)
+        worst = int(np.argmin(margins))
         figures.append(SlicerFigures(
-            name=name, count=int(spread.size), mean_offset=float(spread.mean()), earliest=float(spread.min()),
-            latest=float(spread.max()), dither=dither, rates=rates,
-            timing_margin=stateye.centred_margin(eye.phases, rates, centre), voltage=float(voltage),
-            ber=float(rates[row])))
+            name=name, trials=spread.shape[0], count=int(spread.size), mean_offset=float(spread.mean()),
+            earliest=float(spread.min()), latest=float(spread.max()), dither=worst_side(spread),
+            rates=rates[:, worst], timing_margin=float(margins[worst]), median_margin=float(np.median(margins)),
+            worst_trial_offset=float(spread[worst].mean()), voltage=float(voltages.min()),
+            ber=float(rates[row].max())))
     return figures
 
 
@@ -254,9 +263,10 @@ def evaluate(parameters, seed=1, log=print):
                                       parameters.link().transmitter.dj_s / UI)
         for figure in slicers:
             log(f"  {figure.name}: {figure.mean_offset:+.4f} UI from the eye centre on average, "
-                f"{figure.earliest:+.4f} to {figure.latest:+.4f} UI over {figure.count} words, timing margin "
-                f"{figure.timing_margin:.3f} UI, voltage margin {figure.voltage * 1e3:.1f} mV, error rate "
-                f"{figure.ber:.1e}")
+                f"{figure.earliest:+.4f} to {figure.latest:+.4f} UI over {figure.count} words of {figure.trials} "
+                f"trials; timing margin {figure.median_margin:.3f} UI in the median trial and "
+                f"{figure.timing_margin:.3f} UI in the worst, whose instants average {figure.worst_trial_offset:+.4f} "
+                f"UI; least voltage margin {figure.voltage * 1e3:.1f} mV, largest error rate {figure.ber:.1e}")
         worst = worst_slicer(slicers)
         dither, voltage, rates_all = worst["dither"], worst["voltage"], worst["rates"]
         timing_margin = worst["timing_margin"] - inl
@@ -299,11 +309,11 @@ def evaluate(parameters, seed=1, log=print):
     log(f"  remaining margin: {remaining:.3f} UI")
     log(f"statistical eye width at 1e-12: {stat_width:.3f} UI with noise ({noise_text}), residual offsets "
         f"{', '.join(f'{value * 1e3:+.2f}' for value in data_residuals)} mV and RJ; {jitter_width:.3f} UI with the "
-        f"d0 and d1 instants as well (worse slicer); timing margin {timing_margin:.3f} UI, twice the worse "
-        "slicer's distance to the nearer edge of its opening, after the PI nonlinearity")
-    log(f"voltage margin at the eye centre, worse data slicer: {voltage * 1e3:.1f} mV per side at 1e-12, with {noise_text}, "
+        f"instants of the worst trial of the worse slicer as well; timing margin {timing_margin:.3f} UI, twice "
+        "that slicer's distance to the nearer edge of its opening in that trial, after the PI nonlinearity")
+    log(f"voltage margin at the eye centre, worse data slicer and worst trial: {voltage * 1e3:.1f} mV per side at 1e-12, with {noise_text}, "
         f"{jitter_text}")
-    log(f"error rate estimate at the eye centre, worse data slicer: {'below ' if ber <= BER_FLOOR else ''}{ber:.1e}, with "
+    log(f"error rate estimate at the eye centre, worse data slicer and worst trial: {'below ' if ber <= BER_FLOOR else ''}{ber:.1e}, with "
         f"{noise_text}, {jitter_text}")
 
     rows = {

@@ -1,6 +1,7 @@
 """Statistical eye at the slicer input"""
 
 import numpy as np
+from scipy.signal import fftconvolve
 from scipy.special import ndtr, ndtri
 
 from rowlock import measure, model
@@ -177,6 +178,32 @@ def jitter_pdf(rj_ui, dither_ui=None, dj_ui=0.0, step=PHASE_STEP_UI):
     return grid, pdf / pdf.sum()
 
 
+def jitter_pdfs(rj_ui, dither_rows, dj_ui=0.0, step=PHASE_STEP_UI):
+    """Timing distribution of each row of measured deviations, with RJ and DJ, on one shared grid
+
+    Unlike jitter_pdf, each row's deviations keep their mean, so a row
+    that sits off zero gives a distribution centred off zero.
+    """
+    rows = np.atleast_2d(np.asarray(dither_rows, dtype=float))
+    if rows.ndim != 2 or rows.size == 0 or not np.all(np.isfinite(rows)):
+        raise EyeError("the dither rows are empty or not finite")
+    shared_grid, shared = jitter_pdf(rj_ui, dj_ui=dj_ui, step=step)
+    half = int(np.ceil((np.max(np.abs(rows)) + shared_grid[-1]) / step)) + 1
+    grid = np.arange(-half, half + 1) * step
+    counts = np.zeros((rows.shape[0], grid.size))
+    index = np.rint(rows / step).astype(np.int64) + half
+    np.add.at(counts, (np.repeat(np.arange(rows.shape[0]), rows.shape[1]), index.reshape(-1)), 1.0)
+    pdfs = np.array([np.convolve(line, shared, mode="same") for line in counts])
+    return grid, pdfs / pdfs.sum(axis=1, keepdims=True)
+
+
+def with_jitters(rates, grid, pdfs):
+    """Error rate against phase under each row of timing distributions, one column a row"""
+    half = grid.size // 2
+    padded = np.concatenate([np.full(half, 0.5), rates, np.full(half, 0.5)])
+    return np.lib.stride_tricks.sliding_window_view(padded, grid.size) @ np.atleast_2d(pdfs).T
+
+
 def with_jitter(rates, jitter):
     """Error rate against phase after the sampling instant is spread by a timing distribution"""
     grid, pdf = jitter
@@ -223,41 +250,49 @@ def centred_margin(phases, rates, centre, target=TARGET_BER):
     return float(2 * min(centre - left, right - centre))
 
 
+def voltage_edges(eye, phase, grid, pdfs, target=TARGET_BER, chunk=256):
+    """Target-rate edge of the inputs for a sent one at one phase, under each row of timing distributions
+
+    The input for a sent one, noise and timing spread included, lies above
+    the edge with probability 1 - target, and the zeros mirror it.
+    """
+    row = int(np.argmin(np.abs(eye.phases - phase)))
+    if abs(eye.phases[row] - phase) > PHASE_STEP_UI:
+        raise EyeError(f"phase {phase:.3f} UI lies outside the eye")
+    rows = row + np.rint(np.asarray(grid) / PHASE_STEP_UI).astype(np.int64)
+    if rows.min() < 0 or rows.max() >= eye.phases.size:
+        raise EyeError("the timing spread reaches beyond the eye's phases")
+    pdfs = np.atleast_2d(pdfs)
+
+    # Add the noise and accumulate from the low side
+    half = int(np.ceil(12 * eye.sigma / VOLTAGE_BIN))
+    bins = (np.arange(-half, half + 2) - 0.5) * VOLTAGE_BIN
+    gauss = np.diff(ndtr(bins / eye.sigma))
+    levels = (np.arange(eye.voltages.size + gauss.size - 1) - half) * VOLTAGE_BIN + eye.voltages[0] + VOLTAGE_BIN / 2
+    edges = []
+    for start in range(0, pdfs.shape[0], chunk):
+        lines = pdfs[start:start + chunk] @ eye.pdf[rows]
+        cumulative = np.maximum(np.cumsum(fftconvolve(lines, gauss[None, :], axes=1), axis=1), 1e-300)
+        above = cumulative >= target
+        first = np.argmax(above, axis=1)
+        if not np.all(above.any(axis=1)) or np.any(first == 0):
+            raise EyeError("the target rate lies outside the voltage grid")
+        picked = np.arange(lines.shape[0])
+        low, high = np.log10(cumulative[picked, first - 1]), np.log10(cumulative[picked, first])
+        fraction = (np.log10(target) - low) / (high - low)
+        edges.append(levels[first - 1] + fraction * VOLTAGE_BIN)
+    return np.concatenate(edges)
+
+
 def voltage_margin(eye, phase, offsets, jitter=None, target=TARGET_BER):
     """Smallest distance from a slicer's threshold to the target-rate edge of the inputs, at one phase
 
-    The input for a sent one, noise and timing spread included, lies above
-    the edge level with probability 1 - target, and the zeros mirror it.
     With a slicer offset r the margin on each side is the edge less |r|,
     and the worse slicer is taken. Returns the margin and the edge.
     """
     offsets = list(offsets)
     if not offsets:
         raise EyeError("no slicer offsets")
-    row = int(np.argmin(np.abs(eye.phases - phase)))
-    if abs(eye.phases[row] - phase) > PHASE_STEP_UI:
-        raise EyeError(f"phase {phase:.3f} UI lies outside the eye")
-
-    # Spread the row over the timing distribution
-    if jitter is None:
-        line = eye.pdf[row]
-    else:
-        grid, weights = jitter
-        rows = row + np.rint(grid / PHASE_STEP_UI).astype(np.int64)
-        if rows.min() < 0 or rows.max() >= eye.phases.size:
-            raise EyeError("the timing spread reaches beyond the eye's phases")
-        line = weights @ eye.pdf[rows]
-
-    # Add the noise and accumulate from the low side
-    half = int(np.ceil(12 * eye.sigma / VOLTAGE_BIN))
-    edges = (np.arange(-half, half + 2) - 0.5) * VOLTAGE_BIN
-    gauss = np.diff(ndtr(edges / eye.sigma))
-    cumulative = np.cumsum(np.convolve(line, gauss))
-    levels = (np.arange(cumulative.size) - half) * VOLTAGE_BIN + eye.voltages[0] + VOLTAGE_BIN / 2
-    above = np.flatnonzero(cumulative >= target)
-    if above.size == 0 or above[0] == 0:
-        raise EyeError("the target rate lies outside the voltage grid")
-    first = above[0]
-    edge = float(np.interp(np.log10(target), np.log10(cumulative[first - 1:first + 1] + 1e-300),
-                           levels[first - 1:first + 1]))
+    grid, weights = (np.zeros(1), np.ones(1)) if jitter is None else jitter
+    edge = float(voltage_edges(eye, phase, grid, weights, target)[0])
     return edge - max(abs(offset) for offset in offsets), edge

@@ -165,13 +165,12 @@ def offsets_from_centre(phases, centre):
     """Signed distance of every recorded instant from the eye centre, in UI, positive late
 
     Instants are taken modulo one UI, so a trial that slips whole UIs under a
-    frequency offset still gives its distance from the centre alone.
-    Returns the finite distances as one flat array.
+    frequency offset still gives its distance from the centre alone. The
+    result has the shape of phases.
     """
     phases = np.asarray(phases, dtype=float)
-    if phases.ndim < 1 or not np.any(np.isfinite(phases)):
-        raise ValueError("no recorded tracking words")
+    if phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise ValueError("no recorded tracking words, or words with no instant")
     if not np.isfinite(centre):
         raise ValueError(f"eye centre {centre!r} is not finite")
-    offsets = np.mod(phases - centre + 0.5, 1.0) - 0.5
-    return offsets[np.isfinite(offsets)]
+    return np.mod(phases - centre + 0.5, 1.0) - 0.5

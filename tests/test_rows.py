@@ -158,3 +158,16 @@ def test_slicer_figures_fail_on_missing_or_garbled_instants(nominal_eye):
         rows.data_slicer_figures(eye, centre, [np.zeros(10), np.zeros(0)], [0.0, 0.0], rj_ui)
     with pytest.raises(ValueError):
         rows.worst_slicer([])
+
+
+def test_margins_take_the_worst_trial_not_the_pooled_instants(nominal_eye):
+    print("d1 centred in 19 trials and 0.16 UI late in one")
+    eye, rj_ui, width, centre = nominal_eye
+    late = np.zeros((20, 50))
+    late[7] = 0.16
+    figures = rows.data_slicer_figures(eye, centre, [np.zeros((20, 50)), late], [0.0, 0.0], rj_ui)
+    assert figures[1].trials == 20 and figures[1].count == 1000
+    assert figures[1].worst_trial_offset == pytest.approx(0.16)
+    assert figures[1].timing_margin == pytest.approx(width - 0.32, abs=2 * stateye.PHASE_STEP_UI)
+    assert figures[1].median_margin == pytest.approx(figures[0].timing_margin)
+    assert rows.worst_slicer(figures)["timing_margin"] == figures[1].timing_margin

@@ -158,3 +158,38 @@ def test_statistical_eye_of_the_nominal_link_is_narrower_than_the_deterministic(
     print(f"statistical {width:.3f} UI, deterministic {deterministic.width:.3f} UI")
     assert 0.6 < width < deterministic.width
     assert eye.sigma == pytest.approx(np.hypot(parameters.noise_rms(), eye.tail_rms))
+
+
+def test_jitter_rows_keep_their_offset_and_sign():
+    print("two rows held at +0.04 and -0.12 UI, no RJ")
+    grid, pdfs = stateye.jitter_pdfs(0.0, [np.full(10, 0.04), np.full(10, -0.12)])
+    assert pdfs.shape == (2, grid.size)
+    assert pdfs.sum(axis=1) == pytest.approx([1.0, 1.0])
+    assert grid[np.argmax(pdfs, axis=1)] == pytest.approx([0.04, -0.12])
+    grid, pdfs = stateye.jitter_pdfs(0.01, [np.full(10, 0.04)])
+    assert np.sum(pdfs[0] * grid) == pytest.approx(0.04, abs=1e-3)
+    for rows in ([[]], [[0.0, np.nan]]):
+        with pytest.raises(EyeError):
+            stateye.jitter_pdfs(0.0, rows)
+
+
+@pytest.mark.parametrize("offset", [0.1, -0.1])
+def test_a_slicer_held_off_centre_loses_twice_its_offset(offset):
+    print(f"V-shaped bathtub 0.5 UI wide, slicer held {offset:+.2f} UI from its centre")
+    phases, rates = v_shaped(0.5 / (1 - (12 - 0.3) / 24))
+    grid, pdfs = stateye.jitter_pdfs(0.0, [np.full(10, offset)])
+    moved = stateye.with_jitters(rates, grid, pdfs)[:, 0]
+    assert stateye.centred_margin(phases, moved, 0.0) == pytest.approx(0.5 - 2 * abs(offset), abs=2 * STEP)
+    assert stateye.centred_margin(phases, rates, 0.3) < 0
+
+
+def test_voltage_edges_of_rows_match_the_single_margin():
+    print("100 mV cursor at phase 0 in 1 mV rms noise, rows of timing spread")
+    phases = np.arange(-0.2, 0.2 + 1e-9, stateye.PHASE_STEP_UI)
+    eye = StatEye(phases, 100e-3 * (1 - 2 * np.abs(phases)), np.zeros((phases.size, 1)), 1e-3)
+    grid, pdfs = stateye.jitter_pdfs(0.0, [np.zeros(4), np.full(4, 0.1), np.full(4, -0.1)])
+    edges = stateye.voltage_edges(eye, 0.0, grid, pdfs)
+    assert edges == pytest.approx([93e-3, 73e-3, 73e-3], abs=0.2e-3)
+    assert stateye.voltage_margin(eye, 0.0, [0.0], (grid, pdfs[1]))[1] == pytest.approx(edges[1])
+    with pytest.raises(EyeError):
+        stateye.voltage_edges(eye, 0.0, *stateye.jitter_pdfs(0.0, [np.full(4, 0.3)]))

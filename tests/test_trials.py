@@ -100,15 +100,17 @@ def test_offsets_are_taken_about_the_eye_centre_with_their_sign():
     wave = 0.02 * np.sin(2 * np.pi * 5 * steps / 200)
     phases = np.vstack([7.35 + wave, 0.2 + wave])
     offsets = trials.offsets_from_centre(phases, 0.3)
-    assert offsets[:200].mean() == pytest.approx(0.05, abs=1e-3)
-    assert offsets[200:].mean() == pytest.approx(-0.1, abs=1e-3)
+    assert offsets.shape == phases.shape
+    assert offsets[0].mean() == pytest.approx(0.05, abs=1e-3)
+    assert offsets[1].mean() == pytest.approx(-0.1, abs=1e-3)
     assert offsets.max() == pytest.approx(0.07, abs=1e-3)
     assert offsets.min() == pytest.approx(-0.12, abs=1e-3)
     wrapped = trials.offsets_from_centre(np.array([0.98, 1.02]), 0.0)
     assert wrapped == pytest.approx([-0.02, 0.02])
 
 
-@pytest.mark.parametrize("phases, centre", [(np.full((2, 3), np.nan), 0.3), (np.zeros((2, 3)), float("nan"))])
+@pytest.mark.parametrize("phases, centre", [(np.full((2, 3), np.nan), 0.3), (np.array([[0.1, np.nan]]), 0.3),
+                                            (np.zeros((2, 0)), 0.3), (np.zeros((2, 3)), float("nan"))])
 def test_offsets_fail_on_no_words_or_no_centre(phases, centre):
     with pytest.raises(ValueError):
         trials.offsets_from_centre(phases, centre)
