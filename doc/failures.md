@@ -122,6 +122,22 @@ A loop that settles within one or two cycles, or a mixer whose falling edges int
 
 **The loop update did not fit half a word.** With the vote and the phase update on the rising edge of clk_word after the word's newer half arrived on the falling edge, the path from the 1:2 stage through the vote, the integral and the clamp needed about 2 ns at the slow corner against the 0.99 ns half cycle (OpenSTA on the mapped netlist, ideal clocks, no wires). Edges 0 to 7 are now summed and registered on the rising edge, edges 8 to 15 are summed after it, and the vote picks one of three loop outcomes (vote -1, 0 and +1) computed a word earlier. The phase, the integral, pid and pie all update on the falling edge, with the same latency as before.
 
+**The RTL harness gave the lane a new code half a word early.** The harness read pid and pie at each of a word's two lane calls, so the second call already ran at the code that the falling edge of clk_word had just set, and a code reached the lane 2.5 words after the oldest decision of its word, while the model's loop took 3. The lane's code register takes pid and pie on the rising edge of clk_word, and the harness now does the same, so both calls of a word run at one code, 3 words after the oldest decision. The logic bench's model-against-RTL case now also compares the code of every lane call with the model's loop. With the old harness it found 912 of 2,000 words run at another code.
+
 ## Model
 
 **Pulse-response tails wrapped in the FFT.** The first-cut model filtered the whole bit sequence by FFT, which wrapped the channel's microsecond tail onto the start of the record by up to 8.6 mV after 5 ns. The model now sums each bit's pulse response with its whole tail.
+
+**The model's margins took the data pair as centred.** The timing margin took the whole clkb skew off the opening as if d0 and d1 sat half of it either side of the eye centre, the error rate and the voltage margin looked at d0 alone at the circular mean of all trials, and the lane's sampling-offset row read d0 alone. The lock trials now record the d0 and d1 instants of every tracking word, the dither is taken about the centre of the statistical eye's 1e-12 opening rather than each trial's own mean, and each slicer's timing margin (twice its distance to the nearer edge of its opening), voltage margin and error rate are taken trial by trial. The rows give the worst trial of the worse slicer. The lane prints each slicer's signed offset, and model_sampling_offset is the worse of d0 and d1. The model still takes the median clkb skew of each PI table, while the new rows pi_data_pair_spacing and pi_edge_pair_spacing read the worst of the 64 codes.
+
+The pair spacing moves the rows below. The old model rows come from the model of commit eab0e81 run on the parameters of the same block runs, and the old sampling offsets from the baseline of the studies run of commit bf87f3d. The new figures come from the blocks benches through `signoff sim` with the code of commit dff472c, and from the lane benches with the code of commits 0a0e341 (ss) and dff472c (tt and ff).
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Model sampling offset, worse data slicer (model and schematic, UI) | 0.028 (d0) | 0.0335 (d1) | 0.0207 (d0) | 0.1822 (d1) | 0.0112 (d0) | 0.0376 (d0) |
+| Timing margin (model, UI) | 0.5721 | 0.5517 | 0.3387 | 0.3196 | 0.6039 | 0.5872 |
+| Voltage margin (model, mV) | 112.83 | 112.82 | 104.07 | 99.93 | 94.63 | 94.58 |
+| Data instants about the eye centre, one side (model, UI) | 0.1238 | 0.1445 | 0.147 | 0.25 | 0.1268 | 0.1329 |
+
+The jitter tolerance (0.55, 0.35 and 0.6 UIpp) does not move, because the jitter trials already decided d1 at its own instant through the checker, and the error rate estimate stays below its floor of 1e-30. At ss the model's trials at ±100 ppm leave d0 0.101 UI early and d1 0.097 UI late of the eye centre on average, and the worst trial holds d1 0.124 UI late, so the timing margin stays above the specification's 0.2. The lane's RTL at 0 ppm left d0 0.021 UI early and d1 0.182 UI late of the transistor eye centre, so model_sampling_offset misses at ss, and it waits on the pair spacing under the clock buffer's duty target. With the codes through the code register the RTL rests at data code 57 at ff, where it rested at 58, so the row moves from 0.011 to 0.038 UI, with d0 early of the transistor eye centre. At ss with doubled wire loads it rests at code 4 instead of 6, and the row reads 0.2265 UI (d0 early) against 0.1475 before, where clk_db rises 31.6 ps late (lane bench through `signoff sim --at wscale=2` with the code of commit dff472c). Across the 64 codes clk_db rises −2.60 to +7.61, +17.24 to +28.65 and −4.45 to +3.16 ps from half a period at tt, ss and ff (blocks bench, schematic, mismatch on).
+
