@@ -13,7 +13,7 @@ import numpy as np
 
 from rowlock import measure, model, pi, spice, tx
 
-LEAF_CELLS = ["rx_term", "bias", "ctle", "slicer", "pi", "clkbuf", "clkdiv", "demux"]
+LEAF_CELLS = ["rx_term", "bias", "ctle", "slicer", "pi", "clkbuf", "clkdiv", "coderegister", "demux"]
 TOP = spice.ROOT / "circuits" / "top" / "rowlock_lane.spice"
 LADDER = spice.ROOT / "channel" / "stripline_ladder.spice"
 LOAD_PINS = spice.ROOT / "benches" / "flop_pins.sp"
@@ -49,6 +49,9 @@ OFFSET_HOLD = 312.5e-12
 TRIM_SETTLE = 50e-12
 PRBS_BITS = 168
 PRBS_SKIP = 3e-9
+# The code register takes pid and pie on the first clk_word rising edge, and the PIs move onto
+# them within two clk_d periods, so the clocks are timed only from then on
+CODE_SETTLE = 4 * UI
 PI_TABLE_CODES = list(range(0, 64, 4))
 WORD_SAMPLE_DELAY = 500e-12
 
@@ -311,7 +314,7 @@ def offset_run(context, netlist_text, nbias):
     trims = {slicer: (TRIM_CODES[0], schedule) for slicer in SLICERS}
     stop = OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD
     probes = ["v(xlane.clk_d)", "v(xlane.clk_db)", "v(xlane.clk_e)", "v(xlane.clk_eb)",
-              "v(xlane.d0p)", "v(xlane.d1p)", "v(xlane.e0p)", "v(xlane.e1p)", "v(ck0)"]
+              "v(xlane.d0p)", "v(xlane.d1p)", "v(xlane.e0p)", "v(xlane.e1p)", "v(ck0)", "v(clk_word)"]
     body = deck(netlist_text, tx.quiet(), "{vdd}", trims, OFFSET_CODES["data"], OFFSET_CODES["edge"], stop, probes,
                 "offset.dat", nbias)
     log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns")
@@ -324,18 +327,33 @@ def offset_run(context, netlist_text, nbias):
         edges, ones = sample_decisions(time_axis, waves[clocks[slicer]], waves[f"v(xlane.{slicer}p)"], context.vdd)
         found[slicer] = crossing_code(edges, ones)
 
-    # time both slicer clocks from the ck0 pin under the lane's own loads and mismatch
+    # time both slicer clocks from the ck0 pin under the lane's own loads and mismatch, once the codes are in
+    settled = codes_settled(time_axis, waves["v(clk_word)"], context.vdd)
+    timing_start = max(OFFSET_SETTLE, settled)
+    if timing_start > stop - 2 * OFFSET_HOLD:
+        raise LaneError(f"the codes settle at {settled * 1e9:.2f} ns, too late in the {stop * 1e9:.2f} ns offset run")
+    log(f"offset run: codes loaded and settled at {settled * 1e9:.2f} ns, clocks timed from "
+        f"{timing_start * 1e9:.2f} ns")
     clock_timing = {"ck0_s": float(measure.crossings(time_axis, waves["v(ck0)"], context.vdd / 2, "rise")[0])}
     for which, clock in (("data", "v(xlane.clk_d)"), ("edge", "v(xlane.clk_e)")):
         clock_timing[which] = measure.edge_lag(time_axis, waves["v(ck0)"], waves[clock], context.vdd / 2,
-                                               2 * UI, OFFSET_SETTLE)
+                                               2 * UI, timing_start)
 
     # skew of each clkb from half a period after its clk
     clock_timing["pair_skew"] = {
-        which: pi.pair_skew(time_axis, waves[clock], waves[complement], context.vdd / 2, OFFSET_SETTLE)
+        which: pi.pair_skew(time_axis, waves[clock], waves[complement], context.vdd / 2, timing_start)
         for which, clock, complement in (("data", "v(xlane.clk_d)", "v(xlane.clk_db)"),
                                          ("edge", "v(xlane.clk_e)", "v(xlane.clk_eb)"))}
     return found, draws, clock_timing
+
+
+def codes_settled(time_axis, clk_word, vdd):
+    """Instant by which the PIs run on the codes that the register took at the first clk_word rising edge"""
+    edges = measure.crossings(time_axis, clk_word, vdd / 2, "rise")
+    edges = edges[edges > SUPPLY_RAMP]
+    if edges.size == 0:
+        raise LaneError("clk_word never rises, so the code register never takes the codes")
+    return float(edges[0]) + CODE_SETTLE
 
 
 def crossing_code(edge_times, ones):
@@ -404,13 +422,19 @@ def prbs_run(context, netlist_text, trims, pid, pie, bits, nbias):
     dword = [f"v(dword{bit})" for bit in range(8)]
     eword = [f"v(eword{bit})" for bit in range(8)]
     clocks = [f"v({node}_src)" for node in CLOCK_NODES] + [f"i(v{node})" for node in CLOCK_NODES]
-    probes = ["v(xlane.ctp)", "v(xlane.ctn)", "v(xlane.clk_d)", "v(clk_1g)", "i(vdd)"] + clocks + dword + eword
+    probes = ["v(xlane.ctp)", "v(xlane.ctn)", "v(xlane.clk_d)", "v(clk_1g)", "v(clk_word)", "i(vdd)"]
+    probes += clocks + dword + eword
     body = deck(netlist_text, tx.transmitter(bits, t0=TX_START), 0, trims, pid, pie, stop, probes, "prbs.dat",
                 nbias)
     log(f"PRBS run: {len(bits)} bits, pid {pid}, pie {pie}, {stop * 1e9:.1f} ns")
     values, folder = run_deck(context, "lane_prbs", body, stop)
     draws = read_mismatch(run_log(folder).read_text())
     time_axis, waves = spice.read_wrdata(folder / "prbs.dat", probes)
+    settled = codes_settled(time_axis, waves["v(clk_word)"], context.vdd)
+    if settled > PRBS_SKIP:
+        raise LaneError(f"the codes settle at {settled * 1e9:.2f} ns, after the {PRBS_SKIP * 1e9:.1f} ns "
+                        f"at which the words are compared")
+    log(f"PRBS run: codes loaded and settled at {settled * 1e9:.2f} ns, words compared from {PRBS_SKIP * 1e9:.1f} ns")
     return time_axis, waves, draws, folder
 
 

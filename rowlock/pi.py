@@ -25,17 +25,13 @@ HOLD_CYCLES = 2
 SPACING_HOLD_CYCLES = 8
 SPACING_SETTLE_CYCLES = 5
 MEASURED_CYCLES = 1
-SETTLE_CYCLES = 2
-MOVE_CYCLES = 6
 LEAD_CYCLES = 2
 # Table codes arrive about half a period after the clk edge, as they do from the logic,
 # for code-0 delays from 80 to 170 ps. On a fixed ck0 grid the arrival swept the whole
 # cycle over the table, and at one code the PI's flops took a count half old and half new.
 TABLE_ARRIVAL = 230e-12
-BOUNDARIES = (16, 32, 48, 0)
-SKEWS = (0.0, 10e-12, 20e-12, 30e-12)
-INSTANTS = (0.0, 62.5e-12, 125e-12, 187.5e-12)
 PI_CELLS = ("pi", "clkbuf")
+GLITCH_CELLS = ("pi", "clkbuf", "clkdiv", "coderegister")
 
 
 class PiError(RuntimeError):
@@ -416,104 +412,6 @@ def inside_edges(axis, signal, vdd, rising, windows):
     return durations[keep]
 
 
-# Code steps across quadrant boundaries
-
-def glitch_steps(boundaries=BOUNDARIES, sizes=(1, 2)):
-    """Code pairs that cross each quadrant boundary, by one and by two codes"""
-    pairs = []
-    for boundary in boundaries:
-        for size in sizes:
-            low = (boundary - 1) % CODES
-            pairs.append((low, (low + size) % CODES))
-    return pairs
-
-
-def skew_pattern(skew, order):
-    """Delay of each code bit, spread evenly over the skew in the given bit order"""
-    delays = [0.0] * 6
-    for rank, bit in enumerate(order):
-        delays[bit] = skew * rank / 5
-    return delays
-
-
-def glitch_schedule(pairs, skews=SKEWS, instants=INSTANTS, settle=SETTLE_CYCLES, move=MOVE_CYCLES):
-    """Code changes there and back for every pair and skew, rotating the instant
-
-    Returns the schedule, the bit delays of every change, the windows to leave
-    out of the period check and the stop time. A move from one pair to the
-    next is not a step under test, so its settling time is left out.
-    """
-    current = pairs[0][0]
-    schedule, delays, excluded = [(0.0, current)], [None], []
-    cycle = 0
-    count = 0
-    for low, high in pairs:
-        if low != current:
-            start = START + cycle * PERIOD
-            schedule.append((start, low))
-            delays.append([0.0] * 6)
-            cycle += move
-            excluded.append((start, START + cycle * PERIOD))
-            current = low
-        for skew in skews:
-            for target in (high, low):
-                instant = instants[count % len(instants)]
-                order = list(range(6)) if count % 2 == 0 else list(range(5, -1, -1))
-                schedule.append((START + cycle * PERIOD + instant, target))
-                delays.append(skew_pattern(skew, order))
-                current = target
-                cycle += settle
-                count += 1
-    return schedule, delays, excluded, START + (cycle + settle) * PERIOD
-
-
-def periods_outside(edges, excluded):
-    """Periods between consecutive edges, without those that end inside an excluded window"""
-    times = _series("edges", edges, 2)
-    keep = np.ones(times.size - 1, dtype=bool)
-    for start, stop in excluded:
-        keep &= ~((times[1:] >= start) & (times[1:] < stop))
-    return np.diff(times)[keep]
-
-
-def skewed_sources(prefix, schedule, delays):
-    """Code sources where every change carries its own bit delays"""
-    lines = []
-    for bit in range(6):
-        value = (schedule[0][1] >> bit) & 1
-        points = [(0.0, value)]
-        for (when, code), delay in zip(schedule[1:], delays[1:]):
-            new = (code >> bit) & 1
-            if new != value:
-                start = when + delay[bit]
-                points += [(start, value), (start + CODE_EDGE, new)]
-                value = new
-        text = " ".join(f"{when:.6g} {{{level}*vdd}}" for when, level in points)
-        lines.append(f"V{prefix}code{bit} {prefix}code{bit}_drive 0 pwl({text})")
-        lines.append(f"R{prefix}code{bit} {prefix}code{bit}_drive {prefix}code{bit} {CODE_SOURCE}")
-    return lines
-
-
-def glitch(context, mismatch=1, pairs=None, step=TIME_STEP, name="pi_glitch"):
-    """Largest clk and clkb period error while the code steps across the boundaries"""
-    pairs = glitch_steps() if pairs is None else pairs
-    schedule, delays, excluded, stop = glitch_schedule(pairs)
-    lines = skewed_sources("", schedule, delays) + pi_lane("", "data")
-    data_name = "glitch.dat"
-    folder = run_deck(context, name, deck(lines, stop, ["v(clk)", "v(clkb)"], data_name, mismatch, step))
-    axis, wave = waves(folder, data_name, ["clk", "clkb"])
-    settle = START + PERIOD
-    errors = {}
-    for signal in ("clk", "clkb"):
-        edges = rising_crossings(axis, wave[signal], context.vdd / 2)
-        periods = periods_outside(edges[edges > settle], excluded)
-        errors[signal] = worst_signed(periods - PERIOD)
-    worst = max(errors.values(), key=abs)
-    return {"pi_step_period_error_ps": abs(worst) * 1e12, "changes": len(schedule) - 1 - len(excluded),
-            "clk_period_error_ps": errors["clk"] * 1e12, "clkb_period_error_ps": errors["clkb"] * 1e12,
-            "folder": folder}
-
-
 # Command line
 
 def write_table(path, codes, delays):
@@ -558,19 +456,18 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--which", default="data", choices=("data", "edge"))
     parser.add_argument("--mismatch", type=int, default=1, choices=(0, 1))
-    parser.add_argument("--step", default=TIME_STEP, help="transient time step")
-    parser.add_argument("--boundaries", default=",".join(str(value) for value in BOUNDARIES),
-                        help="quadrant boundaries for the glitch bench")
+    parser.add_argument("--step", help=f"transient time step, {TIME_STEP} unless named (the glitch bench 2p)")
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed written into the header")
     parser.add_argument("--wscale", type=float, help="wire-load scale written into the header")
     parser.add_argument("--workdir")
     args = parser.parse_args(argv)
     workdir = args.workdir or spice.ROOT / "build" / "pi" / args.corner
-    context = spice.Context(corner=args.corner, workdir=workdir, cells=list(PI_CELLS))
+    cells = GLITCH_CELLS if args.bench == "glitch" else PI_CELLS
+    context = spice.Context(corner=args.corner, workdir=workdir, cells=list(cells))
     if args.seed != 1 or args.wscale is not None:
         context = header_copy(context, args.seed, args.wscale)
     if args.bench == "table":
-        result = delay_table(context, args.which, args.mismatch, step=args.step)
+        result = delay_table(context, args.which, args.mismatch, step=args.step or TIME_STEP)
         path = Path(context.workdir) / f"pi_table_{args.which}.csv"
         write_table(path, result["codes"], result["delay_ps"])
         for code, delay in zip(result["codes"], result["delay_ps"]):
@@ -580,10 +477,10 @@ def main(argv=None):
         print_figures({f"pi_{args.which}_{key}": value for key, value in result.items()
                        if key not in ("codes", "delay_ps", "folder")})
     elif args.bench == "spacing":
-        print_figures(spacing(context, args.mismatch, step=args.step))
+        print_figures(spacing(context, args.mismatch, step=args.step or TIME_STEP))
     else:
-        boundaries = [int(value) for value in args.boundaries.split(",")]
-        print_figures(glitch(context, args.mismatch, glitch_steps(boundaries), step=args.step))
+        from rowlock import glitch
+        glitch.print_figures(glitch.run(context, args.mismatch, step=args.step or glitch.TIME_STEP))
 
 
 if __name__ == "__main__":

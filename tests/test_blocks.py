@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rowlock import blocks, ctle, pi, slicer
+from rowlock import blocks, ctle, glitch, pi, slicer
 
 LOCKED_FIGURES = [
     "slicer_residual_mv", "slicer_samples", "slicer_resolve_ps",
@@ -233,8 +233,10 @@ class Stand:
     def glitch(self, context, mismatch):
         if self.glitch_error:
             raise self.glitch_error
-        return {"pi_step_period_error_ps": 248.6, "changes": 64, "clk_period_error_ps": 248.6,
-                "clkb_period_error_ps": -71.9}
+        result = {name: 1.5 for name in blocks.GLITCH_FIGURES}
+        result.update({"pi_step_period_error_ps": 248.6, "pi_step_changes": 16, "pi_clk_d_period_error_ps": 248.6,
+                       "pi_clk_e_period_error_ps": -71.9, "pi_step_worst_clock": "clk_d"})
+        return result
 
     def model_rows(self, parameters, seed=1, log=print):
         self.calls.append(("model", parameters))
@@ -262,7 +264,7 @@ def stand(monkeypatch, tmp_path):
                                                                    "aperture_ps": 13.0})
     monkeypatch.setattr(slicer, "noise", lambda context: {"slicer_noise_mv": stand.noise_mv})
     monkeypatch.setattr(pi, "delay_table", stand.delay_table)
-    monkeypatch.setattr(pi, "glitch", stand.glitch)
+    monkeypatch.setattr(glitch, "run", stand.glitch)
     monkeypatch.setattr(model, "model_rows", stand.model_rows, raising=False)
     monkeypatch.setattr(model, "write_plots", stand.write_plots, raising=False)
     header = tmp_path / "header.spice"

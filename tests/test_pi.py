@@ -132,38 +132,12 @@ def test_period_error_picks_the_largest_departure_with_its_sign(early, late):
     assert pi.period_error(edges) == pytest.approx(-6e-12, abs=1e-16)
 
 
-def test_excluded_window_drops_its_periods():
-    periods = np.full(10, PERIOD)
-    periods[4] = PERIOD + 60e-12
-    edges = np.concatenate([[0.0], np.cumsum(periods)])
-    kept = pi.periods_outside(edges, [(edges[5] - 1e-12, edges[5] + 1e-12)])
-    assert kept.size == 9
-    assert np.max(np.abs(kept - PERIOD)) < 1e-16
-
-
 def test_period_error_rejects_unordered_edges():
     with pytest.raises(pi.PiError):
         pi.period_error([0.0, 2e-10, 1e-10])
 
 
 # Code schedules
-
-def test_glitch_pairs_cross_every_boundary():
-    pairs = pi.glitch_steps()
-    assert (15, 16) in pairs and (15, 17) in pairs and (63, 0) in pairs and (63, 1) in pairs
-    for low, high in pairs:
-        assert low % 16 == 15
-
-
-def test_glitch_schedule_steps_both_ways():
-    schedule, delays, excluded, stop = pi.glitch_schedule([(15, 16), (31, 33)])
-    codes = [code for _, code in schedule]
-    assert codes[:3] == [15, 16, 15]
-    assert 31 in codes and 33 in codes
-    assert len(excluded) == 1
-    assert max(max(delay) for delay in delays[1:]) == pytest.approx(30e-12)
-    assert stop > schedule[-1][0]
-
 
 def test_code_pwl_follows_the_code():
     points = pi.code_pwl([(0.0, 15), (1e-9, 16)], bit=4)
@@ -235,17 +209,6 @@ def test_tracked_windows_see_each_code(capture_phase):
 def test_table_needs_two_cycles_of_hold():
     with pytest.raises(pi.PiError):
         pi.delay_table(None, "data", 0, hold=1, codes=[0, 1])
-
-
-# Glitch schedule lengths
-
-def test_glitch_schedule_spaces_steps_by_the_settle_and_moves_by_the_move():
-    schedule, delays, excluded, stop = pi.glitch_schedule([(15, 16), (31, 32)], settle=2, move=6)
-    changes = [when for when, _ in schedule[1:]]
-    assert changes[1] - changes[0] == pytest.approx(2 * PERIOD + pi.INSTANTS[1] - pi.INSTANTS[0])
-    start, end = excluded[0]
-    assert end - start == pytest.approx(6 * PERIOD)
-    assert stop == pytest.approx(pi.START + (8 * 2 + 6 + 8 * 2 + 2) * PERIOD)
 
 
 # Header copies

@@ -15,10 +15,14 @@ Xsd1 ctp ctn clk_db d1p d1n trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 cal vdd vss 
 Xse0 ctp ctn clk_e e0p e0n trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 cal vdd vss slicer
 Xse1 ctp ctn clk_eb e1p e1n trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 cal vdd vss slicer
 
+* codes from the logic, taken on the rising edge of clk_word
+Xcodes clk_word pid5 pid4 pid3 pid2 pid1 pid0 pie5 pie4 pie3 pie2 pie1 pie0
++ cd5 cd4 cd3 cd2 cd1 cd0 ce5 ce4 ce3 ce2 ce1 ce0 vdd vss coderegister
+
 * clock path
-Xpid ck0 ck90 ck180 ck270 pid5 pid4 pid3 pid2 pid1 pid0 pdo pdob vdd vss pi
+Xpid ck0 ck90 ck180 ck270 cd5 cd4 cd3 cd2 cd1 cd0 pdo pdob vdd vss pi
 Xbufd pdo pdob clk_d clk_db vdd vss clkbuf
-Xpie ck0 ck90 ck180 ck270 pie5 pie4 pie3 pie2 pie1 pie0 peo peob vdd vss pi
+Xpie ck0 ck90 ck180 ck270 ce5 ce4 ce3 ce2 ce1 ce0 peo peob vdd vss pi
 Xbufe peo peob clk_e clk_eb vdd vss clkbuf
 Xdiv clk_d clk_db clk_2g clk_1g clk_word vdd vss clkdiv
 
@@ -47,4 +51,17 @@ Cw_e0n e0n vss {0.15f*cscale*wscale}
 Cw_e1p e1p vss {0.15f*cscale*wscale}
 Cw_e1n e1n vss {0.15f*cscale*wscale}
 Cw_clk_2g clk_2g vss {0.15f*cscale*wscale}
+Cw_clk_word clk_word vss {0.15f*cscale*wscale}
+Cw_cd5 cd5 vss {0.15f*cscale*wscale}
+Cw_cd4 cd4 vss {0.15f*cscale*wscale}
+Cw_cd3 cd3 vss {0.15f*cscale*wscale}
+Cw_cd2 cd2 vss {0.15f*cscale*wscale}
+Cw_cd1 cd1 vss {0.15f*cscale*wscale}
+Cw_cd0 cd0 vss {0.15f*cscale*wscale}
+Cw_ce5 ce5 vss {0.15f*cscale*wscale}
+Cw_ce4 ce4 vss {0.15f*cscale*wscale}
+Cw_ce3 ce3 vss {0.15f*cscale*wscale}
+Cw_ce2 ce2 vss {0.15f*cscale*wscale}
+Cw_ce1 ce1 vss {0.15f*cscale*wscale}
+Cw_ce0 ce0 vss {0.15f*cscale*wscale}
 .ends rowlock_lane

@@ -1,0 +1,196 @@
+"""Glitch run through the code register"""
+
+import numpy as np
+import pytest
+
+from rowlock import glitch, pi
+
+PERIOD = pi.PERIOD
+
+
+# Schedule
+
+def test_schedule_crosses_every_boundary_both_ways_by_one_and_two():
+    print("schedule: boundaries 16, 32, 48 and the wrap, steps of +-1 and +-2")
+    words = glitch.step_schedule()
+    crossed = glitch.crossed_boundaries(words)
+    for boundary in (16, 32, 48, 0):
+        for step in (1, -1, 2, -2):
+            assert (boundary, step) in crossed, (boundary, step)
+
+
+def test_schedule_steps_by_at_most_two_outside_the_jumps():
+    print("schedule: every step word moves by 1 or 2, every jump upward by 16")
+    words = glitch.step_schedule()
+    for before, after in zip(words, words[1:]):
+        change = (after["code"] - before["code"] + 32) % 64 - 32
+        if after["kind"] == "step":
+            assert abs(change) in (1, 2) and change == after["step"]
+        elif after["kind"] == "jump":
+            assert after["step"] == 16 and (before["code"] + 16) % 64 == after["code"]
+        else:
+            assert change == 0
+    assert sum(1 for word in words if word["kind"] == "step") == 16
+    assert [word["kind"] for word in words[:glitch.LEAD_WORDS]] == ["lead"] * glitch.LEAD_WORDS
+
+
+def test_schedule_without_boundaries_fails():
+    with pytest.raises(glitch.GlitchError):
+        glitch.step_schedule(())
+
+
+def test_predicted_edges_follow_the_code_slope():
+    print("predicted clk_word edges: one word apart, moved by the code change before")
+    words = glitch.step_schedule((16,), lead=2)
+    edges = glitch.predicted_edges(words, 2e-9)
+    assert edges[0] == pytest.approx(2e-9)
+    assert edges[2] - edges[1] == pytest.approx(glitch.WORD)
+    # word 2 loads code 16, so word 3 loads one code step later
+    assert edges[3] - edges[2] == pytest.approx(glitch.WORD + pi.CODE_STEP)
+    assert edges[4] - edges[3] == pytest.approx(glitch.WORD - pi.CODE_STEP)
+
+
+def test_launch_sources_carry_the_inverse_bit_and_move_a_word_ahead():
+    print("launch sources: QN flops, so D carries the inverse; edge code is data + 16")
+    words = glitch.step_schedule((16,), lead=2)
+    lines, changes = glitch.launch_sources(words, 2e-9)
+    source = [line for line in lines if line.startswith("Vpid_d4 ")][0]
+    # code 15 to 16 at word 2, so bit 4 rises and its D falls a quarter word after the edge of word 1
+    assert "0 {1*vdd}" in source
+    when = 2e-9 + glitch.WORD + glitch.D_DELAY
+    assert f"{when:.6g} {{1*vdd}} {when + pi.CODE_EDGE:.6g} {{0*vdd}}" in source
+    edge = [line for line in lines if line.startswith("Vpie_d5 ")][0]
+    # edge code 31 to 32 sets bit 5
+    assert f"{when + pi.CODE_EDGE:.6g} {{0*vdd}}" in edge
+    assert min(changes) == pytest.approx(when)
+
+
+# Divider slip
+
+def edge_train(words=6, cycles=8, start=1e-9):
+    clocks = start + np.arange(words * cycles + 1) * PERIOD + 20e-12
+    word = start + np.arange(words + 1) * cycles * PERIOD + 130e-12
+    return word, clocks
+
+
+def test_clean_divider_passes():
+    print("slip: eight clk_d edges in every clk_word period")
+    word, clocks = edge_train()
+    assert glitch.check_divider(word, clocks) == 6
+
+
+@pytest.mark.parametrize("change", ["missing", "extra"])
+def test_missing_or_extra_clock_edge_is_a_slip(change):
+    print(f"slip: one {change} clk_d edge in the third word")
+    word, clocks = edge_train()
+    if change == "missing":
+        clocks = np.delete(clocks, 19)
+    else:
+        clocks = np.sort(np.append(clocks, clocks[19] + 100e-12))
+    with pytest.raises(glitch.GlitchError, match="slipped"):
+        glitch.check_divider(word, clocks)
+
+
+def test_slip_check_refuses_garbled_edges():
+    word, clocks = edge_train()
+    with pytest.raises(pi.PiError):
+        glitch.check_divider(word[:1], clocks)
+    with pytest.raises(pi.PiError):
+        glitch.check_divider(word[::-1], clocks)
+    with pytest.raises(pi.PiError):
+        glitch.check_divider(word, np.append(clocks, np.nan))
+
+
+# Period error
+
+@pytest.mark.parametrize("data, edge, name, value", [
+    (3e-12, -7e-12, "clk_e", -7e-12),
+    (-7e-12, 3e-12, "clk_d", -7e-12),
+    (6e-12, -2e-12, "clk_d", 6e-12),
+    (-2e-12, 6e-12, "clk_e", 6e-12),
+])
+def test_worst_period_error_picks_the_larger_and_keeps_its_sign(data, edge, name, value):
+    print(f"worst period error: clk_d {data * 1e12:+.0f} ps, clk_e {edge * 1e12:+.0f} ps")
+    assert glitch.worst_period_error({"clk_d": data, "clk_e": edge}) == (name, pytest.approx(value, abs=1e-18))
+
+
+@pytest.mark.parametrize("errors", [{}, {"clk_d": float("nan"), "clk_e": 1e-12}, {"clk_d": None}])
+def test_worst_period_error_refuses_missing_values(errors):
+    with pytest.raises(glitch.GlitchError):
+        glitch.worst_period_error(errors)
+
+
+def test_excluded_window_drops_its_periods():
+    print("periods: a jump window drops the long period that ends in it")
+    periods = np.full(10, PERIOD)
+    periods[4] = PERIOD + 60e-12
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    kept = glitch.periods_outside(edges, [(edges[5] - 1e-12, edges[5] + 1e-12)])
+    assert kept.size == 9
+    assert np.max(np.abs(kept - PERIOD)) < 1e-16
+    with pytest.raises(pi.PiError):
+        glitch.periods_outside(edges[::-1], [])
+
+
+# Margins
+
+def test_margins_of_known_transitions():
+    print("margins: clock edges at 0, 2 and 4 ns, transitions at 1.15 and 2.97 ns")
+    edges = np.array([0.0, 2e-9, 4e-9])
+    setup, hold = glitch.transition_margins([1.15e-9, 2.97e-9], edges)
+    # 2 - 1.15 = 0.85 ns and 4 - 2.97 = 1.03 ns before the next edge
+    assert setup == pytest.approx(0.85e-9, abs=1e-15)
+    # 1.15 - 0 = 1.15 ns and 2.97 - 2 = 0.97 ns after the edge before
+    assert hold == pytest.approx(0.97e-9, abs=1e-15)
+
+
+def test_margins_swap_when_the_transition_moves_past_the_middle():
+    edges = np.array([0.0, 250e-12, 500e-12])
+    setup, hold = glitch.transition_margins([40e-12, 460e-12], edges)
+    assert setup == pytest.approx(40e-12, abs=1e-18)
+    assert hold == pytest.approx(40e-12, abs=1e-18)
+    setup, hold = glitch.transition_margins([200e-12], edges)
+    assert (setup, hold) == (pytest.approx(50e-12, abs=1e-18), pytest.approx(200e-12, abs=1e-18))
+
+
+@pytest.mark.parametrize("transitions, edges", [
+    ([], [0.0, 1e-9]),
+    ([0.5e-9], [0.0]),
+    ([2e-9], [0.0, 1e-9]),
+    ([0.5e-9], [1e-9, 0.0]),
+    (["x"], [0.0, 1e-9]),
+    ([np.nan], [0.0, 1e-9]),
+])
+def test_margins_refuse_missing_or_garbled_input(transitions, edges):
+    with pytest.raises(pi.PiError):
+        glitch.transition_margins(transitions, edges)
+
+
+def test_events_after_reference_edges():
+    print("arrival: events measured from the last clk_d edge before them")
+    reference = np.array([0.0, 250e-12, 500e-12])
+    assert glitch.after_reference([130e-12, 380e-12, 250e-12], reference) == pytest.approx(
+        [130e-12, 130e-12, 0.0], abs=1e-18)
+    with pytest.raises(glitch.GlitchError):
+        glitch.after_reference([-1e-12], reference)
+
+
+# Register contents
+
+def test_loaded_codes_must_match_the_schedule():
+    print("register: held codes checked just before each clk_word edge")
+    words = glitch.step_schedule((16,), lead=2)
+    edges = 1e-9 + np.arange(len(words)) * glitch.WORD
+    time = np.linspace(0, edges[-1] + glitch.WORD, 20001)
+    waves = {}
+    for prefix, offset in (("d", 0), ("e", 16)):
+        for bit in range(6):
+            wave = np.zeros_like(time)
+            for index, word in enumerate(words):
+                code = (word["code"] + offset) % 64
+                wave[time >= edges[index] + 100e-12] = 0.7 * ((code >> bit) & 1)
+            waves[f"{prefix}code{bit}"] = wave
+    glitch.check_loaded_codes(time, waves, words, edges, 0.35)
+    waves["ecode0"] = 0.7 - waves["ecode0"]
+    with pytest.raises(glitch.GlitchError, match="e code"):
+        glitch.check_loaded_codes(time, waves, words, edges, 0.35)
