@@ -1,5 +1,9 @@
 """PI code steps through the code register"""
 
+import argparse
+import copy
+from pathlib import Path
+
 import numpy as np
 
 from rowlock import pi, spice
@@ -477,3 +481,54 @@ def print_figures(result):
         if isinstance(value, (int, float)):
             print(f"{key} = {value:.6g}", flush=True)
     print(f"worst period error on {result['pi_step_worst_clock']}", flush=True)
+
+
+# Command line
+
+def crossed_context(context, settings):
+    """Copy of a context whose header moves vdd, temp or a parameter, as signoff sim --at does"""
+    text = Path(context.header).read_text()
+    copied = copy.copy(context)
+    copied.params = dict(context.params)
+    for setting in settings:
+        key, _, value = setting.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            raise GlitchError(f"--at {setting} is not KEY=NUMBER") from None
+        if key == "temp":
+            text = pi.replace_line(text, r"^\s*\.temp\s+.*$", f".temp {number:g}")
+            copied.temp = number
+        elif key == "vdd" or key in context.params:
+            text = pi.replace_line(text, rf"^\s*\.param\s+{key}\s*=.*$", f".param {key}={number:g}")
+            if key == "vdd":
+                copied.vdd = number
+            else:
+                copied.params[key] = number
+        else:
+            raise GlitchError(f"--at {setting}: no such corner value")
+    header = Path(context.workdir) / "header_crossed.spice"
+    header.write_text(text)
+    copied.header = header
+    return copied
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="PI glitch run through the divider and the code register")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    parser.add_argument("--at", action="append", default=[], help="KEY=VALUE moved from the corner (vdd, temp, "
+                                                                     "rscale, cscale, wscale)")
+    parser.add_argument("--mismatch", type=int, default=1, choices=(0, 1))
+    parser.add_argument("--step", default=TIME_STEP)
+    parser.add_argument("--workdir")
+    args = parser.parse_args(argv)
+    workdir = args.workdir or spice.ROOT / "build" / "glitch" / args.corner
+    context = spice.Context(corner=args.corner, workdir=workdir, cells=list(pi.GLITCH_CELLS))
+    if args.at:
+        context = crossed_context(context, args.at)
+        print(f"[pi] {args.corner} with " + ", ".join(args.at), flush=True)
+    print_figures(run(context, args.mismatch, step=args.step))
+
+
+if __name__ == "__main__":
+    main()

@@ -194,3 +194,34 @@ def test_loaded_codes_must_match_the_schedule():
     waves["ecode0"] = 0.7 - waves["ecode0"]
     with pytest.raises(glitch.GlitchError, match="e code"):
         glitch.check_loaded_codes(time, waves, words, edges, 0.35)
+
+
+# Crossed corners
+
+HEADER = "* ff\n.include models\n.option seed=1\n.temp -40\n.param vdd=0.735\n.param rscale=0.8\n.param cscale=0.8\n"
+
+
+def crossed_base(tmp_path):
+    from types import SimpleNamespace
+
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    return SimpleNamespace(header=header, workdir=tmp_path, vdd=0.735, temp=-40.0,
+                           params={"rscale": 0.8, "cscale": 0.8})
+
+
+def test_crossed_context_moves_supply_temperature_and_passives(tmp_path):
+    print("crossing: ff at 0.665 V and 125 C, and ff with the passives at 1.2")
+    base = crossed_base(tmp_path)
+    hot = glitch.crossed_context(base, ["vdd=0.665", "temp=125"])
+    text = hot.header.read_text()
+    assert ".param vdd=0.665" in text and ".temp 125" in text and ".param vdd=0.735" not in text
+    assert hot.vdd == 0.665 and base.vdd == 0.735
+    passives = glitch.crossed_context(base, ["rscale=1.2", "cscale=1.2"])
+    assert passives.params == {"rscale": 1.2, "cscale": 1.2} and base.params["rscale"] == 0.8
+
+
+@pytest.mark.parametrize("setting", ["vdd", "vdd=high", "nokit=1", "wscale=2"])
+def test_crossed_context_refuses_a_garbled_or_unknown_value(tmp_path, setting):
+    with pytest.raises(pi.PiError):
+        glitch.crossed_context(crossed_base(tmp_path), [setting])
