@@ -7,8 +7,8 @@
 .param ajf=7.29e-16 pjf=54n
 
 * master, open while ck is low
-Nmaster_pass_n master d ckb vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ lvt 1 fin, d has half a word to settle, so the least clock load
-Nmaster_pass_p master d ck vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ as above
+Nmaster_pass_n master ckb d vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ lvt 1 fin, d has half a word to settle, so the least clock load
+Nmaster_pass_p master ck d vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ as above
 Nmaster_inv_n master_b master vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ lvt 1 fin into the slave pass gate and the keeper, FO1 8.3 ps ss
 Nmaster_inv_p master_b master vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ as above
 Nmaster_keep_pd master_keep_p master_b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ lvt 1 fin keeper, off while the pass gate is open
@@ -17,8 +17,8 @@ Nmaster_keep_nc master ck master_keep_n vss nmos_lvt l=20n nfin=1 delvtrand={aga
 Nmaster_keep_nd master_keep_n master_b vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ as above
 
 * slave, open while ck is high
-Nslave_pass_n slave master_b ck vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ lvt 1 fin, one pass gate into the 2-fin output stage, about 2 FO1 to q
-Nslave_pass_p slave master_b ckb vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ as above
+Nslave_pass_n slave ck master_b vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ lvt 1 fin, one pass gate into the 2-fin output stage, about 2 FO1 to q
+Nslave_pass_p slave ckb master_b vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ as above
 Nslave_keep_pd slave_keep_p q vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ lvt 1 fin keeper, off while the pass gate is open
 Nslave_keep_pc slave ck slave_keep_p vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ as above
 Nslave_keep_nc slave ckb slave_keep_n vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={ajf} adej={ajf} psej={pjf} pdej={pjf} $ as above

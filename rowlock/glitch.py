@@ -34,7 +34,7 @@ SAMPLE_BEFORE = 60e-12
 # The PI decks run at 4 ps, but with the kit's flops and buffers in, this bench stalled at 4 ps
 # (at ff 40 ps into the start, at tt at 6 ns), so it runs at 2 ps as the lane does.
 TIME_STEP = "2p"
-FINER_STEPS = ("1p",)
+FINER_STEPS = ("2p", "1p")
 
 FLOP_CELL = "DFFLQNx1_ASAP7_75t_R"
 BUFFER_CELL = "BUFx2_ASAP7_75t_R"
@@ -355,6 +355,15 @@ def all_crossings(time, waves, names, level, start):
 
 # Runs
 
+def spice_seconds(step):
+    """A step such as 2p in seconds"""
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    try:
+        return float(step[:-1]) * units[step[-1].lower()]
+    except (KeyError, ValueError, IndexError):
+        raise GlitchError(f"time step {step!r} is not a number of f, p or n seconds") from None
+
+
 def stepped_run(context, name, make_deck, steps):
     """Run a deck at the first step that does not stall, keeping each stalled log in its own folder"""
     for index, step in enumerate(steps):
@@ -387,7 +396,7 @@ def run(context, mismatch=1, step=TIME_STEP, name="pi_glitch"):
     The main run takes the step at which the anchor run went through, so both
     start alike and clk_word rises where the anchor run found it.
     """
-    steps = [step] + [finer for finer in FINER_STEPS if finer != step]
+    steps = [step] + [finer for finer in FINER_STEPS if spice_seconds(finer) < spice_seconds(step)]
     anchor, step = anchor_run(context, mismatch, steps)
     words = step_schedule()
     lines, changes = bench_lines(words, anchor)

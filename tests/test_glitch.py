@@ -225,3 +225,14 @@ def test_crossed_context_moves_supply_temperature_and_passives(tmp_path):
 def test_crossed_context_refuses_a_garbled_or_unknown_value(tmp_path, setting):
     with pytest.raises(pi.PiError):
         glitch.crossed_context(crossed_base(tmp_path), [setting])
+
+
+@pytest.mark.parametrize("step, seconds", [("2p", 2e-12), ("4p", 4e-12), ("500f", 0.5e-12)])
+def test_time_steps_read_as_seconds(step, seconds):
+    assert glitch.spice_seconds(step) == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize("step", ["", "p", "2x", "twop"])
+def test_garbled_time_step_fails(step):
+    with pytest.raises(glitch.GlitchError):
+        glitch.spice_seconds(step)
