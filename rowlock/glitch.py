@@ -40,8 +40,9 @@ FLOP_CELL = "DFFLQNx1_ASAP7_75t_R"
 BUFFER_CELL = "BUFx2_ASAP7_75t_R"
 # Launch clock taps of the logic's flops, in kit buffers after clk_word: the data code on the
 # short tree and the edge code on the long one, every odd bit two buffers later than its
-# even neighbour (about 100 and 30 ps at tt)
-TAP_BUFFERS = {"short": 0, "short_skew": 2, "long": 7, "long_skew": 9}
+# even neighbour. A BUFx2 gave 9.6 ps at tt in this bench, so 10 and 3 buffers give about
+# 100 and 30 ps at tt.
+TAP_BUFFERS = {"short": 0, "short_skew": 3, "long": 10, "long_skew": 13}
 REGISTER_INPUT_SOURCE = pi.CODE_SOURCE
 
 
@@ -353,6 +354,15 @@ def all_crossings(time, waves, names, level, start):
     return joined[joined > start]
 
 
+def outside(times, excluded):
+    """Events that fall in no excluded window"""
+    events = np.asarray(times, dtype=float)
+    keep = np.ones(events.size, dtype=bool)
+    for start, stop in excluded:
+        keep &= ~((events >= start) & (events < stop))
+    return events[keep]
+
+
 # Runs
 
 def spice_seconds(step):
@@ -440,6 +450,10 @@ def figures(context, time, waves, words, anchor, changes, folder):
         clock = clock[clock > start]
         errors[signal] = pi.worst_signed(periods_outside(clock, excluded) - PERIOD)
     worst_name, worst = worst_period_error(errors)
+    for index, word in enumerate(words[:-1]):
+        if word["kind"] == "jump":
+            print(f"[pi] jump to code {word['code']}: word of {(edges[index + 1] - edges[index]) * 1e12:.1f} ps "
+                  f"with {WORD_CYCLES} clk_d edges", flush=True)
 
     # code arrival at the PI retiming flops against their capture edges
     arrival, setup, hold, capture = [], [], [], {}
@@ -447,11 +461,11 @@ def figures(context, time, waves, words, anchor, changes, folder):
         nets = [f"{prefix}fold{bit}" for bit in range(4)] + [f"{prefix}code4", f"{prefix}code5"]
         moves = all_crossings(time, waves, nets, level, start)
         fclk = pi.rising_crossings(time, waves[f"{prefix}fclk"], level)
-        arrival += list(after_reference(moves, data_edges))
+        arrival += list(after_reference(outside(moves, excluded), data_edges))
         margin = transition_margins(moves, fclk)
         setup.append(margin[0])
         hold.append(margin[1])
-        captures = after_reference(fclk[fclk > start], data_edges)
+        captures = after_reference(outside(fclk[fclk > start], excluded), data_edges)
         capture[which] = (float(captures.min()), float(captures.max()))
 
     # register inputs against clk_word

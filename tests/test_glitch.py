@@ -236,3 +236,8 @@ def test_time_steps_read_as_seconds(step, seconds):
 def test_garbled_time_step_fails(step):
     with pytest.raises(glitch.GlitchError):
         glitch.spice_seconds(step)
+
+
+def test_events_inside_an_excluded_window_are_left_out():
+    kept = glitch.outside([1e-9, 2e-9, 3e-9], [(1.5e-9, 2.5e-9)])
+    assert list(kept) == [1e-9, 3e-9]
