@@ -43,7 +43,11 @@ Cw_slave_keep_n slave_keep_n vss {0.15f*cscale*wscale}
 
 * local clocks
 * ckb falls one stage after clk_word and opens the slave pass PMOS, so q moves two stages and
-* the pass gate after clk_word.
+* the pass gate after clk_word. In the glitch run (mismatch on) the codes reach the PIs'
+* retiming flops 113 to 130, 160 to 182 and 83 to 96 ps after the clk_d rising edge at tt, ss
+* and ff. The data PI captures 234 to 247 ps and the edge PI 43 to 57 ps after that edge, so
+* the arrival keeps 54 ps from the data capture at ss and 29 ps from the edge capture at ff.
+* The register draws 4.1 uW at tt in that run.
 Nckb_n ckb clk_word vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,8m,1)*mismatch} asej={6*ajf} adej={6*ajf} psej={6*pjf} pdej={6*pjf} $ lvt 6 fins at FO5 into 48 flop clock gates and the ck stage (lvt nfin=4 FO4 11.8 ps ss)
 Nckb_p ckb clk_word vdd vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,8m,1)*mismatch} asej={6*ajf} adej={6*ajf} psej={6*pjf} pdej={6*pjf} $ as above
 Nck_n ck ckb vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,8m,1)*mismatch} asej={6*ajf} adej={6*ajf} psej={6*pjf} pdej={6*pjf} $ lvt 6 fins at FO4 into 48 flop clock gates (lvt nfin=4 FO4 11.8 ps ss)

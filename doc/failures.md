@@ -96,6 +96,12 @@ The fourth is not in the tree yet. Its slave clock closes only 0.5 to 2 ps befor
 
 A loop that settles within one or two cycles, or a mixer whose falling edges interpolate like its rising ones at every corner, is still needed, and any change of the ss delay has to be checked against the retiming window.
 
+**The PI codes arrived on the PI's own capture edge.** pid and pie leave the logic on the falling edge of clk_word, which at ss falls about 125 ps after a clk_d rising edge, so with a flop's clock-to-output and 40 to 100 ps of the logic's clock tree a code reached the PI's retiming flops 240 to 290 ps after that edge, on top of the next capture. The crossed-corner misses of the old glitch run (11.1 and 11.4 ps) came from this path. The code register now takes both codes on the rising edge of clk_word, half a word after the logic launches them, so the path into each PI is local and fixed. In the glitch run through the real divider and the register (schematic, mismatch on, seed 1), the codes reach the retiming flops 113 to 130, 160 to 182 and 83 to 96 ps after the clk_d rising edge at tt, ss and ff, while the data PI captures 234 to 247 ps and the edge PI 43 to 57 ps after it. The tightest distances are 54.5 ps before the data PI's capture at ss and 29.0 ps after the edge PI's capture at ff.
+
+**The first code register inverted every code.** Its pass devices were written with the data on the gate and the clock on the source, so the latches passed the clock rather than the data, and the register held code 48 where the logic had launched 15. The glitch run caught it with its check of the register's contents before every clk_word edge. The pass gates now take ck and ckb on their gates.
+
+**The glitch run stalled at the PI decks' 4 ps step.** With the kit's flip-flops and buffers, the divider and the register in one deck, ngspice stalled 46 ps into the start at ff at 4 ps, and at ff with the passives at 1.2 it stalled at 2 ps 14.5 ns into the run. The run now uses 2 ps, as the lane does, and repeats a stalled run at 1 ps, keeping the stalled log beside it.
+
 **The first hand-written PI stalled or skipped codes.** A binary comparison tree of one-fin pass gates that swapped the port nodes with code4 (280 devices) left the port nodes swinging 0.19 to 0.43 V, and the clock stopped. With stronger shaping the legs four selects deep saw a smaller swing than those one deep, and the depth changed with the code. A row and column tree of fixed depth replaced it.
 
 **An ideal mixer capacitor suited no corner.** Without mismatch, ff needed about 60 fF on the mixer node to lose its S-shaped steps, and ss stopped toggling above 40 to 45 fF, because an ideal capacitor shrinks with cscale at ff while the devices speed up. The mixer node is loaded with gate capacitance instead, which follows the devices (largest steps 4.7, 5.6 and 6.3 ps at ss, tt and ff in the first table runs of that mixer).
