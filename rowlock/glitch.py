@@ -426,12 +426,15 @@ def figures(context, time, waves, words, anchor, changes, folder):
 
     # word grid and divider
     edges = word_edges(time, waves["clk_word"], level, anchor - ANCHOR_TOLERANCE)
-    if edges.size < len(words) or abs(edges[0] - anchor) > ANCHOR_TOLERANCE:
-        raise GlitchError(f"clk_word rose at {edges[:1] * 1e9} ns, not at the anchor {anchor * 1e9:.4f} ns "
-                          f"of the first run, or gave {edges.size} of {len(words)} word edges")
-    edges = edges[:len(words)]
+    if edges.size == 0 or abs(edges[0] - anchor) > ANCHOR_TOLERANCE:
+        raise GlitchError(f"clk_word did not rise within {ANCHOR_TOLERANCE * 1e12:.0f} ps of the anchor "
+                          f"{anchor * 1e9:.4f} ns of the first run")
     data_edges = pi.rising_crossings(time, waves["dclk"], level)
     check_divider(edges, data_edges)
+    if edges.size < len(words):
+        raise GlitchError(f"clk_word gave {edges.size} of {len(words)} word edges, so clk_d stopped after "
+                          f"{data_edges[-1] * 1e9:.3f} ns")
+    edges = edges[:len(words)]
 
     # the logic's D pins move clear of their launch edges
     launch = pi.falling_crossings(time, waves["clk_word"], level)

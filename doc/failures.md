@@ -98,6 +98,8 @@ A loop that settles within one or two cycles, or a mixer whose falling edges int
 
 **The PI codes arrived on the PI's own capture edge.** pid and pie leave the logic on the falling edge of clk_word, which at ss falls about 125 ps after a clk_d rising edge, so with a flop's clock-to-output and 40 to 100 ps of the logic's clock tree a code reached the PI's retiming flops 240 to 290 ps after that edge, on top of the next capture. The crossed-corner misses of the old glitch run (11.1 and 11.4 ps) came from this path. The code register now takes both codes on the rising edge of clk_word, half a word after the logic launches them, so the path into each PI is local and fixed. In the glitch run through the real divider and the register (schematic, mismatch on, seed 1), the codes reach the retiming flops 113 to 130, 160 to 182 and 83 to 96 ps after the clk_d rising edge at tt, ss and ff, while the data PI captures 234 to 247 ps and the edge PI 43 to 57 ps after it. The tightest distances are 54.5 ps before the data PI's capture at ss and 29.0 ps after the edge PI's capture at ff.
 
+**With doubled wire loads the data codes still meet the data PI's capture at ss.** In the glitch run at ss with wscale = 2, clk_word rises 161 ps after the clk_d rising edge, the register adds 46 ps, and the fold selects bring the count to the retiming flops 206 to 233 ps after that edge, while the data PI captures 230 to 239 ps after it. From the jump to code 31 on, the data PI lost about one period in each word and stopped after the step from 33 to 31 (clk_d ends at 25.5 ns of 45.3), so the run gives no figure. The window cannot be met by one fixed delay for both codes: over ff, tt, ss and ss with doubled loads the arrival spreads from 83 to 233 ps, the edge PI captures 43 to 57 ps after the clk_d edge, and the data PI 230 to 247 ps. The data code needs a path about 30 ps shorter at ss with doubled loads, for example its slave pass gates clocked from the divider's own complement of clk_word, while the edge code keeps the present path or a later one, because at ff it lands 29 ps after the edge PI's capture.
+
 **The first code register inverted every code.** Its pass devices were written with the data on the gate and the clock on the source, so the latches passed the clock rather than the data, and the register held code 48 where the logic had launched 15. The glitch run caught it with its check of the register's contents before every clk_word edge. The pass gates now take ck and ckb on their gates.
 
 **The glitch run stalled at the PI decks' 4 ps step.** With the kit's flip-flops and buffers, the divider and the register in one deck, ngspice stalled 46 ps into the start at ff at 4 ps, and at ff with the passives at 1.2 it stalled at 2 ps 14.5 ns into the run. The run now uses 2 ps, as the lane does, and repeats a stalled run at 1 ps, keeping the stalled log beside it.
