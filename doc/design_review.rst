@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has a failing case, its severity, the fix carried into the design, and the test or run that covers it. A second set of cases (S1 to S5) was found later by reading the plan and the specification, and a third (R1 to R5) by reading the revised plan after the first lane. Status says what exists in this tree now.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has a failing case, its severity, the fix carried into the design, and the test or run that covers it. A second set of cases (S1 to S5) was found later by reading the plan and the specification, a third (R1 to R5) by reading the revised plan after the first lane, and a fourth (V1 to V5) by reading the netlists, benches, model and logic of the landed lane of commit 5002dd4 and running it again on cases that no bench was tuned on. Status says what exists in this tree now.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Binary PI codes glitch at quadrant changes and at the wrap, so clk_d loses or gains up to 62.5 ps and the divider slips.
      - high
      - The PI retimes its code on its own output clock. Every one-code step moves one leg, and a quadrant input switches only while it carries no leg.
-     - Row pi_step_glitch: the blocks bench steps across all four boundaries and the wrap with 0 to 30 ps of bit skew at tt, ss and ff (4.4, 6.2 and 6.3 ps in the studies run of commit bf87f3d). The crossed corners at ff with 0.665 V and 125 °C and at ff with the passives at 1.2 give 11.1 and 11.4 ps, because the skewed bits settle inside the retiming flops' window there. They stand in signoff/pending, with four attempts at a capture that takes a count only when two successive samples agree in the design failures.
-     - partly done
+     - Row pi_step_glitch, now run through the code register (V2).
+     - see V2
    * - 3
      - A quiet line still shows transitions, and a self-synchronising PRBS7 checker passes an all-zero stream.
      - high
@@ -83,8 +83,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - pid and pie reach the PI's retiming flops with no defined arrival window, so a 31 to 32 step can be caught half old and half new.
      - high
      - Register pid and pie in the lane on the falling edge of clk_word, constrain the logic outputs to that edge, and time the short path into each PI's retiming flops.
-     - pid and pie leave the logic from flops on the falling edge of clk_word. The timing of the path into the PI's retiming flops needs the flow, which is not built. The PI's own retiming is covered by the glitch bench with up to 30 ps of skew.
-     - partly done
+     - pid and pie leave the logic on the falling edge of clk_word and the lane's code register takes them on the next rising edge (V2). The flow constrains pid and pie as half-word outputs, and the glitch run times the path from the register into each PI's retiming flops.
+     - see V2
    * - S2
      - Acquisition starts on a quiet line right after calibration, votes of one sign wind up the integral, and lock times out on a good link.
      - high
@@ -113,8 +113,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With a proportional step of 2 codes and a positive integral, acquisition carries into 3-code steps (11.7 ps), outside the glitch row, and one clk_word period falls to 1,988 ps.
      - high
      - The code change is clamped to 2 codes a word in acquire and track, in the RTL and in the model's ClockRecovery alike. The flow times clk_word at 1,984 ps.
-     - Every case of the logic bench checks that no word changes the code by more than 2 and prints the largest step. ``tests/test_loop.py`` pins the clamp at exactly 2,048 LSB. The flow is not built.
-     - partly done
+     - Every case of the logic bench checks that no word changes the code by more than 2 and prints the largest step. ``tests/test_loop.py`` pins the clamp at exactly 2,048 LSB. The flow times clk_word at 1,984 ps and meets setup and hold at the slow and fast corners with a 5% derate.
+     - done
    * - R2
      - Two PI tables and the glitch run cost about 24 CPU-minutes a corner, and faults rerun their benches at every corner, so the CI budget cannot close.
      - high
@@ -139,3 +139,33 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Logic and model first, then the PI, the lane's cost and both studies, which are run again after the idle state.
      - ``make wireload`` and ``make cross`` write doc/studies/wireload.md and doc/studies/cross.md, which name their runs, the commit and any paths that differed from it. The tables of commit bf87f3d hold every figure at every corner and crossing. They are run again after the idle state lands.
      - partly done
+   * - V1
+     - The sampling-offset row read d0 alone. The one-mixer PI puts clk_db 24 to 25 ps late of half a period at ss, so with d0 0.021 UI early of the transistor eye centre d1 samples about 0.18 UI late of it, while the 0.9 UI eye hides this from the error count.
+     - high
+     - The row reads the worse of d0 and d1, each at its own instant, and the lane prints every slicer's signed offset (e0 and e1 from the crossing centre). The clock pair becomes two rows, clk_db and clk_eb rising within ±4 ps of half a period over 64 codes with mismatch.
+     - Rows model_sampling_offset, pi_data_pair_spacing and pi_edge_pair_spacing at tt, ss and ff, with unit tests of unequal skews of both signs in both orders.
+     - partly done: the rows and prints are built, and the pair rows and the sampling offset at ss miss (signoff/pending)
+   * - V2
+     - The PI code window rested on the logic's clock tree. A code from the logic reaches the PI's retiming flops 240 to 290 ps after a clk_d edge at ss, on top of the next capture edge, and the glitch run applied its codes on the ck0 grid, so no bench saw the real arrival.
+     - high
+     - A code register in the lane, 12 transistor flops clocked by the divider's clk_word, takes pid and pie half a word after the logic launches them, so the logic meets a half-word path and the path into each PI is short and fixed.
+     - Row pi_step_glitch runs through the real divider, the code register and kit flip-flops that stand for the logic, with ±1 and ±2 code steps every word across every boundary and the wrap, at tt, ss, ff and the two ff crossings. The same run prints the register's setup and hold margins with the logic's clock delayed by 0 and 100 ps and 30 ps of skew between the bits. The flow constrains pid and pie as half-word outputs.
+     - partly done: the glitch run gives 3.6, 5.1 and 2.7 ps at tt, ss and ff and 3.3 and 3.1 ps at the two ff crossings, but at ss with doubled wire loads the data code still lands on the data PI's capture and the run gives no figure (signoff/pending)
+   * - V3
+     - The model's margins assumed that the loop centres the clock pair. With d0 where the lane's RTL leaves it, the ss timing margin is 0.09 to 0.17 UI rather than 0.339.
+     - medium
+     - The timing margin, the voltage margin and the error rate take each data slicer at its own instant, trial by trial, and report the worst. Dither is measured about the eye centre.
+     - Stretch rows timing_margin and jitter_tolerance, and a unit test that places d0 and d1 asymmetrically about the eye centre.
+     - done
+   * - V4
+     - Doubled wire loads shrink the trim LSB to 5.8 to 6.8 mV, so the 4-bit range covers 2.6 sigma of the combined offset against 3.5, and about 1.6% of lanes at ff would end in cal_timeout. No row covers the range.
+     - medium
+     - The wire-load study reports the LSB, the range over the combined sigma and the model's share of 1,000 mismatch draws that end in cal_timeout. The trim is resized once the specification is built.
+     - The 1,000-draw model run at locked and doubled wire loads, in the wire-load table.
+     - not built yet
+   * - V5
+     - ``cal`` leaves the pads connected. The transmission gate is about 1.4 kΩ across 50 Ω per side, so 93 to 95% of any far-end differential reaches the CTLE during calibration, while the model takes ``cal`` as a short.
+     - medium
+     - The model takes ``cal`` as the real gate, and the datasheet states the largest far-end differential during calibration that keeps the residual within its row, as a condition of use.
+     - A lane offset run at tt with a small far-end differential, recorded with the studies.
+     - not built yet

@@ -1,6 +1,6 @@
 # rowlock
 
-rowlock is an 8 Gb/s NRZ receiver slice for a die-to-die port on an organic package, designed on the ASAP7 predictive FinFET kit at 0.70 V ±5% from −40 to 125 °C. The pads feed a 100 Ω termination and a source-degenerated CTLE. Four StrongARM slicers, clocked at half rate, take data and edge samples, and each has a 4-bit capacitive offset trim. Two 6-bit phase interpolators with clock buffers place the data and edge clocks from quadrature 4 GHz clocks, and CMOS demultiplexers bring both sample streams down to 8-bit words at 1 GHz. Every clock block is CMOS with no static current, so only the CTLE and its bias draw standing current.
+rowlock is an 8 Gb/s NRZ receiver slice for a die-to-die port on an organic package, designed on the ASAP7 predictive FinFET kit at 0.70 V ±5% from −40 to 125 °C. The pads feed a 100 Ω termination and a source-degenerated CTLE. Four StrongARM slicers, clocked at half rate, take data and edge samples, and each has a 4-bit capacitive offset trim. Two 6-bit phase interpolators with clock buffers place the data and edge clocks from quadrature 4 GHz clocks, and CMOS demultiplexers bring both sample streams down to 8-bit words at 1 GHz. A code register of 12 flops, clocked by the lane's own clk_word, takes the PI codes from the logic half a word after the logic launches them, so that each code reaches its PI a short, fixed time after a clk_d edge. Every clock block is CMOS with no static current, so only the CTLE and its bias draw standing current.
 
 ```
  rxp,rxn ── rx_term ── ctle ──┬── slicer d0 (clk_d)  ─┐
@@ -9,7 +9,8 @@ rowlock is an 8 Gb/s NRZ receiver slice for a die-to-die port on an organic pack
                               └── slicer e1 (clk_eb) ─┴─ demux edge ── eword[7:0]
  ck0,ck90,ck180,ck270 ─┬─ pi data ── clkbuf ── clk_d, clk_db ── clkdiv ── clk_2g, clk_1g, clk_word
   (4 GHz)              └─ pi edge ── clkbuf ── clk_e, clk_eb
- bias ── ctle tails         pid[5:0], pie[5:0], trims 4 × [3:0], cal
+ bias ── ctle tails         coderegister (clk_word) ◄── pid[5:0], pie[5:0]
+                            trims 4 × [3:0], cal
 ```
 
 The circuits are hand-written ngspice netlists in `circuits/`, one block a file, sized from the gm/ID and inverter delay tables that `make tables` builds. The lane's top level is `circuits/top/rowlock_lane.spice`. The receiver logic in `rtl/` runs on clk_word at 500 MHz: a 1:2 stage on both edges of clk_word, a sequencer with time-outs, slicer offset calibration, a second-order bang-bang loop, a PRBS7 generator and checker, and a register block. The Python link model in `rowlock/` gives each block a class with COM-style parameters taken from block simulations at the corner, and the logic trains the lane's trims and PI codes on it.
@@ -35,7 +36,7 @@ The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`)
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
-The PI makes clk and clkb from one mixer, so its duty follows the mixer's PMOS and NMOS legs, and clk_db rises up to 25 ps late of half a period at ss. The model takes the clkb skew of each pair into the d1 and e1 sampling instants, from the PI table run in the blocks bench and from the offset run in the lane bench. The block figures and the model rows at every corner are in the rowlock datasheet draft, and the register map is in the section on the logic below. The plots in `doc/img/` come from the CI run of commit 949af24, before the PI, demultiplexers and divider were written anew: the lane eye at tt from the lane bench, and the model's statistical eye and bathtub at tt from the blocks bench. The channel's loss comes from its analytic model.
+The PI makes clk and clkb from one mixer, so its duty follows the mixer's PMOS and NMOS legs. Over the 64 table codes with mismatch, clk_db rises 7.6, 28.7 and −4.5 ps from half a period after clk_d at tt, ss and ff, and clk_eb 5.9, 23.6 and −4.7 ps after clk_e (blocks bench, schematic), against ±4 ps, so both pair rows stand in `signoff/pending`. The model takes the median clkb skew of each pair into the d1 and e1 sampling instants, from the PI table run in the blocks bench and from the offset run in the lane bench, and the loop settles with d0 early and d1 late of the eye centre. At ss d1 therefore samples 0.18 UI late of the transistor eye centre, against the 0.1 UI of the sampling-offset row, which reads the worse of d0 and d1. The block figures and the model rows at every corner are in the rowlock datasheet draft, and the register map is in the section on the logic below. The plots in `doc/img/` come from the CI run of commit 949af24, before the PI, demultiplexers and divider were written anew: the lane eye at tt from the lane bench, and the model's statistical eye and bathtub at tt from the blocks bench. The channel's loss comes from its analytic model.
 
 ![Statistical eye at tt](doc/img/stat_eye_tt.png)
 
@@ -47,7 +48,7 @@ A figure marked schematic comes from a transistor simulation of the netlists in 
 
 ## Running
 
-You need ngspice 45 with the kit's OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with pip, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it: only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need ngspice 45 with the kit's OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.11 with pip, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it: only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Carry PRBS7 through channel and transistor lane at the typical corner:
 
@@ -69,12 +70,14 @@ Both commands first install the pinned Python packages of `requirements.txt` (Nu
 | `python3 -m rowlock.blocks --corner tt` | the blocks bench at one corner, in `build/blocks/CORNER/` |
 | `python3 -m rowlock.lane train --case tests/cases/train_slicer_in_range.json` | the lane's training step alone, on the nominal model with a case's fields |
 | `make logic` | the logic bench and the reset test in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow, with slack at the slow and fast corners and routing violations |
 | `make synth` | Yosys maps the logic to the kit's cells, fails on a latch and prints the cell count |
 | `python3 -m rowlock.rtl train PARAMS.json --out RESULT.json` | the RTL trained on the model of a parameter file |
 | `python3 -m rowlock.ctle ac --corner tt` | CTLE DC gain, peaking at 4 GHz, zero, output common mode, power |
 | `python3 -m rowlock.ctle offset --corner tt --samples 30` | CTLE output offset sigma over fixed seeds |
 | `python3 -m rowlock.slicer resolve --corner ss` | slicer resolve time for 20 mV, power, input capacitance |
-| `python3 -m rowlock.pi table --corner tt` | PI absolute delay table, steps, turns |
+| `python3 -m rowlock.pi table --corner tt` | PI absolute delay table, steps, turns, clock pair spacing |
+| `python3 -m rowlock.glitch --corner tt` | PI period error on code steps through the divider and the code register, register margins (`--at temp=125` and the like for a crossing) |
 | `python3 -m rowlock.demux --corner tt` | demultiplexer word errors, power, with `--pins` the charge of the word-load stand-in against the whole kit flop |
 
 ## The lane bench
@@ -82,20 +85,33 @@ Both commands first install the pinned Python packages of `requirements.txt` (Nu
 `python3 -m rowlock.lane lane` is the signed-off lane bench. At each corner it reads the header and the leaf netlists that `signoff` hands it in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and it fails unless every leaf is a transistor netlist with mismatch on each device. It then does the following:
 
 1. It runs the block benches that the model needs at the corner (CTLE AC and noise, the data PI table at nominal devices, the slicer sampling delay, the trim LSB from the end codes and the slicer noise estimate), and fits the CTLE in magnitude and phase.
-2. Beside them, it runs the whole lane with the far end quiet at its 0.50 V common mode and `cal` high, and steps every slicer's trim upward from −8 as calibration does. The code at which each slicer turns to ones gives its offset to within half an LSB, and the model takes the middle of that interval. The same run times clk_d and clk_e from the ck0 pin at codes 0 and 16 under the lane's own loads and mismatch, and the PI table is moved onto those delays.
+2. Beside them, it runs the whole lane with the far end quiet at its 0.50 V common mode and `cal` high, and steps every slicer's trim upward from −8 as calibration does. A code reaches the PIs only at the first rising edge of clk_word, so the clocks are timed from that edge on, and the PRBS run fails if the codes settle after the part of the record that it skips. The code at which each slicer turns to ones gives its offset to within half an LSB, and the model takes the middle of that interval. The same run times clk_d and clk_e from the ck0 pin at codes 0 and 16 under the lane's own loads and mismatch, and the PI table is moved onto those delays.
 3. It runs the RTL in Icarus around the model of the corner, through calibration, wait for data, acquisition and 256 words of tracking. It stops with an error unless the RTL ends in tracking with no time-out, and prints the state, the flags, the trims and the codes.
 4. It carries PRBS7 through the transmitter, the channel and the lane with the RTL's trims and the mean data code of its last 64 tracking words, reads the words at the kit flip-flops' clock, and compares them with the bits sent. The mean is taken on the unwrapped phase accumulator and wrapped afterwards, because codes that straddle 63 and 0 would otherwise average half a UI away.
-5. It compares the model with the transistors on the eye width and on the distance of the model's sampling instant from the transistor eye centre, and prints the energy from the lane's supply and, beside it, the energy that the four quadrature clock sources deliver into the ck pins (`clock_input_pj_per_bit`).
+5. It compares the model with the transistors on the eye width and on the distance of each data slicer's sampling instant from the transistor eye centre, each at its own instant from the PI table, its pair's clkb skew and the sampling delay. `model_sampling_offset_ui` is the worse of d0 and d1, and `model_offset_d0_ui` to `model_offset_e1_ui` give each slicer's signed offset (positive is late), d0 and d1 from the eye centre and e0 and e1 from the crossing centre half a UI away. It also prints the energy from the lane's supply and, beside it, the energy that the four quadrature clock sources deliver into the ck pins (`clock_input_pj_per_bit`).
 
 Each lane run starts from a 200 ps supply ramp rather than an operating point, because the latches and dividers leave the operating point ambiguous, and the CTLE bias starts at its own operating point. The simulator's step is held to 2 ps at most, because steps of 2.5 ps and more stalled during a bench clock edge at ff. Where a run stalls, it is repeated at 1 ps, and the stalled log is kept beside the new one. The runs use the KLU solver.
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,150 devices: two PIs of 292, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). It costs 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. The figure grows with the load on the machine: it was 5.1, 4.7 and 5.4 s in the studies run of commit bf87f3d, where ten sign-off runs shared the 8 cores. The ff lane used to stall at 2 ps, because the inner node of the load stand-in floated, and it now runs through at 2 ps.
+The lane holds 1,346 devices: two PIs of 292, the code register of 196, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. With the register it cost 5.75 at tt, 4.61 at ss and 5.34 at ff in single `signoff sim` runs beside other simulations on the 8 cores (commits 3c5c290, a552cc1 and 9a89a6a), so its cost stands in `signoff/pending`. The figure grows with the load on the machine.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2), and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). It costs 11.9, 11.9 and 12.3 CPU-minutes at tt, ss and ff in the CI run of commit 187c57a, against a budget of 10, so its cost stands in `signoff/pending`. With one lane run beside it, it cost 9.7 at ss (`signoff sim` with the code of commit f382516), of which the two PI tables and the glitch run took about 6.8 and the 20 slicer samples about 2.1. Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. All seven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run: that CI run took 19 minutes and 85.6 CPU-minutes in all.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code, and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The bench cost 32.0 CPU-minutes at tt (`signoff sim` at commit 9a89a6a), against a budget of 10, and its cost stands in `signoff/pending`.
+
+The glitch run (`python3 -m rowlock.glitch`) drives the codes the way the lane does. Twelve kit DFFLQNx1 flip-flops stand for the logic's pid and pie flops and launch on the falling edge of the divider's clk_word, through chains of kit buffers that delay the launch by 0 and by about 100 ps and skew the bits by about 30 ps. The code register takes the codes on the next rising edge of clk_word and feeds both PIs with their clock buffers and slicer-pin loads, and the real divider runs from clk_d. After three lead words, each word steps pid by +1, −1, +2 or −2 across each boundary (16, 32, 48) and the wrap, with pie = pid + 16, and a jump of 16 codes moves the pair to the next boundary. The jump words are left out of the period check. The run fails when clk_word does not hold exactly 8 clk_d rising edges, when the register holds another code than the one launched, or when a clock stops. It prints the worst clk_d and clk_e period error, the code arrival at each PI's retiming flops and each PI's capture in ps after the clk_d rising edge, the register's setup and hold margins against clk_word, and the launch delays that the buffers gave.
+
+| Glitch run (schematic, seed 1) | tt | ss | ff | ff, 0.665 V, 125 °C | ff, passives 1.2 |
+|---|---|---|---|---|---|
+| Period error, worst of clk_d and clk_e (row at most 8 ps) | 3.62 ps | 5.08 ps | 2.67 ps | 3.34 ps | 3.08 ps |
+| Code arrival at the retiming flops | 113 to 130 ps | 160 to 182 ps | 83 to 96 ps | 106 to 122 ps | 91 to 104 ps |
+| Data PI and edge PI capture | 238 to 245, 50 to 54 ps | 234 to 243, 43 to 52 ps | 241 to 247, 53 to 56 ps | 238 to 246, 51 to 55 ps | 240 to 247, 52 to 56 ps |
+| Register setup and hold margin | 867, 1007 ps | 817, 1009 ps | 927, 1006 ps | 869, 1007 ps | 900, 1005 ps |
+
+The tt column is from the blocks bench of commit 9a89a6a, and the others are from `python3 -m rowlock.glitch` runs of the register as committed (the ff column with an earlier launch tap of about 65 ps). At ss with every wire load doubled the data code reaches the data PI's retiming flops 206 to 233 ps after the clk_d rising edge, on its capture from 230 ps, and the data PI loses a period a word, so that run gives no figure. The arrival spreads by 150 ps over the corners because clk_word comes out of three divider stages, and both attempts to move the data code earlier are in the design failures. The miss stands in `signoff/pending`.
+
+All eight sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run.
 
 ## Studies
 
@@ -104,12 +120,12 @@ Two longer sweeps run outside CI, and their tables are committed in `doc/studies
 | Command | What it runs | Table |
 |---|---|---|
 | `make wireload` | tt, ss and ff as locked, and again with every estimated wire load doubled (`--at wscale=2`), because nothing analog is drawn on ASAP7 and doubled loads stand in for the layout | `doc/studies/wireload.md` |
-| `make cross` | the locked corners, then the crossings the specification's ranges allow: ss at −40 °C (slow and cold, where FinFETs at 0.665 V are slowest), ff at 0.665 V and 125 °C, ss with `rscale` and `cscale` at 0.8, and ff with both at 1.2 | `doc/studies/cross.md` |
+| `make cross` | the locked corners, then the crossings the specification's ranges allow: ss at −40 °C, ff at 0.665 V and 125 °C, ss with `rscale` and `cscale` at 0.8, and ff with both at 1.2 | `doc/studies/cross.md` |
 | `make studies` | both, from one run at the locked corners | both |
 
 All runs start together, and `python3 -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits.
 
-The runs of commit bf87f3d found the following. Every sign-off run of both studies exits 1, because the idle_recovery row is not built yet; the tables give every other row and figure. With doubled wire loads every block row holds at tt, ss and ff (largest PI step 7.8 ps, glitch 7.2 ps and slicer resolve 52.0 ps at ss), and the lane carries PRBS7 with no error at every corner. The model's jitter tolerance and timing margin at ss fall to 0.30 UIpp and 0.215 UI, at and just inside their limits of 0.3 and 0.2, because clk_db and clk_eb rise 33.6 and 27.6 ps late there (blocks bench). The model's sampling instant lies 0.148 UI from the transistor eye centre at ss, against 0.1, because with that skew the loop has a band of phases in which the e0 and e1 votes cancel. At the crossings the lane carries PRBS7 with no error and every lane row holds, and the PI glitch run gives 11.1 ps at ff, 0.665 V and 125 °C and 11.4 ps at ff with the passives at 1.2, against 8. Both misses stand in `signoff/pending` with their figures, and the design failures give their causes and the attempts made.
+The runs of commit bf87f3d found the following. Every sign-off run of both studies exits 1, because the idle_recovery row is not built yet; the tables give every other row and figure. With doubled wire loads every block row holds at tt, ss and ff (largest PI step 7.8 ps at ff and 7.4 ps at ss, glitch 7.2 ps and slicer resolve 52.0 ps at ss), and the lane carries PRBS7 with no error at every corner. The model's jitter tolerance and timing margin at ss fall to 0.30 UIpp and 0.215 UI, at and just inside their limits of 0.3 and 0.2, because clk_db and clk_eb rise 33.6 and 27.6 ps late there (blocks bench). The model's sampling instant lies 0.148 UI from the transistor eye centre at ss, against 0.1, because with that skew the loop has a band of phases in which the e0 and e1 votes cancel. At the crossings the lane carries PRBS7 with no error and every lane row holds, and the old PI glitch run, which applied the codes on the ck0 grid, gave 11.1 ps at ff, 0.665 V and 125 °C and 11.4 ps at ff with the passives at 1.2, against 8. Slow and cold is not the slowest case for every block: the slicer resolves in 40.4 ps at ss and −40 °C against 46.2 ps at ss and 125 °C. These runs predate the code register and the sampling rows that read both data slicers, so they are to be run again; the glitch run through the register is described under the blocks bench, with its figures at the two ff crossings.
 
 ## The logic
 
@@ -125,7 +141,30 @@ The logic bench (`tests/logic/`) runs cocotb on Icarus around the model with its
 | 0x5 | phase | read | phase accumulator, 6.10 fixed point |
 | 0x6 | errors | read, a write clears | PRBS7 checker errors while tracking, saturating |
 
-The states are 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track and 7 failed, and 5 is kept for idle. Calibration settles each code for 4 words and counts 64 decisions. Acquire uses a proportional step of 2 codes and an integral step of 1/32 code a vote, and track 1/2 and 1/256. The code change is clamped to 2 codes a word. The phase, the integral, pid and pie update on the falling edge of clk_word, so a code reaches the PI 2.5 words after the oldest decision of its word. `make synth` maps the logic to 2,374 cells of the kit (323.6 µm²) with no latch. The OpenROAD flow is not built yet.
+The states are 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track and 7 failed, and 5 is kept for idle. Calibration settles each code for 4 words and counts 64 decisions. Acquire uses a proportional step of 2 codes and an integral step of 1/32 code a vote, and track 1/2 and 1/256. The code change is clamped to 2 codes a word. The phase, the integral, pid and pie update on the falling edge of clk_word, and the lane's code register takes pid and pie on the next rising edge, so a code reaches the PI 3 words after the oldest decision of its word. The model's loop and the RTL harness of the logic bench take the codes through the same register stage. `make synth` maps the logic to 2,374 cells of the kit (323.6 µm²) with no latch.
+
+### The flow
+
+`make flow` (`python3 -m rowlock.flow`, the sign-off bench `flow`) takes rowlock_logic through the kit's stock OpenROAD flow for ASAP7 to a routed design in `build/flow/`, one step at a time, and prints each step as it goes. Synthesis runs at the slow corner with the adders left to ABC, and the flow repairs timing at both the slow and the fast library corners, again after the clock tree with the ports' constraints read once more. The constraints in `flow/rowlock_logic.sdc` are in ps, with clk_word at 1,984 ps, because a 2-code step shortens one clk_word period by 7.8 ps. pid and pie leave on the falling edge and are captured by the code register on the next rising edge, and dword and eword are timed from both edges of clk_word and captured half a word later, so both are half-word paths. A hook before the floorplan sets dont_touch on the 105 bits of the loop's three outcome nets (loop.rise, loop.hold and loop.fall), and the bench fails unless the synthesised netlist and the routed design hold every one of them with a driver.
+
+The bench then times the routed design with OpenSTA, with the slow and the fast libraries loaded one corner at a time and a 5% derate (0.95 early and 1.05 late) applied to both. It reads the derate back from the clock tree delays at every register clock pin, and it fails on a missing tool, a failed step, a time-out, or a report section or number that it cannot read.
+
+| Figure (routed, `signoff sim signoff/rowlock.toml flow` at commit ec2044b) | Value |
+|---|---|
+| Cells after synthesis | 2,480 (329.2 µm²) |
+| Cells after routing, tap and tie cells included | 3,145 (362.3 µm²) |
+| Routing violations | 0 |
+| Derate | 5.0% |
+| Cost | 24.2 CPU-minutes, 15.4 minutes on 2 cores |
+
+| Corner | Check | Slack | Worst path |
+|---|---|---|---|
+| slow | setup | 55.8 ps | deserializer.data_word[9] to loop.pie[3], the half-word path through the vote |
+| slow | hold | 40.2 ps | reg_we to prbs_checker.error_count[15] |
+| fast | setup | 408.4 ps | eword[1] to deserializer.edge_word[9] |
+| fast | hold | 19.6 ps | reset_sync.stage to reset_sync.rst_sync_n |
+
+The flow costs more than the 15 CPU-minutes that it shares with the logic bench, and detailed routing takes about 16.6 of its 24.2 CPU-minutes, so its cost stands in `signoff/pending`.
 
 ## Layout of the tree
 
@@ -136,6 +175,7 @@ The states are 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track and 7 f
 | `channel/` | stripline equations, ladder generator and the generated ladder |
 | `rowlock/` | runner, benches, measurements and model |
 | `rtl/` | receiver logic in SystemVerilog and its synthesis script |
+| `flow/` | the logic's OpenROAD configuration, constraints and timing scripts |
 | `signoff/` | locked limits, the configuration and the pending list |
 | `tests/` | pytest tests; `tests/logic/` holds the logic bench and `tests/cases/` the inputs the project writes |
 | `doc/` | design review, failures and plots |

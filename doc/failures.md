@@ -100,6 +100,8 @@ A loop that settles within one or two cycles, or a mixer whose falling edges int
 
 **With doubled wire loads the data codes still meet the data PI's capture at ss.** In the glitch run at ss with wscale = 2, clk_word rises 161 ps after the clk_d rising edge, the register adds 46 ps, and the fold selects bring the count to the retiming flops 206 to 233 ps after that edge, while the data PI captures 230 to 239 ps after it. From the jump to code 31 on, the data PI lost about one period in each word and stopped after the step from 33 to 31 (clk_d ends at 25.5 ns of 45.3), so the run gives no figure. The window cannot be met by one fixed delay for both codes: over ff, tt, ss and ss with doubled loads the arrival spreads from 83 to 233 ps, the edge PI captures 43 to 57 ps after the clk_d edge, and the data PI 230 to 247 ps. The data code needs a path about 30 ps shorter at ss with doubled loads, for example its slave pass gates clocked from the divider's own complement of clk_word, while the edge code keeps the present path or a later one, because at ff it lands 29 ps after the edge PI's capture.
 
+**Taking the data slaves ahead of clk_word did not clear the window either.** A second register clocked the slaves of its data half from the divider's own complement of clk_word (one inverter ahead of it) and from clk_word itself, while its masters and the whole edge half stayed on the local two-inverter buffer, so the data code moved two stages ahead of the edge code. The 12 extra gate fins on each divider node moved clk_word about 10 ps later, so a 4-fin feedback_word driver, a 4-fin local buffer and a faster flop (2-fin master inverter, 3-fin output stage) were added. The data code then reached the retiming flops 144 to 166 ps after the clk_d rising edge at ss (160 to 182 before) and 75 to 87 ps at ff, and the glitch run gave 5.08 and 2.69 ps there, but at ss with wscale = 2 it still arrived 187 to 213 ps after that edge against the data PI's capture from 229 ps, and clk_word gave 21 of 22 word edges (glitch runs, schematic, mismatch on, seed 1). The change moved the divider that every block shares and was not run in the lane, at tt or with the passives at 1.2, and it did not close the miss, so it was not kept. Clocking the data slaves from the word stage's own flop, or from one divider stage earlier, is not tried yet.
+
 **The first code register inverted every code.** Its pass devices were written with the data on the gate and the clock on the source, so the latches passed the clock rather than the data, and the register held code 48 where the logic had launched 15. The glitch run caught it with its check of the register's contents before every clk_word edge. The pass gates now take ck and ckb on their gates.
 
 **The glitch run stalled at the PI decks' 4 ps step.** With the kit's flip-flops and buffers, the divider and the register in one deck, ngspice stalled 46 ps into the start at ff at 4 ps, and at ff with the passives at 1.2 it stalled at 2 ps 14.5 ns into the run. The run now uses 2 ps, as the lane does, and repeats a stalled run at 1 ps, keeping the stalled log beside it.
