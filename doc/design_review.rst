@@ -119,7 +119,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Two PI tables and the glitch run cost about 24 CPU-minutes a corner, and faults rerun their benches at every corner, so the CI budget cannot close.
      - high
      - Faults enter the budget at their bench's cost. The blocks bench holds 10 CPU-minutes with a PI of about half today's devices.
-     - The blocks bench prints cpu_minutes, the lane prints cpu_seconds_per_bit and ``.ci/run`` prints its CPU minutes. The PI is 292 devices. The blocks bench costs 11.9 to 12.3 CPU-minutes a corner in the CI run of commit 187c57a and stands in signoff/pending with three attempts, and the lane costs 3.9 to 4.3 CPU seconds a simulated bit, within its budget. That CI run took 85.6 CPU-minutes in all.
+     - The blocks bench prints cpu_minutes, the lane prints cpu_seconds_per_bit and ``.ci/run`` prints its CPU minutes. The PI is 292 devices. The blocks bench cost 11.9 to 12.3 CPU-minutes a corner in the CI run of commit 187c57a, and 33.6 to 36.2 in the CI run of commit e7dda8b, once the glitch run went through the divider and the code register (V2). The lane costs 5.3 to 5.9 CPU seconds a simulated bit with the register, and that CI run took 194.2 CPU-minutes in all. The blocks bench, the lane, the flow and the whole run stand in signoff/pending with their figures.
      - partly done
    * - R3
      - A PI leg enabled one code late moves no binding row, so it cannot serve as the fault that moves a model row.

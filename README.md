@@ -17,20 +17,21 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the baseline of the studies run of commit bf87f3d, which runs the blocks and lane benches at tt, ss and ff through `signoff sim` as CI does, with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the CI run of commit e7dda8b, which runs the blocks and lane benches at tt, ss and ff through `signoff run`, with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | PRBS7 bit errors, transistor lane | 0 of 136 bits | 0 of 144 bits | 0 of 136 bits | 0, at least 127 bits |
-| Eye height at the slicer input, 0.45 UI window | 255.6 mV | 265.8 mV | 216.7 mV | at least 60 mV at ss |
-| Horizontal eye at the slicer input | 0.938 UI | 0.914 UI | 0.949 UI | |
+| Eye height at the slicer input, 0.45 UI window | 256.1 mV | 265.8 mV | 216.7 mV | at least 60 mV at ss |
+| Horizontal eye at the slicer input | 0.938 UI | 0.913 UI | 0.949 UI | |
 | Horizontal eye (model) | 0.932 UI | 0.908 UI | 0.952 UI | |
-| Model against transistors, eye width | 0.65% | 0.65% | 0.33% | at most 20% |
-| Model sampling instant from the transistor eye centre | 0.028 UI | 0.021 UI | 0.011 UI | at most 0.1 UI |
+| Model against transistors, eye width | 0.64% | 0.61% | 0.25% | at most 20% |
+| Model sampling instant of the worse data slicer from the transistor eye centre | 0.035 UI (d0) | 0.187 UI (d1) | 0.014 UI (d0) | at most 0.1 UI |
+| Signed model offsets of d0, d1, e0 and e1 (late is positive) | −0.035, +0.033, −0.034, +0.023 UI | −0.033, +0.187, −0.055, +0.153 UI | −0.014, +0.013, −0.008, +0.013 UI | |
 | Edge samples that differ from the held data | 0 of 67 | 0 of 72 | 0 of 67 | 0 |
-| Lane energy from its supply | 0.139 pJ/bit | 0.115 pJ/bit | 0.171 pJ/bit | at most 1.2 pJ/bit at tt |
-| Clock input energy from the four ck sources | 0.00090 pJ/bit | 0.00079 pJ/bit | 0.00102 pJ/bit | |
-| clk_db and clk_eb late of half a period, lane's own sample | 7.7 and 8.4 ps | 25.4 and 27.9 ps | 3.3 and 3.6 ps | |
+| Lane energy from its supply | 0.139 pJ/bit | 0.115 pJ/bit | 0.172 pJ/bit | at most 1.2 pJ/bit at tt |
+| Clock input energy from the four ck sources | 0.00091 pJ/bit | 0.00079 pJ/bit | 0.00104 pJ/bit | |
+| clk_db and clk_eb late of half a period, median in the lane's own sample | 8.4 and 7.1 ps | 27.6 and 26.0 ps | 3.4 and 2.5 ps | |
 | RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −2, −1, +2, −1 | −2, −1, +2, −1 | |
 | Data and edge PI codes, RTL | 52, 4 | 12, 28 | 58, 10 | |
 
@@ -94,11 +95,11 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,346 devices: two PIs of 292, the code register of 196, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. With the register it cost 5.75 at tt, 4.61 at ss and 5.34 at ff in single `signoff sim` runs beside other simulations on the 8 cores (commits 3c5c290, a552cc1 and 9a89a6a), so its cost stands in `signoff/pending`. The figure grows with the load on the machine.
+The lane holds 1,346 devices: two PIs of 292, the code register of 196, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. With the register it cost 5.69, 5.32 and 5.88 at tt, ss and ff in the CI run of commit e7dda8b, against the budget of 5, so its cost stands in `signoff/pending`. The figure grows with the load on the machine.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code, and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The bench cost 32.0 CPU-minutes at tt (`signoff sim` at commit 9a89a6a), against a budget of 10, and its cost stands in `signoff/pending`.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code, and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The bench cost 34.0, 33.6 and 36.2 CPU-minutes at tt, ss and ff in the CI run of commit e7dda8b, against a budget of 10, and its cost stands in `signoff/pending`. The glitch run takes about 18 to 25 of them, because it holds both PIs, the divider, the register and the launch flops over 22 words at a 2 ps step, where the one-PI run that it replaced cost 3.3 CPU-minutes at ss.
 
 The glitch run (`python3 -m rowlock.glitch`) drives the codes the way the lane does. Twelve kit DFFLQNx1 flip-flops stand for the logic's pid and pie flops and launch on the falling edge of the divider's clk_word, through chains of kit buffers that delay the launch by 0 and by about 100 ps and skew the bits by about 30 ps. The code register takes the codes on the next rising edge of clk_word and feeds both PIs with their clock buffers and slicer-pin loads, and the real divider runs from clk_d. After three lead words, each word steps pid by +1, −1, +2 or −2 across each boundary (16, 32, 48) and the wrap, with pie = pid + 16, and a jump of 16 codes moves the pair to the next boundary. The jump words are left out of the period check. The run fails when clk_word does not hold exactly 8 clk_d rising edges, when the register holds another code than the one launched, or when a clock stops. It prints the worst clk_d and clk_e period error, the code arrival at each PI's retiming flops and each PI's capture in ps after the clk_d rising edge, the register's setup and hold margins against clk_word, and the launch delays that the buffers gave.
 
@@ -107,11 +108,11 @@ The glitch run (`python3 -m rowlock.glitch`) drives the codes the way the lane d
 | Period error, worst of clk_d and clk_e (row at most 8 ps) | 3.62 ps | 5.08 ps | 2.67 ps | 3.34 ps | 3.08 ps |
 | Code arrival at the retiming flops | 113 to 130 ps | 160 to 182 ps | 83 to 96 ps | 106 to 122 ps | 91 to 104 ps |
 | Data PI and edge PI capture | 238 to 245, 50 to 54 ps | 234 to 243, 43 to 52 ps | 241 to 247, 53 to 56 ps | 238 to 246, 51 to 55 ps | 240 to 247, 52 to 56 ps |
-| Register setup and hold margin | 867, 1007 ps | 817, 1009 ps | 927, 1006 ps | 869, 1007 ps | 900, 1005 ps |
+| Register setup and hold margin | 867, 1007 ps | 817, 1008 ps | 901, 1006 ps | 869, 1007 ps | 900, 1005 ps |
 
-The tt column is from the blocks bench of commit 9a89a6a, and the others are from `python3 -m rowlock.glitch` runs of the register as committed (the ff column with an earlier launch tap of about 65 ps). At ss with every wire load doubled the data code reaches the data PI's retiming flops 206 to 233 ps after the clk_d rising edge, on its capture from 230 ps, and the data PI loses a period a word, so that run gives no figure. The arrival spreads by 150 ps over the corners because clk_word comes out of three divider stages, and both attempts to move the data code earlier are in the design failures. The miss stands in `signoff/pending`.
+The tt, ss and ff columns are from the blocks bench in the CI run of commit e7dda8b, and the crossings from `python3 -m rowlock.glitch` runs of the same register and launch taps. At ss with every wire load doubled the data code reaches the data PI's retiming flops 206 to 233 ps after the clk_d rising edge, on its capture from 230 ps, and the data PI loses a period a word, so that run gives no figure. The arrival spreads by 150 ps over the corners because clk_word comes out of three divider stages, and both attempts to move the data code earlier are in the design failures. The miss stands in `signoff/pending`.
 
-All eight sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run.
+All eight sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run. That CI run took 35 minutes and 194.2 CPU-minutes, against a budget of 180, and the overrun stands in `signoff/pending`.
 
 ## Studies
 
@@ -155,7 +156,7 @@ The bench then times the routed design with OpenSTA, with the slow and the fast 
 | Cells after routing, tap and tie cells included | 3,145 (362.3 µm²) |
 | Routing violations | 0 |
 | Derate | 5.0% |
-| Cost | 24.2 CPU-minutes, 15.4 minutes on 2 cores |
+| Cost | 24.2 CPU-minutes, 15.4 minutes on 2 cores (23.3 CPU-minutes in the CI run of commit e7dda8b) |
 
 | Corner | Check | Slack | Worst path |
 |---|---|---|---|
