@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build tables ladder plots lane logic synth flow pytest signoff test wireload cross studies clean
+.PHONY: all setup build tables ladder plots datasheet lane logic synth flow pytest signoff test wireload cross studies clean
 
 all: build
 
@@ -42,10 +42,15 @@ FLOW_CORES ?= 2
 flow: setup
 	$(PYTHON) -m rowlock.flow --cores $(FLOW_CORES)
 
-# Refresh the committed plots from the last runs under build/
+# Refresh the committed plots from the last runs under build/, or from a signoff output folder (RUN=folder)
 plots: setup
 	$(PYTHON) -m channel.plot
-	$(PYTHON) -m rowlock.plots
+	$(PYTHON) -m rowlock.plots $(if $(RUN),--run $(RUN))
+
+# Write doc/datasheet.md from a signoff output folder (RUN=folder NAME="CI run of commit abc1234")
+datasheet: setup
+	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "give RUN=folder and NAME=\"run name\""; exit 1; }
+	$(PYTHON) -m rowlock.datasheet --run $(RUN) --name "$(NAME)"
 
 # Studies outside CI, their tables committed under doc/studies
 wireload: build

@@ -1,0 +1,13 @@
+# Test datasheet
+
+Figures of the {{run}}.
+
+{{rows}}
+
+{{figures slicer}}
+
+{{figures logic}}
+
+Far end during calibration: {{given far_end_cal_limit_mvppd}} mVppd.
+
+{{assumptions}}
