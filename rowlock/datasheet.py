@@ -11,12 +11,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from rowlock import model, rows, spice, stateye
+from rowlock import model, plots, rows, spice, stateye
 
 SOURCE = spice.ROOT / "doc" / "datasheet_source.md"
 OUT = spice.ROOT / "doc" / "datasheet.md"
 STUDIES = spice.ROOT / "doc" / "studies"
 GIVEN = spice.ROOT / "doc" / "datasheet_given.txt"
+IMAGES = spice.ROOT / "doc" / "img"
 LIMITS = spice.LIMITS
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MARKINGS = ("model and schematic", "schematic", "model", "RTL", "routed")
@@ -545,7 +546,30 @@ def given_text(name, given):
 
 # Assembly
 
-def render(source, run, command, given=None, studies=STUDIES):
+def image_text(name, caption, images=IMAGES):
+    """A plot that make plots has drawn, or a line saying that it is not drawn yet"""
+    if not (Path(images) / name).is_file():
+        return f"The plot `img/{name}` ({caption.lower()}) is not drawn yet."
+    return f"![{caption}](img/{name})"
+
+
+def plots_text(run, images=IMAGES):
+    """Whether the committed eye and bathtub plots are those that the run drew"""
+    differ = []
+    for pattern, folder in plots.RUN_SOURCES.items():
+        for corner in run.limits["corners"]:
+            name = pattern.format(corner=corner)
+            drawn = run.folder / folder.format(corner=corner) / name
+            committed = Path(images) / name
+            if not (drawn.is_file() and committed.is_file() and drawn.read_bytes() == committed.read_bytes()):
+                differ.append(name)
+    if not differ:
+        return "Every lane eye, statistical eye and bathtub in this datasheet is the one that this run drew."
+    return (f"The plots {', '.join(differ)} are not those of this run, either because the run did not draw them or "
+            "because `make plots RUN=folder` has not been run on it since.")
+
+
+def render(source, run, command, given=None, studies=STUDIES, images=IMAGES):
     given = given or {}
 
     def replace(match):
@@ -566,6 +590,10 @@ def render(source, run, command, given=None, studies=STUDIES):
             return text
         if kind == "run" and not arguments:
             return run.name
+        if kind == "image" and len(arguments) >= 2:
+            return image_text(arguments[0], " ".join(arguments[1:]), images)
+        if kind == "plots" and not arguments:
+            return plots_text(run, images)
         if kind == "given" and len(arguments) == 1:
             return given_text(arguments[0], given)
         raise DatasheetError(f"unknown placeholder {{{{{match.group(1)}}}}} in the source")

@@ -14,6 +14,8 @@ BUILD = spice.ROOT / "build"
 SIZE_LIMIT = 100 * 1024
 TRACE_COLUMNS = ["word", "state", "trim_d0", "trim_d1", "trim_e0", "trim_e1", "pid", "pie"]
 TRACE_IMAGE = "training_trace.png"
+STATE_NAMES = {0: "reset", 1: "calibrate", 2: "wait", 3: "acquire", 4: "track", 5: "idle", 7: "failed"}
+CODES = 64
 
 # Each plot, and the run folders that may hold it, standalone runs first
 SOURCES = {
@@ -79,7 +81,7 @@ def plot_trace(path, image):
     # Draw the state codes
     axes[0].step(words, columns["state"], where="post", color="black", linewidth=1.2)
     axes[0].set_ylabel("state")
-    axes[0].set_yticks(range(8))
+    axes[0].set_yticks(list(STATE_NAMES), [f"{code} {name}" for code, name in STATE_NAMES.items()], fontsize=7)
     axes[0].set_ylim(-0.5, 7.5)
 
     # Draw the four trims
@@ -89,9 +91,9 @@ def plot_trace(path, image):
     axes[1].set_ylim(-8.5, 7.5)
     axes[1].legend(fontsize=7, ncol=4, loc="upper right")
 
-    # Draw the PI codes
-    axes[2].plot(words, columns["pid"], label="pid", linewidth=1.0)
-    axes[2].plot(words, columns["pie"], label="pie", linewidth=1.0)
+    # Draw the PI codes, broken where they wrap
+    for name in ("pid", "pie"):
+        axes[2].plot(*wrapped(words, columns[name]), label=name, linewidth=1.0)
     axes[2].set_ylabel("PI code")
     axes[2].set_ylim(-1, 64)
     axes[2].set_xlabel("word (clk_word cycles)")
@@ -106,6 +108,18 @@ def plot_trace(path, image):
     figure.savefig(image)
     plt.close(figure)
     return image
+
+
+def wrapped(words, codes):
+    """Words and codes with a gap wherever the code wraps, so that no line crosses the panel"""
+    xs, ys = [], []
+    for index, (word, code) in enumerate(zip(words, codes)):
+        if index and abs(code - codes[index - 1]) > CODES // 2:
+            xs.append(float("nan"))
+            ys.append(float("nan"))
+        xs.append(word)
+        ys.append(code)
+    return xs, ys
 
 
 def trace_source(run):

@@ -214,6 +214,30 @@ def test_main_writes_the_file_and_fails_on_bad_input(tmp_path):
     assert not out.exists()
 
 
+def test_image_is_linked_only_once_drawn(tmp_path):
+    print("a plot that is not there, then the same plot drawn")
+    assert datasheet.image_text("trace.png", "Training trace", tmp_path) == \
+        "The plot `img/trace.png` (training trace) is not drawn yet."
+    (tmp_path / "trace.png").write_bytes(b"png")
+    assert datasheet.image_text("trace.png", "Training trace", tmp_path) == "![Training trace](img/trace.png)"
+
+
+def test_plots_are_named_when_they_are_not_the_run_s(tmp_path):
+    print("a run that drew the tt eye, with the same eye and another bathtub committed")
+    folder = copy_run(tmp_path)
+    (folder / "spec" / "lane" / "tt").mkdir(parents=True)
+    (folder / "spec" / "lane" / "tt" / "lane_eye_tt.png").write_bytes(b"eye")
+    (folder / "spec" / "blocks" / "tt" / "bathtub_tt.png").write_bytes(b"run")
+    images = tmp_path / "img"
+    images.mkdir()
+    (images / "lane_eye_tt.png").write_bytes(b"eye")
+    (images / "bathtub_tt.png").write_bytes(b"old")
+    run = datasheet.read_run(folder, "run", LIMITS)
+    text = datasheet.plots_text(run, images)
+    assert "bathtub_tt.png" in text and "lane_eye_ss.png" in text
+    assert "lane_eye_tt.png" not in text
+
+
 # Training trace
 
 def test_trace_columns_are_read_in_order():
@@ -249,6 +273,16 @@ def test_trace_words_must_rise(tmp_path):
     path.write_text(TRACE.read_text().replace("\n60,", "\n30,"))
     with pytest.raises(plots.PlotError, match="rise"):
         plots.read_trace(path)
+
+
+def test_code_lines_break_where_the_code_wraps():
+    print("codes 62, 63, 1, 2 cross the wrap once, 10 to 12 to 14 never")
+    words, codes = plots.wrapped([0, 1, 2, 3], [62, 63, 1, 2])
+    assert words[:2] == [0, 1] and words[3:] == [2, 3] and words[2] != words[2]
+    assert codes[3:] == [1, 2]
+    assert plots.wrapped([0, 1, 2], [10, 12, 14]) == ([0, 1, 2], [10, 12, 14])
+    words, _ = plots.wrapped([0, 1], [1, 63])
+    assert len(words) == 3
 
 
 def test_trace_plot_is_a_small_png(tmp_path):

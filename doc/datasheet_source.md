@@ -14,7 +14,7 @@ Every figure in this datasheet comes from the {{run}}, unless its table says oth
 | netlist | a value written in the netlist, at the corner's passive spread |
 | run | the cost of the run itself |
 
-Nothing here is extracted from a layout. A figure that the run does not hold is written as missing. Error rates are estimates of the model, made with the noise and jitter listed under the assumptions below. A transient run proves no low error rate, because ngspice's devices are silent in transient, so every error count comes with the number of bits compared.
+{{plots}} Nothing here is extracted from a layout. A figure that the run does not hold is written as missing. Error rates are estimates of the model, made with the noise and jitter listed under the assumptions below. A transient run proves no low error rate, because ngspice's devices are silent in transient, so every error count comes with the number of bits compared.
 
 ## Conditions of use
 
@@ -255,6 +255,10 @@ Unlisted bits and addresses read 0.
 Clearing enable returns every state to reset. Calibration steps every trim upward from −8, settles each code for 4 words and counts 64 decisions. Acquire uses a proportional step of 2 codes and an integral step of 1/32 code a vote, and track 1/2 and 1/256. The code change is clamped to 2 codes a word.
 
 idle_ready is asserted after 512 words of tracking, and the logic accepts idle only then. In idle the early and late votes are blocked and the PI codes keep turning at the running mean of the integral over the last 64 words, so the clocks follow the frequency that the loop learned. The idle recovery row of the specification is measured on the model.
+
+The logic bench writes the state, the four trims and both PI codes of every word while it trains the lane on the model, and `make plots` draws them.
+
+{{image training_trace.png Training trace of the logic bench}}
 
 {{figures logic}}
 
