@@ -36,7 +36,7 @@ def log(message):
     print(f"[datasheet] {message}", flush=True)
 
 
-# Figures of the block tables: bench, printed name, label, unit, source
+# Figures of the block tables
 @dataclass(frozen=True)
 class Figure:
     bench: str
@@ -369,7 +369,10 @@ def limit_text(spec):
             parts.append(f"at least {number(spec['min'])}")
         if "max" in spec:
             parts.append(f"at most {number(spec['max'])}")
-    text = f"{' and '.join(parts)} {spec['unit']}"
+    unit = spec["unit"]
+    if parts == ["exactly 1"] and unit.isalpha() and unit.endswith("s"):
+        unit = unit[:-1]
+    text = f"{' and '.join(parts)} {unit}"
     return text + " (stretch)" if spec.get("stretch") else text
 
 

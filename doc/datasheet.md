@@ -33,7 +33,7 @@ Every lane eye, statistical eye and bathtub in this datasheet is the one that th
 | Far end during calibration | quiet at its 0.50 V common mode |
 | Far-end differential swing during calibration, largest (mVppd) | not given yet (far_end_cal_limit_mvppd, to be taken from a figure file) |
 
-Calibration shorts the CTLE inputs while `cal` is high, so the far end must stay inside the limit above until cal_done is asserted. The corners that every table uses are these:
+Calibration shorts the CTLE inputs while `cal` is high, so you must keep the far end inside the limit above until cal_done is asserted. The corners that every table uses are these:
 
 | Corner | Devices | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -62,10 +62,10 @@ Each row of the specification is given at every corner, with the status that sig
 | Slicer clock to output for a 20 mV input | schematic | not specified | 46.17 | not specified | at most 60 ps | met |
 | Data PI largest step over 64 codes | schematic | 6.739 | 6.839 | 7.614 | at most 8 ps | met |
 | Data PI smallest step, monotonic | schematic | 1.555 | 1.906 | 1.123 | at least 0 ps | met |
-| Data PI phase turns over 64 codes, 360 degrees | schematic | 1 | 1 | 1 | exactly 1 turns | met |
+| Data PI phase turns over 64 codes, 360 degrees | schematic | 1 | 1 | 1 | exactly 1 turn | met |
 | Edge PI largest step over 64 codes | schematic | 6.505 | 6.504 | 7.684 | at most 8 ps | met |
 | Edge PI smallest step, monotonic | schematic | 1.486 | 1.612 | 1.148 | at least 0 ps | met |
-| Edge PI phase turns over 64 codes, 360 degrees | schematic | 1 | 1 | 1 | exactly 1 turns | met |
+| Edge PI phase turns over 64 codes, 360 degrees | schematic | 1 | 1 | 1 | exactly 1 turn | met |
 | Largest clk_d period error on one- and two-code steps across quadrants and the wrap | schematic | 3.616 | 5.078 | 2.672 | at most 8 ps | met |
 | Data clock pair, clk_db rising from half a period after clk_d rising, worst signed over 64 codes with mismatch | schematic | 7.611 | 28.65 | −4.451 | at least −4 and at most 4 ps | missed |
 | Edge clock pair, clk_eb rising from half a period after clk_e rising, worst signed over 64 codes with mismatch | schematic | 5.941 | 23.55 | −4.688 | at least −4 and at most 4 ps | missed |

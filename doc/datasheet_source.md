@@ -31,7 +31,7 @@ Every figure in this datasheet comes from the {{run}}, unless its table says oth
 | Far end during calibration | quiet at its 0.50 V common mode |
 | Far-end differential swing during calibration, largest (mVppd) | {{given far_end_cal_limit_mvppd}} |
 
-Calibration shorts the CTLE inputs while `cal` is high, so the far end must stay inside the limit above until cal_done is asserted. The corners that every table uses are these:
+Calibration shorts the CTLE inputs while `cal` is high, so you must keep the far end inside the limit above until cal_done is asserted. The corners that every table uses are these:
 
 | Corner | Devices | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
