@@ -11,7 +11,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from rowlock import model, plots, rows, spice, stateye
+import numpy as np
+
+from channel import stripline
+from rowlock import loop, model, plots, rows, spice, stateye
 
 SOURCE = spice.ROOT / "doc" / "datasheet_source.md"
 OUT = spice.ROOT / "doc" / "datasheet.md"
@@ -26,6 +29,8 @@ MISSING = "missing"
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
 PLACEHOLDER = re.compile(r"\{\{([^{}]*)\}\}")
 STUDY_COMMIT = re.compile(r"made at commit ([0-9a-f]{7,40})")
+EYE_NOISE = re.compile(r"statistical eye width at 1e-12: .*long ISI tail ([-+0-9.e]+) mV rms, ([-+0-9.e]+) mV rms "
+                       r"together\), residual offsets ([-+0-9.e]+), ([-+0-9.e]+) mV")
 
 
 class DatasheetError(RuntimeError):
@@ -298,6 +303,20 @@ def read_figures(path):
     return figures
 
 
+def read_budget(path):
+    """Noise and residual offsets behind the statistical eye, from the blocks bench's own line"""
+    found = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = EYE_NOISE.search(line)
+        if match:
+            try:
+                values = [float(text) for text in match.groups()]
+            except ValueError:
+                raise DatasheetError(f"{path}: the statistical eye line does not parse: {line!r}") from None
+            found = dict(zip(("tail_mv", "together_mv", "residual_d0_mv", "residual_d1_mv"), values))
+    return found
+
+
 def read_given(path):
     """Figures given in a file of name = number lines"""
     path = Path(path)
@@ -319,6 +338,7 @@ class Run:
     statuses: dict
     logs: dict           # (bench, corner) to figures
     parameters: dict     # corner to the model's parameters
+    budgets: dict        # corner to the noise and residual offsets that the blocks bench printed
 
 
 def read_run(folder, name, limits_path=LIMITS):
@@ -330,8 +350,13 @@ def read_run(folder, name, limits_path=LIMITS):
     values = read_values(spec / "values.csv", limits)
     statuses = read_statuses(spec / "table.md")
     logs = {}
+    budgets = {}
     for path in sorted(spec.glob("*/*/command.log")):
         logs[(path.parent.parent.name, path.parent.name)] = read_figures(path)
+        if path.parent.parent.name == "blocks":
+            budget = read_budget(path)
+            if budget:
+                budgets[path.parent.name] = budget
     parameters = {}
     for corner in limits["corners"]:
         path = spec / "blocks" / corner / f"lane_parameters_{corner}.json"
@@ -342,7 +367,7 @@ def read_run(folder, name, limits_path=LIMITS):
                 raise DatasheetError(f"{path} does not parse: {error}") from error
     log(f"run {name}: {len(values)} row figures, {len(logs)} bench logs, model parameters at "
         f"{', '.join(parameters) or 'no corner'}")
-    return Run(folder, name, limits, values, statuses, logs, parameters)
+    return Run(folder, name, limits, values, statuses, logs, parameters, budgets)
 
 
 # Formatting
@@ -467,6 +492,10 @@ def assumptions_table(run):
             cells.append(number(skews[pair] * 1e12, 3) if pair in skews else MISSING)
         return cells
 
+    def printed(key):
+        return [number(run.budgets[corner][key], 3) if key in run.budgets.get(corner, {}) else MISSING
+                for corner in corners]
+
     def combined(first, second, scale):
         cells = []
         for corner in corners:
@@ -483,8 +512,12 @@ def assumptions_table(run):
         ["Random jitter together (ps rms)", "assumed", *combined("tx_rj_s", "clock_rj_s", 1e12)],
         ["CTLE output noise, 10 MHz to 20 GHz (mV rms)", "schematic, .noise", *scaled("ctle_noise_v_rms", 1e3)],
         ["Slicer input-referred noise (mV rms)", "schematic, estimate", *scaled("slicer_noise_v_rms", 1e3)],
-        ["Noise together at each decision (mV rms)", "from the two above",
+        ["CTLE and slicer noise together (mV rms)", "from the two above",
          *combined("ctle_noise_v_rms", "slicer_noise_v_rms", 1e3)],
+        ["Long ISI tail, taken as Gaussian (mV rms)", "model", *printed("tail_mv")],
+        ["Noise of the statistical eye, all three together (mV rms)", "model", *printed("together_mv")],
+        ["Residual offset of d0 after trim (mV)", "model, the RTL's rule", *printed("residual_d0_mv")],
+        ["Residual offset of d1 after trim (mV)", "model, the RTL's rule", *printed("residual_d1_mv")],
         *[[f"Offset of {slicer} before trim (mV)", "schematic, mismatch seed 1", *slicer_offset(slicer)]
           for slicer in model.SLICERS],
         ["Trim LSB (mV)", "schematic", *scaled("trim_lsb_v", 1e3)],
@@ -510,11 +543,14 @@ def settings_table():
          f"{transmitter.source_ohms:g} Ω, {transmitter.pad * 1e15:g} fF"],
         ["Transmitter deterministic jitter, dual-Dirac peak to peak", f"{transmitter.dj_s * 1e12:g} ps"],
         ["Transmitter noise", snr],
+        ["Channel", f"analytic stripline of {stripline.LENGTH * 1e3:g} mm, "
+         f"{float(stripline.loss_db(stripline.s21(np.array([4e9])))[0]):.2f} dB at 4 GHz"],
         ["Bit pattern of the statistical eye", "independent, equally likely bits"],
         ["Error rate of the margins", f"{stateye.TARGET_BER:.0e}, "
          f"{stateye.q_factor(stateye.TARGET_BER):.2f} sigma"],
         ["Least error rate printed", f"{rows.BER_FLOOR:.0e}"],
         ["Input the slicer needs to resolve, per side", f"{rows.SLICER_RESOLVES * 1e3:g} mV"],
+        ["Loop latency, oldest decision of a word to its code at the PI", f"{loop.LATENCY_WORDS} words"],
         ["Lock trials", f"{rows.LOCK_TRIALS:,} at each of ±{rows.LOCK_PPM:g} ppm, random start phases"],
         ["Sinusoidal jitter", f"{rows.SJ_FREQUENCY / 1e6:g} MHz, {rows.SJ_AMPLITUDES[0]:g} to "
          f"{rows.SJ_AMPLITUDES[-1]:g} UIpp in steps of {rows.SJ_AMPLITUDES[1] - rows.SJ_AMPLITUDES[0]:.2f}, "

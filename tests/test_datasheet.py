@@ -114,7 +114,16 @@ def test_negative_figures_keep_their_sign():
     assert table_row(text, "Offset of d0 before trim (mV)")[2] == "−15"
     assert table_row(text, "Offset of d1 before trim (mV)")[2] == "27"
     assert table_row(text, "clk_eb late of half a period, median (ps)")[2] == "−3.1"
-    assert table_row(text, "Noise together at each decision (mV rms)")[2:5] == ["1.86", "missing", "missing"]
+    assert table_row(text, "CTLE and slicer noise together (mV rms)")[2:5] == ["1.86", "missing", "missing"]
+
+
+def test_eye_noise_and_residuals_come_from_the_blocks_line():
+    print("tail 0.5 mV, 1.926 mV together, residuals +5.21 and -3.69 mV at tt, no line at ss")
+    text = render()
+    assert table_row(text, "Long ISI tail, taken as Gaussian (mV rms)")[2:5] == ["0.5", "missing", "missing"]
+    assert table_row(text, "Noise of the statistical eye, all three together (mV rms)")[2] == "1.93"
+    assert table_row(text, "Residual offset of d0 after trim (mV)")[2] == "5.21"
+    assert table_row(text, "Residual offset of d1 after trim (mV)")[2] == "−3.69"
 
 
 def test_far_end_limit_stays_a_named_placeholder_until_given():

@@ -357,7 +357,7 @@ The statistical eyes and bathtubs at ss and ff are `img/stat_eye_ss.png`, `img/s
 
 ### Assumptions of the estimates
 
-The random jitter of the clock and of the transmitter is assumed, and every other figure below comes from the blocks bench at the corner. The two jitters and the two noises add as root sum of squares. The statistical eye also adds the long ISI tail of the channel as a Gaussian, whose rms value the blocks bench prints in its budget. The model clocks d1 and e1 late by the median pair skew of their PI, and the data and edge spacing error lies in the PI tables.
+The random jitter of the clock and of the transmitter is assumed, and every other figure below comes from the blocks bench at the corner. The two jitters add as root sum of squares. The CTLE noise, the slicer noise and the long ISI tail beyond the first 40 UI of the pulse response add the same way, because the statistical eye takes the tail as Gaussian. The model clocks d1 and e1 late by the median pair skew of their PI, and the data and edge spacing error lies in the PI tables.
 
 | Assumption | Basis | tt | ss | ff |
 |---|---|---|---|---|
@@ -366,7 +366,11 @@ The random jitter of the clock and of the transmitter is assumed, and every othe
 | Random jitter together (ps rms) | assumed | 0.5 | 0.5 | 0.5 |
 | CTLE output noise, 10 MHz to 20 GHz (mV rms) | schematic, .noise | 1.1 | 1.29 | 0.919 |
 | Slicer input-referred noise (mV rms) | schematic, estimate | 1.43 | 1.8 | 1.28 |
-| Noise together at each decision (mV rms) | from the two above | 1.81 | 2.22 | 1.57 |
+| CTLE and slicer noise together (mV rms) | from the two above | 1.81 | 2.22 | 1.57 |
+| Long ISI tail, taken as Gaussian (mV rms) | model | 0.501 | 0.442 | 0.528 |
+| Noise of the statistical eye, all three together (mV rms) | model | 1.88 | 2.26 | 1.66 |
+| Residual offset of d0 after trim (mV) | model, the RTL's rule | 5.21 | 6.67 | 2.79 |
+| Residual offset of d1 after trim (mV) | model, the RTL's rule | 3.69 | −3.29 | −1.18 |
 | Offset of d0 before trim (mV) | schematic, mismatch seed 1 | −15.3 | −15.6 | −14.8 |
 | Offset of d1 before trim (mV) | schematic, mismatch seed 1 | −27 | −25.5 | −27.6 |
 | Offset of e0 before trim (mV) | schematic, mismatch seed 1 | −12 | −9.92 | −12.8 |
@@ -389,10 +393,12 @@ The transmitter, the statistical eye and the loop trials use these fixed setting
 | Transmitter source resistance and pad, per side | 50 Ω, 150 fF |
 | Transmitter deterministic jitter, dual-Dirac peak to peak | 0 ps |
 | Transmitter noise | none, noiseless |
+| Channel | analytic stripline of 20 mm, 6.00 dB at 4 GHz |
 | Bit pattern of the statistical eye | independent, equally likely bits |
 | Error rate of the margins | 1e-12, 7.03 sigma |
 | Least error rate printed | 1e-30 |
 | Input the slicer needs to resolve, per side | 10 mV |
+| Loop latency, oldest decision of a word to its code at the PI | 3 words |
 | Lock trials | 1,000 at each of ±100 ppm, random start phases |
 | Sinusoidal jitter | 10 MHz, 0.05 to 1 UIpp in steps of 0.05, 8 trials an amplitude |
 

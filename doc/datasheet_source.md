@@ -200,7 +200,7 @@ The statistical eyes and bathtubs at ss and ff are `img/stat_eye_ss.png`, `img/s
 
 ### Assumptions of the estimates
 
-The random jitter of the clock and of the transmitter is assumed, and every other figure below comes from the blocks bench at the corner. The two jitters and the two noises add as root sum of squares. The statistical eye also adds the long ISI tail of the channel as a Gaussian, whose rms value the blocks bench prints in its budget. The model clocks d1 and e1 late by the median pair skew of their PI, and the data and edge spacing error lies in the PI tables.
+The random jitter of the clock and of the transmitter is assumed, and every other figure below comes from the blocks bench at the corner. The two jitters add as root sum of squares. The CTLE noise, the slicer noise and the long ISI tail beyond the first 40 UI of the pulse response add the same way, because the statistical eye takes the tail as Gaussian. The model clocks d1 and e1 late by the median pair skew of their PI, and the data and edge spacing error lies in the PI tables.
 
 {{assumptions}}
 
