@@ -450,7 +450,11 @@ Clearing enable returns every state to reset. Calibration steps every trim upwar
 
 idle_ready is asserted after 512 words of tracking, and the logic accepts idle only then. In idle the early and late votes are blocked and the PI codes keep turning at the running mean of the integral over the last 64 words, so the clocks follow the frequency that the loop learned. The idle recovery row of the specification is measured on the model.
 
-The logic bench writes the state, the four trims and both PI codes of every word while it trains the lane on the model, and `make plots` draws them.
+In a run made before the idle state was built, control bit 2 and status bit 8 read 0.
+
+### Logic bench
+
+The bench runs cocotb on Icarus around the model with its typical parameters, through calibration, acquisition and tracking, with cases that must end in a time-out. Once the bench writes its training trace (`training_trace.csv`, one row a word with the state, the four trims and both PI codes), `make plots` draws it.
 
 The plot `img/training_trace.png` (training trace of the logic bench) is not drawn yet.
 
