@@ -579,7 +579,7 @@ def study_text(name, folder=STUDIES):
 
 def given_text(name, given):
     if name not in given:
-        return f"not given yet ({name}, to be taken from a figure file)"
+        return f"not given yet ({name} = number in `{GIVEN.relative_to(spice.ROOT)}` or a file given by --given)"
     return number(given[name])
 
 

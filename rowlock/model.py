@@ -313,9 +313,9 @@ class LaneParameters:
         """Typed-in typical figures, for the logic bench
 
         The figures are those of the typical corner of the project's block
-        benches (schematic), as the rowlock datasheet draft gives them in its
-        sections "Termination, bias and CTLE", "Slicer" and "Phase
-        interpolator". The PI tables are ideal and linear, 3.906 ps a code
+        benches (schematic), as the rowlock datasheet draft of commit b52e770
+        gave them in its sections "Termination, bias and CTLE", "Slicer" and
+        "Phase interpolator". The PI tables are ideal and linear, 3.906 ps a code
         from 106.0 ps after the ck0 pin, and the edge table equals the data
         table, so the edge code 16 above the data code lies half a UI later.
         The offsets are zero, and the clock and the first bit start where

@@ -127,14 +127,14 @@ def test_eye_noise_and_residuals_come_from_the_blocks_line():
 
 
 def test_far_end_limit_stays_a_named_placeholder_until_given():
-    print("no figure file, then a file giving 25 mVppd")
-    assert "not given yet (far_end_cal_limit_mvppd" in render()
-    assert "Far end during calibration: 25 mVppd." in render(given={"far_end_cal_limit_mvppd": 25.0})
+    print("no figure file, then a file giving 25 mV")
+    assert "not given yet (far_end_cal_differential_mv" in render()
+    assert "Far end during calibration: 25 mV." in render(given={"far_end_cal_differential_mv": 25.0})
 
 
 def test_given_file_with_a_garbled_line_fails(tmp_path):
     path = tmp_path / "given.txt"
-    path.write_text("far_end_cal_limit_mvppd = 25\nfar end is quiet\n")
+    path.write_text("far_end_cal_differential_mv = 25\nfar end is quiet\n")
     with pytest.raises(datasheet.DatasheetError, match="line 2"):
         datasheet.read_given(path)
 

@@ -29,9 +29,9 @@ Every figure in this datasheet comes from the {{run}}, unless its table says oth
 | Channel | 20 mm differential stripline in organic substrate, 6 dB loss at 4 GHz |
 | Frequency offset, far end to reference clocks | at most ±100 ppm |
 | Far end during calibration | quiet at its 0.50 V common mode |
-| Far-end differential swing during calibration, largest (mVppd) | {{given far_end_cal_limit_mvppd}} |
+| Far-end differential during calibration, largest (mV) | {{given far_end_cal_differential_mv}} |
 
-Calibration shorts the CTLE inputs while `cal` is high, so you must keep the far end inside the limit above until cal_done is asserted. The corners that every table uses are these:
+While `cal` is high, a transmission gate joins the CTLE inputs, but the pads stay connected, so most of any far-end differential still reaches the CTLE and moves the offsets that calibration finds. You must keep the far end within the limit above, which keeps the slicer residual offset within its row, until cal_done is asserted. The corners that every table uses are these:
 
 | Corner | Devices | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ The bias servoes a replica of one twelfth of a CTLE half to a divider tap, so th
 |---|---|---|
 | inp, inn | in | differential input from the termination |
 | outp, outn | out | equalised output to the four slicers |
-| cal | in | high shorts inp to inn for offset calibration |
+| cal | in | high joins inp and inn through a transmission gate for offset calibration |
 | nbias | in | tail bias from the bias block |
 | vdd, vss | supply | |
 

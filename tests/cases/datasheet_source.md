@@ -8,6 +8,6 @@ Figures of the {{run}}.
 
 {{figures logic}}
 
-Far end during calibration: {{given far_end_cal_limit_mvppd}} mVppd.
+Far end during calibration: {{given far_end_cal_differential_mv}} mV.
 
 {{assumptions}}
