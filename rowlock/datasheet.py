@@ -248,24 +248,24 @@ def read_values(path, limits):
     if not lines or lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{path}: the header must be {','.join(VALUES_HEADER)}")
     values = {}
-    for number, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in enumerate(lines[1:], start=2):
         if not fields:
             continue
         if len(fields) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path} line {number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+            raise DatasheetError(f"{path} line {line_number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
         name, where, text, unit, _ = fields
         if name not in units:
-            raise DatasheetError(f"{path} line {number}: no row named {name!r} in the limits")
+            raise DatasheetError(f"{path} line {line_number}: no row named {name!r} in the limits")
         if not where:
-            raise DatasheetError(f"{path} line {number}: no place given")
+            raise DatasheetError(f"{path} line {line_number}: no place given")
         if unit != units[name]:
-            raise DatasheetError(f"{path} line {number}: unit {unit!r} where the row gives {units[name]!r}")
+            raise DatasheetError(f"{path} line {line_number}: unit {unit!r} where the row gives {units[name]!r}")
         try:
             value = float(text)
         except ValueError:
-            raise DatasheetError(f"{path} line {number}: value {text!r} is not a number") from None
+            raise DatasheetError(f"{path} line {line_number}: value {text!r} is not a number") from None
         if (name, where) in values:
-            raise DatasheetError(f"{path} line {number}: {name} at {where} is given twice")
+            raise DatasheetError(f"{path} line {line_number}: {name} at {where} is given twice")
         values[(name, where)] = value
     return values
 
@@ -291,14 +291,14 @@ def read_statuses(path):
 def read_figures(path):
     """Figures a bench printed as name = number, the last value of a name kept"""
     figures = {}
-    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), start=1):
+    for line_number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), start=1):
         match = FIGURE_LINE.match(line.rstrip())
         if not match:
             continue
         try:
             figures[match.group(1)] = float(match.group(2))
         except ValueError:
-            raise DatasheetError(f"{path} line {number}: {match.group(1)} = {match.group(2)!r} is not a "
+            raise DatasheetError(f"{path} line {line_number}: {match.group(1)} = {match.group(2)!r} is not a "
                                  "number") from None
     return figures
 
@@ -323,9 +323,9 @@ def read_given(path):
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     given = read_figures(path)
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
         if line.strip() and not line.startswith("#") and not FIGURE_LINE.match(line.rstrip()):
-            raise DatasheetError(f"{path} line {number} is not name = number: {line!r}")
+            raise DatasheetError(f"{path} line {line_number} is not name = number: {line!r}")
     return given
 
 
