@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rowlock import ctle, glitch, lane, model, pi, slicer, spice
+from rowlock import ctle, glitch, lane, model, offsets, pi, slicer, spice
 
 WORKERS = 3
 SLICER_SEEDS = list(range(1, 21))
@@ -183,6 +183,7 @@ def lane_parameters(corner, params, fitted, measured):
         # The model's lock trials start at random phases, so no absolute instant is needed
         clock_start_s=0.0,
         launch_s=0.0,
+        cal_gate_ohms=positive("cal gate resistance", measured["cal_gate_ohms"]),
     )
 
 
@@ -227,11 +228,26 @@ def ctle_offset(context):
     return values["offset_mv"]
 
 
+def cal_gate(context):
+    """On resistance of the cal gate at nominal devices"""
+    values, _ = spice.run(context, "cal_gate", offsets.gate_deck(),
+                          expect=["gate_current_a", "gate_differential_v"])
+    return offsets.gate_ohms(values["gate_current_a"], values["gate_differential_v"])
+
+
+def ctle_offset_seeds(context):
+    """CTLE output offsets of several receiver copies in one run, each with its own mismatch"""
+    values, _ = spice.run(context, "ctle_offset_seeds", offsets.ctle_offset_deck())
+    return offsets.ctle_offset_samples(values)
+
+
 def submit_runs(jobs, context, edge_context):
     runs = {
         "ctle_ac": jobs.submit("CTLE AC", ctle.Ctle.from_bench, context),
         "ctle_noise": jobs.submit("CTLE noise", ctle_noise, context),
         "ctle_offset": jobs.submit("CTLE offset", ctle_offset, context),
+        "ctle_offset_seeds": jobs.submit("CTLE offset copies", ctle_offset_seeds, context),
+        "cal_gate": jobs.submit("cal gate", cal_gate, context),
     }
     runs["calibrate"] = [jobs.submit(f"slicer seed {seed}", slicer.calibrate_one, context, seed)
                          for seed in SLICER_SEEDS]
@@ -289,6 +305,27 @@ def slicer_offset_figures(runs, measured):
     report("slicer_offset_sigma_mv", figures["offset_sigma_mv"])
     report("slicer_offset_mean_mv", figures["offset_mean_mv"])
     measured["slicer_thresholds_mv"] = [offset for offset, _, _ in results]
+    measured["slicer_offset_sigma_mv"] = figures["offset_sigma_mv"]
+
+
+def calibration_figures(runs, measured):
+    """Gate resistance, offset spread against the trim range, and the lanes that time out in calibration"""
+    gate = runs["cal_gate"].result()
+    report("cal_gate_ohms", gate)
+    measured["cal_gate_ohms"] = gate
+    samples = runs["ctle_offset_seeds"].result()
+    ctle_sigma = offsets.sample_sigma("CTLE offset", samples)
+    log(f"CTLE offset over {len(samples)} receiver copies: {min(samples):+.2f} to {max(samples):+.2f} mV")
+    report("ctle_offset_sigma_mv", ctle_sigma)
+    report("ctle_offset_samples", len(samples))
+    slicer_sigma = measured["slicer_offset_sigma_mv"]
+    lsb = measured["slicer_trim_lsb_mv"]
+    report("offset_sigma_combined_mv", offsets.combined_sigma(ctle_sigma, slicer_sigma))
+    report("trim_range_sigma", offsets.trim_range_sigma(lsb, ctle_sigma, slicer_sigma))
+    share = offsets.cal_timeout_share(ctle_sigma, slicer_sigma, lsb, measured["slicer_noise_mv"])
+    log(f"calibration rule on {offsets.DRAW_LANES} drawn lanes, seed {offsets.DRAW_SEED}")
+    report("model_cal_timeout_fraction", share)
+    report("model_cal_lanes", offsets.DRAW_LANES)
 
 
 def slicer_timing_figures(runs, measured):
@@ -395,6 +432,8 @@ def run_bench(context, started):
             slicer_offset_figures(runs, measured)
             log("slicer resolve, trim, sampling delay and noise")
             slicer_timing_figures(runs, measured)
+            log("cal gate, CTLE offset spread and calibration draws")
+            calibration_figures(runs, measured)
             log("PI data and edge tables")
             pi_table_figures(runs, measured, context.workdir)
             log("PI glitch run through the divider and the code register")

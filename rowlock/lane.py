@@ -304,22 +304,23 @@ def sample_decisions(time_axis, clock, decision, vdd):
     return edges[:-1], picks > vdd / 2
 
 
-def offset_run(context, netlist_text, nbias):
+def offset_run(context, netlist_text, nbias, far_end_v=0.0, name="lane_offset"):
     """Trim code at which each slicer of the lane's own mismatch sample turns to ones
 
-    The far end is quiet at its common mode, cal shorts the CTLE inputs and
-    holds the half-LSB step on, and every slicer steps its code upward from
-    -8, as calibration does.
+    The far end idles at its common mode, by default with no differential,
+    cal closes the gate across the CTLE inputs and holds the half-LSB step
+    on, and every slicer steps its code upward from -8, as calibration does.
     """
     schedule = [(OFFSET_SETTLE + index * OFFSET_HOLD, code) for index, code in enumerate(TRIM_CODES)][1:]
     trims = {slicer: (TRIM_CODES[0], schedule) for slicer in SLICERS}
     stop = OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD
     probes = ["v(xlane.clk_d)", "v(xlane.clk_db)", "v(xlane.clk_e)", "v(xlane.clk_eb)",
               "v(xlane.d0p)", "v(xlane.d1p)", "v(xlane.e0p)", "v(xlane.e1p)", "v(ck0)", "v(clk_word)"]
-    body = deck(netlist_text, tx.quiet(), "{vdd}", trims, OFFSET_CODES["data"], OFFSET_CODES["edge"], stop, probes,
-                "offset.dat", nbias)
-    log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns")
-    values, folder = run_deck(context, "lane_offset", body, stop)
+    probes += LEVEL_PROBES
+    body = deck(netlist_text, tx.quiet(differential=far_end_v), "{vdd}", trims, OFFSET_CODES["data"],
+                OFFSET_CODES["edge"], stop, probes, "offset.dat", nbias)
+    log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns, far end {far_end_v * 1e3:+.2f} mV differential")
+    values, folder = run_deck(context, name, body, stop)
     draws = read_mismatch(run_log(folder).read_text())
     time_axis, waves = spice.read_wrdata(folder / "offset.dat", probes)
     clocks = {"d0": "v(xlane.clk_d)", "d1": "v(xlane.clk_db)", "e0": "v(xlane.clk_e)", "e1": "v(xlane.clk_eb)"}
@@ -345,7 +346,35 @@ def offset_run(context, netlist_text, nbias):
         which: pi.pair_skew(time_axis, waves[clock], waves[complement], context.vdd / 2, timing_start)
         for which, clock, complement in (("data", "v(xlane.clk_d)", "v(xlane.clk_db)"),
                                          ("edge", "v(xlane.clk_e)", "v(xlane.clk_eb)"))}
-    return found, draws, clock_timing
+    return found, draws, clock_timing, sweep_levels(time_axis, waves, stop)
+
+
+# Far end, pads and CTLE output, read as differentials
+LEVEL_PROBES = ["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(xlane.ctp)", "v(xlane.ctn)"]
+LEVEL_NODES = {"far_end": ("v(txp)", "v(txn)"), "pads": ("v(rxp)", "v(rxn)"), "ctle_out": ("v(xlane.ctp)", "v(xlane.ctn)")}
+
+
+def sweep_levels(time_axis, waves, stop):
+    """Mean differential of the far-end pins, the pads and the CTLE output over the trim sweep
+
+    The mean over the sweep takes in the slicers' kickback alike in every
+    run, so it cancels in a difference between runs.
+    """
+    time_axis = np.asarray(time_axis, dtype=float)
+    inside = (time_axis >= OFFSET_SETTLE) & (time_axis <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise LaneError("the offset run holds no samples over its trim sweep")
+    levels = {}
+    for name, (positive, negative) in LEVEL_NODES.items():
+        if positive not in waves or negative not in waves:
+            raise LaneError(f"the offset run saved no {positive} and {negative}")
+        difference = np.asarray(waves[positive], dtype=float) - np.asarray(waves[negative], dtype=float)
+        span = time_axis[inside]
+        value = np.trapezoid(difference[inside], span) / (span[-1] - span[0])
+        if not math.isfinite(value):
+            raise LaneError(f"the {name} differential is not finite")
+        levels[name] = float(value)
+    return levels
 
 
 def codes_settled(time_axis, clk_word, vdd):
@@ -633,7 +662,7 @@ def run_lane(context, netlist_text, started):
     with ThreadPoolExecutor(max_workers=1) as pool:
         offset_job = pool.submit(offset_run, context, netlist_text, nbias)
         runs = model_runs(context)
-        crossings, offset_draws, clock_timing = offset_job.result()
+        crossings, offset_draws, clock_timing, _ = offset_job.result()
     offsets = offsets_from_crossings(crossings, runs["trim_lsb_v"])
     log("slicer offsets of the lane: " + ", ".join(
         f"{slicer} {offsets[slicer] * 1e3:+.1f} mV (turns at code {crossings[slicer]:+d})" for slicer in SLICERS))
@@ -698,6 +727,63 @@ def run_lane(context, netlist_text, started):
     return 0
 
 
+def far_end_offsets(context, netlist_text, far_end_v, blocks_log, started):
+    """Offset runs with the far end quiet and with a DC differential, and the far-end limit
+
+    Both runs expand the same instances in the same order, so they share the
+    lane's mismatch sample and differ in the far end alone. The trim LSB and
+    the worst residual come from a blocks bench log of the same corner.
+    """
+    from rowlock import offsets as far
+
+    figures = far.log_figures(Path(blocks_log).read_text())
+    lsb_mv = far.log_figure(figures, "slicer_trim_lsb_mv")
+    residual_mv = far.log_figure(figures, "slicer_residual_mv")
+    log(f"blocks log {blocks_log}: trim LSB {lsb_mv:.3f} mV, worst residual {residual_mv:.3f} mV")
+    nbias = bias_point(context)
+    log(f"bias operating point: nbias {nbias:.4f} V")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        quiet_job = pool.submit(offset_run, context, netlist_text, nbias, 0.0, "lane_offset_quiet")
+        driven_job = pool.submit(offset_run, context, netlist_text, nbias, far_end_v,
+                                 f"lane_offset_{far_end_v * 1e3:g}mv")
+        quiet_codes, quiet_draws, _, quiet_levels = quiet_job.result()
+        driven_codes, driven_draws, _, driven_levels = driven_job.result()
+    if not np.allclose(quiet_draws, driven_draws, rtol=0, atol=1e-9):
+        raise LaneError(f"the two runs drew different mismatch: {quiet_draws} against {driven_draws}")
+
+    # offsets of each slicer in both runs
+    quiet = {slicer: value * 1e3 for slicer, value in offsets_from_crossings(quiet_codes, lsb_mv * 1e-3).items()}
+    driven = {slicer: value * 1e3 for slicer, value in offsets_from_crossings(driven_codes, lsb_mv * 1e-3).items()}
+    for slicer in SLICERS:
+        log(f"{slicer}: turns at code {quiet_codes[slicer]:+d} quiet and {driven_codes[slicer]:+d} driven")
+    far_end_mv = far_end_v * 1e3
+    code_shares = far.far_end_shares(quiet, driven, far_end_mv)
+
+    # measured differentials, each against the far end's launched level
+    moved = {name: (driven_levels[name] - quiet_levels[name]) * 1e3 for name in LEVEL_NODES}
+    shares = {name: value / far_end_mv for name, value in moved.items()}
+    bound = lsb_mv / abs(far_end_mv)
+    limit_mv, worst = far.far_end_limit(residual_mv, {"ctle_out": shares["ctle_out"]})
+    code_limit_mv, code_worst = far.far_end_limit(
+        residual_mv, {slicer: abs(share) + bound for slicer, share in code_shares.items()})
+
+    cpu = time.process_time() - started + child_cpu()
+    print(f"far_end_mv = {far_end_mv:.4g}")
+    for name in LEVEL_NODES:
+        print(f"{name}_moved_mv = {moved[name]:.4f}")
+    print(f"pad_share = {shares['pads']:.4f}")
+    print(f"ctle_out_share = {shares['ctle_out']:.4f}")
+    for slicer in SLICERS:
+        print(f"share_{slicer} = {code_shares[slicer]:.4f}")
+    print(f"share_code_bound = {bound:.4f}")
+    print(f"trim_lsb_mv = {lsb_mv:.4f}")
+    print(f"residual_mv = {residual_mv:.4f}")
+    print(f"far_end_limit_mv = {limit_mv:.3f}")
+    print(f"far_end_limit_code_bound_mv = {code_limit_mv:.3f}")
+    print(f"cpu_minutes = {cpu / 60:.2f}")
+    return 0
+
+
 def child_cpu():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -741,10 +827,13 @@ def train_case(path, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rowlock lane bench at one corner")
-    parser.add_argument("bench", choices=["blocks", "lane", "train"])
+    parser.add_argument("bench", choices=["blocks", "lane", "train", "offsets"])
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--case", help="model fields for the train step alone, as JSON")
-    parser.add_argument("--workdir", help="run folder of the train step")
+    parser.add_argument("--workdir", help="run folder of the train step or the offset runs")
+    parser.add_argument("--far-end-mv", type=float, default=10.0,
+                        help="DC differential that the far end launches during the offset runs, in mV")
+    parser.add_argument("--blocks-log", help="blocks bench log of the same corner, for the trim LSB and residual")
     args = parser.parse_args(argv)
     started = time.process_time()
     if args.bench == "train":
@@ -760,7 +849,14 @@ def main(argv=None):
         print(f"pi_data_code = {pid}")
         print(f"pi_edge_code = {pie}")
         raise SystemExit(0)
-    context = spice.Context(corner=args.corner, cells=LEAF_CELLS)
+    if args.bench == "offsets" and not args.blocks_log:
+        parser.error("offsets needs --blocks-log")
+    if args.bench == "offsets" and args.far_end_mv == 0:
+        parser.error("offsets needs a far-end differential other than 0 mV")
+    workdir = None
+    if args.bench == "offsets":
+        workdir = args.workdir or spice.ROOT / "build" / "offsets" / (args.corner or "tt")
+    context = spice.Context(corner=args.corner, workdir=workdir, cells=LEAF_CELLS)
     log(f"corner {context.corner}, run folder {context.workdir}")
     netlist_text = context.netlist.read_text()
     counts = check_transistor_netlist(netlist_text)
@@ -769,6 +865,8 @@ def main(argv=None):
     if args.bench == "blocks":
         from rowlock import blocks
         raise SystemExit(blocks.run(context, started))
+    if args.bench == "offsets":
+        raise SystemExit(far_end_offsets(context, netlist_text, args.far_end_mv * 1e-3, args.blocks_log, started))
     raise SystemExit(run_lane(context, netlist_text, started))
 
 

@@ -304,6 +304,8 @@ class LaneParameters:
     launch_s: float
     clock_rj_s: float = 0.4e-12
     tx_rj_s: float = 0.3e-12
+    # On resistance of the cal gate across the CTLE inputs; files written before it was measured hold none
+    cal_gate_ohms: float | None = None
 
     def __post_init__(self):
         self.check()
@@ -369,6 +371,11 @@ class LaneParameters:
                 raise ModelError(f"clock pair skew of {pair} must be a finite number, got {value!r}")
             if abs(value) >= UI / 2:
                 raise ModelError(f"clock pair skew of {pair} is {value * 1e12:.1f} ps, not a skew")
+        if self.cal_gate_ohms is not None:
+            value = self.cal_gate_ohms
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise ModelError(f"cal_gate_ohms must be a positive finite resistance or absent, got {value!r}")
         check_table("pi_data_table_s", self.pi_data_table_s)
         check_table("pi_edge_table_s", self.pi_edge_table_s)
         try:
@@ -386,6 +393,22 @@ class LaneParameters:
     def slicer(self, name):
         return Slicer(offset=self.offsets_v[name], trim_lsb=self.trim_lsb_v, aperture=self.aperture_s,
                       sampling_delay=self.sampling_delay_s, noise=self.slicer_noise_v_rms)
+
+    def calibration_gain(self):
+        """Slicer input over the far end's launched DC differential while cal is high
+
+        The far end drives through its 50 ohm and the channel into the
+        termination, which the cal gate's on resistance shunts, and the CTLE
+        passes the pad differential at its DC gain.
+        """
+        if self.cal_gate_ohms is None:
+            raise ModelError(f"the {self.corner} parameters hold no cal gate resistance, so a far-end "
+                             "differential during calibration cannot be modelled")
+        from rowlock import offsets
+        link = self.link()
+        share = offsets.pad_share(link.receiver.ohms * self.rscale, self.cal_gate_ohms,
+                                  link.transmitter.source_ohms, link.channel.dc_ohms())
+        return 2 * share * float(self.ctle().response(np.array([0.0]))[0].real)
 
     def noise_rms(self):
         """Voltage noise at each decision: CTLE output and slicer estimate together"""
@@ -559,10 +582,16 @@ class LaneModel:
     decision is retimed on the next rising edge of its data slicer's clock.
     """
 
-    def __init__(self, parameters, seed=1, ppm=0.0, start_phase_ui=0.0, data="prbs7"):
+    def __init__(self, parameters, seed=1, ppm=0.0, start_phase_ui=0.0, data="prbs7", far_end_v=0.0):
         if not isinstance(parameters, LaneParameters):
             raise ModelError("LaneModel needs LaneParameters")
         parameters.check()
+        if isinstance(far_end_v, bool) or not isinstance(far_end_v, (int, float)) or not math.isfinite(far_end_v):
+            raise ModelError(f"far_end_v must be a finite voltage, got {far_end_v!r}")
+
+        # Take the far end's DC differential through the cal gate, which a quiet far end leaves out
+        self.far_end_v = float(far_end_v)
+        self.calibration_level = self.far_end_v * parameters.calibration_gain() if self.far_end_v else 0.0
         self.parameters = parameters
         self.ppm = float(ppm)
         self.start_phase_ui = float(start_phase_ui)
@@ -619,6 +648,8 @@ class LaneModel:
         cal = check_cal(cal)
         if (trims, cal) != self._thresholds[0]:
             levels = self._offsets + (check_trims(trims) + 0.5 * cal) * self.parameters.trim_lsb_v
+            if cal:
+                levels = levels + self.calibration_level
             self._thresholds = ((dict(trims), cal), levels)
 
         # Follow the data code across the 63/0 wrap

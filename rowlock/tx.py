@@ -113,13 +113,18 @@ def transmitter(bits, ui=125e-12, edge=25e-12, swing=0.4, cm=0.5, t0=100e-12,
     return "\n".join(lines) + "\n"
 
 
-def quiet(cm=0.5, outp="txp", outn="txn", ground="0", name="tx"):
-    """Far end quiet: both sides at the common mode behind the same 50 ohm and pads"""
+def quiet(cm=0.5, outp="txp", outn="txn", ground="0", name="tx", differential=0.0):
+    """Far end quiet: both sides at the common mode behind the same 50 ohm and pads
+
+    A nonzero differential is the DC level that the far end launches into a
+    matched 100 ohm load, so each open-circuit source sits that far from the
+    common mode.
+    """
     source_p, source_n = f"{name}_srcp", f"{name}_srcn"
     lines = [
         f"* Quiet transmitter {name}",
-        f"V{name}_p {source_p} {ground} DC {cm:.6g}",
-        f"V{name}_n {source_n} {ground} DC {cm:.6g}",
+        f"V{name}_p {source_p} {ground} DC {cm + differential:.6g}",
+        f"V{name}_n {source_n} {ground} DC {cm - differential:.6g}",
     ]
     lines += driver_lines(name, source_p, source_n, outp, outn, ground)
     return "\n".join(lines) + "\n"

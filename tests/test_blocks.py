@@ -276,6 +276,8 @@ def stand(monkeypatch, tmp_path):
     monkeypatch.setattr(ctle.Ctle, "from_bench", classmethod(lambda cls, context: stand.from_bench(context)))
     monkeypatch.setattr(blocks, "ctle_noise", lambda context: 948.0)
     monkeypatch.setattr(blocks, "ctle_offset", lambda context: -10.0)
+    monkeypatch.setattr(blocks, "ctle_offset_seeds", lambda context: [-10.0, 2.0, 6.0, -4.0, 6.0])
+    monkeypatch.setattr(blocks, "cal_gate", lambda context: 887.0)
     monkeypatch.setattr(slicer, "calibrate_one", stand.calibrate_one)
     monkeypatch.setattr(slicer, "resolve", lambda context: {"resolve_ps": 33.0, "power_uw": 28.0,
                                                             "input_cap_ff": 0.38})
@@ -315,6 +317,13 @@ def test_run_prints_every_figure_from_the_runs(stand, capsys):
     assert figures["slicer_samples"] == 20
     assert figures["pi_edge_code0_ps"] == pytest.approx(168.5)
     assert figures["pi_step_period_error_ps"] == pytest.approx(248.6)
+    assert figures["cal_gate_ohms"] == pytest.approx(887.0)
+    assert figures["ctle_offset_sigma_mv"] == pytest.approx(np.std([-10.0, 2.0, 6.0, -4.0, 6.0], ddof=1), rel=1e-5)
+    combined = np.hypot(figures["ctle_offset_sigma_mv"], figures["slicer_offset_sigma_mv"])
+    assert figures["offset_sigma_combined_mv"] == pytest.approx(combined, rel=1e-5)
+    assert figures["trim_range_sigma"] == pytest.approx(7 * 10.23 / combined, rel=1e-5)
+    assert 0 <= figures["model_cal_timeout_fraction"] <= 1
+    assert figures["model_cal_lanes"] == 1000
 
 
 def test_run_hands_the_model_its_parameters(stand, capsys):
@@ -332,6 +341,7 @@ def test_run_hands_the_model_its_parameters(stand, capsys):
     assert parameters.sampling_delay_s == pytest.approx(6.32e-12)
     assert parameters.pi_data_table_s[0] == pytest.approx(106e-12)
     assert parameters.pi_edge_table_s[0] == pytest.approx(168.5e-12)
+    assert parameters.cal_gate_ohms == pytest.approx(887.0)
     assert (stand.context.workdir / "lane_parameters_tt.json").is_file()
     assert ("plots", stand.context.workdir) in stand.calls
 

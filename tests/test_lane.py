@@ -413,3 +413,32 @@ def test_anchored_table_garbled_input_fails():
     table[5] = np.nan
     with pytest.raises(lane.LaneError):
         lane.anchored_table(table, 0, 0.0)
+
+
+def sweep_waves(levels_mv):
+    time_axis = np.linspace(0, lane.OFFSET_SETTLE + 2e-9, 2001)
+    waves = {}
+    for name, (positive, negative) in lane.LEVEL_NODES.items():
+        # a step before the sweep must not count
+        before = np.where(time_axis < lane.OFFSET_SETTLE, 0.3, 0.0)
+        waves[positive] = 0.5 + levels_mv[name] * 1e-3 / 2 + before
+        waves[negative] = 0.5 - levels_mv[name] * 1e-3 / 2
+    return time_axis, waves
+
+
+def test_sweep_levels_average_each_differential_over_the_sweep():
+    print("far end, pads and CTLE output held at known differentials")
+    known = {"far_end": 10.0, "pads": -9.4, "ctle_out": 7.9}
+    time_axis, waves = sweep_waves(known)
+    levels = lane.sweep_levels(time_axis, waves, time_axis[-1])
+    assert {name: value * 1e3 for name, value in levels.items()} == pytest.approx(known, abs=1e-6)
+
+
+def test_sweep_levels_fail_on_a_missing_probe_or_no_samples():
+    time_axis, waves = sweep_waves({"far_end": 10.0, "pads": 9.4, "ctle_out": 7.9})
+    del waves["v(xlane.ctn)"]
+    with pytest.raises(lane.LaneError):
+        lane.sweep_levels(time_axis, waves, time_axis[-1])
+    time_axis, waves = sweep_waves({"far_end": 10.0, "pads": 9.4, "ctle_out": 7.9})
+    with pytest.raises(lane.LaneError):
+        lane.sweep_levels(time_axis, waves, lane.OFFSET_SETTLE / 2)

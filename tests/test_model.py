@@ -197,6 +197,66 @@ def test_calibration_decisions_follow_offset_trim_and_half_step():
     assert ones(8 * lsb, -8, 1) == 64
 
 
+def test_calibration_gain_takes_the_gate_across_the_pads():
+    print("1.4 kohm gate, 50 ohm source, channel DC resistance and the CTLE's DC gain")
+    parameters = quiet_parameters(cal_gate_ohms=1400.0)
+    load = 50 * 700 / 750
+    pad = load / (load + 50 + stripline.RDC * stripline.LENGTH)
+    gain = float(parameters.ctle().response(np.array([0.0]))[0].real)
+    assert parameters.calibration_gain() == pytest.approx(2 * pad * gain)
+    assert quiet_parameters(cal_gate_ohms=700.0).calibration_gain() < parameters.calibration_gain()
+
+
+def test_far_end_during_calibration_moves_the_decisions():
+    print("a far end that reaches the slicer at the half step's size turns the decisions")
+    parameters = quiet_parameters(cal_gate_ohms=1400.0, offsets_v={s: -6e-3 for s in TRIMS})
+    reach = parameters.calibration_gain()
+
+    def ones(far_end_v, cal=1):
+        lane = LaneModel(parameters, data="quiet", far_end_v=far_end_v)
+        data, edges = received(lane, 4, 0, 16, TRIMS, cal)
+        return int(data.sum() + edges.sum())
+
+    assert ones(0.0) == 0
+    assert ones(2e-3 / reach) == 64
+    assert ones(-2e-3 / reach) == 0
+    assert ones(2e-3 / reach, cal=0) == 0
+
+
+def test_quiet_far_end_leaves_the_model_as_it_was():
+    parameters = LaneParameters.nominal()
+    plain = LaneModel(parameters, seed=3)
+    gated = LaneModel(dataclasses.replace(parameters, cal_gate_ohms=900.0), seed=3, far_end_v=0.0)
+    for cal in (1, 1, 0, 0, 0):
+        assert plain.word(5, 21, TRIMS, cal) == gated.word(5, 21, TRIMS, cal)
+
+
+def test_far_end_needs_a_gate_resistance():
+    with pytest.raises(ModelError):
+        LaneModel(LaneParameters.nominal(), far_end_v=10e-3)
+    for bad in (float("nan"), "1e-3", None):
+        with pytest.raises(ModelError):
+            LaneModel(quiet_parameters(cal_gate_ohms=900.0), far_end_v=bad)
+
+
+@pytest.mark.parametrize("ohms", [0.0, -900.0, float("inf"), "900", True])
+def test_gate_resistance_must_be_positive_and_finite(ohms):
+    with pytest.raises(ModelError):
+        quiet_parameters(cal_gate_ohms=ohms)
+
+
+def test_parameter_files_without_a_gate_still_read(tmp_path):
+    path = tmp_path / "old.json"
+    LaneParameters.nominal().to_json(path)
+    data = json.loads(path.read_text())
+    del data["cal_gate_ohms"]
+    path.write_text(json.dumps(data))
+    parameters = LaneParameters.from_json(path)
+    assert parameters.cal_gate_ohms is None
+    with pytest.raises(ModelError):
+        parameters.calibration_gain()
+
+
 def test_quiet_line_decides_on_the_offset_sign():
     for offset, expected in ((2e-3, 255), (-2e-3, 0)):
         parameters = quiet_parameters(offsets_v={"d0": offset, "d1": offset, "e0": offset, "e1": offset})

@@ -1,0 +1,330 @@
+"""Calibration offsets and the far end"""
+
+import math
+import re
+
+import numpy as np
+
+from rowlock import loop
+
+SLICERS = ("d0", "d1", "e0", "e1")
+RESIDUAL_ROW_MV = 10.0
+DRAW_LANES = 1000
+DRAW_SEED = 1
+
+# The trim reaches +7 and -8 LSB, so the smaller end sets the range
+TRIM_REACH_LSB = 7
+
+
+class OffsetError(ValueError):
+    """An offset figure is missing, garbled or out of reach"""
+
+
+def number(name, value):
+    if value is None or isinstance(value, (bool, np.bool_)):
+        raise OffsetError(f"{name} is missing")
+    if isinstance(value, (str, bytes)):
+        raise OffsetError(f"{name} is text, not a number: {value!r}")
+    try:
+        result = float(value)
+    except (TypeError, ValueError):
+        raise OffsetError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(result):
+        raise OffsetError(f"{name} is not finite: {result}")
+    return result
+
+
+def positive(name, value):
+    result = number(name, value)
+    if result <= 0:
+        raise OffsetError(f"{name} must be positive, got {result}")
+    return result
+
+
+# Gate across the pads
+
+def pad_share(termination_ohms, gate_ohms, source_ohms, channel_ohms):
+    """DC pad differential over the far end's open-circuit differential, cal high
+
+    Each side sees its half of the termination in parallel with half of the
+    gate, behind the far end's source and the channel's series resistance.
+    A gate of None is taken as open, which is the pad division with cal low.
+    """
+    termination = positive("termination", termination_ohms)
+    source = number("source resistance", source_ohms)
+    channel = number("channel resistance", channel_ohms)
+    if source < 0 or channel < 0:
+        raise OffsetError(f"series resistances must not be negative, got {source} and {channel}")
+    load = termination
+    if gate_ohms is not None:
+        half_gate = positive("gate resistance", gate_ohms) / 2
+        load = termination * half_gate / (termination + half_gate)
+    return load / (load + source + channel)
+
+
+def gate_ohms(current_a, differential_v):
+    """On resistance of the gate from the DC current that a differential drives through it"""
+    current = number("gate current", current_a)
+    voltage = number("gate differential", differential_v)
+    if current == 0 or voltage == 0 or (current > 0) != (voltage > 0):
+        raise OffsetError(f"gate current {current} A and differential {voltage} V give no resistance")
+    return voltage / current
+
+
+# Far-end differential during calibration
+
+def far_end_shares(quiet_offsets_mv, driven_offsets_mv, far_end_mv):
+    """Share of the far-end differential that moves each slicer's input-referred offset"""
+    far = number("far-end differential", far_end_mv)
+    if far == 0:
+        raise OffsetError("a far-end differential of 0 mV moves nothing")
+    if not isinstance(quiet_offsets_mv, dict) or not isinstance(driven_offsets_mv, dict):
+        raise OffsetError("offsets must be given by slicer")
+    shares = {}
+    for slicer in SLICERS:
+        if slicer not in quiet_offsets_mv or slicer not in driven_offsets_mv:
+            raise OffsetError(f"no offset of {slicer} in both runs")
+        quiet = number(f"{slicer} quiet offset", quiet_offsets_mv[slicer])
+        driven = number(f"{slicer} driven offset", driven_offsets_mv[slicer])
+        shares[slicer] = (driven - quiet) / far
+    return shares
+
+
+def far_end_limit(residual_mv, shares, row_mv=RESIDUAL_ROW_MV):
+    """Largest far-end differential during calibration that keeps the worst residual within the row
+
+    A far-end differential v during calibration is trimmed away as if it were
+    offset, so once the far end sends data each slicer is left with share * v
+    on top of its own residual. Returns the limit in mV and the slicer that
+    sets it.
+    """
+    residual = abs(number("residual", residual_mv))
+    row = positive("residual row", row_mv)
+    if residual >= row:
+        raise OffsetError(f"the residual {residual:.2f} mV leaves no room within {row:.1f} mV")
+    if not isinstance(shares, dict) or not shares:
+        raise OffsetError("no shares to take a limit from")
+    values = {slicer: abs(number(f"{slicer} share", share)) for slicer, share in shares.items()}
+    worst = max(values, key=values.get)
+    if values[worst] == 0:
+        raise OffsetError("no slicer moved with the far end, so no limit follows")
+    return (row - residual) / values[worst], worst
+
+
+# Trim range against the offset spread
+
+def combined_sigma(ctle_sigma_mv, slicer_sigma_mv):
+    ctle = number("CTLE offset sigma", ctle_sigma_mv)
+    slicer = number("slicer offset sigma", slicer_sigma_mv)
+    if ctle < 0 or slicer < 0 or ctle == slicer == 0:
+        raise OffsetError(f"offset sigmas {ctle} and {slicer} mV give no spread")
+    return math.hypot(ctle, slicer)
+
+
+def trim_range_sigma(lsb_mv, ctle_sigma_mv, slicer_sigma_mv):
+    """The trim's smaller reach, +7 LSB, over the combined CTLE and slicer sigma"""
+    return TRIM_REACH_LSB * positive("trim LSB", lsb_mv) / combined_sigma(ctle_sigma_mv, slicer_sigma_mv)
+
+
+def sample_sigma(name, values_mv):
+    values = np.asarray([number(f"{name} sample", value) for value in values_mv], dtype=float)
+    if values.size < 2:
+        raise OffsetError(f"{name} needs at least two samples for a sigma, got {values.size}")
+    return float(np.std(values, ddof=1))
+
+
+def cal_timeout_share(ctle_sigma_mv, slicer_sigma_mv, lsb_mv, noise_mv, lanes=DRAW_LANES, seed=DRAW_SEED):
+    """Fraction of mismatch draws whose calibration ends in cal_timeout
+
+    Each lane draws one CTLE output offset, which the four slicers on its
+    output share, and an offset for each slicer. The calibration rule then
+    runs with the corner's trim LSB and slicer noise, and a lane times out
+    when any of its slicers finds no code.
+    """
+    ctle = number("CTLE offset sigma", ctle_sigma_mv)
+    slicer = number("slicer offset sigma", slicer_sigma_mv)
+    combined_sigma(ctle, slicer)
+    lsb = positive("trim LSB", lsb_mv)
+    noise = number("slicer noise", noise_mv)
+    if noise < 0:
+        raise OffsetError(f"slicer noise must not be negative, got {noise}")
+    if isinstance(lanes, bool) or not isinstance(lanes, int) or lanes < 1:
+        raise OffsetError(f"lanes must be a positive whole number, got {lanes!r}")
+    rng = np.random.default_rng(seed)
+    shared = rng.standard_normal((lanes, 1)) * ctle
+    own = rng.standard_normal((lanes, len(SLICERS))) * slicer
+    offsets = (shared + own).reshape(-1) * 1e-3
+    _, timed_out = loop.calibrate(offsets, lsb * 1e-3, noise * 1e-3, rng)
+    return float(np.mean(timed_out.reshape(lanes, len(SLICERS)).any(axis=1)))
+
+
+# Figures from a bench log
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+
+
+def log_figures(text):
+    """Figures printed as `name = value` lines; a figure printed twice keeps its last value"""
+    figures = {}
+    for name, value in FIGURE_LINE.findall(text):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise OffsetError(f"figure {name} is not a number: {value!r}") from None
+    return figures
+
+
+def log_figure(figures, name):
+    if name not in figures:
+        raise OffsetError(f"the log holds no {name}")
+    return number(name, figures[name])
+
+
+# Bench decks
+
+GATE_DIFFERENTIAL_V = 10e-3
+GATE_COMMON_MODE_V = 0.5
+CTLE_OFFSET_COPIES = 30
+
+
+def gate_deck(differential_v=GATE_DIFFERENTIAL_V, common_mode_v=GATE_COMMON_MODE_V):
+    """DC run of the CTLE with cal high and a differential across its inputs, at nominal devices
+
+    The inputs sit at the far end's common mode, as in the lane. Half the
+    difference of the two source currents is taken, so that any current that
+    both inputs draw alike drops out.
+    """
+    differential = number("gate differential", differential_v)
+    common = number("gate common mode", common_mode_v)
+    if differential <= 0:
+        raise OffsetError(f"the gate run needs a positive differential, got {differential}")
+    return f"""
+.param mismatch=0
+
+Vdd vdd 0 {{vdd}}
+Vcal cal 0 {{vdd}}
+Xbias nbias vdd 0 bias
+Vinp rxp 0 {common + differential / 2:.6g}
+Vinn rxn 0 {common - differential / 2:.6g}
+Xctle rxp rxn outp outn cal nbias vdd 0 ctle
+.option noopiter
+
+.control
+op
+let gate_current_a = (i(vinn) - i(vinp)) / 2
+let gate_differential_v = v(rxp) - v(rxn)
+print gate_current_a
+print gate_differential_v
+.endc
+"""
+
+
+def ctle_offset_deck(copies=CTLE_OFFSET_COPIES):
+    """Operating point of several receivers with cal high, each with its own mismatch draw
+
+    Every instance of a subcircuit draws its own delvtrand, so one run of
+    many copies gives as many samples of the CTLE output offset.
+    """
+    if isinstance(copies, bool) or not isinstance(copies, int) or copies < 2:
+        raise OffsetError(f"the CTLE offset run needs at least two copies, got {copies!r}")
+    lines = [".param mismatch=1", "", "Vdd vdd 0 {vdd}", "Vcal_src cal_src 0 {vdd}", "Rcal cal_src cal 1k"]
+    for copy in range(copies):
+        lines += [
+            f"Vtxp{copy} txp{copy} 0 0.5",
+            f"Vtxn{copy} txn{copy} 0 0.5",
+            f"Rtxp{copy} txp{copy} rxp{copy} 50",
+            f"Rtxn{copy} txn{copy} rxn{copy} 50",
+            f"Xterm{copy} rxp{copy} rxn{copy} 0 rx_term",
+            f"Xctle{copy} rxp{copy} rxn{copy} outp{copy} outn{copy} cal nbias{copy} vdd 0 ctle",
+            f"Xbias{copy} nbias{copy} vdd 0 bias",
+            f"Cslicerp{copy} outp{copy} 0 {{4*3f*cscale}}",
+            f"Cslicern{copy} outn{copy} 0 {{4*3f*cscale}}",
+        ]
+    lines += [".option noopiter", "", ".control", "op"]
+    for copy in range(copies):
+        lines += [f"let ctle_offset_{copy}_mv = (v(outp{copy}) - v(outn{copy})) * 1000", f"print ctle_offset_{copy}_mv"]
+    lines += [".endc", ""]
+    return "\n" + "\n".join(lines)
+
+
+def ctle_offset_samples(values, copies=CTLE_OFFSET_COPIES):
+    """The copies' output offsets (mV) from a run's printed values; all must be there and differ"""
+    samples = []
+    for copy in range(copies):
+        name = f"ctle_offset_{copy}_mv"
+        if name not in values:
+            raise OffsetError(f"the CTLE offset run printed no {name}")
+        samples.append(number(name, values[name]))
+    if len(set(np.round(samples, 6))) < 2:
+        raise OffsetError("every copy gave the same CTLE offset, so the mismatch draws did not change")
+    return samples
+
+
+# Standalone runs
+
+def block_runs(corner, workdir=None):
+    """The gate run and the CTLE offset copies at one corner, outside the blocks bench"""
+    import os
+
+    from rowlock import lane, spice
+
+    context = spice.Context(corner=corner, workdir=workdir or spice.ROOT / "build" / "calibration" / corner,
+                            cells=lane.LEAF_CELLS)
+    before = os.times()
+    print(f"[offsets] gate and CTLE offset copies at {corner} in {context.workdir}", flush=True)
+    values, _ = spice.run(context, "cal_gate", gate_deck(), expect=["gate_current_a", "gate_differential_v"])
+    print(f"cal_gate_ohms = {gate_ohms(values['gate_current_a'], values['gate_differential_v']):.6g}")
+    values, _ = spice.run(context, "ctle_offset_seeds", ctle_offset_deck())
+    samples = ctle_offset_samples(values)
+    print(f"ctle_offset_sigma_mv = {sample_sigma('CTLE offset', samples):.6g}")
+    print(f"ctle_offset_mean_mv = {float(np.mean(samples)):.6g}")
+    print(f"ctle_offset_samples = {len(samples)}")
+    after = os.times()
+    print(f"cpu_seconds = {after.children_user + after.children_system - before.children_user - before.children_system:.2f}")
+
+
+def draws(parameters_path, blocks_log, ctle_sigma_mv):
+    """The calibration draws on a parameter file, with the slicer sigma of its blocks bench log"""
+    import json
+    from pathlib import Path
+
+    data = json.loads(Path(parameters_path).read_text())
+    lsb = positive("trim LSB", data.get("trim_lsb_v")) * 1e3
+    noise = number("slicer noise", data.get("slicer_noise_v_rms")) * 1e3
+    slicer_sigma = log_figure(log_figures(Path(blocks_log).read_text()), "slicer_offset_sigma_mv")
+    print(f"[offsets] {parameters_path}: trim LSB {lsb:.4f} mV, slicer noise {noise:.4f} mV; "
+          f"{blocks_log}: slicer offset sigma {slicer_sigma:.4f} mV; CTLE offset sigma {ctle_sigma_mv:.4f} mV",
+          flush=True)
+    print(f"offset_sigma_combined_mv = {combined_sigma(ctle_sigma_mv, slicer_sigma):.6g}")
+    print(f"trim_range_sigma = {trim_range_sigma(lsb, ctle_sigma_mv, slicer_sigma):.6g}")
+    print(f"model_cal_timeout_fraction = {cal_timeout_share(ctle_sigma_mv, slicer_sigma, lsb, noise):.6g}")
+    print(f"model_cal_lanes = {DRAW_LANES}")
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m rowlock.offsets",
+                                     description="cal gate, CTLE offset spread and calibration draws")
+    commands = parser.add_subparsers(dest="command", required=True)
+    blocks = commands.add_parser("blocks", help="gate run and CTLE offset copies at one corner (schematic)")
+    blocks.add_argument("--corner", default="tt")
+    blocks.add_argument("--workdir")
+    drawn = commands.add_parser("draws", help="calibration draws on a parameter file (model)")
+    drawn.add_argument("--parameters", required=True)
+    drawn.add_argument("--blocks-log", required=True)
+    drawn.add_argument("--ctle-sigma-mv", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "blocks":
+            block_runs(args.corner, args.workdir)
+        else:
+            draws(args.parameters, args.blocks_log, args.ctle_sigma_mv)
+    except (OffsetError, OSError, ValueError) as error:
+        print(f"[offsets] failed: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,175 @@
+"""Calibration offsets and the far end"""
+
+import math
+
+import numpy as np
+import pytest
+
+from rowlock import offsets
+
+
+# Gate across the pads
+
+def test_pad_share_takes_the_gate_in_parallel_with_the_termination():
+    print("50 ohm a side, 1.4 kohm gate, 50 ohm source, 3 ohm channel")
+    load = 50 * 700 / 750
+    assert offsets.pad_share(50, 1400, 50, 3) == pytest.approx(load / (load + 53))
+    assert offsets.pad_share(50, None, 50, 3) == pytest.approx(50 / 103)
+    assert offsets.pad_share(50, 700, 50, 3) < offsets.pad_share(50, 1400, 50, 3)
+
+
+@pytest.mark.parametrize("arguments", [(0, 1400, 50, 3), (50, -1, 50, 3), (50, 1400, -50, 3),
+                                       (50, float("nan"), 50, 3), (50, "1k", 50, 3), (None, 1400, 50, 3)])
+def test_pad_share_fails_on_garbled_input(arguments):
+    with pytest.raises(offsets.OffsetError):
+        offsets.pad_share(*arguments)
+
+
+def test_gate_ohms_from_current_and_differential():
+    assert offsets.gate_ohms(10e-6, 10e-3) == pytest.approx(1000)
+    assert offsets.gate_ohms(-20e-6, -10e-3) == pytest.approx(500)
+
+
+@pytest.mark.parametrize("current, differential", [(10e-6, -10e-3), (0.0, 10e-3), (10e-6, 0.0), (None, 10e-3),
+                                                   (float("inf"), 10e-3), ("x", 10e-3)])
+def test_gate_ohms_fails_on_a_wrong_sign_or_a_missing_value(current, differential):
+    with pytest.raises(offsets.OffsetError):
+        offsets.gate_ohms(current, differential)
+
+
+# Far-end shares and the limit
+
+QUIET = {"d0": -10.0, "d1": 0.0, "e0": 20.0, "e1": -30.0}
+
+
+def test_shares_follow_the_shift_of_each_slicer():
+    driven = {"d0": -2.0, "d1": 8.0, "e0": 28.0, "e1": -30.0}
+    shares = offsets.far_end_shares(QUIET, driven, 10.0)
+    assert shares == pytest.approx({"d0": 0.8, "d1": 0.8, "e0": 0.8, "e1": 0.0})
+
+
+def test_shares_keep_their_sign_for_both_signs_of_the_far_end():
+    driven = {"d0": -18.0, "d1": -8.0, "e0": 12.0, "e1": -38.0}
+    assert offsets.far_end_shares(QUIET, driven, -10.0) == pytest.approx({s: 0.8 for s in QUIET})
+    assert offsets.far_end_shares(driven, QUIET, -10.0) == pytest.approx({s: -0.8 for s in QUIET})
+
+
+@pytest.mark.parametrize("quiet, driven, far", [
+    (QUIET, QUIET, 0.0),
+    (QUIET, {"d0": 1.0, "d1": 1.0, "e0": 1.0}, 10.0),
+    (QUIET, dict(QUIET, d1=float("nan")), 10.0),
+    (QUIET, dict(QUIET, e0="12"), 10.0),
+    (QUIET, [1.0, 2.0, 3.0, 4.0], 10.0),
+    (QUIET, QUIET, None),
+])
+def test_shares_fail_on_missing_or_garbled_input(quiet, driven, far):
+    with pytest.raises(offsets.OffsetError):
+        offsets.far_end_shares(quiet, driven, far)
+
+
+def test_limit_takes_the_largest_share_in_either_order():
+    limit, worst = offsets.far_end_limit(5.0, {"d0": 0.8, "d1": -0.9})
+    assert (limit, worst) == (pytest.approx(5.0 / 0.9), "d1")
+    limit, worst = offsets.far_end_limit(5.0, {"d1": -0.9, "d0": 0.8})
+    assert (limit, worst) == (pytest.approx(5.0 / 0.9), "d1")
+    limit, worst = offsets.far_end_limit(-2.0, {"d0": 0.4, "d1": 0.2})
+    assert (limit, worst) == (pytest.approx(20.0), "d0")
+
+
+@pytest.mark.parametrize("residual, shares", [(10.0, {"d0": 0.8}), (12.0, {"d0": 0.8}), (5.0, {"d0": 0.0}),
+                                              (5.0, {}), (float("nan"), {"d0": 0.8}), (5.0, {"d0": None})])
+def test_limit_fails_without_room_or_on_garbled_input(residual, shares):
+    with pytest.raises(offsets.OffsetError):
+        offsets.far_end_limit(residual, shares)
+
+
+# Trim range and the calibration draws
+
+def test_trim_range_over_the_combined_sigma():
+    assert offsets.combined_sigma(6.0, 8.0) == pytest.approx(10.0)
+    assert offsets.trim_range_sigma(10.0, 6.0, 8.0) == pytest.approx(7.0)
+    assert offsets.trim_range_sigma(5.0, 8.0, 6.0) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 6.0, 8.0), (10.0, 0.0, 0.0), (10.0, -6.0, 8.0), (10.0, None, 8.0),
+                                       (float("nan"), 6.0, 8.0)])
+def test_trim_range_fails_on_garbled_input(arguments):
+    with pytest.raises(offsets.OffsetError):
+        offsets.trim_range_sigma(*arguments)
+
+
+def normal_below(z):
+    return 0.5 * math.erfc(-z / math.sqrt(2))
+
+
+def test_timeout_share_of_independent_slicers():
+    print("each slicer beyond -7.5 LSB one time in ten, so 1 - 0.9^4 of lanes time out")
+    sigma = 7.5 * 10.0 / 1.2816
+    share = offsets.cal_timeout_share(0.0, sigma, 10.0, 0.0)
+    assert share == pytest.approx(1 - (1 - normal_below(-1.2816)) ** 4, abs=0.05)
+
+    # Twice the LSB leaves almost no lane out of range
+    assert offsets.cal_timeout_share(0.0, sigma, 20.0, 0.0) < 0.05
+
+
+def test_timeout_share_of_a_shared_ctle_offset():
+    print("one CTLE offset shared by the four slicers times out one lane in ten")
+    sigma = 7.5 * 10.0 / 1.2816
+    assert offsets.cal_timeout_share(sigma, 0.0, 10.0, 0.0) == pytest.approx(0.1, abs=0.03)
+
+
+def test_timeout_share_repeats_with_its_seed():
+    first = offsets.cal_timeout_share(10.0, 14.0, 8.0, 1.4)
+    assert offsets.cal_timeout_share(10.0, 14.0, 8.0, 1.4) == first
+
+
+@pytest.mark.parametrize("arguments", [(10.0, 14.0, 0.0, 1.4), (10.0, 14.0, 8.0, -1.0), (None, 14.0, 8.0, 1.4),
+                                       (10.0, float("nan"), 8.0, 1.4), (0.0, 0.0, 8.0, 1.4)])
+def test_timeout_share_fails_on_garbled_input(arguments):
+    with pytest.raises(offsets.OffsetError):
+        offsets.cal_timeout_share(*arguments)
+
+
+def test_sample_sigma_needs_two_finite_samples():
+    assert offsets.sample_sigma("x", [1.0, 3.0]) == pytest.approx(math.sqrt(2))
+    for values in ([1.0], [1.0, float("nan")], [1.0, None]):
+        with pytest.raises(offsets.OffsetError):
+            offsets.sample_sigma("x", values)
+
+
+# Bench decks and logs
+
+def test_gate_deck_drives_the_differential_about_the_common_mode():
+    deck = offsets.gate_deck(10e-3, 0.5)
+    assert "Vinp rxp 0 0.505" in deck and "Vinn rxn 0 0.495" in deck
+    assert ".param mismatch=0" in deck
+    with pytest.raises(offsets.OffsetError):
+        offsets.gate_deck(0.0)
+
+
+def test_ctle_offset_deck_holds_every_copy():
+    deck = offsets.ctle_offset_deck(3)
+    for copy in range(3):
+        assert f"Xctle{copy} rxp{copy} rxn{copy} outp{copy} outn{copy} cal nbias{copy} vdd 0 ctle" in deck
+        assert f"print ctle_offset_{copy}_mv" in deck
+    with pytest.raises(offsets.OffsetError):
+        offsets.ctle_offset_deck(1)
+
+
+def test_ctle_offset_samples_must_all_be_there_and_differ():
+    values = {"ctle_offset_0_mv": -1.0, "ctle_offset_1_mv": 2.0, "ctle_offset_2_mv": 0.5}
+    assert offsets.ctle_offset_samples(values, 3) == [-1.0, 2.0, 0.5]
+    with pytest.raises(offsets.OffsetError):
+        offsets.ctle_offset_samples({"ctle_offset_0_mv": -1.0, "ctle_offset_2_mv": 0.5}, 3)
+    with pytest.raises(offsets.OffsetError):
+        offsets.ctle_offset_samples({f"ctle_offset_{copy}_mv": 1.0 for copy in range(3)}, 3)
+
+
+def test_log_figures_read_name_value_lines():
+    text = "[blocks] slicer seed 1\nslicer_trim_lsb_mv = 10.2422\nslicer_residual_mv = 4.9988\n"
+    figures = offsets.log_figures(text)
+    assert offsets.log_figure(figures, "slicer_trim_lsb_mv") == pytest.approx(10.2422)
+    with pytest.raises(offsets.OffsetError):
+        offsets.log_figure(figures, "slicer_noise_mv")
+    with pytest.raises(offsets.OffsetError):
+        offsets.log_figures("slicer_residual_mv = lots\n")
