@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build tables ladder plots lane logic synth flow pytest signoff test wireload cross studies clean
+.PHONY: all setup build tables ladder plots lane logic synth flow pytest signoff test wireload cross calibration studies clean
 
 all: build
 
@@ -56,11 +56,17 @@ cross: build
 	$(PYTHON) -m rowlock.studies run baseline slow_cold fast_hot_low passives_low passives_high
 	$(PYTHON) -m rowlock.studies table cross
 
-# Both studies from one baseline run
+# Far-end differential during calibration at tt, with the baseline's blocks log unless another is named
+BLOCKS_LOG ?= build/studies/baseline/signoff/spec/blocks/tt/command.log
+calibration: build
+	$(PYTHON) -m rowlock.studies calibration --blocks-log $(BLOCKS_LOG)
+
+# Every study from one baseline run
 studies: build
 	$(PYTHON) -m rowlock.studies run baseline wscale2 slow_cold fast_hot_low passives_low passives_high
 	$(PYTHON) -m rowlock.studies table wireload
 	$(PYTHON) -m rowlock.studies table cross
+	$(PYTHON) -m rowlock.studies calibration
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -763,8 +763,14 @@ def far_end_offsets(context, netlist_text, far_end_v, blocks_log, started):
     moved = {name: (driven_levels[name] - quiet_levels[name]) * 1e3 for name in LEVEL_NODES}
     shares = {name: value / far_end_mv for name, value in moved.items()}
     bound = lsb_mv / abs(far_end_mv)
-    limit_mv, worst = far.far_end_limit(residual_mv, {"ctle_out": shares["ctle_out"]})
-    code_limit_mv, code_worst = far.far_end_limit(
+
+    # settled shares from the operating point, which the transient runs approach from below
+    values, _ = spice.run(context, "far_end_dc", far.far_end_dc_deck(LADDER, far_end_v),
+                          expect=[f"dc_{name}_moved_mv" for name in LEVEL_NODES])
+    settled = {name: values[f"dc_{name}_moved_mv"] / far_end_mv for name in LEVEL_NODES}
+    limit_mv, worst = far.far_end_limit(residual_mv, {"settled": settled["ctle_out"], "sweep": shares["ctle_out"]})
+    log(f"far-end limit set by the {worst} share at the CTLE output")
+    code_limit_mv, _ = far.far_end_limit(
         residual_mv, {slicer: abs(share) + bound for slicer, share in code_shares.items()})
 
     cpu = time.process_time() - started + child_cpu()
@@ -773,6 +779,9 @@ def far_end_offsets(context, netlist_text, far_end_v, blocks_log, started):
         print(f"{name}_moved_mv = {moved[name]:.4f}")
     print(f"pad_share = {shares['pads']:.4f}")
     print(f"ctle_out_share = {shares['ctle_out']:.4f}")
+    print(f"far_end_dc_share = {settled['far_end']:.4f}")
+    print(f"pad_dc_share = {settled['pads']:.4f}")
+    print(f"ctle_out_dc_share = {settled['ctle_out']:.4f}")
     for slicer in SLICERS:
         print(f"share_{slicer} = {code_shares[slicer]:.4f}")
     print(f"share_code_bound = {bound:.4f}")

@@ -219,6 +219,40 @@ print gate_differential_v
 """
 
 
+def far_end_dc_deck(ladder, far_end_v, common_mode_v=GATE_COMMON_MODE_V):
+    """Operating point of two receivers behind the channel with cal high, one far end quiet and one driven
+
+    far_end_v is the level that the far end launches into a matched 100 ohm
+    load, so each open-circuit source sits that far from the common mode.
+    The transient offset run cannot show this level, because the channel's
+    dielectric branches take microseconds to settle.
+    """
+    far = number("far-end differential", far_end_v)
+    common = number("far-end common mode", common_mode_v)
+    if far == 0:
+        raise OffsetError("the far-end run needs a differential other than 0")
+    lines = [".param mismatch=0", f".include {ladder}", "", "Vdd vdd 0 {vdd}", "Vcal cal 0 {vdd}",
+             "Xbias nbias vdd 0 bias"]
+    for name, level in (("quiet", 0.0), ("driven", far)):
+        lines += [
+            f"Vsrcp_{name} srcp_{name} 0 {common + level:.6g}",
+            f"Vsrcn_{name} srcn_{name} 0 {common - level:.6g}",
+            f"Rsrcp_{name} srcp_{name} txp_{name} 50",
+            f"Rsrcn_{name} srcn_{name} txn_{name} 50",
+            f"Xchannel_{name} txp_{name} txn_{name} rxp_{name} rxn_{name} 0 stripline",
+            f"Xterm_{name} rxp_{name} rxn_{name} 0 rx_term",
+            f"Xctle_{name} rxp_{name} rxn_{name} outp_{name} outn_{name} cal nbias vdd 0 ctle",
+        ]
+    lines += [".option noopiter", "", ".control", "op"]
+    for node, (positive, negative) in (("far_end", ("txp", "txn")), ("pads", ("rxp", "rxn")),
+                                       ("ctle_out", ("outp", "outn"))):
+        lines.append(f"let dc_{node}_moved_mv = (v({positive}_driven) - v({negative}_driven) - v({positive}_quiet) "
+                     f"+ v({negative}_quiet)) * 1000")
+        lines.append(f"print dc_{node}_moved_mv")
+    lines += [".endc", ""]
+    return "\n" + "\n".join(lines)
+
+
 def ctle_offset_deck(copies=CTLE_OFFSET_COPIES):
     """Operating point of several receivers with cal high, each with its own mismatch draw
 

@@ -231,11 +231,147 @@ def write_table(study, out=None):
         for name, place, note in notes:
             lines.append(f"\nRun {name} at {place} failed, {note}")
 
+    if study == "wireload":
+        for name in names:
+            lines += calibration_section(name, figures[name])
+
     path = Path(out) if out else TABLE_ROOT / f"{study}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     # Name files from the project root, never from this machine's folders
     path.write_text("\n".join(lines).replace(f"{spice.ROOT}/", "") + "\n")
     log(f"{study}: table written to {path}")
+    return path
+
+
+# Calibration sections of the wire-load table
+
+CALIBRATION_FIGURES = (
+    ("blocks", "slicer_trim_lsb_mv", "Trim LSB (mV)"),
+    ("blocks", "ctle_offset_sigma_mv", "CTLE output offset sigma over 30 copies (mV)"),
+    ("blocks", "slicer_offset_sigma_mv", "Slicer offset sigma over 20 seeds (mV)"),
+    ("blocks", "offset_sigma_combined_mv", "Combined offset sigma (mV)"),
+    ("blocks", "trim_range_sigma", "Trim range, +7 LSB over the combined sigma"),
+    ("blocks", "model_cal_timeout_fraction", "Share of 1,000 drawn lanes that end in cal_timeout (model)"),
+    ("blocks", "cal_gate_ohms", "Cal gate on resistance (ohm)"),
+    ("lane", "model_offset_d0_ui", "d0 sampling offset from the eye centre, late positive (UI, model)"),
+    ("lane", "model_offset_d1_ui", "d1 sampling offset from the eye centre, late positive (UI, model)"),
+    ("blocks", "pi_data_pair_spacing_ps", "clk_db spacing from half a period, worst code (ps)"),
+    ("blocks", "pi_edge_pair_spacing_ps", "clk_eb spacing from half a period, worst code (ps)"),
+)
+CORNERS = ("tt", "ss", "ff")
+
+
+def corner_figures(figures, bench, corner):
+    """Figures of one bench at a corner, whatever suffix the run gave its place"""
+    for (found_bench, place), (values, _) in figures.items():
+        if found_bench == bench and place.split("_")[0] == corner:
+            return values
+    return {}
+
+
+def calibration_section(name, figures):
+    """Trim, offset spread, calibration draws, sampling offsets and clock pairs of one run by corner"""
+    lines = ["", f"## Calibration and sampling, {name}", "",
+             "| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for bench, key, label in CALIBRATION_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            value = corner_figures(figures, bench, corner).get(key)
+            cells.append("missing" if value is None else f"{value:+.4g}" if key.startswith("model_offset")
+                         else f"{value:.4g}")
+        lines.append(f"| {label} (`{bench}.{key}`) | " + " | ".join(cells) + " |")
+    return lines
+
+
+# Far-end differential during calibration
+
+CALIBRATION_ROOT = STUDY_ROOT / "calibration"
+FAR_END_MV = 10.0
+
+
+def calibration_command(blocks_log, corner="tt", far_end_mv=FAR_END_MV):
+    return [sys.executable, "-m", "rowlock.lane", "offsets", "--corner", corner, "--far-end-mv", f"{far_end_mv:g}",
+            "--blocks-log", str(blocks_log), "--workdir", str(CALIBRATION_ROOT / corner)]
+
+
+def run_calibration(blocks_log, note=None):
+    """The lane's offset runs with the far end quiet and at a DC differential, recorded for the table"""
+    if not Path(blocks_log).is_file():
+        raise StudyError(f"{blocks_log} is missing: run the baseline study or name another blocks log")
+    CALIBRATION_ROOT.mkdir(parents=True, exist_ok=True)
+    commit, changed = commit_state()
+    command = calibration_command(blocks_log)
+    log(f"calibration: {' '.join(command)}")
+    started = time.time()
+    with open(CALIBRATION_ROOT / "offsets.log", "w") as output:
+        process = subprocess.Popen(command, cwd=spice.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True)
+        for line in process.stdout:
+            output.write(line)
+            print(f"[calibration] {line}", end="", flush=True)
+        returncode = process.wait()
+    shown = " ".join(["python3"] + command[1:])
+    record = {"name": "calibration", "command": shown, "commit": commit, "changed": changed,
+              "returncode": returncode, "blocks_log": note or str(blocks_log),
+              "wall_minutes": round((time.time() - started) / 60, 1),
+              "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(started))}
+    (CALIBRATION_ROOT / "run.json").write_text(json.dumps(record, indent=2) + "\n")
+    if returncode != 0:
+        raise StudyError(f"the offset runs exited {returncode}; see {CALIBRATION_ROOT / 'offsets.log'}")
+    return record
+
+
+CALIBRATION_ROWS = (
+    ("far_end_mv", "Far-end DC differential, launched into 100 ohm (mV)"),
+    ("far_end_moved_mv", "Far-end pins, mean over the trim sweep (mV)"),
+    ("pads_moved_mv", "Pads, mean over the trim sweep (mV)"),
+    ("ctle_out_moved_mv", "CTLE output, mean over the trim sweep (mV)"),
+    ("pad_dc_share", "Pads over the far end, operating point"),
+    ("ctle_out_dc_share", "CTLE output over the far end, operating point"),
+    ("ctle_out_share", "CTLE output over the far end, mean over the trim sweep"),
+    ("share_d0", "d0 offset shift over the far end, from its crossing code"),
+    ("share_d1", "d1 offset shift over the far end, from its crossing code"),
+    ("share_e0", "e0 offset shift over the far end, from its crossing code"),
+    ("share_e1", "e1 offset shift over the far end, from its crossing code"),
+    ("share_code_bound", "Resolution of a share from crossing codes, one LSB over the far end"),
+    ("trim_lsb_mv", "Trim LSB from the blocks bench (mV)"),
+    ("residual_mv", "Worst residual from the blocks bench (mV)"),
+    ("far_end_limit_mv", "Largest far-end differential during calibration within the 10 mV residual (mV)"),
+    ("far_end_limit_code_bound_mv", "The same limit from the crossing codes at their coarsest (mV)"),
+    ("cpu_minutes", "CPU-minutes of the command"),
+)
+
+
+def write_calibration_table(out=None):
+    record = read_record(CALIBRATION_ROOT)
+    log_path = CALIBRATION_ROOT / "offsets.log"
+    if not log_path.is_file():
+        raise StudyError(f"{log_path} is missing: run the calibration study first")
+    figures = read_figures(log_path.read_text(errors="replace"))
+    changed = record.get("changed")
+    if not isinstance(changed, list):
+        raise StudyError("the calibration run's record lists no changed paths")
+    crossings = [line.split("] ", 1)[1] for line in log_path.read_text().splitlines()
+                 if line.startswith("[lane] ") and "turns at code" in line]
+    lines = ["# Far-end differential during calibration", "",
+             f"Written by `python3 -m rowlock.studies table calibration` from the run below, made at commit "
+             f"{record['commit']}" + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
+             + ". Every figure comes from the schematic: the lane's offset run, with the lane's own mismatch "
+             "sample, once with the far end quiet and once with the far end at a DC differential, and an "
+             f"operating point of the far end, channel, termination and CTLE at nominal devices. The trim LSB "
+             f"and the residual come from {record['blocks_log']}.", "",
+             "| Command | Exit | Started |", "|---|---|---|",
+             f"| `{record['command']}` | {record['returncode']} | {record['date']} |", "",
+             "| Figure | Value |", "|---|---|"]
+    for key, label in CALIBRATION_ROWS:
+        value = figures.get(key)
+        lines.append(f"| {label} (`{key}`) | {'missing' if value is None else f'{value:.4g}'} |")
+    if crossings:
+        lines += ["", "Crossing codes, quiet and driven:", ""] + [f"- {line}" for line in crossings]
+    path = Path(out) if out else TABLE_ROOT / "calibration.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines).replace(f"{spice.ROOT}/", "") + "\n")
+    log(f"calibration: table written to {path}")
     return path
 
 
@@ -245,10 +381,21 @@ def main(argv=None):
     run = commands.add_parser("run")
     run.add_argument("names", nargs="+", choices=sorted(RUNS))
     table = commands.add_parser("table")
-    table.add_argument("study", choices=sorted(STUDIES))
+    table.add_argument("study", choices=sorted(STUDIES) + ["calibration"])
     table.add_argument("--out")
+    calibration = commands.add_parser("calibration")
+    calibration.add_argument("--blocks-log", default=str(STUDY_ROOT / "baseline" / "signoff" / "spec" / "blocks"
+                                                         / "tt" / "command.log"))
+    calibration.add_argument("--blocks-note", help="how the table names the blocks log")
     args = parser.parse_args(argv)
     try:
+        if args.command == "calibration":
+            run_calibration(args.blocks_log, args.blocks_note)
+            write_calibration_table()
+            return 0
+        if args.command == "table" and args.study == "calibration":
+            write_calibration_table(args.out)
+            return 0
         if args.command == "run":
             # Start every run at once; each signoff sim spreads its own benches over the cores
             with ThreadPoolExecutor(max_workers=len(args.names)) as pool:

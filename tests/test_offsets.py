@@ -173,3 +173,14 @@ def test_log_figures_read_name_value_lines():
         offsets.log_figure(figures, "slicer_noise_mv")
     with pytest.raises(offsets.OffsetError):
         offsets.log_figures("slicer_residual_mv = lots\n")
+
+
+def test_far_end_dc_deck_drives_one_copy_and_leaves_the_other_quiet():
+    deck = offsets.far_end_dc_deck("ladder.spice", 10e-3)
+    assert "Vsrcp_driven srcp_driven 0 0.51" in deck and "Vsrcn_driven srcn_driven 0 0.49" in deck
+    assert "Vsrcp_quiet srcp_quiet 0 0.5" in deck and "Vsrcn_quiet srcn_quiet 0 0.5" in deck
+    assert ".include ladder.spice" in deck
+    for name in ("far_end", "pads", "ctle_out"):
+        assert f"print dc_{name}_moved_mv" in deck
+    with pytest.raises(offsets.OffsetError):
+        offsets.far_end_dc_deck("ladder.spice", 0.0)

@@ -122,3 +122,82 @@ def test_crossed_runs_move_the_named_values():
     assert studies.sim_command("fast_hot_low", "out")[-4:] == ["--at", "vdd=0.665", "--at", "temp=125"]
     assert "--corner" in studies.sim_command("slow_cold", "out")
     assert studies.sim_command("slow_cold", "out")[studies.sim_command("slow_cold", "out").index("--corner") + 1] == "ss"
+
+
+BLOCKS_TT = ("slicer_trim_lsb_mv = 10.24\nctle_offset_sigma_mv = 10.41\nslicer_offset_sigma_mv = 13.94\n"
+             "offset_sigma_combined_mv = 17.4\ntrim_range_sigma = 4.121\nmodel_cal_timeout_fraction = 0.002\n"
+             "cal_gate_ohms = 886.6\npi_data_pair_spacing_ps = 7.611\npi_edge_pair_spacing_ps = -5.941\n"
+             "cpu_minutes = 30\n")
+LANE_TT = "model_offset_d0_ui = -0.035\nmodel_offset_d1_ui = 0.033\ncpu_minutes = 12\n"
+
+
+def test_wireload_table_gives_calibration_and_sampling_by_corner(tmp_path, monkeypatch):
+    print("a baseline with figures at tt alone and a doubled-load run with a lane that failed at tt")
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
+    write_run(tmp_path, "baseline", ["tt", "ss"], logs={("blocks", "tt"): BLOCKS_TT, ("lane", "tt"): LANE_TT})
+    write_run(tmp_path, "wscale2", ["tt_wscale_2.0"],
+              logs={("blocks", "tt_wscale_2.0"): BLOCKS_TT.replace("10.24", "5.82"),
+                    ("lane", "tt_wscale_2.0"): "Traceback\nLaneError: no eye\n"})
+    text = studies.write_table("wireload", tmp_path / "wireload.md").read_text()
+    baseline = text.split("## Calibration and sampling, baseline")[1].split("## Calibration and sampling, wscale2")[0]
+    doubled = text.split("## Calibration and sampling, wscale2")[1]
+    assert "| Trim LSB (mV) (`blocks.slicer_trim_lsb_mv`) | 10.24 | missing | missing |" in baseline
+    assert "(`blocks.model_cal_timeout_fraction`) | 0.002 | missing | missing |" in baseline
+    assert "(`lane.model_offset_d0_ui`) | -0.035 | missing | missing |" in baseline
+    assert "(`lane.model_offset_d1_ui`) | +0.033 | missing | missing |" in baseline
+    assert "(`blocks.pi_edge_pair_spacing_ps`) | -5.941 | missing | missing |" in baseline
+    assert "| Trim LSB (mV) (`blocks.slicer_trim_lsb_mv`) | 5.82 | missing | missing |" in doubled
+    assert "(`lane.model_offset_d0_ui`) | missing | missing | missing |" in doubled
+    assert "| 0 |" not in doubled.replace("| 0.", "")
+
+
+def test_the_crossed_table_holds_no_calibration_section(tmp_path, monkeypatch):
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path)
+    for name in studies.STUDIES["cross"]["runs"]:
+        write_run(tmp_path, name, ["tt"])
+    assert "Calibration and sampling" not in studies.write_table("cross", tmp_path / "cross.md").read_text()
+
+
+OFFSETS_LOG = """[lane] d0: turns at code -2 quiet and -2 driven
+far_end_mv = 10
+pads_moved_mv = 8.55
+ctle_out_dc_share = 0.7618
+share_d1 = 1.0242
+far_end_limit_mv = 6.564
+cpu_minutes = 8.8
+"""
+
+
+def write_calibration(root, log=OFFSETS_LOG, changed=()):
+    folder = root / "calibration"
+    folder.mkdir(parents=True)
+    (folder / "offsets.log").write_text(log)
+    record = {"name": "calibration", "command": "python3 -m rowlock.lane offsets --corner tt", "commit": "abc",
+              "changed": list(changed), "returncode": 0, "blocks_log": "a blocks log", "date": "today"}
+    (folder / "run.json").write_text(json.dumps(record))
+
+
+def test_calibration_table_gives_the_shares_and_the_limit(tmp_path, monkeypatch):
+    monkeypatch.setattr(studies, "CALIBRATION_ROOT", tmp_path / "calibration")
+    write_calibration(tmp_path)
+    text = studies.write_calibration_table(tmp_path / "calibration.md").read_text()
+    assert "(`far_end_limit_mv`) | 6.564 |" in text
+    assert "(`ctle_out_dc_share`) | 0.7618 |" in text
+    assert "(`share_e0`) | missing |" in text
+    assert "- d0: turns at code -2 quiet and -2 driven" in text
+    assert "commit abc." in text
+
+
+def test_calibration_table_fails_without_its_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(studies, "CALIBRATION_ROOT", tmp_path / "calibration")
+    with pytest.raises(studies.StudyError):
+        studies.write_calibration_table(tmp_path / "calibration.md")
+    write_calibration(tmp_path)
+    (tmp_path / "calibration" / "offsets.log").unlink()
+    with pytest.raises(studies.StudyError):
+        studies.write_calibration_table(tmp_path / "calibration.md")
+
+
+def test_calibration_run_fails_without_a_blocks_log(tmp_path):
+    with pytest.raises(studies.StudyError):
+        studies.run_calibration(tmp_path / "missing.log")
