@@ -306,6 +306,7 @@ def slicer_offset_figures(runs, measured):
     report("slicer_offset_mean_mv", figures["offset_mean_mv"])
     measured["slicer_thresholds_mv"] = [offset for offset, _, _ in results]
     measured["slicer_offset_sigma_mv"] = figures["offset_sigma_mv"]
+    measured["slicer_residual_mv"] = figures["slicer_residual_mv"]
 
 
 def calibration_figures(runs, measured):
@@ -400,6 +401,11 @@ def model_figures(context, fitted, measured):
     for index, pole in enumerate(parameters.ctle_poles_hz):
         report(f"model_ctle_pole{index}_ghz", pole / 1e9)
     report("model_ctle_fit_max_error", fitted.fit_max)
+
+    # Take a far end during calibration through the gate, and the differential the residual row leaves room for
+    gain = parameters.calibration_gain()
+    report("model_calibration_gain", gain)
+    report("model_far_end_limit_mv", offsets.far_end_limit(measured["slicer_residual_mv"], {"ctle_out": gain})[0])
 
     # Run the model's rows at this corner
     rows = model.model_rows(parameters, seed=MODEL_SEED, log=model_log)

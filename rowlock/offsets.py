@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -320,7 +321,6 @@ def block_runs(corner, workdir=None):
 def draws(parameters_path, blocks_log, ctle_sigma_mv):
     """The calibration draws on a parameter file, with the slicer sigma of its blocks bench log"""
     import json
-    from pathlib import Path
 
     data = json.loads(Path(parameters_path).read_text())
     lsb = positive("trim LSB", data.get("trim_lsb_v")) * 1e3
@@ -333,6 +333,24 @@ def draws(parameters_path, blocks_log, ctle_sigma_mv):
     print(f"trim_range_sigma = {trim_range_sigma(lsb, ctle_sigma_mv, slicer_sigma):.6g}")
     print(f"model_cal_timeout_fraction = {cal_timeout_share(ctle_sigma_mv, slicer_sigma, lsb, noise):.6g}")
     print(f"model_cal_lanes = {DRAW_LANES}")
+
+
+def model_limit(parameters_path, blocks_log, gate_ohms_value=None):
+    """The far-end limit on the model of a parameter file, with the residual of its blocks bench log"""
+    import dataclasses
+
+    from rowlock import model
+
+    parameters = model.LaneParameters.from_json(parameters_path)
+    if gate_ohms_value is not None:
+        parameters = dataclasses.replace(parameters, cal_gate_ohms=positive("gate resistance", gate_ohms_value))
+    residual = log_figure(log_figures(Path(blocks_log).read_text()), "slicer_residual_mv")
+    gain = parameters.calibration_gain()
+    limit, _ = far_end_limit(residual, {"ctle_out": gain})
+    print(f"[offsets] {parameters_path}: cal gate {parameters.cal_gate_ohms:.1f} ohm; {blocks_log}: worst "
+          f"residual {residual:.3f} mV", flush=True)
+    print(f"model_calibration_gain = {gain:.6g}")
+    print(f"model_far_end_limit_mv = {limit:.6g}")
 
 
 def main(argv=None):
@@ -348,13 +366,19 @@ def main(argv=None):
     drawn.add_argument("--parameters", required=True)
     drawn.add_argument("--blocks-log", required=True)
     drawn.add_argument("--ctle-sigma-mv", type=float, required=True)
+    limited = commands.add_parser("limit", help="far-end limit on the model of a parameter file")
+    limited.add_argument("--parameters", required=True)
+    limited.add_argument("--blocks-log", required=True)
+    limited.add_argument("--gate-ohms", type=float, help="gate resistance for a file that holds none")
     args = parser.parse_args(argv)
     try:
         if args.command == "blocks":
             block_runs(args.corner, args.workdir)
-        else:
+        elif args.command == "draws":
             draws(args.parameters, args.blocks_log, args.ctle_sigma_mv)
-    except (OffsetError, OSError, ValueError) as error:
+        else:
+            model_limit(args.parameters, args.blocks_log, args.gate_ohms)
+    except (OffsetError, OSError, ValueError, RuntimeError) as error:
         print(f"[offsets] failed: {error}", flush=True)
         return 1
     return 0

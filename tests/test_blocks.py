@@ -324,6 +324,8 @@ def test_run_prints_every_figure_from_the_runs(stand, capsys):
     assert figures["trim_range_sigma"] == pytest.approx(7 * 10.23 / combined, rel=1e-5)
     assert 0 <= figures["model_cal_timeout_fraction"] <= 1
     assert figures["model_cal_lanes"] == 1000
+    assert 0.6 < figures["model_calibration_gain"] < 0.9
+    assert figures["model_far_end_limit_mv"] == pytest.approx(5.0 / figures["model_calibration_gain"], rel=1e-4)
 
 
 def test_run_hands_the_model_its_parameters(stand, capsys):

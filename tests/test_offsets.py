@@ -184,3 +184,40 @@ def test_far_end_dc_deck_drives_one_copy_and_leaves_the_other_quiet():
         assert f"print dc_{name}_moved_mv" in deck
     with pytest.raises(offsets.OffsetError):
         offsets.far_end_dc_deck("ladder.spice", 0.0)
+
+
+def parameter_file(tmp_path, **changes):
+    import dataclasses
+
+    from rowlock import model
+
+    path = tmp_path / "lane_parameters_tt.json"
+    dataclasses.replace(model.LaneParameters.nominal(), **changes).to_json(path)
+    log = tmp_path / "command.log"
+    log.write_text("slicer_residual_mv = 4.0\nslicer_offset_sigma_mv = 14.0\n")
+    return path, log
+
+
+def test_model_limit_leaves_the_residual_row_room(tmp_path, capsys):
+    path, log = parameter_file(tmp_path, cal_gate_ohms=900.0)
+    offsets.model_limit(path, log)
+    figures = offsets.log_figures(capsys.readouterr().out)
+    assert figures["model_far_end_limit_mv"] == pytest.approx(6.0 / figures["model_calibration_gain"], rel=1e-4)
+
+
+def test_model_limit_of_an_old_file_needs_a_gate(tmp_path, capsys):
+    path, log = parameter_file(tmp_path)
+    assert offsets.main(["limit", "--parameters", str(path), "--blocks-log", str(log)]) == 1
+    assert offsets.main(["limit", "--parameters", str(path), "--blocks-log", str(log), "--gate-ohms", "900"]) == 0
+
+
+def test_draws_on_a_file_fail_on_garbled_input(tmp_path, capsys):
+    path, log = parameter_file(tmp_path)
+    assert offsets.main(["draws", "--parameters", str(path), "--blocks-log", str(log), "--ctle-sigma-mv", "10"]) == 0
+    figures = offsets.log_figures(capsys.readouterr().out)
+    assert figures["trim_range_sigma"] == pytest.approx(7 * 10.23 / math.hypot(10, 14), rel=1e-4)
+    log.write_text("slicer_residual_mv = 4.0\n")
+    assert offsets.main(["draws", "--parameters", str(path), "--blocks-log", str(log), "--ctle-sigma-mv", "10"]) == 1
+    path.write_text("{ not json")
+    log.write_text("slicer_offset_sigma_mv = 14.0\n")
+    assert offsets.main(["draws", "--parameters", str(path), "--blocks-log", str(log), "--ctle-sigma-mv", "10"]) == 1
