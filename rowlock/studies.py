@@ -353,15 +353,21 @@ def write_calibration_table(out=None):
         raise StudyError("the calibration run's record lists no changed paths")
     crossings = [line.split("] ", 1)[1] for line in log_path.read_text().splitlines()
                  if line.startswith("[lane] ") and "turns at code" in line]
+    # Name the blocks log in words, because it may lie outside the tree
+    command = re.sub(r"--blocks-log \S+", "--blocks-log BLOCKS_LOG", record["command"])
     lines = ["# Far-end differential during calibration", "",
              f"Written by `python3 -m rowlock.studies table calibration` from the run below, made at commit "
              f"{record['commit']}" + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
              + ". Every figure comes from the schematic: the lane's offset run, with the lane's own mismatch "
              "sample, once with the far end quiet and once with the far end at a DC differential, and an "
              f"operating point of the far end, channel, termination and CTLE at nominal devices. The trim LSB "
-             f"and the residual come from {record['blocks_log']}.", "",
+             f"and the residual come from BLOCKS_LOG, {record['blocks_log']}.", "",
              "| Command | Exit | Started |", "|---|---|---|",
-             f"| `{record['command']}` | {record['returncode']} | {record['date']} |", "",
+             f"| `{command}` | {record['returncode']} | {record['date']} |", "",
+             "The mean over the trim sweep falls short of the operating point, because the channel's dielectric "
+             "branches settle over microseconds and the sweep lasts 6.5 ns, so the limit takes the larger of the two "
+             "shares at the CTLE output. The crossing codes move by whole LSBs, which is coarser than the shift "
+             "itself, so they only bound the share.", "",
              "| Figure | Value |", "|---|---|"]
     for key, label in CALIBRATION_ROWS:
         value = figures.get(key)
