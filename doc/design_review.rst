@@ -17,8 +17,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The 4-bit trim cannot cover the CTLE and slicer offset together (14 to 18 mV sigma). At a 5 mV LSB, 3 to 12% of lanes reach cal_timeout.
      - high
      - Trim LSB 8.7 to 16 mV so +7 LSB is 3.5 sigma. Calibration keeps the first code that decides ones with a half-LSB step held on, which leaves at most half an LSB. CTLE output offset at most 12 mV sigma with tails that do not dominate it.
-     - The blocks bench prints the LSB and the worst residual over 20 mismatch samples at every corner. The logic bench case trim_range_ends puts offsets half an LSB inside each end of the range and must calibrate to codes -8 and +7. The model run of 1,000 mismatch draws that prints the share reaching cal_timeout is not built.
-     - partly done
+     - The blocks bench prints the LSB and the worst residual over 20 mismatch samples at every corner. The logic bench case trim_range_ends puts offsets half an LSB inside each end of the range and must calibrate to codes -8 and +7. The blocks bench also draws 1,000 lanes (a CTLE offset shared by four slicers and one offset for each slicer) from the CTLE sigma over 30 receiver copies and the slicer sigma over its 20 samples, runs the calibration rule with the corner's LSB and noise, and prints model_cal_timeout_fraction and trim_range_sigma. On the parameters of the CI run of commit b52e770, no drawn lane ends in cal_timeout at tt, ss or ff, and the range is 4.12, 4.50 and 3.52 sigma (model, from standalone runs of the new parts).
+     - done, not yet run in CI
    * - 2
      - Binary PI codes glitch at quadrant changes and at the wrap, so clk_d loses or gains up to 62.5 ps and the divider slips.
      - high
@@ -161,11 +161,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Doubled wire loads shrink the trim LSB to 5.8 to 6.8 mV, so the 4-bit range covers 2.6 sigma of the combined offset against 3.5, and about 1.6% of lanes at ff would end in cal_timeout. No row covers the range.
      - medium
      - The wire-load study reports the LSB, the range over the combined sigma and the model's share of 1,000 mismatch draws that end in cal_timeout. The trim is resized once the specification is built.
-     - The 1,000-draw model run at locked and doubled wire loads, in the wire-load table.
-     - not built yet
+     - The 1,000-draw model run at locked and doubled wire loads, in the wire-load table. The table now gives, for each run and corner, the LSB, the range over the combined sigma, the cal_timeout share, the signed sampling offsets of d0 and d1 and the clock pair spacing.
+     - built, study not yet run again
    * - V5
      - ``cal`` leaves the pads connected. The transmission gate is about 1.4 kΩ across 50 Ω per side, so 93 to 95% of any far-end differential reaches the CTLE during calibration, while the model takes ``cal`` as a short.
      - medium
      - The model takes ``cal`` as the real gate, and the datasheet states the largest far-end differential during calibration that keeps the residual within its row, as a condition of use.
-     - A lane offset run at tt with a small far-end differential, recorded with the studies.
-     - not built yet
+     - The blocks bench measures the gate's on resistance in a DC run (887, 1,339 and 575 Ω at tt, ss and ff at nominal devices), and the model takes it. ``make calibration`` runs the lane's offset run with the far end quiet and at 10 mV, beside an operating point of the far end, channel, termination and CTLE. At tt 0.762 of the far end's differential reaches the CTLE output, so a far end within 6.5 mV keeps the worst residual within 10 mV.
+     - done at tt
