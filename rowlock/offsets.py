@@ -297,16 +297,55 @@ def ctle_offset_samples(values, copies=CTLE_OFFSET_COPIES):
 
 # Standalone runs
 
-def block_runs(corner, workdir=None):
-    """The gate run and the CTLE offset copies at one corner, outside the blocks bench"""
+def scaled_wires(context, wscale):
+    """Context whose header sets another wire-load scale, as signoff's --at wscale does"""
+    header = Path(context.header).read_text()
+    pattern = re.compile(r"^\.param wscale=\S+\s*$", re.MULTILINE)
+    if len(pattern.findall(header)) != 1:
+        raise OffsetError(f"{context.header} does not set wscale exactly once")
+    Path(context.header).write_text(pattern.sub(f".param wscale={positive('wscale', wscale):g}", header))
+    context.params["wscale"] = float(wscale)
+    return context
+
+
+def slicer_runs(context, workers=2):
+    """Trim LSB, slicer noise and the slicer offset sigma over the blocks bench's 20 seeds"""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from rowlock import blocks, slicer
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        calibrated = [pool.submit(slicer.calibrate_one, context, seed) for seed in blocks.SLICER_SEEDS]
+        trimmed = pool.submit(slicer.trim, context, blocks.TRIM_CODES)
+        noise = pool.submit(slicer.noise, context)
+        lsb = trimmed.result()["trim_lsb_mv"]
+        results = []
+        for seed, future in zip(blocks.SLICER_SEEDS, calibrated):
+            code, residual = future.result()
+            results.append((slicer.offset_at_code0(code, residual, lsb), code, residual))
+    figures = slicer.residual_figures(results)
+    return {"slicer_trim_lsb_mv": lsb, "slicer_noise_mv": noise.result()["slicer_noise_mv"],
+            "slicer_offset_sigma_mv": figures["offset_sigma_mv"], "slicer_residual_mv": figures["slicer_residual_mv"]}
+
+
+def block_runs(corner, workdir=None, wscale=None, slicers=False):
+    """The gate run and the CTLE offset copies at one corner, outside the blocks bench
+
+    With slicers, the slicer runs that the calibration draws need are made as
+    well, and the draws are run on them.
+    """
     import os
 
     from rowlock import lane, spice
 
-    context = spice.Context(corner=corner, workdir=workdir or spice.ROOT / "build" / "calibration" / corner,
+    folder = corner if wscale is None else f"{corner}_wscale_{wscale:g}"
+    context = spice.Context(corner=corner, workdir=workdir or spice.ROOT / "build" / "calibration" / folder,
                             cells=lane.LEAF_CELLS)
+    if wscale is not None:
+        scaled_wires(context, wscale)
     before = os.times()
-    print(f"[offsets] gate and CTLE offset copies at {corner} in {context.workdir}", flush=True)
+    print(f"[offsets] gate and CTLE offset copies at {corner}, wscale {context.params['wscale']:g}, in "
+          f"{context.workdir}", flush=True)
     values, _ = spice.run(context, "cal_gate", gate_deck(), expect=["gate_current_a", "gate_differential_v"])
     print(f"cal_gate_ohms = {gate_ohms(values['gate_current_a'], values['gate_differential_v']):.6g}")
     values, _ = spice.run(context, "ctle_offset_seeds", ctle_offset_deck())
@@ -314,6 +353,19 @@ def block_runs(corner, workdir=None):
     print(f"ctle_offset_sigma_mv = {sample_sigma('CTLE offset', samples):.6g}")
     print(f"ctle_offset_mean_mv = {float(np.mean(samples)):.6g}")
     print(f"ctle_offset_samples = {len(samples)}")
+    if slicers:
+        print("[offsets] slicer trim, noise and 20 calibrated seeds", flush=True)
+        figures = slicer_runs(context)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        ctle_sigma = sample_sigma("CTLE offset", samples)
+        print(f"offset_sigma_combined_mv = {combined_sigma(ctle_sigma, figures['slicer_offset_sigma_mv']):.6g}")
+        print(f"trim_range_sigma = "
+              f"{trim_range_sigma(figures['slicer_trim_lsb_mv'], ctle_sigma, figures['slicer_offset_sigma_mv']):.6g}")
+        share = cal_timeout_share(ctle_sigma, figures["slicer_offset_sigma_mv"], figures["slicer_trim_lsb_mv"],
+                                  figures["slicer_noise_mv"])
+        print(f"model_cal_timeout_fraction = {share:.6g}")
+        print(f"model_cal_lanes = {DRAW_LANES}")
     after = os.times()
     print(f"cpu_seconds = {after.children_user + after.children_system - before.children_user - before.children_system:.2f}")
 
@@ -362,6 +414,8 @@ def main(argv=None):
     blocks = commands.add_parser("blocks", help="gate run and CTLE offset copies at one corner (schematic)")
     blocks.add_argument("--corner", default="tt")
     blocks.add_argument("--workdir")
+    blocks.add_argument("--wscale", type=float, help="wire-load scale in place of the corner's own")
+    blocks.add_argument("--slicers", action="store_true", help="also the slicer runs and the calibration draws")
     drawn = commands.add_parser("draws", help="calibration draws on a parameter file (model)")
     drawn.add_argument("--parameters", required=True)
     drawn.add_argument("--blocks-log", required=True)
@@ -373,7 +427,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "blocks":
-            block_runs(args.corner, args.workdir)
+            block_runs(args.corner, args.workdir, args.wscale, args.slicers)
         elif args.command == "draws":
             draws(args.parameters, args.blocks_log, args.ctle_sigma_mv)
         else:

@@ -221,3 +221,32 @@ def test_draws_on_a_file_fail_on_garbled_input(tmp_path, capsys):
     path.write_text("{ not json")
     log.write_text("slicer_offset_sigma_mv = 14.0\n")
     assert offsets.main(["draws", "--parameters", str(path), "--blocks-log", str(log), "--ctle-sigma-mv", "10"]) == 1
+
+
+def test_scaled_wires_rewrites_the_one_wscale_line(tmp_path):
+    from types import SimpleNamespace
+
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.option seed=1\n.param wscale=1.0\n.param rscale=0.8\n")
+    context = SimpleNamespace(header=header, params={"wscale": 1.0, "rscale": 0.8})
+    offsets.scaled_wires(context, 2)
+    assert ".param wscale=2\n" in header.read_text() and ".param rscale=0.8" in header.read_text()
+    assert context.params["wscale"] == 2.0
+    header.write_text("* ff\n.param rscale=0.8\n")
+    with pytest.raises(offsets.OffsetError):
+        offsets.scaled_wires(context, 2)
+
+
+def test_slicer_runs_take_the_offset_at_code0_of_every_seed(monkeypatch):
+    from rowlock import slicer
+
+    print("seeds that keep codes 0 and 1 at an LSB of 10 mV")
+    kept = {seed: (seed % 2, 1.0 if seed % 2 else -1.0) for seed in range(1, 21)}
+    monkeypatch.setattr(slicer, "calibrate_one", lambda context, seed: kept[seed])
+    monkeypatch.setattr(slicer, "trim", lambda context, codes: {"trim_lsb_mv": 10.0, "trimh_mv": 5.0})
+    monkeypatch.setattr(slicer, "noise", lambda context: {"slicer_noise_mv": 1.3})
+    figures = offsets.slicer_runs(object())
+    expected = [slicer.offset_at_code0(code, residual, 10.0) for code, residual in kept.values()]
+    assert figures["slicer_offset_sigma_mv"] == pytest.approx(np.std(expected, ddof=1))
+    assert figures["slicer_trim_lsb_mv"] == 10.0 and figures["slicer_noise_mv"] == 1.3
+    assert figures["slicer_residual_mv"] == pytest.approx(1.0)
