@@ -128,6 +128,8 @@ A loop that settles within one or two cycles, or a mixer whose falling edges int
 
 **A threshold search reads a slicer's memory.** The slicer keeps about 0.5 mV of memory of its last decision at ss, so a ramp and a successive-approximation search read thresholds up to 0.74 mV apart on three of the 20 samples (worst residual and offset sigma unchanged). The search treats a code tested twice by its last decision, as the old sweep did.
 
+**The trim range is short with doubled wire loads.** The trim capacitors are small beside the wire load on the slicer's integrating nodes, so doubling every wire load shrinks the trim LSB to 6.59, 6.81 and 5.82 mV at tt, ss and ff. The 4-bit range then covers 2.67, 2.78 and 2.33 sigma of the combined CTLE and slicer offset (17.3, 17.1 and 17.5 mV), against 4.12, 4.50 and 3.52 sigma at the locked loads, and 0.6, 0.4 and 1.9% of 1,000 drawn lanes end in cal_timeout, where none do at the locked loads (model draws on schematic figures, `python3 -m rowlock.offsets blocks --corner C --wscale 2 --slicers`). The trim is not resized yet.
+
 ## Logic
 
 **The loop update did not fit half a word.** With the vote and the phase update on the rising edge of clk_word after the word's newer half arrived on the falling edge, the path from the 1:2 stage through the vote, the integral and the clamp needed about 2 ns at the slow corner against the 0.99 ns half cycle (OpenSTA on the mapped netlist, ideal clocks, no wires). Edges 0 to 7 are now summed and registered on the rising edge, edges 8 to 15 are summed after it, and the vote picks one of three loop outcomes (vote -1, 0 and +1) computed a word earlier. The phase, the integral, pid and pie all update on the falling edge, with the same latency as before.
