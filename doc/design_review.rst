@@ -161,8 +161,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Doubled wire loads shrink the trim LSB to 5.8 to 6.8 mV, so the 4-bit range covers 2.6 sigma of the combined offset against 3.5, and about 1.6% of lanes at ff would end in cal_timeout. No row covers the range.
      - medium
      - The wire-load study reports the LSB, the range over the combined sigma and the model's share of 1,000 mismatch draws that end in cal_timeout. The trim is resized once the specification is built.
-     - The 1,000-draw model run at locked and doubled wire loads, in the wire-load table. The table now gives, for each run and corner, the LSB, the range over the combined sigma, the cal_timeout share, the signed sampling offsets of d0 and d1 and the clock pair spacing.
-     - built, study not yet run again
+     - The 1,000-draw model run at locked and doubled wire loads, in the wire-load table. The table now gives, for each run and corner, the LSB, the range over the combined sigma, the cal_timeout share, the signed sampling offsets of d0 and d1 and the clock pair spacing. Outside the study, the slicer runs and the draws at doubled loads (``python3 -m rowlock.offsets blocks --wscale 2 --slicers``) give an LSB of 6.59, 6.81 and 5.82 mV, a range of 2.67, 2.78 and 2.33 sigma and 0.6, 0.4 and 1.9% of lanes in cal_timeout at tt, ss and ff.
+     - built, study not yet run again, trim not resized
    * - V5
      - ``cal`` leaves the pads connected. The transmission gate is about 1.4 kΩ across 50 Ω per side, so 93 to 95% of any far-end differential reaches the CTLE during calibration, while the model takes ``cal`` as a short.
      - medium
