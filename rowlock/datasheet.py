@@ -577,6 +577,20 @@ def study_text(name, folder=STUDIES):
     return match.group(1), "\n".join(body).strip()
 
 
+def study_figure(name, figure, folder=STUDIES):
+    """One figure of a study table, found by the code name in its row, with the commit it was made at"""
+    commit, text = study_text(name, folder)
+    pattern = re.compile(rf"^\|[^|]*\(`{re.escape(figure)}`\)\s*\|\s*([^|]+?)\s*\|\s*$")
+    values = [match.group(1) for match in map(pattern.match, text.splitlines()) if match]
+    if len(values) != 1:
+        raise DatasheetError(f"the {name} study holds {len(values)} rows of {figure}, not one")
+    try:
+        value = float(values[0].replace(",", ""))
+    except ValueError:
+        raise DatasheetError(f"{figure} in the {name} study is not a number: {values[0]!r}") from None
+    return f"{number(value)} ({name} study at commit {commit})"
+
+
 def given_text(name, given):
     if name not in given:
         return f"not given yet ({name} = number in `{GIVEN.relative_to(spice.ROOT)}` or a file given by --given)"
@@ -633,6 +647,8 @@ def render(source, run, command, given=None, studies=STUDIES, images=IMAGES):
             return image_text(arguments[0], " ".join(arguments[1:]), images)
         if kind == "plots" and not arguments:
             return plots_text(run, images)
+        if kind == "figure" and len(arguments) == 2:
+            return study_figure(arguments[0], arguments[1], studies)
         if kind == "given" and len(arguments) == 1:
             return given_text(arguments[0], given)
         raise DatasheetError(f"unknown placeholder {{{{{match.group(1)}}}}} in the source")

@@ -213,6 +213,23 @@ def test_study_names_its_commit_and_moves_its_headings(tmp_path):
         datasheet.study_text("cross", tmp_path)
 
 
+def test_study_figure_reads_one_named_row(tmp_path):
+    head = "# Far end\n\nWritten from the run below, made at commit 0123456789ab.\n\n| Figure | Value |\n|---|---|\n"
+    (tmp_path / "calibration.md").write_text(head + "| Limit (mV) (`far_end_limit_mv`) | 6.565 |\n"
+                                             "| Share (`share_d1`) | 1.024 |\n")
+    assert datasheet.study_figure("calibration", "far_end_limit_mv", tmp_path) == \
+        "6.565 (calibration study at commit 0123456789ab)"
+    assert datasheet.study_figure("calibration", "share_d1", tmp_path).startswith("1.024 ")
+    with pytest.raises(datasheet.DatasheetError, match="0 rows"):
+        datasheet.study_figure("calibration", "far_end_mv", tmp_path)
+    (tmp_path / "calibration.md").write_text(head + "| Limit (`far_end_limit_mv`) | six |\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.study_figure("calibration", "far_end_limit_mv", tmp_path)
+    (tmp_path / "calibration.md").write_text(head + "| A (`far_end_limit_mv`) | 1 |\n| B (`far_end_limit_mv`) | 2 |\n")
+    with pytest.raises(datasheet.DatasheetError, match="2 rows"):
+        datasheet.study_figure("calibration", "far_end_limit_mv", tmp_path)
+
+
 def test_main_writes_the_file_and_fails_on_bad_input(tmp_path):
     out = tmp_path / "datasheet.md"
     arguments = ["--name", "test run", "--out", str(out), "--source", str(SOURCE), "--limits", str(LIMITS)]

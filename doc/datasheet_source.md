@@ -29,7 +29,7 @@ Every figure in this datasheet comes from the {{run}}, unless its table says oth
 | Channel | 20 mm differential stripline in organic substrate, 6 dB loss at 4 GHz |
 | Frequency offset, far end to reference clocks | at most ±100 ppm |
 | Far end during calibration | quiet at its 0.50 V common mode |
-| Far-end differential during calibration, largest (mV) | {{given far_end_cal_differential_mv}} |
+| Far-end differential during calibration, largest (mV) | {{figure calibration far_end_limit_mv}} |
 
 While `cal` is high, a transmission gate joins the CTLE inputs, but the pads stay connected, so most of any far-end differential still reaches the CTLE and moves the offsets that calibration finds. You must keep the far end within the limit above, which keeps the slicer residual offset within its row, until cal_done is asserted. The corners that every table uses are these:
 
