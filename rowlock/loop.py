@@ -12,7 +12,10 @@ EDGE_OFFSET = 16
 INTEGRAL_LIMIT = 2048
 STEP_LIMIT = 2048
 GAINS = {"acquire": (2048, 32), "track": (512, 4)}
-MODES = ("hold", "acquire", "track")
+MODES = ("hold", "acquire", "track", "idle")
+
+# Running mean of the integral, with 6 more fraction bits and a 1/64 weight
+MEAN_SHIFT = 6
 
 # Words from the oldest decision of a word to the PI code its vote sets. pid
 # and pie leave the logic on the falling edge of clk_word, and the lane's
@@ -51,6 +54,30 @@ def loop_update(phase, integ, vote, gains):
     return phase + delta, integ_next
 
 
+def mean_update(mean, integ, mode):
+    """Running mean of the integral after one word, on scalars or arrays
+
+    Track moves the mean by 1/64 of the integral's distance from the held
+    (rounded) mean, idle holds it, and any other mode loads it with the
+    integral. mode is a name or an array of names, and the integral is its
+    value before the word. Taking the rounded mean off, not the floor, lets a
+    steady integral hold exactly, where the floor leaves a dead band of 1 LSB.
+    """
+    mode = np.asarray(mode)
+    if not np.all(np.isin(mode, MODES)):
+        raise LoopError(f"mode must be one of {MODES}, got {mode!r}")
+    mean, integ = np.asarray(mean, dtype=np.int64), np.asarray(integ, dtype=np.int64)
+    result = np.where(mode == "track", mean + integ - held_integral(mean),
+                      np.where(mode == "idle", mean, integ << MEAN_SHIFT))
+    return result if result.ndim else int(result)
+
+
+def held_integral(mean):
+    """Integral that idle turns the PI at: the running mean rounded to whole LSBs"""
+    result = (np.asarray(mean, dtype=np.int64) + (1 << (MEAN_SHIFT - 1))) >> MEAN_SHIFT
+    return result if result.ndim else int(result)
+
+
 def code_of(phase):
     """PI code of a phase accumulator value, wrapped into 0..63"""
     return (np.asarray(phase) >> FRACTION_BITS) % CODES
@@ -78,6 +105,7 @@ class ClockRecovery:
         self.latency_words = int(latency_words)
         self.unwrapped = int(phase)
         self.integ = 0
+        self.mean = 0
         self.history = []
         self.steps = 0
         self._pending = [int(phase)] * self.latency_words
@@ -116,12 +144,18 @@ class ClockRecovery:
     def step(self, vote):
         vote = check_vote(vote)
 
-        # Block votes and hold the integral at zero outside acquire and track
+        # Hold the integral at zero outside acquire, track and idle
+        mean = mean_update(self.mean, self.integ, self._mode)
         if self._mode == "hold":
             self.integ = 0
+        elif self._mode == "idle":
+            # Block the vote, then load the integral with the held mean
+            self.unwrapped = int(loop_update(self.unwrapped, self.integ, 0, GAINS["track"])[0])
+            self.integ = held_integral(self.mean)
         else:
             self.unwrapped, self.integ = (int(value) for value in
                                           loop_update(self.unwrapped, self.integ, vote, GAINS[self._mode]))
+        self.mean = mean
         self.steps += 1
         self.history.append(self.unwrapped)
 

@@ -18,12 +18,14 @@ RTL_DIR = ROOT / "rtl"
 TOP = "rowlock_logic"
 
 SLICERS = ("d0", "d1", "e0", "e1")
-STATES = {0: "reset", 1: "calibrate", 2: "wait_data", 3: "acquire", 4: "track", 7: "failed"}
+STATES = {0: "reset", 1: "calibrate", 2: "wait_data", 3: "acquire", 4: "track", 5: "idle", 7: "failed"}
 FLAGS = ("cal_done", "cal_timeout", "data_timeout", "lock_timeout", "locked")
 ADDRESSES = {"control": 0x0, "status": 0x1, "trims": 0x2, "codes": 0x3, "frequency": 0x4, "phase": 0x5,
              "errors": 0x6}
 ENABLE = 0x1
 DATA_PRESENT = 0x2
+IDLE = 0x4
+IDLE_READY_BIT = 8
 
 WORD_UI = 16
 CODES = 64
@@ -41,12 +43,15 @@ CAL_TIMEOUT_WORDS = 16384
 DATA_TIMEOUT_WORDS = 16384
 LOCK_TIMEOUT_WORDS = 4096
 LOCK_TIME_UI = 2000
+IDLE_READY_WORDS = 512
 TRACK_HISTORY = 64
 
 # Words after calibration before the link layer sets data_present in training
 TRAIN_DATA_DELAY = 8
 
 TRAIN_ENV = "ROWLOCK_TRAIN"
+
+TRACE_COLUMNS = ("word", "state", "trim_d0", "trim_d1", "trim_e0", "trim_e1", "pid", "pie")
 
 
 class RtlError(RuntimeError):
@@ -102,6 +107,25 @@ def read_figures(text, names):
     if missing:
         raise RtlError(f"no figure for {', '.join(missing)}")
     return values
+
+
+def write_trace(path, rows):
+    """Write a training trace as CSV, one row a word; fails on a missing or garbled row"""
+    rows = list(rows)
+    if not rows:
+        raise RtlError("the training trace holds no word")
+    lines = [",".join(TRACE_COLUMNS)]
+    for index, row in enumerate(rows):
+        if not isinstance(row, dict) or set(row) != set(TRACE_COLUMNS):
+            raise RtlError(f"trace row {index} does not hold exactly {', '.join(TRACE_COLUMNS)}: {row!r}")
+        values = [row[name] for name in TRACE_COLUMNS]
+        if any(isinstance(value, bool) or not isinstance(value, int) for value in values):
+            raise RtlError(f"trace row {index} holds a value that is not an integer: {row!r}")
+        lines.append(",".join(str(value) for value in values))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 # Build and run
@@ -208,6 +232,7 @@ class Harness:
         self.track_words = 0
         self.track_phases.clear()
         self.record = None
+        self.trace = None
 
     async def reset(self, lane, words=4):
         dut = self.dut
@@ -237,6 +262,12 @@ class Harness:
 
     def phase(self):
         return self.dut.loop.phase.value.to_unsigned()
+
+    def idle_ready(self):
+        return int(self.dut.sequencer.idle_ready.value)
+
+    def error_count(self):
+        return self.dut.prbs_checker.error_count.value.to_unsigned()
 
     def integ(self):
         return self.dut.loop.integ.value.to_signed()
@@ -268,7 +299,14 @@ class Harness:
 
         # Note the vote of the word before and the loop mode that the falling edge applies it in
         loop = dut.loop
-        mode = "track" if int(loop.tracking.value) else "acquire" if int(loop.acquiring.value) else "hold"
+        if int(loop.tracking.value):
+            mode = "track"
+        elif int(loop.acquiring.value):
+            mode = "acquire"
+        elif int(loop.idling.value):
+            mode = "idle"
+        else:
+            mode = "hold"
         vote = int(dut.phase_detector.up.value) - int(dut.phase_detector.down.value)
 
         # Deliver the older half and let the falling edge take it and update the loop
@@ -310,6 +348,10 @@ class Harness:
             self.lock_word = self.words
         if int(dut.locked.value) or self.state == 4:
             self.locked_seen = True
+        if self.trace is not None:
+            self.trace.append({"word": self.words, "state": self.state, **{f"trim_{name}": value for name, value
+                                                                            in self.trims().items()},
+                               "pid": dut.pid.value.to_unsigned(), "pie": dut.pie.value.to_unsigned()})
 
     async def write(self, name, value):
         self._write = (ADDRESSES[name], value)

@@ -39,6 +39,9 @@ module rowlock_logic (
     logic               down;
     logic               enable;
     logic               data_present;
+    logic               idle_request;
+    logic               idle;
+    logic               idle_ready;
     logic               clear_errors;
     logic               start_cal;
     logic               cal_passed;
@@ -87,6 +90,7 @@ module rowlock_logic (
         .rst_n   (rst_sync_n),
         .acquire (acquire),
         .track   (track),
+        .idle    (idle),
         .up      (up),
         .down    (down),
         .phase   (phase),
@@ -134,6 +138,7 @@ module rowlock_logic (
         .rst_n        (rst_sync_n),
         .enable       (enable),
         .data_present (data_present),
+        .idle_request (idle_request),
         .cal          (cal),
         .cal_passed   (cal_passed),
         .cal_missed   (cal_missed),
@@ -142,6 +147,8 @@ module rowlock_logic (
         .start_cal    (start_cal),
         .acquire      (acquire),
         .track        (track),
+        .idle         (idle),
+        .idle_ready   (idle_ready),
         .cal_done     (cal_done),
         .cal_timeout  (cal_timeout),
         .data_timeout (data_timeout),
@@ -158,6 +165,7 @@ module rowlock_logic (
         .reg_rdata    (reg_rdata),
         .enable       (enable),
         .data_present (data_present),
+        .idle_request (idle_request),
         .clear_errors (clear_errors),
         .state        (state),
         .cal_done     (cal_done),
@@ -165,6 +173,7 @@ module rowlock_logic (
         .data_timeout (data_timeout),
         .lock_timeout (lock_timeout),
         .locked       (locked),
+        .idle_ready   (idle_ready),
         .trim_end     (trim_end),
         .trim_d0      (trim_d0),
         .trim_d1      (trim_d1),

@@ -5,6 +5,7 @@ module rowlock_loop (
     input  logic               rst_n,
     input  logic               acquire,
     input  logic               track,
+    input  logic               idle,
     input  logic               up,
     input  logic               down,
     output logic        [15:0] phase,
@@ -20,8 +21,17 @@ module rowlock_loop (
     localparam logic signed [13:0] TRACK_KI   = 14'sd4;
     localparam logic signed [13:0] LIMIT      = 14'sd2048;
 
+    // Running mean of the integral with 6 more fraction bits, a 1/64 weight a word
+    localparam int MEAN_SHIFT = 6;
+
     logic               acquiring;
     logic               tracking;
+    logic               idling;
+    logic signed [18:0] mean;
+    logic signed [18:0] mean_next;
+    logic signed [12:0] held;
+    logic               up_taken;
+    logic               down_taken;
     logic signed [13:0] kp;
     logic signed [13:0] ki;
     (* keep *) logic [34:0] rise;
@@ -66,12 +76,32 @@ module rowlock_loop (
     assign hold = update(phase, integ, kp, ki, 2'sd0);
     assign fall = update(phase, integ, kp, ki, -2'sd1);
 
-    assign chosen = (rise & {35{up}}) | (fall & {35{down}}) | (hold & {35{!up && !down}});
+    // Block the votes in idle
+    assign up_taken   = up && !idling;
+    assign down_taken = down && !idling;
+    assign chosen = (rise & {35{up_taken}}) | (fall & {35{down_taken}})
+                  | (hold & {35{!up_taken && !down_taken}});
 
-    // Block the votes and hold the integral at zero outside acquire and track
-    assign running    = acquiring || tracking;
+    // Form the running mean of the integral while tracking
+    // Acquire loads it with the integral, so tracking starts from the
+    // frequency that acquisition learned, and idle holds it.
+    assign held = 13'((mean + 19'sd32) >>> MEAN_SHIFT);
+    always_comb begin
+        if (tracking)
+            mean_next = mean + 19'(integ) - 19'(held);
+        else if (idling)
+            mean_next = mean;
+        else
+            mean_next = 19'(integ) <<< MEAN_SHIFT;
+    end
+
+    // Hold the integral at zero outside acquire, track and idle
+    // The first idle word loads the integral with the mean, and from the
+    // next word on the blocked vote turns the PI at it. The load sits behind
+    // the adders, off the whole-word path through the phase.
+    assign running    = acquiring || tracking || idling;
     assign phase_next = running ? chosen[28:13] : phase;
-    assign integ_next = running ? chosen[12:0] : '0;
+    assign integ_next = idling ? held : running ? chosen[12:0] : '0;
     assign pie_next   = running ? chosen[34:29] : pie;
 
     // Update the loop and launch the codes on the falling edge
@@ -79,6 +109,8 @@ module rowlock_loop (
         if (!rst_n) begin
             acquiring <= 1'b0;
             tracking  <= 1'b0;
+            idling    <= 1'b0;
+            mean      <= '0;
             phase     <= '0;
             integ     <= '0;
             pid       <= 6'd0;
@@ -86,6 +118,8 @@ module rowlock_loop (
         end else begin
             acquiring <= acquire;
             tracking  <= track;
+            idling    <= idle;
+            mean      <= mean_next;
             phase     <= phase_next;
             integ     <= integ_next;
             pid       <= phase_next[15:10];

@@ -1,20 +1,22 @@
 // Register block
 
 // Address  Name       Access         Bits
-// 0x0      control    read/write     [0] enable, [1] data_present, [2] idle (reserved, reads 0)
+// 0x0      control    read/write     [0] enable, [1] data_present, [2] idle
 // 0x1      status     read           [2:0] state, [3] cal_done, [4] cal_timeout, [5] data_timeout,
-//                                    [6] lock_timeout, [7] locked, [8] idle_ready (reserved, reads 0),
+//                                    [6] lock_timeout, [7] locked, [8] idle_ready,
 //                                    [12:9] trim at an end of its range (d0, d1, e0, e1)
 // 0x2      trims      read           [3:0] d0, [7:4] d1, [11:8] e0, [15:12] e1, two's complement
 // 0x3      codes      read           [5:0] pid, [13:8] pie
 // 0x4      frequency  read           loop integral in 2^-10 code a word, two's complement (0 outside
-//                                    acquire and track)
+//                                    acquire, track and idle; the held mean in idle)
 // 0x5      phase      read           phase accumulator, 6.10 fixed point
 // 0x6      errors     read, clear    PRBS7 checker errors while tracking, saturating (one line error counts 3)
 //
 // State codes: 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track,
-// 5 reserved for idle, 7 failed. Any write to errors clears it. Unlisted bits
-// and addresses read 0.
+// 5 idle, 7 failed. Any write to errors clears it. Unlisted bits and
+// addresses read 0. Idle is taken only while idle_ready is set, after 512
+// words of tracking, and clearing the idle bit returns to track, which
+// starts the 512 words again.
 
 module rowlock_registers (
     input  logic               clk,
@@ -25,6 +27,7 @@ module rowlock_registers (
     output logic        [15:0] reg_rdata,
     output logic               enable,
     output logic               data_present,
+    output logic               idle_request,
     output logic               clear_errors,
     input  logic        [2:0]  state,
     input  logic               cal_done,
@@ -32,6 +35,7 @@ module rowlock_registers (
     input  logic               data_timeout,
     input  logic               lock_timeout,
     input  logic               locked,
+    input  logic               idle_ready,
     input  logic        [3:0]  trim_end,
     input  logic        [3:0]  trim_d0,
     input  logic        [3:0]  trim_d1,
@@ -59,9 +63,11 @@ module rowlock_registers (
         if (!rst_n) begin
             enable       <= 1'b0;
             data_present <= 1'b0;
+            idle_request <= 1'b0;
         end else if (reg_we && reg_addr == CONTROL) begin
             enable       <= reg_wdata[0];
             data_present <= reg_wdata[1];
+            idle_request <= reg_wdata[2];
         end
     end
 
@@ -70,8 +76,8 @@ module rowlock_registers (
     // Select and register the read value
     always_comb begin
         case (reg_addr)
-            CONTROL:   read_value = {14'd0, data_present, enable};
-            STATUS:    read_value = {3'd0, trim_end, 1'b0, locked, lock_timeout, data_timeout,
+            CONTROL:   read_value = {13'd0, idle_request, data_present, enable};
+            STATUS:    read_value = {3'd0, trim_end, idle_ready, locked, lock_timeout, data_timeout,
                                      cal_timeout, cal_done, state};
             TRIMS:     read_value = {trim_e1, trim_e0, trim_d1, trim_d0};
             CODES:     read_value = {2'd0, pie, 2'd0, pid};

@@ -2,12 +2,14 @@
 
 module rowlock_sequencer #(
     parameter int DATA_TIMEOUT_WORDS = 16384,
-    parameter int LOCK_TIMEOUT_WORDS = 4096
+    parameter int LOCK_TIMEOUT_WORDS = 4096,
+    parameter int IDLE_READY_WORDS   = 512
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
     input  logic       data_present,
+    input  logic       idle_request,
     input  logic       cal,
     input  logic       cal_passed,
     input  logic       cal_missed,
@@ -16,6 +18,8 @@ module rowlock_sequencer #(
     output logic       start_cal,
     output logic       acquire,
     output logic       track,
+    output logic       idle,
+    output logic       idle_ready,
     output logic       cal_done,
     output logic       cal_timeout,
     output logic       data_timeout,
@@ -23,12 +27,13 @@ module rowlock_sequencer #(
     output logic       locked
 );
 
-    // State codes (5 is kept for the idle state)
+    // State codes
     localparam logic [2:0] RESET     = 3'd0;
     localparam logic [2:0] CALIBRATE = 3'd1;
     localparam logic [2:0] WAIT_DATA = 3'd2;
     localparam logic [2:0] ACQUIRE   = 3'd3;
     localparam logic [2:0] TRACK     = 3'd4;
+    localparam logic [2:0] IDLE      = 3'd5;
     localparam logic [2:0] FAILED    = 3'd7;
 
     localparam int WORD_BITS = $clog2(DATA_TIMEOUT_WORDS);
@@ -54,7 +59,8 @@ module rowlock_sequencer #(
                            else if (data_expired) next_state = FAILED;
                 ACQUIRE:   if (synced) next_state = TRACK;
                            else if (lock_expired) next_state = FAILED;
-                TRACK:     next_state = TRACK;
+                TRACK:     if (idle_request && idle_ready) next_state = IDLE;
+                IDLE:      if (!idle_request) next_state = TRACK;
                 default:   next_state = FAILED;
             endcase
         end
@@ -65,6 +71,7 @@ module rowlock_sequencer #(
     // Drive the loop from the present state
     assign acquire = state == ACQUIRE;
     assign track   = state == TRACK;
+    assign idle    = state == IDLE;
 
     // Advance the state, its word count and the flags
     always_ff @(posedge clk or negedge rst_n) begin
@@ -76,6 +83,7 @@ module rowlock_sequencer #(
             data_timeout <= 1'b0;
             lock_timeout <= 1'b0;
             locked       <= 1'b0;
+            idle_ready   <= 1'b0;
         end else begin
             state <= next_state;
             words <= next_state == state ? words + 1'b1 : '0;
@@ -98,6 +106,16 @@ module rowlock_sequencer #(
                 lock_timeout <= 1'b1;
             if (next_state == TRACK)
                 locked <= 1'b1;
+
+            // Allow idle after 512 tracking words in a row
+            // The word count wraps in a long track, so the flag keeps itself
+            // set. Any word outside track clears it, so a return from idle
+            // tracks another 512 words before the next idle, because the
+            // mean that idle holds is learned only while tracking.
+            if (state != TRACK || next_state != TRACK)
+                idle_ready <= 1'b0;
+            else if (words == WORD_BITS'(IDLE_READY_WORDS - 1))
+                idle_ready <= 1'b1;
         end
     end
 

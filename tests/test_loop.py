@@ -127,7 +127,7 @@ def test_bad_vote_fails(vote):
 
 
 @pytest.mark.parametrize("arguments", [{"latency_words": 0}, {"latency_words": 1.5}, {"phase": 65536},
-                                       {"phase": -1}, {"mode": "idle"}])
+                                       {"phase": -1}, {"mode": "sleep"}])
 def test_bad_settings_fail(arguments):
     with pytest.raises(LoopError):
         ClockRecovery(**arguments)
@@ -210,3 +210,59 @@ def test_calibration_with_noise_leaves_at_most_about_half_an_lsb():
 def test_calibration_rejects_garbled_input(offsets, lsb, noise):
     with pytest.raises(LoopError):
         loop.calibrate(offsets, lsb, noise, np.random.default_rng(1))
+
+
+# Idle
+def test_mean_moves_a_64th_of_the_way_and_rounds_to_whole_lsb():
+    print("mean of 0 against an integral of 64 and of -64, then the rounding")
+    assert loop.mean_update(0, 64, "track") == 64
+    assert loop.mean_update(0, -64, "track") == -64
+    assert loop.mean_update(64 * 100, 36, "track") == 6400 + 36 - 100
+    assert loop.mean_update(64 * 100, 36, "idle") == 6400
+    assert loop.mean_update(12345, 36, "acquire") == 36 * 64
+    assert [loop.held_integral(value) for value in (95, 96, -96, -97, 31, 32)] == [1, 2, -1, -2, 0, 1]
+
+
+def test_mean_of_a_steady_integral_settles_on_it():
+    print("400 tracking words at an integral of -52 from a mean of 0, and of +37 from -52")
+    mean = 0
+    for _ in range(400):
+        mean = loop.mean_update(mean, -52, "track")
+    assert loop.held_integral(mean) == -52
+    for _ in range(400):
+        mean = loop.mean_update(mean, 37, "track")
+    assert loop.held_integral(mean) == 37
+
+
+def test_mean_update_fails_on_an_unknown_mode():
+    with pytest.raises(LoopError):
+        loop.mean_update(0, 0, "sleep")
+
+
+def test_idle_blocks_the_vote_and_turns_at_the_held_mean():
+    print("track at an integral rippling about -50, then idle")
+    recovery = ClockRecovery(latency_words=1)
+    recovery.mode = "acquire"
+    recovery.integ = -50
+    recovery.step(0)
+    recovery.mode = "track"
+    for index in range(300):
+        recovery.integ = -50 + (6 if index % 12 < 6 else -6)
+        recovery.step(0)
+    raw = recovery.integ
+    recovery.mode = "idle"
+    before = recovery.unwrapped
+    recovery.step(1)
+    assert recovery.unwrapped == before + raw
+    assert recovery.integ == loop.held_integral(recovery.mean)
+    assert abs(recovery.integ + 50) <= 1
+    for vote in (1, -1, 1, 1):
+        before = recovery.unwrapped
+        recovery.step(vote)
+        assert recovery.unwrapped - before == recovery.integ
+
+    # Resume tracking from the held mean
+    held = recovery.integ
+    recovery.mode = "track"
+    recovery.step(1)
+    assert recovery.integ == held + 4

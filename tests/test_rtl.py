@@ -109,3 +109,22 @@ def test_every_module_has_its_own_file():
         text = path.read_text()
         assert text.count("\nmodule ") + text.startswith("module ") == 1, path.name
         assert f"module {path.stem}" in text, path.name
+
+
+TRACE_ROW = {"word": 1, "state": 1, "trim_d0": -8, "trim_d1": 0, "trim_e0": 7, "trim_e1": -1, "pid": 0, "pie": 16}
+
+
+def test_trace_is_written_with_its_columns_in_order(tmp_path):
+    print("two trace rows")
+    second = dict(TRACE_ROW, word=2, state=4, pid=63, pie=15)
+    path = rtl.write_trace(tmp_path / "training_trace.csv", [TRACE_ROW, second])
+    assert path.read_text().splitlines() == ["word,state,trim_d0,trim_d1,trim_e0,trim_e1,pid,pie",
+                                             "1,1,-8,0,7,-1,0,16", "2,4,-8,0,7,-1,63,15"]
+
+
+@pytest.mark.parametrize("rows", [[], [{"word": 1}], [dict(TRACE_ROW, pid=None)], [dict(TRACE_ROW, extra=1)],
+                                  [dict(TRACE_ROW, state=True)], ["1,1,0,0,0,0,0,16"]])
+def test_missing_or_garbled_trace_rows_fail(tmp_path, rows):
+    with pytest.raises(rtl.RtlError):
+        rtl.write_trace(tmp_path / "training_trace.csv", rows)
+    assert not (tmp_path / "training_trace.csv").exists()

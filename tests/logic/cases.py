@@ -12,6 +12,14 @@ from rowlock.model import ClockRecovery, LaneModel, LaneParameters
 CASES = []
 MAX_CODE_STEP = 2
 CASE_ENV = "ROWLOCK_CASES"
+TRACE_ENV = "ROWLOCK_TRACE"
+TRACE_FILE = "training_trace.csv"
+
+# Idle of 1 us with the far end stopped, errors watched for 48 words after it
+IDLE_WORDS = 500
+RESUME_WORDS = 48
+RECOVERY_UI = 256
+HELD_PPM = 40.0
 
 # PI codes in one UI
 CODES_PER_UI = 32
@@ -75,6 +83,7 @@ async def check_registers(harness, checks):
     expected = dut.state.value.to_unsigned()
     for bit, name in enumerate(rtl.FLAGS, start=3):
         expected |= flags[name] << bit
+    expected |= harness.idle_ready() << rtl.IDLE_READY_BIT
     expected |= dut.trim_end.value.to_unsigned() << 9
     checks.check(status == expected, f"status register {status:#06x}, ports give {expected:#06x}")
 
@@ -111,10 +120,12 @@ async def track_and_check(harness, checks, ppm, words):
     await check_registers(harness, checks)
 
 
-async def lock_case(harness, checks, ppm, start_phase_ui, delay_words=8, track_words=512):
+async def lock_case(harness, checks, ppm, start_phase_ui, delay_words=8, track_words=512, trace=False):
     offsets = {"d0": 12.0, "d1": -7.0, "e0": 3.0, "e1": -21.0}
     lane = lane_with(offsets, seed=3, ppm=ppm, start_phase_ui=start_phase_ui)
     await harness.reset(lane)
+    if trace:
+        harness.trace = []
     await harness.calibrate()
     checks.check(harness.flags()["cal_done"] == 1, "cal_done is not set")
     check_trims(harness, checks, offsets)
@@ -124,7 +135,108 @@ async def lock_case(harness, checks, ppm, start_phase_ui, delay_words=8, track_w
         checks.check(lock_ui <= rtl.LOCK_TIME_UI, f"lock took {lock_ui} UI")
         checks.check(harness.flags()["locked"] == 1, "locked is not set while tracking")
         await track_and_check(harness, checks, ppm, track_words)
+    if trace:
+        write_trace(harness, checks)
     return f"lock after {lock_ui} UI"
+
+
+def write_trace(harness, checks):
+    """Write the training trace of the case into the bench's work folder"""
+    rows, harness.trace = harness.trace, None
+    folder = os.environ.get(TRACE_ENV)
+    if checks.check(bool(folder), f"no work folder for the training trace in ${TRACE_ENV}"):
+        path = rtl.write_trace(os.path.join(folder, TRACE_FILE), rows)
+        harness.log(f"training trace of {len(rows)} words written to {path}")
+
+
+async def lock_for_idle(harness, checks, ppm, seed, start_phase_ui):
+    """Calibrate and acquire; returns whether the lane tracks"""
+    offsets = {"d0": 9.0, "d1": -4.0, "e0": 6.0, "e1": -13.0}
+    await harness.reset(lane_with(offsets, seed=seed, ppm=ppm, start_phase_ui=start_phase_ui))
+    await harness.calibrate()
+    await harness.acquire()
+    return checks.check(harness.state == 4, f"no lock, state {rtl.STATES.get(harness.state)}")
+
+
+def held_ppm(integ):
+    return float(rows.held_ppm(integ))
+
+
+async def read_state(harness):
+    """State and idle_ready as the status register gives them"""
+    status = await harness.read("status")
+    return status & 0x7, status >> rtl.IDLE_READY_BIT & 1
+
+
+async def wait_idle_ready(harness, checks):
+    """Track until idle_ready reads 1 through the register port; returns the tracking words"""
+    tracked = harness.track_words
+    for _ in range(rtl.IDLE_READY_WORDS + 8):
+        state, ready = await read_state(harness)
+        if ready:
+            break
+    checks.check(ready == 1 and state == 4, f"idle_ready {ready} in state {state} after "
+                                            f"{harness.track_words - tracked} tracking words")
+    return harness.track_words - tracked
+
+
+async def idle_episode(harness, checks, ppm, late_words, label):
+    """Stop the far end, set the idle bit late_words later, resume after 1 us and time the errors
+
+    The far end stops for IDLE_WORDS words, counted from the stop, and it
+    resumes in the word that clears the idle bit. Returns the recovery in UI.
+    """
+    raw = harness.integ()
+    harness.lane.data = "quiet"
+    await harness.run(late_words)
+    await harness.write("control", rtl.ENABLE | rtl.DATA_PRESENT | rtl.IDLE)
+
+    # Read the state a word after the sequencer has taken the bit
+    await harness.word()
+    state, ready = await read_state(harness)
+    checks.check(state == 5 and ready == 0, f"{label}: state {state} and idle_ready {ready} after the idle bit")
+    await harness.run(IDLE_WORDS // 2)
+    held = signed_frequency(await harness.read("frequency"))
+    checks.check(held == harness.integ(), f"{label}: frequency register {held}, integral {harness.integ()}")
+    error = held_ppm(held) - ppm
+    checks.check(abs(error) <= HELD_PPM, f"{label}: held {held_ppm(held):+.1f} ppm at {ppm:+g} ppm")
+    await check_registers(harness, checks)
+    await harness.run(IDLE_WORDS - late_words - IDLE_WORDS // 2 - 7)
+    checks.check(harness.state == 5, f"{label}: state {rtl.STATES.get(harness.state)} at the end of idle")
+
+    # Resume and note the last word that the checker counts errors in
+    count = harness.error_count()
+    harness.lane.data = "prbs7"
+    await harness.write("control", rtl.ENABLE | rtl.DATA_PRESENT)
+    last = 0
+    for word in range(1, RESUME_WORDS + 1):
+        if harness.error_count() != count:
+            count = harness.error_count()
+            last = word
+        await harness.word()
+    recovery = last * rtl.WORD_UI
+    checks.check(last < RESUME_WORDS - 1, f"{label}: errors had not ended {RESUME_WORDS} words after the resume")
+    checks.check(recovery <= RECOVERY_UI, f"{label}: errors ended {recovery} UI after the resume")
+    state, ready = await read_state(harness)
+    checks.check(state == 4 and ready == 0, f"{label}: state {state} and idle_ready {ready} after the resume")
+    harness.log(f"{label}: raw integral {held_ppm(raw):+.1f} ppm, held {held_ppm(held):+.1f} ppm, "
+                f"errors end {recovery} UI after the resume")
+    return recovery, error
+
+
+def signed_frequency(value):
+    return rtl.signed(value, 16)
+
+
+async def idle_late_case(harness, checks, ppm, seed, start_phase_ui):
+    if not await lock_for_idle(harness, checks, ppm, seed, start_phase_ui):
+        return "no lock"
+    results = []
+    for late in (0, 2, 8):
+        await wait_idle_ready(harness, checks)
+        results.append(await idle_episode(harness, checks, ppm, late, f"idle bit {late} words late"))
+    return ", ".join(f"{late} late: {recovery} UI, held {error:+.1f} ppm off"
+                     for late, (recovery, error) in zip((0, 2, 8), results))
 
 
 # Cases
@@ -132,7 +244,7 @@ async def lock_case(harness, checks, ppm, start_phase_ui, delay_words=8, track_w
 @case
 async def lock_plus_100ppm(harness, checks):
     """Calibrate, wait for data, acquire and track at +100 ppm"""
-    return await lock_case(harness, checks, ppm=100.0, start_phase_ui=0.0)
+    return await lock_case(harness, checks, ppm=100.0, start_phase_ui=0.0, trace=True)
 
 
 @case
@@ -261,15 +373,89 @@ async def quadrant_crossings(harness, checks):
 
 
 @case
+async def idle_late_plus_100ppm(harness, checks):
+    """Idle bit 0, 2 and 8 words after the far end stops at +100 ppm, errors end after the resume"""
+    return await idle_late_case(harness, checks, 100.0, seed=15, start_phase_ui=0.2)
+
+
+@case
+async def idle_late_minus_100ppm(harness, checks):
+    """Idle bit 0, 2 and 8 words after the far end stops at -100 ppm, errors end after the resume"""
+    return await idle_late_case(harness, checks, -100.0, seed=17, start_phase_ui=1.3)
+
+
+@case
+async def idle_early_request(harness, checks):
+    """An idle bit set 16 words into tracking waits for idle_ready and enters at the first word allowed"""
+    ppm = -100.0
+    if not await lock_for_idle(harness, checks, ppm, seed=19, start_phase_ui=0.9):
+        return "no lock"
+    await harness.run(16 - harness.track_words)
+    await harness.write("control", rtl.ENABLE | rtl.DATA_PRESENT | rtl.IDLE)
+
+    # Poll the status register until idle is taken
+    ready_word = idle_word = None
+    for _ in range(rtl.IDLE_READY_WORDS + 16):
+        state, ready = await read_state(harness)
+        if ready and ready_word is None:
+            ready_word = harness.track_words
+        if state == 5:
+            idle_word = harness.track_words
+            break
+        checks.check(state == 4, f"state {state} while idle waits")
+    checks.check(ready_word is not None and ready_word >= rtl.IDLE_READY_WORDS,
+                 f"idle_ready read 1 after {ready_word} tracking words")
+    checks.check(idle_word is not None and abs(idle_word - rtl.IDLE_READY_WORDS - 1) <= 2,
+                 f"idle taken after {idle_word} tracking words, not {rtl.IDLE_READY_WORDS + 1}")
+    recovery, error = await idle_episode(harness, checks, ppm, 0, "idle at the first word allowed")
+    return (f"idle_ready read after {ready_word} and idle taken after {idle_word} tracking words, errors end "
+            f"{recovery} UI after the resume, held {error:+.1f} ppm off")
+
+
+@case
+async def idle_ripple_peak(harness, checks):
+    """Idle taken at a peak of the integral's ripple holds the mean, and errors end after the resume"""
+    ppm = 100.0
+    if not await lock_for_idle(harness, checks, ppm, seed=21, start_phase_ui=1.7):
+        return "no lock"
+    await wait_idle_ready(harness, checks)
+
+    # Find the ripple's peak over 48 words, then wait for the integral to return to it
+    values = []
+    for _ in range(48):
+        await harness.word()
+        values.append(harness.integ())
+    peak = max(values, key=lambda value: abs(held_ppm(value) - ppm))
+    deviation = held_ppm(peak) - ppm
+    reached = await harness.run(256, until=lambda h: (held_ppm(h.integ()) - ppm) * deviation
+                                >= deviation ** 2 - abs(deviation) * held_ppm(1))
+    checks.check(reached < 256, f"the integral did not return to its peak {peak} in 256 words")
+    recovery, error = await idle_episode(harness, checks, ppm, 0, "idle at a ripple peak")
+    checks.check(abs(error) < abs(held_ppm(peak) - ppm),
+                 f"held {error:+.1f} ppm off, no better than the peak's {held_ppm(peak) - ppm:+.1f} ppm")
+    return (f"peak {held_ppm(peak):+.1f} ppm, held {error:+.1f} ppm off, errors end {recovery} UI after the "
+            f"resume")
+
+
+@case
 async def model_agreement(harness, checks):
-    """ClockRecovery repeats the RTL's phase and code on its own vote stream"""
-    words = 2000
+    """ClockRecovery repeats the RTL's phase and code on its own vote stream, idle included"""
+    words = 1500
     await harness.reset(lane_with(seed=13, ppm=100.0, start_phase_ui=0.45))
     await harness.calibrate()
     await harness.run(rtl.TRAIN_DATA_DELAY)
     start = harness.phase()
     harness.record = []
     await harness.acquire(delay_words=0)
+
+    # Take idle 8 words after the far end stops, for 200 words, once allowed
+    await harness.run(rtl.IDLE_READY_WORDS + 16, until=lambda h: h.idle_ready())
+    harness.lane.data = "quiet"
+    await harness.run(8)
+    await harness.write("control", rtl.ENABLE | rtl.DATA_PRESENT | rtl.IDLE)
+    await harness.run(200)
+    harness.lane.data = "prbs7"
+    await harness.write("control", rtl.ENABLE | rtl.DATA_PRESENT)
     await harness.run(words - len(harness.record))
     record = harness.record[:words]
     harness.record = None
@@ -287,6 +473,7 @@ async def model_agreement(harness, checks):
             late.append((index, lane_pid, record[index - 1]["lane_pids"]))
     acquire = sum(entry["mode"] == "acquire" for entry in record)
     track = sum(entry["mode"] == "track" for entry in record)
+    idle = sum(entry["mode"] == "idle" for entry in record)
     votes = sum(entry["vote"] != 0 for entry in record)
     if mismatches:
         index, model_phase, rtl_phase, model_pid, rtl_pid = mismatches[0]
@@ -298,9 +485,10 @@ async def model_agreement(harness, checks):
                             f"{rows.LATENCY_WORDS} words gives, first at word {index}: model {model_pid}, "
                             f"lane {lane_pids}")
     checks.check(track > 0, "the vote stream never reached tracking")
+    checks.check(idle >= 190, f"the vote stream holds {idle} idle words")
     checks.check(harness.lock_ui() is not None and harness.lock_ui() <= rtl.LOCK_TIME_UI,
                  f"lock took {harness.lock_ui()} UI")
-    return (f"{len(record)} words ({acquire} acquire, {track} track, {votes} votes), "
+    return (f"{len(record)} words ({acquire} acquire, {track} track, {idle} idle, {votes} votes), "
             f"{len(mismatches)} differ, {len(late)} ran the lane at other codes")
 
 

@@ -70,7 +70,7 @@ def run_reset(folder):
 
 def bench_only(folder):
     """Inner run: the cocotb bench alone, its output on stdout"""
-    names = rtl.run_cocotb("cases", folder, python_path=[HERE])
+    names = rtl.run_cocotb("cases", folder, python_path=[HERE], extra_env={"ROWLOCK_TRACE": str(folder.parent)})
     if names != ["bench"]:
         raise rtl.RtlError(f"the bench ran tests {names}, not the one bench")
 

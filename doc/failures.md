@@ -140,6 +140,8 @@ A loop that settles within one or two cycles, or a mixer whose falling edges int
 
 **The RTL harness gave the lane a new code half a word early.** The harness read pid and pie at each of a word's two lane calls, so the second call already ran at the code that the falling edge of clk_word had just set, and a code reached the lane 2.5 words after the oldest decision of its word, while the model's loop took 3. The lane's code register takes pid and pie on the rising edge of clk_word, and the harness now does the same, so both calls of a word run at one code, 3 words after the oldest decision. The logic bench's model-against-RTL case now also compares the code of every lane call with the model's loop. With the old harness it found 912 of 2,000 words run at another code.
 
+**The idle mean settled up to 1 LSB off a steady integral.** The first running mean took the floor of mean/64 off itself each tracking word, so it stopped moving as soon as that floor reached the integral, from whichever side it came. A steady integral of −52 (about +99 ppm) held at −51 after rounding when the mean came from 0, and at −52 when it came from below, a dead band of 1 LSB (1.9 ppm). The mean now takes its rounded value off itself, the same value that idle loads into the integral, so a steady integral holds exactly and the rounding adder is shared.
+
 ## Model
 
 **Pulse-response tails wrapped in the FFT.** The first-cut model filtered the whole bit sequence by FFT, which wrapped the channel's microsecond tail onto the start of the record by up to 8.6 mV after 5 ns. The model now sums each bit's pulse response with its whole tail.
