@@ -30,8 +30,6 @@ module rowlock_loop (
     logic signed [18:0] mean;
     logic signed [18:0] mean_next;
     logic signed [12:0] held;
-    logic               up_taken;
-    logic               down_taken;
     logic signed [13:0] kp;
     logic signed [13:0] ki;
     (* keep *) logic [34:0] rise;
@@ -53,16 +51,18 @@ module rowlock_loop (
     endfunction
 
     // One word of the loop for a given vote, as {edge code, phase, integral}
+    // With load set the integral becomes loaded after the phase has moved.
     function automatic logic [34:0] update(input logic [15:0] phase_now, input logic signed [12:0] integ_now,
                                            input logic signed [13:0] kp_now, input logic signed [13:0] ki_now,
-                                           input logic signed [1:0] vote);
+                                           input logic signed [1:0] vote, input logic load,
+                                           input logic signed [12:0] loaded);
         logic signed [13:0] integ_sum;
         logic signed [13:0] delta;
         logic        [15:0] phase_sum;
         integ_sum = clamp(14'(integ_now) + 14'(vote) * ki_now);
         delta     = clamp(14'(vote) * kp_now + integ_sum);
         phase_sum = phase_now + 16'(delta);
-        return {phase_sum[15:10] + 6'd16, phase_sum, 13'(integ_sum)};
+        return {phase_sum[15:10] + 6'd16, phase_sum, load ? loaded : 13'(integ_sum)};
     endfunction
 
     // Work out all three outcomes from the falling-edge flops, a whole word
@@ -70,17 +70,18 @@ module rowlock_loop (
     // falling edge, only selects one. The keep attributes and the AND-OR
     // select stop synthesis from sharing one adder among the outcomes or
     // moving adder stages behind the select.
-    assign kp   = tracking ? TRACK_KP : ACQUIRE_KP;
-    assign ki   = tracking ? TRACK_KI : ACQUIRE_KI;
-    assign rise = update(phase, integ, kp, ki, 2'sd1);
-    assign hold = update(phase, integ, kp, ki, 2'sd0);
-    assign fall = update(phase, integ, kp, ki, -2'sd1);
+    //
+    // Idle blocks the votes with zero gains, so all three outcomes agree and
+    // the vote path gains no gate. The first idle word moves the phase by the
+    // integral and loads the integral with the held mean, and from the next
+    // word on the PI turns at the mean.
+    assign kp   = idling ? 14'sd0 : tracking ? TRACK_KP : ACQUIRE_KP;
+    assign ki   = idling ? 14'sd0 : tracking ? TRACK_KI : ACQUIRE_KI;
+    assign rise = update(phase, integ, kp, ki, 2'sd1, idling, held);
+    assign hold = update(phase, integ, kp, ki, 2'sd0, idling, held);
+    assign fall = update(phase, integ, kp, ki, -2'sd1, idling, held);
 
-    // Block the votes in idle
-    assign up_taken   = up && !idling;
-    assign down_taken = down && !idling;
-    assign chosen = (rise & {35{up_taken}}) | (fall & {35{down_taken}})
-                  | (hold & {35{!up_taken && !down_taken}});
+    assign chosen = (rise & {35{up}}) | (fall & {35{down}}) | (hold & {35{!up && !down}});
 
     // Form the running mean of the integral while tracking
     // Acquire loads it with the integral, so tracking starts from the
@@ -96,12 +97,9 @@ module rowlock_loop (
     end
 
     // Hold the integral at zero outside acquire, track and idle
-    // The first idle word loads the integral with the mean, and from the
-    // next word on the blocked vote turns the PI at it. The load sits behind
-    // the adders, off the whole-word path through the phase.
     assign running    = acquiring || tracking || idling;
     assign phase_next = running ? chosen[28:13] : phase;
-    assign integ_next = idling ? held : running ? chosen[12:0] : '0;
+    assign integ_next = running ? chosen[12:0] : '0;
     assign pie_next   = running ? chosen[34:29] : pie;
 
     // Update the loop and launch the codes on the falling edge
