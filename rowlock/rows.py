@@ -25,6 +25,18 @@ BER_FLOOR = 1e-30
 PLOT_COMMAND = "python3 -m rowlock.lane blocks"
 DATA_SLICERS = ("d0", "d1")
 
+# Idle entries, a pair of signs every third tracking word from the earliest.
+# The sequencer sets idle_ready after 512 tracking words and takes idle at
+# the end of the next, so the loop tracks 513 words at the earliest. The 128
+# entries span 384 words, many periods of the integral's limit cycle (11 to
+# 16 words) and more than one of its slower wander (250 to 330 words at tt).
+IDLE_EARLIEST_WORDS = 513
+IDLE_ENTRIES = 128
+IDLE_ENTRY_STRIDE = 3
+IDLE_TIME = 1e-6
+IDLE_RESUME_WORDS = 64
+IDLE_SEED_STREAM = 7
+
 
 @dataclass
 class Evaluation:
@@ -206,6 +218,87 @@ def sj_trials(parameters, rng, log):
     return sj_tolerance(SJ_AMPLITUDES, passed)
 
 
+def held_ppm(held):
+    """Frequency offset that a held integral follows, in ppm of the far end's clock
+
+    A far end at +1 ppm moves the eye 16 UI x 32 codes x 1024 x 1e-6 LSB
+    later a word, and the loop follows with a negative integral.
+    """
+    return -np.asarray(held, dtype=float) / (loop.WORD_BITS * loop.CODES / 2 * loop.CODE_LSB * 1e-6)
+
+
+def idle_recovery(recover_words, ended, entered):
+    """Worst time from resume to the end of the errors, in UI
+
+    Fails with nan when a trial never reached idle, and gives the whole
+    recorded time when the errors of a trial had not ended.
+    """
+    recover_words = np.asarray(recover_words)
+    ended, entered = np.asarray(ended, dtype=bool), np.asarray(entered, dtype=bool)
+    if recover_words.size == 0 or not (recover_words.shape == ended.shape == entered.shape):
+        raise ValueError("the idle trials are missing or do not match")
+    if not np.all(entered):
+        return float("nan")
+    return float(recover_words.max() * loop.WORD_BITS)
+
+
+def idle_trials(parameters, seed=1, log=print, entries=IDLE_ENTRIES, hold="mean", held=None,
+                idle_time=IDLE_TIME, resume_words=IDLE_RESUME_WORDS):
+    """Idle of 1 us at each of +-100 ppm after each of entries tracking words from the earliest
+
+    Returns the worst recovery in UI, the worst held frequency error in ppm
+    and the result of every trial. A trial whose calibration times out
+    cannot idle, so the recovery becomes nan.
+    """
+    if not isinstance(parameters, model.LaneParameters):
+        raise model.ModelError("the idle row needs LaneParameters")
+    if entries < 1:
+        raise ValueError(f"entries must be positive, got {entries!r}")
+    rng = np.random.default_rng([seed, IDLE_SEED_STREAM])
+    count = 2 * entries
+    ppm = np.where(np.arange(count) % 2 == 0, LOCK_PPM, -LOCK_PPM)
+    entry_words = IDLE_EARLIEST_WORDS + IDLE_ENTRY_STRIDE * (np.arange(count) // 2)
+    idle_words = int(round(idle_time / (loop.WORD_BITS * UI)))
+    log(f"idle: {count} trials at +-{LOCK_PPM:g} ppm entering idle after {entry_words[0]} to {entry_words[-1]} "
+        f"tracking words, {idle_words} idle words with the far end stopped, errors recorded over "
+        f"{resume_words} words after the resume, holding the {'running mean' if hold == 'mean' else 'raw integral'}"
+        + ("" if held is None else " set by hand"))
+    offsets = [parameters.offsets_v[name] for name in model.SLICERS]
+    codes, slicer_timeouts = loop.calibrate(offsets, parameters.trim_lsb_v, parameters.noise_rms(), rng,
+                                            trials=count)
+    calibrated = np.flatnonzero(~np.any(slicer_timeouts, axis=1))
+    entered = np.zeros(count, dtype=bool)
+    ended = np.zeros(count, dtype=bool)
+    recover_words = np.zeros(count, dtype=np.int64)
+    held_values = np.zeros(count, dtype=np.int64)
+    raw = np.zeros(count, dtype=np.int64)
+    if calibrated.size:
+        lane = trials.BatchLane(parameters, calibrated.size, rng, ppm[calibrated],
+                                rng.uniform(0.0, 2.0, calibrated.size))
+        result = trials.idle_run(lane, codes[calibrated], entry_words[calibrated], idle_words, resume_words,
+                                 LATENCY_WORDS, hold=hold, held=None if held is None else np.broadcast_to(
+                                     np.asarray(held), (count,))[calibrated])
+        entered[calibrated], ended[calibrated] = result.entered, result.ended
+        recover_words[calibrated], held_values[calibrated], raw[calibrated] = \
+            result.recover_words, result.held, result.raw
+    recover_ui = idle_recovery(recover_words, ended, entered)
+    errors_ppm = np.where(entered, held_ppm(held_values) - ppm, np.nan)
+    worst_error = float(np.max(np.abs(errors_ppm))) if np.all(entered) else float("nan")
+    for sign in (1, -1):
+        chosen = (np.sign(ppm) == sign) & entered
+        if np.any(chosen):
+            log(f"  {sign * LOCK_PPM:+g} ppm: worst recovery {int(recover_words[chosen].max()) * loop.WORD_BITS} UI, "
+                f"{int((recover_words[chosen] > 1).sum())} of {int(chosen.sum())} with errors after the first word, "
+                f"held {held_ppm(held_values[chosen]).min():+.1f} to {held_ppm(held_values[chosen]).max():+.1f} ppm, "
+                f"raw integral {held_ppm(raw[chosen]).min():+.1f} to {held_ppm(raw[chosen]).max():+.1f} ppm")
+    if not np.all(entered):
+        log(f"  {int((~entered).sum())} of {count} trials never reached idle, so the recovery is nan")
+    if not np.all(ended[entered]):
+        log(f"  the errors of {int((entered & ~ended).sum())} trials had not ended after {resume_words} words")
+    return recover_ui, worst_error, {"ppm": ppm, "entry_words": entry_words, "held": held_values, "raw": raw,
+                                     "recover_words": recover_words, "entered": entered, "ended": ended}
+
+
 def evaluate(parameters, seed=1, log=print):
     """Run every model figure of one corner"""
     if not isinstance(parameters, model.LaneParameters):
@@ -276,6 +369,9 @@ def evaluate(parameters, seed=1, log=print):
     # Jitter tolerance
     tolerance = sj_trials(parameters, rng, log)
 
+    # Idle and resume
+    idle_recover_ui, idle_error_ppm, _ = idle_trials(parameters, seed, log)
+
     # Budgets
     noise_text = (f"CTLE {parameters.ctle_noise_v_rms * 1e3:.3f} mV rms, slicer {parameters.slicer_noise_v_rms * 1e3:.3f} "
                   f"mV rms (estimate), long ISI tail {eye.tail_rms * 1e3:.3f} mV rms, {eye.sigma * 1e3:.3f} mV rms "
@@ -332,6 +428,8 @@ def evaluate(parameters, seed=1, log=print):
         "model_voltage_margin_mv": round(float(voltage) * 1e3, 2),
         "model_ber_estimate": float(f"{ber:.2e}"),
         "model_sj_tolerance_uipp": float(tolerance),
+        "model_idle_recover_ui": idle_recover_ui,
+        "model_idle_frequency_error_ppm": round(idle_error_ppm, 2),
     }
     log(f"model rows at {corner}: {time.process_time() - started:.1f} CPU seconds")
     evaluation = Evaluation(rows=rows, eye=eye, rates=rates, rates_rj=rates_rj, rates_all=rates_all,

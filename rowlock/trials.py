@@ -174,3 +174,135 @@ def offsets_from_centre(phases, centre):
     if not np.isfinite(centre):
         raise ValueError(f"eye centre {centre!r} is not finite")
     return np.mod(phases - centre + 0.5, 1.0) - 0.5
+
+
+PAUSED, RESUMED = 3, 4
+HOLDS = ("mean", "raw")
+
+
+@dataclass
+class IdleResult:
+    entered: np.ndarray         # the copy reached idle after its tracking words
+    track_words: np.ndarray     # tracking words before idle
+    held: np.ndarray            # integral that idle turned the PI at, 2^-10 code a word
+    raw: np.ndarray             # integral of the last tracking word, for comparison
+    recover_words: np.ndarray   # words from resume to the end of the last word with checker errors
+    ended: np.ndarray           # the errors ended before the last recorded word
+    words: int
+
+
+def idle_run(lane, trims, entry_words, idle_words, resume_words, latency_words=loop.LATENCY_WORDS, hold="mean",
+             held=None):
+    """Acquire, track, idle and resume on every copy of a BatchLane
+
+    Copy i tracks entry_words[i] words, then idles for idle_words words with
+    the far end stopped, so its votes are blocked and no sample is taken, and
+    the PI turns at the held integral. The far end then resumes and the copy
+    tracks resume_words more words, over which the checker's errors are
+    recorded. The checker's history at the resume is drawn at random, as the
+    quiet line leaves it. hold "mean" holds the running mean as the RTL does,
+    "raw" the integral of the last tracking word; held, when given, sets the
+    held integral of every copy.
+    """
+    if hold not in HOLDS:
+        raise ValueError(f"hold must be one of {HOLDS}, got {hold!r}")
+    trials = lane.trials
+    entry_words = np.broadcast_to(np.asarray(entry_words, dtype=np.int64), (trials,))
+    if np.any(entry_words < 1) or idle_words < 1 or resume_words < 1:
+        raise ValueError("tracking, idle and resume words must be positive")
+    if held is not None:
+        held = np.broadcast_to(np.asarray(held, dtype=np.int64), (trials,))
+    pending = np.zeros((trials, latency_words), dtype=np.int64)
+    unwrapped = np.zeros(trials, dtype=np.int64)
+    integ = np.zeros(trials, dtype=np.int64)
+    mean = np.zeros(trials, dtype=np.int64)
+    mode = np.full(trials, ACQUIRE)
+    good = np.zeros(trials, dtype=np.int64)
+    counted = np.zeros(trials, dtype=np.int64)
+    entered = np.zeros(trials, dtype=bool)
+    held_integral = np.zeros(trials, dtype=np.int64)
+    raw = np.zeros(trials, dtype=np.int64)
+    recover = np.zeros(trials, dtype=np.int64)
+    last_clean = np.zeros(trials, dtype=bool)
+    names = np.array(["acquire", "track", "hold", "idle", "track"])
+
+    # Take one word before acquisition for the detector's and the checker's history
+    every = np.arange(trials)
+    data, edges, _ = lane.word(every, pending[:, 0] >> FRACTION_BITS, trims)
+    history, last_data, last_edge = data[:, -7:], data[:, -1], edges[:, -1]
+
+    words = 0
+    while True:
+        rows = np.flatnonzero(mode != DONE)
+        if rows.size == 0:
+            break
+        votes = np.zeros(rows.size, dtype=np.int64)
+        errors = np.zeros(rows.size, dtype=np.int64)
+        moving = np.zeros(rows.size, dtype=bool)
+
+        # Sample the copies whose far end sends, and move the clock of the others on
+        sending = mode[rows] != PAUSED
+        live = rows[sending]
+        if live.size:
+            data, edges, _ = lane.word(live, pending[live, 0] >> FRACTION_BITS, trims[live])
+            votes[sending] = loop.word_votes(data, edges, last_data[live], last_edge[live])
+            errors[sending], moving[sending] = loop.prbs_errors(history[live], data)
+            history[live], last_data[live], last_edge[live] = data[:, -7:], data[:, -1], edges[:, -1]
+        lane.slot[rows[~sending]] += WORD_BITS
+
+        # Step the loop, with the votes blocked and the held integral in idle
+        step_mode = mode[rows]
+        idling = step_mode == PAUSED
+        tracking = (step_mode == TRACK) | (step_mode == RESUMED)
+        proportional = np.where(tracking, GAINS["track"][0], GAINS["acquire"][0])
+        integral = np.where(tracking, GAINS["track"][1], GAINS["acquire"][1])
+        held_now = loop.held_integral(mean[rows])
+        mean[rows] = loop.mean_update(mean[rows], integ[rows], names[step_mode])
+        unwrapped[rows], integ_next = loop.loop_update(unwrapped[rows], integ[rows], np.where(idling, 0, votes),
+                                                       (proportional, integral))
+        integ[rows] = np.where(idling, held_now, integ_next)
+        pending[rows] = np.concatenate([pending[rows, 1:], unwrapped[rows, None]], axis=1)
+        words += 1
+
+        # End acquisition on clean words with transitions, or on the time-out
+        acquiring = rows[step_mode == ACQUIRE]
+        clean = (errors == 0) & moving
+        good[acquiring] = np.where(clean[step_mode == ACQUIRE], good[acquiring] + 1, 0)
+        mode[acquiring[good[acquiring] >= LOCK_WORDS]] = TRACK
+        if words >= LOCK_TIMEOUT:
+            mode[acquiring[good[acquiring] < LOCK_WORDS]] = DONE
+
+        # Enter idle after each copy's tracking words
+        counted[rows[step_mode != ACQUIRE]] += 1
+        tracked = rows[step_mode == TRACK]
+        going = tracked[counted[tracked] >= entry_words[tracked]]
+        raw[going] = integ[going]
+        if held is not None:
+            mean[going] = held[going] << loop.MEAN_SHIFT
+        elif hold == "raw":
+            mean[going] = integ[going] << loop.MEAN_SHIFT
+        held_integral[going] = loop.held_integral(mean[going])
+        entered[going] = True
+        mode[going] = PAUSED
+        counted[going] = 0
+
+        # Resume after the idle words with the checker's history from the quiet line
+        paused = rows[step_mode == PAUSED]
+        back = paused[counted[paused] >= idle_words]
+        history[back] = lane.rng.integers(0, 2, (back.size, 7), dtype=np.int8)
+        last_data[back] = lane.rng.integers(0, 2, back.size, dtype=np.int8)
+        last_edge[back] = lane.rng.integers(0, 2, back.size, dtype=np.int8)
+        mode[back] = RESUMED
+        counted[back] = 0
+
+        # Note the last resumed word with errors
+        resumed = step_mode == RESUMED
+        after = rows[resumed]
+        hit = after[errors[resumed] > 0]
+        recover[hit] = counted[hit]
+        done = after[counted[after] >= resume_words]
+        last_clean[done] = errors[resumed][counted[after] >= resume_words] == 0
+        mode[done] = DONE
+
+    return IdleResult(entered=entered, track_words=entry_words.copy(), held=held_integral, raw=raw,
+                      recover_words=recover, ended=entered & last_clean, words=words)

@@ -11,6 +11,7 @@ EXPECTED_ROWS = {
     "model_lock_ui", "model_lock_trials", "model_lock_timeouts", "model_cal_timeouts", "model_largest_code_step",
     "model_dither_ui", "model_pi_inl_ui", "model_clock_spacing_ui", "model_eye_width_ui", "model_eye_height_mv", "model_stat_eye_width_ui",
     "model_timing_margin_ui", "model_voltage_margin_mv", "model_ber_estimate", "model_sj_tolerance_uipp",
+    "model_idle_recover_ui", "model_idle_frequency_error_ppm",
 }
 
 
@@ -73,6 +74,8 @@ def test_nominal_rows_are_all_there_and_sound(nominal_rows):
     assert 60 < figures["model_voltage_margin_mv"] < figures["model_eye_height_mv"] / 2
     assert figures["model_ber_estimate"] <= 1e-12
     assert 0.05 <= figures["model_sj_tolerance_uipp"] <= 1.0
+    assert 0 < figures["model_idle_recover_ui"] <= 256 and figures["model_idle_recover_ui"] % 16 == 0
+    assert 0 < figures["model_idle_frequency_error_ppm"] < 40
 
 
 def test_rows_print_their_assumptions(nominal_rows):
@@ -171,3 +174,73 @@ def test_margins_take_the_worst_trial_not_the_pooled_instants(nominal_eye):
     assert figures[1].timing_margin == pytest.approx(width - 0.32, abs=2 * stateye.PHASE_STEP_UI)
     assert figures[1].median_margin == pytest.approx(figures[0].timing_margin)
     assert rows.worst_slicer(figures)["timing_margin"] == figures[1].timing_margin
+
+
+# Idle
+def test_held_integral_reads_as_the_frequency_it_follows():
+    print("a far end at +100 ppm moves the eye 52.4288 LSB a word later")
+    assert rows.held_ppm(-52.4288) == pytest.approx(100.0)
+    assert rows.held_ppm(26.2144) == pytest.approx(-50.0)
+    assert rows.held_ppm(0) == 0.0
+
+
+def test_idle_recovery_takes_the_worst_trial_in_either_order():
+    print("recovery in words: 1 and 5 in both orders")
+    for words in ([1, 5], [5, 1]):
+        assert rows.idle_recovery(words, [True, True], [True, True]) == 80.0
+
+
+def test_idle_recovery_fails_on_a_trial_that_never_idled_or_garbled_input():
+    print("a trial that never reached idle, and trials that do not match")
+    assert np.isnan(rows.idle_recovery([1, 1], [True, False], [True, False]))
+    for words, ended, entered in (([], [], []), ([1, 2], [True], [True, True])):
+        with pytest.raises(ValueError):
+            rows.idle_recovery(words, ended, entered)
+
+
+SHORT_IDLE = {"entries": 3, "idle_time": 1e-6, "resume_words": 40}
+
+
+def held_for(error_ppm):
+    """Held integrals of the +100 and -100 ppm trials, each error_ppm off its own offset"""
+    return [int(round(-(ppm + error_ppm) * 0.524288)) for ppm in (rows.LOCK_PPM, -rows.LOCK_PPM)] * 3
+
+
+def test_idle_held_at_the_offset_recovers_at_once():
+    print("held integral set to the offset of each trial, +100 and -100 ppm")
+    recovery, error, trials = rows.idle_trials(model.LaneParameters.nominal(), seed=3, log=print, held=held_for(0.0),
+                                               **SHORT_IDLE)
+    assert np.all(trials["entered"]) and np.all(trials["ended"])
+    assert set(trials["ppm"]) == {100.0, -100.0}
+    assert error < 1.0
+    assert recovery <= 16
+
+
+@pytest.mark.parametrize("error_ppm", [62.5, -62.5])
+def test_idle_held_half_a_ui_off_takes_longer(error_ppm):
+    print(f"held integral {error_ppm:+g} ppm off at +100 and -100 ppm: the eye moves 0.5 UI in 1 us")
+    recovery, error, trials = rows.idle_trials(model.LaneParameters.nominal(), seed=3, log=print,
+                                               held=held_for(error_ppm), **SHORT_IDLE)
+    assert error == pytest.approx(abs(error_ppm), abs=1.0)
+    for sign in (1, -1):
+        assert trials["recover_words"][np.sign(trials["ppm"]) == sign].max() >= 2
+    assert recovery >= 48
+
+
+def test_idle_mean_holds_closer_than_the_raw_integral():
+    print("the running mean against the raw integral over the same entries")
+    parameters = model.LaneParameters.nominal()
+    _, mean_error, mean = rows.idle_trials(parameters, seed=5, log=print, entries=24)
+    _, raw_error, raw = rows.idle_trials(parameters, seed=5, log=print, entries=24, hold="raw")
+    assert np.array_equal(mean["raw"], raw["raw"]) and np.array_equal(raw["held"], raw["raw"])
+    assert mean_error < raw_error
+    assert mean_error < 40.0
+
+
+def test_idle_rows_need_parameters_and_a_known_hold():
+    with pytest.raises(model.ModelError):
+        rows.idle_trials(None)
+    with pytest.raises(ValueError):
+        rows.idle_trials(model.LaneParameters.nominal(), entries=0)
+    with pytest.raises(ValueError):
+        rows.idle_trials(model.LaneParameters.nominal(), entries=1, hold="peak")
