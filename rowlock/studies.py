@@ -50,10 +50,10 @@ def log(message):
     print(f"[studies] {message}", flush=True)
 
 
-def commit_state():
+def commit_state(root=spice.ROOT):
     """Commit of the tree and the tracked paths that differ from it"""
     def git(*args):
-        result = subprocess.run(["git", *args], cwd=spice.ROOT, capture_output=True, text=True)
+        result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
         if result.returncode != 0:
             raise StudyError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
         return result.stdout.strip()
@@ -105,9 +105,44 @@ def bench_cpu_seconds(folder):
     between them. A bench that failed before its last line adds nothing.
     """
     total = 0.0
-    for path in Path(folder).glob("spec/*/*/command.log"):
+    for path in (path for bench in BENCHES for path in Path(folder).glob(f"spec/{bench}/*/command.log")):
         total += 60 * read_figures(path.read_text(errors="replace")).get("cpu_minutes", 0.0)
     return total
+
+
+def adopt_study(name, source, command):
+    """Take a signoff run of this same commit, made elsewhere, as one of the study's runs
+
+    The run must hold every corner of the study run that it stands for, and
+    its tree must be a clean checkout of the commit that this tree is at.
+    """
+    if name not in RUNS or RUNS[name]["at"]:
+        raise StudyError(f"only a run at the locked corners can be adopted, not {name!r}")
+    source = Path(source).resolve()
+    for bench in BENCHES:
+        for corner in RUNS[name]["corners"].split(","):
+            if not (source / "spec" / bench / corner / "command.log").is_file():
+                raise StudyError(f"{source} holds no {bench} run at {corner}")
+    here, changed = commit_state()
+    there, changed_there = commit_state(source)
+    if (there, changed_there) != (here, changed):
+        raise StudyError(f"{source} was made at commit {there} with changes to {changed_there or 'nothing'}, "
+                         f"this tree is at {here} with changes to {changed or 'nothing'}")
+    folder = STUDY_ROOT / name
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "signoff"
+    if target.is_symlink() or target.is_file():
+        target.unlink()
+    elif target.exists():
+        raise StudyError(f"{target} holds a run of its own; remove it first")
+    target.symlink_to(source, target_is_directory=True)
+    stamp = max(path.stat().st_mtime for path in source.glob("spec/*/*/command.log"))
+    record = {"name": name, "command": command, "commit": here, "changed": changed, "returncode": 0,
+              "bench_cpu_minutes": round(bench_cpu_seconds(source) / 60, 1), "wall_minutes": None,
+              "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(stamp)) + " (last bench log)"}
+    (folder / "run.json").write_text(json.dumps(record, indent=2) + "\n")
+    log(f"{name}: adopted {source}, benches report {record['bench_cpu_minutes']} CPU-minutes")
+    return record
 
 
 # Reading the runs
@@ -389,6 +424,10 @@ def main(argv=None):
     table = commands.add_parser("table")
     table.add_argument("study", choices=sorted(STUDIES) + ["calibration"])
     table.add_argument("--out")
+    adopt = commands.add_parser("adopt", help="take a signoff run of this commit as a study run")
+    adopt.add_argument("name", choices=sorted(RUNS))
+    adopt.add_argument("--from", dest="source", required=True, help="signoff output folder, the one that holds spec/")
+    adopt.add_argument("--command", required=True, help="the command that made it, as the table names it")
     calibration = commands.add_parser("calibration")
     calibration.add_argument("--blocks-log", default=str(STUDY_ROOT / "baseline" / "signoff" / "spec" / "blocks"
                                                          / "tt" / "command.log"))
@@ -401,6 +440,9 @@ def main(argv=None):
             return 0
         if args.command == "table" and args.study == "calibration":
             write_calibration_table(args.out)
+            return 0
+        if args.command == "adopt":
+            adopt_study(args.name, args.source, args.command)
             return 0
         if args.command == "run":
             # Start every run at once; each signoff sim spreads its own benches over the cores

@@ -201,3 +201,35 @@ def test_calibration_table_fails_without_its_run(tmp_path, monkeypatch):
 def test_calibration_run_fails_without_a_blocks_log(tmp_path):
     with pytest.raises(studies.StudyError):
         studies.run_calibration(tmp_path / "missing.log")
+
+
+def test_a_run_of_this_commit_is_adopted_with_its_command(tmp_path, monkeypatch):
+    print("a whole signoff run at tt, ss and ff adopted as the baseline, with other benches beside it")
+    source = write_run(tmp_path / "elsewhere", "release", ["tt", "ss", "ff"]) / "signoff"
+    (source / "spec" / "logic" / "tt").mkdir(parents=True)
+    (source / "spec" / "logic" / "tt" / "command.log").write_text("cpu_minutes = 50\n")
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path / "studies")
+    monkeypatch.setattr(studies, "commit_state", lambda root=None: ("abc", []))
+    record = studies.adopt_study("baseline", source, "signoff run signoff/rowlock.toml --release")
+    assert record["command"] == "signoff run signoff/rowlock.toml --release"
+    assert record["bench_cpu_minutes"] == pytest.approx(12.0)
+    assert (tmp_path / "studies" / "baseline" / "signoff" / "spec" / "table.md").is_file()
+    assert studies.read_record(tmp_path / "studies" / "baseline")["commit"] == "abc"
+
+
+def test_an_adopted_run_must_match_the_tree_and_the_corners(tmp_path, monkeypatch):
+    print("a run of another commit, a run short of a corner, and a run at moved values")
+    source = write_run(tmp_path / "elsewhere", "release", ["tt", "ss"]) / "signoff"
+    monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path / "studies")
+    with pytest.raises(studies.StudyError, match="no blocks run at ff"):
+        studies.adopt_study("baseline", source, "signoff run")
+    for corner in ("ff",):
+        for bench in studies.BENCHES:
+            (source / "spec" / bench / corner).mkdir(parents=True)
+            (source / "spec" / bench / corner / "command.log").write_text("cpu_minutes = 1\n")
+    states = {str(source.resolve()): ("def", [])}
+    monkeypatch.setattr(studies, "commit_state", lambda root=None: states.get(str(root), ("abc", [])))
+    with pytest.raises(studies.StudyError, match="commit def"):
+        studies.adopt_study("baseline", source, "signoff run")
+    with pytest.raises(studies.StudyError, match="locked corners"):
+        studies.adopt_study("wscale2", source, "signoff run")
