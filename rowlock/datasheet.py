@@ -416,6 +416,15 @@ def table(header, body):
 
 # Generated parts
 
+def unspecified_text(run, spec, corner):
+    """A row's figure at a corner that the row does not hold, where the bench printed it there"""
+    bench, _, name = spec["figure"].partition(".")
+    value = run.logs.get((bench, corner), {}).get(name)
+    if value is None:
+        return "not specified"
+    return f"{number(value)} (not specified)"
+
+
 def rows_table(run):
     corners = run.limits["corners"]
     body = []
@@ -423,7 +432,7 @@ def rows_table(run):
         cells = []
         for corner in corners:
             if corner not in spec["corners"]:
-                cells.append("not specified")
+                cells.append(unspecified_text(run, spec, corner))
             else:
                 cells.append(number(run.values.get((spec["name"], corner))))
         body.append([spec["text"], spec["marking"], *cells, limit_text(spec),

@@ -54,9 +54,11 @@ def test_rows_give_each_corner_in_its_own_column():
 
 
 def test_row_held_at_one_corner_is_not_specified_elsewhere():
-    print("the resolve row holds at ss alone")
+    print("the resolve row holds at ss alone, and the bench printed it at tt and ff too")
     row = table_row(render(), "Slicer clock to output")
-    assert row[2:5] == ["not specified", "46.5", "not specified"]
+    assert row[2:5] == ["33.5 (not specified)", "46.5", "24 (not specified)"]
+    print("a row at one corner whose bench printed nothing elsewhere")
+    assert table_row(render(), "Logic bench cases that fail")[3:5] == ["not specified", "not specified"]
 
 
 def test_rows_are_marked_model_or_schematic():

@@ -50,3 +50,12 @@ figure = "blocks.model_idle_recover_ui"
 max = 256
 unit = "UI"
 about = "Errors end after a 1 us idle (model)"
+
+[[spec]]
+name = "logic_failures"
+figure = "logic.failures"
+max = 0
+unit = "cases"
+corners = ["tt"]
+reason = "the logic bench runs once"
+about = "Logic bench cases that fail (RTL)"

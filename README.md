@@ -130,19 +130,23 @@ The runs of commit bf87f3d found the following. Every sign-off run of both studi
 
 ## The logic
 
-The logic bench (`tests/logic/`) runs cocotb on Icarus around the model with its typical parameters. Its cases are calibration, wait for data, acquisition and tracking at +100 and −100 ppm, a slicer beyond the trim range that must end in cal_timeout, a quiet line that must end in lock_timeout, offsets half an LSB inside each end of the trim range, data that arrives 100 words after calibration, an all-zero stream, no data_present at all, every quadrant boundary and the wrap crossed at +100 ppm, and the model's loop against the RTL word by word over 2,000 words. Every case also checks that no word moves the code by more than 2. The reset test drives every input unknown before reset and counts the unknown outputs after it.
+The logic bench (`tests/logic/`) runs cocotb on Icarus around the model with its typical parameters. Its cases are calibration, wait for data, acquisition and tracking at +100 and −100 ppm, a slicer beyond the trim range that must end in cal_timeout, a quiet line that must end in lock_timeout, offsets half an LSB inside each end of the trim range, data that arrives 100 words after calibration, an all-zero stream, no data_present at all, every quadrant boundary and the wrap crossed at +100 ppm, and the model's loop against the RTL word by word over 1,500 words (34 acquire, 1,262 track and 201 idle). Four idle cases drive 0 V differential through the residual offsets and slicer noise while the far end is stopped: the idle bit set 0, 2 and 8 words after the far end stops at +100 and at −100 ppm, idle requested 16 words into tracking and taken at the first word allowed, and idle entered at a peak of the integral's ripple. Each checks the state, idle_ready and the frequency register through the register port, and that errors end within 256 UI after the far end resumes. Every case also checks that no word moves the code by more than 2. The acquisition case at +100 ppm writes `training_trace.csv` (state, trims and codes a word) into the bench's folder. The reset test drives every input unknown before reset and counts the unknown outputs after it.
 
 | Address | Register | Access | Bits |
 |---|---|---|---|
-| 0x0 | control | read and write | [0] enable, [1] data_present, [2] idle (reserved) |
-| 0x1 | status | read | [2:0] state, [3] cal_done, [4] cal_timeout, [5] data_timeout, [6] lock_timeout, [7] locked, [8] idle_ready (reserved), [12:9] trim at an end of its range |
+| 0x0 | control | read and write | [0] enable, [1] data_present, [2] idle |
+| 0x1 | status | read | [2:0] state, [3] cal_done, [4] cal_timeout, [5] data_timeout, [6] lock_timeout, [7] locked, [8] idle_ready, [12:9] trim at an end of its range |
 | 0x2 | trims | read | [3:0] d0, [7:4] d1, [11:8] e0, [15:12] e1, two's complement |
 | 0x3 | codes | read | [5:0] pid, [13:8] pie |
-| 0x4 | frequency | read | loop integral in 2^−10 code a word, two's complement |
+| 0x4 | frequency | read | loop integral in 2^−10 code a word, two's complement, and the held mean while idle |
 | 0x5 | phase | read | phase accumulator, 6.10 fixed point |
 | 0x6 | errors | read, a write clears | PRBS7 checker errors while tracking, saturating |
 
-The states are 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track and 7 failed, and 5 is kept for idle. Calibration settles each code for 4 words and counts 64 decisions. Acquire uses a proportional step of 2 codes and an integral step of 1/32 code a vote, and track 1/2 and 1/256. The code change is clamped to 2 codes a word. The phase, the integral, pid and pie update on the falling edge of clk_word, and the lane's code register takes pid and pie on the next rising edge, so a code reaches the PI 3 words after the oldest decision of its word. The model's loop and the RTL harness of the logic bench take the codes through the same register stage. `make synth` maps the logic to 2,374 cells of the kit (323.6 µm²) with no latch.
+The states are 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track, 5 idle and 7 failed. Calibration settles each code for 4 words and counts 64 decisions. Acquire uses a proportional step of 2 codes and an integral step of 1/32 code a vote, and track 1/2 and 1/256. The code change is clamped to 2 codes a word. The phase, the integral, pid and pie update on the falling edge of clk_word, and the lane's code register takes pid and pie on the next rising edge, so a code reaches the PI 3 words after the oldest decision of its word. The model's loop and the RTL harness of the logic bench take the codes through the same register stage.
+
+The link layer sets the idle bit before the far end stops. idle_ready is set at the end of the 512th tracking word in a row and cleared in any other state, and the sequencer moves from track to idle at the end of the next word with the bit set. While tracking, a 19-bit register holds 64 times a running mean of the integral with a weight of 1/64 (mean += integral − held, where held is the mean rounded to whole LSBs), so no history is kept. In idle both gains are zero, so the vote selects nothing, the integral is loaded with the held mean, and the phase advances by it every word. Clearing the bit returns to track, and the 512-word count starts again, because the mean is learned only while tracking. The model's row idle_recovery enters idle at 128 instants at each of +100 and −100 ppm, from word 513 of tracking (the earliest allowed) on, holds it for 1 µs with the far end stopped and measures when errors end after the far end resumes.
+
+`make synth` maps the logic to 2,908 cells of the kit (382.8 µm²) with no latch.
 
 ### The flow
 
@@ -166,6 +170,20 @@ The bench then times the routed design with OpenSTA, with the slow and the fast 
 | fast | hold | 19.6 ps | reset_sync.stage to reset_sync.rst_sync_n |
 
 The flow costs more than the 15 CPU-minutes that it shares with the logic bench, and detailed routing takes about 16.6 of its 24.2 CPU-minutes, so its cost stands in `signoff/pending`.
+
+## Planted faults
+
+Three faults are planted by `signoff run` in a copy of the project, each from a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, and each must turn a passing row into a failing one. None needs a build step, because the benches read the netlists and the RTL directly.
+
+| Fault | Patch | Row that must fail | Without | With (confirming run, schematic unless marked) |
+|---|---|---|---|---|
+| The slicer's clocked tail has 6 fins instead of 16 | `slicer_small_tail.patch` | slicer_resolve at ss (blocks bench) | 46.2 ps | 63.1 ps, limit 60 (blocks bench at ss on a patched copy) |
+| Both CTLE load resistors carry the termination's 50 Ω instead of 740 Ω | `ctle_termination_load.patch` | lock_time (blocks bench, model) | 640, 864 and 656 UI at tt, ss and ff | 1,024 UI at tt and 2,608 UI at ss, limit 2,000 (blocks bench on a patched copy, model); 960 UI at ff from the patched CTLE fit on the model |
+| Calibration advances a trim on the word where the slicer first passes half, so it keeps the code one above its first crossing | `calibration_late_code.patch` | logic_failures (logic bench) | 0 | 6 of 14 cases fail |
+
+The model-row fault was chosen from the margin of the lock row and shown on the model before it was planted. A CTLE load resistor at a tenth of its value (74 Ω) is not caught: the model's lock time stays at 832, 1,088 and 768 UI at tt, ss and ff, and only the two stretch rows miss at ss. With 50 Ω the CTLE's DC gain falls to −25.3 dB at ss, the model's eye closes to about 20 mV and lock takes 2,608 UI there. A tail of 4 or 5 fins slows the slicer further, but then a mismatch sample stays undecided at the first clock edge and the blocks bench stops before it prints the resolve time, which is a crash and not a catch, so the patch uses 6 fins.
+
+The sign-off runs the lock fault's blocks bench at all three corners and the slicer fault's at ss, so the faults cost four blocks runs (about 33 to 35 CPU-minutes each) and one logic run, where the plan gives 40 CPU-minutes and 5. The fault in the layout study is not built, because no layout of rowlock is drawn on ASAP7, so there is no layout in which to plant it.
 
 ## Layout of the tree
 

@@ -76,7 +76,7 @@ The lane's top level is the subcircuit `rowlock_lane`:
 
 ## Blocks
 
-Each block is a hand-written netlist in `circuits/`. The block figures come from the blocks bench of the run, with nominal devices unless a figure names its mismatch. The divider and demultiplexer bench (`python3 -m rowlock.demux`) is not part of signoff, so its figures are missing unless the run holds its log.
+Each block is a hand-written netlist in `circuits/`. The block figures come from the blocks bench of the run, with nominal devices unless a figure names its mismatch. The divider and demultiplexer figures come from `python3 -m rowlock.demux --corner C --workdir RUN/spec/demux/C`, which is not part of signoff, run at the same commit with its log kept beside the run's own benches. A figure is written as missing where the run holds no such log.
 
 ### rx_term
 
