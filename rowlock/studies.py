@@ -427,7 +427,7 @@ def main(argv=None):
     adopt = commands.add_parser("adopt", help="take a signoff run of this commit as a study run")
     adopt.add_argument("name", choices=sorted(RUNS))
     adopt.add_argument("--from", dest="source", required=True, help="signoff output folder, the one that holds spec/")
-    adopt.add_argument("--command", required=True, help="the command that made it, as the table names it")
+    adopt.add_argument("--command", dest="made_by", required=True, help="the command that made it, as the table names it")
     calibration = commands.add_parser("calibration")
     calibration.add_argument("--blocks-log", default=str(STUDY_ROOT / "baseline" / "signoff" / "spec" / "blocks"
                                                          / "tt" / "command.log"))
@@ -442,7 +442,7 @@ def main(argv=None):
             write_calibration_table(args.out)
             return 0
         if args.command == "adopt":
-            adopt_study(args.name, args.source, args.command)
+            adopt_study(args.name, args.source, args.made_by)
             return 0
         if args.command == "run":
             # Start every run at once; each signoff sim spreads its own benches over the cores

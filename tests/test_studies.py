@@ -233,3 +233,11 @@ def test_an_adopted_run_must_match_the_tree_and_the_corners(tmp_path, monkeypatc
         studies.adopt_study("baseline", source, "signoff run")
     with pytest.raises(studies.StudyError, match="locked corners"):
         studies.adopt_study("wscale2", source, "signoff run")
+
+
+def test_adopt_command_line_passes_the_command_through(monkeypatch):
+    print("the adopt verb's --command names the run, not the verb")
+    seen = []
+    monkeypatch.setattr(studies, "adopt_study", lambda *args: seen.append(args))
+    assert studies.main(["adopt", "baseline", "--from", "elsewhere", "--command", "signoff run"]) == 0
+    assert seen == [("baseline", "elsewhere", "signoff run")]
