@@ -110,7 +110,7 @@ def bench_cpu_seconds(folder):
     return total
 
 
-def adopt_study(name, source, command):
+def adopt_study(name, source, command, returncode):
     """Take a signoff run of this same commit, made elsewhere, as one of the study's runs
 
     The run must hold every corner of the study run that it stands for, and
@@ -137,7 +137,7 @@ def adopt_study(name, source, command):
         raise StudyError(f"{target} holds a run of its own; remove it first")
     target.symlink_to(source, target_is_directory=True)
     stamp = max(path.stat().st_mtime for path in source.glob("spec/*/*/command.log"))
-    record = {"name": name, "command": command, "commit": here, "changed": changed, "returncode": 0,
+    record = {"name": name, "command": command, "commit": here, "changed": changed, "returncode": int(returncode),
               "bench_cpu_minutes": round(bench_cpu_seconds(source) / 60, 1), "wall_minutes": None,
               "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(stamp)) + " (last bench log)"}
     (folder / "run.json").write_text(json.dumps(record, indent=2) + "\n")
@@ -428,6 +428,7 @@ def main(argv=None):
     adopt.add_argument("name", choices=sorted(RUNS))
     adopt.add_argument("--from", dest="source", required=True, help="signoff output folder, the one that holds spec/")
     adopt.add_argument("--command", dest="made_by", required=True, help="the command that made it, as the table names it")
+    adopt.add_argument("--exit", dest="returncode", type=int, required=True, help="the exit status of that command")
     calibration = commands.add_parser("calibration")
     calibration.add_argument("--blocks-log", default=str(STUDY_ROOT / "baseline" / "signoff" / "spec" / "blocks"
                                                          / "tt" / "command.log"))
@@ -442,7 +443,7 @@ def main(argv=None):
             write_calibration_table(args.out)
             return 0
         if args.command == "adopt":
-            adopt_study(args.name, args.source, args.made_by)
+            adopt_study(args.name, args.source, args.made_by, args.returncode)
             return 0
         if args.command == "run":
             # Start every run at once; each signoff sim spreads its own benches over the cores

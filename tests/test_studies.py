@@ -210,8 +210,9 @@ def test_a_run_of_this_commit_is_adopted_with_its_command(tmp_path, monkeypatch)
     (source / "spec" / "logic" / "tt" / "command.log").write_text("cpu_minutes = 50\n")
     monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path / "studies")
     monkeypatch.setattr(studies, "commit_state", lambda root=None: ("abc", []))
-    record = studies.adopt_study("baseline", source, "signoff run signoff/rowlock.toml --release")
+    record = studies.adopt_study("baseline", source, "signoff run signoff/rowlock.toml --release", 1)
     assert record["command"] == "signoff run signoff/rowlock.toml --release"
+    assert record["returncode"] == 1
     assert record["bench_cpu_minutes"] == pytest.approx(12.0)
     assert (tmp_path / "studies" / "baseline" / "signoff" / "spec" / "table.md").is_file()
     assert studies.read_record(tmp_path / "studies" / "baseline")["commit"] == "abc"
@@ -222,7 +223,7 @@ def test_an_adopted_run_must_match_the_tree_and_the_corners(tmp_path, monkeypatc
     source = write_run(tmp_path / "elsewhere", "release", ["tt", "ss"]) / "signoff"
     monkeypatch.setattr(studies, "STUDY_ROOT", tmp_path / "studies")
     with pytest.raises(studies.StudyError, match="no blocks run at ff"):
-        studies.adopt_study("baseline", source, "signoff run")
+        studies.adopt_study("baseline", source, "signoff run", 0)
     for corner in ("ff",):
         for bench in studies.BENCHES:
             (source / "spec" / bench / corner).mkdir(parents=True)
@@ -230,14 +231,14 @@ def test_an_adopted_run_must_match_the_tree_and_the_corners(tmp_path, monkeypatc
     states = {str(source.resolve()): ("def", [])}
     monkeypatch.setattr(studies, "commit_state", lambda root=None: states.get(str(root), ("abc", [])))
     with pytest.raises(studies.StudyError, match="commit def"):
-        studies.adopt_study("baseline", source, "signoff run")
+        studies.adopt_study("baseline", source, "signoff run", 0)
     with pytest.raises(studies.StudyError, match="locked corners"):
-        studies.adopt_study("wscale2", source, "signoff run")
+        studies.adopt_study("wscale2", source, "signoff run", 0)
 
 
 def test_adopt_command_line_passes_the_command_through(monkeypatch):
     print("the adopt verb's --command names the run, not the verb")
     seen = []
     monkeypatch.setattr(studies, "adopt_study", lambda *args: seen.append(args))
-    assert studies.main(["adopt", "baseline", "--from", "elsewhere", "--command", "signoff run"]) == 0
-    assert seen == [("baseline", "elsewhere", "signoff run")]
+    assert studies.main(["adopt", "baseline", "--from", "elsewhere", "--command", "signoff run", "--exit", "1"]) == 0
+    assert seen == [("baseline", "elsewhere", "signoff run", 1)]
