@@ -29,14 +29,14 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A quiet line still shows transitions, and a self-synchronising PRBS7 checker passes an all-zero stream.
      - high
      - Idle is entered and left by a control bit that blocks the votes. Acquire ends on 32 error-free PRBS7 words that hold transitions.
-     - The logic bench cases quiet_line (a quiet line with residual offsets and slicer noise must end in lock_timeout) and all_zero_stream (never declares lock). The idle case and the model idle row are not built.
-     - partly done
+     - The logic bench cases quiet_line (a quiet line with residual offsets and slicer noise must end in lock_timeout) and all_zero_stream (never declares lock), and four idle cases that drive 0 V differential through the residual offsets and slicer noise, with the idle bit set 0, 2 and 8 words after the far end stops at +100 and −100 ppm, at the first word allowed and at a peak of the integral's ripple. Errors end 48 UI after the resume in every idle case (RTL on the model, with the demultiplexer's two words and the checker's refill).
+     - done
    * - 4
      - Idle holds a raw integral, which drifts up to 16 codes in 1 us.
      - high
      - Acquire uses a faster integral step. Idle holds the 64-word running mean of the integral.
-     - Model idle row over 100 entry instants, RTL case at a ripple peak.
-     - pending (logic)
+     - Row idle_recovery: 128 entry instants at each of +100 and −100 ppm from word 513 of tracking, the earliest the sequencer allows, 1 µs of idle with the far end stopped. Errors end 16 UI after the resume at tt, ss and ff, with the held frequency 23.7, 16.4 and 27.5 ppm off at worst (``signoff run --release`` at commit 89a4d98, model). Holding the raw integral instead gives 16, 64 and 32 UI and 39.0, 37.3 and 54.2 ppm. The RTL case idle_ripple_peak enters at a ripple peak.
+     - done
    * - 5
      - The model's PI code ignored absolute timing, so 20 to 45 ps of clock path went missing while a width comparison still passed.
      - high
@@ -125,8 +125,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A PI leg enabled one code late moves no binding row, so it cannot serve as the fault that moves a model row.
      - medium
      - The model-row fault is chosen from the margin of a binding model row and shown on the model before it is planted.
-     - Not built. No fault is planted yet.
-     - pending (faults)
+     - The fault ctle_termination_load (both CTLE load resistors at 50 Ω) was shown on the model first and is caught by lock_time at ss (2,608 UI against 2,000, model). A load resistor at a tenth of its value was not caught (lock 832, 1,088 and 768 UI) and was not planted.
+     - done
    * - R4
      - The lane's data code, a mean of codes that straddle 63 and 0, lands half a UI off.
      - medium

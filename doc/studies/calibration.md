@@ -1,10 +1,10 @@
 # Far-end differential during calibration
 
-Written by `python3 -m rowlock.studies table calibration` from the run below, made at commit 69e28b28e4e6. Every figure comes from the schematic: the lane's offset run, with the lane's own mismatch sample, once with the far end quiet and once with the far end at a DC differential, and an operating point of the far end, channel, termination and CTLE at nominal devices. The trim LSB and the residual come from BLOCKS_LOG, the blocks bench at tt in the CI run of commit b52e770.
+Written by `python3 -m rowlock.studies table calibration` from the run below, made at commit 89a4d98cf01c. Every figure comes from the schematic: the lane's offset run, with the lane's own mismatch sample, once with the far end quiet and once with the far end at a DC differential, and an operating point of the far end, channel, termination and CTLE at nominal devices. The trim LSB and the residual come from BLOCKS_LOG, build/studies/baseline/signoff/spec/blocks/tt/command.log.
 
 | Command | Exit | Started |
 |---|---|---|
-| `python3 -m rowlock.lane offsets --corner tt --far-end-mv 10 --blocks-log BLOCKS_LOG --workdir build/studies/calibration/tt` | 0 | 2026-12-21 04:31 UTC |
+| `python3 -m rowlock.lane offsets --corner tt --far-end-mv 10 --blocks-log BLOCKS_LOG --workdir build/studies/calibration/tt` | 0 | 2026-12-21 06:24 UTC |
 
 The mean over the trim sweep falls short of the operating point, because the channel's dielectric branches settle over microseconds and the sweep lasts 6.5 ns, so the limit takes the larger of the two shares at the CTLE output. The crossing codes move by whole LSBs, which is coarser than the shift itself, so they only bound the share.
 
@@ -26,7 +26,7 @@ The mean over the trim sweep falls short of the operating point, because the cha
 | Worst residual from the blocks bench (mV) (`residual_mv`) | 4.999 |
 | Largest far-end differential during calibration within the 10 mV residual (mV) (`far_end_limit_mv`) | 6.565 |
 | The same limit from the crossing codes at their coarsest (mV) (`far_end_limit_code_bound_mv`) | 2.441 |
-| CPU-minutes of the command (`cpu_minutes`) | 9.41 |
+| CPU-minutes of the command (`cpu_minutes`) | 9.5 |
 
 Crossing codes, quiet and driven:
 
