@@ -17,7 +17,7 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the CI run of commit e7dda8b, which runs the blocks and lane benches at tt, ss and ff through `signoff run`, with the lane's own mismatch sample. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in `signoff run --release` at commit 89a4d98, which runs the blocks and lane benches at tt, ss and ff, with the lane's own mismatch sample. The CI run of commit e7dda8b gave the same figures. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -35,9 +35,24 @@ The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`)
 | RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −2, −1, +2, −1 | −2, −1, +2, −1 | |
 | Data and edge PI codes, RTL | 52, 4 | 12, 28 | 58, 10 | |
 
+The model rows of the blocks bench in the same run, on the model of each corner fitted to that corner's block runs:
+
+| Figure (model) | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| Lock after calibration, worst of 2,000 random start phases at ±100 ppm | 640 UI | 864 UI | 656 UI | at most 2,000 UI |
+| Errors end after a 1 µs idle at ±100 ppm, worst of 256 entry instants | 16 UI | 16 UI | 16 UI | at most 256 UI |
+| Held frequency error at idle entry, worst | 23.7 ppm | 16.4 ppm | 27.5 ppm | |
+| Drawn lanes that end in cal_timeout, of 1,000 | 0 | 0 | 0 | |
+| Trim range (+7 LSB) over the combined CTLE and slicer offset sigma | 4.12 | 4.50 | 3.52 | |
+| Largest far-end differential during calibration within the residual row | 6.47 mV | 6.51 mV | 8.09 mV | |
+| Sinusoidal jitter tolerated at 10 MHz | 0.55 UIpp | 0.35 UIpp | 0.6 UIpp | at least 0.3 UIpp (stretch) |
+| Timing margin at 1e-12 | 0.552 UI | 0.320 UI | 0.587 UI | at least 0.2 UI (stretch) |
+
+The 16 UI of the idle row is the first word after the far end resumes, while the PRBS7 checker refills its history; no trial had an error after it. The schematic far-end run at tt (calibration study) gives 6.57 mV, which the datasheet states as a condition of use.
+
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
-The PI makes clk and clkb from one mixer, so its duty follows the mixer's PMOS and NMOS legs. Over the 64 table codes with mismatch, clk_db rises 7.6, 28.7 and −4.5 ps from half a period after clk_d at tt, ss and ff, and clk_eb 5.9, 23.6 and −4.7 ps after clk_e (blocks bench, schematic), against ±4 ps, so both pair rows stand in `signoff/pending`. The model takes the median clkb skew of each pair into the d1 and e1 sampling instants, from the PI table run in the blocks bench and from the offset run in the lane bench, and the loop settles with d0 early and d1 late of the eye centre. At ss d1 therefore samples 0.18 UI late of the transistor eye centre, against the 0.1 UI of the sampling-offset row, which reads the worse of d0 and d1. The block figures and the model rows at every corner are in the rowlock datasheet draft, and the register map is in the section on the logic below. The plots in `doc/img/` come from the CI run of commit 949af24, before the PI, demultiplexers and divider were written anew: the lane eye at tt from the lane bench, and the model's statistical eye and bathtub at tt from the blocks bench. The channel's loss comes from its analytic model.
+The PI makes clk and clkb from one mixer, so its duty follows the mixer's PMOS and NMOS legs. Over the 64 table codes with mismatch, clk_db rises 7.6, 28.7 and −4.5 ps from half a period after clk_d at tt, ss and ff, and clk_eb 5.9, 23.6 and −4.7 ps after clk_e (blocks bench, schematic), against ±4 ps, so both pair rows stand in `signoff/pending`. The model takes the median clkb skew of each pair into the d1 and e1 sampling instants, from the PI table run in the blocks bench and from the offset run in the lane bench, and the loop settles with d0 early and d1 late of the eye centre. At ss d1 therefore samples 0.18 UI late of the transistor eye centre, against the 0.1 UI of the sampling-offset row, which reads the worse of d0 and d1. Every row of the specification at every corner, the block tables, the assumptions of the error-rate estimates and the study tables are in the rowlock datasheet (`doc/datasheet.md`), generated from that run. The register map is in the section on the logic below. The lane eyes come from the lane bench and the statistical eyes and bathtubs from the blocks bench of the same run. The channel's loss comes from its analytic model.
 
 ![Statistical eye at tt](doc/img/stat_eye_tt.png)
 
@@ -63,7 +78,7 @@ Run the tests and the whole sign-off, which is what CI runs:
 make test
 ```
 
-Both commands first install the pinned Python packages of `requirements.txt` (NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb) through `make setup`, and then build the tables and the channel ladder. `make lane CORNER=ss` runs another corner. The lane prints each step and its simulated time as it goes and writes its run folder, logs and eye plot under `build/runs/CORNER/`. `make plots` copies the newest lane eyes, statistical eyes and bathtubs from `build/` into `doc/img/`, and nothing else writes to the committed tree.
+Both commands first install the pinned Python packages of `requirements.txt` (NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb) through `make setup`, and then build the tables and the channel ladder. `make lane CORNER=ss` runs another corner. The lane prints each step and its simulated time as it goes and writes its run folder, logs and eye plot under `build/runs/CORNER/`. `make plots` copies the newest lane eyes, statistical eyes and bathtubs from `build/` into `doc/img/`, and `make plots RUN=FOLDER` takes them from a signoff output folder instead and draws `doc/img/training_trace.png` from the logic bench's training trace. `make datasheet RUN=FOLDER NAME="signoff run of commit abc1234"` writes `doc/datasheet.md` from that folder and `doc/datasheet_source.md`. Nothing else writes to the committed tree.
 
 | Command | What it runs |
 |---|---|
@@ -80,6 +95,8 @@ Both commands first install the pinned Python packages of `requirements.txt` (Nu
 | `python3 -m rowlock.pi table --corner tt` | PI absolute delay table, steps, turns, clock pair spacing |
 | `python3 -m rowlock.glitch --corner tt` | PI period error on code steps through the divider and the code register, register margins (`--at temp=125` and the like for a crossing) |
 | `python3 -m rowlock.demux --corner tt` | demultiplexer word errors, power, with `--pins` the charge of the word-load stand-in against the whole kit flop |
+| `python3 -m rowlock.lane offsets --corner tt --far-end-mv 10` | the lane's offset run with a DC differential at the far end of the channel during calibration |
+| `python3 -m rowlock.offsets blocks --corner tt` | the cal gate's on resistance and the CTLE offset over 30 receiver copies, with `--slicers` the slicer runs behind the 1,000 calibration draws |
 
 ## The lane bench
 
@@ -95,11 +112,11 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,346 devices: two PIs of 292, the code register of 196, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. With the register it cost 5.69, 5.32 and 5.88 at tt, ss and ff in the CI run of commit e7dda8b, against the budget of 5, so its cost stands in `signoff/pending`. The figure grows with the load on the machine.
+The lane holds 1,346 devices: two PIs of 292, the code register of 196, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. With the register it cost 5.69, 5.32 and 5.88 at tt, ss and ff in the CI run of commit e7dda8b, and 6.07, 5.63 and 6.49 in `signoff run --release` at commit 89a4d98 beside the studies, against the budget of 5, so its cost stands in `signoff/pending`. The figure grows with the load on the machine.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code, and the PI glitch run. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The bench cost 34.0, 33.6 and 36.2 CPU-minutes at tt, ss and ff in the CI run of commit e7dda8b, against a budget of 10, and its cost stands in `signoff/pending`. The glitch run takes about 18 to 25 of them, because it holds both PIs, the divider, the register and the launch flops over 22 words at a 2 ps step, where the one-PI run that it replaced cost 3.3 CPU-minutes at ss.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code, and the PI glitch run. It also measures the cal gate's on resistance in a DC run and the CTLE output offset over 30 receiver copies, each with its own mismatch draw. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the recovery after a 1 µs idle over 128 entry instants at each of +100 and −100 ppm with the held frequency error, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. It draws 1,000 lanes (one CTLE offset shared by the four slicers and one offset for each slicer, from the two measured sigmas), runs the calibration rule on each with the corner's LSB and noise, and prints the share that ends in cal_timeout and the trim range over the combined sigma. The model takes `cal` as the measured gate across the CTLE inputs, so a far-end differential during calibration reaches the slicers as the gate and the termination divide it. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The bench cost 34.0, 33.6 and 36.2 CPU-minutes at tt, ss and ff in the CI run of commit e7dda8b, and 36.5, 35.3 and 38.8 in `signoff run --release` at commit 89a4d98 beside the studies, against a budget of 10, and its cost stands in `signoff/pending`. The glitch run takes about 18 to 25 of them, because it holds both PIs, the divider, the register and the launch flops over 22 words at a 2 ps step, where the one-PI run that it replaced cost 3.3 CPU-minutes at ss.
 
 The glitch run (`python3 -m rowlock.glitch`) drives the codes the way the lane does. Twelve kit DFFLQNx1 flip-flops stand for the logic's pid and pie flops and launch on the falling edge of the divider's clk_word, through chains of kit buffers that delay the launch by 0 and by about 100 ps and skew the bits by about 30 ps. The code register takes the codes on the next rising edge of clk_word and feeds both PIs with their clock buffers and slicer-pin loads, and the real divider runs from clk_d. After three lead words, each word steps pid by +1, −1, +2 or −2 across each boundary (16, 32, 48) and the wrap, with pie = pid + 16, and a jump of 16 codes moves the pair to the next boundary. The jump words are left out of the period check. The run fails when clk_word does not hold exactly 8 clk_d rising edges, when the register holds another code than the one launched, or when a clock stops. It prints the worst clk_d and clk_e period error, the code arrival at each PI's retiming flops and each PI's capture in ps after the clk_d rising edge, the register's setup and hold margins against clk_word, and the launch delays that the buffers gave.
 
@@ -116,17 +133,20 @@ All eight sign-off runs start together on the 8 cores, and `.ci/run` prints the 
 
 ## Studies
 
-Two longer sweeps run outside CI, and their tables are committed in `doc/studies/` with the runs and the commit that made them. Each runs the blocks and lane benches through `signoff sim`, so each figure is judged by the same rows as in CI, and the tables hold every figure, failures included.
+Three sweeps run outside CI, and their tables are committed in `doc/studies/` with the runs and the commit that made them. The wire-load and crossed-corner studies run the blocks and lane benches through `signoff sim`, so each figure is judged by the same rows as in CI, and the tables hold every figure, failures included.
 
 | Command | What it runs | Table |
 |---|---|---|
 | `make wireload` | tt, ss and ff as locked, and again with every estimated wire load doubled (`--at wscale=2`), because nothing analog is drawn on ASAP7 and doubled loads stand in for the layout | `doc/studies/wireload.md` |
 | `make cross` | the locked corners, then the crossings the specification's ranges allow: ss at −40 °C, ff at 0.665 V and 125 °C, ss with `rscale` and `cscale` at 0.8, and ff with both at 1.2 | `doc/studies/cross.md` |
-| `make studies` | both, from one run at the locked corners | both |
+| `make calibration` | the lane's offset run at tt with the far end quiet and at a 10 mV DC differential, beside an operating point of the far end, channel, termination and CTLE, and the largest far-end differential during calibration that keeps the residual within its row | `doc/studies/calibration.md` |
+| `make studies` | all three, from one run at the locked corners | all three |
 
-All runs start together, and `python3 -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits.
+The runs of `make wireload` and `make cross` start together, and `python3 -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits. `python3 -m rowlock.studies adopt baseline --from FOLDER --command TEXT --exit N` takes a whole signoff run of the same commit as the run at the locked corners, so that a release run need not be repeated.
 
-The runs of commit bf87f3d found the following. Every sign-off run of both studies exits 1, because the idle_recovery row is not built yet; the tables give every other row and figure. With doubled wire loads every block row holds at tt, ss and ff (largest PI step 7.8 ps at ff and 7.4 ps at ss, glitch 7.2 ps and slicer resolve 52.0 ps at ss), and the lane carries PRBS7 with no error at every corner. The model's jitter tolerance and timing margin at ss fall to 0.30 UIpp and 0.215 UI, at and just inside their limits of 0.3 and 0.2, because clk_db and clk_eb rise 33.6 and 27.6 ps late there (blocks bench). The model's sampling instant lies 0.148 UI from the transistor eye centre at ss, against 0.1, because with that skew the loop has a band of phases in which the e0 and e1 votes cancel. At the crossings the lane carries PRBS7 with no error and every lane row holds, and the old PI glitch run, which applied the codes on the ck0 grid, gave 11.1 ps at ff, 0.665 V and 125 °C and 11.4 ps at ff with the passives at 1.2, against 8. Slow and cold is not the slowest case for every block: the slicer resolves in 40.4 ps at ss and −40 °C against 46.2 ps at ss and 125 °C. These runs predate the code register and the sampling rows that read both data slicers, so they are to be run again; the glitch run through the register is described under the blocks bench, with its figures at the two ff crossings.
+The tables committed now were made at commit 89a4d98, which holds the idle state, with the baseline taken from `signoff run --release` of that commit. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, and every block row holds at tt and ff (slicer resolve 52.0 ps at ss, largest PI step 7.8 ps at ff, glitch 4.4 and 3.2 ps at tt and ff). At ss the data code lands on the data PI's capture, the data PI loses a period a word and the glitch run stops, so that blocks run gives no model rows and signoff's table reads its rows as not measured (pi_code_window). The lane's model sampling instant of d0 lies 0.204 UI early of the transistor eye centre at ss, against 0.1, because clk_db and clk_eb rise 39.1 and 31.7 ps late there. The trim LSB falls to 6.59, 6.81 and 5.82 mV, so +7 LSB covers 2.67, 2.78 and 2.33 sigma of the combined offset, and 0.6, 0.4 and 1.9% of 1,000 drawn lanes end in cal_timeout, against none at the locked loads. The trim is not resized yet, and these misses stand in `signoff/pending`. The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt, so a far end within 6.5 mV during calibration keeps the worst residual within 10 mV (schematic). Counting whole trim codes alone, which move by 10.24 mV, bounds the limit at 2.4 mV.
+
+CROSS_RESULTS
 
 ## The logic
 
@@ -154,22 +174,22 @@ The link layer sets the idle bit before the far end stops. idle_ready is set at 
 
 The bench then times the routed design with OpenSTA, with the slow and the fast libraries loaded one corner at a time and a 5% derate (0.95 early and 1.05 late) applied to both. It reads the derate back from the clock tree delays at every register clock pin, and it fails on a missing tool, a failed step, a time-out, or a report section or number that it cannot read.
 
-| Figure (routed, `signoff sim signoff/rowlock.toml flow` at commit ec2044b) | Value |
+| Figure (routed, flow bench of `signoff run --release` at commit 89a4d98) | Value |
 |---|---|
-| Cells after synthesis | 2,480 (329.2 µm²) |
-| Cells after routing, tap and tie cells included | 3,145 (362.3 µm²) |
+| Cells after synthesis | 2,911 (384.5 µm²) |
+| Cells after routing, tap and tie cells included | 3,616 (418.3 µm²) |
 | Routing violations | 0 |
 | Derate | 5.0% |
-| Cost | 24.2 CPU-minutes, 15.4 minutes on 2 cores (23.3 CPU-minutes in the CI run of commit e7dda8b) |
+| Cost | 30.3 CPU-minutes, 19.3 minutes on 2 cores, beside the other benches of that run |
 
 | Corner | Check | Slack | Worst path |
 |---|---|---|---|
-| slow | setup | 55.8 ps | deserializer.data_word[9] to loop.pie[3], the half-word path through the vote |
-| slow | hold | 40.2 ps | reg_we to prbs_checker.error_count[15] |
-| fast | setup | 408.4 ps | eword[1] to deserializer.edge_word[9] |
-| fast | hold | 19.6 ps | reset_sync.stage to reset_sync.rst_sync_n |
+| slow | setup | 44.8 ps | deserializer.data_word[8] to loop.pie[3], the half-word path through the vote |
+| slow | hold | 34.3 ps | reg_we to prbs_checker.error_count[4] |
+| fast | setup | 407.6 ps | eword[0] to deserializer.edge_word[8] |
+| fast | hold | 25.2 ps | reset_sync.stage to reset_sync.rst_sync_n |
 
-The flow costs more than the 15 CPU-minutes that it shares with the logic bench, and detailed routing takes about 16.6 of its 24.2 CPU-minutes, so its cost stands in `signoff/pending`.
+The idle state added 431 cells after synthesis and took 11 ps of the slow setup slack (55.8 ps before it). Its first form gated the votes after the select and left 35.8 ps, so in idle the loop now sets both gains to zero, which leaves all three outcomes equal and puts no gate on the vote path. The flow costs more than the 15 CPU-minutes that it shares with the logic bench, and before the idle state detailed routing took about 16.6 of its 24.2 CPU-minutes, so its cost stands in `signoff/pending`.
 
 ## Planted faults
 

@@ -161,3 +161,20 @@ The pair spacing moves the rows below. The old model rows come from the model of
 
 The jitter tolerance (0.55, 0.35 and 0.6 UIpp) does not move, because the jitter trials already decided d1 at its own instant through the checker, and the error rate estimate stays below its floor of 1e-30. At ss the model's trials at ±100 ppm leave d0 0.101 UI early and d1 0.097 UI late of the eye centre on average, and the worst trial holds d1 0.124 UI late, so the timing margin stays above the specification's 0.2. The lane's RTL at 0 ppm left d0 0.021 UI early and d1 0.182 UI late of the transistor eye centre, so model_sampling_offset misses at ss, and it waits on the pair spacing under the clock buffer's duty target. With the codes through the code register the RTL rests at data code 57 at ff, where it rested at 58, so the row moves from 0.011 to 0.038 UI, with d0 early of the transistor eye centre. At ss with doubled wire loads it rests at code 4 instead of 6, and the row reads 0.2265 UI (d0 early) against 0.1475 before, where clk_db rises 31.6 ps late (lane bench through `signoff sim --at wscale=2` with the code of commit dff472c). Across the 64 codes clk_db rises −2.60 to +7.61, +17.24 to +28.65 and −4.45 to +3.16 ps from half a period at tt, ss and ff (blocks bench, schematic, mismatch on).
 
+
+## Rows still open
+
+The rows below are unmet in `signoff run --release` at commit 89a4d98 and stand in `signoff/pending`. Each names its attempts, all described above, and its best figure.
+
+| Row | Attempts | Best figure so far (run) |
+|---|---|---|
+| pi_data_pair_spacing, pi_edge_pair_spacing and model_sampling_offset (the one-mixer duty, clock_duty) | seven: phase splitter, AC-coupled duty corrector, complement mixer, three static rebalances of the port shapers and legs, and a slow duty loop of 301 devices | clkb skew within 2.7 ps at every corner with the third rebalance (PI spacing bench, not kept because of a glitch miss at ss); the tree gives 28.65 and 23.55 ps at ss and a sampling offset of 0.187 UI at ss (release run) |
+| pi_code_window and wire_loads:pi_step_glitch | two: the code register, and data slaves clocked from the divider's word stage | data code at 206 to 233 ps against a data capture from 230 ps at ss with doubled wire loads (glitch run of the register in the tree) |
+| blocks_cost | three: the slicer threshold search, the 292-device PI with a 2-cycle table hold, and KLU | 11.9 to 12.3 CPU-minutes a corner before the glitch run went through the divider and the register (CI run of commit 187c57a); 35.3 to 38.8 now (release run) |
+| lane_cost | three before the code register: the 2 ps step, KLU with a shorter offset sweep, and the hand-written PI, demultiplexers and divider that took the lane from 2,520 to 1,150 devices; none since the register | 4.2, 3.9 and 4.3 CPU seconds a bit before the code register (CI run of commit 187c57a); 5.6 to 6.5 now (release run) |
+| flow_cost | two: padding every cell by a site, and 30% utilization | 23.3 CPU-minutes before the idle state (CI run of commit e7dda8b); 30.3 now (release run) |
+| ci_cost | follows the three above | 194.2 CPU-minutes without the faults (CI run of commit e7dda8b) |
+| wire_loads:model_sampling_offset | follows clock_duty | 0.204 UI at ss with doubled wire loads (wire-load study at commit 89a4d98) |
+| wire_loads:trim_range | none yet: the trim capacitors are not resized | 2.33 sigma and 1.9% of drawn lanes in cal_timeout at ff with doubled wire loads (wire-load study at commit 89a4d98) |
+
+The clock pair and the sampling offset that follows from it have three or more recorded attempts. The blocks bench and the lane have three each, but none since the glitch run and the code register that raised them again, so these and the others are open rather than out of reach.
