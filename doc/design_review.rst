@@ -17,8 +17,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The 4-bit trim cannot cover the CTLE and slicer offset together (14 to 18 mV sigma). At a 5 mV LSB, 3 to 12% of lanes reach cal_timeout.
      - high
      - Trim LSB 8.7 to 16 mV so +7 LSB is 3.5 sigma. Calibration keeps the first code that decides ones with a half-LSB step held on, which leaves at most half an LSB. CTLE output offset at most 12 mV sigma with tails that do not dominate it.
-     - The blocks bench prints the LSB and the worst residual over 20 mismatch samples at every corner. The logic bench case trim_range_ends puts offsets half an LSB inside each end of the range and must calibrate to codes -8 and +7. The blocks bench also draws 1,000 lanes (a CTLE offset shared by four slicers and one offset for each slicer) from the CTLE sigma over 30 receiver copies and the slicer sigma over its 20 samples, runs the calibration rule with the corner's LSB and noise, and prints model_cal_timeout_fraction and trim_range_sigma. On the parameters of the CI run of commit b52e770, no drawn lane ends in cal_timeout at tt, ss or ff, and the range is 4.12, 4.50 and 3.52 sigma (model, from standalone runs of the new parts).
-     - done, not yet run in CI
+     - The blocks bench prints the LSB and the worst residual over 20 mismatch samples at every corner. The logic bench case trim_range_ends puts offsets half an LSB inside each end of the range and must calibrate to codes -8 and +7. The blocks bench also draws 1,000 lanes (a CTLE offset shared by four slicers and one offset for each slicer) from the CTLE sigma over 30 receiver copies and the slicer sigma over its 20 samples, runs the calibration rule with the corner's LSB and noise, and prints model_cal_timeout_fraction and trim_range_sigma. No drawn lane ends in cal_timeout at tt, ss or ff, and the range is 4.12, 4.50 and 3.52 sigma (``signoff run --release`` at commit 89a4d98, schematic sigmas and LSB, model draws).
+     - done
    * - 2
      - Binary PI codes glitch at quadrant changes and at the wrap, so clk_d loses or gains up to 62.5 ps and the divider slips.
      - high
@@ -101,8 +101,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Idle entered soon after lock holds a frequency that is still settling, and the PI drifts 2 UI in 1 us.
      - high
      - Accept idle only after 512 words of tracking, show it in a status bit, and test idle at the first word allowed.
-     - Model idle row and RTL case.
-     - pending (logic)
+     - Status bit idle_ready (0x1 bit 8) is set at the end of the 512th tracking word. The RTL case idle_early_request asks for idle 16 words into tracking and sees it taken after 513, and the model row idle_recovery starts its entry instants at word 513.
+     - done
    * - S5
      - "Far end quiet" is undefined. One held bit leaves 57 mV at the CTLE input, and outputs turned off leave the common mode floating.
      - medium
@@ -137,8 +137,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The lane's cost cuts came after the step that needs the most lane runs, and the idle state would leave the study tables stale.
      - medium
      - Logic and model first, then the PI, the lane's cost and both studies, which are run again after the idle state.
-     - ``make wireload`` and ``make cross`` write doc/studies/wireload.md and doc/studies/cross.md, which name their runs, the commit and any paths that differed from it. The tables of commit bf87f3d hold every figure at every corner and crossing. They are run again after the idle state lands.
-     - partly done
+     - ``make wireload`` and ``make cross`` write doc/studies/wireload.md and doc/studies/cross.md, which name their runs, the commit and any paths that differed from it. The tables of commit bf87f3d hold every figure at every corner and crossing. Both were run again at commit 89a4d98, which holds the idle state, with the release run of that commit as their baseline.
+     - done
    * - V1
      - The sampling-offset row read d0 alone. The one-mixer PI puts clk_db 24 to 25 ps late of half a period at ss, so with d0 0.021 UI early of the transistor eye centre d1 samples about 0.18 UI late of it, while the 0.9 UI eye hides this from the error count.
      - high
@@ -162,10 +162,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - The wire-load study reports the LSB, the range over the combined sigma and the model's share of 1,000 mismatch draws that end in cal_timeout. The trim is resized once the specification is built.
      - The 1,000-draw model run at locked and doubled wire loads, in the wire-load table. The table now gives, for each run and corner, the LSB, the range over the combined sigma, the cal_timeout share, the signed sampling offsets of d0 and d1 and the clock pair spacing. Outside the study, the slicer runs and the draws at doubled loads (``python3 -m rowlock.offsets blocks --wscale 2 --slicers``) give an LSB of 6.59, 6.81 and 5.82 mV, a range of 2.67, 2.78 and 2.33 sigma and 0.6, 0.4 and 1.9% of lanes in cal_timeout at tt, ss and ff.
-     - built, study not yet run again, trim not resized
+     - the wire-load study at commit 89a4d98 gives an LSB of 6.59, 6.81 and 5.82 mV, 2.67, 2.78 and 2.33 sigma and 0.6, 0.4 and 1.9% of drawn lanes in cal_timeout with doubled loads; the trim is not resized (signoff/pending)
    * - V5
      - ``cal`` leaves the pads connected. The transmission gate is about 1.4 kΩ across 50 Ω per side, so 93 to 95% of any far-end differential reaches the CTLE during calibration, while the model takes ``cal`` as a short.
      - medium
      - The model takes ``cal`` as the real gate, and the datasheet states the largest far-end differential during calibration that keeps the residual within its row, as a condition of use.
      - The blocks bench measures the gate's on resistance in a DC run (887, 1,339 and 575 Ω at tt, ss and ff at nominal devices), and the model takes it. ``make calibration`` runs the lane's offset run with the far end quiet and at 10 mV, beside an operating point of the far end, channel, termination and CTLE. At tt 0.762 of the far end's differential reaches the CTLE output, so a far end within 6.5 mV keeps the worst residual within 10 mV.
-     - done at tt
+     - done at tt; the datasheet states the limit as a condition of use

@@ -146,7 +146,7 @@ The runs of `make wireload` and `make cross` start together, and `python3 -m row
 
 The tables committed now were made at commit 89a4d98, which holds the idle state, with the baseline taken from `signoff run --release` of that commit. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, and every block row holds at tt and ff (slicer resolve 52.0 ps at ss, largest PI step 7.8 ps at ff, glitch 4.4 and 3.2 ps at tt and ff). At ss the data code lands on the data PI's capture, the data PI loses a period a word and the glitch run stops, so that blocks run gives no model rows and signoff's table reads its rows as not measured (pi_code_window). The lane's model sampling instant of d0 lies 0.204 UI early of the transistor eye centre at ss, against 0.1, because clk_db and clk_eb rise 39.1 and 31.7 ps late there. The trim LSB falls to 6.59, 6.81 and 5.82 mV, so +7 LSB covers 2.67, 2.78 and 2.33 sigma of the combined offset, and 0.6, 0.4 and 1.9% of 1,000 drawn lanes end in cal_timeout, against none at the locked loads. The trim is not resized yet, and these misses stand in `signoff/pending`. The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt, so a far end within 6.5 mV during calibration keeps the worst residual within 10 mV (schematic). Counting whole trim codes alone, which move by 10.24 mV, bounds the limit at 2.4 mV.
 
-CROSS_RESULTS
+At the four crossings (ss at −40 °C, ff at 0.665 V and 125 °C, ss with the passives at 0.8 and ff with them at 1.2) the lane carries PRBS7 with no error, every block row holds except the two clock pair rows at the first three (clk_db up to 15.2 ps late at ss with the passives at 0.8), and the glitch run through the register gives 3.76, 3.34, 3.80 and 3.08 ps against 8. The model locks within 688 to 736 UI and recovers from idle in 16 UI at each. The lane's model sampling instant of d1 lies 0.113 UI late of the transistor eye centre at ss with the passives at 0.8, against 0.1, because clk_db rises 15.2 ps late there at the worst code, so that crossing's miss stands in `signoff/pending` with the others that follow from the clock pair. The ff glitch run with the passives at 1.2 stalled at the 2 ps step and ran again at 1 ps, which took its blocks bench to 65.6 CPU-minutes.
 
 ## The logic
 
@@ -203,7 +203,21 @@ Three faults are planted by `signoff run` in a copy of the project, each from a 
 
 The model-row fault was chosen from the margin of the lock row and shown on the model before it was planted. A CTLE load resistor at a tenth of its value (74 Ω) is not caught: the model's lock time stays at 832, 1,088 and 768 UI at tt, ss and ff, and only the two stretch rows miss at ss. With 50 Ω the CTLE's DC gain falls to −25.3 dB at ss, the model's eye closes to about 20 mV and lock takes 2,608 UI there. A tail of 4 or 5 fins slows the slicer further, but then a mismatch sample stays undecided at the first clock edge and the blocks bench stops before it prints the resolve time, which is a crash and not a catch, so the patch uses 6 fins.
 
-The sign-off runs the lock fault's blocks bench at all three corners and the slicer fault's at ss, so the faults cost four blocks runs (about 33 to 35 CPU-minutes each) and one logic run, where the plan gives 40 CPU-minutes and 5. The fault in the layout study is not built, because no layout of rowlock is drawn on ASAP7, so there is no layout in which to plant it.
+The sign-off runs the lock fault's blocks bench at all three corners and the slicer fault's at ss, so the faults cost four blocks runs (about 35 to 39 CPU-minutes each) and one logic run, where the plan gives 40 CPU-minutes and 5. The logic fault runs in every sign-off run, and the two circuit faults only in `signoff run --release` (`release = true`), which stands in `signoff/pending` until the blocks bench meets its budget. The fault in the layout study is not built, because no layout of rowlock is drawn on ASAP7, so there is no layout in which to plant it.
+
+## Release check
+
+`signoff run signoff/rowlock.toml --release` was run on a clean clone of commit 89a4d98, beside the wire-load study on the same 8 cores. It took 114 minutes and 326 CPU-minutes and ended in SIGNOFF FAIL, as it must while anything is open. It listed the following:
+
+| Check | Result | What it listed |
+|---|---|---|
+| lock | pass | the locked limits equal the project's copy |
+| rebuilt | pass | the channel ladder equals the one just built |
+| spec | 29 of 32 rows pass | model_sampling_offset (0.187 UI at ss against 0.1), pi_data_pair_spacing (28.65 ps at ss against ±4) and pi_edge_pair_spacing (23.55 ps at ss against ±4), which a normal run shows as open |
+| faults | 2 of 3 caught | slicer_small_tail (63.1 ps at ss) and calibration_late_code (6 failed cases) were caught, and ctle_termination_load ran past signoff's one-hour time-out while its ff blocks run was still going, after its ss run had printed 2,608 UI |
+| logic, liberty, arcs, reference, goals | not applicable | no Liberty view and no bounded goal |
+
+The three rows follow from the one-mixer PI's clock pair, whose seven attempts are in the design failures. Every other open item of `signoff/pending` is the project's own and is not judged by signoff. The configuration now doubles signoff's time-outs (`patience = 2`), and the two circuit faults run only in the release check, because each reruns the whole blocks bench and would take CI past 100 minutes. FAULTS_RERUN
 
 ## Layout of the tree
 

@@ -4,7 +4,7 @@ Written by `python3 -m rowlock.studies table wireload` from the runs below, made
 
 | Run | What moves | Command | Exit | Bench CPU-minutes | Started |
 |---|---|---|---|---|---|
-| baseline | locked corners as they stand | `signoff run signoff/rowlock.toml --release` | 0 | 177.3 | 2026-12-21 06:22 UTC (last bench log) |
+| baseline | locked corners as they stand | `signoff run signoff/rowlock.toml --release` | 1 | 177.3 | 2026-12-21 06:22 UTC (last bench log) |
 | wscale2 | every estimated wire load doubled | `signoff sim signoff/rowlock.toml blocks lane --corner tt,ss,ff --out build/studies/wscale2/signoff --at wscale=2` | 1 | 144.6 | 2026-12-21 05:40 UTC |
 
 ## Rows, baseline
