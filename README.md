@@ -217,7 +217,7 @@ The sign-off runs the lock fault's blocks bench at all three corners and the sli
 | faults | 2 of 3 caught | slicer_small_tail (63.1 ps at ss) and calibration_late_code (6 failed cases) were caught, and ctle_termination_load ran past signoff's one-hour time-out while its ff blocks run was still going, after its ss run had printed 2,608 UI |
 | logic, liberty, arcs, reference, goals | not applicable | no Liberty view and no bounded goal |
 
-The three rows follow from the one-mixer PI's clock pair, whose seven attempts are in the design failures. Every other open item of `signoff/pending` is the project's own and is not judged by signoff. The configuration now doubles signoff's time-outs (`patience = 2`), and the two circuit faults run only in the release check, because each reruns the whole blocks bench and would take CI past 100 minutes. FAULTS_RERUN
+The three rows follow from the one-mixer PI's clock pair, whose seven attempts are in the design failures. Every other open item of `signoff/pending` is the project's own and is not judged by signoff. The configuration now doubles signoff's time-outs (`patience = 2`), and the two circuit faults run only in the release check, because each reruns the whole blocks bench and would take CI past 100 minutes. A second release run, of commit 6e548a4 with `patience = 2`, was started beside the final CI run and stopped before it reached the faults, to leave the cores to CI. So the CTLE fault has not yet finished a release run, and its catch rests on the printed 2,608 UI at ss in the run above and on its confirming blocks run in the section on planted faults.
 
 ## Layout of the tree
 
@@ -230,5 +230,5 @@ The three rows follow from the one-mixer PI's clock pair, whose seven attempts a
 | `rtl/` | receiver logic in SystemVerilog and its synthesis script |
 | `flow/` | the logic's OpenROAD configuration, constraints and timing scripts |
 | `signoff/` | locked limits, the configuration and the pending list |
-| `tests/` | pytest tests; `tests/logic/` holds the logic bench and `tests/cases/` the inputs the project writes |
-| `doc/` | design review, failures and plots |
+| `tests/` | pytest tests; `tests/logic/` holds the logic bench, `tests/cases/` the inputs the project writes and `tests/faults/` the planted faults |
+| `doc/` | datasheet and its source, design review, failures, study tables and plots |
