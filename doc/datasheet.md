@@ -448,13 +448,11 @@ Unlisted bits and addresses read 0.
 
 Clearing enable returns every state to reset. Calibration steps every trim upward from −8, settles each code for 4 words and counts 64 decisions. Acquire uses a proportional step of 2 codes and an integral step of 1/32 code a vote, and track 1/2 and 1/256. The code change is clamped to 2 codes a word.
 
-idle_ready is asserted after 512 words of tracking, and the logic accepts idle only then. In idle the early and late votes are blocked and the PI codes keep turning at the running mean of the integral over the last 64 words, so the clocks follow the frequency that the loop learned. The idle recovery row of the specification is measured on the model.
-
-In a run made before the idle state was built, control bit 2 and status bit 8 read 0.
+idle_ready is asserted after 512 words of tracking, and the logic accepts idle only then. In idle the early and late votes are blocked and the PI codes keep turning at a running mean of the integral, formed while tracking with a weight of 1/64 a word, so the clocks follow the frequency that the loop learned. Clearing idle returns to track, and idle_ready is set again after another 512 words of tracking. The idle recovery row of the specification is measured on the model.
 
 ### Logic bench
 
-The bench runs cocotb on Icarus around the model with its typical parameters, through calibration, acquisition and tracking, with cases that must end in a time-out. Once the bench writes its training trace (`training_trace.csv`, one row a word with the state, the four trims and both PI codes), `make plots` draws it.
+The bench runs cocotb on Icarus around the model with its typical parameters, through calibration, acquisition and tracking, with cases that must end in a time-out. The acquisition case at +100 ppm writes a training trace (`training_trace.csv`, one row a word with the state, the four trims and both PI codes), which `make plots` draws below. Four idle cases set the idle bit 0, 2 and 8 words after the far end stops at +100 and −100 ppm, take idle at the first word allowed and enter it at a peak of the integral's ripple, with 0 V differential at the input.
 
 ![Training trace of the logic bench](img/training_trace.png)
 
