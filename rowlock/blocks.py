@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rowlock import ctle, glitch, lane, model, offsets, pi, slicer, spice
+from rowlock import checks, ctle, glitch, lane, model, offsets, pi, slicer, spice
 
 WORKERS = 3
 SLICER_SEEDS = list(range(1, 21))
@@ -95,23 +95,12 @@ def worker_count(environ=os.environ):
 
 
 def finite(name, value):
-    if value is None or isinstance(value, (bool, np.bool_)):
-        raise BlocksError(f"{name} is missing")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise BlocksError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise BlocksError(f"{name} is not finite: {number}")
-    return number
+    return checks.number(name, value, BlocksError)
 
 
 def positive(name, value):
     """A model parameter that must be a positive finite number"""
-    number = finite(name, value)
-    if number <= 0:
-        raise BlocksError(f"{name} must be positive and finite, got {number}")
-    return number
+    return checks.number(name, value, BlocksError, positive=True)
 
 
 def model_offsets(thresholds_mv, ctle_offset_mv):

@@ -6,6 +6,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from rowlock import checks
+
 # Use 200 phase points a UI, so a 0.45 UI window spans a whole number of points
 PHASE_POINTS = 200
 UNKNOWN_LOW = 0.3
@@ -39,17 +41,7 @@ class PiSteps(NamedTuple):
 # Input checks
 
 def _number(name, value, positive=False):
-    if value is None or isinstance(value, (bool, np.bool_)):
-        raise MeasureError(f"{name} is missing")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{name} is not finite: {number}")
-    if positive and number <= 0:
-        raise MeasureError(f"{name} must be positive, got {number}")
-    return number
+    return checks.number(name, value, MeasureError, positive=positive)
 
 
 def _array(name, values, length=None, minimum=1):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rowlock import loop
+from rowlock import checks, loop
 
 SLICERS = ("d0", "d1", "e0", "e1")
 RESIDUAL_ROW_MV = 10.0
@@ -22,24 +22,11 @@ class OffsetError(ValueError):
 
 
 def number(name, value):
-    if value is None or isinstance(value, (bool, np.bool_)):
-        raise OffsetError(f"{name} is missing")
-    if isinstance(value, (str, bytes)):
-        raise OffsetError(f"{name} is text, not a number: {value!r}")
-    try:
-        result = float(value)
-    except (TypeError, ValueError):
-        raise OffsetError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(result):
-        raise OffsetError(f"{name} is not finite: {result}")
-    return result
+    return checks.number(name, value, OffsetError, text=False)
 
 
 def positive(name, value):
-    result = number(name, value)
-    if result <= 0:
-        raise OffsetError(f"{name} must be positive, got {result}")
-    return result
+    return checks.number(name, value, OffsetError, text=False, positive=True)
 
 
 # Gate across the pads

@@ -70,6 +70,17 @@ def sim_command(name, folder):
     return command
 
 
+def streamed(command, log_path, tag):
+    """Run command from the project's root, printing each line under its tag and keeping it in log_path"""
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(command, cwd=spice.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True)
+        for line in process.stdout:
+            output.write(line)
+            print(f"[{tag}] {line}", end="", flush=True)
+        return process.wait()
+
+
 def run_study(name):
     """One signoff sim call, its output streamed and kept, its CPU time and state recorded"""
     if name not in RUNS:
@@ -80,13 +91,7 @@ def run_study(name):
     command = sim_command(name, (folder / "signoff").relative_to(spice.ROOT))
     log(f"{name}: {' '.join(command)}")
     started = time.time()
-    with open(folder / "sim.log", "w") as output:
-        process = subprocess.Popen(command, cwd=spice.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True)
-        for line in process.stdout:
-            output.write(line)
-            print(f"[{name}] {line}", end="", flush=True)
-        returncode = process.wait()
+    returncode = streamed(command, folder / "sim.log", name)
     cpu = bench_cpu_seconds(folder / "signoff")
     record = {"name": name, "command": " ".join(command), "commit": commit, "changed": changed,
               "returncode": returncode, "bench_cpu_minutes": round(cpu / 60, 1),
@@ -338,13 +343,7 @@ def run_calibration(blocks_log, note=None):
     command = calibration_command(blocks_log)
     log(f"calibration: {' '.join(command)}")
     started = time.time()
-    with open(CALIBRATION_ROOT / "offsets.log", "w") as output:
-        process = subprocess.Popen(command, cwd=spice.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True)
-        for line in process.stdout:
-            output.write(line)
-            print(f"[calibration] {line}", end="", flush=True)
-        returncode = process.wait()
+    returncode = streamed(command, CALIBRATION_ROOT / "offsets.log", "calibration")
     shown = " ".join(["python3"] + command[1:])
     record = {"name": "calibration", "command": shown, "commit": commit, "changed": changed,
               "returncode": returncode, "blocks_log": note or str(blocks_log),

@@ -88,6 +88,12 @@ class TrialResult:
     words: int                  # words stepped by the slowest trial
 
 
+def first_word(lane, pending, trims):
+    """One word before acquisition, for the detector's and the checker's history: (history, last data, last edge)"""
+    data, edges, _ = lane.word(np.arange(lane.trials), pending[:, 0] >> FRACTION_BITS, trims)
+    return data[:, -7:], data[:, -1], edges[:, -1]
+
+
 def run(lane, trims, latency_words=loop.LATENCY_WORDS, track_words=256, settle_words=64, sj_after_lock=False):
     """Acquire and track on every copy of a BatchLane, all stepping together
 
@@ -112,10 +118,7 @@ def run(lane, trims, latency_words=loop.LATENCY_WORDS, track_words=256, settle_w
     track_errors = np.zeros(trials, dtype=np.int64)
     largest = 0
 
-    # Take one word before acquisition for the detector's and the checker's history
-    every = np.arange(trials)
-    data, edges, _ = lane.word(every, pending[:, 0] >> FRACTION_BITS, trims)
-    history, last_data, last_edge = data[:, -7:], data[:, -1], edges[:, -1]
+    history, last_data, last_edge = first_word(lane, pending, trims)
 
     words = 0
     while True:
@@ -226,10 +229,7 @@ def idle_run(lane, trims, entry_words, idle_words, resume_words, latency_words=l
     last_clean = np.zeros(trials, dtype=bool)
     names = np.array(["acquire", "track", "hold", "idle", "track"])
 
-    # Take one word before acquisition for the detector's and the checker's history
-    every = np.arange(trials)
-    data, edges, _ = lane.word(every, pending[:, 0] >> FRACTION_BITS, trims)
-    history, last_data, last_edge = data[:, -7:], data[:, -1], edges[:, -1]
+    history, last_data, last_edge = first_word(lane, pending, trims)
 
     words = 0
     while True:
