@@ -129,7 +129,7 @@ The glitch run (`python3 -m rowlock.glitch`) drives the codes the way the lane d
 
 The tt, ss and ff columns are from the blocks bench in the CI run of commit e7dda8b, and the crossings from `python3 -m rowlock.glitch` runs of the same register and launch taps. At ss with every wire load doubled the data code reaches the data PI's retiming flops 206 to 233 ps after the clk_d rising edge, on its capture from 230 ps, and the data PI loses a period a word, so that run gives no figure. The arrival spreads by 150 ps over the corners because clk_word comes out of three divider stages, and both attempts to move the data code earlier are in the design failures. The miss stands in `signoff/pending`.
 
-All eight sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run. The CI run of commit 6e548a4 (clean clone, empty HOME) passed 813 tests and ended in SIGNOFF OPEN with 29 of 32 rows passed and the logic fault caught, in 53 minutes and 195.4 CPU-minutes, against budgets of 45 minutes and 180 CPU-minutes. For its first 35 minutes it shared the cores with the last crossed-corner run and a second release run, so its wall time is high. In it the blocks bench cost 33.0, 32.0 and 33.9 CPU-minutes at tt, ss and ff, the lane 5.47, 5.13 and 5.72 CPU seconds a bit, and the flow 29.5. The overrun stands in `signoff/pending`.
+All eight sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run. The CI run of commit 9f6b37b (clean clone, empty HOME, nothing else running on the 8 cores) passed 813 tests and ended in SIGNOFF OPEN with 29 of 32 rows passed and the logic fault caught, in 34 minutes and 185.5 CPU-minutes, against budgets of 45 minutes and 180 CPU-minutes. In it the blocks bench cost 31.6, 30.4 and 33.3 CPU-minutes at tt, ss and ff, the lane 5.05, 4.72 and 5.42 CPU seconds a bit, and the flow 27.6. The overrun stands in `signoff/pending`.
 
 ## Studies
 
