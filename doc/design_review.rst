@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A PI leg enabled one code late moves no binding row, so it cannot serve as the fault that moves a model row.
      - medium
      - The model-row fault is chosen from the margin of a binding model row and shown on the model before it is planted.
-     - The fault ctle_termination_load (both CTLE load resistors at 50 Ω) was shown on the model first and is caught by lock_time at ss (2,608 UI against 2,000, model). A load resistor at a tenth of its value was not caught (lock 832, 1,088 and 768 UI) and was not planted.
+     - The fault ctle_termination_load (both CTLE load resistors at 50 Ω) was shown on the model first and is caught by lock_time at ss (2,608 UI against 2,000, model) in ``signoff run --release`` at commit f371fa1. A load resistor at a tenth of its value was not caught (lock 832, 1,088 and 768 UI) and was not planted.
      - done
    * - R4
      - The lane's data code, a mean of codes that straddle 63 and 0, lands half a UI off.

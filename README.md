@@ -17,7 +17,7 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in `signoff run --release` at commit 89a4d98, which runs the blocks and lane benches at tt, ss and ff, with the lane's own mismatch sample. The CI run of commit e7dda8b gave the same figures. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in `signoff run --release` at commit f371fa1 (the release run of commit 89a4d98, whose circuits, logic and model are the same, gave the same figures), which runs the blocks and lane benches at tt, ss and ff, with the lane's own mismatch sample. The CI run of commit e7dda8b gave the same figures. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -112,11 +112,11 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,346 devices: two PIs of 292, the code register of 196, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. With the register it cost 5.69, 5.32 and 5.88 at tt, ss and ff in the CI run of commit e7dda8b, and 6.07, 5.63 and 6.49 in `signoff run --release` at commit 89a4d98 beside the studies, against the budget of 5, so its cost stands in `signoff/pending`. The figure grows with the load on the machine.
+The lane holds 1,346 devices: two PIs of 292, the code register of 196, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. With the register it cost 5.05, 4.72 and 5.42 at tt, ss and ff in the CI run of commit 9f6b37b, and 5.53, 5.17 and 5.93 in `signoff run --release` at commit f371fa1, where the faults' runs share the cores, against the budget of 5, so its cost stands in `signoff/pending`. The figure grows with the load on the machine.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code, and the PI glitch run. It also measures the cal gate's on resistance in a DC run and the CTLE output offset over 30 receiver copies, each with its own mismatch draw. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the recovery after a 1 µs idle over 128 entry instants at each of +100 and −100 ppm with the held frequency error, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. It draws 1,000 lanes (one CTLE offset shared by the four slicers and one offset for each slicer, from the two measured sigmas), runs the calibration rule on each with the corner's LSB and noise, and prints the share that ends in cal_timeout and the trim range over the combined sigma. The model takes `cal` as the measured gate across the CTLE inputs, so a far-end differential during calibration reaches the slicers as the gate and the termination divide it. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The bench cost 34.0, 33.6 and 36.2 CPU-minutes at tt, ss and ff in the CI run of commit e7dda8b, and 36.5, 35.3 and 38.8 in `signoff run --release` at commit 89a4d98 beside the studies, against a budget of 10, and its cost stands in `signoff/pending`. The glitch run takes about 18 to 25 of them, because it holds both PIs, the divider, the register and the launch flops over 22 words at a 2 ps step, where the one-PI run that it replaced cost 3.3 CPU-minutes at ss.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code, and the PI glitch run. It also measures the cal gate's on resistance in a DC run and the CTLE output offset over 30 receiver copies, each with its own mismatch draw. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the recovery after a 1 µs idle over 128 entry instants at each of +100 and −100 ppm with the held frequency error, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. It draws 1,000 lanes (one CTLE offset shared by the four slicers and one offset for each slicer, from the two measured sigmas), runs the calibration rule on each with the corner's LSB and noise, and prints the share that ends in cal_timeout and the trim range over the combined sigma. The model takes `cal` as the measured gate across the CTLE inputs, so a far-end differential during calibration reaches the slicers as the gate and the termination divide it. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The bench cost 31.6, 30.4 and 33.3 CPU-minutes at tt, ss and ff in the CI run of commit 9f6b37b, and 34.2, 32.7 and 35.2 in `signoff run --release` at commit f371fa1, against a budget of 10, and its cost stands in `signoff/pending`. The glitch run takes about 18 to 25 of them, because it holds both PIs, the divider, the register and the launch flops over 22 words at a 2 ps step, where the one-PI run that it replaced cost 3.3 CPU-minutes at ss.
 
 The glitch run (`python3 -m rowlock.glitch`) drives the codes the way the lane does. Twelve kit DFFLQNx1 flip-flops stand for the logic's pid and pie flops and launch on the falling edge of the divider's clk_word, through chains of kit buffers that delay the launch by 0 and by about 100 ps and skew the bits by about 30 ps. The code register takes the codes on the next rising edge of clk_word and feeds both PIs with their clock buffers and slicer-pin loads, and the real divider runs from clk_d. After three lead words, each word steps pid by +1, −1, +2 or −2 across each boundary (16, 32, 48) and the wrap, with pie = pid + 16, and a jump of 16 codes moves the pair to the next boundary. The jump words are left out of the period check. The run fails when clk_word does not hold exactly 8 clk_d rising edges, when the register holds another code than the one launched, or when a clock stops. It prints the worst clk_d and clk_e period error, the code arrival at each PI's retiming flops and each PI's capture in ps after the clk_d rising edge, the register's setup and hold margins against clk_word, and the launch delays that the buffers gave.
 
@@ -174,13 +174,13 @@ The link layer sets the idle bit before the far end stops. idle_ready is set at 
 
 The bench then times the routed design with OpenSTA, with the slow and the fast libraries loaded one corner at a time and a 5% derate (0.95 early and 1.05 late) applied to both. It reads the derate back from the clock tree delays at every register clock pin, and it fails on a missing tool, a failed step, a time-out, or a report section or number that it cannot read.
 
-| Figure (routed, flow bench of `signoff run --release` at commit 89a4d98) | Value |
+| Figure (routed, flow bench of `signoff run --release` at commit f371fa1) | Value |
 |---|---|
 | Cells after synthesis | 2,911 (384.5 µm²) |
 | Cells after routing, tap and tie cells included | 3,616 (418.3 µm²) |
 | Routing violations | 0 |
 | Derate | 5.0% |
-| Cost | 30.3 CPU-minutes, 19.3 minutes on 2 cores, beside the other benches of that run |
+| Cost | 31.6 CPU-minutes on 2 cores, beside the other benches of that run (27.6 in the CI run of commit 9f6b37b) |
 
 | Corner | Check | Slack | Worst path |
 |---|---|---|---|
@@ -197,27 +197,27 @@ Three faults are planted by `signoff run` in a copy of the project, each from a 
 
 | Fault | Patch | Row that must fail | Without | With (confirming run, schematic unless marked) |
 |---|---|---|---|---|
-| The slicer's clocked tail has 6 fins instead of 16 | `slicer_small_tail.patch` | slicer_resolve at ss (blocks bench) | 46.2 ps | 63.1 ps, limit 60 (blocks bench at ss on a patched copy) |
-| Both CTLE load resistors carry the termination's 50 Ω instead of 740 Ω | `ctle_termination_load.patch` | lock_time (blocks bench, model) | 640, 864 and 656 UI at tt, ss and ff | 1,024 UI at tt and 2,608 UI at ss, limit 2,000 (blocks bench on a patched copy, model); 960 UI at ff from the patched CTLE fit on the model |
+| The slicer's clocked tail has 6 fins instead of 16 | `slicer_small_tail.patch` | slicer_resolve at ss (blocks bench) | 46.2 ps | 63.1 ps, limit 60 (blocks bench at ss on the patched copy in `signoff run --release` at commit f371fa1) |
+| Both CTLE load resistors carry the termination's 50 Ω instead of 740 Ω | `ctle_termination_load.patch` | lock_time (blocks bench, model) | 640, 864 and 656 UI at tt, ss and ff | 1,024, 2,608 and 960 UI at tt, ss and ff, limit 2,000 (blocks bench on the patched copy in `signoff run --release` at commit f371fa1, model) |
 | Calibration advances a trim on the word where the slicer first passes half, so it keeps the code one above its first crossing | `calibration_late_code.patch` | logic_failures (logic bench) | 0 | 6 of 14 cases fail |
 
 The model-row fault was chosen from the margin of the lock row and shown on the model before it was planted. A CTLE load resistor at a tenth of its value (74 Ω) is not caught: the model's lock time stays at 832, 1,088 and 768 UI at tt, ss and ff, and only the two stretch rows miss at ss. With 50 Ω the CTLE's DC gain falls to −25.3 dB at ss, the model's eye closes to about 20 mV and lock takes 2,608 UI there. A tail of 4 or 5 fins slows the slicer further, but then a mismatch sample stays undecided at the first clock edge and the blocks bench stops before it prints the resolve time, which is a crash and not a catch, so the patch uses 6 fins.
 
-The sign-off runs the lock fault's blocks bench at all three corners and the slicer fault's at ss, so the faults cost four blocks runs (about 35 to 39 CPU-minutes each) and one logic run, where the plan gives 40 CPU-minutes and 5. The logic fault runs in every sign-off run, and the two circuit faults only in `signoff run --release` (`release = true`), which stands in `signoff/pending` until the blocks bench meets its budget. The fault in the layout study is not built, because no layout of rowlock is drawn on ASAP7, so there is no layout in which to plant it.
+The sign-off runs the lock fault's blocks bench at all three corners and the slicer fault's at ss, so the faults cost four blocks runs (27.9 to 30.9 CPU-minutes each in `signoff run --release` at commit f371fa1) and one logic run, where the plan gives 40 CPU-minutes and 5. The logic fault runs in every sign-off run, and the two circuit faults only in `signoff run --release` (`release = true`), which stands in `signoff/pending` until the blocks bench meets its budget. The fault in the layout study is not built, because no layout of rowlock is drawn on ASAP7, so there is no layout in which to plant it.
 
 ## Release check
 
-`signoff run signoff/rowlock.toml --release` was run on a clean clone of commit 89a4d98, beside the wire-load study on the same 8 cores. It took 114 minutes and 326 CPU-minutes and ended in SIGNOFF FAIL, as it must while anything is open. It listed the following:
+`signoff run signoff/rowlock.toml --release` was run on a clean clone of commit f371fa1 with nothing else running on the 8 cores but one test run of 1.7 CPU-minutes. It took 79 minutes and 318.6 CPU-minutes (user and system time of the command and its children) and ended in SIGNOFF FAIL, as it must while anything is open. It listed the following:
 
 | Check | Result | What it listed |
 |---|---|---|
 | lock | pass | the locked limits equal the project's copy |
 | rebuilt | pass | the channel ladder equals the one just built |
-| spec | 29 of 32 rows pass | model_sampling_offset (0.187 UI at ss against 0.1), pi_data_pair_spacing (28.65 ps at ss against ±4) and pi_edge_pair_spacing (23.55 ps at ss against ±4), which a normal run shows as open |
-| faults | 2 of 3 caught | slicer_small_tail (63.1 ps at ss) and calibration_late_code (6 failed cases) were caught, and ctle_termination_load ran past signoff's one-hour time-out while its ff blocks run was still going, after its ss run had printed 2,608 UI |
+| spec | 29 of 32 rows pass, 1,882 s | model_sampling_offset (0.187 UI at ss against 0.1), pi_data_pair_spacing (28.65 ps at ss against ±4) and pi_edge_pair_spacing (23.55 ps at ss against ±4), which a normal run shows as open |
+| faults | 3 of 3 caught, 2,848 s | calibration_late_code by logic_failures (6 cases), slicer_small_tail by slicer_resolve (63.1 ps at ss against 60), ctle_termination_load by lock_time (2,608 UI at ss against 2,000; 1,024 and 960 UI at tt and ff) |
 | logic, liberty, arcs, reference, goals | not applicable | no Liberty view and no bounded goal |
 
-The three rows follow from the one-mixer PI's clock pair, whose seven attempts are in the design failures. Every other open item of `signoff/pending` is the project's own and is not judged by signoff. The configuration now doubles signoff's time-outs (`patience = 2`), and the two circuit faults run only in the release check, because each reruns the whole blocks bench and would take CI past 100 minutes. A second release run, of commit 6e548a4 with `patience = 2`, was started beside the final CI run and stopped before it reached the faults, to leave the cores to CI. So the CTLE fault has not yet finished a release run, and its catch rests on the printed 2,608 UI at ss in the run above and on its confirming blocks run in the section on planted faults.
+The three rows follow from the one-mixer PI's clock pair, whose seven attempts are in the design failures. Every other open item of `signoff/pending` is the project's own and is not judged by signoff. In this run the blocks bench cost 34.2, 32.7 and 35.2 CPU-minutes at tt, ss and ff, the lane 5.53, 5.17 and 5.93 CPU seconds a bit, and the flow 31.6 CPU-minutes; each runs beside the seven other sign-off runs. The configuration doubles signoff's time-outs (`patience = 2`): an earlier release run, of commit 89a4d98 beside the wire-load study, passed the one-hour fault time-out before the CTLE fault's ff blocks run ended. The two circuit faults run only in the release check, because each reruns the whole blocks bench and would take CI past 100 minutes (faults_in_ci in `signoff/pending`).
 
 ## Layout of the tree
 

@@ -164,17 +164,18 @@ The jitter tolerance (0.55, 0.35 and 0.6 UIpp) does not move, because the jitter
 
 ## Rows still open
 
-The rows below are unmet in `signoff run --release` at commit 89a4d98 and stand in `signoff/pending`. Each names its attempts, all described above, and its best figure.
+The rows below are unmet in `signoff run --release` at commit f371fa1 or in the CI run of commit 9f6b37b and stand in `signoff/pending`. Each names its attempts, all described above, and its best figure.
 
 | Row | Attempts | Best figure so far (run) |
 |---|---|---|
-| pi_data_pair_spacing, pi_edge_pair_spacing and model_sampling_offset (the one-mixer duty, clock_duty) | seven: phase splitter, AC-coupled duty corrector, complement mixer, three static rebalances of the port shapers and legs, and a slow duty loop of 301 devices | clkb skew within 2.7 ps at every corner with the third rebalance (PI spacing bench, not kept because of a glitch miss at ss); the tree gives 28.65 and 23.55 ps at ss and a sampling offset of 0.187 UI at ss (release run) |
+| pi_data_pair_spacing, pi_edge_pair_spacing and model_sampling_offset (the one-mixer duty, clock_duty) | seven: phase splitter, AC-coupled duty corrector, complement mixer, three static rebalances of the port shapers and legs, and a slow duty loop of 301 devices | clkb skew within 2.7 ps at every corner with the third rebalance (PI spacing bench, not kept because of a glitch miss at ss); the tree gives 28.65 and 23.55 ps at ss and a sampling offset of 0.187 UI at ss (release run of commit f371fa1) |
 | pi_code_window and wire_loads:pi_step_glitch | two: the code register, and data slaves clocked from the divider's word stage | data code at 206 to 233 ps against a data capture from 230 ps at ss with doubled wire loads (glitch run of the register in the tree) |
-| blocks_cost | three: the slicer threshold search, the 292-device PI with a 2-cycle table hold, and KLU | 11.9 to 12.3 CPU-minutes a corner before the glitch run went through the divider and the register (CI run of commit 187c57a); 35.3 to 38.8 now (release run) |
-| lane_cost | three before the code register: the 2 ps step, KLU with a shorter offset sweep, and the hand-written PI, demultiplexers and divider that took the lane from 2,520 to 1,150 devices; none since the register | 4.2, 3.9 and 4.3 CPU seconds a bit before the code register (CI run of commit 187c57a); 5.6 to 6.5 now (release run) |
-| flow_cost | two: padding every cell by a site, and 30% utilization | 23.3 CPU-minutes before the idle state (CI run of commit e7dda8b); 30.3 now (release run) |
-| ci_cost | follows the three above | 194.2 CPU-minutes without the faults (CI run of commit e7dda8b) |
+| blocks_cost | three: the slicer threshold search, the 292-device PI with a 2-cycle table hold, and KLU | 11.9 to 12.3 CPU-minutes a corner before the glitch run went through the divider and the register (CI run of commit 187c57a); 30.4 to 33.3 now (CI run of commit 9f6b37b) |
+| lane_cost | three before the code register: the 2 ps step, KLU with a shorter offset sweep, and the hand-written PI, demultiplexers and divider that took the lane from 2,520 to 1,150 devices; none since the register | 4.2, 3.9 and 4.3 CPU seconds a bit before the code register (CI run of commit 187c57a); 4.72 to 5.42 now (CI run of commit 9f6b37b) |
+| flow_cost | two: padding every cell by a site, and 30% utilization | 23.3 CPU-minutes before the idle state (CI run of commit e7dda8b); 27.6 now (CI run of commit 9f6b37b) |
+| ci_cost | follows the three above | 185.5 CPU-minutes without the circuit faults (CI run of commit 9f6b37b, nothing else running) |
 | wire_loads:model_sampling_offset | follows clock_duty | 0.204 UI at ss with doubled wire loads (wire-load study at commit 89a4d98) |
+| crossed_corners:model_sampling_offset | follows clock_duty | 0.113 UI at ss with the passives at 0.8 (crossed-corner study at commit 89a4d98) |
 | wire_loads:trim_range | none yet: the trim capacitors are not resized | 2.33 sigma and 1.9% of drawn lanes in cal_timeout at ff with doubled wire loads (wire-load study at commit 89a4d98) |
 
 The clock pair and the sampling offset that follows from it have three or more recorded attempts. The blocks bench and the lane have three each, but none since the glitch run and the code register that raised them again, so these and the others are open rather than out of reach.
