@@ -207,7 +207,7 @@ The sign-off runs the lock fault's blocks bench at all three corners and the sli
 
 ## Release check
 
-`signoff run signoff/rowlock.toml --release` was run on a clean clone of commit f371fa1 with nothing else running on the 8 cores but one test run of 1.7 CPU-minutes. It took 79 minutes and 318.6 CPU-minutes (user and system time of the command and its children) and ended in SIGNOFF FAIL, as it must while anything is open. It listed the following:
+`signoff run signoff/rowlock.toml --release` was run on a clean clone of commit f371fa1 with nothing else running on the 8 cores but two runs of the project's tests, of about 5 CPU-minutes together. It took 79 minutes and 318.6 CPU-minutes (user and system time of the command and its children) and ended in SIGNOFF FAIL, as it must while anything is open. It listed the following:
 
 | Check | Result | What it listed |
 |---|---|---|
