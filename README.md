@@ -112,11 +112,11 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,346 devices: two PIs of 292, the code register of 196, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. With the register it cost 5.05, 4.72 and 5.42 at tt, ss and ff in the CI run of commit 9f6b37b, and 5.53, 5.17 and 5.93 in `signoff run --release` at commit f371fa1, where the faults' runs share the cores, against the budget of 5, so its cost stands in `signoff/pending`. The figure grows with the load on the machine.
+The lane holds 1,346 devices: two PIs of 292, the code register of 196, two demultiplexers of 164, a divider of 36, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins). Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a), within the budget of 5. With the register it cost 5.82, 5.40 and 6.10 at tt, ss and ff in the CI run of commit 6b7eb6d, 5.05, 4.72 and 5.42 in the CI run of commit 9f6b37b, and 5.53, 5.17 and 5.93 in `signoff run --release` at commit f371fa1, where the faults' runs share the cores, against the budget of 5, so its cost stands in `signoff/pending`. The figure grows with the load on the machine.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code, and the PI glitch run. It also measures the cal gate's on resistance in a DC run and the CTLE output offset over 30 receiver copies, each with its own mismatch draw. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the recovery after a 1 µs idle over 128 entry instants at each of +100 and −100 ppm with the held frequency error, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. It draws 1,000 lanes (one CTLE offset shared by the four slicers and one offset for each slicer, from the two measured sigmas), runs the calibration rule on each with the corner's LSB and noise, and prints the share that ends in cal_timeout and the trim range over the combined sigma. The model takes `cal` as the measured gate across the CTLE inputs, so a far-end differential during calibration reaches the slicers as the gate and the termination divide it. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The bench cost 31.6, 30.4 and 33.3 CPU-minutes at tt, ss and ff in the CI run of commit 9f6b37b, and 34.2, 32.7 and 35.2 in `signoff run --release` at commit f371fa1, against a budget of 10, and its cost stands in `signoff/pending`. The glitch run takes about 18 to 25 of them, because it holds both PIs, the divider, the register and the launch flops over 22 words at a 2 ps step, where the one-PI run that it replaced cost 3.3 CPU-minutes at ss.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code, and the PI glitch run. It also measures the cal gate's on resistance in a DC run and the CTLE output offset over 30 receiver copies, each with its own mismatch draw. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the recovery after a 1 µs idle over 128 entry instants at each of +100 and −100 ppm with the held frequency error, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. It draws 1,000 lanes (one CTLE offset shared by the four slicers and one offset for each slicer, from the two measured sigmas), runs the calibration rule on each with the corner's LSB and noise, and prints the share that ends in cal_timeout and the trim range over the combined sigma. The model takes `cal` as the measured gate across the CTLE inputs, so a far-end differential during calibration reaches the slicers as the gate and the termination divide it. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The bench cost 35.3, 34.1 and 36.5 CPU-minutes at tt, ss and ff in the CI run of commit 6b7eb6d, 31.6, 30.4 and 33.3 in the CI run of commit 9f6b37b, and 34.2, 32.7 and 35.2 in `signoff run --release` at commit f371fa1, against a budget of 10, and its cost stands in `signoff/pending`. The glitch run takes about 18 to 25 of them, because it holds both PIs, the divider, the register and the launch flops over 22 words at a 2 ps step, where the one-PI run that it replaced cost 3.3 CPU-minutes at ss.
 
 The glitch run (`python3 -m rowlock.glitch`) drives the codes the way the lane does. Twelve kit DFFLQNx1 flip-flops stand for the logic's pid and pie flops and launch on the falling edge of the divider's clk_word, through chains of kit buffers that delay the launch by 0 and by about 100 ps and skew the bits by about 30 ps. The code register takes the codes on the next rising edge of clk_word and feeds both PIs with their clock buffers and slicer-pin loads, and the real divider runs from clk_d. After three lead words, each word steps pid by +1, −1, +2 or −2 across each boundary (16, 32, 48) and the wrap, with pie = pid + 16, and a jump of 16 codes moves the pair to the next boundary. The jump words are left out of the period check. The run fails when clk_word does not hold exactly 8 clk_d rising edges, when the register holds another code than the one launched, or when a clock stops. It prints the worst clk_d and clk_e period error, the code arrival at each PI's retiming flops and each PI's capture in ps after the clk_d rising edge, the register's setup and hold margins against clk_word, and the launch delays that the buffers gave.
 
@@ -129,7 +129,7 @@ The glitch run (`python3 -m rowlock.glitch`) drives the codes the way the lane d
 
 The tt, ss and ff columns are from the blocks bench in the CI run of commit e7dda8b, and the crossings from `python3 -m rowlock.glitch` runs of the same register and launch taps. At ss with every wire load doubled the data code reaches the data PI's retiming flops 206 to 233 ps after the clk_d rising edge, on its capture from 230 ps, and the data PI loses a period a word, so that run gives no figure. The arrival spreads by 150 ps over the corners because clk_word comes out of three divider stages, and both attempts to move the data code earlier are in the design failures. The miss stands in `signoff/pending`.
 
-All eight sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run. The CI run of commit 9f6b37b (clean clone, empty HOME, nothing else running on the 8 cores) passed 813 tests and ended in SIGNOFF OPEN with 29 of 32 rows passed and the logic fault caught, in 34 minutes and 185.5 CPU-minutes, against budgets of 45 minutes and 180 CPU-minutes. In it the blocks bench cost 31.6, 30.4 and 33.3 CPU-minutes at tt, ss and ff, the lane 5.05, 4.72 and 5.42 CPU seconds a bit, and the flow 27.6. The overrun stands in `signoff/pending`.
+All eight sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run. The CI run of commit 6b7eb6d (clean clone, empty HOME, nothing else running on the 8 cores) passed 823 tests and ended in SIGNOFF OPEN with 29 of 32 rows passed and the logic fault caught, in 37 minutes and 208.7 CPU-minutes, against budgets of 45 minutes and 180 CPU-minutes. In it the blocks bench cost 35.3, 34.1 and 36.5 CPU-minutes at tt, ss and ff, the lane 5.82, 5.40 and 6.10 CPU seconds a bit, and the flow 31.5. The CI run of commit 9f6b37b, with the same benches and the same figures, took 34 minutes and 185.5 CPU-minutes on the same kind of machine (blocks bench 31.6, 30.4 and 33.3, lane 5.05, 4.72 and 5.42, flow 27.6), so the same work has cost about 12% more in one run than in another. The overrun stands in `signoff/pending`.
 
 ## Studies
 
@@ -180,7 +180,7 @@ The bench then times the routed design with OpenSTA, with the slow and the fast 
 | Cells after routing, tap and tie cells included | 3,616 (418.3 µm²) |
 | Routing violations | 0 |
 | Derate | 5.0% |
-| Cost | 31.6 CPU-minutes on 2 cores, beside the other benches of that run (27.6 in the CI run of commit 9f6b37b) |
+| Cost | 31.6 CPU-minutes on 2 cores, beside the other benches of that run (31.5 and 27.6 in the CI runs of commits 6b7eb6d and 9f6b37b) |
 
 | Corner | Check | Slack | Worst path |
 |---|---|---|---|
