@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build tables ladder plots datasheet lane logic synth flow pytest signoff test wireload cross calibration studies clean
+.PHONY: all setup build tables ladder plots datasheet lane logic synth flow pytest signoff test wireload cross calibration pairs studies clean
 
 all: build
 
@@ -65,6 +65,10 @@ cross: build
 BLOCKS_LOG ?= build/studies/baseline/signoff/spec/blocks/tt/command.log
 calibration: build
 	$(PYTHON) -m rowlock.studies calibration --blocks-log $(BLOCKS_LOG)
+
+# Clock pair spacing of both PI tables over 10 mismatch seeds at ss
+pairs: build
+	$(PYTHON) -m rowlock.studies pairs --corner ss --seeds 10
 
 # Every study from one baseline run
 studies: build

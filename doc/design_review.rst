@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has a failing case, its severity, the fix carried into the design, and the test or run that covers it. A second set of cases (S1 to S5) was found later by reading the plan and the specification, a third (R1 to R5) by reading the revised plan after the first lane, and a fourth (V1 to V5) by reading the netlists, benches, model and logic of the landed lane of commit 5002dd4 and running it again on cases that no bench was tuned on. Status says what exists in this tree now.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has a failing case, its severity, the fix carried into the design, and the test or run that covers it. A second set of cases (S1 to S5) was found later by reading the plan and the specification, a third (R1 to R5) by reading the revised plan after the first lane, a fourth (V1 to V5) by reading the netlists, benches, model and logic of the landed lane of commit 5002dd4 and running it again on cases that no bench was tuned on, and a fifth (W1 to W4) in the same way after the code register, the idle state, the flow and the faults landed (commit 229f82b). Status says what exists in this tree now.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +169,27 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The model takes ``cal`` as the real gate, and the datasheet states the largest far-end differential during calibration that keeps the residual within its row, as a condition of use.
      - The blocks bench measures the gate's on resistance in a DC run (887, 1,339 and 575 Ω at tt, ss and ff at nominal devices), and the model takes it. ``make calibration`` runs the lane's offset run with the far end quiet and at 10 mV, beside an operating point of the far end, channel, termination and CTLE. At tt 0.762 of the far end's differential reaches the CTLE output, so a far end within 6.5 mV keeps the worst residual within 10 mV.
      - done at tt; the datasheet states the limit as a condition of use
+   * - W1
+     - The slicer behind each word bit differed between the transistors and the logic. The demultiplexer retimes d0 through a latch and d1 through a flop on clk_db, so bit 0 of each word, the oldest, is a clk_db decision, while the calibration logic counted the even bits as d0 and the model placed d0 in slot 0. On silicon d0's sweep would watch d1, and most lanes would end in cal_timeout. No bench closed the path.
+     - critical
+     - One order, stated in the datasheet's port table and the same in the demultiplexer, the logic and the model: the even bits of dword and eword come from d1 and e1, the odd bits from d0 and e0. The model's clkb skew masks follow it.
+     - The demultiplexer bench fails unless every word bit carries the slicer of that order, and it prints the lag of the words behind their decisions, which the lane reads them with. The lane's offset run reads every slicer's crossing code through dword and eword in the logic's order and prints how many differ from the codes at the slicer pins (row offset_word_slot_errors, 0 at every corner). The planted fault calibration_slot_order puts the old order into the logic, and the logic bench catches it (10 of 14 cases fail).
+     - done
+   * - W2
+     - The code register took its clock from the clk_word output net, which would also carry the logic's clock root. At ss with doubled wire loads the data code reaches the data PI's retiming flops 206 to 233 ps after the clk_d rising edge, on its capture at 230 to 239 ps, and the register has no reset.
+     - high
+     - A private register clock retimed on clk_d for the data half and a buffered ripple tap for the edge half, a separate buffer for the logic's clock root loaded with the flow's root and route, the 1:2 stage's capture flops on clk_word, and an asynchronous reset for the register.
+     - The glitch run with those loads at every corner and at ss with doubled wire loads, printing each half's margins against its own PI's captures (pi_code_window).
+     - open (signoff/pending, pi_code_window)
+   * - W3
+     - An idle request made before idle_ready waits in track with the votes open, so a link layer that stops the far end when it asks leaves the loop voting on a quiet line for up to 512 words, and the integral then needs some 1,400 UI after the resume.
+     - medium
+     - A request while idle_ready is low blocks the votes from that word, turns the PI at the best frequency held and sets a status flag, idle_early. The datasheet tells the link layer to wait for idle_ready.
+     - Logic bench cases that stop the far end at an early request after a resume, early in the first tracking and during acquire, at ±100 ppm, and the model's loop under the same rule.
+     - open (signoff/pending, idle_early)
+   * - W4
+     - The datasheet's largest far-end differential during calibration, 6.565 mV, is the tt figure, while the crossed-corner study gives 5.168 mV at ss at −40 °C, and the logic's counting rule leaves a larger residual than the noiseless search.
+     - medium
+     - The condition of use quotes the smallest limit over the corners and crossings, with the residual of the logic's own rule, from one run.
+     - The calibration study and the datasheet, from one run.
+     - open (signoff/pending, far_end_condition)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rowlock import measure, spice, tx
+from rowlock import measure, model, spice, tx
 
 CELLS = ["clkdiv", "demux"]
 LOAD_CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -51,6 +51,12 @@ CAPTURES = [("2 GHz split of s0", "ret0", "clk_2g", (True, False)),
             ("1 GHz split of branch1", "branch1", "clk_1g", (True, False)),
             ("1 GHz split of branch2", "branch2", "clk_1g", (True, False)),
             ("1 GHz split of branch3", "branch3", "clk_1g", (True, False))]
+
+# Slicer input of each word bit, oldest first, as the datasheet, the logic and the model read them
+WORD_LANES = tuple(f"s{name[1]}" for name in model.SLOT_SLICERS[:8])
+# clk rising edges after the one that samples a word's newest s0 decision, up to and including
+# the clk_1g rising edge that puts the word out
+WORD_LAG_EDGES = 2
 
 # Retiming latch output of each slicer lane, and whether it carries the inverse of the bit
 RETIMED = {"s0": ("ret0", False), "s1": ("ret1", True)}
@@ -103,6 +109,41 @@ def align(words, bits):
     counts = [word_errors(words, bits, base) for base in range(last + 1)]
     base = int(np.argmin(counts))
     return base, counts[base]
+
+
+def slot_errors(base, lanes=WORD_LANES):
+    """Word bits whose slicer input differs from the one named for their slot
+
+    The bench drives the even bits of its stream into s0 and the odd bits
+    into s1, so with words aligned at base, bit k comes from s0 where
+    base + k is even.
+    """
+    if isinstance(base, (bool, np.bool_)) or not isinstance(base, (int, np.integer)) or base < 0:
+        raise ValueError(f"alignment must be a whole number of bits, got {base!r}")
+    if len(lanes) != 8 or not set(lanes) <= {"s0", "s1"}:
+        raise ValueError(f"the slots must name s0 or s1 for each of 8 bits, got {lanes}")
+    return sum(int(lane != ("s0" if (base + bit) % 2 == 0 else "s1")) for bit, lane in enumerate(lanes))
+
+
+def word_lag(clock_edges, word_edges, base, lanes=WORD_LANES):
+    """clk edges from the one that sampled each word's newest s0 bit up to its clk_1g edge
+
+    Bit n of the stream is sampled by clk edge n // 2 (s0) or by the clkb
+    edge half a period after it (s1). Fails unless every word gives one lag.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if slot_errors(base, lanes):
+        raise ValueError(f"words aligned at {base} do not carry the named slots")
+    newest = max(bit for bit, lane in enumerate(lanes) if lane == "s0")
+    lags = set()
+    for word, edge in enumerate(word_edges):
+        index = (base + 8 * word + newest) // 2
+        if index >= clock_edges.size:
+            raise ValueError(f"word {word} needs clk edge {index}, past the {clock_edges.size} edges")
+        lags.add(int(np.count_nonzero((clock_edges > clock_edges[index]) & (clock_edges <= edge))))
+    if len(lags) != 1:
+        raise ValueError(f"the words lag their newest s0 bit by {sorted(lags)} clk edges, not one count")
+    return lags.pop()
 
 
 def slicer_pwl(bits, times, vdd, inverted=True):
@@ -232,6 +273,9 @@ def analyse(time, waves, vdd, bits):
         result[f"{name}_base"] = base
         result[f"{name}_errors"] = errors
         result[f"{name}_words"] = len(words)
+        result[f"{name}_slot_errors"] = slot_errors(base)
+        if errors == 0 and result[f"{name}_slot_errors"] == 0:
+            result[f"{name}_lag_edges"] = word_lag(clock_rise, divided_rise[:len(words)], base)
 
         # slicer output timing as seen at the demux pins
         settle = []
@@ -508,14 +552,26 @@ def main(argv=None):
         "word_delay_max_ps": max(result[f"{n}_word_delay_max_ps"] for n in INSTANCES),
         "internal_setup_ps": result["internal_setup_ps"],
         "internal_hold_ps": result["internal_hold_ps"],
+        "slot_errors": result["data_slot_errors"] + result["edge_slot_errors"],
     }
+    lags = {result.get(f"{name}_lag_edges") for name in INSTANCES}
+    if len(lags) == 1 and None not in lags:
+        figures["word_lag_edges"] = lags.pop()
+    else:
+        print(f"  no single word lag: {sorted(str(lag) for lag in lags)}", flush=True)
     for key, value in result.items():
         print(f"  {key}: {value:.6g}")
     if args.margins:
         figures.update(retime_window(context))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    return 0 if figures["errors"] == 0 else 1
+    if figures["slot_errors"]:
+        print(f"the words do not carry the slicers of the datasheet's order ({', '.join(WORD_LANES)})", flush=True)
+    if figures.get("word_lag_edges") != WORD_LAG_EDGES:
+        print(f"the words do not lag their newest s0 bit by the {WORD_LAG_EDGES} clk edges that the lane reads them "
+              f"with", flush=True)
+    passed = figures["errors"] == 0 and figures["slot_errors"] == 0 and figures.get("word_lag_edges") == WORD_LAG_EDGES
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

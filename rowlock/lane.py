@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rowlock import measure, model, pi, spice, tx
+from rowlock import demux, measure, model, pi, spice, tx
 
 LEAF_CELLS = ["rx_term", "bias", "ctle", "slicer", "pi", "clkbuf", "clkdiv", "coderegister", "demux"]
 TOP = spice.ROOT / "circuits" / "top" / "rowlock_lane.spice"
@@ -55,6 +55,14 @@ PRBS_SKIP = 3e-9
 CODE_SETTLE = 4 * UI
 PI_TABLE_CODES = list(range(0, 64, 4))
 WORD_SAMPLE_DELAY = 500e-12
+
+# Slicer behind each bit of dword and eword, oldest first, as the logic and the model read them
+WORD_SLICERS = {"dword": model.SLOT_SLICERS[:8], "eword": model.SLOT_SLICERS[8:]}
+WORD_CLOCKS = {"d0": "v(xlane.clk_d)", "d1": "v(xlane.clk_db)", "e0": "v(xlane.clk_e)", "e1": "v(xlane.clk_eb)"}
+WORD_LAG_EDGES = demux.WORD_LAG_EDGES
+# The offset run goes on until the decisions of the last trim code have come out in the words:
+# five clk_d periods for the oldest pair of a word, clk_1g's own delay and the sample delay
+OFFSET_WORD_TAIL = 2.0e-9
 
 # Element letters that a transistor-level leaf may hold
 ALLOWED_ELEMENTS = set("NRCX")
@@ -313,29 +321,37 @@ def offset_run(context, netlist_text, nbias, far_end_v=0.0, name="lane_offset"):
     """
     schedule = [(OFFSET_SETTLE + index * OFFSET_HOLD, code) for index, code in enumerate(TRIM_CODES)][1:]
     trims = {slicer: (TRIM_CODES[0], schedule) for slicer in SLICERS}
-    stop = OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD
-    probes = ["v(xlane.clk_d)", "v(xlane.clk_db)", "v(xlane.clk_e)", "v(xlane.clk_eb)",
-              "v(xlane.d0p)", "v(xlane.d1p)", "v(xlane.e0p)", "v(xlane.e1p)", "v(ck0)", "v(clk_word)"]
-    probes += LEVEL_PROBES
+    sweep_end = OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD
+    stop = sweep_end + OFFSET_WORD_TAIL
+    words = {bus: [f"v({bus}{bit})" for bit in range(8)] for bus in WORD_SLICERS}
+    probes = list(WORD_CLOCKS.values()) + [f"v(xlane.{slicer}p)" for slicer in SLICERS]
+    probes += ["v(ck0)", "v(clk_word)", "v(clk_1g)"] + words["dword"] + words["eword"] + LEVEL_PROBES
     body = deck(netlist_text, tx.quiet(differential=far_end_v), "{vdd}", trims, OFFSET_CODES["data"],
                 OFFSET_CODES["edge"], stop, probes, "offset.dat", nbias)
     log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns, far end {far_end_v * 1e3:+.2f} mV differential")
     values, folder = run_deck(context, name, body, stop)
     draws = read_mismatch(run_log(folder).read_text())
     time_axis, waves = spice.read_wrdata(folder / "offset.dat", probes)
-    clocks = {"d0": "v(xlane.clk_d)", "d1": "v(xlane.clk_db)", "e0": "v(xlane.clk_e)", "e1": "v(xlane.clk_eb)"}
     found = {}
     for slicer in SLICERS:
-        edges, ones = sample_decisions(time_axis, waves[clocks[slicer]], waves[f"v(xlane.{slicer}p)"], context.vdd)
+        edges, ones = sample_decisions(time_axis, waves[WORD_CLOCKS[slicer]], waves[f"v(xlane.{slicer}p)"],
+                                       context.vdd)
         found[slicer] = crossing_code(edges, ones)
 
     # time both slicer clocks from the ck0 pin under the lane's own loads and mismatch, once the codes are in
     settled = codes_settled(time_axis, waves["v(clk_word)"], context.vdd)
     timing_start = max(OFFSET_SETTLE, settled)
-    if timing_start > stop - 2 * OFFSET_HOLD:
-        raise LaneError(f"the codes settle at {settled * 1e9:.2f} ns, too late in the {stop * 1e9:.2f} ns offset run")
+    if timing_start > sweep_end - 2 * OFFSET_HOLD:
+        raise LaneError(f"the codes settle at {settled * 1e9:.2f} ns, too late in the {sweep_end * 1e9:.2f} ns "
+                        f"trim sweep")
     log(f"offset run: codes loaded and settled at {settled * 1e9:.2f} ns, clocks timed from "
         f"{timing_start * 1e9:.2f} ns")
+
+    # read the same decisions through dword and eword in the logic's slot order
+    through_words = offset_words(time_axis, waves, words, context.vdd, OFFSET_SETTLE)
+    log("offset run: crossing codes at the slicer pins " + ", ".join(
+        f"{slicer} {found[slicer]:+d}" for slicer in SLICERS) + ", through the words " + ", ".join(
+        f"{slicer} {through_words[slicer]:+d}" for slicer in SLICERS))
     clock_timing = {"ck0_s": float(measure.crossings(time_axis, waves["v(ck0)"], context.vdd / 2, "rise")[0])}
     for which, clock in (("data", "v(xlane.clk_d)"), ("edge", "v(xlane.clk_e)")):
         clock_timing[which] = measure.edge_lag(time_axis, waves["v(ck0)"], waves[clock], context.vdd / 2,
@@ -346,7 +362,21 @@ def offset_run(context, netlist_text, nbias, far_end_v=0.0, name="lane_offset"):
         which: pi.pair_skew(time_axis, waves[clock], waves[complement], context.vdd / 2, timing_start)
         for which, clock, complement in (("data", "v(xlane.clk_d)", "v(xlane.clk_db)"),
                                          ("edge", "v(xlane.clk_e)", "v(xlane.clk_eb)"))}
-    return found, draws, clock_timing, sweep_levels(time_axis, waves, stop)
+    return found, draws, clock_timing, sweep_levels(time_axis, waves, sweep_end), through_words
+
+
+def offset_words(time_axis, waves, words, vdd, start):
+    """Crossing codes of the offset run read through dword and eword at the word clock
+
+    Decisions taken before start, where the pins are not read either, are left out.
+    """
+    word_edges = measure.crossings(time_axis, waves["v(clk_1g)"], vdd / 2, "rise")
+    word_edges = word_edges[(word_edges > start) & (word_edges + WORD_SAMPLE_DELAY <= time_axis[-1])]
+    clocks = {slicer: measure.crossings(time_axis, waves[WORD_CLOCKS[slicer]], vdd / 2, "rise") for slicer in SLICERS}
+    edges = slot_edges(word_edges, clocks, start=start)
+    read = {bus: demux.read_words(time_axis, [waves[name] for name in words[bus]], word_edges + WORD_SAMPLE_DELAY, vdd)
+            for bus in WORD_SLICERS}
+    return word_crossings(read, edges)
 
 
 # Far end, pads and CTLE output, read as differentials
@@ -401,6 +431,89 @@ def crossing_code(edge_times, ones):
         if np.all(ones[window]):
             return code
     return TRIM_CODES[-1] + 1
+
+
+def slot_edges(word_edges, clocks, lag=WORD_LAG_EDGES, slicers=WORD_SLICERS, start=None):
+    """Clock edge that sampled each slot of each word, for dword and eword
+
+    word_edges are the clk_1g rising edges that put the words out, and clocks
+    the rising edges of clk_d, clk_db, clk_e and clk_eb by slicer. A word's
+    newest d0 slot was sampled lag clk_d edges before its clk_1g edge, every
+    other data slot one UI a place before or after it on its own slicer's
+    clock, and each edge slot by the first edge of its slicer's clock after
+    the data slot of the same place. Slots sampled before start are given
+    as NaN.
+    """
+    data, edge = slicers["dword"], slicers["eword"]
+    if len(data) != 8 or len(edge) != 8 or sorted(set(data) | set(edge)) != sorted(SLICERS):
+        raise LaneError(f"the word slots must name the four slicers, got {data} and {edge}")
+    if any(name[0] != "e" or name[1] != partner[1] for name, partner in zip(edge, data)):
+        raise LaneError("each edge slot must follow a data slot of the same pair")
+    edges = {}
+    for slicer in SLICERS:
+        values = np.asarray(clocks.get(slicer, []), dtype=float)
+        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise LaneError(f"the rising edges of {slicer}'s clock must be two or more rising times")
+        edges[slicer] = values
+    newest = max(index for index, name in enumerate(data) if name == "d0")
+    data_times, edge_times = [], []
+    for word in np.asarray(word_edges, dtype=float):
+        last = int(np.searchsorted(edges["d0"], word, side="right")) - 1 - lag
+        if last < 0 or last >= edges["d0"].size:
+            raise LaneError(f"no clk_d edge {lag} edges before the word at {word * 1e9:.3f} ns")
+        row, following = [], []
+        for place, (name, partner) in enumerate(zip(data, edge)):
+            target = edges["d0"][last] + (model.SLOT_UI[place] - model.SLOT_UI[newest]) * UI
+            if start is not None and target < start - 2 * UI:
+                row.append(np.nan)
+                following.append(np.nan)
+                continue
+            nearest = edges[name][np.argmin(np.abs(edges[name] - target))]
+            if abs(nearest - target) > UI / 2:
+                raise LaneError(f"no {name} edge near {target * 1e9:.3f} ns for slot {place}")
+            after = edges[partner][edges[partner] > nearest]
+            if after.size == 0 or after[0] >= nearest + 2 * UI:
+                raise LaneError(f"no {partner} edge within a period after the {name} edge at {nearest * 1e9:.3f} ns")
+            early = start is not None and nearest < start
+            row.append(np.nan if early else nearest)
+            following.append(np.nan if start is not None and after[0] < start else after[0])
+        data_times.append(row)
+        edge_times.append(following)
+    return {"dword": np.array(data_times), "eword": np.array(edge_times)}
+
+
+def word_crossings(words, edges, slicers=WORD_SLICERS):
+    """Crossing code of each slicer from its decisions read through the words
+
+    words and edges hold, for dword and eword, one row of eight bits and of
+    eight sampling edges a word.
+    """
+    found = {}
+    for slicer in SLICERS:
+        times, ones = [], []
+        for bus in ("dword", "eword"):
+            bits, moments = np.asarray(words[bus]), np.asarray(edges[bus], dtype=float)
+            if bits.shape != moments.shape or bits.ndim != 2 or bits.shape[1] != 8:
+                raise LaneError(f"{bus} needs one row of 8 bits and 8 edges a word")
+            if not np.all(np.isin(bits[~np.isnan(moments)], (0, 1))):
+                raise LaneError(f"{bus} holds undecided bits")
+            for place, name in enumerate(slicers[bus]):
+                if name == slicer:
+                    times.append(moments[:, place])
+                    ones.append(bits[:, place] == 1)
+        times, ones = np.concatenate(times), np.concatenate(ones)
+        placed = ~np.isnan(times)
+        times, ones = times[placed], ones[placed]
+        order = np.argsort(times)
+        found[slicer] = crossing_code(times[order], ones[order])
+    return found
+
+
+def slot_errors(pin_codes, word_codes):
+    """Slicers whose crossing code read through the words differs from the one at their pins"""
+    if set(pin_codes) != set(SLICERS) or set(word_codes) != set(SLICERS):
+        raise LaneError(f"crossing codes of {', '.join(SLICERS)} are needed on both sides")
+    return sum(int(pin_codes[slicer] != word_codes[slicer]) for slicer in SLICERS)
 
 
 def offsets_from_crossings(crossings, lsb):
@@ -662,7 +775,8 @@ def run_lane(context, netlist_text, started):
     with ThreadPoolExecutor(max_workers=1) as pool:
         offset_job = pool.submit(offset_run, context, netlist_text, nbias)
         runs = model_runs(context)
-        crossings, offset_draws, clock_timing, _ = offset_job.result()
+        crossings, offset_draws, clock_timing, _, word_codes = offset_job.result()
+    word_slot_errors = slot_errors(crossings, word_codes)
     offsets = offsets_from_crossings(crossings, runs["trim_lsb_v"])
     log("slicer offsets of the lane: " + ", ".join(
         f"{slicer} {offsets[slicer] * 1e3:+.1f} mV (turns at code {crossings[slicer]:+d})" for slicer in SLICERS))
@@ -702,7 +816,7 @@ def run_lane(context, netlist_text, started):
     width_error = abs(model_eye.width - eye.width) / eye.width * 100
 
     cpu = time.process_time() - started + child_cpu()
-    simulated_bits = (OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD) / UI + len(bits)
+    simulated_bits = (OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD + OFFSET_WORD_TAIL) / UI + len(bits)
     print(f"errors = {figures['errors']}")
     print(f"bits = {figures['bits']}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
@@ -711,6 +825,7 @@ def run_lane(context, netlist_text, started):
     print(f"clock_input_pj_per_bit = {figures['clock_energy'] * 1e12:.6f}")
     print(f"edge_word_errors = {figures['edge_word_errors']}")
     print(f"edge_bits_checked = {figures['edge_bits_checked']}")
+    print(f"offset_word_slot_errors = {word_slot_errors}")
     print(f"model_eye_width_ui = {model_eye.width:.4f}")
     print(f"model_eye_width_error_pct = {width_error:.2f}")
     print(f"model_sampling_offset_ui = {offset_ui:.4f}")
@@ -723,7 +838,8 @@ def run_lane(context, netlist_text, started):
     print(f"simulated_bits = {simulated_bits:.0f}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
     print(f"cpu_seconds_per_bit = {cpu / simulated_bits:.3f}")
-    write_eye_plot(eye, sampling_instant, context.workdir / f"lane_eye_{context.corner}.png", context.corner)
+    instants = {"d0": sampling_instant, "d1": sampling_instant + UI + parameters.clock_pair_skew_s["data"]}
+    write_eye_plot(eye, instants, context.workdir / f"lane_eye_{context.corner}.png", context.corner)
     return 0
 
 
@@ -746,8 +862,8 @@ def far_end_offsets(context, netlist_text, far_end_v, blocks_log, started):
         quiet_job = pool.submit(offset_run, context, netlist_text, nbias, 0.0, "lane_offset_quiet")
         driven_job = pool.submit(offset_run, context, netlist_text, nbias, far_end_v,
                                  f"lane_offset_{far_end_v * 1e3:g}mv")
-        quiet_codes, quiet_draws, _, quiet_levels = quiet_job.result()
-        driven_codes, driven_draws, _, driven_levels = driven_job.result()
+        quiet_codes, quiet_draws, _, quiet_levels, _ = quiet_job.result()
+        driven_codes, driven_draws, _, driven_levels, _ = driven_job.result()
     if not np.allclose(quiet_draws, driven_draws, rtol=0, atol=1e-9):
         raise LaneError(f"the two runs drew different mismatch: {quiet_draws} against {driven_draws}")
 
@@ -798,7 +914,7 @@ def child_cpu():
     return usage.children_user + usage.children_system
 
 
-def write_eye_plot(eye, sampling_instant, path, corner):
+def write_eye_plot(eye, instants, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -808,11 +924,12 @@ def write_eye_plot(eye, sampling_instant, path, corner):
     for trace in eye.traces:
         axes.plot(phase, trace * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
 
-    # mark the transistor eye centre and the model's sampling instant
+    # mark the transistor eye centre and each data slicer's sampling instant
     centre = np.mod(eye.centre - eye.origin, UI) / UI
-    sample = np.mod(sampling_instant - eye.origin, UI) / UI
     axes.axvline(centre, color="black", linewidth=0.8, label="eye centre (schematic)")
-    axes.axvline(sample, color="tab:red", linestyle="--", linewidth=0.8, label="sampling instant (model)")
+    for (slicer, instant), style in zip(sorted(instants.items()), ("--", ":")):
+        sample = np.mod(instant - eye.origin, UI) / UI
+        axes.axvline(sample, color="tab:red", linestyle=style, linewidth=0.9, label=f"{slicer} sampling instant (model)")
     axes.legend(fontsize=7, loc="lower right")
     axes.set_xlabel("phase (UI)")
     axes.set_ylabel("slicer input (mV)")

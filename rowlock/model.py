@@ -22,8 +22,12 @@ TRIM_RANGE = (-8, 7)
 PRBS7 = np.array(tx.prbs7(127), dtype=np.int8)
 
 SLICER_SET = set(SLICERS)
-SLOT_SLICERS = ("d0", "d1") * 4 + ("e0", "e1") * 4
-SLOT_UI = np.tile(np.arange(8.0), 2)
+# The demultiplexer retimes d1 on clk_db half a period before d0 on clk_d, so
+# bit 0 of each word, the oldest, is a d1 decision one UI before the word's
+# first d0 decision, and edge bit n follows data bit n.
+SLOT_SLICERS = ("d1", "d0") * 4 + ("e1", "e0") * 4
+FIRST_SLOT_UI = -1.0
+SLOT_UI = np.tile(np.arange(8.0) + FIRST_SLOT_UI, 2)
 EDGE_MASK = np.repeat([0.0, 1.0], 8)
 # Slots clocked by clkb, whose pair skew moves them
 DATA_COMPLEMENT_MASK = np.array([name == "d1" for name in SLOT_SLICERS], dtype=float)
@@ -570,11 +574,11 @@ class LaneModel:
     """Four slicers sampling the model's slicer input at the PI codes, 8 UI a call
 
     Each call of word() returns the data and edge bytes of the next eight
-    UIs, bit 0 oldest. Data bit n comes from d0 (even n) or d1 (odd n),
+    UIs, bit 0 oldest. Data bit n comes from d1 (even n) or d0 (odd n),
     which sample at the data PI's instants one UI apart; edge bit n comes
-    from e0 or e1 at the edge PI's instants. The sample of slot n lies at
+    from e1 or e0 at the edge PI's instants. The sample of slot n lies at
 
-        clock_start + T_data(code) + sampling_delay + (n + start_phase) * UI * (1 + ppm * 1e-6)
+        clock_start + T_data(code) + sampling_delay + (n - 1 + start_phase) * UI * (1 + ppm * 1e-6)
 
     with the code unwrapped across 63/0, because the slicer clock moves on
     by one code there rather than back by a turn. The edge sample of slot n

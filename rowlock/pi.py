@@ -30,6 +30,14 @@ LEAD_CYCLES = 2
 # for code-0 delays from 80 to 170 ps. On a fixed ck0 grid the arrival swept the whole
 # cycle over the table, and at one code the PI's flops took a count half old and half new.
 TABLE_ARRIVAL = 230e-12
+# Code walk: the logic moves a code at most 2 a word, so each walk step holds for one word
+WALK_HOLD_CYCLES = 8
+# Both polarities carry a new code from the second clk edge after it arrives
+WALK_SETTLE_CYCLES = 2
+WALK_STEPS = (1, -2)
+JUMP_CODES = 21
+SETTLING_HOLD_CYCLES = 40
+PAIR_LIMIT = 4e-12
 PI_CELLS = ("pi", "clkbuf")
 GLITCH_CELLS = ("pi", "clkbuf", "clkdiv", "coderegister")
 
@@ -137,12 +145,20 @@ def _device(name, drain, gate, source, model, nfin):
             f"psej={{{nfin}*pjf}} pdej={{{nfin}*pjf}}")
 
 
-def clock_sources():
-    """Quadrant clocks at 4 GHz through the bench source resistance"""
+def clock_sources(duty=0.5, quadrature=0.0):
+    """Quadrant clocks at 4 GHz through the bench source resistance
+
+    duty is each clock's high time over the period at mid-swing, and
+    quadrature moves ck90 and ck270 late of their quarter period.
+    """
+    if not 0.4 <= duty <= 0.6:
+        raise PiError(f"a reference duty of {duty} lies outside 0.4 to 0.6")
+    if abs(quadrature) >= QUADRANT / 4:
+        raise PiError(f"a quadrature error of {quadrature} s is a quarter of a quadrant or more")
     lines = []
     for index, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        delay = START / 2 + index * QUADRANT
-        width = PERIOD / 2 - CLOCK_EDGE
+        delay = START / 2 + index * QUADRANT + (quadrature if index % 2 else 0.0)
+        width = duty * PERIOD - CLOCK_EDGE
         lines.append(f"V{name} {name}_drive 0 pulse(0 {{vdd}} {delay:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
                      f"{width:.6g} {PERIOD:.6g})")
         lines.append(f"R{name} {name}_drive {name} {CLOCK_SOURCE}")
@@ -210,12 +226,13 @@ def supplies():
             "Vdd_pi vdd_pi 0 {vdd}", "Vdd_load vdd_load 0 {vdd}", "Vss vss 0 0"]
 
 
-def deck(lines, stop, probes, data_name, mismatch, step=TIME_STEP):
+def deck(lines, stop, probes, data_name, mismatch, step=TIME_STEP, duty=0.5, quadrature=0.0):
     # Start from zero with uic. The code flops leave the operating point without a unique
     # solution, and gmin stepping reports a singular matrix on the way.
     control = [".option klu", ".control", f"tran {step} {stop:.6g} uic",
                f"wrdata {data_name} " + " ".join(probes), "echo bench_done = 1", ".endc"]
-    return "\n".join([f".param mismatch={mismatch}"] + supplies() + clock_sources() + lines + control)
+    sources = clock_sources(duty, quadrature)
+    return "\n".join([f".param mismatch={mismatch}"] + supplies() + sources + lines + control)
 
 
 def waves(folder, data_name, columns):
@@ -277,7 +294,8 @@ def table_windows(codes, hold, phase=0.0, track=False):
     return [(end, end + MEASURED_CYCLES * PERIOD) for end in ends]
 
 
-def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None, step=TIME_STEP):
+def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None, step=TIME_STEP, duty=0.5,
+                quadrature=0.0):
     """Absolute delay of every code from ck0 to the slicer clock pin"""
     codes = list(range(CODES)) if codes is None else list(codes)
     # With a hold of one cycle the measured edge still carried the code before: the table
@@ -292,7 +310,8 @@ def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None,
     lines = code_sources("", schedule) + pi_lane("", which)
     data_name = "table.dat"
     folder = run_deck(context, f"pi_table_{which}",
-                      deck(lines, stop, ["v(ck0)", "v(clk)", "v(clkb)", "i(vdd_pi)"], data_name, mismatch, step))
+                      deck(lines, stop, ["v(ck0)", "v(clk)", "v(clkb)", "i(vdd_pi)"], data_name, mismatch, step,
+                           duty, quadrature))
     axis, wave = waves(folder, data_name, ["ck0", "clk", "clkb", "supply"])
     level = context.vdd / 2
     reference = rising_crossings(axis, wave["ck0"], level)
@@ -425,6 +444,113 @@ def spacing(context, mismatch=1, data_codes=(0, 21, 42, 63), hold=SPACING_HOLD_C
             "de_spacing_error_ps": worst_signed(spacing_error) * 1e12, "folder": folder}
 
 
+def walk_codes(first=0, steps=WALK_STEPS):
+    """Codes of a walk that turns once with each step size from first, then jumps JUMP_CODES"""
+    codes = [first]
+    for step in steps:
+        if step == 0 or CODES % abs(step):
+            raise PiError(f"a step of {step} does not walk every code of a turn")
+        for _ in range(CODES // abs(step)):
+            codes.append((codes[-1] + step) % CODES)
+    codes.append((codes[-1] + JUMP_CODES) % CODES)
+    return codes
+
+
+def walk_arrivals(codes, hold=WALK_HOLD_CYCLES, lead=SETTLING_HOLD_CYCLES, tail=SETTLING_HOLD_CYCLES):
+    """Arrival of each walk code at one phase of the PI's own clock, and the run's end
+
+    The first code is held lead cycles for the start-up and the last one
+    tail cycles after the jump. Each arrival follows the ideal delay of its
+    code, so that the code reaches the PI where the logic would deliver it.
+    """
+    arrivals, when, delay = [START], START + TABLE_ARRIVAL + lead * PERIOD, 0.0
+    for previous, code in zip(codes, codes[1:]):
+        delay += ((code - previous + CODES // 2) % CODES - CODES // 2) * CODE_STEP
+        arrivals.append(when + delay)
+        when += hold * PERIOD
+    return arrivals, arrivals[-1] + tail * PERIOD
+
+
+def cycle_spacings(clk_edges, clkb_edges, period=PERIOD):
+    """Each clk rising edge with the lag of the clkb rising edge nearest half a period before it"""
+    clk = _series("clk_edges", clk_edges, 1)
+    clkb = _series("clkb_edges", clkb_edges, 1)
+    targets = clk - period / 2
+    keep = (targets >= clkb[0] - period / 4) & (targets <= clkb[-1] + period / 4)
+    if not np.any(keep):
+        raise PiError("no clkb edge lies near half a period before a clk edge")
+    return clk[keep], -pair_offsets(clkb, targets[keep], period)
+
+
+def cycle_duties(rise, fall, period=PERIOD):
+    """Each rising edge with the high time up to the next falling edge, over the period"""
+    rise, fall = _series("rise", rise, 1), _series("fall", fall, 1)
+    following = np.searchsorted(fall, rise)
+    keep = following < fall.size
+    if not np.any(keep):
+        raise PiError("no falling edge follows a rising edge")
+    return rise[keep], (fall[following[keep]] - rise[keep]) / period
+
+
+def settling_time(times, values, limit, start):
+    """Time from start to the first sample after which every value stays within limit"""
+    times, values = _series("times", times, 1), _series("values", values, 1)
+    if times.size != values.size:
+        raise PiError("times and values differ in length")
+    inside = (times >= start)
+    if not np.any(inside):
+        raise PiError(f"no sample after {start:.4g} s")
+    times, values = times[inside], values[inside]
+    outside = np.flatnonzero(np.abs(values) > limit)
+    if outside.size == 0:
+        return float(times[0] - start)
+    if outside[-1] == values.size - 1:
+        raise PiError(f"the value is still {values[-1]:.3g} at the end of the hold, past {limit:.3g}")
+    return float(times[outside[-1] + 1] - start)
+
+
+def walk(context, mismatch=1, step=TIME_STEP, duty=0.5, quadrature=0.0):
+    """Pair spacing and duty over a walk of every code in steps of 1 and 2, and settling times
+
+    Both PIs run with pie = pid + 16. After each step the cycles from the
+    second clk edge on, when both polarities carry the new code, are read.
+    The settling after start-up is read over the first code's hold, and
+    after the last step's jump of JUMP_CODES over the last hold.
+    """
+    codes = walk_codes()
+    arrivals, stop = walk_arrivals(codes)
+    data_schedule = [(0.0, codes[0])] + list(zip(arrivals[1:], codes[1:]))
+    edge_schedule = [(when, (code + 16) % CODES) for when, code in data_schedule]
+    lines = code_sources("d", data_schedule) + code_sources("e", edge_schedule)
+    lines += pi_lane("d", "data") + pi_lane("e", "edge")
+    data_name = "walk.dat"
+    probes = ["v(dclk)", "v(dclkb)", "v(eclk)", "v(eclkb)"]
+    folder = run_deck(context, "pi_walk", deck(lines, stop, probes, data_name, mismatch, step, duty, quadrature))
+    axis, wave = waves(folder, data_name, ["dclk", "dclkb", "eclk", "eclkb"])
+    level = context.vdd / 2
+    steps = [(arrival + WALK_SETTLE_CYCLES * PERIOD, following)
+             for arrival, following in zip(arrivals[1:-1], arrivals[2:])]
+    figures = {"walk_steps": len(steps)}
+    for prefix, which in (("d", "data"), ("e", "edge")):
+        rise = rising_crossings(axis, wave[f"{prefix}clk"], level)
+        edges, spacings = cycle_spacings(rise, rising_crossings(axis, wave[f"{prefix}clkb"], level))
+        starts, duties = cycle_duties(rise, falling_crossings(axis, wave[f"{prefix}clk"], level))
+        walked = np.zeros(edges.size, dtype=bool)
+        duty_walked = np.zeros(starts.size, dtype=bool)
+        for begin, end in steps:
+            walked |= (edges >= begin) & (edges < end)
+            duty_walked |= (starts >= begin) & (starts < end)
+        if not np.any(walked) or not np.any(duty_walked):
+            raise PiError(f"the {which} walk holds no settled cycle")
+        figures[f"walk_{which}_pair_spacing_ps"] = worst_signed(spacings[walked]) * 1e12
+        figures[f"walk_{which}_duty_pct"] = 50 + worst_signed(duties[duty_walked] * 100 - 50)
+        lead = (edges < arrivals[1])
+        figures[f"walk_{which}_startup_settle_ns"] = settling_time(edges[lead], spacings[lead], PAIR_LIMIT,
+                                                                    edges[0]) * 1e9
+        figures[f"walk_{which}_jump_settle_ns"] = settling_time(edges, spacings, PAIR_LIMIT, arrivals[-1]) * 1e9
+    return figures
+
+
 def inside_edges(axis, signal, vdd, rising, windows):
     """20 to 80 percent edge times of the edges that end inside the windows"""
     low, high = 0.2 * vdd, 0.8 * vdd
@@ -477,22 +603,26 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase interpolator benches at one corner")
-    parser.add_argument("bench", choices=("table", "spacing", "glitch"))
+    parser.add_argument("bench", choices=("table", "spacing", "walk", "glitch"))
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--which", default="data", choices=("data", "edge"))
     parser.add_argument("--mismatch", type=int, default=1, choices=(0, 1))
     parser.add_argument("--step", help=f"transient time step, {TIME_STEP} unless named (the glitch bench 2p)")
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed written into the header")
     parser.add_argument("--wscale", type=float, help="wire-load scale written into the header")
+    parser.add_argument("--ref-duty", type=float, default=0.5, help="duty of the four reference clocks")
+    parser.add_argument("--ref-quadrature-ps", type=float, default=0.0,
+                        help="lag of ck90 and ck270 behind their quarter period, in ps")
     parser.add_argument("--workdir")
     args = parser.parse_args(argv)
+    reference = {"duty": args.ref_duty, "quadrature": args.ref_quadrature_ps * 1e-12}
     workdir = args.workdir or spice.ROOT / "build" / "pi" / args.corner
     cells = GLITCH_CELLS if args.bench == "glitch" else PI_CELLS
     context = spice.Context(corner=args.corner, workdir=workdir, cells=list(cells))
     if args.seed != 1 or args.wscale is not None:
         context = header_copy(context, args.seed, args.wscale)
     if args.bench == "table":
-        result = delay_table(context, args.which, args.mismatch, step=args.step or TIME_STEP)
+        result = delay_table(context, args.which, args.mismatch, step=args.step or TIME_STEP, **reference)
         path = Path(context.workdir) / f"pi_table_{args.which}.csv"
         write_table(path, result["codes"], result["delay_ps"])
         for code, delay in zip(result["codes"], result["delay_ps"]):
@@ -503,6 +633,8 @@ def main(argv=None):
                        if key not in ("codes", "delay_ps", "folder")})
     elif args.bench == "spacing":
         print_figures(spacing(context, args.mismatch, step=args.step or TIME_STEP))
+    elif args.bench == "walk":
+        print_figures(walk(context, args.mismatch, args.step or TIME_STEP, **reference))
     else:
         from rowlock import glitch
         glitch.print_figures(glitch.run(context, args.mismatch, step=args.step or glitch.TIME_STEP))

@@ -1,4 +1,4 @@
-"""Wire-load and crossed-corner studies"""
+"""Wire-load, crossed-corner, calibration and clock pair studies"""
 
 import argparse
 import csv
@@ -415,6 +415,74 @@ def write_calibration_table(out=None):
     return path
 
 
+PAIR_SEEDS = 10
+PAIR_LIMIT_PS = 4.0
+
+
+def spacing_statistics(values):
+    """Mean, sample sigma, worst and the three-sigma bounds of a set of pair spacings"""
+    import numpy as np
+
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)):
+        raise StudyError(f"the spacing statistics need two or more finite values, got {values!r}")
+    mean, sigma = float(array.mean()), float(array.std(ddof=1))
+    worst = float(array[np.argmax(np.abs(array))])
+    return {"mean": mean, "sigma": sigma, "worst": worst, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+
+
+def run_pairs(corner, seeds, workers=2):
+    """Worst data and edge pair spacing of the PI tables over mismatch seeds 1 to seeds"""
+    from rowlock import pi
+
+    folder = STUDY_ROOT / f"pairs_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    context = spice.Context(corner=corner, workdir=folder, cells=list(pi.PI_CELLS))
+
+    def one(seed, which):
+        seeded = pi.header_copy(context, seed)
+        seeded.workdir = folder / f"seed{seed}_{which}"
+        Path(seeded.workdir).mkdir(parents=True, exist_ok=True)
+        result = pi.delay_table(seeded, which, 1)
+        log(f"{corner} seed {seed} {which}: worst pair spacing {result['pair_spacing_ps']:+.2f} ps")
+        return result["pair_spacing_ps"]
+
+    commit, changed = commit_state()
+    started = time.strftime("%Y-%m-%d %H:%M")
+    jobs = [(seed, which) for seed in range(1, seeds + 1) for which in ("data", "edge")]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        values = list(pool.map(lambda job: one(*job), jobs))
+    spacings = {which: [value for (seed, kind), value in zip(jobs, values) if kind == which] for which in ("data", "edge")}
+    return {"corner": corner, "seeds": seeds, "commit": commit, "changed": changed, "date": started,
+            "spacings": spacings}
+
+
+def write_pairs_table(record, out=None):
+    corner, seeds = record["corner"], record["seeds"]
+    changed = record["changed"]
+    lines = [f"# Clock pair spacing over mismatch seeds at {corner}", "",
+             f"Written by `python3 -m rowlock.studies pairs --corner {corner} --seeds {seeds}`, started "
+             f"{record['date']} at commit {record['commit']}"
+             + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
+             + ". Each figure is the worst of the 64 codes of one PI table run (schematic, mismatch on), the "
+             "lag of clkb's rising edge behind half a period after clk's, against the specification's "
+             f"±{PAIR_LIMIT_PS:g} ps. Seed 1 is the blocks bench's data PI sample and seed 2 its edge PI sample.", "",
+             "| Seed | Data pair (ps) | Edge pair (ps) |", "|---|---|---|"]
+    for index in range(seeds):
+        lines.append(f"| {index + 1} | {record['spacings']['data'][index]:+.2f} | "
+                     f"{record['spacings']['edge'][index]:+.2f} |")
+    lines += ["", "| Figure | Data pair (ps) | Edge pair (ps) |", "|---|---|---|"]
+    statistics = {which: spacing_statistics(record["spacings"][which]) for which in ("data", "edge")}
+    for key, label in (("mean", "Mean"), ("sigma", "Sigma"), ("worst", "Worst seed"),
+                       ("low", "Mean − 3 sigma"), ("high", "Mean + 3 sigma")):
+        lines.append(f"| {label} | {statistics['data'][key]:+.2f} | {statistics['edge'][key]:+.2f} |")
+    path = Path(out) if out else TABLE_ROOT / f"pairs_{corner}.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    log(f"pairs: table written to {path}")
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a study at its corners, or write its table")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -432,8 +500,16 @@ def main(argv=None):
     calibration.add_argument("--blocks-log", default=str(STUDY_ROOT / "baseline" / "signoff" / "spec" / "blocks"
                                                          / "tt" / "command.log"))
     calibration.add_argument("--blocks-note", help="how the table names the blocks log")
+    pairs = commands.add_parser("pairs", help="PI tables over mismatch seeds at one corner")
+    pairs.add_argument("--corner", default="ss")
+    pairs.add_argument("--seeds", type=int, default=PAIR_SEEDS)
     args = parser.parse_args(argv)
     try:
+        if args.command == "pairs":
+            if args.seeds < 2:
+                raise StudyError("the pair study needs two or more seeds")
+            write_pairs_table(run_pairs(args.corner, args.seeds))
+            return 0
         if args.command == "calibration":
             run_calibration(args.blocks_log, args.blocks_note)
             write_calibration_table()

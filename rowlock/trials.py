@@ -9,7 +9,10 @@ from rowlock.loop import CODES, EDGE_OFFSET, FRACTION_BITS, GAINS, LOCK_TIMEOUT,
 
 UI = model.UI
 ACQUIRE, TRACK, DONE = 0, 1, 2
-SLICER_OF_SLOT = np.tile([0, 1], WORD_BITS // 2)
+# Slicer of each data slot (0 for d0, 1 for d1) and its time in UI from the word's first d0
+SLICER_OF_SLOT = np.tile([model.SLICERS.index(name) for name in model.SLOT_SLICERS[:2]], WORD_BITS // 2)
+SLOT_UI = np.arange(WORD_BITS) + model.FIRST_SLOT_UI
+FIRST_D0, FIRST_D1 = (int(np.flatnonzero(SLICER_OF_SLOT == index)[0]) for index in (0, 1))
 
 
 class BatchLane:
@@ -54,7 +57,7 @@ class BatchLane:
         code = codes % CODES
         clock = self.base + self.data_table[code] + (codes // CODES) * 2.0
         spacing = np.mod(self.edge_table[(code + EDGE_OFFSET) % CODES] - self.data_table[code], 2.0)
-        slots = self.slot[rows, None] + np.arange(WORD_BITS)
+        slots = self.slot[rows, None] + SLOT_UI
         instants = clock[:, None] + (slots + self.start[rows, None]) * self.rate[rows, None]
         if np.any(self.sj_amplitude[rows]):
             angle = 2 * np.pi * self.sj_frequency * slots * UI + self.sj_phase[rows, None]
@@ -75,7 +78,7 @@ class BatchLane:
         slicer = np.concatenate([SLICER_OF_SLOT, SLICER_OF_SLOT + 2])
         levels = self.wave[index] + thresholds[:, slicer] + self.rng.standard_normal((count, 2 * WORD_BITS)) * self.noise
         decisions = (levels > 0).astype(np.int8)
-        return decisions[:, :WORD_BITS], decisions[:, WORD_BITS:], data_times[:, :2]
+        return decisions[:, :WORD_BITS], decisions[:, WORD_BITS:], data_times[:, [FIRST_D0, FIRST_D1]]
 
 
 @dataclass

@@ -39,12 +39,15 @@ module rowlock_calibration #(
     logic [15:0]                trim;
 
     // Split the words by slicer (d0, d1, e0, e1)
+    // The demultiplexer retimes d1 and e1 on clk_db, half a period before d0
+    // and e0 are retimed on clk_d, so bit 0 of each word, the oldest, is a
+    // d1 or e1 decision and the odd bits come from d0 and e0.
     always_comb begin
         for (int i = 0; i < 8; i++) begin
-            decisions[i]      = data_word[2 * i];
-            decisions[8 + i]  = data_word[2 * i + 1];
-            decisions[16 + i] = edge_word[2 * i];
-            decisions[24 + i] = edge_word[2 * i + 1];
+            decisions[i]      = data_word[2 * i + 1];
+            decisions[8 + i]  = data_word[2 * i];
+            decisions[16 + i] = edge_word[2 * i + 1];
+            decisions[24 + i] = edge_word[2 * i];
         end
     end
 

@@ -219,3 +219,60 @@ def test_clock_edges_alternate_after_warm_up():
     edges = demux.clock_edges(1.4e-9, 4.0e-9)
     assert [start for start, _, _ in edges] == pytest.approx([1.5e-9, 2.0e-9, 2.5e-9, 3.0e-9, 3.5e-9])
     assert [rising for _, rising, _ in edges] == [True, False, True, False, True]
+
+
+def test_slot_order_names_d1_first():
+    print("bit 0 of a word comes from s1, the clk_db slicer")
+    assert demux.WORD_LANES == ("s1", "s0") * 4
+
+
+@pytest.mark.parametrize("base, errors", [(11, 0), (13, 0), (10, 8), (0, 8)])
+def test_slot_errors_follow_the_alignment(base, errors):
+    print(f"words aligned at bit {base} of a stream whose even bits drive s0")
+    assert demux.slot_errors(base) == errors
+
+
+def test_slot_errors_in_the_other_order():
+    print("an order that names s0 first passes only at an even alignment")
+    assert demux.slot_errors(10, ("s0", "s1") * 4) == 0
+    assert demux.slot_errors(11, ("s0", "s1") * 4) == 8
+
+
+@pytest.mark.parametrize("base", [-1, 2.0, True, "11"])
+def test_slot_errors_garbled_alignment_fails(base):
+    with pytest.raises(ValueError):
+        demux.slot_errors(base)
+
+
+def test_slot_errors_garbled_lanes_fail():
+    with pytest.raises(ValueError):
+        demux.slot_errors(11, ("s1", "s0", "s2") + ("s0",) * 5)
+    with pytest.raises(ValueError):
+        demux.slot_errors(11, ("s1", "s0"))
+
+
+def lagged_words(lag, base=11, words=6):
+    """clk edges every 250 ps and the clk_1g edges of words that come out lag edges after their newest s0 bit"""
+    clock = 0.2e-9 + 250e-12 * np.arange(60)
+    newest = [(base + 8 * word + 7) // 2 for word in range(words)]
+    return clock, clock[np.array(newest) + lag] + 60e-12
+
+
+@pytest.mark.parametrize("lag", [1, 2, 5])
+def test_word_lag_counts_clock_edges(lag):
+    print(f"words out {lag} clk edges after their newest s0 bit")
+    clock, word_edges = lagged_words(lag)
+    assert demux.word_lag(clock, word_edges, 11) == lag
+
+
+def test_word_lag_fails_on_unequal_lags_or_a_wrong_order():
+    print("one word a period late, then words that carry s0 first")
+    clock, word_edges = lagged_words(2)
+    late = word_edges.copy()
+    late[3] += 250e-12
+    with pytest.raises(ValueError, match="not one count"):
+        demux.word_lag(clock, late, 11)
+    with pytest.raises(ValueError, match="named slots"):
+        demux.word_lag(clock, word_edges, 10)
+    with pytest.raises(ValueError, match="past the"):
+        demux.word_lag(clock[:10], word_edges, 11)

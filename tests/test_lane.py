@@ -442,3 +442,127 @@ def test_sweep_levels_fail_on_a_missing_probe_or_no_samples():
     time_axis, waves = sweep_waves({"far_end": 10.0, "pads": 9.4, "ctle_out": 7.9})
     with pytest.raises(lane.LaneError):
         lane.sweep_levels(time_axis, waves, lane.OFFSET_SETTLE / 2)
+
+
+# Decisions read through the words
+
+UI = lane.UI
+PERIOD = 2 * UI
+
+
+def word_clocks(count=80, first=0.3e-9, spacing=UI / 2):
+    """Rising edges of the four slicer clocks, with the edge clocks spacing after the data clocks"""
+    data = first + PERIOD * np.arange(count)
+    return {"d0": data, "d1": data + UI, "e0": data + spacing, "e1": data + UI + spacing}
+
+
+def sweep_decision(time, crossing):
+    """Decision of a slicer that turns to ones at crossing during the trim sweep"""
+    index = int((time - lane.OFFSET_SETTLE) // lane.OFFSET_HOLD)
+    code = lane.TRIM_CODES[min(max(index, 0), len(lane.TRIM_CODES) - 1)]
+    return int(code >= crossing)
+
+
+def transistor_words(clocks, crossings, lag, first_word=8):
+    """Words as the demultiplexer puts them out, lag clk_d edges after their newest d0
+
+    Each pair holds d1 one UI before d0 (d1 on the clk_db edge before the
+    clk_d edge), and each edge bit is taken at the edge clock after its data bit.
+    """
+    word_edges, words = [], {"dword": [], "eword": []}
+    for newest in range(first_word, clocks["d0"].size - lag - 1, 4):
+        word_edges.append(clocks["d0"][newest + lag] + 40e-12)
+        data, edge = [], []
+        for k in range(newest - 3, newest + 1):
+            data += [sweep_decision(clocks["d1"][k - 1], crossings["d1"]),
+                     sweep_decision(clocks["d0"][k], crossings["d0"])]
+            edge += [sweep_decision(clocks["e1"][k - 1], crossings["e1"]),
+                     sweep_decision(clocks["e0"][k], crossings["e0"])]
+        words["dword"].append(data)
+        words["eword"].append(edge)
+    return np.array(word_edges), {bus: np.array(rows) for bus, rows in words.items()}
+
+
+CROSSINGS = {"d0": -3, "d1": 2, "e0": -6, "e1": 5}
+
+
+def sweep_words(lag):
+    """Clocks, word edges and words of a trim sweep whose four slicers cross at unequal codes"""
+    clocks = word_clocks()
+    word_edges, words = transistor_words(clocks, CROSSINGS, lag)
+    return clocks, word_edges, words
+
+
+def test_slot_edges_place_d1_before_d0_and_each_edge_after_its_data():
+    print("a word 5 clk_d edges after its newest d0: even slots on clk_db one UI early, edges half a UI later")
+    clocks = word_clocks()
+    word = clocks["d0"][20] + 40e-12
+    edges = lane.slot_edges([word], clocks, lag=5)
+    newest = clocks["d0"][15]
+    expected_data = newest + (np.arange(8) - 7) * UI
+    assert edges["dword"][0] == pytest.approx(expected_data, abs=1e-15)
+    assert edges["eword"][0] == pytest.approx(expected_data + UI / 2, abs=1e-15)
+
+
+@pytest.mark.parametrize("lag", [3, 6])
+def test_word_crossings_match_the_pins_in_the_transistor_order(lag):
+    print(f"four slicers crossing at unequal codes, words {lag} edges late")
+    clocks, word_edges, words = sweep_words(lag)
+    crossings = CROSSINGS
+    edges = lane.slot_edges(word_edges, clocks, lag=lag)
+    found = lane.word_crossings(words, edges)
+    assert found == crossings
+    assert lane.slot_errors(crossings, found) == 0
+
+
+def test_swapped_slot_order_reads_the_other_slicer():
+    print("a logic that takes the even bits for d0 reads d1's crossing in d0's place")
+    clocks, word_edges, words = sweep_words(4)
+    crossings = CROSSINGS
+    swapped = {"dword": ("d0", "d1") * 4, "eword": ("e0", "e1") * 4}
+    edges = lane.slot_edges(word_edges, clocks, lag=4, slicers=swapped)
+    found = lane.word_crossings(words, edges, slicers=swapped)
+    assert found["d0"] == crossings["d1"]
+    assert all(found[slicer] != crossings[slicer] for slicer in crossings)
+    assert lane.slot_errors(crossings, found) == 4
+
+
+def test_wrong_lag_moves_the_codes():
+    print("a lag two words off reads each crossing at another code")
+    clocks, word_edges, words = sweep_words(4)
+    crossings = CROSSINGS
+    found = lane.word_crossings(words, lane.slot_edges(word_edges, clocks, lag=8))
+    assert lane.slot_errors(crossings, found) > 0
+
+
+def test_word_reading_fails_on_garbled_input():
+    print("undecided bits, missing clocks, slots that name no slicer and too early a word")
+    clocks, word_edges, words = sweep_words(4)
+    crossings = CROSSINGS
+    edges = lane.slot_edges(word_edges, clocks, lag=4)
+    undecided = {bus: rows.copy() for bus, rows in words.items()}
+    undecided["eword"][3, 2] = -1
+    with pytest.raises(lane.LaneError, match="undecided"):
+        lane.word_crossings(undecided, edges)
+    with pytest.raises(lane.LaneError, match="e1"):
+        lane.slot_edges(word_edges, {name: clocks[name] for name in ("d0", "d1", "e0")}, lag=4)
+    with pytest.raises(lane.LaneError, match="four slicers"):
+        lane.slot_edges(word_edges, clocks, lag=4, slicers={"dword": ("d0",) * 8, "eword": ("e0",) * 8})
+    with pytest.raises(lane.LaneError, match="no clk_d edge"):
+        lane.slot_edges([clocks["d0"][1] + 1e-12], clocks, lag=4)
+    with pytest.raises(lane.LaneError, match="both sides"):
+        lane.slot_errors(crossings, {"d0": 1})
+
+
+def test_slots_before_the_start_are_left_out():
+    print("slots sampled before the codes settle read as NaN and the rest still give the crossings")
+    clocks, word_edges, words = sweep_words(4)
+    crossings = CROSSINGS
+    start = clocks["d0"][5] + 1e-12
+    edges = lane.slot_edges(word_edges, clocks, lag=4, start=start)
+    assert np.all(np.isnan(edges["dword"][0, :2])) and not np.any(np.isnan(edges["dword"][0, 2:]))
+    assert np.isnan(edges["eword"][0, 0]) and not np.any(np.isnan(edges["eword"][0, 1:]))
+    assert np.nanmin(edges["dword"]) >= start and np.nanmin(edges["eword"]) >= start
+    garbled = {bus: rows.copy() for bus, rows in words.items()}
+    garbled["dword"][0, 0] = -1
+    assert lane.word_crossings(garbled, edges) == crossings

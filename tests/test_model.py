@@ -276,7 +276,7 @@ def test_stuck_streams_give_stuck_words():
     assert set(lane.sent_bits[-100:]) == {0}
 
 
-def test_prbs7_arrives_clean_at_the_eye_centre_and_even_bits_come_from_d0():
+def test_prbs7_arrives_clean_at_the_eye_centre_and_odd_bits_come_from_d0():
     print("PRBS7 at the centre code, then with d0 stuck high by its offset")
     parameters = quiet_parameters()
     code = centre_code(parameters)
@@ -285,9 +285,16 @@ def test_prbs7_arrives_clean_at_the_eye_centre_and_even_bits_come_from_d0():
     assert errors == 0 and compared == 480
     stuck = quiet_parameters(offsets_v={"d0": 0.3, "d1": 0.0, "e0": 0.0, "e1": 0.0})
     data, _ = received(LaneModel(stuck), 80, code, (code + 16) % 64)
-    assert np.all(data[0::2] == 1)
+    assert np.all(data[1::2] == 1)
     expected = np.array(tx.prbs7(127))[(rotation + np.arange(480)) % 127]
-    assert np.array_equal(data[161::2], expected[1::2])
+    assert np.array_equal(data[160::2], expected[0::2])
+
+
+def test_word_slots_follow_the_demultiplexer():
+    print("bit 0 of every word is d1, one UI before the first d0")
+    assert model.SLOT_SLICERS[:8] == ("d1", "d0") * 4
+    assert model.SLOT_SLICERS[8:] == ("e1", "e0") * 4
+    assert list(model.SLOT_UI[:8]) == list(range(-1, 7))
 
 
 def test_edge_sample_spacing_follows_the_edge_code():
@@ -300,18 +307,18 @@ def test_edge_sample_spacing_follows_the_edge_code():
     assert np.array_equal(edges[100:], data[100:])
 
 
-@pytest.mark.parametrize("skew_ui, odd_moves", [(0.3, True), (-0.3, False)])
-def test_data_pair_skew_moves_the_odd_bits_alone(skew_ui, odd_moves):
+@pytest.mark.parametrize("skew_ui, even_moves", [(0.3, True), (-0.3, False)])
+def test_data_pair_skew_moves_the_even_bits_alone(skew_ui, even_moves):
     print(f"d0 sampling 0.375 UI late, clk_db {skew_ui:+.1f} UI off half a period")
     code = (centre_code(quiet_parameters()) + 12) % 64
     reference, _ = received(LaneModel(quiet_parameters()), 80, code, (code + 16) % 64)
     parameters = quiet_parameters(clock_pair_skew_s={"data": skew_ui * UI, "edge": 0.0})
     data, _ = received(LaneModel(parameters), 80, code, (code + 16) % 64)
-    assert np.array_equal(data[160::2], reference[160::2])
-    if odd_moves:
-        assert np.array_equal(data[161:-1:2], reference[162::2])
+    assert np.array_equal(data[161::2], reference[161::2])
+    if even_moves:
+        assert np.array_equal(data[160::2], reference[161::2])
     else:
-        assert np.array_equal(data[161::2], reference[161::2])
+        assert np.array_equal(data[160::2], reference[160::2])
 
 
 def test_pair_skew_of_half_a_ui_fails():

@@ -304,3 +304,96 @@ def test_pair_spacing_fails_on_a_window_without_edges():
         pi.pair_spacing_in_windows(clk, clkb[:1], windows)
     with pytest.raises(pi.PiError):
         pi.pair_spacing_in_windows(clk, np.where(np.arange(clkb.size) == 1, np.nan, clkb), windows)
+
+
+# Code walk
+
+def test_walk_codes_turn_once_each_way_then_jump():
+    print("every code by +1, every even code by -2, then a jump of 21")
+    codes = pi.walk_codes(5)
+    assert codes[:3] == [5, 6, 7] and codes[64] == 5
+    assert codes[65:67] == [3, 1] and codes[96] == 5
+    assert codes[-1] == (5 + pi.JUMP_CODES) % 64 and len(codes) == 98
+    assert sorted(set(codes[:65])) == list(range(64))
+
+
+@pytest.mark.parametrize("steps", [(0,), (3,), (1, 5)])
+def test_walk_steps_that_miss_codes_fail(steps):
+    with pytest.raises(pi.PiError):
+        pi.walk_codes(0, steps)
+
+
+def test_walk_arrivals_follow_each_code_and_keep_their_hold():
+    print("codes 0, 1, 63 arrive a hold apart and move with the unwrapped code")
+    arrivals, stop = pi.walk_arrivals([0, 1, 63], hold=8, lead=10, tail=5)
+    first = pi.START + pi.TABLE_ARRIVAL + 10 * pi.PERIOD
+    assert arrivals[1] == pytest.approx(first + pi.CODE_STEP, abs=1e-18)
+    assert arrivals[2] == pytest.approx(first + 8 * pi.PERIOD - pi.CODE_STEP, abs=1e-18)
+    assert stop == pytest.approx(arrivals[2] + 5 * pi.PERIOD, abs=1e-18)
+
+
+@pytest.mark.parametrize("lag", [3e-12, -5e-12])
+def test_cycle_spacings_give_each_cycle_its_signed_lag(lag):
+    print(f"clkb {lag * 1e12:+.0f} ps from half a period, one cycle 10 ps later still")
+    clk = 1e-9 + pi.PERIOD * np.arange(6)
+    clkb = clk - pi.PERIOD / 2 + lag
+    clkb[3] += 10e-12
+    edges, spacings = pi.cycle_spacings(clk, clkb)
+    expected = np.full(6, lag)
+    expected[3] += 10e-12
+    assert edges == pytest.approx(clk, abs=1e-18)
+    assert spacings == pytest.approx(expected, abs=1e-16)
+
+
+def test_cycle_spacings_fail_without_clkb_near():
+    with pytest.raises(pi.PiError):
+        pi.cycle_spacings([1e-9, 1.25e-9], [5e-9, 5.25e-9])
+
+
+def test_cycle_duties_read_high_time_over_the_period():
+    print("55% duty, one cycle at 45%")
+    rise = 1e-9 + pi.PERIOD * np.arange(4)
+    fall = rise + 0.55 * pi.PERIOD
+    fall[2] = rise[2] + 0.45 * pi.PERIOD
+    _, duties = pi.cycle_duties(rise, fall)
+    assert duties == pytest.approx([0.55, 0.55, 0.45, 0.55], abs=1e-9)
+    with pytest.raises(pi.PiError):
+        pi.cycle_duties(rise, rise[:1] - 1e-9)
+
+
+def test_settling_time_is_the_last_excursion_from_the_start():
+    print("errors of 9, 6, -5, then within 4 ps from the fourth cycle")
+    times = 1e-9 + pi.PERIOD * np.arange(8)
+    values = np.array([9, 6, -5, 3, -2, 1, 0, 1]) * 1e-12
+    assert pi.settling_time(times, values, 4e-12, times[0]) == pytest.approx(3 * pi.PERIOD, abs=1e-18)
+    assert pi.settling_time(times, values, 4e-12, times[3]) == pytest.approx(0.0, abs=1e-18)
+    assert pi.settling_time(times, -values, 4e-12, times[0]) == pytest.approx(3 * pi.PERIOD, abs=1e-18)
+
+
+def test_settling_time_fails_when_it_never_settles_or_on_garbled_input():
+    times = 1e-9 + pi.PERIOD * np.arange(4)
+    with pytest.raises(pi.PiError, match="end of the hold"):
+        pi.settling_time(times, np.array([1, 1, 1, 5]) * 1e-12, 4e-12, times[0])
+    with pytest.raises(pi.PiError):
+        pi.settling_time(times, [1e-12, np.nan, 0, 0], 4e-12, times[0])
+    with pytest.raises(pi.PiError):
+        pi.settling_time(times, [0.0, 0.0], 4e-12, times[0])
+    with pytest.raises(pi.PiError, match="no sample"):
+        pi.settling_time(times, np.zeros(4), 4e-12, 1.0)
+
+
+@pytest.mark.parametrize("duty, quadrature", [(0.35, 0.0), (0.5, 20e-12)])
+def test_reference_clocks_outside_their_range_fail(duty, quadrature):
+    with pytest.raises(pi.PiError):
+        pi.clock_sources(duty, quadrature)
+
+
+def test_reference_duty_and_quadrature_move_the_right_edges():
+    print("48% duty and 2 ps of quadrature error")
+    lines = pi.clock_sources(0.48, 2e-12)
+    fields = {line.split()[0]: line for line in lines if line.startswith("V")}
+    delay = lambda name: float(fields[name].split("pulse(")[1].split()[2])
+    width = lambda name: float(fields[name].split("pulse(")[1].split()[5])
+    assert delay("Vck90") - delay("Vck0") == pytest.approx(pi.QUADRANT + 2e-12, abs=1e-18)
+    assert delay("Vck180") - delay("Vck0") == pytest.approx(2 * pi.QUADRANT, abs=1e-18)
+    assert width("Vck0") == pytest.approx(0.48 * pi.PERIOD - pi.CLOCK_EDGE, abs=1e-18)

@@ -242,3 +242,34 @@ def test_adopt_command_line_passes_the_command_through(monkeypatch):
     monkeypatch.setattr(studies, "adopt_study", lambda *args: seen.append(args))
     assert studies.main(["adopt", "baseline", "--from", "elsewhere", "--command", "signoff run", "--exit", "1"]) == 0
     assert seen == [("baseline", "elsewhere", "signoff run", 1)]
+
+
+# Clock pair study
+
+def test_spacing_statistics_known_answer():
+    print("spacings of 1, 3 and -2 ps")
+    figures = studies.spacing_statistics([1.0, 3.0, -2.0])
+    assert figures["mean"] == pytest.approx(2.0 / 3.0)
+    assert figures["sigma"] == pytest.approx(2.5166114784, rel=1e-9)
+    assert figures["worst"] == 3.0
+    assert figures["high"] == pytest.approx(2.0 / 3.0 + 3 * 2.5166114784, rel=1e-9)
+
+
+def test_spacing_statistics_worst_keeps_its_sign_in_either_order():
+    assert studies.spacing_statistics([2.0, -5.0])["worst"] == -5.0
+    assert studies.spacing_statistics([-5.0, 2.0])["worst"] == -5.0
+
+
+@pytest.mark.parametrize("values", [[1.0], [], [1.0, float("nan")], "abc"])
+def test_spacing_statistics_garbled_input_fails(values):
+    with pytest.raises((studies.StudyError, ValueError)):
+        studies.spacing_statistics(values)
+
+
+def test_pairs_table_lists_every_seed_and_the_statistics(tmp_path):
+    record = {"corner": "ss", "seeds": 2, "commit": "abc", "changed": [], "date": "2026-12-21 15:00",
+              "spacings": {"data": [1.0, -3.0], "edge": [2.0, 2.5]}}
+    text = studies.write_pairs_table(record, tmp_path / "pairs.md").read_text()
+    assert "| 2 | -3.00 | +2.50 |" in text
+    assert "| Worst seed | -3.00 | +2.50 |" in text
+    assert "--seeds 2" in text and "commit abc" in text

@@ -86,12 +86,12 @@ def test_loop_follows_the_frequency_offset():
 
 @pytest.mark.parametrize("data_skew_ui", [0.15, -0.15])
 def test_recorded_instants_carry_the_data_pair_skew(data_skew_ui):
-    print(f"d1 recorded one UI after d0 and {data_skew_ui:+.2f} UI of clkb skew further")
+    print(f"d1 recorded one UI before d0, moved {data_skew_ui:+.2f} UI by its clkb skew")
     parameters = quiet_parameters(clock_pair_skew_s={"data": data_skew_ui * UI, "edge": 0.0})
     lane = trials.BatchLane(parameters, 2, np.random.default_rng(3), [100.0, -100.0], 0.2)
     result = trials.run(lane, np.zeros((2, 4), dtype=int), track_words=32, settle_words=16)
     gap = result.phases[..., 1] - result.phases[..., 0]
-    assert gap == pytest.approx(1.0 + data_skew_ui, abs=1e-3)
+    assert gap == pytest.approx(-1.0 + data_skew_ui, abs=1e-3)
 
 
 def test_offsets_are_taken_about_the_eye_centre_with_their_sign():

@@ -421,6 +421,7 @@ async def idle_ripple_peak(harness, checks):
     await wait_idle_ready(harness, checks)
 
     # Find the ripple's peak over 48 words, then wait for the integral to return to it
+    # held_ppm falls as the integral rises, so one LSB is taken by its size
     values = []
     for _ in range(48):
         await harness.word()
@@ -428,7 +429,8 @@ async def idle_ripple_peak(harness, checks):
     peak = max(values, key=lambda value: abs(held_ppm(value) - ppm))
     deviation = held_ppm(peak) - ppm
     reached = await harness.run(256, until=lambda h: (held_ppm(h.integ()) - ppm) * deviation
-                                >= deviation ** 2 - abs(deviation) * held_ppm(1))
+                                >= deviation ** 2 - abs(deviation) * abs(held_ppm(1)))
+    harness.log(f"ripple peak {peak} seen in 48 words, back at it after {reached} more")
     checks.check(reached < 256, f"the integral did not return to its peak {peak} in 256 words")
     recovery, error = await idle_episode(harness, checks, ppm, 0, "idle at a ripple peak")
     checks.check(abs(error) < abs(held_ppm(peak) - ppm),

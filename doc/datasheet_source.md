@@ -68,11 +68,13 @@ The lane's top level is the subcircuit `rowlock_lane`:
 | pid5 to pid0, pie5 to pie0 | in | data and edge PI codes from the logic, taken on the rising edge of clk_word |
 | trim_d0_3 to trim_e1_0 | in | 4-bit offset trims of d0, d1, e0 and e1 |
 | cal | in | high during offset calibration |
-| dword0 to dword7 | out | data word, dword0 the oldest bit |
-| eword0 to eword7 | out | edge word, eword0 the oldest sample |
+| dword0 to dword7 | out | data word, dword0 the oldest bit; even bits from d1 (clk_db), odd bits from d0 (clk_d) |
+| eword0 to eword7 | out | edge word, eword0 the oldest sample; even bits from e1 (clk_eb), odd bits from e0 (clk_e) |
 | clk_1g | out | word output clock, 1 GHz |
 | clk_word | out | logic clock, 500 MHz |
 | vdd, vss | supply | |
+
+The data demultiplexer retimes d1 on clk_db half a period before it retimes d0 on clk_d, so bit 0 of each word, the oldest, is a d1 decision taken one UI before the word's first d0 decision. The edge word follows the same order, and each edge bit lies between its data bit and the next. The logic's calibration and the model read the words in this order, and the lane's offset run reads every slicer's crossing code through the words in it and compares them with the codes at the slicer pins (row offset_word_slot_errors).
 
 ## Blocks
 
@@ -181,7 +183,7 @@ The logic launches pid and pie on the falling edge of clk_word, and the register
 | s1 | in | slicer output sampled on the clkb rising edge (d1 or e1) |
 | clk, clkb | in | clk_d and clk_db for both demultiplexers |
 | clk_2g, clk_1g | in | divider outputs |
-| w0 to w7 | out | 8-bit word at clk_1g, w0 the oldest sample |
+| w0 to w7 | out | 8-bit word at clk_1g, w0 the oldest sample; even bits from s1, odd bits from s0 |
 | vdd, vss | supply | |
 
 {{figures demux}}

@@ -26,6 +26,8 @@ Each entry gives what failed, its cause and the fix now in the tree.
 
 **The ff lane stalled at 2 and at 1.5 ps.** With the hand-written PI, demultiplexers and divider, the ff offset run stopped with a timestep too small 2 to 3 ps after a clk_e edge, at 1.0 ns with a 2 ps step and at 5.0 ns with 1.5 ps (studies run of commit 89bc895, schematic). A 1 ps step ran the same deck to its end in 6.6 CPU-minutes, and a 1e12 Ω shunt on every node did not help. A stalled run is now repeated at 1 ps. The cause was the word-load stand-in: the master node of each of the 16 load flops sat on the drains of its two clocked input devices and nothing else, and it floated while the master was shut. At ff, Newton failed at the first clk_1g edges (0.99 ns in the PRBS run of the CI of commit 5f8004f, and 1.0 ns in its offset run), though ngspice named unrelated nodes (a trim input, a channel section), and a clock grid shifted by 0.1 ps or a 1.9 or 2.1 ps step ran past it. A 0.1 fF capacitor on that node ran both decks past that point at 2 ps (to 1.1 and 1.2 ns), and the kit flop's whole master latch (14 devices) ran the whole ff lane at 2 ps, but took 11% more CPU time than the capacitor over the first 4 ns of the PRBS run; the master inverter alone still stopped at 0.42 ns. The stand-in keeps its 8 devices and puts 0.13 fF on the node, the charge that the master's inverter gates and keeper drains draw at tt, and both pins stay within 0.5% of the whole flop's charge at tt, ss and ff (`python3 -m rowlock.demux --pins`). The 1 ps repeat stays as a guard.
 
+**The logic read each data pair in the wrong order.** The demultiplexer retimes d0 through a latch that closes on clk_d and d1 through a flop on clk_db, so at each clk_2g edge the pair holds d1 from 375 ps back and d0 from 250 ps back, and bit 0 of each word, the oldest, is a clk_db decision. The demultiplexer bench aligned its words at bit 11 of a stream whose even bits drive s0 (`python3 -m rowlock.demux --corner tt` at commit 229f82b), while the calibration logic counted the even bits as d0 and e0 and the model placed d0 in slot 0. On silicon each sweep would have watched the other slicer of its pair, and most lanes would have ended in cal_timeout. No bench closed the path, because the lane found the offsets at the slicer pins, trained the logic on the model, and its PRBS compare accepts any rotation. The logic and the model now take the even bits from d1 and e1 and the odd bits from d0 and e0, the demultiplexer bench fails unless every word bit carries the slicer of that order, and the lane's offset run reads every slicer's crossing code through dword and eword in the logic's order and compares it with the code at the slicer's pins (row offset_word_slot_errors). The planted fault calibration_slot_order puts the old order back into the logic.
+
 ## Blocks
 
 **A relative run folder broke the runner.** The deck included the header by a path relative to the project root while ngspice ran inside the run folder. `rowlock.spice.Context` now resolves the folder first.
@@ -143,6 +145,8 @@ A loop that settles within one or two cycles, or a mixer whose falling edges int
 **The RTL harness gave the lane a new code half a word early.** The harness read pid and pie at each of a word's two lane calls, so the second call already ran at the code that the falling edge of clk_word had just set, and a code reached the lane 2.5 words after the oldest decision of its word, while the model's loop took 3. The lane's code register takes pid and pie on the rising edge of clk_word, and the harness now does the same, so both calls of a word run at one code, 3 words after the oldest decision. The logic bench's model-against-RTL case now also compares the code of every lane call with the model's loop. With the old harness it found 912 of 2,000 words run at another code.
 
 **The idle mean settled up to 1 LSB off a steady integral.** The first running mean took the floor of mean/64 off itself each tracking word, so it stopped moving as soon as that floor reached the integral, from whichever side it came. A steady integral of −52 (about +99 ppm) held at −51 after rounding when the mean came from 0, and at −52 when it came from below, a dead band of 1 LSB (1.9 ppm). The mean now takes its rounded value off itself, the same value that idle loads into the integral, so a steady integral holds exactly and the rounding adder is shared.
+
+**The ripple-peak idle case compared one LSB with its sign.** The case waits for the integral to come back within one LSB of the peak it saw, but took that LSB as `held_ppm(1)`, which is negative because the held frequency falls as the integral rises, so it waited for the integral to pass the peak by one LSB. With the word order corrected, the model's decisions moved by a UI and the peak of seed 21 (−36, 68.7 ppm) was never passed within 256 words, though the integral came back to it. The case takes the size of the LSB now.
 
 ## Model
 
