@@ -103,7 +103,7 @@ Both commands first install the pinned Python packages of `requirements.txt` (Nu
 `python3 -m rowlock.lane lane` is the signed-off lane bench. At each corner it reads the header and the leaf netlists that `signoff` hands it in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and it fails unless every leaf is a transistor netlist with mismatch on each device. It then does the following:
 
 1. It runs the block benches that the model needs at the corner (CTLE AC and noise, the data PI table at nominal devices, the slicer sampling delay, the trim LSB from the end codes and the slicer noise estimate), and fits the CTLE in magnitude and phase.
-2. Beside them, it runs the whole lane with the far end quiet at its 0.50 V common mode and `cal` high, and steps every slicer's trim upward from −8 as calibration does. A code reaches the PIs only at the first rising edge of clk_word, so the clocks are timed from that edge on, and the PRBS run fails if the codes settle after the part of the record that it skips. The code at which each slicer turns to ones gives its offset to within half an LSB, and the model takes the middle of that interval. The same run times clk_d and clk_e from the ck0 pin at codes 0 and 16 under the lane's own loads and mismatch, and the PI table is moved onto those delays.
+2. Beside them, it runs the whole lane with the far end quiet at its 0.50 V common mode and `cal` high, and steps every slicer's trim upward from −8 as calibration does. A code reaches the PIs only at the first rising edge of clk_word, so the clocks are timed from that edge on, and the PRBS run fails if the codes settle after the part of the record that it skips. The code at which each slicer turns to ones gives its offset to within half an LSB, and the model takes the middle of that interval. The same run times clk_d and clk_e from the ck0 pin at codes 0 and 16 under the lane's own loads and mismatch, and the PI table is moved onto those delays. It also reads every slicer's decisions through dword and eword at the word clock, in the logic's slot order (the even bits from d1 and e1, the odd bits from d0 and e0), places each word bit at its own slicer's clock edge two clk_d edges before the clk_1g edge that puts the word out, as the demultiplexer bench measures it, and prints `offset_word_slot_errors`, the number of slicers whose crossing code read through the words differs from the one at their pins. The run goes on 2 ns past the sweep, so that the last code's decisions have come out in the words.
 3. It runs the RTL in Icarus around the model of the corner, through calibration, wait for data, acquisition and 256 words of tracking. It stops with an error unless the RTL ends in tracking with no time-out, and prints the state, the flags, the trims and the codes.
 4. It carries PRBS7 through the transmitter, the channel and the lane with the RTL's trims and the mean data code of its last 64 tracking words, reads the words at the kit flip-flops' clock, and compares them with the bits sent. The mean is taken on the unwrapped phase accumulator and wrapped afterwards, because codes that straddle 63 and 0 would otherwise average half a UI away.
 5. It compares the model with the transistors on the eye width and on the distance of each data slicer's sampling instant from the transistor eye centre, each at its own instant from the PI table, its pair's clkb skew and the sampling delay. `model_sampling_offset_ui` is the worse of d0 and d1, and `model_offset_d0_ui` to `model_offset_e1_ui` give each slicer's signed offset (positive is late), d0 and d1 from the eye centre and e0 and e1 from the crossing centre half a UI away. It also prints the energy from the lane's supply and, beside it, the energy that the four quadrature clock sources deliver into the ck pins (`clock_input_pj_per_bit`).
@@ -162,7 +162,7 @@ The logic bench (`tests/logic/`) runs cocotb on Icarus around the model with its
 | 0x5 | phase | read | phase accumulator, 6.10 fixed point |
 | 0x6 | errors | read, a write clears | PRBS7 checker errors while tracking, saturating |
 
-The states are 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track, 5 idle and 7 failed. Calibration settles each code for 4 words and counts 64 decisions. Acquire uses a proportional step of 2 codes and an integral step of 1/32 code a vote, and track 1/2 and 1/256. The code change is clamped to 2 codes a word. The phase, the integral, pid and pie update on the falling edge of clk_word, and the lane's code register takes pid and pie on the next rising edge, so a code reaches the PI 3 words after the oldest decision of its word. The model's loop and the RTL harness of the logic bench take the codes through the same register stage.
+The states are 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track, 5 idle and 7 failed. Calibration settles each code for 4 words and counts 64 decisions. It takes the even bits of each data and edge word from d1 and e1 and the odd bits from d0 and e0, the order in which the demultiplexer delivers them. Acquire uses a proportional step of 2 codes and an integral step of 1/32 code a vote, and track 1/2 and 1/256. The code change is clamped to 2 codes a word. The phase, the integral, pid and pie update on the falling edge of clk_word, and the lane's code register takes pid and pie on the next rising edge, so a code reaches the PI 3 words after the oldest decision of its word. The model's loop and the RTL harness of the logic bench take the codes through the same register stage.
 
 The link layer sets the idle bit before the far end stops. idle_ready is set at the end of the 512th tracking word in a row and cleared in any other state, and the sequencer moves from track to idle at the end of the next word with the bit set. While tracking, a 19-bit register holds 64 times a running mean of the integral with a weight of 1/64 (mean += integral − held, where held is the mean rounded to whole LSBs), so no history is kept. In idle both gains are zero, so the vote selects nothing, the integral is loaded with the held mean, and the phase advances by it every word. Clearing the bit returns to track, and the 512-word count starts again, because the mean is learned only while tracking. The model's row idle_recovery enters idle at 128 instants at each of +100 and −100 ppm, from word 513 of tracking (the earliest allowed) on, holds it for 1 µs with the far end stopped and measures when errors end after the far end resumes.
 
@@ -193,17 +193,18 @@ The idle state added 431 cells after synthesis and took 11 ps of the slow setup 
 
 ## Planted faults
 
-Three faults are planted by `signoff run` in a copy of the project, each from a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, and each must turn a passing row into a failing one. None needs a build step, because the benches read the netlists and the RTL directly.
+Four faults are planted by `signoff run` in a copy of the project, each from a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, and each must turn a passing row into a failing one. None needs a build step, because the benches read the netlists and the RTL directly.
 
 | Fault | Patch | Row that must fail | Without | With (confirming run, schematic unless marked) |
 |---|---|---|---|---|
 | The slicer's clocked tail has 6 fins instead of 16 | `slicer_small_tail.patch` | slicer_resolve at ss (blocks bench) | 46.2 ps | 63.1 ps, limit 60 (blocks bench at ss on the patched copy in `signoff run --release` at commit f371fa1) |
 | Both CTLE load resistors carry the termination's 50 Ω instead of 740 Ω | `ctle_termination_load.patch` | lock_time (blocks bench, model) | 640, 864 and 656 UI at tt, ss and ff | 1,024, 2,608 and 960 UI at tt, ss and ff, limit 2,000 (blocks bench on the patched copy in `signoff run --release` at commit f371fa1, model) |
 | Calibration advances a trim on the word where the slicer first passes half, so it keeps the code one above its first crossing | `calibration_late_code.patch` | logic_failures (logic bench) | 0 | 6 of 14 cases fail |
+| Calibration takes the even bits of each word for d0 and e0, where the demultiplexer puts the d1 and e1 decisions | `calibration_slot_order.patch` | logic_failures (logic bench) | 0 | 10 of 14 cases fail (`python3 tests/logic/run.py` on the patched copy of commit 2957701, RTL on the model) |
 
 The model-row fault was chosen from the margin of the lock row and shown on the model before it was planted. A CTLE load resistor at a tenth of its value (74 Ω) is not caught: the model's lock time stays at 832, 1,088 and 768 UI at tt, ss and ff, and only the two stretch rows miss at ss. With 50 Ω the CTLE's DC gain falls to −25.3 dB at ss, the model's eye closes to about 20 mV and lock takes 2,608 UI there. A tail of 4 or 5 fins slows the slicer further, but then a mismatch sample stays undecided at the first clock edge and the blocks bench stops before it prints the resolve time, which is a crash and not a catch, so the patch uses 6 fins.
 
-The sign-off runs the lock fault's blocks bench at all three corners and the slicer fault's at ss, so the faults cost four blocks runs (27.9 to 30.9 CPU-minutes each in `signoff run --release` at commit f371fa1) and one logic run, where the plan gives 40 CPU-minutes and 5. The logic fault runs in every sign-off run, and the two circuit faults only in `signoff run --release` (`release = true`), which stands in `signoff/pending` until the blocks bench meets its budget. The fault in the layout study is not built, because no layout of rowlock is drawn on ASAP7, so there is no layout in which to plant it.
+The sign-off runs the lock fault's blocks bench at all three corners and the slicer fault's at ss, so the faults cost four blocks runs (27.9 to 30.9 CPU-minutes each in `signoff run --release` at commit f371fa1) and two logic runs, where the plan gives 40 CPU-minutes and 5. The two logic faults run in every sign-off run, and the two circuit faults only in `signoff run --release` (`release = true`), which stands in `signoff/pending` until the blocks bench meets its budget. The fault in the layout study is not built, because no layout of rowlock is drawn on ASAP7, so there is no layout in which to plant it.
 
 ## Release check
 
