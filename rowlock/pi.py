@@ -527,7 +527,15 @@ def walk(context, mismatch=1, step=TIME_STEP, duty=0.5, quadrature=0.0):
     probes = ["v(dclk)", "v(dclkb)", "v(eclk)", "v(eclkb)"]
     folder = run_deck(context, "pi_walk", deck(lines, stop, probes, data_name, mismatch, step, duty, quadrature))
     axis, wave = waves(folder, data_name, ["dclk", "dclkb", "eclk", "eclkb"])
-    level = context.vdd / 2
+    return walk_figures(axis, wave, arrivals, context.vdd / 2)
+
+
+def walk_figures(axis, wave, arrivals, level):
+    """Worst pair spacing and duty over the walk's steps, and the settling of start-up and jump
+
+    A pair that is still outside the limit at the end of its hold gives the
+    hold as its settling time and a settled flag of 0.
+    """
     steps = [(arrival + WALK_SETTLE_CYCLES * PERIOD, following)
              for arrival, following in zip(arrivals[1:-1], arrivals[2:])]
     figures = {"walk_steps": len(steps)}
@@ -544,10 +552,17 @@ def walk(context, mismatch=1, step=TIME_STEP, duty=0.5, quadrature=0.0):
             raise PiError(f"the {which} walk holds no settled cycle")
         figures[f"walk_{which}_pair_spacing_ps"] = worst_signed(spacings[walked]) * 1e12
         figures[f"walk_{which}_duty_pct"] = 50 + worst_signed(duties[duty_walked] * 100 - 50)
-        lead = (edges < arrivals[1])
-        figures[f"walk_{which}_startup_settle_ns"] = settling_time(edges[lead], spacings[lead], PAIR_LIMIT,
-                                                                    edges[0]) * 1e9
-        figures[f"walk_{which}_jump_settle_ns"] = settling_time(edges, spacings, PAIR_LIMIT, arrivals[-1]) * 1e9
+        lead = edges < arrivals[1]
+        holds = {"startup": (edges[lead], spacings[lead], edges[0], arrivals[1]),
+                 "jump": (edges, spacings, arrivals[-1], edges[-1])}
+        for name, (times, values, begin, end) in holds.items():
+            try:
+                settle, settled = settling_time(times, values, PAIR_LIMIT, begin), 1
+            except PiError as error:
+                print(f"[pi] {which} pair after the {name}: {error}", flush=True)
+                settle, settled = end - begin, 0
+            figures[f"walk_{which}_{name}_settle_ns"] = settle * 1e9
+            figures[f"walk_{which}_{name}_settled"] = settled
     return figures
 
 
@@ -634,7 +649,10 @@ def main(argv=None):
     elif args.bench == "spacing":
         print_figures(spacing(context, args.mismatch, step=args.step or TIME_STEP))
     elif args.bench == "walk":
-        print_figures(walk(context, args.mismatch, args.step or TIME_STEP, **reference))
+        figures = walk(context, args.mismatch, args.step or TIME_STEP, **reference)
+        print_figures(figures)
+        if not all(figures[key] for key in figures if key.endswith("_settled")):
+            raise SystemExit(1)
     else:
         from rowlock import glitch
         glitch.print_figures(glitch.run(context, args.mismatch, step=args.step or glitch.TIME_STEP))

@@ -397,3 +397,43 @@ def test_reference_duty_and_quadrature_move_the_right_edges():
     assert delay("Vck90") - delay("Vck0") == pytest.approx(pi.QUADRANT + 2e-12, abs=1e-18)
     assert delay("Vck180") - delay("Vck0") == pytest.approx(2 * pi.QUADRANT, abs=1e-18)
     assert width("Vck0") == pytest.approx(0.48 * pi.PERIOD - pi.CLOCK_EDGE, abs=1e-18)
+
+
+def square_wave(axis, rises, duty=0.5):
+    """0/1 wave that rises at each time in rises and stays high for duty of a period"""
+    wave = np.zeros_like(axis)
+    for rise in rises:
+        wave[(axis >= rise) & (axis < rise + duty * pi.PERIOD)] = 1.0
+    return wave
+
+
+def test_walk_figures_read_steps_startup_and_jump():
+    print("clkb 6 ps late in one step, 9 ps late until 2 ns into the start-up, 5 ps late for 1 ns after the jump")
+    axis = np.arange(0.0, 16e-9, 0.5e-12)
+    rises = 0.1e-9 + pi.PERIOD * np.arange(62)
+    arrivals = [pi.START, 5e-9, 7e-9, 9e-9, 11e-9]
+    lag = np.where(rises < 2e-9, 9e-12, 1e-12)
+    lag[(rises >= 7.5e-9) & (rises < 8.5e-9)] = -6e-12
+    lag[(rises >= 11e-9) & (rises < 12e-9)] = 5e-12
+    wave = {"dclk": square_wave(axis, rises, 0.53), "dclkb": square_wave(axis, rises + pi.PERIOD / 2 + lag),
+            "eclk": square_wave(axis, rises), "eclkb": square_wave(axis, rises + pi.PERIOD / 2)}
+    figures = pi.walk_figures(axis, wave, arrivals, 0.5)
+    assert figures["walk_steps"] == 3
+    assert figures["walk_data_pair_spacing_ps"] == pytest.approx(-6.0, abs=0.6)
+    assert figures["walk_edge_pair_spacing_ps"] == pytest.approx(0.0, abs=0.6)
+    assert figures["walk_data_duty_pct"] == pytest.approx(53.0, abs=0.05)
+    assert figures["walk_data_startup_settle_ns"] == pytest.approx(2.0, abs=0.26)
+    assert figures["walk_data_jump_settle_ns"] == pytest.approx(1.1, abs=0.26)
+    assert figures["walk_data_startup_settled"] == 1 and figures["walk_edge_jump_settled"] == 1
+
+
+def test_walk_figures_flag_a_pair_that_never_settles():
+    print("clkb 7 ps late throughout")
+    axis = np.arange(0.0, 16e-9, 0.5e-12)
+    rises = 0.1e-9 + pi.PERIOD * np.arange(62)
+    arrivals = [pi.START, 5e-9, 7e-9, 9e-9, 11e-9]
+    wave = {"dclk": square_wave(axis, rises), "dclkb": square_wave(axis, rises + pi.PERIOD / 2 + 7e-12),
+            "eclk": square_wave(axis, rises), "eclkb": square_wave(axis, rises + pi.PERIOD / 2)}
+    figures = pi.walk_figures(axis, wave, arrivals, 0.5)
+    assert figures["walk_data_startup_settled"] == 0 and figures["walk_data_jump_settled"] == 0
+    assert figures["walk_edge_startup_settled"] == 1
