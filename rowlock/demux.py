@@ -177,7 +177,22 @@ def inverter(name, a, y, fins):
     return [device(f"{name}_n", y, a, "0", "n", fins), device(f"{name}_p", y, a, "vdd_bench", "p", fins)]
 
 
-def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text):
+def clock_pulses(duty=0.5):
+    """Pulse sources of clk and clkb, whose rising edges lie half a period apart at the given duty
+
+    clkb starts high, so that at 50% the two are complementary from the
+    first instant and no divider stage starts as a ring oscillator.
+    """
+    if not 0.3 <= duty <= 0.7:
+        raise ValueError(f"a clock duty of {duty} lies outside 0.3 to 0.7")
+    high = duty * PERIOD - EDGE
+    return {"clk": f"pulse(0 {{vdd}} {SOURCE_START * 1e12:.3f}p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p "
+                   f"{high * 1e12:.3f}p {PERIOD * 1e12:.1f}p)",
+            "clkb": f"pulse({{vdd}} 0 {(SOURCE_START + (duty - 0.5) * PERIOD) * 1e12:.3f}p {EDGE * 1e12:.1f}p "
+                    f"{EDGE * 1e12:.1f}p {(PERIOD - high - 2 * EDGE) * 1e12:.3f}p {PERIOD * 1e12:.1f}p)"}
+
+
+def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text, duty=0.5):
     """Bench body: clock buffers, slicer-like drivers, clkdiv, two demux and their kit loads"""
     lines = [".param mismatch=1", ".param ajf=7.29e-16 pjf=54n", load_text,
              "Vdd_bench vdd_bench 0 {vdd}", "Vdd_clkdiv vdd_clkdiv 0 {vdd}"]
@@ -185,11 +200,8 @@ def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text):
         lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
 
     # clock sources and buffers
-    # Start clkb high so that clk and clkb are complementary from the first instant.
-    width = PERIOD / 2 - EDGE
-    for name, levels in (("clk", "0 {vdd}"), ("clkb", "{vdd} 0")):
-        lines.append(f"V{name}_source {name}_source 0 pulse({levels} {SOURCE_START * 1e12:.3f}p {EDGE * 1e12:.1f}p "
-                     f"{EDGE * 1e12:.1f}p {width * 1e12:.3f}p {PERIOD * 1e12:.1f}p)")
+    for name, pulse in clock_pulses(duty).items():
+        lines.append(f"V{name}_source {name}_source 0 {pulse}")
         lines.append(f"R{name}_source {name}_source {name}_gate 100")
         lines += inverter(f"{name}_first", f"{name}_gate", f"{name}_mid", 3)
         lines += inverter(f"{name}_last", f"{name}_mid", name, 8)
@@ -227,9 +239,10 @@ def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text):
     return "\n".join(lines), vectors + [f"i_{c}" for c in currents]
 
 
-def simulate(context, name, bits, delays, driver_delay, buffer_delay, stop):
-    print(f"  simulating {name} at {context.corner}", flush=True)
-    body, columns = deck(context.vdd, bits, delays, driver_delay, buffer_delay, stop, spice.kit_cell(LOAD_CELL))
+def simulate(context, name, bits, delays, driver_delay, buffer_delay, stop, duty=0.5):
+    print(f"  simulating {name} at {context.corner}, clock duty {duty:.0%}", flush=True)
+    body, columns = deck(context.vdd, bits, delays, driver_delay, buffer_delay, stop, spice.kit_cell(LOAD_CELL),
+                         duty)
     _, folder = spice.run(context, name, body, expect=["bench_done"])
     time, waves = spice.read_wrdata(folder / "waves.dat", columns)
     return time, waves
@@ -325,12 +338,12 @@ def analyse(time, waves, vdd, bits):
     return result
 
 
-def nominal(context, stop):
+def nominal(context, stop, duty=0.5):
     """One run with slicer timing of the data and edge slicers"""
     buffer_delay, driver_delay = ESTIMATED_DELAYS[context.corner]
     print(f"  clock buffer {buffer_delay * 1e12:.1f} ps, slicer driver {driver_delay * 1e12:.1f} ps", flush=True)
     bits = np.array(tx.prbs7(int(stop / (PERIOD / 2)) + 8), dtype=int)
-    time, waves = simulate(context, "nominal", bits, NOMINAL, driver_delay, buffer_delay, stop)
+    time, waves = simulate(context, "nominal", bits, NOMINAL, driver_delay, buffer_delay, stop, duty)
     return analyse(time, waves, context.vdd, bits)
 
 
@@ -348,7 +361,7 @@ def window_edge(delays, passed, failing_below):
     return np.max(good) if len(good) else None
 
 
-def retime_window(context, periods=34, lead=4):
+def retime_window(context, periods=34, lead=4, duty=0.5):
     """Hold and setup margins of the retiming stage
 
     The data instance's settling is ramped early and the edge instance's late,
@@ -361,7 +374,7 @@ def retime_window(context, periods=34, lead=4):
              "edge": np.concatenate([np.full(lead, NOMINAL["edge"]), np.linspace(NOMINAL["edge"], 262.5e-12, periods)])}
     bits = np.tile([0, 0, 1, 1], count // 2 + 2)
     stop = SOURCE_START + (count + 2) * PERIOD
-    time, waves = simulate(context, "window", bits, ramps, driver_delay, buffer_delay, stop)
+    time, waves = simulate(context, "window", bits, ramps, driver_delay, buffer_delay, stop, duty)
     half = context.vdd / 2
     edges = {"s0": crossings(time, waves["clk"], half), "s1": crossings(time, waves["clkb"], half)}
     result = {}
@@ -524,6 +537,8 @@ def main(argv=None):
     parser.add_argument("--pins", action="store_true",
                         help="only compare the load flip-flop's pin charge with its stand-in")
     parser.add_argument("--stand-in", default=str(PINS_FILE), help="stand-in netlist for --pins")
+    parser.add_argument("--clock-duty", type=float, default=0.5,
+                        help="duty of clk and of clkb, whose rising edges stay half a period apart")
     args = parser.parse_args(argv)
     context = spice.Context(corner=args.corner, workdir=args.workdir, cells=CELLS)
     if args.pins:
@@ -538,7 +553,7 @@ def main(argv=None):
         raise spice.SpiceError(f"netlist lacks {', '.join(missing)}")
 
     print(f"demux bench at {context.corner} in {context.workdir}", flush=True)
-    result = nominal(context, args.stop)
+    result = nominal(context, args.stop, args.clock_duty)
     if result["data_base"] != result["edge_base"]:
         raise spice.SpiceError("data and edge words are not aligned alike")
     figures = {
@@ -562,7 +577,7 @@ def main(argv=None):
     for key, value in result.items():
         print(f"  {key}: {value:.6g}")
     if args.margins:
-        figures.update(retime_window(context))
+        figures.update(retime_window(context, duty=args.clock_duty))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     if figures["slot_errors"]:

@@ -276,3 +276,37 @@ def test_word_lag_fails_on_unequal_lags_or_a_wrong_order():
         demux.word_lag(clock, word_edges, 10)
     with pytest.raises(ValueError, match="past the"):
         demux.word_lag(clock[:10], word_edges, 11)
+
+
+def pulse_fields(text):
+    """v1, v2, delay, rise, fall, width and period of a pulse source, in volts and ps"""
+    fields = text[text.index("(") + 1:text.index(")")].split()
+    return fields[:2] + [float(field.rstrip("p")) for field in fields[2:]]
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.57, 0.43])
+def test_clock_pulses_keep_rising_edges_half_a_period_apart(duty):
+    print(f"clk and clkb at {duty:.0%} duty")
+    pulses = demux.clock_pulses(duty)
+    clk, clkb = pulse_fields(pulses["clk"]), pulse_fields(pulses["clkb"])
+    period = demux.PERIOD * 1e12
+    edge = demux.EDGE * 1e12
+    assert clk[:2] == ["0", "{vdd}"] and clkb[:2] == ["{vdd}", "0"]
+    clk_rise = clk[2] + edge / 2
+    clk_high = clk[5] + edge
+    clkb_fall = clkb[2] + edge / 2
+    clkb_rise = clkb_fall + clkb[5] + edge
+    assert clk_high == pytest.approx(duty * period)
+    assert (clkb_rise - clk_rise) % period == pytest.approx(period / 2)
+    assert (clkb_fall - clkb_rise) % period == pytest.approx(duty * period)
+
+
+def test_clock_pulses_at_half_duty_are_complements():
+    pulses = demux.clock_pulses(0.5)
+    assert pulse_fields(pulses["clk"])[2:] == pulse_fields(pulses["clkb"])[2:]
+
+
+@pytest.mark.parametrize("duty", [0.2, 0.8])
+def test_clock_pulses_outside_their_range_fail(duty):
+    with pytest.raises(ValueError):
+        demux.clock_pulses(duty)
