@@ -199,7 +199,7 @@ def logic_flops():
     return lines
 
 
-def register_and_pis():
+def register_and_pis(corner):
     pid = " ".join(f"pid{bit}" for bit in range(5, -1, -1))
     pie = " ".join(f"pie{bit}" for bit in range(5, -1, -1))
     data = " ".join(f"dcode{bit}" for bit in range(5, -1, -1))
@@ -210,7 +210,7 @@ def register_and_pis():
               for prefix in ("d", "e") for bit in range(6)]
 
     # both PIs with their buffers and slicer pins, the real divider on clk_d
-    lines += pi.pi_lane("d", "edge") + pi.pi_lane("e", "edge")
+    lines += pi.pi_lane("d", "edge", corner) + pi.pi_lane("e", "edge", corner)
     lines.append("Xdiv dclk dclkb clk_2g clk_1g clk_word vdd_pi vss clkdiv")
     return lines + divider_loads()
 
@@ -237,10 +237,10 @@ def probes():
     return list(names), vectors
 
 
-def bench_lines(words, anchor):
+def bench_lines(words, anchor, corner):
     sources, changes = launch_sources(words, anchor)
     kit = [spice.kit_cell(FLOP_CELL), spice.kit_cell(BUFFER_CELL)]
-    return kit + sources + launch_tree() + logic_flops() + register_and_pis(), changes
+    return kit + sources + launch_tree() + logic_flops() + register_and_pis(corner), changes
 
 
 # Measurement
@@ -389,7 +389,7 @@ def stepped_run(context, name, make_deck, steps):
 def anchor_run(context, mismatch, steps):
     """First clk_word rising edge after ANCHOR_AFTER, from the start of the same bench"""
     words = step_schedule()
-    lines, _ = bench_lines(words[:1], 0.0)
+    lines, _ = bench_lines(words[:1], 0.0, context.corner)
     folder, step = stepped_run(context, "pi_glitch_anchor",
                                lambda step: pi.deck(lines, ANCHOR_RUN, ["v(clk_word)"], "anchor.dat", mismatch, step),
                                steps)
@@ -409,7 +409,7 @@ def run(context, mismatch=1, step=TIME_STEP, name="pi_glitch"):
     steps = [step] + [finer for finer in FINER_STEPS if spice_seconds(finer) < spice_seconds(step)]
     anchor, step = anchor_run(context, mismatch, steps)
     words = step_schedule()
-    lines, changes = bench_lines(words, anchor)
+    lines, changes = bench_lines(words, anchor, context.corner)
     predicted = predicted_edges(words, anchor)
     stop = predicted[-1] + WORD_CYCLES // 2 * PERIOD
     names, vectors = probes()

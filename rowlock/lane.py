@@ -236,13 +236,14 @@ def stall_line(path):
     return match.group(1).strip() if match else "no stall line in the log"
 
 
-def deck(netlist_text, transmitter_text, cal, trims, pid, pie, stop, probes, data_file, nbias):
+def deck(netlist_text, transmitter_text, cal, trims, pid, pie, stop, probes, data_file, nbias, corner):
     """Lane bench deck body
 
     The offset run and the PRBS run expand the same instances in the same
     order, so both draw the same mismatch sample.
     """
     save = " ".join(probes)
+    duty = pi.DUTY_START[corner]
     device_d0 = first_device(netlist_text, "slicer")
     device_ctle = first_device(netlist_text, "ctle")
     mismatch_probe = (f"print @{device_d0[0]}.xlane.xsd0.{device_d0}[delvtrand] "
@@ -271,6 +272,7 @@ Rcal cal_src cal 1k
 {lane_instance()}
 {load_flops()}
 .ic v(xlane.nbias)={nbias:.6g}
+.ic v(xlane.dcc_d)={duty:g} v(xlane.dcc_e)={duty:g}
 .option klu
 .save {save}
 .control
@@ -318,7 +320,7 @@ def offset_run(context, netlist_text, nbias, far_end_v=0.0, name="lane_offset"):
               "v(xlane.d0p)", "v(xlane.d1p)", "v(xlane.e0p)", "v(xlane.e1p)", "v(ck0)", "v(clk_word)"]
     probes += LEVEL_PROBES
     body = deck(netlist_text, tx.quiet(differential=far_end_v), "{vdd}", trims, OFFSET_CODES["data"],
-                OFFSET_CODES["edge"], stop, probes, "offset.dat", nbias)
+                OFFSET_CODES["edge"], stop, probes, "offset.dat", nbias, context.corner)
     log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns, far end {far_end_v * 1e3:+.2f} mV differential")
     values, folder = run_deck(context, name, body, stop)
     draws = read_mismatch(run_log(folder).read_text())
@@ -455,7 +457,7 @@ def prbs_run(context, netlist_text, trims, pid, pie, bits, nbias):
     probes = ["v(xlane.ctp)", "v(xlane.ctn)", "v(xlane.clk_d)", "v(clk_1g)", "v(clk_word)", "i(vdd)"]
     probes += clocks + dword + eword
     body = deck(netlist_text, tx.transmitter(bits, t0=TX_START), 0, trims, pid, pie, stop, probes, "prbs.dat",
-                nbias)
+                nbias, context.corner)
     log(f"PRBS run: {len(bits)} bits, pid {pid}, pie {pie}, {stop * 1e9:.1f} ns")
     values, folder = run_deck(context, "lane_prbs", body, stop)
     draws = read_mismatch(run_log(folder).read_text())

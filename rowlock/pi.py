@@ -30,6 +30,9 @@ LEAD_CYCLES = 2
 # for code-0 delays from 80 to 170 ps. On a fixed ck0 grid the arrival swept the whole
 # cycle over the table, and at one code the PI's flops took a count half old and half new.
 TABLE_ARRIVAL = 230e-12
+# The duty loop settles over some 10 ns, longer than the benches run before they measure,
+# so each deck starts its integrator near where it settles at code 0 (data PI, seed 1).
+DUTY_START = {"tt": 0.29, "ss": 0.23, "ff": 0.34}
 PI_CELLS = ("pi", "clkbuf")
 GLITCH_CELLS = ("pi", "clkbuf", "clkdiv", "coderegister")
 
@@ -193,12 +196,20 @@ def divider_load(pin):
             f"Cw_div_{pin} div_{pin} 0 {{0.15f*cscale*wscale}}"]
 
 
-def pi_lane(prefix, which):
+def duty_start(prefix, corner):
+    """Initial condition of a PI's duty integrator"""
+    if corner not in DUTY_START:
+        raise PiError(f"no duty loop start for corner {corner}")
+    return f".ic v({prefix}dcc)={DUTY_START[corner]:g}"
+
+
+def pi_lane(prefix, which, corner):
     """One PI with its clock buffer and the loads of its slicer clock pins"""
     codes = " ".join(f"{prefix}code{bit}" for bit in range(5, -1, -1))
-    clk, clkb = f"{prefix}clk", f"{prefix}clkb"
-    lines = [f"X{prefix}pi ck0 ck90 ck180 ck270 {codes} {prefix}pi_out {prefix}pi_outb vdd_pi vss pi",
-             f"X{prefix}buf {prefix}pi_out {prefix}pi_outb {clk} {clkb} vdd_pi vss clkbuf"]
+    clk, clkb, duty = f"{prefix}clk", f"{prefix}clkb", f"{prefix}dcc"
+    lines = [f"X{prefix}pi ck0 ck90 ck180 ck270 {codes} {prefix}pi_out {prefix}pi_outb {duty} vdd_pi vss pi",
+             f"X{prefix}buf {prefix}pi_out {prefix}pi_outb {clk} {clkb} {duty} vdd_pi vss clkbuf",
+             f"Cw_{duty} {duty} 0 {{0.15f*cscale*wscale}}", duty_start(prefix, corner)]
     lines += slicer_load(clk) + slicer_load(clkb)
     if which == "data":
         lines += divider_load(clk)
@@ -289,7 +300,7 @@ def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None,
     schedule = table_schedule(codes, hold, lead + TABLE_ARRIVAL, track=True)
     windows = table_windows(codes, hold, lead + TABLE_ARRIVAL, track=True)
     stop = windows[-1][1]
-    lines = code_sources("", schedule) + pi_lane("", which)
+    lines = code_sources("", schedule) + pi_lane("", which, context.corner)
     data_name = "table.dat"
     folder = run_deck(context, f"pi_table_{which}",
                       deck(lines, stop, ["v(ck0)", "v(clk)", "v(clkb)", "i(vdd_pi)"], data_name, mismatch, step))
@@ -393,7 +404,7 @@ def spacing(context, mismatch=1, data_codes=(0, 21, 42, 63), hold=SPACING_HOLD_C
     edge_schedule = [(when, (code + 16) % CODES) for when, code in data_schedule]
     stop = START + len(data_codes) * hold * PERIOD
     lines = code_sources("d", data_schedule) + code_sources("e", edge_schedule)
-    lines += pi_lane("d", "data") + pi_lane("e", "edge")
+    lines += pi_lane("d", "data", context.corner) + pi_lane("e", "edge", context.corner)
     data_name = "spacing.dat"
     probes = ["v(dclk)", "v(dclkb)", "v(eclk)", "v(eclkb)"]
     folder = run_deck(context, "pi_spacing", deck(lines, stop, probes, data_name, mismatch, step))
