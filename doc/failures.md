@@ -98,6 +98,13 @@ The fourth is not in the tree yet. Its slave clock closes only 0.5 to 2 ps befor
 
 A loop that settles within one or two cycles, or a mixer whose falling edges interpolate like its rising ones at every corner, is still needed, and any change of the ss delay has to be checked against the retiming window.
 
+**A duty loop at the clock buffer pins removes only the mean of the pair spacing.** The loop is commit 7c7e62d, kept in the history and not in the tree. The open-loop spacing follows a pattern inside every quadrant, late at the quadrant boundaries and early in mid-quadrant, 12, 10 and 7.6 ps peak to peak at ss, tt and ff (data table, schematic, mismatch on, seed 1). A trim that centres code 0 grows it at ss to 16 ps for a PMOS current source on each port shaper, 15 ps for a PMOS stack in parallel with each shaper PMOS and 20 ps for an inverter on the mixer node (tables with a fixed trim voltage). The table holds each code for 2 cycles, so a loop that settles over nanoseconds cannot follow the pattern. Two loops were tried with the port shaper trim (schematic, mismatch on, seed 1):
+
+1. 100 kΩ and 10 fF averages of clk and clkb, an amplifier of six input lines and three mirror lines a side integrating onto 240 fF, and a 4-fin PMOS from vdd to each port node (21 devices, 19 of them in the clock buffer). The ss data table read a pair spacing of −6.5 to +6.6 ps (median 3.36 ps), steps of 1.16 to 6.45 ps with one turn, code 0 at 149.0 ps instead of 141.1 ps and 271.8 µW instead of 243.1 µW. The spacing bench at ss read 53.0% duty. Started from `.ic` at 0.23 V, the integrator is pushed off while the bench clocks are still stopped (clk low and clkb high for 0.5 ns), and the spacing stays outside ±4 ps until 7.25 ns into the run. After a 21-code jump it is inside ±4 ps after 0.6 to 3.6 ns and within 1 ps of its final value after 5 to 7 ns.
+2. The same loop made faster, with 120 or 80 fF and 50 kΩ averages. It follows the pattern in part, but the trim also moves the clk rising edge (0.4 ps for each ps of spacing at ss), so the table lost monotonicity (smallest step −2.96 and −5.21 ps) and its first codes, still settling from the start, read 16.6 and 20.6 ps.
+
+An exploration deck with an ideal transconductor in place of the averages and amplifier, which is the fastest such a loop can be, still left −4.7 to +4.4 ps at ss and a step of −7.6 ps. The pair needs a mixer whose falling edges interpolate like its rising ones, or a clkb rising edge formed from a rising edge of its own.
+
 **The PI codes arrived on the PI's own capture edge.** pid and pie leave the logic on the falling edge of clk_word, which at ss falls about 125 ps after a clk_d rising edge, so with a flop's clock-to-output and 40 to 100 ps of the logic's clock tree a code reached the PI's retiming flops 240 to 290 ps after that edge, on top of the next capture. The crossed-corner misses of the old glitch run (11.1 and 11.4 ps) came from this path. The code register now takes both codes on the rising edge of clk_word, half a word after the logic launches them, so the path into each PI is local and fixed. In the glitch run through the real divider and the register (schematic, mismatch on, seed 1), the codes reach the retiming flops 113 to 130, 160 to 182 and 83 to 96 ps after the clk_d rising edge at tt, ss and ff, while the data PI captures 234 to 247 ps and the edge PI 43 to 57 ps after it. The tightest distances are 54.5 ps before the data PI's capture at ss and 29.0 ps after the edge PI's capture at ff.
 
 **With doubled wire loads the data codes still meet the data PI's capture at ss.** In the glitch run at ss with wscale = 2, clk_word rises 161 ps after the clk_d rising edge, the register adds 46 ps, and the fold selects bring the count to the retiming flops 206 to 233 ps after that edge, while the data PI captures 230 to 239 ps after it. From the jump to code 31 on, the data PI lost about one period in each word and stopped after the step from 33 to 31 (clk_d ends at 25.5 ns of 45.3), so the run gives no figure. The window cannot be met by one fixed delay for both codes: over ff, tt, ss and ss with doubled loads the arrival spreads from 83 to 233 ps, the edge PI captures 43 to 57 ps after the clk_d edge, and the data PI 230 to 247 ps. The data code needs a path about 30 ps shorter at ss with doubled loads, for example its slave pass gates clocked from the divider's own complement of clk_word, while the edge code keeps the present path or a later one, because at ff it lands 29 ps after the edge PI's capture.
