@@ -93,3 +93,24 @@ def test_locked_corner_values_without_overrides():
 def test_garbled_override_fails():
     with pytest.raises(spice.SpiceError):
         spice.corner_values("tt", {"SIGNOFF_RSCALE": "high"})
+
+
+def test_wrdata_keeps_the_last_of_repeated_times(tmp_path):
+    print("three points at 2 ps, where source breakpoints meet")
+    path = tmp_path / "waves.dat"
+    rows = [(1e-12, 0.1, 5.0), (2e-12, 0.2, 6.0), (2e-12, 0.3, 7.0), (2e-12, 0.4, 8.0), (3e-12, 0.5, 9.0)]
+    path.write_text("".join(f"{t:.6e} {a:.6e} {t:.6e} {b:.6e}\n" for t, a, b in rows))
+    time, waves = spice.read_wrdata(path, ["a", "b"])
+    assert list(time) == [1e-12, 2e-12, 3e-12]
+    assert list(waves["a"]) == [0.1, 0.4, 0.5] and list(waves["b"]) == [5.0, 8.0, 9.0]
+
+
+def test_wrdata_that_runs_backwards_or_is_short_of_columns_fails(tmp_path):
+    path = tmp_path / "waves.dat"
+    path.write_text("2e-12 0.1\n1e-12 0.2\n")
+    with pytest.raises(spice.SpiceError, match="backwards"):
+        spice.read_wrdata(path, ["a"])
+    with pytest.raises(spice.SpiceError, match="columns"):
+        spice.read_wrdata(path, ["a", "b"])
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(tmp_path / "missing.dat", ["a"])
