@@ -56,8 +56,9 @@ def commit_state(root=spice.ROOT):
         result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
         if result.returncode != 0:
             raise StudyError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
-    commit = git("rev-parse", "--short=12", "HEAD")
+        # Keep the leading blank of a porcelain line, which holds its status column
+        return result.stdout.rstrip("\n")
+    commit = git("rev-parse", "--short=12", "HEAD").strip()
     status = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/studies")
     return commit, sorted(line[3:] for line in status.splitlines() if line.strip())
 
@@ -453,15 +454,16 @@ def run_pairs(corner, seeds, workers=2):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         values = list(pool.map(lambda job: one(*job), jobs))
     spacings = {which: [value for (seed, kind), value in zip(jobs, values) if kind == which] for which in ("data", "edge")}
-    return {"corner": corner, "seeds": seeds, "commit": commit, "changed": changed, "date": started,
-            "spacings": spacings}
+    return {"corner": corner, "seeds": seeds, "workers": workers, "commit": commit, "changed": changed,
+            "date": started, "spacings": spacings}
 
 
 def write_pairs_table(record, out=None):
     corner, seeds = record["corner"], record["seeds"]
     changed = record["changed"]
     lines = [f"# Clock pair spacing over mismatch seeds at {corner}", "",
-             f"Written by `python3 -m rowlock.studies pairs --corner {corner} --seeds {seeds}`, started "
+             f"Written by `python3 -m rowlock.studies pairs --corner {corner} --seeds {seeds} "
+             f"--workers {record['workers']}`, started "
              f"{record['date']} at commit {record['commit']}"
              + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
              + ". Each figure is the worst of the 64 codes of one PI table run (schematic, mismatch on), the "
@@ -475,7 +477,8 @@ def write_pairs_table(record, out=None):
     statistics = {which: spacing_statistics(record["spacings"][which]) for which in ("data", "edge")}
     for key, label in (("mean", "Mean"), ("sigma", "Sigma"), ("worst", "Worst seed"),
                        ("low", "Mean − 3 sigma"), ("high", "Mean + 3 sigma")):
-        lines.append(f"| {label} | {statistics['data'][key]:+.2f} | {statistics['edge'][key]:+.2f} |")
+        style = ".2f" if key == "sigma" else "+.2f"
+        lines.append(f"| {label} | {statistics['data'][key]:{style}} | {statistics['edge'][key]:{style}} |")
     path = Path(out) if out else TABLE_ROOT / f"pairs_{corner}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -503,12 +506,13 @@ def main(argv=None):
     pairs = commands.add_parser("pairs", help="PI tables over mismatch seeds at one corner")
     pairs.add_argument("--corner", default="ss")
     pairs.add_argument("--seeds", type=int, default=PAIR_SEEDS)
+    pairs.add_argument("--workers", type=int, default=2, help="table runs at once, one core each")
     args = parser.parse_args(argv)
     try:
         if args.command == "pairs":
             if args.seeds < 2:
                 raise StudyError("the pair study needs two or more seeds")
-            write_pairs_table(run_pairs(args.corner, args.seeds))
+            write_pairs_table(run_pairs(args.corner, args.seeds, args.workers))
             return 0
         if args.command == "calibration":
             run_calibration(args.blocks_log, args.blocks_note)

@@ -267,9 +267,23 @@ def test_spacing_statistics_garbled_input_fails(values):
 
 
 def test_pairs_table_lists_every_seed_and_the_statistics(tmp_path):
-    record = {"corner": "ss", "seeds": 2, "commit": "abc", "changed": [], "date": "2026-12-21 15:00",
+    record = {"corner": "ss", "seeds": 2, "workers": 2, "commit": "abc", "changed": [], "date": "2026-12-21 15:00",
               "spacings": {"data": [1.0, -3.0], "edge": [2.0, 2.5]}}
     text = studies.write_pairs_table(record, tmp_path / "pairs.md").read_text()
     assert "| 2 | -3.00 | +2.50 |" in text
     assert "| Worst seed | -3.00 | +2.50 |" in text
     assert "--seeds 2" in text and "commit abc" in text
+
+
+def test_commit_state_keeps_the_first_changed_path_whole(tmp_path):
+    print("a work tree with one file changed after its commit")
+    import subprocess
+    run = lambda *args: subprocess.run(["git", *args], cwd=tmp_path, check=True, capture_output=True)
+    run("init", "-q")
+    (tmp_path / "rowlock").mkdir()
+    (tmp_path / "rowlock" / "studies.py").write_text("a\n")
+    run("add", ".")
+    run("-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-qm", "first")
+    (tmp_path / "rowlock" / "studies.py").write_text("b\n")
+    commit, changed = studies.commit_state(tmp_path)
+    assert len(commit) == 12 and changed == ["rowlock/studies.py"]
