@@ -226,8 +226,9 @@ def read_wrdata(path, columns):
     """Read an ngspice wrdata file of (time, value) pairs into arrays
 
     columns names the vectors in the order they were written. Returns the
-    time axis and a dict of value arrays. ngspice can write several points at
-    one time where source breakpoints meet, and only the last of them is kept.
+    time (or sweep) axis and a dict of value arrays. ngspice can write several
+    points at one time where source breakpoints meet, and only the last of a
+    run of equal axis values is kept.
     """
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
@@ -236,9 +237,7 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * len(columns):
         raise SpiceError(f"{path}: {data.shape[1]} columns for {len(columns)} vectors")
     time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise SpiceError(f"{path}: the time axis runs backwards")
-    keep = np.append(np.diff(time) > 0, True)
+    keep = np.append(np.diff(time) != 0, True)
     return time[keep], {column: data[keep, 2 * index + 1] for index, column in enumerate(columns)}
 
 

@@ -105,11 +105,12 @@ def test_wrdata_keeps_the_last_of_repeated_times(tmp_path):
     assert list(waves["a"]) == [0.1, 0.4, 0.5] and list(waves["b"]) == [5.0, 8.0, 9.0]
 
 
-def test_wrdata_that_runs_backwards_or_is_short_of_columns_fails(tmp_path):
+def test_wrdata_keeps_a_falling_sweep_and_fails_short_of_columns(tmp_path):
+    print("a sweep axis that falls, as a PMOS drain sweep does")
     path = tmp_path / "waves.dat"
-    path.write_text("2e-12 0.1\n1e-12 0.2\n")
-    with pytest.raises(spice.SpiceError, match="backwards"):
-        spice.read_wrdata(path, ["a"])
+    path.write_text("0 0.1\n-0.1 0.2\n-0.1 0.3\n-0.2 0.4\n")
+    axis, waves = spice.read_wrdata(path, ["a"])
+    assert list(axis) == [0.0, -0.1, -0.2] and list(waves["a"]) == [0.1, 0.3, 0.4]
     with pytest.raises(spice.SpiceError, match="columns"):
         spice.read_wrdata(path, ["a", "b"])
     with pytest.raises(spice.SpiceError):

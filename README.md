@@ -93,8 +93,9 @@ Both commands first install the pinned Python packages of `requirements.txt` (Nu
 | `python3 -m rowlock.ctle offset --corner tt --samples 30` | CTLE output offset sigma over fixed seeds |
 | `python3 -m rowlock.slicer resolve --corner ss` | slicer resolve time for 20 mV, power, input capacitance |
 | `python3 -m rowlock.pi table --corner tt` | PI absolute delay table, steps, turns, clock pair spacing |
+| `python3 -m rowlock.pi walk --corner tt` | both PIs through every code in steps of +1 and −2, a word a step, then a jump of 21 codes: the worst pair spacing and duty once both polarities carry each new code, and the settling after start-up and after the jump (`--ref-duty 0.48` and `--ref-quadrature-ps 2` run any PI deck with other reference clocks) |
 | `python3 -m rowlock.glitch --corner tt` | PI period error on code steps through the divider and the code register, register margins (`--at temp=125` and the like for a crossing) |
-| `python3 -m rowlock.demux --corner tt` | demultiplexer word errors, power, with `--pins` the charge of the word-load stand-in against the whole kit flop |
+| `python3 -m rowlock.demux --corner tt` | demultiplexer word errors, the slicer behind each word bit and the words' lag behind their decisions, power, with `--margins` the retime window, with `--clock-duty 0.57` clk and clkb at another duty, with `--pins` the charge of the word-load stand-in against the whole kit flop |
 | `python3 -m rowlock.lane offsets --corner tt --far-end-mv 10` | the lane's offset run with a DC differential at the far end of the channel during calibration |
 | `python3 -m rowlock.offsets blocks --corner tt` | the cal gate's on resistance and the CTLE offset over 30 receiver copies, with `--slicers` the slicer runs behind the 1,000 calibration draws |
 
@@ -140,11 +141,14 @@ Three sweeps run outside CI, and their tables are committed in `doc/studies/` wi
 | `make wireload` | tt, ss and ff as locked, and again with every estimated wire load doubled (`--at wscale=2`), because nothing analog is drawn on ASAP7 and doubled loads stand in for the layout | `doc/studies/wireload.md` |
 | `make cross` | the locked corners, then the crossings the specification's ranges allow: ss at −40 °C, ff at 0.665 V and 125 °C, ss with `rscale` and `cscale` at 0.8, and ff with both at 1.2 | `doc/studies/cross.md` |
 | `make calibration` | the lane's offset run at tt with the far end quiet and at a 10 mV DC differential, beside an operating point of the far end, channel, termination and CTLE, and the largest far-end differential during calibration that keeps the residual within its row | `doc/studies/calibration.md` |
-| `make studies` | all three, from one run at the locked corners | all three |
+| `make pairs` | both PI tables at ss over mismatch seeds 1 to 10, with the mean, sigma and three-sigma bounds of each pair's worst code | `doc/studies/pairs_ss.md` |
+| `make studies` | the first three, from one run at the locked corners | those three |
 
 The runs of `make wireload` and `make cross` start together, and `python3 -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits. `python3 -m rowlock.studies adopt baseline --from FOLDER --command TEXT --exit N` takes a whole signoff run of the same commit as the run at the locked corners, so that a release run need not be repeated.
 
 The tables committed now were made at commit 89a4d98, which holds the idle state, with the baseline taken from `signoff run --release` of that commit. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, and every block row holds at tt and ff (slicer resolve 52.0 ps at ss, largest PI step 7.8 ps at ff, glitch 4.4 and 3.2 ps at tt and ff). At ss the data code lands on the data PI's capture, the data PI loses a period a word and the glitch run stops, so that blocks run gives no model rows and signoff's table reads its rows as not measured (pi_code_window). The lane's model sampling instant of d0 lies 0.204 UI early of the transistor eye centre at ss, against 0.1, because clk_db and clk_eb rise 39.1 and 31.7 ps late there. The trim LSB falls to 6.59, 6.81 and 5.82 mV, so +7 LSB covers 2.67, 2.78 and 2.33 sigma of the combined offset, and 0.6, 0.4 and 1.9% of 1,000 drawn lanes end in cal_timeout, against none at the locked loads. The trim is not resized yet, and these misses stand in `signoff/pending`. The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt, so a far end within 6.5 mV during calibration keeps the worst residual within 10 mV (schematic). Counting whole trim codes alone, which move by 10.24 mV, bounds the limit at 2.4 mV.
+
+The wire-load, crossed-corner and calibration tables were made before the word order was corrected, which moved the model's d1 slot one UI before d0 in each word, and they have not been run again since. The pair table (`make pairs`) was made on the complement-mixer attempt of commit 2453c8c, which is not in the tree (design failures): over 10 mismatch seeds at ss its data pair's worst code spreads from −5.55 to +3.00 ps with a sigma of 3.29 ps, so the attempt misses ±4 ps at three sigma.
 
 At the four crossings (ss at −40 °C, ff at 0.665 V and 125 °C, ss with the passives at 0.8 and ff with them at 1.2) the lane carries PRBS7 with no error, every block row holds except the two clock pair rows at the first three (clk_db up to 15.2 ps late at ss with the passives at 0.8), and the glitch run through the register gives 3.76, 3.34, 3.80 and 3.08 ps against 8. The model locks within 688 to 736 UI and recovers from idle in 16 UI at each. The lane's model sampling instant of d1 lies 0.113 UI late of the transistor eye centre at ss with the passives at 0.8, against 0.1, because clk_db rises 15.2 ps late there at the worst code, so that crossing's miss stands in `signoff/pending` with the others that follow from the clock pair. The ff glitch run with the passives at 1.2 stalled at the 2 ps step and ran again at 1 ps, which took its blocks bench to 65.6 CPU-minutes.
 
