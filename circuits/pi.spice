@@ -20,6 +20,25 @@ Cw_sp sp vss {0.15f*cscale*wscale}
 Cw_sn sn vss {0.15f*cscale*wscale}
 .ends pi_flop
 
+* Retiming latch of the second mixer, q follows d while clk is high and stop is low
+* stop is the first mixer's clock, whose rising edge launches d, so the latch shuts on that
+* edge whatever the duty. qb floats while the latch is shut.
+.subckt pi_latch d q qb clk clkb stop stopb vdd vss
+.param ajf=7.29e-16 pjf=54n
+Nmpa mp d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, three high, d is settled for most of half a period before the latch opens
+Nmps ms stop mp vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nmpe qb clkb ms vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nmne qb clk ns vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nmns ns stopb mn vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nmna mn d vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nqp q qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, lvt FO4 10.3 ps tt, into up to four select gates
+Nqn q qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Cw_mp mp vss {0.15f*cscale*wscale}
+Cw_ms ms vss {0.15f*cscale*wscale}
+Cw_ns ns vss {0.15f*cscale*wscale}
+Cw_mn mn vss {0.15f*cscale*wscale}
+.ends pi_latch
+
 * Pass-gate select, y follows b while sel is high
 .subckt pi_select a b sel selb y vdd vss fins=1
 .param ajf=7.29e-16 pjf=54n
@@ -36,44 +55,11 @@ Np mix in vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} ase
 Nn mix in vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ slvt one fin, as above
 .ends pi_leg
 
-.subckt pi ck0 ck90 ck180 ck270 code5 code4 code3 code2 code1 code0 out outb vdd vss
+* Mixer with its ports, leg selects and output stages
+* Port I takes ilow while reqi is low and ihigh while it is high, port Q qlow and qhigh with c5.
+.subckt pi_mixer ilow ihigh qlow qhigh count0 count0_b count1 count1_b count2 count2_b count3 count3_b
++ c4 c4_b c5 reqi hold hold_b out fclk fclkb vdd vss
 .param ajf=7.29e-16 pjf=54n
-
-* Fold the odd quadrants into the count
-* The count runs down in odd quadrants, so the legs stand still when code4 and the count flip
-* together at a boundary. Only leg 15 follows code4.
-Ncode4ip code4_b code4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into four selects, lvt FO4 10.3 ps tt
-Ncode4in code4_b code4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode0ip code0_b code0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into one pass gate
-Ncode0in code0_b code0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode1ip code1_b code1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode1in code1_b code1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode2ip code2_b code2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode2in code2_b code2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode3ip code3_b code3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode3in code3_b code3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Xsel_fold0 code0 code0_b code4 code4_b fold0 vdd vss pi_select fins=1
-Xsel_fold1 code1 code1_b code4 code4_b fold1 vdd vss pi_select fins=1
-Xsel_fold2 code2 code2_b code4 code4_b fold2 vdd vss pi_select fins=1
-Xsel_fold3 code3 code3_b code4 code4_b fold3 vdd vss pi_select fins=1
-
-* Retime on the output clock
-* The flop output q floats while clk is low and only drives small selects and gates.
-Xflop_count0 fold0 count0 count0_b fclk fclkb vdd vss pi_flop
-Xflop_count1 fold1 count1 count1_b fclk fclkb vdd vss pi_flop
-Xflop_count2 fold2 count2 count2_b fclk fclkb vdd vss pi_flop
-Xflop_count3 fold3 count3 count3_b fclk fclkb vdd vss pi_flop
-Xflop_c4 code4 c4 c4_b fclk fclkb vdd vss pi_flop
-Xflop_c5 code5 c5 c5_b fclk fclkb vdd vss pi_flop
-
-* Flag the cycle after a quadrant change
-Xflop_c4d c4 c4d c4d_b fclk fclkb vdd vss pi_flop
-Xsel_hold c4 c4_b c4d c4d_b hold vdd vss pi_select fins=1
-Nholdp hold_b hold vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into three selects, lvt FO4 10.3 ps tt
-Nholdn hold_b hold vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-
-* Request the port inputs
-Xsel_reqi c4 c4_b c5 c5_b reqi vdd vss pi_select fins=1
 
 * Switch the ports on the falling edge
 * A port changes its input half a period after the legs left it.
@@ -91,8 +77,8 @@ Nportqip portq portq_b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*m
 Nportqin portq portq_b vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
 
 * Select the quadrant clocks
-Xsel_ini ck0 ck180 porti porti_b ini vdd vss pi_select fins=2 $ two fins, about an FO1 delay (3.7 ps tt) on the port edge
-Xsel_inq ck90 ck270 portq portq_b inq vdd vss pi_select fins=2 $ as above
+Xsel_ini ilow ihigh porti porti_b ini vdd vss pi_select fins=2 $ two fins, about an FO1 delay (3.7 ps tt) on the port edge
+Xsel_inq qlow qhigh portq portq_b inq vdd vss pi_select fins=2 $ as above
 
 * Shape the port edges
 * The edge must still span most of the 62.5 ps port spacing at ff and settle inside half a period at ss.
@@ -187,47 +173,17 @@ Xleg15 leg15 mix vdd vss pi_leg
 Nmixcapn vss mix vss vss nmos_slvt l=20n nfin=300 delvtrand={agauss(0,8m,1)*mismatch} asej={300*ajf} adej={300*ajf} psej={300*pjf} pdej={300*pjf} $ about 15 fF at mid-rail tt
 Nmixcapp vdd mix vdd vdd pmos_slvt l=20n nfin=300 delvtrand={agauss(0,8m,1)*mismatch} asej={300*ajf} adej={300*ajf} psej={300*pjf} pdej={300*pjf} $ as above, the pair keeps the load even over the swing
 
-* Restore the edge and split the polarities
-Nrestp rest mix vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ slvt, fan-out about 3 into the output, split and clock stages
+* Restore the edge
+Nrestp rest mix vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ slvt, fan-out about 2 into the output and clock stages
 Nrestn rest mix vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
 Noutp out rest vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ slvt into the clock buffer's 2-fin stage
 Noutn out rest vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
-Nsplitn outb vdd rest vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ pass gate that matches the out inverter delay
-Nsplitp outb vss rest vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
-Nfclkp fclk rest vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ slvt 2 fins into 14 flop clock gates and the fclkb stage, FO4 8.1 ps tt
+Nfclkp fclk rest vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ slvt 2 fins into up to 23 clock gates and the fclkb stage, FO4 8.1 ps tt
 Nfclkn fclk rest vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
-Nfclkbp fclkb fclk vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ slvt 2 fins into 16 clock gates, FO4 8.1 ps tt
+Nfclkbp fclkb fclk vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ slvt 2 fins into up to 23 clock gates, FO4 8.1 ps tt
 Nfclkbn fclkb fclk vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
 
 * Wire loads
-Cw_code4_b code4_b vss {0.15f*cscale*wscale}
-Cw_code0_b code0_b vss {0.15f*cscale*wscale}
-Cw_code1_b code1_b vss {0.15f*cscale*wscale}
-Cw_code2_b code2_b vss {0.15f*cscale*wscale}
-Cw_code3_b code3_b vss {0.15f*cscale*wscale}
-Cw_fold0 fold0 vss {0.15f*cscale*wscale}
-Cw_fold1 fold1 vss {0.15f*cscale*wscale}
-Cw_fold2 fold2 vss {0.15f*cscale*wscale}
-Cw_fold3 fold3 vss {0.15f*cscale*wscale}
-Cw_count0 count0 vss {0.15f*cscale*wscale}
-Cw_count0_b count0_b vss {0.15f*cscale*wscale}
-Cw_fclk fclk vss {0.15f*cscale*wscale}
-Cw_fclkb fclkb vss {0.15f*cscale*wscale}
-Cw_count1 count1 vss {0.15f*cscale*wscale}
-Cw_count1_b count1_b vss {0.15f*cscale*wscale}
-Cw_count2 count2 vss {0.15f*cscale*wscale}
-Cw_count2_b count2_b vss {0.15f*cscale*wscale}
-Cw_count3 count3 vss {0.15f*cscale*wscale}
-Cw_count3_b count3_b vss {0.15f*cscale*wscale}
-Cw_c4 c4 vss {0.15f*cscale*wscale}
-Cw_c4_b c4_b vss {0.15f*cscale*wscale}
-Cw_c5 c5 vss {0.15f*cscale*wscale}
-Cw_c5_b c5_b vss {0.15f*cscale*wscale}
-Cw_c4d c4d vss {0.15f*cscale*wscale}
-Cw_c4d_b c4d_b vss {0.15f*cscale*wscale}
-Cw_hold hold vss {0.15f*cscale*wscale}
-Cw_hold_b hold_b vss {0.15f*cscale*wscale}
-Cw_reqi reqi vss {0.15f*cscale*wscale}
 Cw_porti_p porti_p vss {0.15f*cscale*wscale}
 Cw_porti_b porti_b vss {0.15f*cscale*wscale}
 Cw_porti_n porti_n vss {0.15f*cscale*wscale}
@@ -278,6 +234,114 @@ Cw_leg14 leg14 vss {0.15f*cscale*wscale}
 Cw_leg15 leg15 vss {0.15f*cscale*wscale}
 Cw_mix mix vss {0.15f*cscale*wscale}
 Cw_rest rest vss {0.15f*cscale*wscale}
+.ends pi_mixer
+
+* Two mixers, out from the first and outb from the second
+* The second mixer takes each quadrant clock's complement, so both rising edges come from PMOS
+* legs and pass the same device chain, and the pair no longer follows one mixer's duty.
+.subckt pi ck0 ck90 ck180 ck270 code5 code4 code3 code2 code1 code0 out outb vdd vss
+.param ajf=7.29e-16 pjf=54n
+
+* Fold the odd quadrants into the count
+* The count runs down in odd quadrants, so the legs stand still when code4 and the count flip
+* together at a boundary. Only leg 15 follows code4.
+Ncode4ip code4_b code4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into four selects, lvt FO4 10.3 ps tt
+Ncode4in code4_b code4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode0ip code0_b code0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into one pass gate
+Ncode0in code0_b code0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode1ip code1_b code1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode1in code1_b code1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode2ip code2_b code2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode2in code2_b code2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode3ip code3_b code3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode3in code3_b code3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Xsel_fold0 code0 code0_b code4 code4_b fold0 vdd vss pi_select fins=1
+Xsel_fold1 code1 code1_b code4 code4_b fold1 vdd vss pi_select fins=1
+Xsel_fold2 code2 code2_b code4 code4_b fold2 vdd vss pi_select fins=1
+Xsel_fold3 code3 code3_b code4 code4_b fold3 vdd vss pi_select fins=1
+
+* Retime on the first mixer's clock
+* The flop output q floats while clk is low and only drives small selects and gates.
+Xflop_count0 fold0 count0 count0_b fclk fclkb vdd vss pi_flop
+Xflop_count1 fold1 count1 count1_b fclk fclkb vdd vss pi_flop
+Xflop_count2 fold2 count2 count2_b fclk fclkb vdd vss pi_flop
+Xflop_count3 fold3 count3 count3_b fclk fclkb vdd vss pi_flop
+Xflop_c4 code4 c4 c4_b fclk fclkb vdd vss pi_flop
+Xflop_c5 code5 c5 c5_b fclk fclkb vdd vss pi_flop
+
+* Flag the cycle after a quadrant change
+Xflop_c4d c4 c4d c4d_b fclk fclkb vdd vss pi_flop
+Xsel_hold c4 c4_b c4d c4d_b hold vdd vss pi_select fins=1
+Nholdp hold_b hold vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into three selects, lvt FO4 10.3 ps tt
+Nholdn hold_b hold vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+
+* Request the port inputs
+Xsel_reqi c4 c4_b c5 c5_b reqi vdd vss pi_select fins=1
+
+* First mixer
+Xfirst ck0 ck180 ck90 ck270 count0 count0_b count1 count1_b count2 count2_b count3 count3_b c4 c4_b c5 reqi hold hold_b out fclk fclkb vdd vss pi_mixer
+
+* Retime the count again on the second mixer's clock
+* Each latch takes the first mixer's retimed bits half a period later, so the code meets no
+* second capture window and the second mixer's legs move just after its own rising edge.
+Xlatch_count0 count0 second_count0 second_count0_b second_fclk second_fclkb fclk fclkb vdd vss pi_latch
+Xlatch_count1 count1 second_count1 second_count1_b second_fclk second_fclkb fclk fclkb vdd vss pi_latch
+Xlatch_count2 count2 second_count2 second_count2_b second_fclk second_fclkb fclk fclkb vdd vss pi_latch
+Xlatch_count3 count3 second_count3 second_count3_b second_fclk second_fclkb fclk fclkb vdd vss pi_latch
+Xlatch_c4 c4 second_c4 second_c4_b second_fclk second_fclkb fclk fclkb vdd vss pi_latch
+Xlatch_c5 c5 second_c5 second_c5_b second_fclk second_fclkb fclk fclkb vdd vss pi_latch
+Xlatch_hold hold second_hold second_hold_b second_fclk second_fclkb fclk fclkb vdd vss pi_latch
+Xsel_second_reqi second_c4 second_c4_b second_c5 second_c5_b second_reqi vdd vss pi_select fins=1
+
+* Second mixer
+Xsecond ck180 ck0 ck270 ck90 second_count0 second_count0_b second_count1 second_count1_b second_count2 second_count2_b second_count3 second_count3_b second_c4 second_c4_b second_c5 second_reqi second_hold second_hold_b outb second_fclk second_fclkb vdd vss pi_mixer
+
+* Wire loads
+Cw_code4_b code4_b vss {0.15f*cscale*wscale}
+Cw_code0_b code0_b vss {0.15f*cscale*wscale}
+Cw_code1_b code1_b vss {0.15f*cscale*wscale}
+Cw_code2_b code2_b vss {0.15f*cscale*wscale}
+Cw_code3_b code3_b vss {0.15f*cscale*wscale}
+Cw_fold0 fold0 vss {0.15f*cscale*wscale}
+Cw_fold1 fold1 vss {0.15f*cscale*wscale}
+Cw_fold2 fold2 vss {0.15f*cscale*wscale}
+Cw_fold3 fold3 vss {0.15f*cscale*wscale}
+Cw_count0 count0 vss {0.15f*cscale*wscale}
+Cw_count0_b count0_b vss {0.15f*cscale*wscale}
+Cw_fclk fclk vss {0.15f*cscale*wscale}
+Cw_fclkb fclkb vss {0.15f*cscale*wscale}
+Cw_count1 count1 vss {0.15f*cscale*wscale}
+Cw_count1_b count1_b vss {0.15f*cscale*wscale}
+Cw_count2 count2 vss {0.15f*cscale*wscale}
+Cw_count2_b count2_b vss {0.15f*cscale*wscale}
+Cw_count3 count3 vss {0.15f*cscale*wscale}
+Cw_count3_b count3_b vss {0.15f*cscale*wscale}
+Cw_c4 c4 vss {0.15f*cscale*wscale}
+Cw_c4_b c4_b vss {0.15f*cscale*wscale}
+Cw_c5 c5 vss {0.15f*cscale*wscale}
+Cw_c5_b c5_b vss {0.15f*cscale*wscale}
+Cw_c4d c4d vss {0.15f*cscale*wscale}
+Cw_c4d_b c4d_b vss {0.15f*cscale*wscale}
+Cw_hold hold vss {0.15f*cscale*wscale}
+Cw_hold_b hold_b vss {0.15f*cscale*wscale}
+Cw_reqi reqi vss {0.15f*cscale*wscale}
 Cw_out out vss {0.15f*cscale*wscale}
+Cw_second_count0 second_count0 vss {0.15f*cscale*wscale}
+Cw_second_count0_b second_count0_b vss {0.15f*cscale*wscale}
+Cw_second_count1 second_count1 vss {0.15f*cscale*wscale}
+Cw_second_count1_b second_count1_b vss {0.15f*cscale*wscale}
+Cw_second_count2 second_count2 vss {0.15f*cscale*wscale}
+Cw_second_count2_b second_count2_b vss {0.15f*cscale*wscale}
+Cw_second_count3 second_count3 vss {0.15f*cscale*wscale}
+Cw_second_count3_b second_count3_b vss {0.15f*cscale*wscale}
+Cw_second_c4 second_c4 vss {0.15f*cscale*wscale}
+Cw_second_c4_b second_c4_b vss {0.15f*cscale*wscale}
+Cw_second_c5 second_c5 vss {0.15f*cscale*wscale}
+Cw_second_c5_b second_c5_b vss {0.15f*cscale*wscale}
+Cw_second_hold second_hold vss {0.15f*cscale*wscale}
+Cw_second_hold_b second_hold_b vss {0.15f*cscale*wscale}
+Cw_second_reqi second_reqi vss {0.15f*cscale*wscale}
+Cw_second_fclk second_fclk vss {0.15f*cscale*wscale}
+Cw_second_fclkb second_fclkb vss {0.15f*cscale*wscale}
 Cw_outb outb vss {0.15f*cscale*wscale}
 .ends pi
