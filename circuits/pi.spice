@@ -82,10 +82,24 @@ Xsel_inq qlow qhigh portq portq_b inq vdd vss pi_select fins=2 $ as above
 
 * Shape the port edges
 * The edge must still span most of the 62.5 ps port spacing at ff and settle inside half a period at ss.
-Nshapeip slowi ini vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ slvt 12 fins into 35 fF, 20 to 80 percent in about 30 ps ff, 45 ps tt and 60 ps ss
-Nshapein slowi ini vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ as above
-Nshapeqp slowq inq vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ as above
-Nshapeqn slowq inq vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ as above
+* Each shaper is four lines in parallel, because its slow edge turns its drive mismatch straight into
+* port delay, and one 12-fin line put 3 ps between the two mixers' ports at ss.
+Nshapeip0 slowi ini vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ slvt 3 fins, four lines give 12 fins into 35 fF, 20 to 80 percent in about 30 ps ff, 45 ps tt and 60 ps ss
+Nshapeip1 slowi ini vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeip2 slowi ini vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeip3 slowi ini vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapein0 slowi ini vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapein1 slowi ini vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapein2 slowi ini vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapein3 slowi ini vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqp0 slowq inq vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqp1 slowq inq vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqp2 slowq inq vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqp3 slowq inq vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqn0 slowq inq vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqn1 slowq inq vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqn2 slowq inq vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqn3 slowq inq vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
 Cs_slowi slowi vss {35f*cscale} $ well above the tree and leg load that moves between the ports with the code
 Cs_slowq slowq vss {35f*cscale} $ as above
 
