@@ -221,7 +221,8 @@ def pi_flop_inputs(prefix):
 
 
 def probes():
-    names = {"dclk": "dclk", "eclk": "eclk", "clk_word": "clk_word", "supply": "i(vdd_register)",
+    names = {"dclk": "dclk", "eclk": "eclk", "dclkb": "dclkb", "eclkb": "eclkb", "clk_word": "clk_word",
+             "supply": "i(vdd_register)",
              "dfclk": "xdpi.fclk", "efclk": "xepi.fclk"}
     for tap in TAP_BUFFERS:
         names[f"tap_{tap}"] = tap_node(tap)
@@ -274,6 +275,20 @@ def periods_outside(edges, excluded):
     for start, stop in excluded:
         keep &= ~((times[1:] >= start) & (times[1:] < stop))
     return np.diff(times)[keep]
+
+
+def slipped_pulses(periods, period=PERIOD):
+    """Pulses lost and gained over periods between consecutive rising edges
+
+    A period of about k whole periods lost k - 1 pulses. An extra pulse splits
+    one period in two, and one of the two is shorter than half a period.
+    """
+    values = pi._series("periods", periods, 1)
+    if np.any(values <= 0):
+        raise GlitchError("periods must be positive")
+    lost = int(np.sum(np.maximum(np.round(values / period) - 1, 0)))
+    gained = int(np.count_nonzero(values < period / 2))
+    return lost, gained
 
 
 def worst_period_error(errors):
@@ -453,6 +468,13 @@ def figures(context, time, waves, words, anchor, changes, folder):
         clock = clock[clock > start]
         errors[signal] = pi.worst_signed(periods_outside(clock, excluded) - PERIOD)
     worst_name, worst = worst_period_error(errors)
+
+    # complements, reported beside the clocks under test
+    complements = {}
+    for signal, wave in (("clk_db", "dclkb"), ("clk_eb", "eclkb")):
+        clock = pi.rising_crossings(time, waves[wave], level)
+        periods = periods_outside(clock[clock > start], excluded)
+        complements[signal] = (pi.worst_signed(periods - PERIOD),) + slipped_pulses(periods)
     for index, word in enumerate(words[:-1]):
         if word["kind"] == "jump":
             print(f"[pi] jump to code {word['code']}: word of {(edges[index + 1] - edges[index]) * 1e12:.1f} ps "
@@ -497,6 +519,10 @@ def figures(context, time, waves, words, anchor, changes, folder):
         "coderegister_power_uw": power * 1e6,
         "folder": folder,
     }
+    for signal, (error, lost, gained) in complements.items():
+        result[f"pi_{signal}_period_error_ps"] = error * 1e12
+        result[f"pi_{signal}_lost_pulses"] = lost
+        result[f"pi_{signal}_extra_pulses"] = gained
     for tap, delay in taps.items():
         result[f"coderegister_launch_{tap}_ps"] = delay * 1e12
     return result

@@ -132,6 +132,17 @@ def test_excluded_window_drops_its_periods():
         glitch.periods_outside(edges[::-1], [])
 
 
+def test_slipped_pulses_count_lost_and_extra_pulses():
+    print("pulses: a double period lost one, a split period gained one")
+    assert glitch.slipped_pulses(np.full(8, PERIOD) + 7e-12) == (0, 0)
+    assert glitch.slipped_pulses([PERIOD, 2 * PERIOD + 9e-12, PERIOD, 3 * PERIOD]) == (3, 0)
+    assert glitch.slipped_pulses([PERIOD, 90e-12, 160e-12, PERIOD]) == (0, 1)
+    with pytest.raises(pi.PiError):
+        glitch.slipped_pulses([PERIOD, -PERIOD])
+    with pytest.raises(pi.PiError):
+        glitch.slipped_pulses([])
+
+
 # Margins
 
 def test_margins_of_known_transitions():
