@@ -9,14 +9,13 @@ Nfirstbp midb inb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*misma
 Nfirstbn midb inb vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ slvt 2 fins at fan-out 3, FO4 8.1 ps tt
 
 * Align polarities
-* clk and inb-derived clkb rise from separate mixers. Each edge is pulled toward the other mixer's
-* falling edge, so the duty of both clocks moves toward 50% and the rising-edge spacing keeps only
-* the difference between the two mixers, which share one design. It also halves the S-shaped steps
-* of the mixers at ff, whose rising and falling edges step at different codes.
-Nalignfp midb mid vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ two fins, as strong as the first stage, so each edge lands about midway between the rising edge of one mixer and the falling edge of the other
-Nalignfn midb mid vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ two fins, as strong as the first stage, so each edge lands about midway between the rising edge of one mixer and the falling edge of the other
-Nalignrp mid midb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ two fins, as strong as the first stage, so each edge lands about midway between the rising edge of one mixer and the falling edge of the other
-Nalignrn mid midb vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ two fins, as strong as the first stage, so each edge lands about midway between the rising edge of one mixer and the falling edge of the other
+* clk and clkb rise from separate mixers. Each edge is pulled toward the other mixer's falling edge,
+* so both clocks move toward 50% duty, and the rising-edge spacing keeps only the difference between
+* the two mixers, which share one design.
+Nalignfp midb mid vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ two fins, as strong as the first stage, brought the duty at ss from 56% to within 47 to 52%
+Nalignfn midb mid vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
+Nalignrp mid midb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
+Nalignrn mid midb vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
 
 * Drive slicer clocks
 Ndrivep out mid vdd vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,8m,1)*mismatch} asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf} $ slvt 4 fins for 14 fins of pin load, FO4 slew 14.1 ps tt
@@ -26,9 +25,9 @@ Ndrivebn outb midb vss vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,8m,1)*mism
 
 * Align outputs
 Noutfp outb out vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ two fins, half the driver, holds the pin crossings together
-Noutfn outb out vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ two fins, half the driver, holds the pin crossings together
-Noutrp out outb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ two fins, half the driver, holds the pin crossings together
-Noutrn out outb vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ two fins, half the driver, holds the pin crossings together
+Noutfn outb out vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
+Noutrp out outb vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
+Noutrn out outb vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
 
 * Wire loads
 Cw_mid mid vss {0.15f*cscale*wscale}

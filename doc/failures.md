@@ -96,6 +96,18 @@ The fourth is not in the tree yet. Its slave clock closes only 0.5 to 2 ps befor
 
 A loop that settles within one or two cycles, or a mixer whose falling edges interpolate like its rising ones at every corner, is still needed, and any change of the ss delay has to be checked against the retiming window.
 
+**A complement mixer with its own retiming sits at the step limit at ff and slips the divider on a jump at ss.** A second mixer, the same subcircuit as the first, takes the complement of each quadrant clock, so clkb rises from its PMOS legs as clk does from the first mixer's. Its count, quadrant and hold bits come from the first mixer's retiming flops through latches that are open while its own clock is high and the first mixer's is low, so its legs move just after its own rising edge and no code meets a second capture window. The PI grows from 292 to 534 devices and draws 563 µW at tt instead of 288. Five sizings were run (PI tables with mismatch seed 1 for the data PI and 2 for the edge PI, schematic):
+
+1. Without the clock buffer's cross-coupling (commit 98adfd6) the pair spacing stayed within −3.84 ps at ss, but the largest ff step rose to 8.52 and 8.58 ps on the data and edge PIs. The coupling had taken about 0.6 ps off that step, so it was restored.
+2. With the one-fin coupling (commit e8875b7) the ss spacing stayed within −3.88 ps and the duty at ss fell from 61.2 to 55.9% (spacing bench), but the edge PI still stepped 8.07 ps at ff.
+3. Mixer capacitors of 400 fins instead of 300, without the coupling, brought the largest ff step to 6.92 ps, but the slower ss mixer moved the ss spacing to +5.99 ps. The 300-fin capacitors were kept.
+4. Two-fin coupling (commit ea80f43) met all six tables, with spacings from −1.84 to +1.82 ps and largest steps of 5.84, 7.02 and 7.98 ps at tt, ss and ff. In the spacing bench, whose edge PI draws other mismatch, clk_eb rose 9.1 ps early at ss. The I-port shaper of that PI's second mixer, one 12-fin line, fell 3.7 ps earlier and rose 3.4 ps later than the first mixer's, and the coupling cannot cancel errors of opposite sign on the two edges. Each shaper device was split into four 3-fin lines.
+5. With the split shapers (commit 2453c8c, 558 devices) every pair spacing stayed within −3.69 and +2.82 ps in the tables and the spacing bench at tt, ss and ff, and the duty within 48.96 to 51.55%, but the data PI stepped 8.02 ps at ff.
+
+In every sizing the largest ff step falls on codes 5 to 6 of a quadrant (7.9 to 8.1 ps), so mismatch decides on which side of the 8 ps limit a table lands. A larger mixer capacitor removes the step but slows the ss mixer.
+
+The glitch run of the fourth sizing (schematic, mismatch on, seed 1) passed at ff (2.68 ps on clk_d and clk_e, 1.66 ps on clk_db and clk_eb) and at tt (3.48 and 3.55 ps), with no lost or extra pulse. At ss it stopped with a divider slip at the 16-code jump from 31 to 47. At ss each 16-code jump costs the clocks a pulse, in the one-mixer PI as well (periods of 440 to 560 ps in its glitch run at commit 229f82b), but there clk_d and clk_db lose the same pulse. With two mixers the losses differ. At the jump to 47 both mixer outputs fell together once, the two-fin coupling held clk_d high through that edge, clk_d lost two pulses where clk_db lost one, and the divider counted seven clk_d edges in that word. Read from the same waveforms past the slip, every boundary step stayed within 5.81 ps on clk_d and clk_e and 5.91 ps on clk_db and clk_eb, with no lost or extra pulse. The longer buffer delay also moved the data PI's capture from 234 to 215 ps after clk_d at ss, which leaves the data code 37 ps of setup there instead of 54.5.
+
 **The PI codes arrived on the PI's own capture edge.** pid and pie leave the logic on the falling edge of clk_word, which at ss falls about 125 ps after a clk_d rising edge, so with a flop's clock-to-output and 40 to 100 ps of the logic's clock tree a code reached the PI's retiming flops 240 to 290 ps after that edge, on top of the next capture. The crossed-corner misses of the old glitch run (11.1 and 11.4 ps) came from this path. The code register now takes both codes on the rising edge of clk_word, half a word after the logic launches them, so the path into each PI is local and fixed. In the glitch run through the real divider and the register (schematic, mismatch on, seed 1), the codes reach the retiming flops 113 to 130, 160 to 182 and 83 to 96 ps after the clk_d rising edge at tt, ss and ff, while the data PI captures 234 to 247 ps and the edge PI 43 to 57 ps after it. The tightest distances are 54.5 ps before the data PI's capture at ss and 29.0 ps after the edge PI's capture at ff.
 
 **With doubled wire loads the data codes still meet the data PI's capture at ss.** In the glitch run at ss with wscale = 2, clk_word rises 161 ps after the clk_d rising edge, the register adds 46 ps, and the fold selects bring the count to the retiming flops 206 to 233 ps after that edge, while the data PI captures 230 to 239 ps after it. From the jump to code 31 on, the data PI lost about one period in each word and stopped after the step from 33 to 31 (clk_d ends at 25.5 ns of 45.3), so the run gives no figure. The window cannot be met by one fixed delay for both codes: over ff, tt, ss and ss with doubled loads the arrival spreads from 83 to 233 ps, the edge PI captures 43 to 57 ps after the clk_d edge, and the data PI 230 to 247 ps. The data code needs a path about 30 ps shorter at ss with doubled loads, for example its slave pass gates clocked from the divider's own complement of clk_word, while the edge code keeps the present path or a later one, because at ff it lands 29 ps after the edge PI's capture.
