@@ -29,7 +29,9 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
 
-# Floorplan, with the loop's outcome nets kept
+# Floorplan, with the loop's outcome nets kept. Its setup repair moves pins onto kept
+# nets, which the database refuses, so it removes the synthesis buffers instead.
+export REMOVE_ABC_BUFFERS = 1
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

@@ -155,6 +155,8 @@ An exploration deck with an ideal transconductor in place of the averages and am
 
 **The idle mean settled up to 1 LSB off a steady integral.** The first running mean took the floor of mean/64 off itself each tracking word, so it stopped moving as soon as that floor reached the integral, from whichever side it came. A steady integral of −52 (about +99 ppm) held at −51 after rounding when the mean came from 0, and at −52 when it came from below, a dead band of 1 LSB (1.9 ppm). The mean now takes its rounded value off itself, the same value that idle loads into the integral, so a steady integral holds exactly and the rounding adder is shared.
 
+**The floorplan's setup repair moved a pin onto a kept net.** With the calibration reading the words in the demultiplexer's order, synthesis gave a netlist on which the floorplan's setup repair (unbuffer, size-up and pin swap) tried to connect a pin to loop.hold[10], one of the 105 outcome nets kept with dont_touch, and the database stopped the flow (ODB-0373, CI run of commit 1100fb1). Keeping the buffers on the outcome nets as well did not help, and keeping every cell on them moved the same refusal to the clock tree's repair (ODB-0370). The floorplan now removes the synthesis buffers, which leaves kept nets alone, and setup is repaired from placement on. The flow on commit 1100fb1 with that setting gave 50.6 ps of slow setup slack, 35.2 ps of slow hold slack, 408.9 and 23.6 ps at the fast corner, no routing violation and 3,668 cells (`python3 -m rowlock.flow --cores 3`, 25.5 CPU-minutes).
+
 **The ripple-peak idle case compared one LSB with its sign.** The case waits for the integral to come back within one LSB of the peak it saw, but took that LSB as `held_ppm(1)`, which is negative because the held frequency falls as the integral rises, so it waited for the integral to pass the peak by one LSB. With the word order corrected, the model's decisions moved by a UI and the peak of seed 21 (−36, 68.7 ppm) was never passed within 256 words, though the integral came back to it. The case takes the size of the LSB now.
 
 ## Model
