@@ -22,6 +22,7 @@ STUDIES = spice.ROOT / "doc" / "studies"
 GIVEN = spice.ROOT / "doc" / "datasheet_given.txt"
 IMAGES = spice.ROOT / "doc" / "img"
 LIMITS = spice.LIMITS
+PROJECT = spice.ROOT / "signoff" / "rowlock.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MARKINGS = ("model and schematic", "schematic", "model", "RTL", "routed")
 MISSING = "missing"
@@ -213,20 +214,27 @@ ONCE = {"logic", "flow"}
 
 # Inputs
 
-def read_limits(path):
-    """Corners and rows of the limits file, each row with its marking"""
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path} does not parse: {error}") from error
+
+
+def read_limits(path, project=None):
+    """Corners and rows of the limits file, and of the project's own configuration, each row with its marking"""
+    table = read_toml(path)
     corners = [corner["name"] for corner in table.get("corner", [])]
     if not corners:
         raise DatasheetError(f"{path} names no corner")
+    rows = list(table.get("spec", []))
+    if project is not None:
+        rows += read_toml(project).get("spec", [])
     specs = []
-    for spec in table.get("spec", []):
+    for spec in rows:
         about = spec.get("about", "")
         match = re.search(r"\(([^()]*)\)\s*$", about)
         if not match or match.group(1) not in MARKINGS:
@@ -341,12 +349,12 @@ class Run:
     budgets: dict        # corner to the noise and residual offsets that the blocks bench printed
 
 
-def read_run(folder, name, limits_path=LIMITS):
+def read_run(folder, name, limits_path=LIMITS, project_path=None):
     folder = Path(folder)
     spec = folder / "spec"
     if not spec.is_dir():
         raise DatasheetError(f"{folder} holds no spec folder, so it is not a signoff output folder")
-    limits = read_limits(limits_path)
+    limits = read_limits(limits_path, project_path)
     values = read_values(spec / "values.csv", limits)
     statuses = read_statuses(spec / "table.md")
     logs = {}
@@ -681,6 +689,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--source", default=str(SOURCE))
     parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--project", default=str(PROJECT), help="the project's own configuration, for its rows")
     parser.add_argument("--studies", default=str(STUDIES))
     parser.add_argument("--given", help=f"figure file of name = number lines (default {GIVEN.name} if present)")
     args = parser.parse_args(argv)
@@ -699,7 +708,7 @@ def main(argv=None):
             log(f"given figures from {given_path}: {', '.join(sorted(given)) or 'none'}")
         else:
             log("no figure file, so given figures are written as not given")
-        run = read_run(args.run, args.name, args.limits)
+        run = read_run(args.run, args.name, args.limits, args.project)
         text = render(source_path.read_text(), run, command, given, args.studies)
     except DatasheetError as error:
         log(f"error: {error}")

@@ -333,3 +333,16 @@ def test_trace_is_taken_from_the_run_before_build(tmp_path, monkeypatch):
     inside.parent.mkdir(parents=True)
     inside.write_text(TRACE.read_text())
     assert plots.trace_source(run) == inside
+
+
+def test_project_rows_join_the_locked_rows(tmp_path):
+    print("a project configuration that adds one row of its own")
+    project = tmp_path / "project.toml"
+    project.write_text('[[spec]]\nname = "own_row"\nfigure = "lane.own"\nmax = 0\n'
+                       'about = "A row of the project\'s own (schematic)"\n')
+    rows = datasheet.read_limits(LIMITS, project)["specs"]
+    assert rows[-1]["name"] == "own_row" and rows[-1]["marking"] == "schematic"
+    assert len(rows) == len(datasheet.read_limits(LIMITS)["specs"]) + 1
+    project.write_text('[[spec]]\nname = "own_row"\nabout = "no marking"\n')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(LIMITS, project)

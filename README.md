@@ -17,36 +17,37 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in `signoff run --release` at commit f371fa1 (the release run of commit 89a4d98, whose circuits, logic and model are the same, gave the same figures), which runs the blocks and lane benches at tt, ss and ff, with the lane's own mismatch sample. The CI run of commit e7dda8b gave the same figures. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the CI run of commit bb9dfc0 (clean clone, empty HOME), which runs the blocks and lane benches at tt, ss and ff, with the lane's own mismatch sample. The logic and the model there read the words in the demultiplexer's order, which moved the RTL's ff code from 58 to 57; the tt and ss figures are those of `signoff run --release` at commit f371fa1. All are schematic figures unless marked as model. The trims and PI codes are those that the RTL found on the model of the same corner.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | PRBS7 bit errors, transistor lane | 0 of 136 bits | 0 of 144 bits | 0 of 136 bits | 0, at least 127 bits |
-| Eye height at the slicer input, 0.45 UI window | 256.1 mV | 265.8 mV | 216.7 mV | at least 60 mV at ss |
+| Eye height at the slicer input, 0.45 UI window | 256.1 mV | 265.8 mV | 217.3 mV | at least 60 mV at ss |
 | Horizontal eye at the slicer input | 0.938 UI | 0.913 UI | 0.949 UI | |
 | Horizontal eye (model) | 0.932 UI | 0.908 UI | 0.952 UI | |
-| Model against transistors, eye width | 0.64% | 0.61% | 0.25% | at most 20% |
-| Model sampling instant of the worse data slicer from the transistor eye centre | 0.035 UI (d0) | 0.187 UI (d1) | 0.014 UI (d0) | at most 0.1 UI |
-| Signed model offsets of d0, d1, e0 and e1 (late is positive) | −0.035, +0.033, −0.034, +0.023 UI | −0.033, +0.187, −0.055, +0.153 UI | −0.014, +0.013, −0.008, +0.013 UI | |
+| Model against transistors, eye width | 0.64% | 0.61% | 0.33% | at most 20% |
+| Model sampling instant of the worse data slicer from the transistor eye centre | 0.035 UI (d0) | 0.187 UI (d1) | 0.041 UI (d0) | at most 0.1 UI |
+| Signed model offsets of d0, d1, e0 and e1 (late is positive) | −0.035, +0.033, −0.034, +0.023 UI | −0.033, +0.187, −0.055, +0.153 UI | −0.041, −0.013, −0.035, −0.015 UI | |
 | Edge samples that differ from the held data | 0 of 67 | 0 of 72 | 0 of 67 | 0 |
-| Lane energy from its supply | 0.139 pJ/bit | 0.115 pJ/bit | 0.172 pJ/bit | at most 1.2 pJ/bit at tt |
+| Lane energy from its supply | 0.139 pJ/bit | 0.115 pJ/bit | 0.174 pJ/bit | at most 1.2 pJ/bit at tt |
 | Clock input energy from the four ck sources | 0.00091 pJ/bit | 0.00079 pJ/bit | 0.00104 pJ/bit | |
 | clk_db and clk_eb late of half a period, median in the lane's own sample | 8.4 and 7.1 ps | 27.6 and 26.0 ps | 3.4 and 2.5 ps | |
 | RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −2, −1, +2, −1 | −2, −1, +2, −1 | |
-| Data and edge PI codes, RTL | 52, 4 | 12, 28 | 58, 10 | |
+| Data and edge PI codes, RTL | 52, 4 | 12, 28 | 57, 9 | |
+| Slicers whose crossing code through the words differs from their pins | 0 | 0 | 0 | 0 |
 
-The model rows of the blocks bench in the same run, on the model of each corner fitted to that corner's block runs:
+The model rows of the blocks bench in the same run, on the model of each corner fitted to that corner's block runs. The model's d1 slot now lies one UI before d0 in each word, as on the transistors, which moved the lock, jitter and margin figures from those of commit f371fa1:
 
 | Figure (model) | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Lock after calibration, worst of 2,000 random start phases at ±100 ppm | 640 UI | 864 UI | 656 UI | at most 2,000 UI |
+| Lock after calibration, worst of 2,000 random start phases at ±100 ppm | 640 UI | 1,056 UI | 720 UI | at most 2,000 UI |
 | Errors end after a 1 µs idle at ±100 ppm, worst of 256 entry instants | 16 UI | 16 UI | 16 UI | at most 256 UI |
-| Held frequency error at idle entry, worst | 23.7 ppm | 16.4 ppm | 27.5 ppm | |
+| Held frequency error at idle entry, worst | 23.7 ppm | 18.0 ppm | 27.5 ppm | |
 | Drawn lanes that end in cal_timeout, of 1,000 | 0 | 0 | 0 | |
 | Trim range (+7 LSB) over the combined CTLE and slicer offset sigma | 4.12 | 4.50 | 3.52 | |
 | Largest far-end differential during calibration within the residual row | 6.47 mV | 6.51 mV | 8.09 mV | |
-| Sinusoidal jitter tolerated at 10 MHz | 0.55 UIpp | 0.35 UIpp | 0.6 UIpp | at least 0.3 UIpp (stretch) |
-| Timing margin at 1e-12 | 0.552 UI | 0.320 UI | 0.587 UI | at least 0.2 UI (stretch) |
+| Sinusoidal jitter tolerated at 10 MHz | 0.45 UIpp | 0.35 UIpp | 0.55 UIpp | at least 0.3 UIpp (stretch) |
+| Timing margin at 1e-12 | 0.565 UI | 0.288 UI | 0.579 UI | at least 0.2 UI (stretch) |
 
 The 16 UI of the idle row is the first word after the far end resumes, while the PRBS7 checker refills its history; no trial had an error after it. The schematic far-end run at tt (calibration study) gives 6.57 mV, which the datasheet states as a condition of use.
 
@@ -130,7 +131,7 @@ The glitch run (`python3 -m rowlock.glitch`) drives the codes the way the lane d
 
 The tt, ss and ff columns are from the blocks bench in the CI run of commit e7dda8b, and the crossings from `python3 -m rowlock.glitch` runs of the same register and launch taps. At ss with every wire load doubled the data code reaches the data PI's retiming flops 206 to 233 ps after the clk_d rising edge, on its capture from 230 ps, and the data PI loses a period a word, so that run gives no figure. The arrival spreads by 150 ps over the corners because clk_word comes out of three divider stages, and both attempts to move the data code earlier are in the design failures. The miss stands in `signoff/pending`.
 
-All eight sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run. The CI run of commit 6b7eb6d (clean clone, empty HOME, nothing else running on the 8 cores) passed 823 tests and ended in SIGNOFF OPEN with 29 of 32 rows passed and the logic fault caught, in 37 minutes and 208.7 CPU-minutes, against budgets of 45 minutes and 180 CPU-minutes. In it the blocks bench cost 35.3, 34.1 and 36.5 CPU-minutes at tt, ss and ff, the lane 5.82, 5.40 and 6.10 CPU seconds a bit, and the flow 31.5. The CI run of commit 9f6b37b, with the same benches and the same figures, took 34 minutes and 185.5 CPU-minutes on the same kind of machine (blocks bench 31.6, 30.4 and 33.3, lane 5.05, 4.72 and 5.42, flow 27.6), so the same work has cost about 12% more in one run than in another. The overrun stands in `signoff/pending`.
+All eight sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run. The CI run of commit 6b7eb6d (clean clone, empty HOME, nothing else running on the 8 cores) passed 823 tests and ended in SIGNOFF OPEN with 29 of 32 rows passed and the logic fault caught, in 37 minutes and 208.7 CPU-minutes, against budgets of 45 minutes and 180 CPU-minutes. In it the blocks bench cost 35.3, 34.1 and 36.5 CPU-minutes at tt, ss and ff, the lane 5.82, 5.40 and 6.10 CPU seconds a bit, and the flow 31.5. The CI run of commit 9f6b37b, with the same benches and the same figures, took 34 minutes and 185.5 CPU-minutes on the same kind of machine (blocks bench 31.6, 30.4 and 33.3, lane 5.05, 4.72 and 5.42, flow 27.6), so the same work has cost about 12% more in one run than in another. The CI run of commit bb9dfc0 (clean clone, empty HOME, with three demultiplexer bench runs beside it) passed 878 tests and ended in SIGNOFF OPEN with 30 of 33 rows passed and both logic faults caught, in 40 minutes and 201.0 CPU-minutes. Its blocks bench cost 34.6, 32.5 and 35.8 CPU-minutes at tt, ss and ff, the lane 5.56, 4.97 and 5.64 CPU seconds a bit over 236 simulated bits (the offset run goes on 2 ns past its sweep for the word check), and the flow 26.1. The overrun stands in `signoff/pending`.
 
 ## Studies
 
