@@ -692,6 +692,17 @@ def lane_parameters(context, runs, offsets, clock_timing):
         clock_start_s=clock_timing["ck0_s"], launch_s=TX_START)
 
 
+def slicer_instants(parameters, pid, pie):
+    """Sampling instant of each slicer from its PI table and the sampling delay
+
+    d1 and e1 add their pair's clkb skew to the UI after d0 and e0.
+    """
+    data = parameters.clock_start_s + parameters.pi_data_table_s[pid] + parameters.sampling_delay_s
+    edge = parameters.clock_start_s + parameters.pi_edge_table_s[pie] + parameters.sampling_delay_s
+    skew = parameters.clock_pair_skew_s
+    return {"d0": data, "d1": data + UI + skew["data"], "e0": edge, "e1": edge + UI + skew["edge"]}
+
+
 def slicer_offsets(parameters, pid, pie, centre):
     """Signed distance of each slicer's sampling instant from its target, in UI (model.signed_phase)
 
@@ -703,10 +714,7 @@ def slicer_offsets(parameters, pid, pie, centre):
     if not isinstance(parameters, model.LaneParameters):
         raise LaneError("the slicer offsets need LaneParameters")
     pid, pie = model.check_code("pid", pid), model.check_code("pie", pie)
-    data = parameters.clock_start_s + parameters.pi_data_table_s[pid] + parameters.sampling_delay_s
-    edge = parameters.clock_start_s + parameters.pi_edge_table_s[pie] + parameters.sampling_delay_s
-    skew = parameters.clock_pair_skew_s
-    instants = {"d0": data, "d1": data + UI + skew["data"], "e0": edge, "e1": edge + UI + skew["edge"]}
+    instants = slicer_instants(parameters, pid, pie)
     try:
         return {slicer: model.signed_phase(instants[slicer], centre + (UI / 2 if slicer[0] == "e" else 0.0))
                 for slicer in SLICERS}
@@ -806,7 +814,6 @@ def run_lane(context, netlist_text, started):
     eye = figures["eye"]
 
     # compare the model with the transistors
-    sampling_instant = clock_start + table[pid] + sampling_delay
     offsets = slicer_offsets(parameters, pid, pie, eye.centre)
     offset_ui = worst_data_offset(offsets)
     log("model sampling instants from the transistor eye, positive late: " + ", ".join(
@@ -838,7 +845,7 @@ def run_lane(context, netlist_text, started):
     print(f"simulated_bits = {simulated_bits:.0f}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
     print(f"cpu_seconds_per_bit = {cpu / simulated_bits:.3f}")
-    instants = {"d0": sampling_instant, "d1": sampling_instant + UI + parameters.clock_pair_skew_s["data"]}
+    instants = {slicer: value for slicer, value in slicer_instants(parameters, pid, pie).items() if slicer[0] == "d"}
     write_eye_plot(eye, instants, context.workdir / f"lane_eye_{context.corner}.png", context.corner)
     return 0
 

@@ -417,7 +417,6 @@ def write_calibration_table(out=None):
 
 
 PAIR_SEEDS = 10
-PAIR_LIMIT_PS = 4.0
 
 
 def spacing_statistics(values):
@@ -459,6 +458,8 @@ def run_pairs(corner, seeds, workers=2):
 
 
 def write_pairs_table(record, out=None):
+    from rowlock import pi
+
     corner, seeds = record["corner"], record["seeds"]
     changed = record["changed"]
     lines = [f"# Clock pair spacing over mismatch seeds at {corner}", "",
@@ -468,7 +469,7 @@ def write_pairs_table(record, out=None):
              + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
              + ". Each figure is the worst of the 64 codes of one PI table run (schematic, mismatch on), the "
              "lag of clkb's rising edge behind half a period after clk's, against the specification's "
-             f"±{PAIR_LIMIT_PS:g} ps. Seed 1 is the blocks bench's data PI sample and seed 2 its edge PI sample.", "",
+             f"±{pi.PAIR_LIMIT * 1e12:g} ps. Seed 1 is the blocks bench's data PI sample and seed 2 its edge PI sample.", "",
              "| Seed | Data pair (ps) | Edge pair (ps) |", "|---|---|---|"]
     for index in range(seeds):
         lines.append(f"| {index + 1} | {record['spacings']['data'][index]:+.2f} | "
