@@ -252,7 +252,7 @@ def stall_line(path):
     return match.group(1).strip() if match else "no stall line in the log"
 
 
-def deck(netlist_text, transmitter_text, cal, trims, pid, pie, stop, probes, data_file, nbias):
+def deck(netlist_text, transmitter_text, cal, trims, pid, pie, stop, probes, data_file, nbias, corner):
     """Lane bench deck body
 
     The offset run and the PRBS run expand the same instances in the same
@@ -290,6 +290,8 @@ Vrst rst_n 0 PWL(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 20e-12:.6g} {{vdd}})
 {lane_instance()}
 {load_flops()}
 .ic v(xlane.nbias)={nbias:.6g}
+{pi.duty_start('xlane.dcc_d', corner)}
+{pi.duty_start('xlane.dcc_e', corner)}
 .option klu
 .save {save}
 .control
@@ -338,7 +340,7 @@ def offset_run(context, netlist_text, nbias, far_end_v=0.0, name="lane_offset"):
     probes = list(WORD_CLOCKS.values()) + [f"v(xlane.{slicer}p)" for slicer in SLICERS]
     probes += ["v(ck0)", "v(clk_word)", "v(clk_1g)", *CODE_CLOCKS] + words["dword"] + words["eword"] + LEVEL_PROBES
     body = deck(netlist_text, tx.quiet(differential=far_end_v), "{vdd}", trims, OFFSET_CODES["data"],
-                OFFSET_CODES["edge"], stop, probes, "offset.dat", nbias)
+                OFFSET_CODES["edge"], stop, probes, "offset.dat", nbias, context.corner)
     log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns, far end {far_end_v * 1e3:+.2f} mV differential")
     values, folder = run_deck(context, name, body, stop)
     draws = read_mismatch(run_log(folder).read_text())
@@ -603,7 +605,7 @@ def prbs_run(context, netlist_text, trims, pid, pie, bits, nbias):
     probes = ["v(xlane.ctp)", "v(xlane.ctn)", "v(xlane.clk_d)", "v(clk_1g)", "v(clk_word)", *CODE_CLOCKS, "i(vdd)"]
     probes += clocks + dword + eword
     body = deck(netlist_text, tx.transmitter(bits, t0=TX_START), 0, trims, pid, pie, stop, probes, "prbs.dat",
-                nbias)
+                nbias, context.corner)
     log(f"PRBS run: {len(bits)} bits, pid {pid}, pie {pie}, {stop * 1e9:.1f} ns")
     values, folder = run_deck(context, "lane_prbs", body, stop)
     draws = read_mismatch(run_log(folder).read_text())

@@ -98,14 +98,29 @@ The fourth is not in the tree yet. Its slave clock closes only 0.5 to 2 ps befor
 
 A loop that settles within one or two cycles, or a mixer whose falling edges interpolate like its rising ones at every corner, is still needed, and any change of the ss delay has to be checked against the retiming window.
 
-**A duty loop at the clock buffer pins removes only the mean of the pair spacing.** The loop is commit 7c7e62d, kept in the history and not in the tree. The open-loop spacing follows a pattern inside every quadrant, late at the quadrant boundaries and early in mid-quadrant, 12, 10 and 7.6 ps peak to peak at ss, tt and ff (data table, schematic, mismatch on, seed 1). A trim that centres code 0 grows it at ss to 16 ps for a PMOS current source on each port shaper, 15 ps for a PMOS stack in parallel with each shaper PMOS and 20 ps for an inverter on the mixer node (tables with a fixed trim voltage). The table holds each code for 2 cycles, so a loop that settles over nanoseconds cannot follow the pattern. Two loops were tried with the port shaper trim (schematic, mismatch on, seed 1):
+**A duty loop at the clock buffer pins removes only the mean of the pair spacing.** The first loop below (commit 7c7e62d) is now in the tree, because it takes the d1 and e1 instants to the eye centre, but the pair rows still miss. The open-loop spacing follows a pattern inside every quadrant, late at the quadrant boundaries and early in mid-quadrant, 12, 10 and 7.6 ps peak to peak at ss, tt and ff (data table, schematic, mismatch on, seed 1). A trim that centres code 0 grows it at ss to 16 ps for a PMOS current source on each port shaper, 15 ps for a PMOS stack in parallel with each shaper PMOS and 20 ps for an inverter on the mixer node (tables with a fixed trim voltage). The table holds each code for 2 cycles, so a loop that settles over nanoseconds cannot follow the pattern. Two loops were tried with the port shaper trim (schematic, mismatch on, seed 1):
 
 1. 100 kΩ and 10 fF averages of clk and clkb, an amplifier of six input lines and three mirror lines a side integrating onto 240 fF, and a 4-fin PMOS from vdd to each port node (21 devices, 19 of them in the clock buffer). The ss data table read a pair spacing of −6.5 to +6.6 ps (median 3.36 ps), steps of 1.16 to 6.45 ps with one turn, code 0 at 149.0 ps instead of 141.1 ps and 271.8 µW instead of 243.1 µW. The spacing bench at ss read 53.0% duty. Started from `.ic` at 0.23 V, the integrator is pushed off while the bench clocks are still stopped (clk low and clkb high for 0.5 ns), and the spacing stays outside ±4 ps until 7.25 ns into the run. After a 21-code jump it is inside ±4 ps after 0.6 to 3.6 ns and within 1 ps of its final value after 5 to 7 ns.
 2. The same loop made faster, with 120 or 80 fF and 50 kΩ averages. It follows the pattern in part, but the trim also moves the clk rising edge (0.4 ps for each ps of spacing at ss), so the table lost monotonicity (smallest step −2.96 and −5.21 ps) and its first codes, still settling from the start, read 16.6 and 20.6 ps.
 
 An exploration deck with an ideal transconductor in place of the averages and amplifier, which is the fastest such a loop can be, still left −4.7 to +4.4 ps at ss and a step of −7.6 ps. The pair needs a mixer whose falling edges interpolate like its rising ones, or a clkb rising edge formed from a rising edge of its own.
 
+The loop in the tree starts its integrator at 0.37, 0.28 and 0.42 V at tt, ss and ff, its mean over the data table at each corner, and the PI tables run 24 cycles before their first code. With a lead of 2 cycles the integrator was still settling from the kick it takes while the bench clocks are stopped, and the ss data table ran over more than a turn (251.0 ps), so the model refused it. Starting the two averages at half the supply as well made the table worse (pair spacing 9.50 ps against 7.08 ps). With the loop (blocks bench at ss, and PI tables at tt and ff, schematic, mismatch on, the tree of this change):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| clk_db late of half a period, worst of 64 codes (ps) | +7.43 | +7.08 | −4.58 |
+| clk_eb late of half a period, worst of 64 codes (ps) | | +8.05 | |
+| clk_db median over 64 codes (ps) | +2.02 | +3.52 | +1.27 |
+| data PI largest step (ps) | 6.76 | 6.38 | 8.38 |
+| model_sampling_offset in the lane (UI) | 0.0172 | 0.0252 | |
+| glitch bench, worst clk_d or clk_e and clk_db or clk_eb period error (ps) | 3.43, 4.40 | 3.54, 7.88 | 3.10, 3.43 |
+
+The ss pair spacing follows the open-loop pattern about a median that the loop holds near +3 ps (−6.8 to +7.1 ps over the data table), and at ff the loop's trim sharpens the port edges, which raised the largest step at codes 5 and 37 from 8.0 to 8.4 ps. The clk_db period error at ss grew from 6.06 to 7.88 ps, 0.12 ps inside the glitch bench's 8 ps, because the integrator moves after each code step.
+
 **A complement mixer with its own retiming spaces the pair at seed 1 but spreads with mismatch.** A second mixer takes the complement of each quadrant clock (ck180 where the first takes ck0, and so on), so that clkb's rising edge comes from its PMOS legs as clk's comes from the first mixer's. It has its own count, quadrant and port flops, which take the first mixer's retimed count half a period later on the second mixer's own clock, and the clock buffer keeps its cross-coupling, doubled, so each slicer clock edge lies between one mixer's rising edge and the other's falling edge. Each port shaper is four 3-fin lines, so that its drive mismatch averages over four draws. The attempt is commit 2453c8c, kept in the history and not in the tree, with 558 devices in each PI against 292 (1,878 devices in the lane against 1,346). Its tables (schematic, mismatch seed 1 for the data PI and 2 for the edge PI) gave a worst pair spacing of −2.76 and −1.40 ps at tt, −3.69 and −2.57 ps at ss and −2.89 and −1.71 ps at ff, largest steps of 5.85, 7.01 and 8.02 ps for the data PI (the ff step is 0.02 ps over the specification's 8 ps), and a duty of 49.1, 51.6 and 49.0% on the spacing bench. Over 10 mismatch seeds at ss the data pair's worst code spread from −5.55 to +3.00 ps, with a mean of −1.97 ps and a sigma of 3.29 ps, so three sigma reaches about ±10 ps (pairs study at commit 2453c8c, whose table is in the history). The same study of the one-mixer PI in the tree gives a mean of +29.91 ps and a sigma of 5.34 ps for the data pair, worst +37.41 ps (`make pairs` at commit c37e374, `doc/studies/pairs_ss.md`). The two mixers, their shapers and their flops each draw their own mismatch, and nothing aligns the two rising edges once they leave their mixers. The glitch run of the fourth sizing (commit ea80f43, the same retiming) gave 2.68 ps at ff and 3.48 ps at tt with no lost or extra clk_db and clk_eb pulse, but at ss it slipped the divider at the 16-code jump from 31 to 47 (7 clk_d edges in a clk_word period at 26.4 ns), because both mixer outputs fell together once and the doubled cross-coupling held clk_d high, so clk_d lost two pulses and clk_db one. The data PI also captures 215 to 226 ps after the clk_d edge there instead of from 234 ps, because the buffer delay is longer, which cuts the data code's setup at ss from 54.5 to 37.4 ps (pi_code_window). The demultiplexer bench at ss with clk and clkb at 57% duty and their rising edges half a period apart, the duty of the first complement-mixer attempt, gave a retime hold of 28.9 ps against 47.2 ps at 50% (`python3 -m rowlock.demux --corner ss --margins --clock-duty 0.57`, schematic), under the 30 ps target, while the doubled cross-coupling holds the duty within 49 to 52%, where the hold is 34.98 ps or more (54% duty). The slicer's internal nodes still reset to within 0.02% of vdd before each rising edge at ss from 46 to 62% duty. The design is not taken into the tree: its spread over mismatch misses ±4 ps, it adds 532 devices to a lane already over its CPU budget, and it slipped the divider at ss.
+
+**A delay-locked half period spreads with mismatch at ff.** A clkb rising edge taken from clk's own rising edge, through a line locked to one period and tapped at its middle, would not depend on the mixer's duty or on the code. A test of the line alone was run first, with an ideal supply standing in for the loop (32 inverters of one slvt fin on that supply, a 4:1 restoring inverter at each tap, mismatch on, seeds 1 to 10, an exploration deck outside the tree, schematic). One period needs the line supply at 0.60 V at ss, 0.45 V at tt and 0.39 V at ff, because the inverters are 2.1 times faster at ff, and a longer line no longer fits one period at ss. The middle tap then lay +0.3 to +2.6 ps from half the line at ss, +0.8 to +3.9 ps at tt and +0.8 to +5.7 ps at ff (means +1.2, +1.8 and +2.3 ps, sigma about 0.6, 1.0 and 1.6 ps), before a phase detector, the loop, an edge combiner and the clock buffer add their own error. At 0.39 V the inverters have little overdrive, so each device's 8 mV moves its delay most at ff. The line, its phase detector and loop and an edge combiner would add about 150 devices to each PI, and the loop would have to settle within the lane's first 3 ns. The design was not built.
 
 **The PI codes arrived on the PI's own capture edge.** pid and pie leave the logic on the falling edge of clk_word, which at ss falls about 125 ps after a clk_d rising edge, so with a flop's clock-to-output and 40 to 100 ps of the logic's clock tree a code reached the PI's retiming flops 240 to 290 ps after that edge, on top of the next capture. The crossed-corner misses of the old glitch run (11.1 and 11.4 ps) came from this path. The code register now takes both codes on the rising edge of clk_word, half a word after the logic launches them, so the path into each PI is local and fixed. In the glitch run through the real divider and the register (schematic, mismatch on, seed 1), the codes reach the retiming flops 113 to 130, 160 to 182 and 83 to 96 ps after the clk_d rising edge at tt, ss and ff, while the data PI captures 234 to 247 ps and the edge PI 43 to 57 ps after it. The tightest distances are 54.5 ps before the data PI's capture at ss and 29.0 ps after the edge PI's capture at ff.
 
