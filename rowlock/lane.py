@@ -172,13 +172,21 @@ def load_flops():
     """The logic's loads: its clock tree root on clk_word, and the 1:2 stage's capture pins on every word bit
 
     Each word bit feeds two capture flops, one on each clk_word edge: one with
-    its clock pins on clk_word, and the D pin of the other.
+    its clock pins on clk_word, and the D pin stage of the other, whose master
+    is open while clk_word is high.
     """
     lines = pi.clock_root_load("clk_word")
+
+    # The second flop's clock pins sit behind the logic's clock tree, so its
+    # master clocks are ideal copies of clk_word that load nothing. Its D pin
+    # was once bare gates with drain and source on the rail, which stalled the
+    # ff PRBS run on a singular matrix at a stand-in's internal drain node.
+    lines.append("Bword_clkn word_clkn 0 V=v(clk_word)")
+    lines.append("Bword_clkb word_clkb 0 V=v(vddl)-v(clk_word)")
     for bus in ("dword", "eword"):
         for bit in range(8):
             lines.append(f"Xcapture_{bus}{bit} {bus}{bit} clk_word vddl 0 flop_pins")
-            lines.append(f"Xcapture_d_{bus}{bit} {bus}{bit} vddl 0 flop_d_pin")
+            lines.append(f"Xcapture_d_{bus}{bit} {bus}{bit} word_clkn word_clkb vddl 0 flop_d_stage")
     return "\n".join(lines) + "\n"
 
 

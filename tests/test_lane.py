@@ -628,3 +628,35 @@ def test_word_capture_margins_fail_without_a_clock():
     waves["v(clk_word)"] = np.zeros_like(time)
     with pytest.raises(Exception):
         lane.word_capture_margins(time, waves, 0.7, 1.5e-9)
+
+
+# Capture flop loads on the word bits
+
+def test_every_word_bit_carries_both_capture_flops():
+    print("checking the capture flop loads on dword and eword")
+    stand_ins = lane.subckt_bodies(lane.LOAD_PINS.read_text())
+    loads = [line.split() for line in lane.load_flops().splitlines() if line.startswith("X")]
+    for bus in lane.WORD_SLICERS:
+        for bit in range(8):
+            targets = sorted(fields[-1] for fields in loads if fields[1] == f"{bus}{bit}")
+            assert targets == ["flop_d_stage", "flop_pins"], f"{bus}{bit}"
+    assert all(fields[-1] in stand_ins for fields in loads)
+
+
+def test_second_capture_flop_runs_on_clk_word_and_its_complement():
+    lines = lane.load_flops().splitlines()
+    sources = {line.split()[1]: line.split("V=")[1] for line in lines if line.startswith("B")}
+    second = [line.split() for line in lines if line.endswith("flop_d_stage")]
+    assert second
+    for fields in second:
+        assert sources[fields[2]] == "v(clk_word)"
+        assert sources[fields[3]] == "v(vddl)-v(clk_word)"
+
+
+def test_no_stand_in_device_has_drain_and_source_on_one_node():
+    print("checking the stand-in devices for a drain tied to their source")
+    for name, body in lane.subckt_bodies(lane.LOAD_PINS.read_text()).items():
+        for line in body:
+            fields = line.split()
+            if fields[0][0].upper() == "N":
+                assert fields[1] != fields[3], f"{name}: {line}"
