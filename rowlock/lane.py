@@ -55,6 +55,7 @@ PRBS_SKIP = 3e-9
 # clocks are timed only from then on
 CODE_SETTLE = 4 * UI
 RESET_RELEASE = 300e-12
+RESET_EDGE = 20e-12
 CODE_CLOCKS = ("v(xlane.clk_code_d)", "v(xlane.clk_code_e)")
 PI_TABLE_CODES = list(range(0, 64, 4))
 WORD_SAMPLE_DELAY = 500e-12
@@ -293,7 +294,7 @@ Vcal cal_src 0 {cal}
 Rcal cal_src cal 1k
 
 * the logic's reset, released before the divider's first word
-Vrst rst_n 0 PWL(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 20e-12:.6g} {{vdd}})
+Vrst rst_n 0 PWL(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + RESET_EDGE:.6g} {{vdd}})
 
 {lane_instance()}
 {load_flops()}
@@ -445,11 +446,16 @@ def word_capture_margins(time_axis, waves, vdd, start):
 
 
 def codes_settled(time_axis, clocks, vdd):
-    """Instant by which the PIs run on the codes that both halves of the register took at their first rising edges"""
+    """Instant by which the PIs run on the codes that both halves of the register took at their first rising edges
+
+    An edge while the logic's reset still clears the register loads nothing. At
+    ss with doubled wire loads the divider gave its register clocks a start-up
+    edge there, 1.5 ns ahead of the first one that loads.
+    """
     firsts = []
     for clock in clocks:
         edges = measure.crossings(time_axis, clock, vdd / 2, "rise")
-        edges = edges[edges > SUPPLY_RAMP]
+        edges = edges[edges > RESET_RELEASE + RESET_EDGE]
         if edges.size == 0:
             raise LaneError("a code register clock never rises, so the register never takes its codes")
         firsts.append(float(edges[0]))

@@ -593,6 +593,14 @@ def test_codes_settle_after_the_later_half_takes_its_code(data_rise, edge_rise):
     assert settled == pytest.approx(1.45e-9 + lane.CODE_SETTLE, abs=2e-12)
 
 
+def test_codes_settle_after_the_first_edge_that_the_reset_lets_load():
+    time = np.arange(0, 6e-9, 1e-12)
+    glitch = np.where((time > 0.22e-9) & (time < 0.26e-9), 0.7, 0.0)
+    data, edge = register_clock(1.2e-9, time), register_clock(1.7e-9, time) + glitch
+    settled = lane.codes_settled(time, [data, edge], 0.7)
+    assert settled == pytest.approx(1.7e-9 + lane.CODE_SETTLE, abs=2e-12)
+
+
 def test_codes_never_settle_without_a_register_clock():
     time = np.arange(0, 6e-9, 1e-12)
     with pytest.raises(lane.LaneError):
