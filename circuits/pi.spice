@@ -96,12 +96,18 @@ Xsel_inq ck90 ck270 portq portq_b inq vdd vss pi_select fins=2 $ as above
 
 * Shape the port edges
 * The edge must still span most of the 62.5 ps port spacing at ff and settle inside half a period at ss.
-Nshapeip slowi ini vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ slvt 12 fins into 35 fF, 20 to 80 percent in about 30 ps ff, 45 ps tt and 60 ps ss
+* Half of each load is gate capacitance, which grows at ff and shrinks at ss where the capacitor does the
+* opposite, so the load stays near 35 fF at every corner.
+Nshapeip slowi ini vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ slvt 12 fins into about 35 fF, 20 to 80 percent in about 33 ps ff, 45 ps tt and 67 ps ss
 Nshapein slowi ini vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ as above
 Nshapeqp slowq inq vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ as above
 Nshapeqn slowq inq vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ as above
-Cs_slowi slowi vss {35f*cscale} $ well above the tree and leg load that moves between the ports with the code
-Cs_slowq slowq vss {35f*cscale} $ as above
+Nshapecapin vss slowi vss vss nmos_slvt l=20n nfin=170 delvtrand={agauss(0,8m,1)*mismatch} asej={170*ajf} adej={170*ajf} psej={170*pjf} pdej={170*pjf} $ 170 fins a side, about 17 fF at tt, 21 fF at ff and 15 fF at ss over the swing
+Nshapecapip vdd slowi vdd vdd pmos_slvt l=20n nfin=170 delvtrand={agauss(0,8m,1)*mismatch} asej={170*ajf} adej={170*ajf} psej={170*pjf} pdej={170*pjf} $ as above
+Nshapecapqn vss slowq vss vss nmos_slvt l=20n nfin=170 delvtrand={agauss(0,8m,1)*mismatch} asej={170*ajf} adej={170*ajf} psej={170*pjf} pdej={170*pjf} $ as above
+Nshapecapqp vdd slowq vdd vdd pmos_slvt l=20n nfin=170 delvtrand={agauss(0,8m,1)*mismatch} asej={170*ajf} adej={170*ajf} psej={170*pjf} pdej={170*pjf} $ as above
+Cs_slowi slowi vss {17.5f*cscale} $ with the gate load well above the tree and leg load that moves between the ports with the code
+Cs_slowq slowq vss {17.5f*cscale} $ as above
 
 * Decode the row of the count
 Nupper1pa upper1_p count3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, lvt FO4 10.3 ps tt, the decode has half a period
@@ -183,9 +189,10 @@ Xleg15 leg15 mix vdd vss pi_leg
 
 * Integrate on gate capacitors
 * Gate capacitance grows at ff, where the legs are fastest, so the mixer spans the port spacing
-* at every corner. An ideal capacitor large enough for ff stopped the clock at ss.
-Nmixcapn vss mix vss vss nmos_slvt l=20n nfin=300 delvtrand={agauss(0,8m,1)*mismatch} asej={300*ajf} adej={300*ajf} psej={300*pjf} pdej={300*pjf} $ about 15 fF at mid-rail tt
-Nmixcapp vdd mix vdd vdd pmos_slvt l=20n nfin=300 delvtrand={agauss(0,8m,1)*mismatch} asej={300*ajf} adej={300*ajf} psej={300*pjf} pdej={300*pjf} $ as above, the pair keeps the load even over the swing
+* at every corner. An ideal capacitor large enough for ff stopped the clock at ss. With 300 fins the ff mixer
+* crossed its threshold while the late port was still falling, and the sixth code of a quadrant stepped 8 ps.
+Nmixcapn vss mix vss vss nmos_slvt l=20n nfin=400 delvtrand={agauss(0,8m,1)*mismatch} asej={400*ajf} adej={400*ajf} psej={400*pjf} pdej={400*pjf} $ about 20 fF at mid-rail tt
+Nmixcapp vdd mix vdd vdd pmos_slvt l=20n nfin=400 delvtrand={agauss(0,8m,1)*mismatch} asej={400*ajf} adej={400*ajf} psej={400*pjf} pdej={400*pjf} $ as above, the pair keeps the load even over the swing
 
 * Restore the edge and split the polarities
 Nrestp rest mix vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ slvt, fan-out about 3 into the output, split and clock stages
