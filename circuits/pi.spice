@@ -191,8 +191,9 @@ Xleg15 leg15 mix vdd vss pi_leg
 * Gate capacitance grows at ff, where the legs are fastest, so the mixer spans the port spacing
 * at every corner. An ideal capacitor large enough for ff stopped the clock at ss. With 300 fins the ff mixer
 * crossed its threshold while the late port was still falling, and the sixth code of a quadrant stepped 8 ps.
-Nmixcapn vss mix vss vss nmos_slvt l=20n nfin=400 delvtrand={agauss(0,8m,1)*mismatch} asej={400*ajf} adej={400*ajf} psej={400*pjf} pdej={400*pjf} $ about 41 fF over the swing at tt, 49 fF at ff and 35 fF at ss
-Nmixcapp vdd mix vdd vdd pmos_slvt l=20n nfin=400 delvtrand={agauss(0,8m,1)*mismatch} asej={400*ajf} adej={400*ajf} psej={400*pjf} pdej={400*pjf} $ as above, the pair keeps the load even over the swing
+* With 400 fins the data PI stopped at ss after the spacing bench's jump from code 42 to 63.
+Nmixcapn vss mix vss vss nmos_slvt l=20n nfin=360 delvtrand={agauss(0,8m,1)*mismatch} asej={360*ajf} adej={360*ajf} psej={360*pjf} pdej={360*pjf} $ about 37 fF over the swing at tt, 44 fF at ff and 32 fF at ss
+Nmixcapp vdd mix vdd vdd pmos_slvt l=20n nfin=360 delvtrand={agauss(0,8m,1)*mismatch} asej={360*ajf} adej={360*ajf} psej={360*pjf} pdej={360*pjf} $ as above, the pair keeps the load even over the swing
 
 * Restore the edge and split the polarities
 Nrestp rest mix vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ slvt, fan-out about 3 into the output, split and clock stages
