@@ -130,9 +130,27 @@ The ss pair spacing follows the open-loop pattern about a median that the loop h
 
 **The blocks bench without the glitch run costs 6 to 10 CPU-minutes a corner, and the figure follows the machine's load.** At commit 4b81cfb it cost 9.56 CPU-minutes at tt and 6.48 at ss with two workers, and 6.46 at tt beside another bench run, with the same time points each time. In the 9.56 run the two PI tables took 211 and 215 s, the 20 slicer samples 6 to 8 s each, the trim 20 s, the sampling delay 16 s, the resolve run 8 s, the noise run 5 s and the model rows about 25 CPU seconds. Two cuts are kept. The PI table's four clocks are now behavioural sources with the PULSE trapezoid, because ngspice cut the step to a tenth after each of the eight corners a period, which took a quarter of the table's 11,922 time points, and a table now has 8,949. Against a table at a 2 ps step with PULSE sources (tt), the data and edge tables spread by 0.35 and 0.45 ps a code instead of 0.50 and 0.58 ps, and their common offset grows from 0.38 and 0.35 ps to 0.52 and 0.50 ps. OpenBLAS runs one thread, and the model rows and plots take 15.4 CPU seconds instead of 24.9 for the same rows. The bench then cost 5.84 CPU-minutes at tt beside the old bench's 6.46, 5.69 at ss and 6.85 at ff (commit 6f20b82, schematic and model). Five cuts were measured and not kept. At a 1.5 ps step the slicer samples kept their code and residual at tt and ss except one sample a corner, one search step apart, but at ff 17 of 20 samples stopped with a singular matrix at a precharge device's internal drain node, also at 1.25 ps and with gear, xmu or rshunt. A one-cycle table hold with tracked arrivals moved the tt table by 1.1 to 1.4 ps at codes 16, 32 and 48 and the clkb spacing by 7.0 ps at code 44. Table steps of 8 ps, and of 5 ps without breakpoints, moved codes by up to 1.65 ps. Code bits without breakpoints saved 3% of the time points and moved the code-0 clkb spacing by 0.4 ps. Looser tolerances saved 4% of the Newton iterations. Slicer copies in one deck save nothing, because a slicer deck costs about 2 ms a time point for each instance it holds.
 
-**The PI tables at ff held the step row only within their own error.** With behavioural clocks in place of PULSE sources, the CI run of commit 672fe54 read the largest steps at ff as 8.002 ps for the data PI and 8.098 ps for the edge PI, against 8, where the CI run of commit bb9dfc0 had read 7.614 and 7.684 ps with PULSE clocks. Both tables run at a 4 ps step. The same tables at a 2 ps step with PULSE clocks read 7.970 and 8.003 ps (scratch runs of pi.delay_table at ff, seeds 1 and 2, schematic), so the PULSE table at 4 ps read the largest step 0.36 ps low, and the edge PI misses the row at ff in the finest run. The largest steps lie at the quadrant boundaries. The rows stand in `signoff/pending` with no attempt yet.
+**The PI tables at ff held the step row only within their own error.** With behavioural clocks in place of PULSE sources, the CI run of commit 672fe54 read the largest steps at ff as 8.002 ps for the data PI and 8.098 ps for the edge PI, against 8, where the CI run of commit bb9dfc0 had read 7.614 and 7.684 ps with PULSE clocks. Both tables run at a 4 ps step. The same tables at a 2 ps step with PULSE clocks read 7.970 and 8.003 ps (scratch runs of pi.delay_table at ff, seeds 1 and 2, schematic), so the PULSE table at 4 ps read the largest step 0.36 ps low, and the edge PI misses the row at ff in the finest run. The largest steps lay in the first half of the even quadrants, and the entry on the mid-quadrant ff steps describes the fix.
 
-**The keeperless register stalled the ff lane's PRBS run.** In the CI run of commit 672fe54 the ff PRBS run stopped at 2.98 ns with a step of 2.5e-24 s at node pie0, a register input that the bench drives through 1 kΩ with only the pass gate's diffusion on it, and ran again at 1 ps, so the ff lane cost 7.41 CPU seconds a bit against 4.99 and 4.54 at tt and ss. The lane now carries the logic's wire on each of the twelve code inputs, as the glitch bench already did, but the CI run of commit c68ac3e stalled at the same instant and node, so the cause is not found yet, and the ff lane's cost stands in `signoff/pending`.
+**The ff steps peaked mid-quadrant, where the mixer crossed with the late port.** At commit a0e72bd the largest ff steps of the blocks bench's tables were 8.00 ps from code 5 to 6 and from 37 to 38 (data PI, seed 1) and 8.10 ps from 5 to 6 (edge PI, seed 2), while the steps at the quadrant boundaries were 1.2 to 1.8 ps. The port shapers' 35 fF capacitor shrinks with cscale at ff, so their falling edges took 25 ps there against 40 ps at tt and 64 ps at ss, and the early port had finished before the late one began. At code 5 the mixer crossed mid-rail 4.3 ps before the late port's crossing and at code 6 4.6 ps after it, so one leg moved the crossing by 9.5 ps. Each shaper load is now a 17.5 fF capacitor and a 170-fin gate pair, about 35 fF at every corner, and the mixer carries 360 gate fins a side instead of 300 (296 devices a PI). Without the duty loop the tables gave largest steps of 6.79 and 6.28 ps at tt, 6.57 and 6.14 ps at ss and 6.97 and 7.08 ps at ff (data and edge), and the glitch bench 3.15 and 3.43 ps at ff and 5.28 and 7.37 ps at ss (commit 4a6f764, schematic). Eleven sizings were tried at ff, data seed 1:
+
+| Shaper load | Mixer fins a side | Largest ff step (ps) | Other result |
+|---|---|---|---|
+| 17.5 fF and 170-fin gate pair | 300 | 7.45 | 358 µW |
+| 35 fF | 360 | 7.38 | |
+| 17.5 fF and 170-fin gate pair (kept) | 360 | 6.97, edge 7.08 | |
+| 350-fin gate pair | 300 | 7.09 | 390 µW |
+| 10 fF and 240-fin gate pair | 360 | 6.86 | |
+| 17.5 fF and 170-fin gate pair | 400 | 6.61, edge 6.61 | the data PI stopped at ss after the spacing bench's jump from code 42 to 63 |
+| 35 fF | 440 | 7.14 | the step from code 3 to 4 grows |
+| 35 fF | 400 | 6.96, edge 6.95 | ss data pair spacing +39.7 ps |
+| 10 fF and 240-fin gate pair | 400 | 6.59 | ss glitch clk_db period error 7.82 ps |
+| 17.5 fF and 170-fin gate pair | 380 | 6.95 | |
+| 25 fF and 100-fin gate pair | 400 | 7.01 | |
+
+Gate capacitors of slvt, lvt and rvt all scale by about 0.88 at ss and 1.2 at ff, so the flavour does not help.
+
+**A bench load of bare gates stalled the ff lane's PRBS run.** In the CI runs of commits 672fe54, c68ac3e and 4667757 the ff PRBS run stopped at 2.98 ns with a step of 2.5e-24 s and "trouble with node pie0", and ran again at 1 ps, so the ff lane cost 7.41, 6.46 and 6.26 CPU seconds a bit. The node in that line was not the cause. A copy of the PRBS deck cut to 4 ns stopped at the same instant, and just before it the log held five "singular matrix" warnings at the internal drain node of a bench load. That load stood for the D pin of the second capture flop on dword3 as two kit devices with drain, source and bulk on one rail, and it came in with the keeperless register. The same deck ran past that instant at 2 ps without the sixteen such loads, and also with the kit flop's clocked input stage in their place. The second flop now carries that stage, which the first flop's stand-in already holds, with its master open while clk_word is high and its clocks taken from ideal copies of clk_word and its complement, because its clock pins sit behind the logic's clock tree. On the pin bench the bare gates drew 0.181 fC on every D edge at tt, where the kit flop draws 0.184 fC with its master closed and 0.217 fC with it open, and the stage matches the kit within 0.2%. The ff lane then ran at the 2 ps step throughout, at 4.54 CPU seconds a bit, with 4.92 at tt and 4.40 at ss (commit b1d972c, schematic, a shared 8-core machine outside CI), and its figures at tt and ss equal those of the CI run of commit c68ac3e.
 
 **The planted CTLE fault no longer failed the lock row.** With the CTLE loads at 50 ohm the model's worst lock at ss was 2,608 UI in the release run of commit f371fa1, but it is 1,712 UI on the trees of commits 4b81cfb and 6f20b82, and 704 and 864 UI at tt and ff, under the 2,000 UI of the row, so the fault would have passed had it run. Its cause in the model since that run is not found yet. The same fault still closes the eye at ss (19.9 mV), and the model's recovery after a 1 µs idle takes 992 UI against 256, its timing margin is −0.483 UI and its jitter tolerance 0 (blocks bench at ss, commit 6f20b82), so the fault now names the idle recovery row, which a blocks run at each corner reads, and runs in CI with the slicer fault.
 
