@@ -36,7 +36,7 @@ Np mix in vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} ase
 Nn mix in vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ slvt one fin, as above
 .ends pi_leg
 
-.subckt pi ck0 ck90 ck180 ck270 code5 code4 code3 code2 code1 code0 out outb dcc vdd vss
+.subckt pi ck0 ck90 ck180 ck270 code5 code4 code3 code2 code1 code0 out outb vdd vss
 .param ajf=7.29e-16 pjf=54n
 
 * Fold the odd quadrants into the count
@@ -109,9 +109,6 @@ Nshapecapqp vdd slowq vdd vdd pmos_slvt l=20n nfin=170 delvtrand={agauss(0,8m,1)
 Cs_slowi slowi vss {17.5f*cscale} $ with the gate load well above the tree and leg load that moves between the ports with the code
 Cs_slowq slowq vss {17.5f*cscale} $ as above
 
-* Trim the port rising edges
-Ntrimi slowi dcc vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,8m,1)*mismatch} asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf} $ lvt 4 fins, 61 to 48% duty over dcc 0.67 to 0.2 V at ss
-Ntrimq slowq dcc vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,8m,1)*mismatch} asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf} $ as above
 
 * Decode the row of the count
 Nupper1pa upper1_p count3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, lvt FO4 10.3 ps tt, the decode has half a period

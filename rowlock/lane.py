@@ -299,8 +299,8 @@ Vrst rst_n 0 PWL(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + RESET_EDGE:.6g} {{vd
 {lane_instance()}
 {load_flops()}
 .ic v(xlane.nbias)={nbias:.6g}
-{pi.duty_start('xlane.dcc_d', corner)}
-{pi.duty_start('xlane.dcc_e', corner)}
+{pi.duty_start('xlane.xbufd.dcc', corner)}
+{pi.duty_start('xlane.xbufe.dcc', corner)}
 .option klu
 .save {save}
 .control

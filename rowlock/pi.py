@@ -35,7 +35,7 @@ LEAD_CYCLES = 24
 TABLE_ARRIVAL = 230e-12
 # The duty loop settles over some 10 ns, longer than the benches run before they measure,
 # so each deck starts its integrator near its mean over the data table (seed 1).
-DUTY_START = {"tt": 0.37, "ss": 0.31, "ff": 0.42}
+DUTY_START = {"tt": 0.43, "ss": 0.53, "ff": 0.33}
 # Code walk: the logic moves a code at most 2 a word, so each walk step holds for one word
 WALK_HOLD_CYCLES = 8
 # Both polarities carry a new code from the second clk edge after it arrives
@@ -229,10 +229,10 @@ def duty_start(node, corner):
 def pi_lane(prefix, which, corner):
     """One PI with its clock buffer and the loads of its slicer clock pins"""
     codes = " ".join(f"{prefix}code{bit}" for bit in range(5, -1, -1))
-    clk, clkb, duty = f"{prefix}clk", f"{prefix}clkb", f"{prefix}dcc"
-    lines = [f"X{prefix}pi ck0 ck90 ck180 ck270 {codes} {prefix}pi_out {prefix}pi_outb {duty} vdd_pi vss pi",
-             f"X{prefix}buf {prefix}pi_out {prefix}pi_outb {clk} {clkb} {duty} vdd_pi vss clkbuf",
-             f"Cw_{duty} {duty} 0 {{0.15f*cscale*wscale}}", duty_start(duty, corner)]
+    clk, clkb = f"{prefix}clk", f"{prefix}clkb"
+    lines = [f"X{prefix}pi ck0 ck90 ck180 ck270 {codes} {prefix}pi_out {prefix}pi_outb vdd_pi vss pi",
+             f"X{prefix}buf {prefix}pi_out {prefix}pi_outb {clk} {clkb} vdd_pi vss clkbuf",
+             duty_start(f"x{prefix}buf.dcc", corner)]
     lines += slicer_load(clk) + slicer_load(clkb)
     if which == "data":
         lines += divider_load(clk)

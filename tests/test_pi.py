@@ -464,9 +464,8 @@ def test_behavioural_clocks_cross_where_the_pulses_do():
 def test_each_pi_lane_starts_its_own_duty_integrator():
     data = "\n".join(pi.pi_lane("d", "data", "ss"))
     edge = "\n".join(pi.pi_lane("e", "edge", "ff"))
-    assert f".ic v(ddcc)={pi.DUTY_START['ss']:g}" in data
-    assert f".ic v(edcc)={pi.DUTY_START['ff']:g}" in edge
-    assert "ddcc vdd_pi vss clkbuf" in data and "ddcc vdd_pi vss pi" in data
+    assert f".ic v(xdbuf.dcc)={pi.DUTY_START['ss']:g}" in data
+    assert f".ic v(xebuf.dcc)={pi.DUTY_START['ff']:g}" in edge
 
 
 def test_duty_start_fails_for_an_unknown_corner():

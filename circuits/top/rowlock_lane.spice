@@ -20,10 +20,10 @@ Xcodes clk_code_d clk_code_e rst_n pid5 pid4 pid3 pid2 pid1 pid0 pie5 pie4 pie3 
 + cd5 cd4 cd3 cd2 cd1 cd0 ce5 ce4 ce3 ce2 ce1 ce0 vdd vss coderegister
 
 * clock path
-Xpid ck0 ck90 ck180 ck270 cd5 cd4 cd3 cd2 cd1 cd0 pdo pdob dcc_d vdd vss pi
-Xbufd pdo pdob clk_d clk_db dcc_d vdd vss clkbuf
-Xpie ck0 ck90 ck180 ck270 ce5 ce4 ce3 ce2 ce1 ce0 peo peob dcc_e vdd vss pi
-Xbufe peo peob clk_e clk_eb dcc_e vdd vss clkbuf
+Xpid ck0 ck90 ck180 ck270 cd5 cd4 cd3 cd2 cd1 cd0 pdo pdob vdd vss pi
+Xbufd pdo pdob clk_d clk_db vdd vss clkbuf
+Xpie ck0 ck90 ck180 ck270 ce5 ce4 ce3 ce2 ce1 ce0 peo peob vdd vss pi
+Xbufe peo peob clk_e clk_eb vdd vss clkbuf
 Xdiv clk_d clk_db clk_2g clk_1g clk_word clk_code_d clk_code_e vdd vss clkdiv
 
 * demultiplexers, edge samples retimed on the data clocks
@@ -38,8 +38,6 @@ Cw_pdo pdo vss {0.15f*cscale*wscale}
 Cw_pdob pdob vss {0.15f*cscale*wscale}
 Cw_peo peo vss {0.15f*cscale*wscale}
 Cw_peob peob vss {0.15f*cscale*wscale}
-Cw_dcc_d dcc_d vss {0.15f*cscale*wscale}
-Cw_dcc_e dcc_e vss {0.15f*cscale*wscale}
 Cw_clk_d clk_d vss {0.15f*cscale*wscale}
 Cw_clk_db clk_db vss {0.15f*cscale*wscale}
 Cw_clk_e clk_e vss {0.15f*cscale*wscale}
