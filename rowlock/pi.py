@@ -35,7 +35,7 @@ LEAD_CYCLES = 24
 TABLE_ARRIVAL = 230e-12
 # The duty loop settles over some 10 ns, longer than the benches run before they measure,
 # so each deck starts its integrator near its mean over the data table (seed 1).
-DUTY_START = {"tt": 0.43, "ss": 0.53, "ff": 0.33}
+DUTY_START = {"tt": 0.34, "ss": 0.53, "ff": 0.33}
 # Code walk: the logic moves a code at most 2 a word, so each walk step holds for one word
 WALK_HOLD_CYCLES = 8
 # Both polarities carry a new code from the second clk edge after it arrives

@@ -135,7 +135,6 @@ The data PI's and the edge PI's figures each include their own clock buffer, loa
 | ck0, ck90, ck180, ck270 | in | 4 GHz quadrature clocks |
 | code5 to code0 | in | phase code, 64 codes a turn, code5 the most significant bit |
 | out, outb | out | mixed clock and its complement to the clock buffer |
-| dcc | in | duty control from the clock buffer, which trims the rising edges of both port nodes |
 | vdd, vss | supply | |
 
 {{figures pi}}
@@ -146,10 +145,9 @@ The data PI's and the edge PI's figures each include their own clock buffer, loa
 |---|---|---|
 | in, inb | in | PI output pair |
 | out, outb | out | slicer clocks (clk_d and clk_db, or clk_e and clk_eb) |
-| dcc | out | duty control to the PI, integrated on 240 fF |
 | vdd, vss | supply | |
 
-The buffer averages out and outb over about 1 ns and integrates their difference onto dcc, which trims the PI's port nodes until the two averages agree. The loop settles over about 10 ns, so the benches start dcc near its settled value at each corner. It removes the mean duty error of the mixer, not the pattern that the spacing follows inside each quadrant.
+The buffer averages out and outb over about 1 ns and integrates their difference onto an internal control node, dcc, which sets the delay of a skew stage on the inb path until the two averages agree. A matched stage with a fixed delay sits on the in path, so the loop moves only the clkb rising edge. The loop settles within about 5 ns of a start near its settled value, so the benches start dcc there at each corner, and the PI tables run 24 cycles before their first code. It removes the mean duty error of the mixer, not the pattern that the spacing follows inside each quadrant.
 
 The clock pair figures are measured from the rising crossing of out to that of outb, less half a period, over the 64 codes with mismatch.
 

@@ -98,25 +98,16 @@ The fourth is not in the tree yet. Its slave clock closes only 0.5 to 2 ps befor
 
 A loop that settles within one or two cycles, or a mixer whose falling edges interpolate like its rising ones at every corner, is still needed, and any change of the ss delay has to be checked against the retiming window.
 
-**A duty loop at the clock buffer pins removes only the mean of the pair spacing.** The first loop below (commit 7c7e62d) is now in the tree, because it takes the d1 and e1 instants to the eye centre, but the pair rows still miss. The open-loop spacing follows a pattern inside every quadrant, late at the quadrant boundaries and early in mid-quadrant, 12, 10 and 7.6 ps peak to peak at ss, tt and ff (data table, schematic, mismatch on, seed 1). A trim that centres code 0 grows it at ss to 16 ps for a PMOS current source on each port shaper, 15 ps for a PMOS stack in parallel with each shaper PMOS and 20 ps for an inverter on the mixer node (tables with a fixed trim voltage). The table holds each code for 2 cycles, so a loop that settles over nanoseconds cannot follow the pattern. Two loops were tried with the port shaper trim (schematic, mismatch on, seed 1):
+**A duty loop at the clock buffer pins removes only the mean of the pair spacing.** The loop is commit 7c7e62d, kept in the history and not in the tree. The open-loop spacing follows a pattern inside every quadrant, late at the quadrant boundaries and early in mid-quadrant, 12, 10 and 7.6 ps peak to peak at ss, tt and ff (data table, schematic, mismatch on, seed 1). A trim that centres code 0 grows it at ss to 16 ps for a PMOS current source on each port shaper, 15 ps for a PMOS stack in parallel with each shaper PMOS and 20 ps for an inverter on the mixer node (tables with a fixed trim voltage). The table holds each code for 2 cycles, so a loop that settles over nanoseconds cannot follow the pattern. Two loops were tried with the port shaper trim (schematic, mismatch on, seed 1):
 
 1. 100 kΩ and 10 fF averages of clk and clkb, an amplifier of six input lines and three mirror lines a side integrating onto 240 fF, and a 4-fin PMOS from vdd to each port node (21 devices, 19 of them in the clock buffer). The ss data table read a pair spacing of −6.5 to +6.6 ps (median 3.36 ps), steps of 1.16 to 6.45 ps with one turn, code 0 at 149.0 ps instead of 141.1 ps and 271.8 µW instead of 243.1 µW. The spacing bench at ss read 53.0% duty. Started from `.ic` at 0.23 V, the integrator is pushed off while the bench clocks are still stopped (clk low and clkb high for 0.5 ns), and the spacing stays outside ±4 ps until 7.25 ns into the run. After a 21-code jump it is inside ±4 ps after 0.6 to 3.6 ns and within 1 ps of its final value after 5 to 7 ns.
 2. The same loop made faster, with 120 or 80 fF and 50 kΩ averages. It follows the pattern in part, but the trim also moves the clk rising edge (0.4 ps for each ps of spacing at ss), so the table lost monotonicity (smallest step −2.96 and −5.21 ps) and its first codes, still settling from the start, read 16.6 and 20.6 ps.
 
 An exploration deck with an ideal transconductor in place of the averages and amplifier, which is the fastest such a loop can be, still left −4.7 to +4.4 ps at ss and a step of −7.6 ps. The pair needs a mixer whose falling edges interpolate like its rising ones, or a clkb rising edge formed from a rising edge of its own.
 
-The loop in the tree starts its integrator at 0.37, 0.28 and 0.42 V at tt, ss and ff, its mean over the data table at each corner, and the PI tables run 24 cycles before their first code. With a lead of 2 cycles the integrator was still settling from the kick it takes while the bench clocks are stopped, and the ss data table ran over more than a turn (251.0 ps), so the model refused it. Starting the two averages at half the supply as well made the table worse (pair spacing 9.50 ps against 7.08 ps). With the loop (blocks bench at ss, and PI tables at tt and ff, schematic, mismatch on, the tree of this change):
+**A duty loop that trims the port shapers moves the PI's steps.** The first loop above was tried again on the present PI, because it brings the d1 and e1 instants to the eye centre: the lane's model_sampling_offset read 0.0172 UI at tt and 0.0252 UI at ss, and 0.0259 UI at ss with the passives at 0.8 (schematic, the loop on the one-mixer PI with its old port loads). Its integrator needs a start near its settled value and a lead of 24 cycles before a table's first code, because it is kicked while the bench clocks are still stopped; with a lead of 2 cycles the ss data table ran over more than a turn (251.0 ps) and the model refused it. It was moved out of the PI for two reasons. Its trim sharpens the port edges at ff, which raised the largest ff step at codes 5 and 37 from 8.0 to 8.4 ps on the old port loads. With the new port loads it raised the glitch bench's clk_db and clk_eb period error at ss from 7.37 to 8.15 ps, over the 8 ps of the project's row, because the trimmed ports steepen the pair's pattern next to the quadrant boundaries.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| clk_db late of half a period, worst of 64 codes (ps) | +7.43 | +7.08 | −4.58 |
-| clk_eb late of half a period, worst of 64 codes (ps) | | +8.05 | |
-| clk_db median over 64 codes (ps) | +2.02 | +3.52 | +1.27 |
-| data PI largest step (ps) | 6.76 | 6.38 | 8.38 |
-| model_sampling_offset in the lane (UI) | 0.0172 | 0.0252 | |
-| glitch bench, worst clk_d or clk_e and clk_db or clk_eb period error (ps) | 3.43, 4.40 | 3.54, 7.88 | 3.10, 3.43 |
-
-The ss pair spacing follows the open-loop pattern about a median that the loop holds near +3 ps (−6.8 to +7.1 ps over the data table), and at ff the loop's trim sharpens the port edges, which raised the largest step at codes 5 and 37 from 8.0 to 8.4 ps. The clk_db period error at ss grew from 6.06 to 7.88 ps, 0.12 ps inside the glitch bench's 8 ps, because the integrator moves after each code step.
+**A duty loop on the clkb path centres the pair's mean but not its pattern.** The loop now sits in the clock buffer. Its averages and amplifier are those of the first loop above, with the sense inputs swapped, and its integrator sets the delay of a skew stage on the inb path, while a matched stage with a fixed delay sits on the in path, so the clk edge and the PI's table and steps stay where the mixer puts them. The integrator starts at 0.34, 0.53 and 0.33 V at tt, ss and ff. The clkb skew's median over the data table falls to −0.25 ps at ss and −0.60 ps at ff, from +3.5 and +1.3 ps with the port trim, but the worst code still reads −7.8 ps at ss and −6.9 ps at ff (data PI, seed 1, schematic). The table's windows read the spacing at the first cycle after each code change, where the code has moved clk and not yet clkb, so their mean sits 2 to 3 ps below the median that the loop centres. The pattern inside each quadrant spans 13 ps at ss and 7.4 ps at ff, and the integrator wanders by up to 0.1 V over a table as the duty follows it.
 
 **A complement mixer with its own retiming spaces the pair at seed 1 but spreads with mismatch.** A second mixer takes the complement of each quadrant clock (ck180 where the first takes ck0, and so on), so that clkb's rising edge comes from its PMOS legs as clk's comes from the first mixer's. It has its own count, quadrant and port flops, which take the first mixer's retimed count half a period later on the second mixer's own clock, and the clock buffer keeps its cross-coupling, doubled, so each slicer clock edge lies between one mixer's rising edge and the other's falling edge. Each port shaper is four 3-fin lines, so that its drive mismatch averages over four draws. The attempt is commit 2453c8c, kept in the history and not in the tree, with 558 devices in each PI against 292 (1,878 devices in the lane against 1,346). Its tables (schematic, mismatch seed 1 for the data PI and 2 for the edge PI) gave a worst pair spacing of −2.76 and −1.40 ps at tt, −3.69 and −2.57 ps at ss and −2.89 and −1.71 ps at ff, largest steps of 5.85, 7.01 and 8.02 ps for the data PI (the ff step is 0.02 ps over the specification's 8 ps), and a duty of 49.1, 51.6 and 49.0% on the spacing bench. Over 10 mismatch seeds at ss the data pair's worst code spread from −5.55 to +3.00 ps, with a mean of −1.97 ps and a sigma of 3.29 ps, so three sigma reaches about ±10 ps (pairs study at commit 2453c8c, whose table is in the history). The same study of the one-mixer PI in the tree gives a mean of +29.91 ps and a sigma of 5.34 ps for the data pair, worst +37.41 ps (`make pairs` at commit c37e374, `doc/studies/pairs_ss.md`). The two mixers, their shapers and their flops each draw their own mismatch, and nothing aligns the two rising edges once they leave their mixers. The glitch run of the fourth sizing (commit ea80f43, the same retiming) gave 2.68 ps at ff and 3.48 ps at tt with no lost or extra clk_db and clk_eb pulse, but at ss it slipped the divider at the 16-code jump from 31 to 47 (7 clk_d edges in a clk_word period at 26.4 ns), because both mixer outputs fell together once and the doubled cross-coupling held clk_d high, so clk_d lost two pulses and clk_db one. The data PI also captures 215 to 226 ps after the clk_d edge there instead of from 234 ps, because the buffer delay is longer, which cuts the data code's setup at ss from 54.5 to 37.4 ps (pi_code_window). The demultiplexer bench at ss with clk and clkb at 57% duty and their rising edges half a period apart, the duty of the first complement-mixer attempt, gave a retime hold of 28.9 ps against 47.2 ps at 50% (`python3 -m rowlock.demux --corner ss --margins --clock-duty 0.57`, schematic), under the 30 ps target, while the doubled cross-coupling holds the duty within 49 to 52%, where the hold is 34.98 ps or more (54% duty). The slicer's internal nodes still reset to within 0.02% of vdd before each rising edge at ss from 46 to 62% duty. The design is not taken into the tree: its spread over mismatch misses ±4 ps, it adds 532 devices to a lane already over its CPU budget, and it slipped the divider at ss.
 
