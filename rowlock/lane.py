@@ -41,7 +41,10 @@ SUPPLY_RAMP = 200e-12
 TIME_STEPS = ("2p", "1p")
 CLOCK_START = 100e-12
 TX_START = 100e-12
-OFFSET_SETTLE = 1.5e-9
+# The register takes its codes at the first clk_code edge after the reset, which can come a
+# whole word after the start when the divider's first edge falls inside the reset (0.19 ns at
+# ss), and the edge PI can lose a pulse on its jump to code 16, so the trims wait 3 ns.
+OFFSET_SETTLE = 3.0e-9
 OFFSET_CODES = {"data": 0, "edge": 16}
 # Each slicer decides once every 250 ps at its own phase, so a hold of 312.5 ps
 # gives every slicer one or two decisions that start at least 50 ps after
