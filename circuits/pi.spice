@@ -109,7 +109,6 @@ Nshapecapqp vdd slowq vdd vdd pmos_slvt l=20n nfin=170 delvtrand={agauss(0,8m,1)
 Cs_slowi slowi vss {17.5f*cscale} $ with the gate load well above the tree and leg load that moves between the ports with the code
 Cs_slowq slowq vss {17.5f*cscale} $ as above
 
-
 * Decode the row of the count
 Nupper1pa upper1_p count3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, lvt FO4 10.3 ps tt, the decode has half a period
 Nupper1pb upper1_b count2 upper1_p vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above

@@ -200,7 +200,7 @@ def divider_loads():
     return lines
 
 
-def register_and_pis(corner):
+def register_and_pis():
     pid = " ".join(f"pid{bit}" for bit in range(5, -1, -1))
     pie = " ".join(f"pie{bit}" for bit in range(5, -1, -1))
     data = " ".join(f"dcode{bit}" for bit in range(5, -1, -1))
@@ -213,7 +213,7 @@ def register_and_pis(corner):
     lines += [f"Cw_{group}{bit} {group}{bit} 0 {{0.15f*cscale*wscale}}" for group in ("pid", "pie") for bit in range(6)]
 
     # both PIs with their buffers and slicer pins, the real divider on clk_d
-    lines += pi.pi_lane("d", "edge", corner) + pi.pi_lane("e", "edge", corner)
+    lines += pi.pi_lane("d", "edge") + pi.pi_lane("e", "edge")
     lines.append("Xdiv dclk dclkb clk_2g clk_1g clk_word clk_code_d clk_code_e vdd_pi vss clkdiv")
     return lines + divider_loads()
 
@@ -239,8 +239,8 @@ def probes():
     return list(names), vectors
 
 
-def bench_lines(words, anchor, delays, context):
-    return launch_sequencer(words, anchor, delays, context.vdd) + register_and_pis(context.corner)
+def bench_lines(words, anchor, delays, vdd):
+    return launch_sequencer(words, anchor, delays, vdd) + register_and_pis()
 
 
 # Launch timing
@@ -443,7 +443,7 @@ def stepped_run(context, name, make_deck, steps):
 def anchor_run(context, mismatch, delays, steps):
     """First clk_word rising edge after ANCHOR_AFTER, from the start of the same bench"""
     words = step_schedule()
-    lines = bench_lines(words[:1], ANCHOR_RUN, delays, context)
+    lines = bench_lines(words[:1], ANCHOR_RUN, delays, context.vdd)
     folder, step = stepped_run(context, "pi_glitch_anchor",
                                lambda step: pi.deck(lines, ANCHOR_RUN, ["v(clk_word)"], "anchor.dat", mismatch, step),
                                steps)
@@ -468,7 +468,7 @@ def run(context, mismatch=1, step=TIME_STEP, name="pi_glitch"):
               flush=True)
     anchor, step = anchor_run(context, mismatch, delays, steps)
     words = step_schedule()
-    lines = bench_lines(words, anchor, delays, context)
+    lines = bench_lines(words, anchor, delays, context.vdd)
     # a jump may stretch its word by a period or so beyond its ideal delay
     predicted = predicted_edges(words, anchor)
     stop = predicted[-1] + (WORD_CYCLES // 2 + sum(word["kind"] == "jump" for word in words)) * PERIOD

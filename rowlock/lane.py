@@ -264,7 +264,7 @@ def stall_line(path):
     return match.group(1).strip() if match else "no stall line in the log"
 
 
-def deck(netlist_text, transmitter_text, cal, trims, pid, pie, stop, probes, data_file, nbias, corner):
+def deck(netlist_text, transmitter_text, cal, trims, pid, pie, stop, probes, data_file, nbias):
     """Lane bench deck body
 
     The offset run and the PRBS run expand the same instances in the same
@@ -302,8 +302,6 @@ Vrst rst_n 0 PWL(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + RESET_EDGE:.6g} {{vd
 {lane_instance()}
 {load_flops()}
 .ic v(xlane.nbias)={nbias:.6g}
-{pi.duty_start('xlane.xbufd.dcc', corner)}
-{pi.duty_start('xlane.xbufe.dcc', corner)}
 .option klu
 .save {save}
 .control
@@ -352,7 +350,7 @@ def offset_run(context, netlist_text, nbias, far_end_v=0.0, name="lane_offset"):
     probes = list(WORD_CLOCKS.values()) + [f"v(xlane.{slicer}p)" for slicer in SLICERS]
     probes += ["v(ck0)", "v(clk_word)", "v(clk_1g)", *CODE_CLOCKS] + words["dword"] + words["eword"] + LEVEL_PROBES
     body = deck(netlist_text, tx.quiet(differential=far_end_v), "{vdd}", trims, OFFSET_CODES["data"],
-                OFFSET_CODES["edge"], stop, probes, "offset.dat", nbias, context.corner)
+                OFFSET_CODES["edge"], stop, probes, "offset.dat", nbias)
     log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns, far end {far_end_v * 1e3:+.2f} mV differential")
     values, folder = run_deck(context, name, body, stop)
     draws = read_mismatch(run_log(folder).read_text())
@@ -622,7 +620,7 @@ def prbs_run(context, netlist_text, trims, pid, pie, bits, nbias):
     probes = ["v(xlane.ctp)", "v(xlane.ctn)", "v(xlane.clk_d)", "v(clk_1g)", "v(clk_word)", *CODE_CLOCKS, "i(vdd)"]
     probes += clocks + dword + eword
     body = deck(netlist_text, tx.transmitter(bits, t0=TX_START), 0, trims, pid, pie, stop, probes, "prbs.dat",
-                nbias, context.corner)
+                nbias)
     log(f"PRBS run: {len(bits)} bits, pid {pid}, pie {pie}, {stop * 1e9:.1f} ns")
     values, folder = run_deck(context, "lane_prbs", body, stop)
     draws = read_mismatch(run_log(folder).read_text())

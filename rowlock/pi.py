@@ -25,17 +25,11 @@ HOLD_CYCLES = 2
 SPACING_HOLD_CYCLES = 8
 SPACING_SETTLE_CYCLES = 5
 MEASURED_CYCLES = 1
-# The duty loop is kicked while the bench clocks are still stopped and settles within about
-# 5 ns. With a lead of 2 cycles the ss data table still moved at its first codes and ran over
-# more than a turn.
-LEAD_CYCLES = 24
+LEAD_CYCLES = 2
 # Table codes arrive about half a period after the clk edge, as they do from the logic,
 # for code-0 delays from 80 to 170 ps. On a fixed ck0 grid the arrival swept the whole
 # cycle over the table, and at one code the PI's flops took a count half old and half new.
 TABLE_ARRIVAL = 230e-12
-# The duty loop settles over some 10 ns, longer than the benches run before they measure,
-# so each deck starts its integrator near its mean over the data table (seed 1).
-DUTY_START = {"tt": 0.34, "ss": 0.53, "ff": 0.33}
 # Code walk: the logic moves a code at most 2 a word, so each walk step holds for one word
 WALK_HOLD_CYCLES = 8
 # Both polarities carry a new code from the second clk edge after it arrives
@@ -219,20 +213,12 @@ def divider_load(pin):
             f"Cw_div_{pin} div_{pin} 0 {{0.15f*cscale*wscale}}"]
 
 
-def duty_start(node, corner):
-    """Initial condition of a duty integrator node"""
-    if corner not in DUTY_START:
-        raise PiError(f"no duty loop start for corner {corner}")
-    return f".ic v({node})={DUTY_START[corner]:g}"
-
-
-def pi_lane(prefix, which, corner):
+def pi_lane(prefix, which):
     """One PI with its clock buffer and the loads of its slicer clock pins"""
     codes = " ".join(f"{prefix}code{bit}" for bit in range(5, -1, -1))
     clk, clkb = f"{prefix}clk", f"{prefix}clkb"
     lines = [f"X{prefix}pi ck0 ck90 ck180 ck270 {codes} {prefix}pi_out {prefix}pi_outb vdd_pi vss pi",
-             f"X{prefix}buf {prefix}pi_out {prefix}pi_outb {clk} {clkb} vdd_pi vss clkbuf",
-             duty_start(f"x{prefix}buf.dcc", corner)]
+             f"X{prefix}buf {prefix}pi_out {prefix}pi_outb {clk} {clkb} vdd_pi vss clkbuf"]
     lines += slicer_load(clk) + slicer_load(clkb)
     if which == "data":
         lines += divider_load(clk)
@@ -334,12 +320,12 @@ def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None,
     # at codes 16, 32 and 48 and the clkb spacing by 7.0 ps at code 44 (tt), so two cycles stay.
     if hold < 2:
         raise PiError("a code needs a hold of at least 2 cycles")
-    # Give the first code a longer hold, because the deck and the duty loop start from zero
+    # Give the first code a longer hold, because the deck starts from zero
     lead = LEAD_CYCLES * PERIOD
     schedule = table_schedule(codes, hold, lead + TABLE_ARRIVAL, track=True)
     windows = table_windows(codes, hold, lead + TABLE_ARRIVAL, track=True)
     stop = windows[-1][1]
-    lines = code_sources("", schedule) + pi_lane("", which, context.corner)
+    lines = code_sources("", schedule) + pi_lane("", which)
     data_name = "table.dat"
 
     # Drive the table from clocks without breakpoints. The corners of the four PULSE sources
@@ -447,7 +433,7 @@ def spacing(context, mismatch=1, data_codes=(0, 21, 42, 63), hold=SPACING_HOLD_C
     edge_schedule = [(when, (code + 16) % CODES) for when, code in data_schedule]
     stop = START + len(data_codes) * hold * PERIOD
     lines = code_sources("d", data_schedule) + code_sources("e", edge_schedule)
-    lines += pi_lane("d", "data", context.corner) + pi_lane("e", "edge", context.corner)
+    lines += pi_lane("d", "data") + pi_lane("e", "edge")
     data_name = "spacing.dat"
     probes = ["v(dclk)", "v(dclkb)", "v(eclk)", "v(eclkb)"]
     folder = run_deck(context, "pi_spacing", deck(lines, stop, probes, data_name, mismatch, step))
@@ -557,7 +543,7 @@ def walk(context, mismatch=1, step=TIME_STEP, duty=0.5, quadrature=0.0):
     data_schedule = [(0.0, codes[0])] + list(zip(arrivals[1:], codes[1:]))
     edge_schedule = [(when, (code + 16) % CODES) for when, code in data_schedule]
     lines = code_sources("d", data_schedule) + code_sources("e", edge_schedule)
-    lines += pi_lane("d", "data", context.corner) + pi_lane("e", "edge", context.corner)
+    lines += pi_lane("d", "data") + pi_lane("e", "edge")
     data_name = "walk.dat"
     probes = ["v(dclk)", "v(dclkb)", "v(eclk)", "v(eclkb)"]
     folder = run_deck(context, "pi_walk", deck(lines, stop, probes, data_name, mismatch, step, duty, quadrature))

@@ -459,15 +459,3 @@ def test_behavioural_clocks_cross_where_the_pulses_do():
         assert level(name, rise0 + lag + 5e-12) == pytest.approx(0.7)
         assert level(name, fall0 + lag) == pytest.approx(0.5)
         assert level(name, fall0 + lag + 5e-12) == pytest.approx(0.3)
-
-
-def test_each_pi_lane_starts_its_own_duty_integrator():
-    data = "\n".join(pi.pi_lane("d", "data", "ss"))
-    edge = "\n".join(pi.pi_lane("e", "edge", "ff"))
-    assert f".ic v(xdbuf.dcc)={pi.DUTY_START['ss']:g}" in data
-    assert f".ic v(xebuf.dcc)={pi.DUTY_START['ff']:g}" in edge
-
-
-def test_duty_start_fails_for_an_unknown_corner():
-    with pytest.raises(pi.PiError):
-        pi.duty_start("dcc", "nocorner")
