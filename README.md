@@ -113,7 +113,7 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,296 devices: two PIs of 292, two demultiplexers of 164, the code register of 130, a divider of 52, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins) with their clock pins on clk_word, the D pin of the second capture flop of each bit, and the logic's clock root and its route on clk_word. Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a). With the keeperless register it cost 4.14, 3.64 and 6.46 in the CI run of commit c68ac3e, where the ff PRBS run stalled once at the register input pie0 and ran again at 1 ps, against the budget of 5, so its cost stands in `signoff/pending`. The figure grows with the load on the machine.
+The lane holds 1,304 devices: two PIs of 296, two demultiplexers of 164, the code register of 130, a divider of 52, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins) with their clock pins on clk_word, the same D pin stage for the second capture flop of each bit, clocked from ideal copies of clk_word and its complement, and the logic's clock root and its route on clk_word. Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a). With the keeperless register it cost 4.14, 3.64 and 6.46 in the CI run of commit c68ac3e, where the ff PRBS run stalled on a bench load of bare gates and ran again at 1 ps. With the clocked D stage in that load it cost 4.92, 4.40 and 4.54 at tt, ss and ff outside CI (commit b1d972c, a shared machine), against the budget of 5. The figure grows with the load on the machine.
 
 ## The blocks bench
 
@@ -152,7 +152,7 @@ The runs of `make wireload` and `make cross` start together, and `python3 -m row
 
 The tables committed now were made at commit 89a4d98, which holds the idle state, with the baseline taken from `signoff run --release` of that commit. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, and every block row holds at tt and ff (slicer resolve 52.0 ps at ss, largest PI step 7.8 ps at ff, glitch 4.4 and 3.2 ps at tt and ff). At ss the data code lands on the data PI's capture, the data PI loses a period a word and the glitch run stops, so that blocks run gives no model rows and signoff's table reads its rows as not measured (pi_code_window). The lane's model sampling instant of d0 lies 0.204 UI early of the transistor eye centre at ss, against 0.1, because clk_db and clk_eb rise 39.1 and 31.7 ps late there. The trim LSB falls to 6.59, 6.81 and 5.82 mV, so +7 LSB covers 2.67, 2.78 and 2.33 sigma of the combined offset, and 0.6, 0.4 and 1.9% of 1,000 drawn lanes end in cal_timeout, against none at the locked loads. The trim is not resized yet, and these misses stand in `signoff/pending`. The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt, so a far end within 6.5 mV during calibration keeps the worst residual within 10 mV (schematic). Counting whole trim codes alone, which move by 10.24 mV, bounds the limit at 2.4 mV.
 
-The wire-load, crossed-corner and calibration tables were made before the word order was corrected, which moved the model's d1 slot one UI before d0 in each word, and they have not been run again since. The pair table (`make pairs`) was made on the complement-mixer attempt of commit 2453c8c, which is not in the tree (design failures): over 10 mismatch seeds at ss its data pair's worst code spreads from −5.55 to +3.00 ps with a sigma of 3.29 ps, so the attempt misses ±4 ps at three sigma.
+The wire-load, crossed-corner and calibration tables were made before the word order was corrected, which moved the model's d1 slot one UI before d0 in each word, and they have not been run again since. The pair table (`make pairs`) was made at commit c37e374, on the one-mixer PI before its shaper loads were split, and has not been run again since: over 10 mismatch seeds at ss its data pair's worst code has a mean of +29.91 ps and a sigma of 5.34 ps. The complement-mixer attempt of commit 2453c8c, which is not in the tree, gave a sigma of 3.29 ps (design failures).
 
 At the four crossings (ss at −40 °C, ff at 0.665 V and 125 °C, ss with the passives at 0.8 and ff with them at 1.2) the lane carries PRBS7 with no error, every block row holds except the two clock pair rows at the first three (clk_db up to 15.2 ps late at ss with the passives at 0.8), and the glitch run through the register gives 3.76, 3.34, 3.80 and 3.08 ps against 8. The model locks within 688 to 736 UI and recovers from idle in 16 UI at each. The lane's model sampling instant of d1 lies 0.113 UI late of the transistor eye centre at ss with the passives at 0.8, against 0.1, because clk_db rises 15.2 ps late there at the worst code, so that crossing's miss stands in `signoff/pending` with the others that follow from the clock pair. The ff glitch run with the passives at 1.2 stalled at the 2 ps step and ran again at 1 ps, which took its blocks bench to 65.6 CPU-minutes.
 

@@ -147,8 +147,6 @@ The data PI's and the edge PI's figures each include their own clock buffer, loa
 | out, outb | out | slicer clocks (clk_d and clk_db, or clk_e and clk_eb) |
 | vdd, vss | supply | |
 
-The buffer averages out and outb over about 1 ns and integrates their difference onto an internal control node, dcc, which sets the delay of a skew stage on the inb path until the two averages agree. A matched stage with a fixed delay sits on the in path, so the loop moves only the clkb rising edge. The loop settles within about 5 ns of a start near its settled value, so the benches start dcc there at each corner, and the PI tables run 24 cycles before their first code. It removes the mean duty error of the mixer, not the pattern that the spacing follows inside each quadrant.
-
 The clock pair figures are measured from the rising crossing of out to that of outb, less half a period, over the 64 codes with mismatch.
 
 {{figures clkbuf}}
