@@ -17,42 +17,47 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the CI run of commit c68ac3e (clean clone, empty HOME, nothing else running on the 8 cores), which runs the blocks, glitch and lane benches at tt, ss and ff, with the lane's own mismatch sample. The logic and the model there read the words in the demultiplexer's order, and the code register takes each half's code on its own clock.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the CI run of commit 059aac0 (clean clone, empty HOME, with three demultiplexer bench runs sharing the 8 cores for the first 13 minutes), which runs the blocks, glitch and lane benches at tt, ss and ff, with the lane's own mismatch sample. The logic and the model there read the words in the demultiplexer's order, and the code register takes each half's code on its own clock.
 
+| Figure (schematic unless marked) | tt | ss | ff | Specification |
+|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane | 0 of 144 bits | 0 of 144 bits | 0 of 136 bits | 0, at least 127 bits |
-| Eye height at the slicer input, 0.45 UI window | 256.5 mV | 264.5 mV | 216.8 mV | at least 60 mV at ss |
-| Horizontal eye at the slicer input | 0.938 UI | 0.913 UI | 0.949 UI | |
-| Horizontal eye (model) | 0.932 UI | 0.908 UI | 0.952 UI | |
-| Model against transistors, eye width | 0.64% | 0.57% | 0.34% | at most 20% |
-| Model sampling instant of the worse data slicer from the transistor eye centre | 0.046 UI (d1) | 0.202 UI (d1) | 0.024 UI (d1) | at most 0.1 UI |
-| Signed model offsets of d0, d1, e0 and e1 (late is positive) | −0.024, +0.046, −0.043, +0.024 UI | −0.028, +0.202, −0.063, +0.149 UI | −0.006, +0.024, −0.017, +0.013 UI | |
+| Eye height at the slicer input, 0.45 UI window | 256.8 mV | 264.8 mV | 216.7 mV | at least 60 mV at ss |
+| Horizontal eye at the slicer input | 0.937 UI | 0.914 UI | 0.949 UI |  |
+| Horizontal eye (model) | 0.931 UI | 0.908 UI | 0.952 UI |  |
+| Model against transistors, eye width | 0.63% | 0.64% | 0.31% | at most 20% |
+| Model sampling instant of the worse data slicer from the transistor eye centre | 0.049 UI (d1) | 0.132 UI (d1) | 0.026 UI (d1) | at most 0.1 UI |
+| Signed model offsets of d0, d1, e0 and e1 (late is positive) | −0.020, +0.049, −0.025, +0.011 UI | −0.065, +0.132, −0.066, +0.071 UI | −0.008, +0.026, −0.005, +0.007 UI |  |
 | Edge samples that differ from the held data | 0 of 72 | 0 of 72 | 0 of 67 | 0 |
-| Lane energy from its supply | 0.139 pJ/bit | 0.116 pJ/bit | 0.172 pJ/bit | at most 1.2 pJ/bit at tt |
-| Clock input energy from the four ck sources | 0.00091 pJ/bit | 0.00079 pJ/bit | 0.00103 pJ/bit | |
-| clk_db and clk_eb late of half a period, median in the lane's own sample | 8.8 and 8.4 ps | 28.8 and 26.5 ps | 3.8 and 3.7 ps | |
-| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −2, −1, +2, −1 | −2, −1, +2, −1 | |
-| Data and edge PI codes, RTL | 52, 4 | 12, 28 | 58, 10 | |
+| Lane energy from its supply | 0.140 pJ/bit | 0.115 pJ/bit | 0.182 pJ/bit | at most 1.2 pJ/bit at tt |
+| Clock input energy from the four ck sources | 0.00091 pJ/bit | 0.00082 pJ/bit | 0.00103 pJ/bit |  |
+| clk_db and clk_eb late of half a period, median in the lane's own sample | 8.5 and 4.5 ps | 24.6 and 17.1 ps | 4.3 and 1.5 ps |  |
+| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −2, −1, +2, −1 | −2, −1, +2, −1 |  |
+| Data and edge PI codes, RTL | 51, 3 | 10, 26 | 56, 8 |  |
 | Slicers whose crossing code through the words differs from their pins | 0 | 0 | 0 | 0 |
-| Word bits before and after either clk_word edge, least | 498.5, 485.7 ps | 496.2, 478.6 ps | 499.3, 490.8 ps | |
+| Word bits before and after either clk_word edge, least | 497.1, 488.4 ps | 493.6, 482.4 ps | 498.5, 492.6 ps |  |
+| Lane CPU seconds a simulated bit | 4.74 | 4.27 | 4.83 | budget 5 |
 
 The model rows of the blocks bench in the same run, on the model of each corner fitted to that corner's block runs:
 
 | Figure (model) | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Lock after calibration, worst of 2,000 random start phases at ±100 ppm | 704 UI | 1,040 UI | 656 UI | at most 2,000 UI |
+| Lock after calibration, worst of 2,000 random start phases at ±100 ppm | 848 UI | 944 UI | 688 UI | at most 2,000 UI |
 | Errors end after a 1 µs idle at ±100 ppm, worst of 256 entry instants | 16 UI | 16 UI | 16 UI | at most 256 UI |
-| Held frequency error at idle entry, worst | 23.7 ppm | 18.0 ppm | 27.5 ppm | |
+| Held frequency error at idle entry, worst | 21.8 ppm | 18.0 ppm | 25.6 ppm | |
 | Drawn lanes that end in cal_timeout, of 1,000 | 0 | 0 | 0 | |
 | Trim range (+7 LSB) over the combined CTLE and slicer offset sigma | 4.12 | 4.50 | 3.52 | |
 | Largest far-end differential during calibration within the residual row | 6.47 mV | 6.51 mV | 8.09 mV | |
-| Sinusoidal jitter tolerated at 10 MHz | 0.50 UIpp | 0.40 UIpp | 0.50 UIpp | at least 0.3 UIpp (stretch) |
-| Timing margin at 1e-12 | 0.574 UI | 0.288 UI | 0.514 UI | at least 0.2 UI (stretch) |
+| Sinusoidal jitter tolerated at 10 MHz | 0.55 UIpp | 0.25 UIpp | 0.50 UIpp | at least 0.3 UIpp (stretch) |
+| Timing margin at 1e-12 | 0.545 UI | 0.398 UI | 0.609 UI | at least 0.2 UI (stretch) |
+
+The stretch row jitter_tolerance misses at ss in this run (0.25 UIpp against 0.3). It read 0.40 UIpp in the CI run of commit c68ac3e, before the split shaper loads moved the median clk_db skew at ss from 24.7 to 19.6 ps, and the cause of the drop has not been analysed.
 
 The 16 UI of the idle row is the first word after the far end resumes, while the PRBS7 checker refills its history; no trial had an error after it. That row takes the blocks bench's residual over 20 samples without noise. The datasheet's condition of use is 1.97 mV at ss from the far-end study (`make far-end`, schematic), which takes the residual that the calibration rule leaves on each corner's trim ladder and noise.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
-The PI makes clk and clkb from one mixer, so its duty follows the mixer's PMOS and NMOS legs. Over the 64 table codes with mismatch, clk_db rises 7.5, 28.7 and −4.5 ps from half a period after clk_d at tt, ss and ff, and clk_eb 6.0, 23.6 and −4.6 ps after clk_e (blocks bench, schematic), and over 10 mismatch seeds at ss the data pair's worst code has a mean of +29.9 ps and a sigma of 5.3 ps (`make pairs`), against ±4 ps, so both pair rows stand in `signoff/pending`. The model takes the median clkb skew of each pair into the d1 and e1 sampling instants, from the PI table run in the blocks bench and from the offset run in the lane bench, and the loop settles with d0 early and d1 late of the eye centre. At ss d1 therefore samples 0.20 UI late of the transistor eye centre, against the 0.1 UI of the sampling-offset row, which reads the worse of d0 and d1. Every row of the specification at every corner, the block tables, the assumptions of the error-rate estimates and the study tables are in the rowlock datasheet (`doc/datasheet.md`), generated from that run. The register map is in the section on the logic below. The lane eyes come from the lane bench and the statistical eyes and bathtubs from the blocks bench of the same run. The channel's loss comes from its analytic model.
+The PI makes clk and clkb from one mixer, so its duty follows the mixer's PMOS and NMOS legs. Over the 64 table codes with mismatch, clk_db rises 8.0, 24.4 and −4.2 ps from half a period after clk_d at tt, ss and ff, and clk_eb 6.2, 20.3 and −4.2 ps after clk_e (blocks bench, schematic), and over 10 mismatch seeds at ss the data pair's worst code had a mean of +29.9 ps and a sigma of 5.3 ps before the shaper loads were split (`make pairs`), against ±4 ps, so both pair rows stand in `signoff/pending`. Twelve attempts at the pair are in the design failures. The last, a duty loop with a skew stage on the clkb path, met the sampling-offset row at every corner but lost 12.4 ps of a clk_eb period at ff, and is not in the tree. The model takes the median clkb skew of each pair into the d1 and e1 sampling instants, from the PI table run in the blocks bench and from the offset run in the lane bench, and the loop settles with d0 early and d1 late of the eye centre. At ss d1 therefore samples 0.13 UI late of the transistor eye centre, against the 0.1 UI of the sampling-offset row, which reads the worse of d0 and d1. Every row of the specification at every corner, the block tables, the assumptions of the error-rate estimates and the study tables are in the rowlock datasheet (`doc/datasheet.md`), generated from that run. The register map is in the section on the logic below. The lane eyes come from the lane bench and the statistical eyes and bathtubs from the blocks bench of the same run. The channel's loss comes from its analytic model.
 
 ![Statistical eye at tt](doc/img/stat_eye_tt.png)
 
@@ -113,7 +118,7 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,304 devices: two PIs of 296, two demultiplexers of 164, the code register of 130, a divider of 52, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins) with their clock pins on clk_word, the same D pin stage for the second capture flop of each bit, clocked from ideal copies of clk_word and its complement, and the logic's clock root and its route on clk_word. Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a). With the keeperless register it cost 4.14, 3.64 and 6.46 in the CI run of commit c68ac3e, where the ff PRBS run stalled on a bench load of bare gates and ran again at 1 ps. With the clocked D stage in that load it cost 4.92, 4.40 and 4.54 at tt, ss and ff outside CI (commit b1d972c, a shared machine), against the budget of 5. The figure grows with the load on the machine.
+The lane holds 1,304 devices: two PIs of 296, two demultiplexers of 164, the code register of 130, a divider of 52, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins) with their clock pins on clk_word, the same D pin stage for the second capture flop of each bit, clocked from ideal copies of clk_word and its complement, and the logic's clock root and its route on clk_word. Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a). With the keeperless register it cost 4.14, 3.64 and 6.46 in the CI run of commit c68ac3e, where the ff PRBS run stalled on a bench load of bare gates and ran again at 1 ps. With the clocked D stage in that load it costs 4.74, 4.27 and 4.83 at tt, ss and ff in the CI run of commit 059aac0, against the budget of 5. The figure grows with the load on the machine.
 
 ## The blocks bench
 
@@ -133,7 +138,7 @@ The glitch bench (`python3 -m rowlock.glitch`, sign-off bench `glitch` at tt, ss
 
 The runs are `python3 -m rowlock.glitch --corner C` (with `--at wscale=2` for the last column) on this 8-core machine with five to eight other simulations running. The data code arrives 41 to 57, 58 to 80 and 30 to 42 ps after the clk_d rising edge at tt, ss and ff (79 to 106 ps with doubled wire loads), against the data PI's capture from 229 ps, and the edge code 87 to 191 ps after it (222 to 249 ps with doubled wire loads), between the edge PI's captures near 37 to 59 ps and a period later.
 
-All eleven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run and each bench's own. The CI run of commit c68ac3e (clean clone, empty HOME, nothing else running on the 8 cores) passed 964 tests and ended in SIGNOFF OPEN with 34 of 40 rows passed and all four faults caught, in 33 minutes and 141.8 CPU-minutes, against budgets of 45 minutes and 180 CPU-minutes. In it the blocks bench cost 6.05, 6.08 and 6.01 CPU-minutes at tt, ss and ff (budget 9), the glitch bench 7.82, 6.95 and 8.20 (budget 10), the lane 4.14, 3.64 and 6.46 CPU seconds a bit (budget 5, where the ff PRBS run stalled once and ran again at 1 ps), and the flow 15.2 CPU-minutes (budget about 12.5 beside the logic bench). The CI run of commit 672fe54, with the same benches, took 38 minutes and 170.4 CPU-minutes (blocks 7.49 to 7.51, glitch 10.13, 9.34 and 10.28, lane 4.99, 4.54 and 7.41, flow 18.6), so the same work can cost 20% more in one run than in another. The lane's and the flow's overruns stand in `signoff/pending`.
+All eleven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run and each bench's own. The CI run of commit 059aac0 (clean clone, empty HOME, with three demultiplexer bench runs sharing the 8 cores for its first 13 minutes) passed 968 tests and ended in SIGNOFF OPEN with 36 of 40 rows passed and all four faults caught, in 31 minutes and 154.9 CPU-minutes, against budgets of 45 minutes and 180 CPU-minutes. In it the blocks bench cost 6.58, 6.61 and 6.69 CPU-minutes at tt, ss and ff (budget 9), the glitch bench 8.98, 8.45 and 9.67 (budget 10), the lane 4.74, 4.27 and 4.83 CPU seconds a bit (budget 5), and the flow 16.5 CPU-minutes (budget about 12.5 beside the logic bench). The CI run of commit c68ac3e gave 141.8 CPU-minutes in 33 minutes, and that of commit 672fe54, with the same benches as c68ac3e, 170.4 CPU-minutes in 38 minutes, so the same work can cost 20% more in one run than in another. The flow's overrun stands in `signoff/pending`.
 
 ## Studies
 

@@ -107,7 +107,7 @@ An exploration deck with an ideal transconductor in place of the averages and am
 
 **A duty loop that trims the port shapers moves the PI's steps.** The first loop above was tried again on the present PI, because it brings the d1 and e1 instants to the eye centre: the lane's model_sampling_offset read 0.0172 UI at tt and 0.0252 UI at ss, and 0.0259 UI at ss with the passives at 0.8 (schematic, the loop on the one-mixer PI with its old port loads). Its integrator needs a start near its settled value and a lead of 24 cycles before a table's first code, because it is kicked while the bench clocks are still stopped; with a lead of 2 cycles the ss data table ran over more than a turn (251.0 ps) and the model refused it. It was moved out of the PI for two reasons. Its trim sharpens the port edges at ff, which raised the largest ff step at codes 5 and 37 from 8.0 to 8.4 ps on the old port loads. With the new port loads it raised the glitch bench's clk_db and clk_eb period error at ss from 7.37 to 8.15 ps, over the 8 ps of the project's row, because the trimmed ports steepen the pair's pattern next to the quadrant boundaries.
 
-**A duty loop on the clkb path centres the pair's mean but loses clkb periods at ff.** The loop was moved into the clock buffer. Its averages and amplifier are those of the first loop above, with the sense inputs swapped, and its integrator set the delay of a skew stage on the inb path (a 6-fin input NMOS in series with a 6-fin NMOS on the integrator, into 3 fF), while a matched stage with a fixed delay sat on the in path, so the clk edge and the PI's table and steps stayed where the mixer puts them. The integrator started at 0.34, 0.53 and 0.33 V at tt, ss and ff. The lane's model_sampling_offset read 0.0534, 0.0363 and 0.0277 UI at tt, ss and ff, 0.0628 UI at ss with doubled wire loads and 0.0107 UI at ss with the passives at 0.8, all within the specification's 0.1 UI, and the median clkb skew over the data table fell to −0.73, −0.25 and −0.60 ps. The worst table codes still read −9.5, −7.8 and −7.0 ps for clk_db and up to −11.3 ps for clk_eb at ss, because the pattern inside each quadrant spans 13 ps at ss and the integrator wanders by up to 0.1 V over a table as the duty follows it. The table's windows read the spacing at the first cycle after each code change, where the code has moved clk and not yet clkb, so their mean sits 2 to 3 ps below the median that the loop centres. The CI run of commit 28debdb (clean clone, empty HOME) failed on two rows that the loop broke. At ff the glitch bench lost 12.4 ps of a clk_eb period and 10.0 ps of a clk_db period against 8, because the integrator settles near 0.33 V at ff, where the skew stage's series NMOS has little overdrive and its delay follows every small move of dcc. At ss the lane counted one edge bit that differed from the held data (edge_word_errors). The loop is not in the tree, and the lane cost 5.37, 4.82 and 5.63 CPU seconds a bit with its 58 more devices in that run.
+**A duty loop on the clkb path centres the pair's mean but loses clkb periods at ff.** The loop was moved into the clock buffer. Its averages and amplifier are those of the first loop above, with the sense inputs swapped, and its integrator set the delay of a skew stage on the inb path (a 6-fin input NMOS in series with a 6-fin NMOS on the integrator, into 3 fF), while a matched stage with a fixed delay sat on the in path, so the clk edge and the PI's table and steps stayed where the mixer puts them. The integrator started at 0.34, 0.53 and 0.33 V at tt, ss and ff. The lane's model_sampling_offset read 0.0534, 0.0363 and 0.0277 UI at tt, ss and ff, 0.0628 UI at ss with doubled wire loads and 0.0107 UI at ss with the passives at 0.8, all within the specification's 0.1 UI, and the median clkb skew over the data table fell to −0.73, −0.25 and −0.60 ps. The worst table codes still read −9.5, −7.8 and −7.0 ps for clk_db and up to −11.3 ps for clk_eb at ss, because the pattern inside each quadrant spans 13 ps at ss and the integrator wanders by up to 0.1 V over a table as the duty follows it. The table's windows read the spacing at the first cycle after each code change, where the code has moved clk and not yet clkb, so their mean sits 2 to 3 ps below the median that the loop centres. The CI run of commit 28debdb (clean clone, empty HOME) failed on two rows that the loop broke. At ff the glitch bench lost 12.4 ps of a clk_eb period and 10.0 ps of a clk_db period against 8, because the integrator settles near 0.33 V at ff, where the skew stage's series NMOS has little overdrive and its delay follows every small move of dcc. At ss the lane counted one edge bit that differed from the held data (edge_word_errors), where the same lane without the loop counts none (signoff sim at commit f550c47). The loop is not in the tree, and the lane cost 5.37, 4.82 and 5.63 CPU seconds a bit with its 58 more devices in that run.
 
 **A complement mixer with its own retiming spaces the pair at seed 1 but spreads with mismatch.** A second mixer takes the complement of each quadrant clock (ck180 where the first takes ck0, and so on), so that clkb's rising edge comes from its PMOS legs as clk's comes from the first mixer's. It has its own count, quadrant and port flops, which take the first mixer's retimed count half a period later on the second mixer's own clock, and the clock buffer keeps its cross-coupling, doubled, so each slicer clock edge lies between one mixer's rising edge and the other's falling edge. Each port shaper is four 3-fin lines, so that its drive mismatch averages over four draws. The attempt is commit 2453c8c, kept in the history and not in the tree, with 558 devices in each PI against 292 (1,878 devices in the lane against 1,346). Its tables (schematic, mismatch seed 1 for the data PI and 2 for the edge PI) gave a worst pair spacing of −2.76 and −1.40 ps at tt, −3.69 and −2.57 ps at ss and −2.89 and −1.71 ps at ff, largest steps of 5.85, 7.01 and 8.02 ps for the data PI (the ff step is 0.02 ps over the specification's 8 ps), and a duty of 49.1, 51.6 and 49.0% on the spacing bench. Over 10 mismatch seeds at ss the data pair's worst code spread from −5.55 to +3.00 ps, with a mean of −1.97 ps and a sigma of 3.29 ps, so three sigma reaches about ±10 ps (pairs study at commit 2453c8c, whose table is in the history). The same study of the one-mixer PI in the tree gives a mean of +29.91 ps and a sigma of 5.34 ps for the data pair, worst +37.41 ps (`make pairs` at commit c37e374, `doc/studies/pairs_ss.md`). The two mixers, their shapers and their flops each draw their own mismatch, and nothing aligns the two rising edges once they leave their mixers. The glitch run of the fourth sizing (commit ea80f43, the same retiming) gave 2.68 ps at ff and 3.48 ps at tt with no lost or extra clk_db and clk_eb pulse, but at ss it slipped the divider at the 16-code jump from 31 to 47 (7 clk_d edges in a clk_word period at 26.4 ns), because both mixer outputs fell together once and the doubled cross-coupling held clk_d high, so clk_d lost two pulses and clk_db one. The data PI also captures 215 to 226 ps after the clk_d edge there instead of from 234 ps, because the buffer delay is longer, which cuts the data code's setup at ss from 54.5 to 37.4 ps (pi_code_window). The demultiplexer bench at ss with clk and clkb at 57% duty and their rising edges half a period apart, the duty of the first complement-mixer attempt, gave a retime hold of 28.9 ps against 47.2 ps at 50% (`python3 -m rowlock.demux --corner ss --margins --clock-duty 0.57`, schematic), under the 30 ps target, while the doubled cross-coupling holds the duty within 49 to 52%, where the hold is 34.98 ps or more (54% duty). The slicer's internal nodes still reset to within 0.02% of vdd before each rising edge at ss from 46 to 62% duty. The design is not taken into the tree: its spread over mismatch misses ±4 ps, it adds 532 devices to a lane already over its CPU budget, and it slipped the divider at ss.
 
@@ -243,13 +243,12 @@ The rows below stand in `signoff/pending`. Each names its attempts, all describe
 
 | Row | Attempts | Best figure so far (run) |
 |---|---|---|
-| pi_data_pair_spacing, pi_edge_pair_spacing and model_sampling_offset (the one-mixer duty, clock_duty) | twelve: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the present PI, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, and a duty loop with a skew stage on the clkb path | the skew-stage loop met model_sampling_offset at every corner (0.0534, 0.0363 and 0.0277 UI) but lost 12.4 ps of a clk_eb period at ff (CI run of commit 28debdb); in the tree, clk_db rises 24.4 ps late of half a period at the worst code at ss (PI table at commit 4a6f764) and model_sampling_offset reads about 0.2 UI at ss |
+| pi_data_pair_spacing, pi_edge_pair_spacing and model_sampling_offset (the one-mixer duty, clock_duty) | twelve: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the present PI, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, and a duty loop with a skew stage on the clkb path | the skew-stage loop met model_sampling_offset at every corner (0.0534, 0.0363 and 0.0277 UI) but lost 12.4 ps of a clk_eb period at ff (CI run of commit 28debdb); in the tree, clk_db rises 24.4 ps late of half a period at the worst code at ss and model_sampling_offset reads 0.132 UI at ss (CI run of commit 059aac0) |
 | pi_step_glitch (locked figure on the blocks bench) | none needed: the glitch bench prints the figure | 3.80, 5.03 and 2.56 ps at tt, ss and ff on the glitch bench (row glitch_period_error, circuits of commit de5c4bd) |
-| lane_cost | five: the 2 ps step, KLU with a shorter offset sweep, the hand-written PI, demultiplexers and divider, the keeperless register, and the clocked D stage in place of the bare-gate load that stalled ff | 4.92, 4.40 and 4.54 CPU seconds a bit at tt, ss and ff outside CI on a shared machine (commit b1d972c) |
-| flow_cost | seven: padding every cell by a site, 30% utilization, sparse rail cuts with half-capacity global routing on one core, one-sided loop clamps, skipping the routability passes and the repair after global routing, and keeping complex AND-OR cells out | 14.9 CPU-minutes (CI run of commit 4667757) against 12.5 |
+| flow_cost | seven: padding every cell by a site, 30% utilization, sparse rail cuts with half-capacity global routing on one core, one-sided loop clamps, skipping the routability passes and the repair after global routing, and keeping complex AND-OR cells out | 14.9 CPU-minutes (CI run of commit 4667757) against 12.5, and 16.5 in the CI run of commit 059aac0 |
 | reference_clock_tolerance | follows clock_duty | not stated while the pair rows miss |
 | wire_loads:model_sampling_offset | follows clock_duty | 0.204 UI at ss with doubled wire loads (wire-load study at commit 89a4d98); 0.0628 UI with the skew-stage loop, which is not in the tree |
 | crossed_corners:model_sampling_offset | follows clock_duty | 0.113 UI at ss with the passives at 0.8 (crossed-corner study at commit 89a4d98); 0.0107 UI with the skew-stage loop, which is not in the tree |
 | wire_loads:trim_range | none yet: the trim capacitors are not resized | 2.33 sigma and 1.9% of drawn lanes in cal_timeout at ff with doubled wire loads (wire-load study at commit 89a4d98) |
 
-The clock pair, the sampling offset that follows from it, the lane's cost and the flow's cost have three or more recorded attempts. The trim range has none yet, so it is open rather than out of reach. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads.
+The clock pair, the sampling offset that follows from it and the flow's cost have three or more recorded attempts. The trim range has none yet, so it is open rather than out of reach. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
