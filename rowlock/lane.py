@@ -41,9 +41,9 @@ SUPPLY_RAMP = 200e-12
 TIME_STEPS = ("2p", "1p")
 CLOCK_START = 100e-12
 TX_START = 100e-12
-# The register takes its codes at the first clk_code edge after the reset, which can come a
-# whole word after the start when the divider's first edge falls inside the reset (0.19 ns at
-# ss), and the edge PI can lose a pulse on its jump to code 16, so the trims wait 3 ns.
+# The register takes its codes at the first clk_code edge after the reset. The divider's first
+# edge falls inside the reset, so the codes settle about 2 ns into the run at tt, ss and ff, and
+# the edge PI can lose a pulse on its jump to code 16, so the trims wait 3 ns.
 OFFSET_SETTLE = 3.0e-9
 OFFSET_CODES = {"data": 0, "edge": 16}
 # Each slicer decides once every 250 ps at its own phase, so a hold of 312.5 ps
