@@ -14,7 +14,7 @@ export ROWLOCK_SDC = $(SDC_FILE)
 
 # Synthesis at the slow corner; ABC aims at the half-word paths
 export CORNER                 = WC
-export ABC_CLOCK_PERIOD_IN_PS = 992
+export ABC_CLOCK_PERIOD_IN_PS = 984
 
 # Leave adders to ABC. Mapped to the kit's half and full adders, the loop's
 # increments became ripple chains that ABC cannot restructure, and the

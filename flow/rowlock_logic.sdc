@@ -3,9 +3,11 @@
 current_design rowlock_logic
 
 # Word clock
-# A 2-code PI step shortens one clk_word period by 7.8 ps, so the clock is
-# timed at 1,984 ps rather than 2,000.
-set period 1984
+# The logic moves a PI code by at most 2 codes a word and a PI step can be up
+# to 8 ps, so one clk_d period, and the clk_word period divided from it, can
+# end 16 ps early. The clock is timed a further 16 ps short as margin, at
+# 1,968 ps.
+set period 1968
 create_clock -name clk_word -period $period [get_ports clk_word]
 
 # Skew and jitter of the lane's clk_word

@@ -11,6 +11,8 @@ from rowlock import measure, model, spice, tx
 CELLS = ["clkdiv", "demux"]
 LOAD_CELL = "DFFHQNx1_ASAP7_75t_R"
 PERIOD = 250e-12
+# A shortening beyond a quarter period is no PI step the loop can make
+MAX_SHORTENING = PERIOD / 4
 SOURCE_START = 200e-12
 EDGE = 25e-12
 DATA_EDGE = 15e-12
@@ -158,12 +160,12 @@ def slicer_pwl(bits, times, vdd, inverted=True):
     return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
 
 
-def settle_times(count, delay, first):
+def settle_times(count, delay, first, period=PERIOD):
     """Switching instants of count bits, one a period, each delay after its clock edge"""
     delay = np.broadcast_to(np.asarray(delay, dtype=float), (count,)) if np.ndim(delay) == 0 else np.asarray(delay)
     if len(delay) < count:
         delay = np.concatenate([delay, np.full(count - len(delay), delay[-1])])
-    return first + PERIOD * np.arange(count) + delay[:count]
+    return first + period * np.arange(count) + delay[:count]
 
 
 def device(name, drain, gate, source, kind, fins, flavor="lvt"):
@@ -177,7 +179,16 @@ def inverter(name, a, y, fins):
     return [device(f"{name}_n", y, a, "0", "n", fins), device(f"{name}_p", y, a, "vdd_bench", "p", fins)]
 
 
-def clock_pulses(duty=0.5):
+def shortened_period(shortening):
+    """clk period less a PI step's shortening, in seconds"""
+    shortening = float(shortening)
+    if not np.isfinite(shortening) or not 0 <= shortening <= MAX_SHORTENING:
+        raise ValueError(f"a period shortening of {shortening * 1e12:.4g} ps lies outside 0 to "
+                         f"{MAX_SHORTENING * 1e12:.4g} ps")
+    return PERIOD - shortening
+
+
+def clock_pulses(duty=0.5, shortening=0.0):
     """Pulse sources of clk and clkb, whose rising edges lie half a period apart at the given duty
 
     clkb starts high, so that at 50% the two are complementary from the
@@ -185,22 +196,24 @@ def clock_pulses(duty=0.5):
     """
     if not 0.3 <= duty <= 0.7:
         raise ValueError(f"a clock duty of {duty} lies outside 0.3 to 0.7")
-    high = duty * PERIOD - EDGE
+    period = shortened_period(shortening)
+    high = duty * period - EDGE
     return {"clk": f"pulse(0 {{vdd}} {SOURCE_START * 1e12:.3f}p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p "
-                   f"{high * 1e12:.3f}p {PERIOD * 1e12:.1f}p)",
-            "clkb": f"pulse({{vdd}} 0 {(SOURCE_START + (duty - 0.5) * PERIOD) * 1e12:.3f}p {EDGE * 1e12:.1f}p "
-                    f"{EDGE * 1e12:.1f}p {(PERIOD - high - 2 * EDGE) * 1e12:.3f}p {PERIOD * 1e12:.1f}p)"}
+                   f"{high * 1e12:.3f}p {period * 1e12:.3f}p)",
+            "clkb": f"pulse({{vdd}} 0 {(SOURCE_START + (duty - 0.5) * period) * 1e12:.3f}p {EDGE * 1e12:.1f}p "
+                    f"{EDGE * 1e12:.1f}p {(period - high - 2 * EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)"}
 
 
-def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text, duty=0.5):
+def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text, duty=0.5, shortening=0.0):
     """Bench body: clock buffers, slicer-like drivers, clkdiv, two demux and their kit loads"""
+    period = shortened_period(shortening)
     lines = [".param mismatch=1", ".param ajf=7.29e-16 pjf=54n", load_text,
              "Vdd_bench vdd_bench 0 {vdd}", "Vdd_clkdiv vdd_clkdiv 0 {vdd}"]
     for name in INSTANCES:
         lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
 
     # clock sources and buffers
-    for name, pulse in clock_pulses(duty).items():
+    for name, pulse in clock_pulses(duty, shortening).items():
         lines.append(f"V{name}_source {name}_source 0 {pulse}")
         lines.append(f"R{name}_source {name}_source {name}_gate 100")
         lines += inverter(f"{name}_first", f"{name}_gate", f"{name}_mid", 3)
@@ -213,10 +226,10 @@ def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text, duty=0.
 
     # slicer-like drivers, demux and kit flip-flop loads
     for name in INSTANCES:
-        for lane, offset in (("s0", 0.0), ("s1", PERIOD / 2)):
+        for lane, offset in (("s0", 0.0), ("s1", period / 2)):
             lane_bits = bits[0::2] if lane == "s0" else bits[1::2]
             first = SOURCE_START + buffer_delay + offset - driver_delay
-            times = settle_times(len(lane_bits), delays[name], first)
+            times = settle_times(len(lane_bits), delays[name], first, period)
             lines.append(f"V{name}_{lane} {name}_{lane}_pwl 0 pwl({slicer_pwl(lane_bits, times, vdd)})")
             lines.append(f"R{name}_{lane} {name}_{lane}_pwl {name}_{lane}_gate 100")
             lines += inverter(f"{name}_{lane}_driver", f"{name}_{lane}_gate", f"{name}_{lane}", 2)
@@ -239,10 +252,11 @@ def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text, duty=0.
     return "\n".join(lines), vectors + [f"i_{c}" for c in currents]
 
 
-def simulate(context, name, bits, delays, driver_delay, buffer_delay, stop, duty=0.5):
-    print(f"  simulating {name} at {context.corner}, clock duty {duty:.0%}", flush=True)
+def simulate(context, name, bits, delays, driver_delay, buffer_delay, stop, duty=0.5, shortening=0.0):
+    print(f"  simulating {name} at {context.corner}, clock duty {duty:.0%}, "
+          f"clk period {shortened_period(shortening) * 1e12:.1f} ps", flush=True)
     body, columns = deck(context.vdd, bits, delays, driver_delay, buffer_delay, stop, spice.kit_cell(LOAD_CELL),
-                         duty)
+                         duty, shortening)
     _, folder = spice.run(context, name, body, expect=["bench_done"])
     time, waves = spice.read_wrdata(folder / "waves.dat", columns)
     return time, waves
@@ -269,7 +283,7 @@ def capture_slack(time, data, clock, vdd, directions):
     return float(np.min(nearest_before(changes, edges))), float(np.min(changes[following] - edges))
 
 
-def analyse(time, waves, vdd, bits):
+def analyse(time, waves, vdd, bits, period=PERIOD):
     """Words, errors, realised slicer delays, clock delays and power of one run"""
     half = vdd / 2
     clock_rise = crossings(time, waves["clk"], half)
@@ -328,8 +342,9 @@ def analyse(time, waves, vdd, bits):
         result[f"{name}_load_errors"] = word_errors(loaded[1:], bits, result[f"{name}_base"])
 
     # supply power over whole clk_word periods after warm-up
-    window = (time > WARMUP) & (time <= WARMUP + POWER_WINDOW)
-    if time[-1] < WARMUP + POWER_WINDOW:
+    span = POWER_WINDOW * period / PERIOD
+    window = (time > WARMUP) & (time <= WARMUP + span)
+    if time[-1] < WARMUP + span:
         raise spice.SpiceError("run too short for the power window")
     for supply in ["clkdiv"] + list(INSTANCES):
         current = waves[f"i_vdd_{supply}"][window]
@@ -338,13 +353,14 @@ def analyse(time, waves, vdd, bits):
     return result
 
 
-def nominal(context, stop, duty=0.5):
+def nominal(context, stop, duty=0.5, shortening=0.0):
     """One run with slicer timing of the data and edge slicers"""
     buffer_delay, driver_delay = ESTIMATED_DELAYS[context.corner]
     print(f"  clock buffer {buffer_delay * 1e12:.1f} ps, slicer driver {driver_delay * 1e12:.1f} ps", flush=True)
-    bits = np.array(tx.prbs7(int(stop / (PERIOD / 2)) + 8), dtype=int)
-    time, waves = simulate(context, "nominal", bits, NOMINAL, driver_delay, buffer_delay, stop, duty)
-    return analyse(time, waves, context.vdd, bits)
+    period = shortened_period(shortening)
+    bits = np.array(tx.prbs7(int(stop / (period / 2)) + 8), dtype=int)
+    time, waves = simulate(context, "nominal", bits, NOMINAL, driver_delay, buffer_delay, stop, duty, shortening)
+    return analyse(time, waves, context.vdd, bits, period)
 
 
 def window_edge(delays, passed, failing_below):
@@ -361,20 +377,22 @@ def window_edge(delays, passed, failing_below):
     return np.max(good) if len(good) else None
 
 
-def retime_window(context, periods=34, lead=4, duty=0.5):
+def retime_window(context, periods=34, lead=4, duty=0.5, shortening=0.0):
     """Hold and setup margins of the retiming stage
 
     The data instance's settling is ramped early and the edge instance's late,
     one step a clock period, and each retimed bit is read at the retiming
-    output 100 ps after its capture edge.
+    output 100 ps after its capture edge. A shortening applies to every clk
+    period of the run, so each retimed bit sees a short period.
     """
     buffer_delay, driver_delay = ESTIMATED_DELAYS[context.corner]
+    period = shortened_period(shortening)
     count = lead + periods
     ramps = {"data": np.concatenate([np.full(lead, NOMINAL["data"]), np.linspace(NOMINAL["data"], -55e-12, periods)]),
              "edge": np.concatenate([np.full(lead, NOMINAL["edge"]), np.linspace(NOMINAL["edge"], 262.5e-12, periods)])}
     bits = np.tile([0, 0, 1, 1], count // 2 + 2)
-    stop = SOURCE_START + (count + 2) * PERIOD
-    time, waves = simulate(context, "window", bits, ramps, driver_delay, buffer_delay, stop, duty)
+    stop = SOURCE_START + (count + 2) * period
+    time, waves = simulate(context, "window", bits, ramps, driver_delay, buffer_delay, stop, duty, shortening)
     half = context.vdd / 2
     edges = {"s0": crossings(time, waves["clk"], half), "s1": crossings(time, waves["clkb"], half)}
     result = {}
@@ -382,15 +400,15 @@ def retime_window(context, periods=34, lead=4, duty=0.5):
         delays, passed = [], []
         for k, lane in enumerate(("s0", "s1")):
             lane_bits = (bits[0::2] if lane == "s0" else bits[1::2])[:count]
-            first = SOURCE_START + buffer_delay + k * PERIOD / 2 - driver_delay
-            planned = settle_times(count, ramps[name], first)
+            first = SOURCE_START + buffer_delay + k * period / 2 - driver_delay
+            planned = settle_times(count, ramps[name], first, period)
             switching = np.sort(np.concatenate([crossings(time, waves[f"{name}_{lane}"], half, rising)
                                                 for rising in (True, False)]))
             node, inverted = RETIMED[lane]
             retimed = waves[f"x{name}.{node}"]
             for n in range(lead, count - 1):
                 clock = edges[lane][np.argmin(np.abs(edges[lane] - (planned[n] - ramps[name][n])))]
-                following = edges[lane][edges[lane] > clock + PERIOD / 2]
+                following = edges[lane][edges[lane] > clock + period / 2]
                 if len(following) == 0:
                     continue
                 level = np.interp(following[0] + 100e-12, time, retimed)
@@ -539,7 +557,14 @@ def main(argv=None):
     parser.add_argument("--stand-in", default=str(PINS_FILE), help="stand-in netlist for --pins")
     parser.add_argument("--clock-duty", type=float, default=0.5,
                         help="duty of clk and of clkb, whose rising edges stay half a period apart")
+    parser.add_argument("--short-period-ps", type=float, default=0.0,
+                        help="ps taken off every clk and clkb period, as a 2-code PI step takes it off one")
     args = parser.parse_args(argv)
+    shortening = args.short_period_ps * 1e-12
+    try:
+        period = shortened_period(shortening)
+    except ValueError as error:
+        parser.error(str(error))
     context = spice.Context(corner=args.corner, workdir=args.workdir, cells=CELLS)
     if args.pins:
         print(f"pin load bench at {context.corner} in {context.workdir}", flush=True)
@@ -552,11 +577,12 @@ def main(argv=None):
     if missing:
         raise spice.SpiceError(f"netlist lacks {', '.join(missing)}")
 
-    print(f"demux bench at {context.corner} in {context.workdir}", flush=True)
-    result = nominal(context, args.stop, args.clock_duty)
+    print(f"demux bench at {context.corner} in {context.workdir}, clk period {period * 1e12:.1f} ps", flush=True)
+    result = nominal(context, args.stop, args.clock_duty, shortening)
     if result["data_base"] != result["edge_base"]:
         raise spice.SpiceError("data and edge words are not aligned alike")
     figures = {
+        "clk_period_ps": period * 1e12,
         "errors": result["data_errors"] + result["edge_errors"],
         "load_errors": result["data_load_errors"] + result["edge_load_errors"],
         "words": result["data_words"] + result["edge_words"],
@@ -577,7 +603,7 @@ def main(argv=None):
     for key, value in result.items():
         print(f"  {key}: {value:.6g}")
     if args.margins:
-        figures.update(retime_window(context, duty=args.clock_duty))
+        figures.update(retime_window(context, duty=args.clock_duty, shortening=shortening))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     if figures["slot_errors"]:

@@ -24,7 +24,7 @@ foreach lib $libs {
 }
 
 # clk_word period in ps, as the flow times it
-set period 1984
+set period 1968
 
 # Cells the flow keeps out of synthesis
 set dont_use {}

@@ -310,3 +310,73 @@ def test_clock_pulses_at_half_duty_are_complements():
 def test_clock_pulses_outside_their_range_fail(duty):
     with pytest.raises(ValueError):
         demux.clock_pulses(duty)
+
+
+def test_shortened_period_known_answer():
+    print("a 16 ps shortening leaves a 234 ps clk period")
+    assert demux.shortened_period(16e-12) == pytest.approx(234e-12, abs=1e-16)
+    assert demux.shortened_period(0.0) == demux.PERIOD
+
+
+@pytest.mark.parametrize("shortening", [-1e-12, demux.MAX_SHORTENING + 1e-12, 250e-12, float("nan"), float("inf")])
+def test_garbled_shortening_fails(shortening):
+    print(f"a period shortening of {shortening * 1e12} ps")
+    with pytest.raises(ValueError):
+        demux.shortened_period(shortening)
+    with pytest.raises(ValueError):
+        demux.clock_pulses(0.5, shortening)
+    with pytest.raises(ValueError):
+        demux.deck(0.63, prbs(64), demux.NOMINAL, 10e-12, 30e-12, 2e-9, "* load", 0.5, shortening)
+
+
+def test_garbled_shortening_stops_the_bench_before_it_runs():
+    print("the bench refuses --short-period-ps -16 and 100")
+    for value in ("-16", "100"):
+        with pytest.raises(SystemExit):
+            demux.main(["--corner", "ss", "--short-period-ps", value])
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.57])
+def test_clock_pulses_with_a_short_period(duty):
+    print(f"clk and clkb at {duty:.0%} duty, each period 16 ps short")
+    clk, clkb = (pulse_fields(text) for text in demux.clock_pulses(duty, 16e-12).values())
+    edge = demux.EDGE * 1e12
+    assert clk[6] == pytest.approx(234.0) and clkb[6] == pytest.approx(234.0)
+    clk_rise = clk[2] + edge / 2
+    clkb_fall = clkb[2] + edge / 2
+    clkb_rise = clkb_fall + clkb[5] + edge
+    assert clk[5] + edge == pytest.approx(duty * 234.0)
+    assert (clkb_rise - clk_rise) % 234.0 == pytest.approx(117.0)
+    assert (clkb_fall - clkb_rise) % 234.0 == pytest.approx(duty * 234.0)
+
+
+def test_settle_times_follow_the_period():
+    print("three bits 10 ps after clock edges 234 ps apart")
+    times = demux.settle_times(3, 10e-12, 100e-12, 234e-12)
+    assert times == pytest.approx(np.array([110e-12, 344e-12, 578e-12]), abs=1e-16)
+    assert demux.settle_times(2, 10e-12, 100e-12) == pytest.approx(np.array([110e-12, 360e-12]), abs=1e-16)
+
+
+def pwl_switches(body, source):
+    """Midpoints of the ramps of one PWL source in a deck, in ps"""
+    line = next(line for line in body.splitlines() if line.startswith(source + " "))
+    values = [float(field.rstrip("p")) for field in line[line.index("(") + 1:line.index(")")].split()]
+    starts = values[2::4]
+    ends = values[4::4]
+    return np.array([(start + end) / 2 for start, end in zip(starts, ends)])
+
+
+def test_deck_drives_the_slicers_on_the_short_clock():
+    print("s0 and s1 switch once a 234 ps period, s1 half a period after s0")
+    bits = np.tile([0, 0, 1, 1], 16)
+    body, _ = demux.deck(0.63, bits, {"data": 45e-12, "edge": 142.5e-12}, 10e-12, 30e-12, 4e-9, "* load",
+                         0.5, 16e-12)
+    s0 = pwl_switches(body, "Vdata_s0")
+    s1 = pwl_switches(body, "Vdata_s1")
+    assert len(s0) == 31 and len(s1) == 31
+    assert np.diff(s0) == pytest.approx(np.full(30, 234.0), abs=1e-3)
+    assert s0[0] == pytest.approx(200 + 30 - 10 + 234 + 45, abs=1e-3)
+    assert s1 - s0 == pytest.approx(np.full(31, 117.0), abs=1e-3)
+    edge = pwl_switches(body, "Vedge_s0")
+    assert edge - s0 == pytest.approx(np.full(31, 97.5), abs=1e-3)
+    assert "234.000p)" in next(line for line in body.splitlines() if line.startswith("Vclk_source"))

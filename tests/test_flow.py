@@ -31,7 +31,7 @@ Path Type: {kind}
 
 Fanout     Cap    Slew   Delay    Time   Description
 -----------------------------------------------------------------------------
-                        992.00  992.00   clock clk_word' (rise edge)
+                        984.00  984.00   clock clk_word' (rise edge)
                                3154.22   data arrival time
 -----------------------------------------------------------------------------
                                3106.75   data required time
