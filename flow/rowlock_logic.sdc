@@ -4,9 +4,10 @@ current_design rowlock_logic
 
 # Word clock
 # The logic moves a PI code by at most 2 codes a word and a PI step can be up
-# to 8 ps, so one clk_d period, and the clk_word period divided from it, can
-# end 16 ps early. The clock is timed a further 16 ps short as margin, at
-# 1,968 ps.
+# to 8 ps, so one clk_d period can end 16 ps early, and with it one clk_word
+# period and one of its halves. The 1:2 stage and the code outputs use
+# half-cycle paths, which the clock's half period sets, so the clock is timed
+# 32 ps short, at 1,968 ps.
 set period 1968
 create_clock -name clk_word -period $period [get_ports clk_word]
 
