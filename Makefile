@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build tables ladder plots datasheet lane logic synth flow pytest signoff test wireload cross calibration far-end pairs studies clean
+.PHONY: all setup build tables ladder plots datasheet lane logic synth flow pytest signoff test wireload cross calibration far-end pairs contributions studies clean
 
 all: build
 
@@ -73,6 +73,10 @@ far-end: build
 # Clock pair spacing of both PI tables over 10 mismatch seeds at ss
 pairs: build
 	$(PYTHON) -m rowlock.studies pairs --corner ss --seeds 10
+
+# Data pair spacing at ss over 10 mismatch seeds with each PI device group's draws alone
+contributions: build
+	$(PYTHON) -m rowlock.studies contributions --corner ss --seeds 10
 
 # Every study from one baseline run
 studies: build

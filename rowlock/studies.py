@@ -1,7 +1,8 @@
-"""Wire-load, crossed-corner, calibration and clock pair studies"""
+"""Wire-load, crossed-corner, calibration, clock pair and mismatch contribution studies"""
 
 import argparse
 import csv
+import fnmatch
 import json
 import re
 import subprocess
@@ -608,8 +609,72 @@ def spacing_statistics(values):
     return {"mean": mean, "sigma": sigma, "worst": worst, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
 
 
+SIGN_ROWS = (
+    ("median_mean", "Seed median, mean"),
+    ("median_sigma", "Seed median, sigma"),
+    ("positive_mean", "Most positive code, mean"),
+    ("positive_sigma", "Most positive code, sigma"),
+    ("positive_high", "Most positive code, mean + 3 sigma"),
+    ("negative_mean", "Most negative code, mean"),
+    ("negative_sigma", "Most negative code, sigma"),
+    ("negative_low", "Most negative code, mean − 3 sigma"),
+    ("above_median", "Largest code above its seed's median"),
+    ("below_median", "Largest code below its seed's median"),
+)
+
+
+def sign_statistics(seeds):
+    """Medians, most positive and most negative codes over seeds, each sign on its own
+
+    seeds holds one sequence of the 64 code spacings for each seed. The
+    deviations are the largest distances of a code from its own seed's
+    median, above and below it, over every seed.
+    """
+    import numpy as np
+
+    from rowlock import pi
+
+    if isinstance(seeds, (str, bytes)) or not hasattr(seeds, "__len__") or len(seeds) < 2:
+        raise StudyError("the sign statistics need the code spacings of two or more seeds")
+    rows = []
+    for index, values in enumerate(seeds):
+        if isinstance(values, (str, bytes)):
+            raise StudyError(f"seed {index + 1}: the spacings are text, not numbers")
+        try:
+            array = np.asarray(values, dtype=float)
+        except (TypeError, ValueError):
+            raise StudyError(f"seed {index + 1}: the spacings are not numbers") from None
+        if array.shape != (pi.CODES,):
+            raise StudyError(f"seed {index + 1}: {array.size} spacings in shape {array.shape}, "
+                             f"not one for each of the {pi.CODES} codes")
+        if not np.all(np.isfinite(array)):
+            raise StudyError(f"seed {index + 1}: a spacing is NaN or infinite")
+        rows.append(array)
+    table = np.vstack(rows)
+    medians = np.median(table, axis=1)
+    positive, negative = table.max(axis=1), table.min(axis=1)
+    figures = {"seeds": len(rows)}
+    for name, values in (("median", medians), ("positive", positive), ("negative", negative)):
+        figures[f"{name}_mean"] = float(values.mean())
+        figures[f"{name}_sigma"] = float(values.std(ddof=1))
+    figures["positive_high"] = figures["positive_mean"] + 3 * figures["positive_sigma"]
+    figures["negative_low"] = figures["negative_mean"] - 3 * figures["negative_sigma"]
+    figures["above_median"] = float((positive - medians).max())
+    figures["below_median"] = float((negative - medians).min())
+    return figures
+
+
+def log_signs(name, figures):
+    log(f"{name} over {figures['seeds']} seeds: median {figures['median_mean']:+.2f} ps "
+        f"(sigma {figures['median_sigma']:.2f}), most positive {figures['positive_mean']:+.2f} "
+        f"(sigma {figures['positive_sigma']:.2f}, +3 sigma {figures['positive_high']:+.2f}), most negative "
+        f"{figures['negative_mean']:+.2f} (sigma {figures['negative_sigma']:.2f}, -3 sigma "
+        f"{figures['negative_low']:+.2f}), from the median {figures['above_median']:+.2f} and "
+        f"{figures['below_median']:+.2f} ps")
+
+
 def run_pairs(corner, seeds, workers=2):
-    """Worst data and edge pair spacing of the PI tables over mismatch seeds 1 to seeds"""
+    """Pair spacing of every code of the data and edge PI tables over mismatch seeds 1 to seeds"""
     from rowlock import pi
 
     folder = STUDY_ROOT / f"pairs_{corner}"
@@ -622,16 +687,21 @@ def run_pairs(corner, seeds, workers=2):
         Path(seeded.workdir).mkdir(parents=True, exist_ok=True)
         result = pi.delay_table(seeded, which, 1)
         log(f"{corner} seed {seed} {which}: worst pair spacing {result['pair_spacing_ps']:+.2f} ps")
-        return result["pair_spacing_ps"]
+        return result["pair_spacing_ps"], [float(value) for value in result["clkb_spacing_ps"]]
 
     commit, changed = commit_state()
     started = time.strftime("%Y-%m-%d %H:%M")
     jobs = [(seed, which) for seed in range(1, seeds + 1) for which in ("data", "edge")]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        values = list(pool.map(lambda job: one(*job), jobs))
-    spacings = {which: [value for (seed, kind), value in zip(jobs, values) if kind == which] for which in ("data", "edge")}
+        results = list(pool.map(lambda job: one(*job), jobs))
+    spacings = {which: [result[0] for (seed, kind), result in zip(jobs, results) if kind == which]
+                for which in ("data", "edge")}
+    codes = {which: [result[1] for (seed, kind), result in zip(jobs, results) if kind == which]
+             for which in ("data", "edge")}
+    for which in ("data", "edge"):
+        log_signs(f"{which} pair", sign_statistics(codes[which]))
     return {"corner": corner, "seeds": seeds, "workers": workers, "commit": commit, "changed": changed,
-            "date": started, "spacings": spacings}
+            "date": started, "spacings": spacings, "codes": codes}
 
 
 def write_pairs_table(record, out=None):
@@ -639,6 +709,8 @@ def write_pairs_table(record, out=None):
 
     corner, seeds = record["corner"], record["seeds"]
     changed = record["changed"]
+    if "codes" not in record:
+        raise StudyError("the pair record holds no spacing for each code, so the signs cannot be taken apart")
     lines = [f"# Clock pair spacing over mismatch seeds at {corner}", "",
              f"Written by `python3 -m rowlock.studies pairs --corner {corner} --seeds {seeds} "
              f"--workers {record['workers']}`, started "
@@ -657,10 +729,466 @@ def write_pairs_table(record, out=None):
                        ("low", "Mean − 3 sigma"), ("high", "Mean + 3 sigma")):
         style = ".2f" if key == "sigma" else "+.2f"
         lines.append(f"| {label} | {statistics['data'][key]:{style}} | {statistics['edge'][key]:{style}} |")
+
+    signs = {which: sign_statistics(record["codes"][which]) for which in ("data", "edge")}
+    lines += ["", "## Each sign on its own", "",
+              "The worst code of a pair that sits near zero can be late in one seed and early in the next, so "
+              "its sigma takes in the spread between the signs. The table below takes the most positive and the "
+              "most negative code of each seed apart, and gives each seed's median over the 64 codes and the "
+              "largest distance of a code from its own seed's median.", "",
+              "| Figure | Data pair (ps) | Edge pair (ps) |", "|---|---|---|"]
+    for key, label in SIGN_ROWS:
+        style = ".2f" if key.endswith("sigma") else "+.2f"
+        lines.append(f"| {label} | {signs['data'][key]:{style}} | {signs['edge'][key]:{style}} |")
     path = Path(out) if out else TABLE_ROOT / f"pairs_{corner}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     log(f"pairs: table written to {path}")
+    return path
+
+
+# Mismatch contributions of the PI's device groups
+
+CONTRIBUTION_CELLS = ("pi", "clkbuf")
+CONTRIBUTION_SEEDS = 10
+CONTRIBUTION_WHICH = "data"
+ALL_GROUPS = "all"
+MISMATCH_ON = "*mismatch}"
+MISMATCH_OFF = "*0}"
+WHOLE_SUFFIX = "_mismatch"
+# The all-groups copy renames subcircuits but must give the product's table to the printed digit
+SAME_TABLE_PS = 1e-6
+NO_MISMATCH_PS = 0.01
+
+# Each group names the devices and instances whose draws it keeps, by subcircuit and element name
+CONTRIBUTION_GROUPS = {
+    "restore": ("Restore and clock stages",
+                (("pi_mixer", "Nrest*"), ("pi_mixer", "Nout*"), ("pi_mixer", "Nfclk*"))),
+    "shapers": ("Port shapers", (("pi_mixer", "Nshape*"),)),
+    "legs": ("Legs", (("pi_leg", "*"),)),
+    "clkbuf": ("Clock buffer", (("clkbuf", "*"),)),
+    "mixcap_decode": ("Mixer capacitors and row decode",
+                      (("pi_mixer", "Nmixcap*"), ("pi_mixer", "Nupper*"), ("pi_mixer", "Nrow*"),
+                       ("pi_mixer", "Nfull3*"))),
+    "leg_selects": ("Leg selects",
+                    (("pi_mixer", "Xsel_part*"), ("pi_mixer", "Xsel_full*"), ("pi_mixer", "Xsel_pick*"),
+                     ("pi_mixer", "Xsel_leg*"), ("pi_mixer", "Xsel_hold*"))),
+    "ports": ("Quadrant selects and port latches",
+              (("pi_mixer", "Xsel_ini"), ("pi_mixer", "Xsel_inq"), ("pi_mixer", "Nport*"))),
+    "retiming": ("Retiming flops and latches, code and clear inverters, fold, request and hold selects",
+                 (("pi_flop", "*"), ("pi_latch", "*"), ("pi", "Ncode*"), ("pi", "Xsel_fold*"), ("pi", "Nclr*"),
+                  ("pi", "Xsel_hold"), ("pi", "Nhold*"), ("pi", "Xsel_reqi"), ("pi", "Xsel_second_reqi"))),
+}
+
+
+def group_rules(group):
+    if group == ALL_GROUPS:
+        return tuple(rule for _, rules in CONTRIBUTION_GROUPS.values() for rule in rules)
+    if group not in CONTRIBUTION_GROUPS:
+        raise StudyError(f"no device group named {group}; the groups are {', '.join(CONTRIBUTION_GROUPS)}")
+    return CONTRIBUTION_GROUPS[group][1]
+
+
+def group_title(group):
+    return "All groups" if group == ALL_GROUPS else CONTRIBUTION_GROUPS[group][0]
+
+
+def netlist_entries(text):
+    """Logical lines of a netlist, each as the list of its physical lines"""
+    entries = []
+    for line in text.splitlines():
+        if line.startswith("+") and entries:
+            entries[-1].append(line)
+        else:
+            entries.append([line])
+    return entries
+
+
+def entry_words(entry):
+    joined = " ".join(line.lstrip("+") for line in entry)
+    return joined.split("$", 1)[0].split()
+
+
+def parse_cells(entries):
+    """Each subcircuit's first and last logical line and its elements, as (index, name, kind, child)"""
+    cells, current = {}, None
+    for index, entry in enumerate(entries):
+        words = entry_words(entry)
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise StudyError(f"line {index + 1}: a .subckt inside {current} or without a name")
+            current = words[1].lower()
+            if current in cells:
+                raise StudyError(f"subcircuit {current} is defined twice")
+            cells[current] = {"start": index, "end": None, "elements": []}
+        elif keyword == ".ends":
+            if current is None:
+                raise StudyError(f"line {index + 1}: .ends outside a subcircuit")
+            cells[current]["end"] = index
+            current = None
+        elif keyword.startswith("."):
+            continue
+        elif current is None:
+            raise StudyError(f"line {index + 1}: element {words[0]} lies outside a subcircuit")
+        else:
+            cells[current]["elements"].append(index)
+    if current is not None:
+        raise StudyError(f"subcircuit {current} has no .ends")
+
+    for cell in cells.values():
+        elements = []
+        for index in cell["elements"]:
+            words, text = entry_words(entries[index]), "\n".join(entries[index])
+            name = words[0]
+            if name[0] in "xX":
+                nodes = [word for word in words[1:] if "=" not in word]
+                if not nodes or nodes[-1].lower() not in cells:
+                    raise StudyError(f"{name} places a subcircuit that the netlist does not define")
+                elements.append((index, name, "instance", nodes[-1].lower()))
+            elif "agauss" in text.lower():
+                code = text.split("$", 1)[0]
+                if code.count(MISMATCH_ON) + code.count(MISMATCH_OFF) != 1:
+                    raise StudyError(f"{name} draws a mismatch without exactly one '{MISMATCH_ON}'")
+                elements.append((index, name, "device", None))
+            else:
+                elements.append((index, name, "other", None))
+        cell["elements"] = elements
+    return cells
+
+
+def top_cells(text):
+    """Subcircuits that no other subcircuit places, in the order of their definitions"""
+    cells = parse_cells(netlist_entries(text))
+    placed = {child for cell in cells.values() for _, _, kind, child in cell["elements"] if kind == "instance"}
+    return [name for name in cells if name not in placed]
+
+
+def mismatch_devices(text, tops=None):
+    """Every device that draws a mismatch below tops, in the order of expansion, and whether its draw counts"""
+    entries = netlist_entries(text)
+    cells = parse_cells(entries)
+    devices = []
+
+    def expand(name, path):
+        if len(path) > 16:
+            raise StudyError(f"{'/'.join(path)} nests too deep; a subcircuit may place itself")
+        for index, element, kind, child in cells[name]["elements"]:
+            if kind == "instance":
+                expand(child, path + [element])
+            elif kind == "device":
+                devices.append(("/".join(path + [element]), MISMATCH_ON in "\n".join(entries[index])))
+
+    for name in top_cells(text) if tops is None else tops:
+        if name not in cells:
+            raise StudyError(f"the netlist defines no subcircuit {name}")
+        expand(name, [name])
+    return devices
+
+
+def matches(name, pattern):
+    return fnmatch.fnmatchcase(name.lower(), pattern.lower())
+
+
+def rename_child(entry, child, name):
+    """Instance line with the subcircuit it places renamed"""
+    lines = list(entry)
+    for position in range(len(lines) - 1, -1, -1):
+        code, mark, comment = lines[position].partition("$")
+        found = list(re.finditer(rf"(?<![\w.=]){re.escape(child)}(?![\w.=])", code, re.IGNORECASE))
+        if found:
+            last = found[-1]
+            lines[position] = code[:last.start()] + name + code[last.end():] + mark + comment
+            return lines
+    raise StudyError(f"no subcircuit name {child} on the line {' '.join(entry)}")
+
+
+def switch_mismatch(text, rules):
+    """Copy of a netlist in which only the devices that rules name keep their mismatch
+
+    Each rule is a subcircuit and an element pattern. A device that a rule
+    names keeps its draw wherever its subcircuit is placed. An instance that
+    a rule names places a copy of its subcircuit, renamed, in which every
+    device keeps its draw. Every other device draws its mismatch times zero,
+    so it still calls agauss in the same order and each device keeps its own
+    draw.
+    """
+    entries = netlist_entries(text)
+    cells = parse_cells(entries)
+    for cell, pattern in rules:
+        if cell not in cells:
+            raise StudyError(f"no subcircuit {cell} for the pattern {pattern}")
+        if not any(kind != "other" and matches(name, pattern) for _, name, kind, _ in cells[cell]["elements"]):
+            raise StudyError(f"no device or instance in {cell} matches {pattern}")
+
+    def kept(cell, name):
+        return any(rule_cell == cell and matches(name, pattern) for rule_cell, pattern in rules)
+
+    # Collect the subcircuits placed whole
+    whole = set()
+
+    def mark(cell):
+        if cell not in whole:
+            whole.add(cell)
+            for _, _, kind, child in cells[cell]["elements"]:
+                if kind == "instance":
+                    mark(child)
+
+    for cell, info in cells.items():
+        for _, name, kind, child in info["elements"]:
+            if kind == "instance" and kept(cell, name):
+                mark(child)
+    for cell in whole:
+        if cell + WHOLE_SUFFIX in cells:
+            raise StudyError(f"the netlist already defines {cell + WHOLE_SUFFIX}")
+
+    # Switch off the devices outside the rules
+    lines = [list(entry) for entry in entries]
+    for cell, info in cells.items():
+        for index, name, kind, child in info["elements"]:
+            if kind == "device" and not kept(cell, name):
+                lines[index] = [line.replace(MISMATCH_ON, MISMATCH_OFF) for line in lines[index]]
+            elif kind == "instance" and kept(cell, name):
+                lines[index] = rename_child(lines[index], child, child + WHOLE_SUFFIX)
+
+    # Append the whole copies
+    copies = []
+    for cell, info in cells.items():
+        if cell not in whole:
+            continue
+        copy_lines = [list(entry) for entry in entries[info["start"]:info["end"] + 1]]
+        for index, _, kind, child in info["elements"]:
+            if kind == "instance":
+                position = index - info["start"]
+                copy_lines[position] = rename_child(copy_lines[position], child, child + WHOLE_SUFFIX)
+        copy_lines[0] = [re.sub(rf"^(\s*\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{cell}{WHOLE_SUFFIX}",
+                                copy_lines[0][0], flags=re.IGNORECASE)] + copy_lines[0][1:]
+        copy_lines[-1] = [re.sub(rf"^(\s*\.ends\s+){re.escape(cell)}\b", rf"\g<1>{cell}{WHOLE_SUFFIX}",
+                                 copy_lines[-1][0], flags=re.IGNORECASE)]
+        copies += [[""], [f"* {cell} with every draw kept"]] + copy_lines
+    return "\n".join(line for entry in lines + copies for line in entry) + "\n"
+
+
+def group_netlists(text, groups):
+    """Switched copy of the netlist for each group, checked against the groups' coverage
+
+    Every device must fall in exactly one group, and each copy must expand
+    the same devices in the same order as the netlist.
+    """
+    tops = top_cells(text)
+    order = [path for path, _ in mismatch_devices(text, tops)]
+    if not order:
+        raise StudyError("the netlist holds no device that draws a mismatch")
+    owner, copies, kept = {}, {}, {}
+    for group in list(CONTRIBUTION_GROUPS) + [ALL_GROUPS, "none"]:
+        copies[group] = switch_mismatch(text, () if group == "none" else group_rules(group))
+        devices = mismatch_devices(copies[group], tops)
+        if [path for path, _ in devices] != order:
+            raise StudyError(f"the {group} copy expands its devices in another order")
+        kept[group] = [path for path, on in devices if on]
+        for path in kept[group] if group in CONTRIBUTION_GROUPS else ():
+            if path in owner:
+                raise StudyError(f"{path} falls in both {owner[path]} and {group}")
+            owner[path] = group
+    missing = [path for path in order if path not in owner]
+    if missing:
+        raise StudyError(f"{len(missing)} devices fall in no group, the first {missing[0]}")
+    if len(kept[ALL_GROUPS]) != len(order) or kept["none"]:
+        raise StudyError(f"the all-groups copy keeps {len(kept[ALL_GROUPS])} of {len(order)} draws and the copy "
+                         f"without groups {len(kept['none'])}")
+    return {group: copies[group] for group in groups}, owner
+
+
+def contribution_context(folder, corner, netlist):
+    """Context of the data PI table at one corner with the given cell netlist"""
+    import os
+
+    if "SIGNOFF_HEADER" in os.environ:
+        raise StudyError("the contribution study switches the cells' draws itself, so it cannot run under signoff")
+    context = spice.Context(corner=corner, workdir=folder, cells=list(CONTRIBUTION_CELLS))
+    context.netlist.write_text(netlist)
+    return context
+
+
+def table_difference(first, second, keys=("delay_ps", "clkb_spacing_ps")):
+    """Largest difference of the named figures of two table runs (ps)"""
+    import numpy as np
+
+    return max(float(np.max(np.abs(np.asarray(first[key]) - np.asarray(second[key])))) for key in keys)
+
+
+def contribution_checks(results):
+    """Seed 1 of the all-groups copy against the product, and of the copy without groups against mismatch 0
+
+    The bench's slicer pin and divider stand-ins lie outside the cells and
+    keep their draws in the copy without groups, so that copy is held to the
+    product at mismatch 0 by its pair spacing, and to the product by every
+    figure once both run at mismatch 0.
+    """
+    checks = {"all_vs_product_ps": table_difference(results[(ALL_GROUPS, 1, 1)], results[("product", 1, 1)]),
+              "none_vs_mismatch0_spacing_ps": table_difference(results[("none", 1, 1)], results[("product", 1, 0)],
+                                                               ("clkb_spacing_ps",)),
+              "none_vs_mismatch0_delay_ps": table_difference(results[("none", 1, 1)], results[("product", 1, 0)],
+                                                             ("delay_ps",)),
+              "none_at_mismatch0_vs_mismatch0_ps": table_difference(results[("none", 1, 0)],
+                                                                    results[("product", 1, 0)])}
+    log(f"check: all groups against the product netlist differ by {checks['all_vs_product_ps']:.3g} ps")
+    log(f"check: no group against mismatch 0 differs by {checks['none_vs_mismatch0_spacing_ps']:.3g} ps in "
+        f"spacing and {checks['none_vs_mismatch0_delay_ps']:.3g} ps in delay, the bench stand-ins' draws")
+    log(f"check: no group at mismatch 0 against mismatch 0 differs by "
+        f"{checks['none_at_mismatch0_vs_mismatch0_ps']:.3g} ps")
+    failed = []
+    if checks["all_vs_product_ps"] > SAME_TABLE_PS:
+        failed.append(f"the all-groups copy moved the table by {checks['all_vs_product_ps']:.3g} ps")
+    if checks["none_at_mismatch0_vs_mismatch0_ps"] > SAME_TABLE_PS:
+        failed.append(f"the copy without groups moved the table at mismatch 0 by "
+                      f"{checks['none_at_mismatch0_vs_mismatch0_ps']:.3g} ps")
+    if checks["none_vs_mismatch0_spacing_ps"] > NO_MISMATCH_PS:
+        failed.append(f"the copy without groups moved the pair spacing by "
+                      f"{checks['none_vs_mismatch0_spacing_ps']:.3g} ps from mismatch 0, past {NO_MISMATCH_PS:g} ps")
+    return checks, failed
+
+
+def run_contributions(corner, seeds, workers=4, groups=None):
+    """Data PI table over seeds 1 to seeds for each group with its draws alone, after the checks at seed 1"""
+    import os
+
+    import numpy as np
+
+    from rowlock import pi
+
+    groups = list(groups or list(CONTRIBUTION_GROUPS) + [ALL_GROUPS])
+    folder = STUDY_ROOT / f"contributions_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = spice.cell_netlist(CONTRIBUTION_CELLS)
+    netlists, owner = group_netlists(text, sorted(set(groups) | {ALL_GROUPS, "none"}))
+    counts = {group: sum(1 for name in owner.values() if name == group) for group in CONTRIBUTION_GROUPS}
+    log(f"contributions: {len(owner)} draws in {len(counts)} groups, "
+        + ", ".join(f"{group} {count}" for group, count in counts.items()))
+
+    # Lay out the runs, the checks first, one folder for each netlist and mismatch
+    netlists["product"] = text
+    checked = [("product", 1, 1), (ALL_GROUPS, 1, 1), ("none", 1, 1), ("product", 1, 0), ("none", 1, 0)]
+    runs = checked + [(group, seed, 1) for group in groups for seed in range(1, seeds + 1)
+                      if (group, seed, 1) not in checked]
+    contexts = {}
+    for group, seed, mismatch in runs:
+        name = group if mismatch else f"{group}_mismatch0"
+        if name not in contexts:
+            contexts[name] = contribution_context(folder / name, corner, netlists[group])
+
+    def one(key):
+        group, seed, mismatch = key
+        name = group if mismatch else f"{group}_mismatch0"
+        seeded = pi.header_copy(contexts[name], seed)
+        seeded.workdir = folder / name / f"seed{seed}"
+        Path(seeded.workdir).mkdir(parents=True, exist_ok=True)
+        result = pi.delay_table(seeded, CONTRIBUTION_WHICH, mismatch)
+        spacings = np.asarray(result["clkb_spacing_ps"])
+        log(f"{name} seed {seed}: pair median {np.median(spacings):+.2f} ps, most positive {spacings.max():+.2f}, "
+            f"most negative {spacings.min():+.2f}")
+        return {"delay_ps": [float(value) for value in result["delay_ps"]],
+                "clkb_spacing_ps": [float(value) for value in spacings]}
+
+    commit, changed = commit_state()
+    started = time.time()
+    before = os.times()
+    log(f"contributions: {len(runs)} table runs of the {CONTRIBUTION_WHICH} PI at {corner}, {workers} at once, "
+        f"in {folder}")
+    results, checks = {}, {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {key: pool.submit(one, key) for key in runs}
+        try:
+            for position, (key, job) in enumerate(jobs.items()):
+                try:
+                    results[key] = job.result()
+                except (RuntimeError, ValueError) as error:
+                    raise StudyError(f"{key[0]} seed {key[1]}: {error}") from error
+
+                # Stop at a failed check before the groups' runs
+                if position == len(checked) - 1:
+                    checks, failed = contribution_checks(results)
+                    if failed:
+                        (folder / "checks.json").write_text(json.dumps({"checks": checks, "runs": {
+                            f"{group} seed {seed} mismatch {mismatch}": value
+                            for (group, seed, mismatch), value in results.items()}}, indent=2) + "\n")
+                        raise StudyError("; ".join(failed) + ", so the copies do not keep each device's draw")
+        except BaseException:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
+    after = os.times()
+    cpu = sum(after[index] - before[index] for index in range(4))
+
+    spacings = {group: [results[(group, seed, 1)]["clkb_spacing_ps"] for seed in range(1, seeds + 1)]
+                for group in groups}
+    figures = {}
+    if seeds >= 2:
+        for group in groups:
+            figures[group] = sign_statistics(spacings[group])
+            log_signs(group, figures[group])
+    else:
+        log("contributions: one seed gives no sigma, so only each run's own figures are printed above")
+    record = {"corner": corner, "seeds": seeds, "workers": workers, "which": CONTRIBUTION_WHICH,
+              "groups": groups, "runs": len(runs), "commit": commit, "changed": changed,
+              "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(started)),
+              "cpu_minutes": round(cpu / 60, 1), "wall_minutes": round((time.time() - started) / 60, 1),
+              "draws": counts, "checks": checks, "figures": figures, "spacings": spacings}
+    (folder / "run.json").write_text(json.dumps(record, indent=2) + "\n")
+    log(f"contributions: {record['cpu_minutes']} CPU-minutes, {record['wall_minutes']} minutes")
+    return record
+
+
+CHECK_ROWS = {
+    "all_vs_product_ps": ("All groups against the product netlist, delay and spacing", SAME_TABLE_PS),
+    "none_vs_mismatch0_spacing_ps": ("No group against mismatch 0, spacing", NO_MISMATCH_PS),
+    "none_vs_mismatch0_delay_ps": ("No group against mismatch 0, delay", None),
+    "none_at_mismatch0_vs_mismatch0_ps": ("No group at mismatch 0 against mismatch 0, delay and spacing",
+                                          SAME_TABLE_PS),
+}
+
+
+def write_contributions_table(record, out=None):
+    corner, seeds = record["corner"], record["seeds"]
+    groups, figures, checks = record["groups"], record["figures"], record["checks"]
+    if sorted(groups) != sorted(list(CONTRIBUTION_GROUPS) + [ALL_GROUPS]) or set(figures) != set(groups):
+        raise StudyError("the contribution table needs the figures of every group")
+    if set(checks) != set(CHECK_ROWS):
+        raise StudyError("the contribution table needs every check of the switched copies")
+    changed = record["changed"]
+    lines = [f"# PI mismatch contributions at {corner}", "",
+             f"Written by `python3 -m rowlock.studies contributions --corner {corner} --seeds {seeds} "
+             f"--workers {record['workers']}`, started {record['date']} at commit {record['commit']}"
+             + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
+             + f". Each row runs the {record['which']} PI table (schematic) over mismatch seeds 1 to {seeds} with "
+             "the draws of one device group alone. Every other device of the PI and the clock buffer draws its "
+             "mismatch times zero in a copy of the netlist, so it still calls agauss in the same order and each "
+             "device keeps the draw it has in the product netlist. The slicer pin and divider stand-ins of the "
+             "bench keep their draws in every row. The figures are the lag of clkb's rising edge behind half a "
+             f"period after clk's at each of the 64 codes, in ps. The command made {record['runs']} table runs "
+             f"in {record['cpu_minutes']:.0f} CPU-minutes.", "",
+             "You can read a group's share of the spread from its sigmas against those of the all-groups row. "
+             "Independent draws add in quadrature where the spacing moves linearly with them, so the group "
+             "sigmas need not sum to the all-groups sigma.", "",
+             "| Group | Draws | " + " | ".join(label for _, label in SIGN_ROWS) + " |",
+             "|---|---|" + "---|" * len(SIGN_ROWS)]
+    for group in list(CONTRIBUTION_GROUPS) + [ALL_GROUPS]:
+        count = sum(record["draws"].values()) if group == ALL_GROUPS else record["draws"][group]
+        cells = [format(figures[group][key], ".2f" if key.endswith("sigma") else "+.2f") for key, _ in SIGN_ROWS]
+        lines.append(f"| {group_title(group)} | {count} | " + " | ".join(cells) + " |")
+    lines += ["", "## Checks", "",
+              "The checks run at seed 1 ahead of the groups, and the study stops when one fails. The all-groups "
+              "row runs a copy in which every draw is kept and the selects are placed through renamed "
+              "subcircuits. The copy without groups still carries the draws of the bench's stand-ins, so it is "
+              "held to mismatch 0 by its pair spacing, and by every figure once both run at mismatch 0.", "",
+              "| Check | Largest difference (ps) | Limit (ps) |", "|---|---|---|"]
+    for key, (label, limit) in CHECK_ROWS.items():
+        lines.append(f"| {label} | {checks[key]:.3g} | {'reported' if limit is None else f'{limit:g}'} |")
+    path = Path(out) if out else TABLE_ROOT / f"contributions_{corner}.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    log(f"contributions: table written to {path}")
     return path
 
 
@@ -687,8 +1215,26 @@ def main(argv=None):
     pairs.add_argument("--corner", default="ss")
     pairs.add_argument("--seeds", type=int, default=PAIR_SEEDS)
     pairs.add_argument("--workers", type=int, default=2, help="table runs at once, one core each")
+    contributions = commands.add_parser("contributions", help="data PI table over mismatch seeds for each device group")
+    contributions.add_argument("--corner", default="ss")
+    contributions.add_argument("--seeds", type=int, default=CONTRIBUTION_SEEDS)
+    contributions.add_argument("--workers", type=int, default=4, help="table runs at once, one core each")
+    contributions.add_argument("--groups", help="comma-separated groups to run, every group and all unless named; "
+                               "a run of some groups prints its figures and writes no table")
     args = parser.parse_args(argv)
     try:
+        if args.command == "contributions":
+            if args.seeds < 1 or args.workers < 1:
+                raise StudyError("the contribution study needs at least one seed and one worker")
+            groups = args.groups.split(",") if args.groups else list(CONTRIBUTION_GROUPS) + [ALL_GROUPS]
+            for group in groups:
+                group_rules(group)
+            record = run_contributions(args.corner, args.seeds, args.workers, groups)
+            if args.groups or args.seeds < 2:
+                log("contributions: a run of some groups or of one seed writes no table")
+            else:
+                write_contributions_table(record)
+            return 0
         if args.command == "pairs":
             if args.seeds < 2:
                 raise StudyError("the pair study needs two or more seeds")

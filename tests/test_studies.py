@@ -246,6 +246,60 @@ def test_adopt_command_line_passes_the_command_through(monkeypatch):
 
 # Clock pair study
 
+def seed_codes(median, high, low):
+    """64 code spacings with the given median, most positive and most negative code"""
+    return [high, low] + [median] * 62
+
+
+def test_sign_statistics_pass_a_centred_pair_that_the_worst_code_fails():
+    print("ten seeds within 1.5 ps of zero, five with their worst code late and five early")
+    seeds = [seed_codes(0.0, 1.5, -1.4)] * 5 + [seed_codes(0.0, 1.4, -1.5)] * 5
+    figures = studies.sign_statistics(seeds)
+    sigma = (10 * 0.05 ** 2 / 9) ** 0.5
+    assert figures["seeds"] == 10
+    assert figures["median_mean"] == 0.0 and figures["median_sigma"] == 0.0
+    assert figures["positive_mean"] == pytest.approx(1.45)
+    assert figures["positive_sigma"] == pytest.approx(sigma)
+    assert figures["positive_high"] == pytest.approx(1.45 + 3 * sigma)
+    assert figures["negative_mean"] == pytest.approx(-1.45)
+    assert figures["negative_low"] == pytest.approx(-1.45 - 3 * sigma)
+    assert figures["above_median"] == 1.5 and figures["below_median"] == -1.5
+    assert figures["positive_high"] < 4.0 and figures["negative_low"] > -4.0
+    worst = studies.spacing_statistics([1.5] * 5 + [-1.5] * 5)
+    assert worst["high"] > 4.0 and worst["low"] < -4.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sign_statistics_of_unequal_seeds_in_either_order(reverse):
+    print("one seed with median 2, codes at +5 and -1, one with median -1, codes at +1 and -6, "
+          + ("reversed" if reverse else "in order"))
+    seeds = [seed_codes(2.0, 5.0, -1.0), seed_codes(-1.0, 1.0, -6.0)]
+    if reverse:
+        seeds = [list(reversed(codes)) for codes in reversed(seeds)]
+    figures = studies.sign_statistics(seeds)
+    assert figures["median_mean"] == pytest.approx(0.5)
+    assert figures["median_sigma"] == pytest.approx(4.5 ** 0.5)
+    assert figures["positive_mean"] == pytest.approx(3.0)
+    assert figures["positive_sigma"] == pytest.approx(8 ** 0.5)
+    assert figures["positive_high"] == pytest.approx(3.0 + 3 * 8 ** 0.5)
+    assert figures["negative_mean"] == pytest.approx(-3.5)
+    assert figures["negative_sigma"] == pytest.approx(12.5 ** 0.5)
+    assert figures["negative_low"] == pytest.approx(-3.5 - 3 * 12.5 ** 0.5)
+    assert figures["above_median"] == pytest.approx(3.0)
+    assert figures["below_median"] == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("seeds", [[], [seed_codes(0.0, 1.0, -1.0)], "abc", None,
+                                   [seed_codes(0.0, 1.0, -1.0), seed_codes(0.0, float("nan"), -1.0)],
+                                   [seed_codes(0.0, 1.0, -1.0), seed_codes(0.0, 1.0, -1.0)[:63]],
+                                   [seed_codes(0.0, 1.0, -1.0), [seed_codes(0.0, 1.0, -1.0)]],
+                                   [seed_codes(0.0, 1.0, -1.0), "1" * 64],
+                                   [seed_codes(0.0, 1.0, -1.0), ["x"] * 64]])
+def test_sign_statistics_garbled_input_fails(seeds):
+    with pytest.raises(studies.StudyError):
+        studies.sign_statistics(seeds)
+
+
 def test_spacing_statistics_known_answer():
     print("spacings of 1, 3 and -2 ps")
     figures = studies.spacing_statistics([1.0, 3.0, -2.0])
@@ -266,13 +320,34 @@ def test_spacing_statistics_garbled_input_fails(values):
         studies.spacing_statistics(values)
 
 
+def pairs_record():
+    return {"corner": "ss", "seeds": 2, "workers": 2, "commit": "abc", "changed": [], "date": "2026-12-21 15:00",
+            "spacings": {"data": [1.0, -3.0], "edge": [2.0, 2.5]},
+            "codes": {"data": [seed_codes(0.0, 1.0, -0.5), seed_codes(-1.0, 0.0, -3.0)],
+                      "edge": [seed_codes(1.0, 2.0, 0.0), seed_codes(2.0, 2.5, 1.0)]}}
+
+
 def test_pairs_table_lists_every_seed_and_the_statistics(tmp_path):
-    record = {"corner": "ss", "seeds": 2, "workers": 2, "commit": "abc", "changed": [], "date": "2026-12-21 15:00",
-              "spacings": {"data": [1.0, -3.0], "edge": [2.0, 2.5]}}
-    text = studies.write_pairs_table(record, tmp_path / "pairs.md").read_text()
+    text = studies.write_pairs_table(pairs_record(), tmp_path / "pairs.md").read_text()
     assert "| 2 | -3.00 | +2.50 |" in text
     assert "| Worst seed | -3.00 | +2.50 |" in text
     assert "--seeds 2" in text and "commit abc" in text
+
+
+def test_pairs_table_gives_each_sign_on_its_own(tmp_path):
+    print("data pair seeds with medians 0 and -1 ps, edge pair seeds with medians 1 and 2 ps")
+    text = studies.write_pairs_table(pairs_record(), tmp_path / "pairs.md").read_text()
+    assert "| Seed median, mean | -0.50 | +1.50 |" in text
+    assert "| Most positive code, mean | +0.50 | +2.25 |" in text
+    assert "| Most negative code, mean | -1.75 | +0.50 |" in text
+    assert "| Largest code below its seed's median | -2.00 | -1.00 |" in text
+
+
+def test_pairs_table_fails_without_the_code_spacings(tmp_path):
+    record = pairs_record()
+    del record["codes"]
+    with pytest.raises(studies.StudyError, match="each code"):
+        studies.write_pairs_table(record, tmp_path / "pairs.md")
 
 
 def test_commit_state_keeps_the_first_changed_path_whole(tmp_path):
@@ -342,3 +417,190 @@ def test_far_end_table_fails_without_a_run_or_with_a_condition_short(tmp_path, m
     (tmp_path / "run.json").write_text(json.dumps(record))
     with pytest.raises(studies.StudyError, match="each of its conditions"):
         studies.write_far_end_table(tmp_path / "far_end.md")
+
+
+# Mismatch contribution study
+
+SMALL_NETLIST = """* Small cells
+.subckt sel a y vdd vss fins=1
+Na y a vss vss nmos_slvt l=20n nfin={fins} delvtrand={agauss(0,8m,1)*mismatch} $ slvt
+Nb y a vdd vdd pmos_slvt l=20n nfin={fins} delvtrand={agauss(0,8m,1)*mismatch}
+.ends sel
+
+.subckt leg in mix vdd vss
+Np mix in vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} $ into sel, one fin
+.ends leg
+
+.subckt top in out
++ vdd vss
+Ninv mid in vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch}
+Xsel_leg0 mid s0 vdd vss sel fins=2 $ two fins into the sel leg
+Xsel_fold in s1 vdd vss sel
+Xleg0 s0 out vdd vss leg
+Cw_mid mid vss {0.15f*cscale*wscale}
+.ends top
+"""
+SMALL_ORDER = ["top/Ninv", "top/Xsel_leg0/Na", "top/Xsel_leg0/Nb", "top/Xsel_fold/Na", "top/Xsel_fold/Nb",
+               "top/Xleg0/Np"]
+
+
+def kept_draws(text):
+    devices = studies.mismatch_devices(text, ["top"])
+    assert [path for path, _ in devices] == SMALL_ORDER
+    return [path for path, on in devices if on]
+
+
+def test_small_netlist_expands_in_order_with_every_draw():
+    print("a top cell with an inverter, two selects and a leg")
+    assert studies.top_cells(SMALL_NETLIST) == ["top"]
+    assert kept_draws(SMALL_NETLIST) == SMALL_ORDER
+
+
+def test_an_instance_rule_keeps_the_draws_below_that_instance_alone():
+    print("the leg select kept, the fold select placed from the same cell switched off")
+    switched = studies.switch_mismatch(SMALL_NETLIST, (("top", "Xsel_leg*"),))
+    assert kept_draws(switched) == ["top/Xsel_leg0/Na", "top/Xsel_leg0/Nb"]
+    assert "Xsel_leg0 mid s0 vdd vss sel_mismatch fins=2 $ two fins into the sel leg" in switched
+    assert "Xsel_fold in s1 vdd vss sel\n" in switched
+    assert "Ninv mid in vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*0}" in switched
+    assert "Np mix in vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*0} $ into sel, one fin" in switched
+    assert ".subckt sel_mismatch a y vdd vss fins=1" in switched and ".ends sel_mismatch" in switched
+    assert "Cw_mid mid vss {0.15f*cscale*wscale}" in switched and "+ vdd vss" in switched
+
+
+def test_a_device_rule_keeps_that_device_wherever_its_cell_is_placed():
+    assert kept_draws(studies.switch_mismatch(SMALL_NETLIST, (("leg", "*"),))) == ["top/Xleg0/Np"]
+    assert kept_draws(studies.switch_mismatch(SMALL_NETLIST, (("top", "Ninv"),))) == ["top/Ninv"]
+    assert kept_draws(studies.switch_mismatch(SMALL_NETLIST, (("sel", "N*"),))) == SMALL_ORDER[1:5]
+    assert kept_draws(studies.switch_mismatch(SMALL_NETLIST, ())) == []
+    assert "sel_mismatch" not in studies.switch_mismatch(SMALL_NETLIST, (("sel", "N*"),))
+
+
+def test_every_rule_at_once_gives_back_every_draw():
+    rules = (("top", "Ninv"), ("top", "Xsel_*"), ("leg", "*"))
+    switched = studies.switch_mismatch(SMALL_NETLIST, rules)
+    assert kept_draws(switched) == SMALL_ORDER
+    assert "Xsel_fold in s1 vdd vss sel_mismatch\n" in switched
+    assert "{agauss(0,8m,1)*0}" not in switched.split(".subckt leg ")[1]
+
+
+@pytest.mark.parametrize("rules, match", [((("top", "Nmissing*"),), "matches"),
+                                          ((("absent", "*"),), "no subcircuit"),
+                                          ((("top", "Cw_mid"),), "matches")])
+def test_a_rule_that_names_nothing_fails(rules, match):
+    with pytest.raises(studies.StudyError, match=match):
+        studies.switch_mismatch(SMALL_NETLIST, rules)
+
+
+@pytest.mark.parametrize("text, match", [
+    (SMALL_NETLIST.replace("*mismatch} $ slvt", "*other} $ slvt"), "exactly one"),
+    (SMALL_NETLIST.replace("vss leg\n", "vss legs\n"), "does not define"),
+    (SMALL_NETLIST.replace(".ends top\n", ""), "no .ends"),
+    (SMALL_NETLIST + "Nstray a b c d nmos_lvt delvtrand={agauss(0,8m,1)*mismatch}\n", "outside a subcircuit"),
+    (SMALL_NETLIST + SMALL_NETLIST.split(".ends sel")[0].split("* Small cells\n")[1] + ".ends sel\n", "twice"),
+])
+def test_a_garbled_netlist_fails(text, match):
+    with pytest.raises(studies.StudyError, match=match):
+        studies.switch_mismatch(text, (("leg", "*"),))
+
+
+def test_the_groups_must_cover_every_device_once(monkeypatch):
+    print("three groups over the small netlist, then one device left out, then one in two groups")
+    groups = {"inverter": ("Inverter", (("top", "Ninv"),)), "selects": ("Selects", (("top", "Xsel_*"),)),
+              "legs": ("Legs", (("leg", "*"),))}
+    monkeypatch.setattr(studies, "CONTRIBUTION_GROUPS", groups)
+    copies, owner = studies.group_netlists(SMALL_NETLIST, ["selects", "all", "none"])
+    assert owner == {"top/Ninv": "inverter", "top/Xsel_leg0/Na": "selects", "top/Xsel_leg0/Nb": "selects",
+                     "top/Xsel_fold/Na": "selects", "top/Xsel_fold/Nb": "selects", "top/Xleg0/Np": "legs"}
+    assert set(copies) == {"selects", "all", "none"}
+    monkeypatch.setitem(groups, "selects", ("Selects", (("top", "Xsel_leg*"),)))
+    with pytest.raises(studies.StudyError, match="fall in no group, the first top/Xsel_fold/Na"):
+        studies.group_netlists(SMALL_NETLIST, ["all"])
+    monkeypatch.setitem(groups, "selects", ("Selects", (("sel", "*"),)))
+    monkeypatch.setitem(groups, "inverter", ("Inverter", (("top", "Ninv"), ("top", "Xsel_fold"))))
+    with pytest.raises(studies.StudyError, match="falls in both"):
+        studies.group_netlists(SMALL_NETLIST, ["all"])
+
+
+def test_the_pi_and_clock_buffer_devices_each_fall_in_one_group():
+    print("the groups over circuits/pi.spice and circuits/clkbuf.spice")
+    text = studies.spice.cell_netlist(studies.CONTRIBUTION_CELLS)
+    copies, owner = studies.group_netlists(text, ["leg_selects", "retiming", "all", "none"])
+    assert set(owner.values()) == set(studies.CONTRIBUTION_GROUPS)
+    assert owner["clkbuf/Ndrivep"] == "clkbuf"
+    assert owner["pi/Xfirst/Xsel_part0/Nan"] == "leg_selects"
+    assert owner["pi/Xsecond/Xsel_hold14/Nbp"] == "leg_selects"
+    assert owner["pi/Xfirst/Xsel_ini/Nan"] == "ports"
+    assert owner["pi/Xsel_hold/Nan"] == "retiming"
+    assert owner["pi/Xsel_fold0/Nan"] == "retiming"
+    assert owner["pi/Xfirst/Nshapecapin"] == "shapers"
+    assert owner["pi/Xsecond/Nfclkbn"] == "restore"
+    assert owner["pi/Xfirst/Xleg3/Np"] == "legs"
+    assert owner["pi/Xfirst/Nfull3n"] == "mixcap_decode"
+    assert "pi_select_mismatch fins=1 $ one fin into one leg" in copies["leg_selects"]
+    assert "Xsel_fold0 code0 code0_b code4 code4_b fold0 vdd vss pi_select fins=1" in copies["leg_selects"]
+    assert copies["none"].count("*mismatch}") == 0
+
+
+def contributions_record():
+    groups = list(studies.CONTRIBUTION_GROUPS) + ["all"]
+    figures = {group: studies.sign_statistics([seed_codes(1.0, 2.0 + index, -1.0), seed_codes(2.0, 3.0, 0.0)])
+               for index, group in enumerate(groups)}
+    return {"corner": "ss", "seeds": 2, "workers": 4, "which": "data", "groups": groups, "commit": "abc",
+            "changed": ["circuits/pi.spice"], "date": "today", "cpu_minutes": 6.4, "wall_minutes": 2.0,
+            "draws": {group: 10 for group in studies.CONTRIBUTION_GROUPS},
+            "runs": 95, "checks": {"all_vs_product_ps": 0.0, "none_vs_mismatch0_spacing_ps": 0.004,
+                                   "none_vs_mismatch0_delay_ps": 0.0216, "none_at_mismatch0_vs_mismatch0_ps": 0.0},
+            "figures": figures}
+
+
+def test_contributions_table_has_a_row_for_every_group(tmp_path):
+    text = studies.write_contributions_table(contributions_record(), tmp_path / "contributions.md").read_text()
+    assert "contributions --corner ss --seeds 2 --workers 4`" in text and "commit abc with uncommitted" in text
+    assert "| Legs | 10 | +1.50 | 0.71 | +3.50 | 0.71 | +5.62 | -0.50 | 0.71 | -2.62 | +3.00 | -2.00 |" in text
+    assert "| All groups | 80 | +1.50 |" in text
+    assert "| No group against mismatch 0, spacing | 0.004 | 0.01 |" in text
+    assert "| No group against mismatch 0, delay | 0.0216 | reported |" in text
+    assert "made 95 table runs in 6 CPU-minutes" in text
+    assert text.count("\n| ") == 1 + 9 + 1 + 4
+
+
+def test_contributions_table_fails_short_of_a_group_or_a_check(tmp_path):
+    record = contributions_record()
+    record["groups"].remove("legs")
+    with pytest.raises(studies.StudyError, match="every group"):
+        studies.write_contributions_table(record, tmp_path / "contributions.md")
+    record = contributions_record()
+    del record["checks"]["none_at_mismatch0_vs_mismatch0_ps"]
+    with pytest.raises(studies.StudyError, match="every check"):
+        studies.write_contributions_table(record, tmp_path / "contributions.md")
+
+
+def test_contributions_command_refuses_an_unknown_group(monkeypatch):
+    monkeypatch.setattr(studies, "run_contributions", lambda *args: pytest.fail("no run with an unknown group"))
+    assert studies.main(["contributions", "--groups", "all,wires"]) == 1
+
+
+def check_results(all_moved=0.0, spacing_moved=0.0, delay_moved=0.0):
+    base = {"delay_ps": [10.0, 20.0], "clkb_spacing_ps": [1.0, 2.0]}
+    moved = {"delay_ps": [10.0, 20.0 + delay_moved], "clkb_spacing_ps": [1.0, 2.0 + spacing_moved]}
+    return {("product", 1, 1): base, ("all", 1, 1): {"delay_ps": [10.0, 20.0 + all_moved],
+                                                       "clkb_spacing_ps": [1.0, 2.0]},
+            ("none", 1, 1): moved, ("product", 1, 0): base, ("none", 1, 0): base}
+
+
+def test_table_difference_takes_the_larger_of_delay_and_spacing():
+    first = {"delay_ps": [10.0, 20.0], "clkb_spacing_ps": [1.0, 2.0]}
+    second = {"delay_ps": [10.0, 20.5], "clkb_spacing_ps": [1.0, 1.25]}
+    assert studies.table_difference(first, second) == pytest.approx(0.75)
+    assert studies.table_difference(first, second, ("delay_ps",)) == pytest.approx(0.5)
+
+
+def test_checks_pass_the_stand_ins_delay_and_fail_a_moved_table():
+    print("the copy without groups 0.02 ps late in delay, then the all-groups copy moved, then the spacing")
+    checks, failed = studies.contribution_checks(check_results(delay_moved=0.02, spacing_moved=0.005))
+    assert failed == [] and checks["none_vs_mismatch0_delay_ps"] == pytest.approx(0.02)
+    _, failed = studies.contribution_checks(check_results(all_moved=0.001))
+    assert len(failed) == 1 and "all-groups copy" in failed[0]
+    _, failed = studies.contribution_checks(check_results(spacing_moved=0.02))
+    assert len(failed) == 1 and "pair spacing" in failed[0]
