@@ -1,7 +1,7 @@
 * Phase interpolator
 
-* Code flop, C2MOS on the rising clk edge
-.subckt pi_flop d q qb clk clkb vdd vss
+* Code flop, C2MOS on the rising clk edge, q cleared while clr is high
+.subckt pi_flop d q qb clk clkb clr vdd vss
 .param ajf=7.29e-16 pjf=54n
 Nmpa mp d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, FO1 5.5 ps tt and 8.3 ps ss, far inside the half period the code has
 Nmpe m clk mp vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
@@ -13,12 +13,33 @@ Nsne q clk sn vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej
 Nsna sn m vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
 Nqbp qb q vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, lvt FO4 10.3 ps tt, into up to four select gates
 Nqbn qb q vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nclr q clr vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ lvt two fins, outdrives the slave's two 1-fin PMOS where a stopped clock left a one in the master
 Cw_mp mp vss {0.15f*cscale*wscale}
 Cw_m m vss {0.15f*cscale*wscale}
 Cw_mn mn vss {0.15f*cscale*wscale}
 Cw_sp sp vss {0.15f*cscale*wscale}
 Cw_sn sn vss {0.15f*cscale*wscale}
 .ends pi_flop
+
+* Retiming latch of the second mixer, q follows d while clk is high and stop is low
+* stop is the first mixer's clock, whose rising edge launches d, so the latch shuts on that
+* edge whatever the duty. qb floats while the latch is shut, and clrb low sets it.
+.subckt pi_latch d q qb clk clkb stop stopb clrb vdd vss
+.param ajf=7.29e-16 pjf=54n
+Nmpa mp d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, three high, d is settled for most of half a period before the latch opens
+Nmps ms stop mp vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nmpe qb clkb ms vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nmne qb clk ns vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nmns ns stopb mn vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nmna mn d vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nqp q qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, lvt FO4 10.3 ps tt, into up to four select gates
+Nqn q qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, as above
+Nclr qb clrb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, d is cleared too, so nothing pulls against it
+Cw_mp mp vss {0.15f*cscale*wscale}
+Cw_ms ms vss {0.15f*cscale*wscale}
+Cw_ns ns vss {0.15f*cscale*wscale}
+Cw_mn mn vss {0.15f*cscale*wscale}
+.ends pi_latch
 
 * Pass-gate select, y follows b while sel is high
 .subckt pi_select a b sel selb y vdd vss fins=1
@@ -36,47 +57,15 @@ Np mix in vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} ase
 Nn mix in vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ slvt one fin, as above
 .ends pi_leg
 
-.subckt pi ck0 ck90 ck180 ck270 code5 code4 code3 code2 code1 code0 out outb vdd vss
+* Mixer with its ports, leg selects and output stages
+* Port I takes ilow while reqi is low and ihigh while it is high, port Q qlow and qhigh with c5.
+.subckt pi_mixer ilow ihigh qlow qhigh count0 count0_b count1 count1_b count2 count2_b count3 count3_b
++ c4 c4_b c5 reqi hold hold_b clrb out fclk fclkb vdd vss
 .param ajf=7.29e-16 pjf=54n
 
-* Fold the odd quadrants into the count
-* The count runs down in odd quadrants, so the legs stand still when code4 and the count flip
-* together at a boundary. Only leg 15 follows code4.
-Ncode4ip code4_b code4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into four selects, lvt FO4 10.3 ps tt
-Ncode4in code4_b code4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode0ip code0_b code0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into one pass gate
-Ncode0in code0_b code0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode1ip code1_b code1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode1in code1_b code1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode2ip code2_b code2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode2in code2_b code2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode3ip code3_b code3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Ncode3in code3_b code3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-Xsel_fold0 code0 code0_b code4 code4_b fold0 vdd vss pi_select fins=1
-Xsel_fold1 code1 code1_b code4 code4_b fold1 vdd vss pi_select fins=1
-Xsel_fold2 code2 code2_b code4 code4_b fold2 vdd vss pi_select fins=1
-Xsel_fold3 code3 code3_b code4 code4_b fold3 vdd vss pi_select fins=1
-
-* Retime on the output clock
-* The flop output q floats while clk is low and only drives small selects and gates.
-Xflop_count0 fold0 count0 count0_b fclk fclkb vdd vss pi_flop
-Xflop_count1 fold1 count1 count1_b fclk fclkb vdd vss pi_flop
-Xflop_count2 fold2 count2 count2_b fclk fclkb vdd vss pi_flop
-Xflop_count3 fold3 count3 count3_b fclk fclkb vdd vss pi_flop
-Xflop_c4 code4 c4 c4_b fclk fclkb vdd vss pi_flop
-Xflop_c5 code5 c5 c5_b fclk fclkb vdd vss pi_flop
-
-* Flag the cycle after a quadrant change
-Xflop_c4d c4 c4d c4d_b fclk fclkb vdd vss pi_flop
-Xsel_hold c4 c4_b c4d c4d_b hold vdd vss pi_select fins=1
-Nholdp hold_b hold vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into three selects, lvt FO4 10.3 ps tt
-Nholdn hold_b hold vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
-
-* Request the port inputs
-Xsel_reqi c4 c4_b c5 c5_b reqi vdd vss pi_select fins=1
-
 * Switch the ports on the falling edge
-* A port changes its input half a period after the legs left it.
+* A port changes its input half a period after the legs left it. clrb low sets both ports to
+* code 0, whose request is low, so the latch pulls the same way.
 Nportipa porti_p reqi vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin, the flop master latch
 Nportipe porti_b fclk porti_p vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
 Nportine porti_b fclkb porti_n vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
@@ -89,19 +78,35 @@ Nportqne portq_b fclkb portq_n vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,
 Nportqna portq_n c5 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
 Nportqip portq portq_b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into one pass-gate pair
 Nportqin portq portq_b vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Nporticlr porti_b clrb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin
+Nportqclr portq_b clrb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
 
 * Select the quadrant clocks
-Xsel_ini ck0 ck180 porti porti_b ini vdd vss pi_select fins=2 $ two fins, about an FO1 delay (3.7 ps tt) on the port edge
-Xsel_inq ck90 ck270 portq portq_b inq vdd vss pi_select fins=2 $ as above
+Xsel_ini ilow ihigh porti porti_b ini vdd vss pi_select fins=2 $ two fins, about an FO1 delay (3.7 ps tt) on the port edge
+Xsel_inq qlow qhigh portq portq_b inq vdd vss pi_select fins=2 $ as above
 
 * Shape the port edges
 * The edge must still span most of the 62.5 ps port spacing at ff and settle inside half a period at ss.
+* Each shaper is four lines in parallel, because its slow edge turns its drive mismatch straight into
+* port delay, and one 12-fin line put 3 ps between the two mixers' ports at ss.
+Nshapeip0 slowi ini vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ slvt 3 fins, four lines give 12 fins into 35 fF, 20 to 80 percent in about 30 ps ff, 45 ps tt and 60 ps ss
+Nshapeip1 slowi ini vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeip2 slowi ini vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeip3 slowi ini vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapein0 slowi ini vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapein1 slowi ini vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapein2 slowi ini vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapein3 slowi ini vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqp0 slowq inq vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqp1 slowq inq vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqp2 slowq inq vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqp3 slowq inq vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqn0 slowq inq vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqn1 slowq inq vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqn2 slowq inq vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
+Nshapeqn3 slowq inq vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
 * Half of each load is gate capacitance, which grows at ff and shrinks at ss where the capacitor does the
 * opposite, so the load stays near 35 fF at every corner.
-Nshapeip slowi ini vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ slvt 12 fins into about 35 fF, 20 to 80 percent in about 33 ps ff, 45 ps tt and 67 ps ss
-Nshapein slowi ini vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ as above
-Nshapeqp slowq inq vdd vdd pmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ as above
-Nshapeqn slowq inq vss vss nmos_slvt l=20n nfin=12 delvtrand={agauss(0,8m,1)*mismatch} asej={12*ajf} adej={12*ajf} psej={12*pjf} pdej={12*pjf} $ as above
 Nshapecapin vss slowi vss vss nmos_slvt l=20n nfin=170 delvtrand={agauss(0,8m,1)*mismatch} asej={170*ajf} adej={170*ajf} psej={170*pjf} pdej={170*pjf} $ 170 fins a side, about 17 fF at tt, 21 fF at ff and 15 fF at ss over the swing
 Nshapecapip vdd slowi vdd vdd pmos_slvt l=20n nfin=170 delvtrand={agauss(0,8m,1)*mismatch} asej={170*ajf} adej={170*ajf} psej={170*pjf} pdej={170*pjf} $ as above
 Nshapecapqn vss slowq vss vss nmos_slvt l=20n nfin=170 delvtrand={agauss(0,8m,1)*mismatch} asej={170*ajf} adej={170*ajf} psej={170*pjf} pdej={170*pjf} $ as above
@@ -191,51 +196,21 @@ Xleg15 leg15 mix vdd vss pi_leg
 * Gate capacitance grows at ff, where the legs are fastest, so the mixer spans the port spacing
 * at every corner. An ideal capacitor large enough for ff stopped the clock at ss. With 300 fins the ff mixer
 * crossed its threshold while the late port was still falling, and the sixth code of a quadrant stepped 8 ps.
-* With 400 fins the data PI stopped at ss after the spacing bench's jump from code 42 to 63.
+* With 400 fins the data PI stopped at ss after a jump from code 42 to 63.
 Nmixcapn vss mix vss vss nmos_slvt l=20n nfin=360 delvtrand={agauss(0,8m,1)*mismatch} asej={360*ajf} adej={360*ajf} psej={360*pjf} pdej={360*pjf} $ about 37 fF over the swing at tt, 44 fF at ff and 32 fF at ss
 Nmixcapp vdd mix vdd vdd pmos_slvt l=20n nfin=360 delvtrand={agauss(0,8m,1)*mismatch} asej={360*ajf} adej={360*ajf} psej={360*pjf} pdej={360*pjf} $ as above, the pair keeps the load even over the swing
 
-* Restore the edge and split the polarities
-Nrestp rest mix vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ slvt, fan-out about 3 into the output, split and clock stages
+* Restore the edge
+Nrestp rest mix vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ slvt, fan-out about 2 into the output and clock stages
 Nrestn rest mix vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
 Noutp out rest vdd vdd pmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ slvt into the clock buffer's 2-fin stage
 Noutn out rest vss vss nmos_slvt l=20n nfin=3 delvtrand={agauss(0,8m,1)*mismatch} asej={3*ajf} adej={3*ajf} psej={3*pjf} pdej={3*pjf} $ as above
-Nsplitn outb vdd rest vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ pass gate that matches the out inverter delay
-Nsplitp outb vss rest vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
-Nfclkp fclk rest vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ slvt 2 fins into 14 flop clock gates and the fclkb stage, FO4 8.1 ps tt
+Nfclkp fclk rest vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ slvt 2 fins into up to 23 clock gates and the fclkb stage, FO4 8.1 ps tt
 Nfclkn fclk rest vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
-Nfclkbp fclkb fclk vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ slvt 2 fins into 16 clock gates, FO4 8.1 ps tt
+Nfclkbp fclkb fclk vdd vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ slvt 2 fins into up to 23 clock gates, FO4 8.1 ps tt
 Nfclkbn fclkb fclk vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
 
 * Wire loads
-Cw_code4_b code4_b vss {0.15f*cscale*wscale}
-Cw_code0_b code0_b vss {0.15f*cscale*wscale}
-Cw_code1_b code1_b vss {0.15f*cscale*wscale}
-Cw_code2_b code2_b vss {0.15f*cscale*wscale}
-Cw_code3_b code3_b vss {0.15f*cscale*wscale}
-Cw_fold0 fold0 vss {0.15f*cscale*wscale}
-Cw_fold1 fold1 vss {0.15f*cscale*wscale}
-Cw_fold2 fold2 vss {0.15f*cscale*wscale}
-Cw_fold3 fold3 vss {0.15f*cscale*wscale}
-Cw_count0 count0 vss {0.15f*cscale*wscale}
-Cw_count0_b count0_b vss {0.15f*cscale*wscale}
-Cw_fclk fclk vss {0.15f*cscale*wscale}
-Cw_fclkb fclkb vss {0.15f*cscale*wscale}
-Cw_count1 count1 vss {0.15f*cscale*wscale}
-Cw_count1_b count1_b vss {0.15f*cscale*wscale}
-Cw_count2 count2 vss {0.15f*cscale*wscale}
-Cw_count2_b count2_b vss {0.15f*cscale*wscale}
-Cw_count3 count3 vss {0.15f*cscale*wscale}
-Cw_count3_b count3_b vss {0.15f*cscale*wscale}
-Cw_c4 c4 vss {0.15f*cscale*wscale}
-Cw_c4_b c4_b vss {0.15f*cscale*wscale}
-Cw_c5 c5 vss {0.15f*cscale*wscale}
-Cw_c5_b c5_b vss {0.15f*cscale*wscale}
-Cw_c4d c4d vss {0.15f*cscale*wscale}
-Cw_c4d_b c4d_b vss {0.15f*cscale*wscale}
-Cw_hold hold vss {0.15f*cscale*wscale}
-Cw_hold_b hold_b vss {0.15f*cscale*wscale}
-Cw_reqi reqi vss {0.15f*cscale*wscale}
 Cw_porti_p porti_p vss {0.15f*cscale*wscale}
 Cw_porti_b porti_b vss {0.15f*cscale*wscale}
 Cw_porti_n porti_n vss {0.15f*cscale*wscale}
@@ -286,6 +261,121 @@ Cw_leg14 leg14 vss {0.15f*cscale*wscale}
 Cw_leg15 leg15 vss {0.15f*cscale*wscale}
 Cw_mix mix vss {0.15f*cscale*wscale}
 Cw_rest rest vss {0.15f*cscale*wscale}
+.ends pi_mixer
+
+* Two mixers, out from the first and outb from the second
+* The second mixer takes each quadrant clock's complement, so both rising edges come from PMOS
+* legs and pass the same device chain, and the pair no longer follows one mixer's duty.
+.subckt pi ck0 ck90 ck180 ck270 code5 code4 code3 code2 code1 code0 rst_n out outb vdd vss
+.param ajf=7.29e-16 pjf=54n
+
+* Fold the odd quadrants into the count
+* The count runs down in odd quadrants, so the legs stand still when code4 and the count flip
+* together at a boundary. Only leg 15 follows code4.
+Ncode4ip code4_b code4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into four selects, lvt FO4 10.3 ps tt
+Ncode4in code4_b code4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode0ip code0_b code0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into one pass gate
+Ncode0in code0_b code0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode1ip code1_b code1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode1in code1_b code1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode2ip code2_b code2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode2in code2_b code2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode3ip code3_b code3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Ncode3in code3_b code3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+Xsel_fold0 code0 code0_b code4 code4_b fold0 vdd vss pi_select fins=1
+Xsel_fold1 code1 code1_b code4 code4_b fold1 vdd vss pi_select fins=1
+Xsel_fold2 code2 code2_b code4 code4_b fold2 vdd vss pi_select fins=1
+Xsel_fold3 code3 code3_b code4 code4_b fold3 vdd vss pi_select fins=1
+
+* Clear every state flop and latch to code 0 while rst_n is low
+* The flops are clocked by the mixers' own outputs, so a code from the register cannot restart a
+* mixer that has stopped.
+Nclrp clr rst_n vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ lvt two fins into seven 2-fin clear gates, the clear is not timed
+Nclrn clr rst_n vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
+
+* Retime on the first mixer's clock
+* The flop output q floats while clk is low and only drives small selects and gates.
+Xflop_count0 fold0 count0 count0_b fclk fclkb clr vdd vss pi_flop
+Xflop_count1 fold1 count1 count1_b fclk fclkb clr vdd vss pi_flop
+Xflop_count2 fold2 count2 count2_b fclk fclkb clr vdd vss pi_flop
+Xflop_count3 fold3 count3 count3_b fclk fclkb clr vdd vss pi_flop
+Xflop_c4 code4 c4 c4_b fclk fclkb clr vdd vss pi_flop
+Xflop_c5 code5 c5 c5_b fclk fclkb clr vdd vss pi_flop
+
+* Flag the cycle after a quadrant change
+Xflop_c4d c4 c4d c4d_b fclk fclkb clr vdd vss pi_flop
+Xsel_hold c4 c4_b c4d c4d_b hold vdd vss pi_select fins=1
+Nholdp hold_b hold vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin into three selects, lvt FO4 10.3 ps tt
+Nholdn hold_b hold vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
+
+* Request the port inputs
+Xsel_reqi c4 c4_b c5 c5_b reqi vdd vss pi_select fins=1
+
+* First mixer
+Xfirst ck0 ck180 ck90 ck270 count0 count0_b count1 count1_b count2 count2_b count3 count3_b c4 c4_b c5 reqi hold hold_b rst_n out fclk fclkb vdd vss pi_mixer
+
+* Retime the count again on the second mixer's clock
+* Each latch takes the first mixer's retimed bits half a period later, so the code meets no
+* second capture window and the second mixer's legs move just after its own rising edge.
+Xlatch_count0 count0 second_count0 second_count0_b second_fclk second_fclkb fclk fclkb rst_n vdd vss pi_latch
+Xlatch_count1 count1 second_count1 second_count1_b second_fclk second_fclkb fclk fclkb rst_n vdd vss pi_latch
+Xlatch_count2 count2 second_count2 second_count2_b second_fclk second_fclkb fclk fclkb rst_n vdd vss pi_latch
+Xlatch_count3 count3 second_count3 second_count3_b second_fclk second_fclkb fclk fclkb rst_n vdd vss pi_latch
+Xlatch_c4 c4 second_c4 second_c4_b second_fclk second_fclkb fclk fclkb rst_n vdd vss pi_latch
+Xlatch_c5 c5 second_c5 second_c5_b second_fclk second_fclkb fclk fclkb rst_n vdd vss pi_latch
+Xlatch_hold hold second_hold second_hold_b second_fclk second_fclkb fclk fclkb rst_n vdd vss pi_latch
+Xsel_second_reqi second_c4 second_c4_b second_c5 second_c5_b second_reqi vdd vss pi_select fins=1
+
+* Second mixer
+Xsecond ck180 ck0 ck270 ck90 second_count0 second_count0_b second_count1 second_count1_b second_count2 second_count2_b second_count3 second_count3_b second_c4 second_c4_b second_c5 second_reqi second_hold second_hold_b rst_n outb second_fclk second_fclkb vdd vss pi_mixer
+
+* Wire loads
+Cw_clr clr vss {0.15f*cscale*wscale}
+Cw_code4_b code4_b vss {0.15f*cscale*wscale}
+Cw_code0_b code0_b vss {0.15f*cscale*wscale}
+Cw_code1_b code1_b vss {0.15f*cscale*wscale}
+Cw_code2_b code2_b vss {0.15f*cscale*wscale}
+Cw_code3_b code3_b vss {0.15f*cscale*wscale}
+Cw_fold0 fold0 vss {0.15f*cscale*wscale}
+Cw_fold1 fold1 vss {0.15f*cscale*wscale}
+Cw_fold2 fold2 vss {0.15f*cscale*wscale}
+Cw_fold3 fold3 vss {0.15f*cscale*wscale}
+Cw_count0 count0 vss {0.15f*cscale*wscale}
+Cw_count0_b count0_b vss {0.15f*cscale*wscale}
+Cw_fclk fclk vss {0.15f*cscale*wscale}
+Cw_fclkb fclkb vss {0.15f*cscale*wscale}
+Cw_count1 count1 vss {0.15f*cscale*wscale}
+Cw_count1_b count1_b vss {0.15f*cscale*wscale}
+Cw_count2 count2 vss {0.15f*cscale*wscale}
+Cw_count2_b count2_b vss {0.15f*cscale*wscale}
+Cw_count3 count3 vss {0.15f*cscale*wscale}
+Cw_count3_b count3_b vss {0.15f*cscale*wscale}
+Cw_c4 c4 vss {0.15f*cscale*wscale}
+Cw_c4_b c4_b vss {0.15f*cscale*wscale}
+Cw_c5 c5 vss {0.15f*cscale*wscale}
+Cw_c5_b c5_b vss {0.15f*cscale*wscale}
+Cw_c4d c4d vss {0.15f*cscale*wscale}
+Cw_c4d_b c4d_b vss {0.15f*cscale*wscale}
+Cw_hold hold vss {0.15f*cscale*wscale}
+Cw_hold_b hold_b vss {0.15f*cscale*wscale}
+Cw_reqi reqi vss {0.15f*cscale*wscale}
 Cw_out out vss {0.15f*cscale*wscale}
+Cw_second_count0 second_count0 vss {0.15f*cscale*wscale}
+Cw_second_count0_b second_count0_b vss {0.15f*cscale*wscale}
+Cw_second_count1 second_count1 vss {0.15f*cscale*wscale}
+Cw_second_count1_b second_count1_b vss {0.15f*cscale*wscale}
+Cw_second_count2 second_count2 vss {0.15f*cscale*wscale}
+Cw_second_count2_b second_count2_b vss {0.15f*cscale*wscale}
+Cw_second_count3 second_count3 vss {0.15f*cscale*wscale}
+Cw_second_count3_b second_count3_b vss {0.15f*cscale*wscale}
+Cw_second_c4 second_c4 vss {0.15f*cscale*wscale}
+Cw_second_c4_b second_c4_b vss {0.15f*cscale*wscale}
+Cw_second_c5 second_c5 vss {0.15f*cscale*wscale}
+Cw_second_c5_b second_c5_b vss {0.15f*cscale*wscale}
+Cw_second_hold second_hold vss {0.15f*cscale*wscale}
+Cw_second_hold_b second_hold_b vss {0.15f*cscale*wscale}
+Cw_second_reqi second_reqi vss {0.15f*cscale*wscale}
+Cw_second_fclk second_fclk vss {0.15f*cscale*wscale}
+Cw_second_fclkb second_fclkb vss {0.15f*cscale*wscale}
 Cw_outb outb vss {0.15f*cscale*wscale}
 .ends pi

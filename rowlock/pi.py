@@ -213,11 +213,11 @@ def divider_load(pin):
             f"Cw_div_{pin} div_{pin} 0 {{0.15f*cscale*wscale}}"]
 
 
-def pi_lane(prefix, which):
-    """One PI with its clock buffer and the loads of its slicer clock pins"""
+def pi_lane(prefix, which, reset="vdd_pi"):
+    """One PI with its clock buffer and the loads of its slicer clock pins, cleared while reset is low"""
     codes = " ".join(f"{prefix}code{bit}" for bit in range(5, -1, -1))
     clk, clkb = f"{prefix}clk", f"{prefix}clkb"
-    lines = [f"X{prefix}pi ck0 ck90 ck180 ck270 {codes} {prefix}pi_out {prefix}pi_outb vdd_pi vss pi",
+    lines = [f"X{prefix}pi ck0 ck90 ck180 ck270 {codes} {reset} {prefix}pi_out {prefix}pi_outb vdd_pi vss pi",
              f"X{prefix}buf {prefix}pi_out {prefix}pi_outb {clk} {clkb} vdd_pi vss clkbuf"]
     lines += slicer_load(clk) + slicer_load(clkb)
     if which == "data":

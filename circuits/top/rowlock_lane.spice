@@ -19,10 +19,10 @@ Xse1 ctp ctn clk_eb e1p e1n trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 cal vdd vss 
 Xcodes clk_code_d clk_code_e rst_n pid5 pid4 pid3 pid2 pid1 pid0 pie5 pie4 pie3 pie2 pie1 pie0
 + cd5 cd4 cd3 cd2 cd1 cd0 ce5 ce4 ce3 ce2 ce1 ce0 vdd vss coderegister
 
-* clock path
-Xpid ck0 ck90 ck180 ck270 cd5 cd4 cd3 cd2 cd1 cd0 pdo pdob vdd vss pi
+* clock path, each PI cleared to code 0 with the register
+Xpid ck0 ck90 ck180 ck270 cd5 cd4 cd3 cd2 cd1 cd0 rst_n pdo pdob vdd vss pi
 Xbufd pdo pdob clk_d clk_db vdd vss clkbuf
-Xpie ck0 ck90 ck180 ck270 ce5 ce4 ce3 ce2 ce1 ce0 peo peob vdd vss pi
+Xpie ck0 ck90 ck180 ck270 ce5 ce4 ce3 ce2 ce1 ce0 rst_n peo peob vdd vss pi
 Xbufe peo peob clk_e clk_eb vdd vss clkbuf
 Xdiv clk_d clk_db clk_2g clk_1g clk_word clk_code_d clk_code_e vdd vss clkdiv
 
