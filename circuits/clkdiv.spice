@@ -26,11 +26,19 @@ Cw_slave_up slave_up vss {0.15f*cscale*wscale}
 Cw_slave_down slave_down vss {0.15f*cscale*wscale}
 .ends clkdiv_flop
 
-.subckt clkdiv clk clkb clk_2g clk_1g clk_word clk_code_d clk_code_e vdd vss
+.subckt clkdiv clk clk_2g clk_1g clk_word clk_code_d clk_code_e vdd vss
 .param ajf=7.29e-16 pjf=54n
 
+* local clock pair from clk alone
+* clk and clkb come from two mixers, and after a large code jump the second mixer follows half a
+* period late, so both can sit high for a period. A divider clocked by both slipped there.
+Nclk_local_b_n clk_local_b clk vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2 fins, the only load that the divider puts on clk, as the PI bench's stand-in
+Nclk_local_b_p clk_local_b clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
+Nclk_local_n clk_local clk_local_b vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2 fins at FO2 into four 1-fin clock gates
+Nclk_local_p clk_local clk_local_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
+
 * divide clk on its rising edge
-Xdiv2g feedback_2g state_2g clk clkb vdd vss clkdiv_flop
+Xdiv2g feedback_2g state_2g clk_local clk_local_b vdd vss clkdiv_flop
 Nfeedback_2g_n feedback_2g state_2g vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2 fins at FO3 into the clk_2g driver, its own master and the next stage (inverter_lvt ss nfin=2 FO4 12.6 ps)
 Nfeedback_2g_p feedback_2g state_2g vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2 fins at FO3 into the clk_2g driver, its own master and the next stage (inverter_lvt ss nfin=2 FO4 12.6 ps)
 Nclk_2g_n clk_2g feedback_2g vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,8m,1)*mismatch} asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf} $ 4 fins at FO4 into 20 demux latch clocks, two demux inverters and the next stage (inverter_lvt ss nfin=4 FO4 11.8 ps)
@@ -70,11 +78,13 @@ Nclk_code_e_p clk_code_e edge_delay2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={ag
 * The data PI captures 229 to 247 ps after a clk_d rising edge, where the ripple path's codes
 * arrive at ss with doubled wire loads. Retimed on the next clk_d rising edge, the codes leave
 * the register 45 to 135 ps after it instead.
-Xretime_word feedback_word retime_word clk clkb vdd vss clkdiv_flop
+Xretime_word feedback_word retime_word clk_local clk_local_b vdd vss clkdiv_flop
 Nclk_code_d_n clk_code_d retime_word vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ 2 fins at FO2 into the register's data clock stage, a sharp edge (inverter_lvt ss nfin=2 FO4 12.6 ps)
 Nclk_code_d_p clk_code_d retime_word vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ as above
 
 * wire loads
+Cw_clk_local_b clk_local_b vss {0.15f*cscale*wscale}
+Cw_clk_local clk_local vss {0.15f*cscale*wscale}
 Cw_state_2g state_2g vss {0.15f*cscale*wscale}
 Cw_feedback_2g feedback_2g vss {0.15f*cscale*wscale}
 Cw_state_1g state_1g vss {0.15f*cscale*wscale}

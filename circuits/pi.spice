@@ -81,6 +81,12 @@ Nportqin portq portq_b vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*m
 Nporticlr porti_b clrb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ lvt one fin
 Nportqclr portq_b clrb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as above
 
+* Hold the port selects
+* porti_b and portq_b float while the latch is shut and sit on the gates of pass gates that carry a
+* quadrant clock. With the wire load alone that clock pulled them 0.22 V below ground at ff.
+Cs_porti_b porti_b vss {1f*cscale} $ holds the bounce within 0.08 V and still lets the port switch in a few ps
+Cs_portq_b portq_b vss {1f*cscale} $ as above
+
 * Select the quadrant clocks
 Xsel_ini ilow ihigh porti porti_b ini vdd vss pi_select fins=2 $ two fins, about an FO1 delay (3.7 ps tt) on the port edge
 Xsel_inq qlow qhigh portq portq_b inq vdd vss pi_select fins=2 $ as above
