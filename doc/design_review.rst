@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has a failing case, its severity, the fix carried into the design, and the test or run that covers it. A second set of cases (S1 to S5) was found later by reading the plan and the specification, a third (R1 to R5) by reading the revised plan after the first lane, a fourth (V1 to V5) by reading the netlists, benches, model and logic of the landed lane of commit 5002dd4 and running it again on cases that no bench was tuned on, and a fifth (W1 to W4) in the same way after the code register, the idle state, the flow and the faults landed (commit 229f82b). Status says what exists in this tree now.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has a failing case, its severity, the fix carried into the design, and the test or run that covers it. A second set of cases (S1 to S5) was found later by reading the plan and the specification, a third (R1 to R5) by reading the revised plan after the first lane, a fourth (V1 to V5) by reading the netlists, benches, model and logic of the landed lane of commit 5002dd4 and running it again on cases that no bench was tuned on, and a fifth (W1 to W4) in the same way after the code register, the idle state, the flow and the faults landed (commit 229f82b). A sixth (X1 to X5) came from reading the netlists, the glitch bench, the lane's slot check and the logic after twelve attempts at the clock pair (commit 6cc0d27), of which X1, X3 and X4 are built and listed here, and a seventh (Y1 to Y5) from reading the planned pair repair against the recorded attempts before it was built. Status says what exists in this tree now.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +193,51 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The condition of use quotes the smallest limit over the corners and crossings, with the residual of the logic's own rule, from one run.
      - ``make far-end`` (``python3 -m rowlock.studies far-end --workers 2``) runs at tt, ss, ff and the four crossings an operating point of the far end, channel, termination and CTLE with cal high, the trim ladder at every code, the slicer noise estimate and the CTLE noise. It computes the residual that the calibration rule leaves (64 decisions a code, first count past half, CTLE and slicer noise together), exceeded with a chance of at most 1e-6 at any offset within the trim's reach. The smallest limit is 1.969 mV at ss, where the step from code −8 to −7 is 12.38 mV and the rule leaves 8.50 mV (far-end study at commit 6ce34c7, schematic, 10.1 CPU-minutes). The datasheet quotes it through the study table, and tests/test_offsets.py checks the rule's residual against the model's calibration rule.
      - done; 1.97 mV at ss
+   * - X1
+     - The register's clear cannot restart a stopped PI. Every code bit reaches the legs only through flops clocked by the PI's own mixer, so once that clock stops code 0 never gets in, clk_word stops and the logic's reset synchroniser never releases. Asserted while the lane runs, the clear is an untimed jump to code 0 that no bench ran.
+     - high
+     - The logic's reset (rst_n) also clears every state flop and latch of both mixers (count, quadrant, port and hold) to code 0 asynchronously: a 2-fin pull-down on each flop output, a pull-up on each latch's inverted node and on each port select, and one inverter for the flops' clear.
+     - The glitch bench asserts rst_n for three clk_d periods at 0, 120 and 240 degrees of clk_d while the lane runs at data code 40, and starts both PIs with both port latches of every mixer at mid-rail by ``.ic``, where both quadrant selects conduct and the shaper inputs sit near mid-rail. That state is an unstable balance: with the clear held off the ports resolve within 0.2 ns and the PI runs on, so no state holds a mixer stopped while the reference clocks run. Each case prints its restart in words (row glitch_restart, at most 4).
+     - done; the worst restart is 1.47, 1.37 and 1.46 words at tt, ss and ff, and from the stopped state 0.82, 0.86 and 0.80 words (glitch bench at commit 1d99b98 with this bench, outside CI, schematic)
+   * - X3
+     - Two-code steps where the table steps are largest are never run. The glitch bench stepped codes only at the quadrant boundaries, where single steps are 1.2 to 1.8 ps, while the tables put two-code moves of 11 to 13.5 ps mid-quadrant, and the flow timed clk_word for 7.8 ps.
+     - medium
+     - The downstream timing is designed to two steps of the specification's 8 ps. The flow times clk_word at 1,968 ps, and the demultiplexer bench states its retime margins with every clk_d period 16 ps short.
+     - The glitch bench walks by +2, −2, +1 and −1 codes from codes 5 and 37, where the ff tables' largest two-code steps start, and prints the largest period change of any step (row glitch_two_code_period_change, at most 16 ps). The flow at 1,968 ps gave 27.6 ps of slow setup slack, 20.3 ps of fast hold slack and no routing violation (``make flow``, schematic netlist of the logic, outside CI). ``python3 -m rowlock.demux --corner ss --margins --short-period-ps 16`` gives a retime setup of 37.4 ps and hold of 50.5 ps against 51.9 and 50.5 ps at the full period, with no word or slot error (schematic).
+     - done; the largest period change of any step is 10.2, 8.1 and 12.0 ps at tt, ss and ff, and the boundary steps give 3.74, 4.62 and 3.12 ps on clk_d and clk_e and 4.56, 6.16 and 3.01 ps on clk_db and clk_eb (same runs)
+   * - X4
+     - No design that sets one skew can hold the one-mixer pair at every code, because its spacing follows a pattern inside every quadrant that spans 12, 10 and 7.6 ps at ss, tt and ff. The recorded complement mixer removed the pattern but spread with mismatch.
+     - high
+     - Two mixers a PI: the second takes the complement of each quadrant clock, so clkb's rising edge comes from PMOS legs as clk's does, and its own latches take the first mixer's retimed count half a period later. The clock buffer's coupling is as strong as its first stage, which halves the pattern over the codes (2.5 ps peak to peak at ss without mismatch). The per-lane spread is left to a centring of each lane's median in a later step.
+     - The pair rows at the locked seeds: −2.53, −3.52 and −2.41 ps for the data pair, and +1.74, +5.59 and +1.24 ps for the edge pair at tt, ss and ff (blocks bench at commit 1d99b98, schematic). ``make contributions`` switches the mismatch on one device group at a time, and ``make pairs`` runs both tables over 10 seeds at ss, each sign judged on its own.
+     - data pair met; edge pair open at ss (signoff/pending)
+   * - Y1
+     - A skew actuator ahead of the cross-coupled clock buffer is averaged away, and the coupling brings half of the falling-edge dependence back into the pair.
+     - high
+     - No actuator is built. The coupling was measured rather than assumed: the two mixers' falling edges carry the opposite code pattern to their rising edges, so the equal-strength coupling flattens the pair over the codes. The demultiplexer's retime hold stays at 50.5 ps at ss, where the clock buffer's duty is 52.1%.
+     - The coupling comparison in the design failures, and the spacing bench (``python3 -m rowlock.pi spacing``), which gives a duty of 50.7, 52.1 and 49.2% at tt, ss and ff.
+     - done
+   * - Y2
+     - A pair loop's amplifier offset would take the whole ±4 ps window.
+     - high
+     - No loop is built. A later centring step gets its own line in the window.
+     - none applies yet
+     - not applicable yet
+   * - Y3
+     - A loop would still be settling when the lane reads the pair.
+     - medium
+     - No loop is built. A later centring is set at calibration and read only after its settling.
+     - none applies yet
+     - not applicable yet
+   * - Y4
+     - The target of mean plus three sigma of the signed worst code penalises a centred pair.
+     - high
+     - Each sign is judged on its own: mean + 3 sigma of each seed's most positive code, and mean − 3 sigma of its most negative code.
+     - The pair and contribution studies print the mean and sigma of each seed's median, of its most positive and most negative codes, and each code's largest distance from its seed's median on either side (``rowlock.studies.sign_statistics``, with unit tests).
+     - done
+   * - Y5
+     - The cost does not close: a two-mixer lane with a loop reaches about 2,015 devices and 7 CPU seconds a simulated bit.
+     - high
+     - The lane is held to 2,000 devices and the whole CI to 160 CPU-minutes. The lane has 1,888 devices (two PIs of 586).
+     - ``.ci/run`` prints its CPU minutes and each bench's. Outside CI on this 8-core machine, with about ten other simulations running, the lane cost 3.9, 3.5 and 4.0 CPU seconds a simulated bit at tt, ss and ff, the blocks bench 4.6 to 4.7 CPU-minutes and the glitch bench 18.7, 17.0 and 20.8 CPU-minutes (commit 1d99b98 and this glitch bench).
+     - lane within its budget; the glitch bench over its 13 CPU-minutes (signoff/pending); the CI total is read from the CI run

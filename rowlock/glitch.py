@@ -15,6 +15,11 @@ CODES = pi.CODES
 WORD_CYCLES = 8
 WORD = WORD_CYCLES * PERIOD
 BOUNDARIES = (16, 32, 48, 0)
+# The largest two-code steps of the PI tables start at codes 4, 5, 36 and 37 at ff (blocks bench
+# at commit 1d99b98), so a walk climbs and falls by two codes from 5 and from 37
+MIDDLE_STARTS = (5, 37)
+MIDDLE_STEPS = (2, -2, 1, -1)
+BOUNDARY_STEPS = (1, -1, 2, -2)
 EDGE_OFFSET = 16
 # The register clears to code 0 under the logic's reset and takes the first code at its first
 # clock edges, at the anchor at the latest. That word settles the PIs on it, and periods are
@@ -22,8 +27,10 @@ EDGE_OFFSET = 16
 LEAD_WORDS = 1
 MEASURED_FROM_WORD = 1
 RESET_RELEASE = 0.3e-9
-# A jump between boundaries moves the count by 16 and is no step under test
-JUMP_EXCLUDED_CYCLES = 6
+# A jump moves the count by up to 16 and is no step under test. Across a boundary it moves the
+# first mixer's legs onto a port whose input changes only at the next falling edge, so the mixers
+# lose pulses and settle into the word's last periods, and the whole jump word is left out.
+JUMP_EXCLUDED_CYCLES = WORD_CYCLES
 TAIL = 3 * PERIOD
 # The clocks start at 0.5 ns and the divider counts from its first clk_d edges, so the first
 # clk_word rising edge after 1.2 ns anchors the word grid. The first run stops after it.
@@ -31,6 +38,28 @@ ANCHOR_AFTER = 1.2e-9
 ANCHOR_RUN = ANCHOR_AFTER + WORD + 0.3e-9
 ANCHOR_TOLERANCE = 50e-12
 SAMPLE_BEFORE = 60e-12
+# Restart from the clear
+# One run asserts the clear for three clk_d periods at three phases of clk_d while the lane runs at
+# data code 40, the first from four periods after the anchor, when the first code has reached both
+# PIs, and each later one a whole number of periods on. The phases come from a clk_d edge of the
+# anchor run moved by the ideal delay of the code change, and the PI comes back to the same phase
+# at the same code after each clear.
+RESTART_CODE = 40
+RESTART_PHASES = (0.0, 1 / 3, 2 / 3)
+RESTART_ASSERT_AFTER = 4 * PERIOD
+CLEAR_CYCLES = 3
+PHASE_TOLERANCE = 1 / 6
+REFERENCE_SETTLE = 3 * PERIOD
+RESTART_WORDS = 2.5
+RESTART_TOLERANCE = 0.25
+# A stopped PI would have both port latches of every mixer at mid-rail, so both quadrant selects
+# conduct and the shaper input sits near mid-rail. That state is an unstable balance, which the
+# run sets by .ic with the clear held off and the clocks starting at 0.5 ns. clk_d is counted over
+# eight periods, and the run measures how long the PI takes to run again from the clocks' start.
+STOPPED_NODES = ("porti", "porti_b", "portq", "portq_b")
+STOPPED_MIXERS = ("xfirst", "xsecond")
+STOPPED_WATCH = (pi.START / 2, pi.START / 2 + 8 * PERIOD)
+STOPPED_RELEASE = pi.START / 2
 # The PI decks run at 4 ps. With the kit's flops and buffers in, this bench stalled at 4 ps (at ff
 # 40 ps into the start, at tt at 6 ns); a run that stalls is repeated at the finer steps.
 TIME_STEP = "4p"
@@ -63,26 +92,32 @@ class GlitchError(pi.PiError):
 
 # Schedule
 
-def step_schedule(boundaries=BOUNDARIES, lead=LEAD_WORDS):
-    """Data code of every word, with its kind and its step from the word before
+def glitch_schedule(boundaries=BOUNDARIES, starts=MIDDLE_STARTS, lead=LEAD_WORDS):
+    """Boundary crossings and mid-quadrant walks in code order, one word each
 
-    Each boundary is crossed up and down by one code and by two codes from the
-    code below it. Between boundaries the code jumps up to the next one in one
-    word, because a longer period is no risk to the divider, and that word is
-    left out of the period check.
+    Each boundary is crossed up and down by one and by two codes from the code
+    below it, and each walk climbs and falls by two and by one code from its
+    start. The code jumps upward between the groups in one word.
     """
     if not boundaries:
         raise GlitchError("no boundary to cross")
-    lows = [(boundary - 1) % CODES for boundary in boundaries]
-    words = [{"code": lows[0], "kind": "lead", "step": 0} for _ in range(lead)]
-    current = lows[0]
-    for low in lows:
-        if low != current:
-            words.append({"code": low, "kind": "jump", "step": (low - current) % CODES})
-            current = low
-        for step in (1, -1, 2, -2):
+    groups = [((boundary - 1) % CODES, "boundary", BOUNDARY_STEPS) for boundary in boundaries]
+    for start in starts:
+        if not isinstance(start, (int, np.integer)) or not 0 <= start < CODES:
+            raise GlitchError(f"walk start {start!r} is not a code")
+        if any((boundary - start) % CODES in (1, 2) for boundary in boundaries):
+            raise GlitchError(f"a walk from code {start} crosses a quadrant boundary")
+        groups.append((int(start), "middle", MIDDLE_STEPS))
+    groups.sort(key=lambda group: group[0])
+    current = groups[0][0]
+    words = [{"code": current, "kind": "lead", "step": 0, "part": groups[0][1]} for _ in range(lead)]
+    for code, part, steps in groups:
+        if code != current:
+            words.append({"code": code, "kind": "jump", "step": (code - current) % CODES, "part": part})
+            current = code
+        for step in steps:
             current = (current + step) % CODES
-            words.append({"code": current, "kind": "step", "step": step})
+            words.append({"code": current, "kind": "step", "step": step, "part": part})
     return words
 
 
@@ -200,21 +235,42 @@ def divider_loads():
     return lines
 
 
-def register_and_pis():
+def reset_source(clear_until=RESET_RELEASE, pulses=()):
+    """The rst_n source, low from the start up to clear_until and again over each (assert, release) pulse
+
+    With clear_until None, rst_n is high from the start. Each pulse's
+    instants are its mid-rail crossings.
+    """
+    edge = pi.CODE_EDGE
+    if clear_until is None:
+        points = [(0.0, "{vdd}")]
+    else:
+        points = [(0.0, "0"), (clear_until, "0"), (clear_until + edge, "{vdd}")]
+    for start, stop in pulses:
+        if not points[-1][0] < start - edge / 2 < start + edge / 2 < stop - edge / 2:
+            raise GlitchError(f"the clear pulse from {start:.4g} to {stop:.4g} s overlaps the one before "
+                              "or is too short")
+        points += [(start - edge / 2, "{vdd}"), (start + edge / 2, "0"), (stop - edge / 2, "0"),
+                   (stop + edge / 2, "{vdd}")]
+    if len(points) == 1:
+        return "Vrst_n rst_n 0 {vdd}"
+    return "Vrst_n rst_n 0 pwl(" + " ".join(f"{when:.6g} {level}" for when, level in points) + ")"
+
+
+def register_and_pis(reset=None):
     pid = " ".join(f"pid{bit}" for bit in range(5, -1, -1))
     pie = " ".join(f"pie{bit}" for bit in range(5, -1, -1))
     data = " ".join(f"dcode{bit}" for bit in range(5, -1, -1))
     edge = " ".join(f"ecode{bit}" for bit in range(5, -1, -1))
     lines = [f"Xregister clk_code_d clk_code_e rst_n {pid} {pie}", f"+ {data} {edge} vdd_register vss coderegister",
-             "Vdd_register vdd_register 0 {vdd}",
-             f"Vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + pi.CODE_EDGE:.6g} {{vdd}})"]
+             "Vdd_register vdd_register 0 {vdd}", reset or reset_source()]
     lines += [f"Cw_{prefix}code{bit} {prefix}code{bit} 0 {{0.15f*cscale*wscale}}"
               for prefix in ("d", "e") for bit in range(6)]
     lines += [f"Cw_{group}{bit} {group}{bit} 0 {{0.15f*cscale*wscale}}" for group in ("pid", "pie") for bit in range(6)]
 
     # both PIs with their buffers and slicer pins, the real divider on clk_d
-    lines += pi.pi_lane("d", "edge") + pi.pi_lane("e", "edge")
-    lines.append("Xdiv dclk dclkb clk_2g clk_1g clk_word clk_code_d clk_code_e vdd_pi vss clkdiv")
+    lines += pi.pi_lane("d", "edge", "rst_n") + pi.pi_lane("e", "edge", "rst_n")
+    lines.append("Xdiv dclk clk_2g clk_1g clk_word clk_code_d clk_code_e vdd_pi vss clkdiv")
     return lines + divider_loads()
 
 
@@ -239,8 +295,8 @@ def probes():
     return list(names), vectors
 
 
-def bench_lines(words, anchor, delays, vdd):
-    return launch_sequencer(words, anchor, delays, vdd) + register_and_pis()
+def bench_lines(words, anchor, delays, vdd, reset=None):
+    return launch_sequencer(words, anchor, delays, vdd) + register_and_pis(reset)
 
 
 # Launch timing
@@ -342,6 +398,40 @@ def periods_outside(edges, excluded):
     return np.diff(times)[keep]
 
 
+def periods_within(edges, windows, excluded=()):
+    """Periods between consecutive edges that end inside a window and in no excluded window"""
+    times = pi._series("edges", edges, 2)
+    if np.any(np.diff(times) <= 0):
+        raise GlitchError("edges are not increasing")
+    ends = times[1:]
+    keep = np.zeros(ends.size, dtype=bool)
+    for start, stop in windows:
+        keep |= (ends >= start) & (ends < stop)
+    for start, stop in excluded:
+        keep &= ~((ends >= start) & (ends < stop))
+    return np.diff(times)[keep]
+
+
+def largest_period_change(clocks, windows, excluded=(), period=PERIOD):
+    """Clock and size of the largest departure from the nominal period over the windows
+
+    clocks maps each clock's name to its rising edges. Every clock must hold a
+    period inside the windows.
+    """
+    if not clocks:
+        raise GlitchError("no clock to compare")
+    if not windows:
+        raise GlitchError("no window to measure")
+    changes = {}
+    for name, edges in clocks.items():
+        periods = periods_within(edges, windows, excluded)
+        if periods.size == 0:
+            raise GlitchError(f"{name} has no period inside the step words")
+        changes[name] = float(np.max(np.abs(periods - period)))
+    name = max(changes, key=changes.get)
+    return name, changes[name]
+
+
 def worst_period_error(errors):
     """Name and signed value of the largest period error among the clocks"""
     if not errors:
@@ -417,6 +507,173 @@ def outside(times, excluded):
     return events[keep]
 
 
+# Restart
+
+def settled_edge(edges, changes, settle):
+    """Last clock edge that comes at least settle after every code change before it"""
+    times = pi._series("clock edges", edges, 1)
+    moves = np.sort(np.asarray(changes, dtype=float))
+    if moves.ndim != 1 or not np.all(np.isfinite(moves)):
+        raise GlitchError("code changes are not finite times")
+    last = np.full(times.size, -np.inf)
+    if moves.size:
+        before = np.searchsorted(moves, times, side="right") - 1
+        last[before >= 0] = moves[before[before >= 0]]
+    settled = times[times - last >= settle]
+    if settled.size == 0:
+        raise GlitchError(f"no clock edge comes {settle * 1e12:.0f} ps after a code change")
+    return float(settled[-1])
+
+
+def clock_phase(instant, edges, period=PERIOD):
+    """Time from the last edge at or before instant, over the period"""
+    times = pi._series("clock edges", edges, 1)
+    before = times[times <= instant]
+    if before.size == 0:
+        raise GlitchError(f"no clock edge before {instant * 1e9:.4f} ns")
+    phase = (instant - before[-1]) / period
+    if phase >= 1.5:
+        raise GlitchError(f"the clock stopped {phase:.1f} periods before {instant * 1e9:.4f} ns")
+    return float(phase)
+
+
+def runs_from(edges, instant, stop, period, tolerance=RESTART_TOLERANCE):
+    """Whether a clock toggles at its nominal rate from instant to stop
+
+    Its first edge must come within (1 + tolerance) periods of instant, every
+    period after it must lie within tolerance of the nominal one, and the last
+    edge must come within (1 + tolerance) periods of stop.
+    """
+    times = np.asarray(edges, dtype=float)
+    times = times[(times >= instant) & (times <= stop)]
+    if times.size < 2:
+        return False
+    longest = (1 + tolerance) * period
+    periods = np.diff(times)
+    return bool(times[0] - instant <= longest and stop - times[-1] <= longest
+                and np.all(np.abs(periods - period) <= tolerance * period))
+
+
+def restart_time(release, stop, word_edges_, clocks, tolerance=RESTART_TOLERANCE):
+    """Time from the release to the first clk_word rising edge from which every clock runs at its rate
+
+    clocks maps each clock's name to its rising edges and nominal period. A
+    clock that does not run at its rate up to stop fails the run.
+    """
+    if not clocks:
+        raise GlitchError("no clock to watch")
+    if not release < stop:
+        raise GlitchError("the run stops before the release")
+    words = pi._series("clk_word edges", word_edges_, 1)
+    checked = {}
+    for name, (edges, period) in clocks.items():
+        times = np.asarray(edges, dtype=float)
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise GlitchError(f"the {name} edges are not increasing finite times")
+        checked[name] = (times, period)
+    candidates = words[(words > release) & (words < stop)]
+    for instant in candidates:
+        if all(runs_from(times, instant, stop, period, tolerance) for times, period in checked.values()):
+            return float(instant - release)
+    last = candidates[-1] if candidates.size else release
+    stopped = [name for name, (times, period) in checked.items() if not runs_from(times, last, stop, period, tolerance)]
+    raise GlitchError(f"{', '.join(stopped) or 'clk_word'} never ran at the nominal rate in the "
+                      f"{(stop - release) * 1e9:.2f} ns after the release at {release * 1e9:.4f} ns")
+
+
+def load_time(release, changes, held, expected):
+    """Time from the release to the last move of a register half that ends holding the expected code"""
+    moves = np.asarray(changes, dtype=float)
+    if moves.ndim != 1 or not np.all(np.isfinite(moves)):
+        raise GlitchError("register changes are not finite times")
+    if not 0 <= expected < CODES:
+        raise GlitchError(f"code {expected} lies outside 0 to {CODES - 1}")
+    if held != expected:
+        raise GlitchError(f"the register ends holding code {held} instead of {expected}")
+    later = moves[moves > release]
+    return float(later.max() - release) if later.size else 0.0
+
+
+RESTART_CLOCKS = (("clk_d", "dclk", PERIOD), ("clk_db", "dclkb", PERIOD), ("clk_word", "clk_word", WORD),
+                  ("clk_code_d", "clk_code_d", WORD), ("clk_code_e", "clk_code_e", WORD))
+
+
+def restart_words(time, waves, level, data_code, simulated=RESTART_WORDS):
+    """Restart after the last release of rst_n up to the end of the record, in words
+
+    The restart ends at the later of the first clk_word rising edge from which
+    clk_d, clk_db, clk_word and both register clocks run at their rates, and
+    the last move of either register half into its code. Both halves must
+    read code 0 at the release, so the clear reached the register.
+    """
+    releases = pi.rising_crossings(time, waves["rst_n"], level)
+    if releases.size == 0:
+        raise GlitchError("rst_n is never released")
+    release, stop = float(releases[-1]), float(time[-1])
+    if stop - release < simulated * WORD:
+        raise GlitchError(f"the run stops {(stop - release) / WORD:.2f} words after the release, "
+                          f"short of {simulated}")
+    clocks = {name: (pi.rising_crossings(time, waves[wave], level), period) for name, wave, period in RESTART_CLOCKS}
+    ready = restart_time(release, stop, clocks["clk_word"][0], clocks)
+    loads = []
+    for prefix, code in (("d", data_code), ("e", edge_code(data_code))):
+        cleared = bus_code(time, waves, prefix, release, level)
+        if cleared != 0:
+            raise GlitchError(f"the register held {prefix} code {cleared} at the release, not 0")
+        changes = all_crossings(time, waves, [f"{prefix}code{bit}" for bit in range(6)], level, release)
+        loads.append(load_time(release, changes, bus_code(time, waves, prefix, stop, level), code))
+    return release, max([ready] + loads) / WORD
+
+
+def stopped_state(vdd):
+    """Initial conditions that stop every mixer of both PIs"""
+    nodes = [f"x{prefix}pi.{mixer}.{node}" for prefix in ("d", "e") for mixer in STOPPED_MIXERS
+             for node in STOPPED_NODES]
+    return nodes, [".ic " + " ".join(f"v({node})={vdd / 2:.6g}" for node in nodes)]
+
+
+def stopped_edges(time, waves, nodes, level, watch=STOPPED_WATCH):
+    """clk_d rising edges over the watch of a run that set the stopped state
+
+    Fails unless every state node starts near mid-rail, so the state took.
+    """
+    # The first time point already moves the nodes by up to 0.12 V at tt, because the device charges
+    # start from zero, so a node need only start within a quarter of vdd of mid-rail.
+    for node in nodes:
+        if abs(waves[node][0] - level) > level / 2:
+            raise GlitchError(f"{node} starts at {waves[node][0]:.3f} V, not at {level:.3f} V")
+    if time[-1] < watch[1]:
+        raise GlitchError(f"the stopped run ends at {time[-1] * 1e9:.3f} ns, before {watch[1] * 1e9:.3f} ns")
+    edges = pi.rising_crossings(time, waves["dclk"], level)
+    return int(np.count_nonzero((edges >= watch[0]) & (edges <= watch[1])))
+
+
+def stopped_restart_words(time, waves, level, data_code, start=STOPPED_RELEASE, simulated=RESTART_WORDS):
+    """Words from the clocks' start until the clocks run at their rates and both register halves hold their codes"""
+    stop = float(time[-1])
+    if stop - start < simulated * WORD:
+        raise GlitchError(f"the stopped run ends {(stop - start) / WORD:.2f} words after the clocks start, "
+                          f"short of {simulated}")
+    clocks = {name: (pi.rising_crossings(time, waves[wave], level), period) for name, wave, period in RESTART_CLOCKS}
+    ready = restart_time(start, stop, clocks["clk_word"][0], clocks)
+    loads = []
+    for prefix, code in (("d", data_code), ("e", edge_code(data_code))):
+        changes = all_crossings(time, waves, [f"{prefix}code{bit}" for bit in range(6)], level, start)
+        loads.append(load_time(start, changes, bus_code(time, waves, prefix, stop, level), code))
+    return max([ready] + loads) / WORD
+
+
+def clear_windows(time, waves, level):
+    """(release, next assertion or end of record) of every clear pulse after the bench's own"""
+    rises = pi.rising_crossings(time, waves["rst_n"], level)
+    falls = pi.falling_crossings(time, waves["rst_n"], level)
+    windows = []
+    for release in rises:
+        later = falls[falls > release]
+        windows.append((float(release), float(later[0]) if later.size else float(time[-1])))
+    return windows
+
+
 # Runs
 
 def spice_seconds(step):
@@ -441,17 +698,90 @@ def stepped_run(context, name, make_deck, steps):
 
 
 def anchor_run(context, mismatch, delays, steps):
-    """First clk_word rising edge after ANCHOR_AFTER, from the start of the same bench"""
-    words = step_schedule()
+    """First clk_word rising edge after ANCHOR_AFTER, from the start of the same bench
+
+    Also returns a clk_d rising edge of that run with the data code the PI
+    had settled on there.
+    """
+    words = glitch_schedule()
     lines = bench_lines(words[:1], ANCHOR_RUN, delays, context.vdd)
+    names = ["clk_word", "dclk"] + [f"dcode{bit}" for bit in range(6)]
     folder, step = stepped_run(context, "pi_glitch_anchor",
-                               lambda step: pi.deck(lines, ANCHOR_RUN, ["v(clk_word)"], "anchor.dat", mismatch, step),
+                               lambda step: pi.deck(lines, ANCHOR_RUN, [f"v({name})" for name in names], "anchor.dat",
+                                                    mismatch, step),
                                steps)
-    time, wave = pi.waves(folder, "anchor.dat", ["clk_word"])
-    edges = word_edges(time, wave["clk_word"], context.vdd / 2, ANCHOR_AFTER)
+    time, waves = pi.waves(folder, "anchor.dat", names)
+    level = context.vdd / 2
+    edges = word_edges(time, waves["clk_word"], level, ANCHOR_AFTER)
     if edges.size == 0:
         raise GlitchError(f"clk_word does not rise between {ANCHOR_AFTER * 1e9:.1f} and {ANCHOR_RUN * 1e9:.1f} ns")
-    return float(edges[0]), step
+    clock = pi.rising_crossings(time, waves["dclk"], level)
+    changes = all_crossings(time, waves, [f"dcode{bit}" for bit in range(6)], level, 0.0)
+    edge = settled_edge(clock[clock > pi.START], changes, REFERENCE_SETTLE)
+    return float(edges[0]), step, (edge, bus_code(time, waves, "d", edge, level))
+
+
+def restart_cases(context, mismatch, delays, anchor, reference, steps, result):
+    """Restart after a clear at three phases of clk_d, and from the stopped state, into result
+
+    The launch chains hold the code through each clear, so the register takes
+    it again at its first clock edges after the release.
+    """
+    level = context.vdd / 2
+    words = [{"code": RESTART_CODE, "kind": "lead", "step": 0}]
+    names = ["dclk", "dclkb", "clk_word", "clk_code_d", "clk_code_e", "rst_n"]
+    names += [f"{prefix}code{bit}" for prefix in ("d", "e") for bit in range(6)]
+
+    # clear the lane at three phases of clk_d at the restart code, in one run
+    shift = (RESTART_CODE - reference[1]) * pi.CODE_STEP
+    first = reference[0] + shift + np.ceil((anchor + RESTART_ASSERT_AFTER - reference[0] - shift) / PERIOD) * PERIOD
+    spacing = (CLEAR_CYCLES + np.ceil(RESTART_WORDS * WORD_CYCLES) + 1) * PERIOD
+    pulses = [(first + index * spacing + phase * PERIOD, first + index * spacing + (phase + CLEAR_CYCLES) * PERIOD)
+              for index, phase in enumerate(RESTART_PHASES)]
+    stop = pulses[-1][1] + (RESTART_WORDS + 0.25) * WORD
+    lines = bench_lines(words, anchor, delays, context.vdd, reset_source(pulses=pulses))
+    folder, _ = stepped_run(context, "pi_glitch_restart",
+                            lambda step: pi.deck(lines, stop, [f"v({name})" for name in names], "restart.dat",
+                                                 mismatch, step),
+                            steps)
+    time, waves = pi.waves(folder, "restart.dat", names)
+    windows = clear_windows(time, waves, level)[1:]
+    if len(windows) != len(RESTART_PHASES):
+        raise GlitchError(f"the restart run shows {len(windows)} clears, not {len(RESTART_PHASES)}")
+    clock = pi.rising_crossings(time, waves["dclk"], level)
+    for phase, (release, end) in zip(RESTART_PHASES, windows):
+        case = f"at_{round(phase * 360)}deg"
+        inside = time <= end
+        released, taken = restart_words(time[inside], {name: wave[inside] for name, wave in waves.items()}, level,
+                                        RESTART_CODE)
+        asserted = pi.falling_crossings(time, waves["rst_n"], level)
+        asserted = asserted[asserted < released]
+        measured = clock_phase(asserted[-1], clock)
+        if abs((measured - phase + 0.5) % 1 - 0.5) > PHASE_TOLERANCE:
+            raise GlitchError(f"the clear fell {measured:.2f} periods after a clk_d edge, not {phase:.2f}")
+        result[f"pi_restart_{case}_words"] = taken
+        result[f"pi_restart_{case}_phase_deg"] = measured * 360
+        print(f"[pi] restart {case}: {taken:.2f} words after the release at {released * 1e9:.4f} ns, the clear "
+              f"asserted {measured * 360:.0f} degrees after a clk_d rising edge", flush=True)
+
+    # start both PIs from the stopped state with the clear held off
+    nodes, initial = stopped_state(context.vdd)
+    lines = bench_lines(words, anchor, delays, context.vdd, reset_source(None)) + initial
+    stop = STOPPED_RELEASE + (RESTART_WORDS + 0.25) * WORD
+    probes = names + [node for node in nodes if node not in names]
+    folder, _ = stepped_run(context, "pi_glitch_stopped",
+                            lambda step: pi.deck(lines, stop, [f"v({name})" for name in probes], "stopped.dat",
+                                                 mismatch, step),
+                            steps)
+    time, waves = pi.waves(folder, "stopped.dat", probes)
+    result["pi_stopped_clk_d_edges"] = stopped_edges(time, waves, nodes, level)
+    result["pi_restart_stopped_words"] = stopped_restart_words(time, waves, level, RESTART_CODE)
+    print(f"[pi] stopped state: {result['pi_stopped_clk_d_edges']} clk_d rising edges from "
+          f"{STOPPED_WATCH[0] * 1e9:.2f} to {STOPPED_WATCH[1] * 1e9:.2f} ns with the clear held off, running "
+          f"{result['pi_restart_stopped_words']:.2f} words after the clocks start", flush=True)
+    result["pi_restart_words"] = max(value for key, value in result.items()
+                                     if key.startswith("pi_restart_") and key.endswith("_words"))
+    return result
 
 
 def run(context, mismatch=1, step=TIME_STEP, name="pi_glitch"):
@@ -459,15 +789,27 @@ def run(context, mismatch=1, step=TIME_STEP, name="pi_glitch"):
 
     The launch delays come from one kit-flop run. The main run takes the step
     at which the anchor run went through, so both start alike and clk_word
-    rises where the anchor run found it.
+    rises where the anchor run found it. The restart cases are short runs of
+    the same bench at one code, each from the start.
     """
     steps = [step] + [finer for finer in FINER_STEPS if spice_seconds(finer) < spice_seconds(step)]
     delays = launch_run(context, mismatch, steps)
     for tap, (rise, fall) in delays.items():
         print(f"[pi] launch tap {tap}: {rise * 1e12:.1f} ps rising, {fall * 1e12:.1f} ps falling after clk_word falls",
               flush=True)
-    anchor, step = anchor_run(context, mismatch, delays, steps)
-    words = step_schedule()
+    anchor, step, reference = anchor_run(context, mismatch, delays, steps)
+    print(f"[pi] clk_d rises at {reference[0] * 1e9:.4f} ns at data code {reference[1]} in the anchor run", flush=True)
+
+    # The restart cases run first and a failure among them is raised after the main run, so
+    # both sets of figures are printed.
+    restart, failure = {}, None
+    try:
+        restart_cases(context, mismatch, delays, anchor, reference, steps[steps.index(step):], restart)
+    except (pi.PiError, spice.SpiceError) as error:
+        print(f"[pi] restart cases failed: {error}", flush=True)
+        failure = error
+
+    words = glitch_schedule()
     lines = bench_lines(words, anchor, delays, context.vdd)
     # a jump may stretch its word by a period or so beyond its ideal delay
     predicted = predicted_edges(words, anchor)
@@ -481,6 +823,10 @@ def run(context, mismatch=1, step=TIME_STEP, name="pi_glitch"):
     result = figures(context, time, waves, words, anchor, folder)
     for tap, (rise, fall) in delays.items():
         result[f"coderegister_launch_{tap}_ps"] = max(rise, fall) * 1e12
+    result.update(restart)
+    if failure is not None:
+        print_figures(result, restart=False)
+        raise failure
     return result
 
 
@@ -519,15 +865,22 @@ def figures(context, time, waves, words, anchor, folder):
     check_loaded_codes(time, waves, words, edges, level)
 
     # periods of every slicer clock outside the jumps
+    # The period errors come from the boundary steps alone, and slips from the whole run.
     start = edges[MEASURED_FROM_WORD]
     excluded = [(edges[index], edges[index] + JUMP_EXCLUDED_CYCLES * PERIOD)
                 for index, word in enumerate(words) if word["kind"] == "jump"]
-    errors, slips = {}, {}
+    word_ends = np.append(edges[1:], edges[-1] + WORD)
+    step_windows = [(edges[index], word_ends[index]) for index, word in enumerate(words) if word["kind"] == "step"]
+    boundary_windows = [(edges[index], word_ends[index]) for index, word in enumerate(words)
+                        if word["kind"] == "step" and word["part"] == "boundary"]
+    errors, slips, clocks = {}, {}, {}
     for signal, wave in CLOCKS:
         clock = pi.rising_crossings(time, waves[wave], level)
-        periods = periods_outside(clock[clock > start], excluded)
+        clocks[signal] = clock[clock > start]
+        periods = periods_within(clocks[signal], boundary_windows, excluded)
         errors[signal] = pi.worst_signed(periods - PERIOD)
-        slips[signal] = slipped_pulses(periods)
+        slips[signal] = slipped_pulses(periods_outside(clocks[signal], excluded))
+    change_name, change = largest_period_change(clocks, step_windows, excluded)
     worst_name, worst = worst_period_error({name: errors[name] for name in ("clk_d", "clk_e")})
     complement_name, complement = worst_period_error({name: errors[name] for name in ("clk_db", "clk_eb")})
     for index, word in enumerate(words[:-1]):
@@ -540,8 +893,11 @@ def figures(context, time, waves, words, anchor, folder):
         "pi_step_worst_clock": worst_name,
         "pi_complement_period_error_ps": abs(complement) * 1e12,
         "pi_complement_worst_clock": complement_name,
-        "pi_step_changes": sum(1 for word in words if word["kind"] == "step"),
+        "pi_step_changes": sum(1 for word in words if word["kind"] == "step" and word["part"] == "boundary"),
+        "pi_middle_step_changes": sum(1 for word in words if word["kind"] == "step" and word["part"] == "middle"),
         "pi_slipped_pulses": sum(lost + gained for lost, gained in slips.values()),
+        "pi_largest_step_period_change_ps": change * 1e12,
+        "pi_largest_step_period_change_clock": change_name,
     }
     for signal, _ in CLOCKS:
         result[f"pi_{signal}_period_error_ps"] = errors[signal] * 1e12
@@ -577,6 +933,7 @@ def figures(context, time, waves, words, anchor, folder):
 
 FIGURES = (
     "pi_step_period_error_ps", "pi_complement_period_error_ps", "pi_step_changes", "pi_slipped_pulses",
+    "pi_middle_step_changes", "pi_largest_step_period_change_ps",
     "pi_clk_d_period_error_ps", "pi_clk_db_period_error_ps", "pi_clk_e_period_error_ps", "pi_clk_eb_period_error_ps",
     "pi_data_code_arrival_first_ps", "pi_data_code_arrival_last_ps", "pi_data_capture_first_ps",
     "pi_data_capture_last_ps", "pi_data_code_setup_ps", "pi_data_code_hold_ps",
@@ -585,18 +942,22 @@ FIGURES = (
     "coderegister_data_setup_margin_ps", "coderegister_data_hold_margin_ps", "coderegister_edge_setup_margin_ps",
     "coderegister_edge_hold_margin_ps", "coderegister_power_uw",
 )
+RESTART_FIGURES = ("pi_restart_words", "pi_stopped_clk_d_edges")
 
 
-def print_figures(result):
+def print_figures(result, restart=True):
     if not result.get("pi_step_changes", 0) > 0:
         raise GlitchError("the glitch run made no code change")
     missing = [name for name in FIGURES if name not in result]
+    if restart:
+        missing += [name for name in RESTART_FIGURES if name not in result]
     if missing:
         raise GlitchError("the glitch run gave no " + ", ".join(missing))
     for key, value in result.items():
         if isinstance(value, (int, float)):
             print(f"{key} = {value:.6g}", flush=True)
     print(f"worst period error on {result['pi_step_worst_clock']}", flush=True)
+    print(f"largest step period change on {result['pi_largest_step_period_change_clock']}", flush=True)
 
 
 # Command line
@@ -644,10 +1005,12 @@ def main(argv=None):
     if args.at:
         context = crossed_context(context, args.at)
         print(f"[pi] {args.corner} with " + ", ".join(args.at), flush=True)
-    print_figures(run(context, args.mismatch, step=args.step))
-    usage = os.times()
-    print(f"cpu_minutes = {(time.process_time() - started + usage.children_user + usage.children_system) / 60:.2f}",
-          flush=True)
+    try:
+        print_figures(run(context, args.mismatch, step=args.step))
+    finally:
+        usage = os.times()
+        print(f"cpu_minutes = {(time.process_time() - started + usage.children_user + usage.children_system) / 60:.2f}",
+              flush=True)
 
 
 if __name__ == "__main__":

@@ -57,7 +57,7 @@ The 16 UI of the idle row is the first word after the far end resumes, while the
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
-The PI makes clk and clkb from one mixer, so its duty follows the mixer's PMOS and NMOS legs. Over the 64 table codes with mismatch, clk_db rises 8.0, 24.4 and −4.2 ps from half a period after clk_d at tt, ss and ff, and clk_eb 6.2, 20.3 and −4.2 ps after clk_e (blocks bench, schematic), and over 10 mismatch seeds at ss the data pair's worst code had a mean of +29.9 ps and a sigma of 5.3 ps before the shaper loads were split (`make pairs`), against ±4 ps, so both pair rows stand in `signoff/pending`. Twelve attempts at the pair are in the design failures. The last, a duty loop with a skew stage on the clkb path, met the sampling-offset row at every corner but lost 12.4 ps of a clk_eb period at ff, and is not in the tree. The model takes the median clkb skew of each pair into the d1 and e1 sampling instants, from the PI table run in the blocks bench and from the offset run in the lane bench, and the loop settles with d0 early and d1 late of the eye centre. At ss d1 therefore samples 0.13 UI late of the transistor eye centre, against the 0.1 UI of the sampling-offset row, which reads the worse of d0 and d1. Every row of the specification at every corner, the block tables, the assumptions of the error-rate estimates and the study tables are in the rowlock datasheet (`doc/datasheet.md`), generated from that run. The register map is in the section on the logic below. The lane eyes come from the lane bench and the statistical eyes and bathtubs from the blocks bench of the same run. The channel's loss comes from its analytic model.
+Each PI holds two mixers. The second takes the complement of each quadrant clock and its own latches take the first mixer's retimed count half a period later, so clk and clkb both rise on PMOS legs through the same chain of stages, and the clock buffer couples the two mixers at the strength of its first stage. Over the 64 table codes with mismatch, clk_db rises −2.53, −3.52 and −2.41 ps from half a period after clk_d at tt, ss and ff, and clk_eb +1.74, +5.59 and +1.24 ps after clk_e (blocks bench at commit 1d99b98, schematic), against ±4 ps. The edge pair misses at ss through its own mismatch sample, whose median spacing is +5.5 ps there, while the pattern over the codes is 2.5 ps peak to peak without mismatch, so pi_edge_pair_spacing stands in `signoff/pending`. A centring of each lane's median set at calibration is the planned fix, and `make contributions` shows where the spread arises. The model takes the median clkb skew of each pair into the d1 and e1 sampling instants, and the lane's worse data slicer samples 0.005, 0.008 and 0.027 UI from the transistor eye centre at tt, ss and ff (lane bench at commit 1d99b98 outside signoff, schematic). The logic's reset also clears every PI state flop and latch to code 0, so a PI restarts whatever state its own clock left it in. Every row of the specification at every corner, the block tables, the assumptions of the error-rate estimates and the study tables are in the rowlock datasheet (`doc/datasheet.md`), generated from that run. The register map is in the section on the logic below. The lane eyes come from the lane bench and the statistical eyes and bathtubs from the blocks bench of the same run. The channel's loss comes from its analytic model.
 
 ![Statistical eye at tt](doc/img/stat_eye_tt.png)
 
@@ -100,7 +100,7 @@ Both commands first install the pinned Python packages of `requirements.txt` (Nu
 | `python3 -m rowlock.pi table --corner tt` | PI absolute delay table, steps, turns, clock pair spacing |
 | `python3 -m rowlock.pi walk --corner tt` | both PIs through every code in steps of +1 and −2, a word a step, then a jump of 21 codes: the worst pair spacing and duty once both polarities carry each new code, and the settling after start-up and after the jump (`--ref-duty 0.48` and `--ref-quadrature-ps 2` run any PI deck with other reference clocks) |
 | `python3 -m rowlock.glitch --corner tt` | PI period error on code steps through the divider and the code register, register margins (`--at temp=125` and the like for a crossing) |
-| `python3 -m rowlock.demux --corner tt` | demultiplexer word errors, the slicer behind each word bit and the words' lag behind their decisions, power, with `--margins` the retime window, with `--clock-duty 0.57` clk and clkb at another duty, with `--pins` the charge of the word-load stand-in against the whole kit flop |
+| `python3 -m rowlock.demux --corner tt` | demultiplexer word errors, the slicer behind each word bit and the words' lag behind their decisions, power, with `--margins` the retime window, with `--clock-duty 0.57` clk and clkb at another duty, with `--short-period-ps 16` every clk_d period shortened as two code steps of 8 ps would, with `--pins` the charge of the word-load stand-in against the whole kit flop |
 | `python3 -m rowlock.lane offsets --corner tt --far-end-mv 10` | the lane's offset run with a DC differential at the far end of the channel during calibration |
 | `python3 -m rowlock.offsets blocks --corner tt` | the cal gate's on resistance and the CTLE offset over 30 receiver copies, with `--slicers` the slicer runs behind the 1,000 calibration draws |
 
@@ -118,7 +118,7 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,304 devices: two PIs of 296, two demultiplexers of 164, the code register of 130, a divider of 52, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins) with their clock pins on clk_word, the same D pin stage for the second capture flop of each bit, clocked from ideal copies of clk_word and its complement, and the logic's clock root and its route on clk_word. Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a). With the keeperless register it cost 4.14, 3.64 and 6.46 in the CI run of commit c68ac3e, where the ff PRBS run stalled on a bench load of bare gates and ran again at 1 ps. With the clocked D stage in that load it costs 4.74, 4.27 and 4.83 at tt, ss and ff in the CI run of commit 059aac0, against the budget of 5. The figure grows with the load on the machine.
+The lane holds 1,888 devices: two PIs of 586, two demultiplexers of 164, the code register of 130, a divider of 56, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins) with their clock pins on clk_word, the same D pin stage for the second capture flop of each bit, clocked from ideal copies of clk_word and its complement, and the logic's clock root and its route on clk_word. Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a). With the keeperless register it cost 4.14, 3.64 and 6.46 in the CI run of commit c68ac3e, where the ff PRBS run stalled on a bench load of bare gates and ran again at 1 ps. With the clocked D stage in that load it costs 4.74, 4.27 and 4.83 at tt, ss and ff in the CI run of commit 059aac0, against the budget of 5. The figure grows with the load on the machine.
 
 ## The blocks bench
 
@@ -126,17 +126,23 @@ The lane holds 1,304 devices: two PIs of 296, two demultiplexers of 164, the cod
 
 ## The glitch bench
 
-The glitch bench (`python3 -m rowlock.glitch`, sign-off bench `glitch` at tt, ss and ff) drives the codes the way the lane does. A short run first times the logic's launch at the corner: a kit DFFLQNx1 flip-flop stands for the logic's pid and pie flops on each of four taps of a kit buffer chain, which delay the launch by 0 and by about 100 ps and skew the bits by about 30 ps. In the main run, digital shift registers (XSPICE flops, preset to each word's bits) shift on the falling edges of the simulated clk_word and drive each register input after its tap's measured delay, so each code leaves at the edge that the divider really gave. The code register takes pie on its edge clock and pid on its data clock, clears to code 0 until the logic's reset is released, and feeds both PIs with their clock buffers and slicer-pin loads, and the real divider runs from clk_d with the logic's clock root, its route and the 1:2 stage's capture pins on clk_word. After one lead word, each word steps pid by +1, −1, +2 or −2 across each boundary (16, 32, 48) and the wrap, with pie = pid + 16, and a jump of 16 codes moves the pair to the next boundary. The jump words are left out of the period check. The run fails when clk_word does not hold exactly 8 clk_d rising edges, when the register holds another code than the one launched, or when a clock stops. It prints the worst period error of clk_d and clk_e and, apart, of clk_db and clk_eb, the pulses that any of the four lost or gained, each half's code arrival at its PI's retiming flops and its setup and hold against that PI's captures, the register's input margins against each half's clock, and the launch delays. It runs at a 4 ps step and prints `cpu_minutes`.
+The glitch bench (`python3 -m rowlock.glitch`, sign-off bench `glitch` at tt, ss and ff) drives the codes the way the lane does. A short run first times the logic's launch at the corner: a kit DFFLQNx1 flip-flop stands for the logic's pid and pie flops on each of four taps of a kit buffer chain, which delay the launch by 0 and by about 100 ps and skew the bits by about 30 ps. In the main run, digital shift registers (XSPICE flops, preset to each word's bits) shift on the falling edges of the simulated clk_word and drive each register input after its tap's measured delay, so each code leaves at the edge that the divider really gave. The code register takes pie on its edge clock and pid on its data clock, clears to code 0 until the logic's reset is released, and feeds both PIs with their clock buffers and slicer-pin loads, and the real divider runs from clk_d with the logic's clock root, its route and the 1:2 stage's capture pins on clk_word. After one lead word, each word steps pid by +1, −1, +2 or −2 across each boundary (16, 32, 48) and the wrap, and walks by +2, −2, +1 and −1 from codes 5 and 37, where the ff tables' largest two-code steps start, with pie = pid + 16. The groups follow in code order, and a jump of up to 16 codes moves the pair to the next one. A jump across a boundary moves the first mixer's legs onto a port whose input changes only at the next falling edge, so both mixers lose pulses in that word, and every jump word is left out of the period check. The run fails when clk_word does not hold exactly 8 clk_d rising edges, when the register holds another code than the one launched, or when a clock stops. It prints the worst period error of clk_d and clk_e and, apart, of clk_db and clk_eb over the boundary steps, the largest period change of any of the four clocks over every step (`pi_largest_step_period_change_ps`), the pulses that any of the four lost or gained, each half's code arrival at its PI's retiming flops and its setup and hold against that PI's captures, the register's input margins against each half's clock, and the launch delays.
 
-| Glitch bench (schematic, seed 1, circuits of commit de5c4bd) | tt | ss | ff | ss, wscale = 2 |
-|---|---|---|---|---|
-| Period error, worst of clk_d and clk_e (row at most 8 ps) | 3.80 ps | 5.03 ps | 2.56 ps | 7.21 ps |
-| Period error, worst of clk_db and clk_eb (row at most 8 ps) | 4.19 ps | 6.06 ps | 3.16 ps | 7.96 ps |
-| Data code setup and hold at the data PI (rows at least 25 ps) | 183.7, 49.3 ps | 156.6, 69.2 ps | 200.5, 36.0 ps | 127.2, 93.5 ps |
-| Edge code setup and hold at the edge PI (rows at least 25 ps) | 169.3, 66.6 ps | 110.8, 120.8 ps | 206.1, 32.2 ps | 49.9, 177.9 ps |
-| CPU-minutes | 8.65 | 8.73 | 9.62 | 8.12 |
+Two more runs restart the lane. One asserts rst_n for three clk_d periods at 0, 120 and 240 degrees of clk_d while both PIs run at data code 40, each clear 3 words after the one before. The other sets both port latches of every mixer to mid-rail by `.ic`, with the clear held off and the reference clocks starting at 0.5 ns, which is as close to a stopped mixer as the circuit allows: the ports resolve within 0.2 ns and the PI runs on by itself. Each case prints the words from the release, or from the clocks' start, until clk_d, clk_db, clk_word and both register clocks run at their rates and both register halves hold their codes, and `pi_restart_words` is the worst. It runs at a 4 ps step and prints `cpu_minutes`.
 
-The runs are `python3 -m rowlock.glitch --corner C` (with `--at wscale=2` for the last column) on this 8-core machine with five to eight other simulations running. The data code arrives 41 to 57, 58 to 80 and 30 to 42 ps after the clk_d rising edge at tt, ss and ff (79 to 106 ps with doubled wire loads), against the data PI's capture from 229 ps, and the edge code 87 to 191 ps after it (222 to 249 ps with doubled wire loads), between the edge PI's captures near 37 to 59 ps and a period later.
+| Glitch bench (schematic, seed 1, commit 1d99b98 with this bench) | tt | ss | ff |
+|---|---|---|---|
+| Period error, worst of clk_d and clk_e, boundary steps (row at most 8 ps) | 3.74 ps | 4.62 ps | 3.12 ps |
+| Period error, worst of clk_db and clk_eb, boundary steps (row at most 8 ps) | 4.56 ps | 6.16 ps | 3.01 ps |
+| Largest period change of any step (row at most 16 ps) | 10.2 ps | 8.1 ps | 12.0 ps |
+| Pulses lost or gained (row 0) | 0 | 0 | 0 |
+| Restart after a clear, worst of three phases (row at most 4 words) | 1.47 words | 1.37 words | 1.46 words |
+| Restart from the mid-rail port state, clear held off | 0.82 words | 0.86 words | 0.80 words |
+| Data code setup and hold at the data PI (rows at least 25 ps) | 169.9, 62.5 ps | 129.1, 94.1 ps | 192.4, 44.8 ps |
+| Edge code setup and hold at the edge PI (rows at least 25 ps) | 153.8, 80.7 ps | 81.6, 144.9 ps | 196.7, 42.1 ps |
+| CPU-minutes | 18.7 | 17.0 | 20.8 |
+
+The runs are `python3 -m rowlock.glitch --corner C` on this 8-core machine with about ten other simulations running. The two mixers and the three extra runs cost about twice the one-mixer bench, over the 13 CPU-minutes of the bench's budget line, which `signoff/pending` lists (glitch_cost).
 
 All eleven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run and each bench's own. The CI run of commit 059aac0 (clean clone, empty HOME, with three demultiplexer bench runs sharing the 8 cores for its first 13 minutes) passed 968 tests and ended in SIGNOFF OPEN with 36 of 40 rows passed and all four faults caught, in 31 minutes and 154.9 CPU-minutes, against budgets of 45 minutes and 180 CPU-minutes. In it the blocks bench cost 6.58, 6.61 and 6.69 CPU-minutes at tt, ss and ff (budget 9), the glitch bench 8.98, 8.45 and 9.67 (budget 10), the lane 4.74, 4.27 and 4.83 CPU seconds a bit (budget 5), and the flow 16.5 CPU-minutes (budget about 12.5 beside the logic bench). The CI run of commit c68ac3e gave 141.8 CPU-minutes in 33 minutes, and that of commit 672fe54, with the same benches as c68ac3e, 170.4 CPU-minutes in 38 minutes, so the same work can cost 20% more in one run than in another. The flow's overrun stands in `signoff/pending`.
 
@@ -150,7 +156,8 @@ Three sweeps run outside CI, and their tables are committed in `doc/studies/` wi
 | `make cross` | the locked corners, then the crossings the specification's ranges allow: ss at −40 °C, ff at 0.665 V and 125 °C, ss with `rscale` and `cscale` at 0.8, and ff with both at 1.2 | `doc/studies/cross.md` |
 | `make far-end` | the far-end limit at tt, ss, ff and the four crossings from an operating point, the trim ladder and the noise runs, two simulations at once | `doc/studies/far_end.md` |
 | `make calibration` | the lane's offset run at tt with the far end quiet and at a 10 mV DC differential, beside an operating point of the far end, channel, termination and CTLE, and the largest far-end differential during calibration that keeps the residual within its row | `doc/studies/calibration.md` |
-| `make pairs` | both PI tables at ss over mismatch seeds 1 to 10, with the mean, sigma and three-sigma bounds of each pair's worst code | `doc/studies/pairs_ss.md` |
+| `make pairs` | both PI tables at ss over mismatch seeds 1 to 10, with each sign judged on its own: the mean and sigma of each seed's median, of its most positive and of its most negative code, and each code's largest distance from its seed's median | `doc/studies/pairs_ss.md` |
+| `make contributions` | the data PI table at ss over mismatch seeds 1 to 10 with the mismatch of one device group on at a time, each device keeping its own draw, on copies of the netlists | `doc/studies/contributions_ss.md` |
 | `make studies` | the first three, from one run at the locked corners | those three |
 
 The runs of `make wireload` and `make cross` start together, and `python3 -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits. `python3 -m rowlock.studies adopt baseline --from FOLDER --command TEXT --exit N` takes a whole signoff run of the same commit as the run at the locked corners, so that a release run need not be repeated.

@@ -111,6 +111,18 @@ An exploration deck with an ideal transconductor in place of the averages and am
 
 **A complement mixer with its own retiming spaces the pair at seed 1 but spreads with mismatch.** A second mixer takes the complement of each quadrant clock (ck180 where the first takes ck0, and so on), so that clkb's rising edge comes from its PMOS legs as clk's comes from the first mixer's. It has its own count, quadrant and port flops, which take the first mixer's retimed count half a period later on the second mixer's own clock, and the clock buffer keeps its cross-coupling, doubled, so each slicer clock edge lies between one mixer's rising edge and the other's falling edge. Each port shaper is four 3-fin lines, so that its drive mismatch averages over four draws. The attempt is commit 2453c8c, kept in the history and not in the tree, with 558 devices in each PI against 292 (1,878 devices in the lane against 1,346). Its tables (schematic, mismatch seed 1 for the data PI and 2 for the edge PI) gave a worst pair spacing of −2.76 and −1.40 ps at tt, −3.69 and −2.57 ps at ss and −2.89 and −1.71 ps at ff, largest steps of 5.85, 7.01 and 8.02 ps for the data PI (the ff step is 0.02 ps over the specification's 8 ps), and a duty of 49.1, 51.6 and 49.0% on the spacing bench. Over 10 mismatch seeds at ss the data pair's worst code spread from −5.55 to +3.00 ps, with a mean of −1.97 ps and a sigma of 3.29 ps, so three sigma reaches about ±10 ps (pairs study at commit 2453c8c, whose table is in the history). The same study of the one-mixer PI in the tree gives a mean of +29.91 ps and a sigma of 5.34 ps for the data pair, worst +37.41 ps (`make pairs` at commit c37e374, `doc/studies/pairs_ss.md`). The two mixers, their shapers and their flops each draw their own mismatch, and nothing aligns the two rising edges once they leave their mixers. The glitch run of the fourth sizing (commit ea80f43, the same retiming) gave 2.68 ps at ff and 3.48 ps at tt with no lost or extra clk_db and clk_eb pulse, but at ss it slipped the divider at the 16-code jump from 31 to 47 (7 clk_d edges in a clk_word period at 26.4 ns), because both mixer outputs fell together once and the doubled cross-coupling held clk_d high, so clk_d lost two pulses and clk_db one. The data PI also captures 215 to 226 ps after the clk_d edge there instead of from 234 ps, because the buffer delay is longer, which cuts the data code's setup at ss from 54.5 to 37.4 ps (pi_code_window). The demultiplexer bench at ss with clk and clkb at 57% duty and their rising edges half a period apart, the duty of the first complement-mixer attempt, gave a retime hold of 28.9 ps against 47.2 ps at 50% (`python3 -m rowlock.demux --corner ss --margins --clock-duty 0.57`, schematic), under the 30 ps target, while the doubled cross-coupling holds the duty within 49 to 52%, where the hold is 34.98 ps or more (54% duty). The slicer's internal nodes still reset to within 0.02% of vdd before each rising edge at ss from 46 to 62% duty. The design is not taken into the tree: its spread over mismatch misses ±4 ps, it adds 532 devices to a lane already over its CPU budget, and it slipped the divider at ss.
 
+**The two-mixer PI is built, and one locked pair still misses at ss.** The complement-mixer design above was taken up again on the present shaper loads (a 17.5 fF capacitor and a 170-fin gate pair on each port) and mixer capacitors (360 gate fins a side), each shaper built from four 3-fin lines. Its first tables, with the clock buffer's cross-coupling at one fin, gave a worst pair spacing of −2.30, −3.42 and −2.75 ps for the data PI (seed 1) and +2.16, +6.57 and +1.37 ps for the edge PI (seed 2) at tt, ss and ff, and largest steps of 5.88, 6.03 and 7.08 ps (`python3 -m rowlock.pi table` at commit 13c5a61, schematic). The edge PI at ss misses ±4 ps through its own mismatch sample: its median spacing is +3.9 ps, and its codes reach 2.7 ps above that median. The pattern over the codes without mismatch is itself 4.5 ps peak to peak at ss, so the buffer's coupling was chosen next.
+
+**The clock buffer's coupling sets the pattern of the pair over the codes.** With equal strength each slicer clock edge falls midway between one mixer's rising edge and the other's falling edge. The falling edges of the two mixers carry a code pattern opposite to that of the rising edges, so stronger coupling flattens the pair. At ss without mismatch the data PI's pair spacing spans 4.64 ps peak to peak with no coupling at the first stage, 4.52 ps with one fin and 2.52 ps with two fins, as strong as the first stage (data table with `--mismatch 0`, scratch copies of commit 13c5a61, schematic). Over mismatch seeds 1 to 8 at ss the distance between each seed's most positive and most negative code averaged 5.31 ps with one fin and 3.39 ps with two, the most positive code reached +5.57 and +5.18 ps and the most negative −6.44 and −4.57 ps, while the seed medians moved by less than 1 ps (contribution study's all-groups row on both copies, stopped after 8 seeds). Two fins are kept. The doubled coupling held clk_d high in the attempt above when both mixer outputs fell together at a 16-code jump, and the divider slipped there, which the next entry removes. With two fins and the port select capacitors, the tables give −2.53, −3.52 and −2.41 ps for the data pair and +1.74, +5.59 and +1.24 ps for the edge pair at tt, ss and ff, and largest steps of 5.95, 5.74 and 6.98 ps (blocks bench at commit 1d99b98, schematic). The edge pair at ss stays open. The contribution study (`make contributions`) shows where its spread arises, and a per-lane centring of the median is the planned fix.
+
+**The divider slipped when the two mixers disagreed after a jump.** A jump of 16 codes moves the first mixer's legs at once onto a port whose input changes only at the next falling edge, so the mixer loses a pulse, and the second mixer follows half a period later. For about a period clk_d and clk_db both sat high at 0.58 V while the buffer's coupling fought both drivers, and the divider, clocked by both, counted 6 clk_d edges in a clk_word period (glitch bench at ss, jump from code 15 to 31). The one-mixer PI lost a pulse on the same jump in a table deck but never left clk and clkb apart. The divider now takes its own clock pair from clk_d through two 2-fin inverters, whose input is the only load that it puts on clk_d, and clk_db no longer reaches it. The glitch bench at ss then held 8 clk_d edges in every word.
+
+**A dummy load on clk_db stalled the ff lane.** To keep the pair's loads equal, the divider first put an inverter, and then a gate pair, on clk_db in place of its old clock pins. Both ff offset runs stopped at 7.0 ns with a timestep too small at the 2 ps step on a clk_e edge, and ran again at 1 ps, where the same deck without the dummy ran through. Probes of the edge PI there showed the second mixer's port select porti_b 0.22 V below ground: porti_b floats while its latch is shut and sits on the gates of the 2-fin pass gates that carry ck0, whose swing it followed through their gate capacitance. A 1 fF capacitor on each port select node (porti_b and portq_b of both mixers) holds the bounce within 0.08 V, and the deck with the dummy then ran past 7.1 ns at 2 ps. The dummy was dropped anyway, because the divider's input pair now puts the same 4 gate fins on clk_d as the PI bench's divider stand-in.
+
+**No state holds a two-mixer PI stopped while its reference clocks run.** The restart case from a stopped PI first set both port latches of every mixer of both PIs to mid-rail by `.ic`, so both quadrant selects conduct and each shaper input sits near mid-rail. With the clear held off, porti and portq left mid-rail within 1 to 4 ps and the port selects reached the rails within 0.5 ns at tt, ss and ff, and clk_d rose six times in the first 2 ns. Setting ini, inq, the shaper and mixer nodes and both mixers' clocks to mid-rail as well, with the clocks running from the start, still let clk_d run from 0.3 ns (scratch deck, schematic). The port latch output is driven whenever its clock is low, and a mid-rail state is an unstable balance of the whole loop that the quadrant clocks' ripple breaks. The glitch bench keeps the case as a restart from that state with the clear held off and prints how long the PI takes to run again (0.80 to 0.86 words), while the clear is run at three phases of a running lane.
+
+**The glitch bench with every mid-quadrant step cost 26 to 34 CPU-minutes a corner.** Walking codes 4 to 6 and 33 to 38 by every step of one and two codes took 24 words and three jumps after the 20 boundary words, and each of the three clears and the stopped state ran as its own deck of over 6 words (runs of an earlier version of this bench, outside CI). Its ss run also read 10.78 ps on clk_db, a period that ended 6.2 cycles into the jump word from 15 to 31, after the 6 excluded cycles, because a jump across a boundary loses pulses in both mixers. The bench now walks by +2, −2, +1 and −1 from codes 5 and 37 only, puts the walks between the boundary groups in code order, leaves out the whole of every jump word, and runs the three clears in one deck with 3 words between them. It then cost 18.7, 17.0 and 20.8 CPU-minutes at tt, ss and ff, still over its 13 (signoff/pending).
+
 **A delay-locked half period spreads with mismatch at ff.** A clkb rising edge taken from clk's own rising edge, through a line locked to one period and tapped at its middle, would not depend on the mixer's duty or on the code. A test of the line alone was run first, with an ideal supply standing in for the loop (32 inverters of one slvt fin on that supply, a 4:1 restoring inverter at each tap, mismatch on, seeds 1 to 10, an exploration deck outside the tree, schematic). One period needs the line supply at 0.60 V at ss, 0.45 V at tt and 0.39 V at ff, because the inverters are 2.1 times faster at ff, and a longer line no longer fits one period at ss. The middle tap then lay +0.3 to +2.6 ps from half the line at ss, +0.8 to +3.9 ps at tt and +0.8 to +5.7 ps at ff (means +1.2, +1.8 and +2.3 ps, sigma about 0.6, 1.0 and 1.6 ps), before a phase detector, the loop, an edge combiner and the clock buffer add their own error. At 0.39 V the inverters have little overdrive, so each device's 8 mV moves its delay most at ff. The line, its phase detector and loop and an edge combiner would add about 150 devices to each PI, and the loop would have to settle within the lane's first 3 ns. The design was not built.
 
 **The PI codes arrived on the PI's own capture edge.** pid and pie leave the logic on the falling edge of clk_word, which at ss falls about 125 ps after a clk_d rising edge, so with a flop's clock-to-output and 40 to 100 ps of the logic's clock tree a code reached the PI's retiming flops 240 to 290 ps after that edge, on top of the next capture. The crossed-corner misses of the old glitch run (11.1 and 11.4 ps) came from this path. The code register now takes both codes on the rising edge of clk_word, half a word after the logic launches them, so the path into each PI is local and fixed. In the glitch run through the real divider and the register (schematic, mismatch on, seed 1), the codes reach the retiming flops 113 to 130, 160 to 182 and 83 to 96 ps after the clk_d rising edge at tt, ss and ff, while the data PI captures 234 to 247 ps and the edge PI 43 to 57 ps after it. The tightest distances are 54.5 ps before the data PI's capture at ss and 29.0 ps after the edge PI's capture at ff.
