@@ -255,8 +255,8 @@ The rows below stand in `signoff/pending`. Each names its attempts, all describe
 
 | Row | Attempts | Best figure so far (run) |
 |---|---|---|
-| pi_data_pair_spacing, pi_edge_pair_spacing and model_sampling_offset (the one-mixer duty, clock_duty) | twelve: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the present PI, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, and a duty loop with a skew stage on the clkb path | the skew-stage loop met model_sampling_offset at every corner (0.0534, 0.0363 and 0.0277 UI) but lost 12.4 ps of a clk_eb period at ff (CI run of commit 28debdb); in the tree, clk_db rises 24.4 ps late of half a period at the worst code at ss and model_sampling_offset reads 0.132 UI at ss (CI run of commit 059aac0) |
-| pi_step_glitch (locked figure on the blocks bench) | none needed: the glitch bench prints the figure | 3.80, 5.03 and 2.56 ps at tt, ss and ff on the glitch bench (row glitch_period_error, circuits of commit de5c4bd) |
+| pi_edge_pair_spacing and clock_duty | fourteen: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the one-mixer PI with split shaper loads, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, a duty loop with a skew stage on the clkb path, and the two-mixer PI with the buffer's coupling at one fin and at two fins (kept) | the data pair meets its row (−2.53, −3.52 and −2.41 ps); the edge pair reads +1.74, +5.59 and +1.24 ps and the buffer's duty 50.7, 52.1 and 49.2% at tt, ss and ff (blocks and spacing benches at commit 1d99b98, schematic); model_sampling_offset now meets its row |
+| glitch_cost | two: every mid-quadrant step in its own words with each restart in its own deck, and the present walks from codes 5 and 37 with the three clears in one deck (kept) | 18.7, 17.0 and 20.8 CPU-minutes at tt, ss and ff against 13 (outside CI, commit 1d99b98 with this bench) |
 | flow_cost | seven: padding every cell by a site, 30% utilization, sparse rail cuts with half-capacity global routing on one core, one-sided loop clamps, skipping the routability passes and the repair after global routing, and keeping complex AND-OR cells out | 14.9 CPU-minutes (CI run of commit 4667757) against 12.5, and 16.5 in the CI run of commit 059aac0 |
 | reference_clock_tolerance | follows clock_duty | not stated while the pair rows miss |
 | wire_loads:model_sampling_offset | follows clock_duty | 0.204 UI at ss with doubled wire loads (wire-load study at commit 89a4d98); 0.0628 UI with the skew-stage loop, which is not in the tree |
