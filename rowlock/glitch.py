@@ -609,20 +609,29 @@ def restart_words(time, waves, level, data_code, simulated=RESTART_WORDS):
     releases = pi.rising_crossings(time, waves["rst_n"], level)
     if releases.size == 0:
         raise GlitchError("rst_n is never released")
-    release, stop = float(releases[-1]), float(time[-1])
-    if stop - release < simulated * WORD:
-        raise GlitchError(f"the run stops {(stop - release) / WORD:.2f} words after the release, "
+    release = float(releases[-1])
+    return release, running_words(time, waves, level, data_code, release, simulated, cleared=True)
+
+
+def running_words(time, waves, level, data_code, start, simulated, cleared):
+    """Words from start until the clocks run at their rates and both register halves hold their codes
+
+    With cleared set, both halves must read code 0 at start.
+    """
+    stop = float(time[-1])
+    if stop - start < simulated * WORD:
+        raise GlitchError(f"the run stops {(stop - start) / WORD:.2f} words after {start * 1e9:.4f} ns, "
                           f"short of {simulated}")
     clocks = {name: (pi.rising_crossings(time, waves[wave], level), period) for name, wave, period in RESTART_CLOCKS}
-    ready = restart_time(release, stop, clocks["clk_word"][0], clocks)
+    ready = restart_time(start, stop, clocks["clk_word"][0], clocks)
     loads = []
     for prefix, code in (("d", data_code), ("e", edge_code(data_code))):
-        cleared = bus_code(time, waves, prefix, release, level)
-        if cleared != 0:
-            raise GlitchError(f"the register held {prefix} code {cleared} at the release, not 0")
-        changes = all_crossings(time, waves, [f"{prefix}code{bit}" for bit in range(6)], level, release)
-        loads.append(load_time(release, changes, bus_code(time, waves, prefix, stop, level), code))
-    return release, max([ready] + loads) / WORD
+        held = bus_code(time, waves, prefix, start, level)
+        if cleared and held != 0:
+            raise GlitchError(f"the register held {prefix} code {held} at the release, not 0")
+        changes = all_crossings(time, waves, [f"{prefix}code{bit}" for bit in range(6)], level, start)
+        loads.append(load_time(start, changes, bus_code(time, waves, prefix, stop, level), code))
+    return max([ready] + loads) / WORD
 
 
 def stopped_state(vdd):
@@ -649,18 +658,8 @@ def stopped_edges(time, waves, nodes, level, watch=STOPPED_WATCH):
 
 
 def stopped_restart_words(time, waves, level, data_code, start=STOPPED_RELEASE, simulated=RESTART_WORDS):
-    """Words from the clocks' start until the clocks run at their rates and both register halves hold their codes"""
-    stop = float(time[-1])
-    if stop - start < simulated * WORD:
-        raise GlitchError(f"the stopped run ends {(stop - start) / WORD:.2f} words after the clocks start, "
-                          f"short of {simulated}")
-    clocks = {name: (pi.rising_crossings(time, waves[wave], level), period) for name, wave, period in RESTART_CLOCKS}
-    ready = restart_time(start, stop, clocks["clk_word"][0], clocks)
-    loads = []
-    for prefix, code in (("d", data_code), ("e", edge_code(data_code))):
-        changes = all_crossings(time, waves, [f"{prefix}code{bit}" for bit in range(6)], level, start)
-        loads.append(load_time(start, changes, bus_code(time, waves, prefix, stop, level), code))
-    return max([ready] + loads) / WORD
+    """Words from the clocks' start until the lane runs, in a run with the clear held off"""
+    return running_words(time, waves, level, data_code, start, simulated, cleared=False)
 
 
 def clear_windows(time, waves, level):
