@@ -740,10 +740,14 @@ def write_pairs_table(record, out=None):
     for key, label in SIGN_ROWS:
         style = ".2f" if key.endswith("sigma") else "+.2f"
         lines.append(f"| {label} | {signs['data'][key]:{style}} | {signs['edge'][key]:{style}} |")
-    path = Path(out) if out else TABLE_ROOT / f"pairs_{corner}.md"
+    return write_lines(lines, Path(out) if out else TABLE_ROOT / f"pairs_{corner}.md", "pairs")
+
+
+def write_lines(lines, path, study):
+    """Write a study's table lines to path"""
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
-    log(f"pairs: table written to {path}")
+    log(f"{study}: table written to {path}")
     return path
 
 
@@ -1185,11 +1189,7 @@ def write_contributions_table(record, out=None):
               "| Check | Largest difference (ps) | Limit (ps) |", "|---|---|---|"]
     for key, (label, limit) in CHECK_ROWS.items():
         lines.append(f"| {label} | {checks[key]:.3g} | {'reported' if limit is None else f'{limit:g}'} |")
-    path = Path(out) if out else TABLE_ROOT / f"contributions_{corner}.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    log(f"contributions: table written to {path}")
-    return path
+    return write_lines(lines, Path(out) if out else TABLE_ROOT / f"contributions_{corner}.md", "contributions")
 
 
 def main(argv=None):
