@@ -59,7 +59,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The timing budget under-counted dither, duty error and SJ slew.
      - medium
      - Latency at most 3 words, clkbuf duty 50 +- 1% and skew at most 1.5 ps, budget lines kept apart.
-     - ``python3 -m rowlock.pi spacing`` prints the clkbuf skew, duty and data-to-edge spacing, and the rows jitter_tolerance and timing_margin run at every corner. The one-mixer PI misses the duty target (61.2% at ss), which stands in signoff/pending as clock_duty; the model takes the measured clkb skew into the d1 and e1 sampling instants and into the timing margin.
+     - ``python3 -m rowlock.pi spacing`` prints the clkbuf skew, duty and data-to-edge spacing, and the rows jitter_tolerance and timing_margin run at every corner. The one-mixer PI missed the duty target (61.2% at ss). The two-mixer PI gives 50.7, 52.1 and 49.2% at tt, ss and ff, so ss still misses by 1.1%, which stands in signoff/pending as clock_duty. The model takes the measured clkb skew into the d1 and e1 sampling instants and into the timing margin.
      - partly done
    * - 9
      - The slicer's noise cannot come from .noise.
@@ -112,8 +112,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - With a proportional step of 2 codes and a positive integral, acquisition carries into 3-code steps (11.7 ps), outside the glitch row, and one clk_word period falls to 1,988 ps.
      - high
-     - The code change is clamped to 2 codes a word in acquire and track, in the RTL and in the model's ClockRecovery alike. The flow times clk_word at 1,984 ps.
-     - Every case of the logic bench checks that no word changes the code by more than 2 and prints the largest step. ``tests/test_loop.py`` pins the clamp at exactly 2,048 LSB. The flow times clk_word at 1,984 ps and meets setup and hold at the slow and fast corners with a 5% derate.
+     - The code change is clamped to 2 codes a word in acquire and track, in the RTL and in the model's ClockRecovery alike. The flow timed clk_word at 1,984 ps, and after X3 at 1,968 ps.
+     - Every case of the logic bench checks that no word changes the code by more than 2 and prints the largest step. ``tests/test_loop.py`` pins the clamp at exactly 2,048 LSB. The flow times clk_word at 1,968 ps and meets setup and hold at the slow and fast corners with a 5% derate.
      - done
    * - R2
      - Two PI tables and the glitch run cost about 24 CPU-minutes a corner, and faults rerun their benches at every corner, so the CI budget cannot close.
