@@ -220,7 +220,7 @@ def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text, duty=0.
         lines += inverter(f"{name}_last", f"{name}_mid", name, 8)
 
     # clock divider and its loads
-    lines.append("Xclkdiv clk clkb clk_2g clk_1g clk_word clk_code_d clk_code_e vdd_clkdiv 0 clkdiv")
+    lines.append("Xclkdiv clk clk_2g clk_1g clk_word clk_code_d clk_code_e vdd_clkdiv 0 clkdiv")
     for k in range(4):
         lines.append(f"Xword_load{k} clk_word 0 word_load_qn{k} vdd_bench 0 {LOAD_CELL}")
 
