@@ -239,5 +239,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The cost does not close: a two-mixer lane with a loop reaches about 2,015 devices and 7 CPU seconds a simulated bit.
      - high
      - The lane is held to 2,000 devices and the whole CI to 160 CPU-minutes. The lane has 1,888 devices (two PIs of 586).
-     - ``.ci/run`` prints its CPU minutes and each bench's. Outside CI on this 8-core machine, with about ten other simulations running, the lane cost 3.9, 3.5 and 4.0 CPU seconds a simulated bit at tt, ss and ff, the blocks bench 4.6 to 4.7 CPU-minutes and the glitch bench 18.7, 17.0 and 20.8 CPU-minutes (commit 1d99b98 and this glitch bench).
-     - lane within its budget; the glitch bench over its 13 CPU-minutes (signoff/pending); the CI total is read from the CI run
+     - ``.ci/run`` prints its CPU minutes and each bench's. The CI run of commit ab6bb6f (clean clone, empty HOME, 8 cores) took 145.5 CPU-minutes and 32 minutes, with the lane at 3.73, 3.36 and 3.77 CPU seconds a simulated bit at tt, ss and ff, the blocks bench at 5.12, 5.10 and 5.22 CPU-minutes and the glitch bench at 18.10, 16.23 and 19.59.
+     - done for the lane and the whole run; the glitch bench is over its own 13 CPU-minutes (signoff/pending)

@@ -17,41 +17,41 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the CI run of commit 059aac0 (clean clone, empty HOME, with three demultiplexer bench runs sharing the 8 cores for the first 13 minutes), which runs the blocks, glitch and lane benches at tt, ss and ff, with the lane's own mismatch sample. The logic and the model there read the words in the demultiplexer's order, and the code register takes each half's code on its own clock.
+The lane figures below come from the lane bench (`python3 -m rowlock.lane lane`) in the CI run of commit ab6bb6f (clean clone, empty HOME, 8 cores, with two PI table runs of the pair study sharing the cores for its first 25 minutes), which runs the blocks, glitch and lane benches at tt, ss and ff, with the lane's own mismatch sample. Each PI there holds two mixers.
 
 | Figure (schematic unless marked) | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | PRBS7 bit errors, transistor lane | 0 of 144 bits | 0 of 144 bits | 0 of 136 bits | 0, at least 127 bits |
-| Eye height at the slicer input, 0.45 UI window | 256.8 mV | 264.8 mV | 216.7 mV | at least 60 mV at ss |
-| Horizontal eye at the slicer input | 0.937 UI | 0.914 UI | 0.949 UI |  |
+| Eye height at the slicer input, 0.45 UI window | 255.1 mV | 265.2 mV | 217.1 mV | at least 60 mV at ss |
+| Horizontal eye at the slicer input | 0.937 UI | 0.911 UI | 0.949 UI |  |
 | Horizontal eye (model) | 0.931 UI | 0.908 UI | 0.952 UI |  |
-| Model against transistors, eye width | 0.63% | 0.64% | 0.31% | at most 20% |
-| Model sampling instant of the worse data slicer from the transistor eye centre | 0.049 UI (d1) | 0.132 UI (d1) | 0.026 UI (d1) | at most 0.1 UI |
-| Signed model offsets of d0, d1, e0 and e1 (late is positive) | −0.020, +0.049, −0.025, +0.011 UI | −0.065, +0.132, −0.066, +0.071 UI | −0.008, +0.026, −0.005, +0.007 UI |  |
+| Model against transistors, eye width | 0.62% | 0.35% | 0.34% | at most 20% |
+| Model sampling instant of the worse data slicer from the transistor eye centre | 0.005 UI (d1) | 0.008 UI (d0) | 0.027 UI (d1) | at most 0.1 UI |
+| Signed model offsets of d0, d1, e0 and e1 (late is positive) | −0.003, −0.005, −0.001, −0.018 UI | +0.008, +0.002, −0.009, −0.034 UI | −0.025, −0.027, −0.018, −0.030 UI |  |
 | Edge samples that differ from the held data | 0 of 72 | 0 of 72 | 0 of 67 | 0 |
-| Lane energy from its supply | 0.140 pJ/bit | 0.115 pJ/bit | 0.182 pJ/bit | at most 1.2 pJ/bit at tt |
-| Clock input energy from the four ck sources | 0.00091 pJ/bit | 0.00082 pJ/bit | 0.00103 pJ/bit |  |
-| clk_db and clk_eb late of half a period, median in the lane's own sample | 8.5 and 4.5 ps | 24.6 and 17.1 ps | 4.3 and 1.5 ps |  |
-| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −2, −1, +2, −1 | −2, −1, +2, −1 |  |
-| Data and edge PI codes, RTL | 51, 3 | 10, 26 | 56, 8 |  |
+| Lane energy from its supply | 0.212 pJ/bit | 0.174 pJ/bit | 0.277 pJ/bit | at most 1.2 pJ/bit at tt |
+| Clock input energy from the four ck sources | 0.00177 pJ/bit | 0.00161 pJ/bit | 0.00204 pJ/bit |  |
+| clk_db and clk_eb from half a period after clk_d and clk_e, median in the lane's own sample | −0.3 and −2.1 ps | −0.8 and −3.1 ps | −0.2 and −1.6 ps |  |
+| RTL trims (d0, d1, e0, e1) | −2, −1, +2, −1 | −1, −1, +2, −1 | −2, −1, +2, −1 |  |
+| Data and edge PI codes, RTL | 52, 4 | 11, 27 | 56, 8 |  |
 | Slicers whose crossing code through the words differs from their pins | 0 | 0 | 0 | 0 |
-| Word bits before and after either clk_word edge, least | 497.1, 488.4 ps | 493.6, 482.4 ps | 498.5, 492.6 ps |  |
-| Lane CPU seconds a simulated bit | 4.74 | 4.27 | 4.83 | budget 5 |
+| Word bits before and after either clk_word edge, least | 497.9, 486.7 ps | 493.7, 479.3 ps | 498.6, 491.1 ps |  |
+| Lane CPU seconds a simulated bit | 3.73 | 3.36 | 3.77 | budget 7 |
 
 The model rows of the blocks bench in the same run, on the model of each corner fitted to that corner's block runs:
 
 | Figure (model) | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Lock after calibration, worst of 2,000 random start phases at ±100 ppm | 848 UI | 944 UI | 688 UI | at most 2,000 UI |
+| Lock after calibration, worst of 2,000 random start phases at ±100 ppm | 656 UI | 688 UI | 720 UI | at most 2,000 UI |
 | Errors end after a 1 µs idle at ±100 ppm, worst of 256 entry instants | 16 UI | 16 UI | 16 UI | at most 256 UI |
-| Held frequency error at idle entry, worst | 21.8 ppm | 18.0 ppm | 25.6 ppm | |
+| Held frequency error at idle entry, worst | 19.9 ppm | 16.1 ppm | 23.7 ppm | |
 | Drawn lanes that end in cal_timeout, of 1,000 | 0 | 0 | 0 | |
 | Trim range (+7 LSB) over the combined CTLE and slicer offset sigma | 4.12 | 4.50 | 3.52 | |
 | Largest far-end differential during calibration within the residual row | 6.47 mV | 6.51 mV | 8.09 mV | |
-| Sinusoidal jitter tolerated at 10 MHz | 0.55 UIpp | 0.25 UIpp | 0.50 UIpp | at least 0.3 UIpp (stretch) |
-| Timing margin at 1e-12 | 0.545 UI | 0.398 UI | 0.609 UI | at least 0.2 UI (stretch) |
+| Sinusoidal jitter tolerated at 10 MHz | 0.55 UIpp | 0.50 UIpp | 0.55 UIpp | at least 0.3 UIpp (stretch) |
+| Timing margin at 1e-12 | 0.630 UI | 0.604 UI | 0.619 UI | at least 0.2 UI (stretch) |
 
-The stretch row jitter_tolerance misses at ss in this run (0.25 UIpp against 0.3). It read 0.40 UIpp in the CI run of commit c68ac3e, before the split shaper loads moved the median clk_db skew at ss from 24.7 to 19.6 ps, and the cause of the drop has not been analysed.
+The stretch row jitter_tolerance read 0.25 UIpp at ss in the CI run of commit 059aac0, with the one-mixer PI, whose clk_db rose 24.6 ps late of half a period in the lane there. With two mixers the pair sits within 1 ps of half a period in the lane, and the row reads 0.50 UIpp at ss, so the drop followed the pair skew, which the model's jitter trials take into the d1 and e1 instants.
 
 The 16 UI of the idle row is the first word after the far end resumes, while the PRBS7 checker refills its history; no trial had an error after it. That row takes the blocks bench's residual over 20 samples without noise. The datasheet's condition of use is 1.97 mV at ss from the far-end study (`make far-end`, schematic), which takes the residual that the calibration rule leaves on each corner's trim ladder and noise.
 
@@ -118,11 +118,11 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,888 devices: two PIs of 586, two demultiplexers of 164, the code register of 130, a divider of 56, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins) with their clock pins on clk_word, the same D pin stage for the second capture flop of each bit, clocked from ideal copies of clk_word and its complement, and the logic's clock root and its route on clk_word. Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a). With the keeperless register it cost 4.14, 3.64 and 6.46 in the CI run of commit c68ac3e, where the ff PRBS run stalled on a bench load of bare gates and ran again at 1 ps. With the clocked D stage in that load it costs 4.74, 4.27 and 4.83 at tt, ss and ff in the CI run of commit 059aac0, against the budget of 5. The figure grows with the load on the machine.
+The lane holds 1,888 devices: two PIs of 586, two demultiplexers of 164, the code register of 130, a divider of 56, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins) with their clock pins on clk_word, the same D pin stage for the second capture flop of each bit, clocked from ideal copies of clk_word and its complement, and the logic's clock root and its route on clk_word. Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a). With the keeperless register it cost 4.14, 3.64 and 6.46 in the CI run of commit c68ac3e, where the ff PRBS run stalled on a bench load of bare gates and ran again at 1 ps. With the clocked D stage in that load it cost 4.74, 4.27 and 4.83 at tt, ss and ff in the CI run of commit 059aac0. With two mixers a PI it costs 3.73, 3.36 and 3.77 in the CI run of commit ab6bb6f, against the budget of 7. The figure grows with the load on the machine.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code. It also measures the cal gate's on resistance in a DC run and the CTLE output offset over 30 receiver copies, each with its own mismatch draw. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the recovery after a 1 µs idle over 128 entry instants at each of +100 and −100 ppm with the held frequency error, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. It draws 1,000 lanes (one CTLE offset shared by the four slicers and one offset for each slicer, from the two measured sigmas), runs the calibration rule on each with the corner's LSB and noise, and prints the share that ends in cal_timeout and the trim range over the combined sigma. The model takes `cal` as the measured gate across the CTLE inputs, so a far-end differential during calibration reaches the slicers as the gate and the termination divide it. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The PI table's four clocks are behavioural sources with the same trapezoid as PULSE sources, which set no breakpoints. The bench costs 5.84, 5.69 and 6.85 CPU-minutes at tt, ss and ff outside CI at commit 6f20b82, and its cost stands in `signoff/pending` until a CI run measures it.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code. It also measures the cal gate's on resistance in a DC run and the CTLE output offset over 30 receiver copies, each with its own mismatch draw. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the recovery after a 1 µs idle over 128 entry instants at each of +100 and −100 ppm with the held frequency error, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. It draws 1,000 lanes (one CTLE offset shared by the four slicers and one offset for each slicer, from the two measured sigmas), runs the calibration rule on each with the corner's LSB and noise, and prints the share that ends in cal_timeout and the trim range over the combined sigma. The model takes `cal` as the measured gate across the CTLE inputs, so a far-end differential during calibration reaches the slicers as the gate and the termination divide it. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The PI table's four clocks are behavioural sources with the same trapezoid as PULSE sources, which set no breakpoints. With two mixers a PI the bench costs 5.12, 5.10 and 5.22 CPU-minutes at tt, ss and ff in the CI run of commit ab6bb6f, against its budget of 9.
 
 ## The glitch bench
 
@@ -130,7 +130,7 @@ The glitch bench (`python3 -m rowlock.glitch`, sign-off bench `glitch` at tt, ss
 
 Two more runs restart the lane. One asserts rst_n for three clk_d periods at 0, 120 and 240 degrees of clk_d while both PIs run at data code 40, each clear 3 words after the one before. The other sets both port latches of every mixer to mid-rail by `.ic`, with the clear held off and the reference clocks starting at 0.5 ns, which is as close to a stopped mixer as the circuit allows: the ports resolve within 0.2 ns and the PI runs on by itself. Each case prints the words from the release, or from the clocks' start, until clk_d, clk_db, clk_word and both register clocks run at their rates and both register halves hold their codes, and `pi_restart_words` is the worst. It runs at a 4 ps step and prints `cpu_minutes`.
 
-| Glitch bench (schematic, seed 1, commit 1d99b98 with this bench) | tt | ss | ff |
+| Glitch bench (schematic, seed 1, CI run of commit ab6bb6f) | tt | ss | ff |
 |---|---|---|---|
 | Period error, worst of clk_d and clk_e, boundary steps (row at most 8 ps) | 3.74 ps | 4.62 ps | 3.12 ps |
 | Period error, worst of clk_db and clk_eb, boundary steps (row at most 8 ps) | 4.56 ps | 6.16 ps | 3.01 ps |
@@ -140,11 +140,11 @@ Two more runs restart the lane. One asserts rst_n for three clk_d periods at 0, 
 | Restart from the mid-rail port state, clear held off | 0.82 words | 0.86 words | 0.80 words |
 | Data code setup and hold at the data PI (rows at least 25 ps) | 169.9, 62.5 ps | 129.1, 94.1 ps | 192.4, 44.8 ps |
 | Edge code setup and hold at the edge PI (rows at least 25 ps) | 153.8, 80.7 ps | 81.6, 144.9 ps | 196.7, 42.1 ps |
-| CPU-minutes | 18.7 | 17.0 | 20.8 |
+| CPU-minutes | 18.10 | 16.23 | 19.59 |
 
-The runs are `python3 -m rowlock.glitch --corner C` on this 8-core machine with about ten other simulations running. The two mixers and the three extra runs cost about twice the one-mixer bench, over the 13 CPU-minutes of the bench's budget line, which `signoff/pending` lists (glitch_cost).
+The same bench outside CI, with about ten other simulations on this machine, gave the same figures at 18.7, 17.0 and 20.8 CPU-minutes. The two mixers and the two restart runs cost about twice the one-mixer bench, over the 13 CPU-minutes of the bench's budget line, which `signoff/pending` lists (glitch_cost).
 
-All eleven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run and each bench's own. The CI run of commit 059aac0 (clean clone, empty HOME, with three demultiplexer bench runs sharing the 8 cores for its first 13 minutes) passed 968 tests and ended in SIGNOFF OPEN with 36 of 40 rows passed and all four faults caught, in 31 minutes and 154.9 CPU-minutes, against budgets of 45 minutes and 180 CPU-minutes. In it the blocks bench cost 6.58, 6.61 and 6.69 CPU-minutes at tt, ss and ff (budget 9), the glitch bench 8.98, 8.45 and 9.67 (budget 10), the lane 4.74, 4.27 and 4.83 CPU seconds a bit (budget 5), and the flow 16.5 CPU-minutes (budget about 12.5 beside the logic bench). The CI run of commit c68ac3e gave 141.8 CPU-minutes in 33 minutes, and that of commit 672fe54, with the same benches as c68ac3e, 170.4 CPU-minutes in 38 minutes, so the same work can cost 20% more in one run than in another. The flow's overrun stands in `signoff/pending`.
+All eleven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run and each bench's own. The CI run of commit ab6bb6f (clean clone, empty HOME, with two PI table runs of the pair study sharing the 8 cores for its first 25 minutes) passed 1,038 tests and ended in SIGNOFF OPEN with 40 of 41 rows passed and all four faults caught, in 32 minutes and 145.5 CPU-minutes, against budgets of 45 minutes and 160 CPU-minutes. In it the blocks bench cost 5.12, 5.10 and 5.22 CPU-minutes at tt, ss and ff (budget 9), the glitch bench 18.10, 16.23 and 19.59 (budget 13), the lane 3.73, 3.36 and 3.77 CPU seconds a bit (budget 7), and the flow 8.45 CPU-minutes. The lane costs less than the one-mixer lane did in the CI run of commit 059aac0 (4.74, 4.27 and 4.83), with 1,888 devices against 1,304, so figures from different runs compare only loosely. The glitch bench's overrun stands in `signoff/pending`, and the whole run stays within its budget.
 
 ## Studies
 

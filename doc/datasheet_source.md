@@ -72,7 +72,7 @@ The lane's top level is the subcircuit `rowlock_lane`:
 | eword0 to eword7 | out | edge word, eword0 the oldest sample; even bits from e1 (clk_eb), odd bits from e0 (clk_e) |
 | clk_1g | out | word output clock, 1 GHz |
 | clk_word | out | logic clock, 500 MHz, with a driver of its own for the logic's clock tree root |
-| rst_n | in | the logic's reset, low clears the code register to code 0 |
+| rst_n | in | the logic's reset, low clears the code register and every PI state flop and latch to code 0 |
 | vdd, vss | supply | |
 
 The data demultiplexer retimes d1 on clk_db half a period before it retimes d0 on clk_d, so bit 0 of each word, the oldest, is a d1 decision taken one UI before the word's first d0 decision. The edge word follows the same order, and each edge bit lies between its data bit and the next. The logic's calibration and the model read the words in this order, and the lane's offset run reads every slicer's crossing code through the words in it and compares them with the codes at the slicer pins (row offset_word_slot_errors).
@@ -128,13 +128,14 @@ The bias servoes a replica of one twelfth of a CTLE half to a divider tap, so th
 
 ### pi
 
-The data PI's and the edge PI's figures each include their own clock buffer, loaded by two slicer clock pins and the demultiplexer or divider inputs that they drive in the lane. The glitch run steps both codes through the code register and the real divider.
+Each PI holds two mixers. The second takes the complement of each quadrant clock, and its latches take the first mixer's retimed count half a period later, so out and outb both rise on PMOS legs. The clock buffer couples the two mixers at the strength of its first stage. The data PI's and the edge PI's figures each include their own clock buffer, loaded by two slicer clock pins and the demultiplexer or divider inputs that they drive in the lane. The glitch run steps both codes through the code register and the real divider, and restarts the lane after clears at three phases of clk_d.
 
 | Port | Direction | Function |
 |---|---|---|
 | ck0, ck90, ck180, ck270 | in | 4 GHz quadrature clocks |
 | code5 to code0 | in | phase code, 64 codes a turn, code5 the most significant bit |
-| out, outb | out | mixed clock and its complement to the clock buffer |
+| rst_n | in | low clears every state flop and latch of both mixers to code 0 |
+| out, outb | out | the first mixer's clock and the second mixer's, its complement, to the clock buffer |
 | vdd, vss | supply | |
 
 {{figures pi}}

@@ -257,10 +257,9 @@ The rows below stand in `signoff/pending`. Each names its attempts, all describe
 |---|---|---|
 | pi_edge_pair_spacing and clock_duty | fourteen: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the one-mixer PI with split shaper loads, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, a duty loop with a skew stage on the clkb path, and the two-mixer PI with the buffer's coupling at one fin and at two fins (kept) | the data pair meets its row (−2.53, −3.52 and −2.41 ps); the edge pair reads +1.74, +5.59 and +1.24 ps and the buffer's duty 50.7, 52.1 and 49.2% at tt, ss and ff (blocks and spacing benches at commit 1d99b98, schematic); model_sampling_offset now meets its row |
 | glitch_cost | two: every mid-quadrant step in its own words with each restart in its own deck, and the present walks from codes 5 and 37 with the three clears in one deck (kept) | 18.7, 17.0 and 20.8 CPU-minutes at tt, ss and ff against 13 (outside CI, commit 1d99b98 with this bench) |
-| flow_cost | seven: padding every cell by a site, 30% utilization, sparse rail cuts with half-capacity global routing on one core, one-sided loop clamps, skipping the routability passes and the repair after global routing, and keeping complex AND-OR cells out | 14.9 CPU-minutes (CI run of commit 4667757) against 12.5, and 16.5 in the CI run of commit 059aac0 |
 | reference_clock_tolerance | follows clock_duty | not stated while the pair rows miss |
 | wire_loads:model_sampling_offset | follows clock_duty | 0.204 UI at ss with doubled wire loads (wire-load study at commit 89a4d98); 0.0628 UI with the skew-stage loop, which is not in the tree |
 | crossed_corners:model_sampling_offset | follows clock_duty | 0.113 UI at ss with the passives at 0.8 (crossed-corner study at commit 89a4d98); 0.0107 UI with the skew-stage loop, which is not in the tree |
 | wire_loads:trim_range | none yet: the trim capacitors are not resized | 2.33 sigma and 1.9% of drawn lanes in cal_timeout at ff with doubled wire loads (wire-load study at commit 89a4d98) |
 
-The clock pair, the sampling offset that follows from it and the flow's cost have three or more recorded attempts. The trim range has none yet, so it is open rather than out of reach. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
+The clock pair has three or more recorded attempts. The flow's cost, open with seven attempts, fell to 8.45 CPU-minutes in the CI run of commit ab6bb6f, under the 12.5 of its line, and the sampling offset now meets its row, so both have left the list. The trim range has none yet, so it is open rather than out of reach. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
