@@ -27,10 +27,6 @@ EDGE_OFFSET = 16
 LEAD_WORDS = 1
 MEASURED_FROM_WORD = 1
 RESET_RELEASE = 0.3e-9
-# A jump moves the count by up to 16 and is no step under test. Across a boundary it moves the
-# first mixer's legs onto a port whose input changes only at the next falling edge, so the mixers
-# lose pulses and settle into the word's last periods, and the whole jump word is left out.
-JUMP_EXCLUDED_CYCLES = WORD_CYCLES
 TAIL = 3 * PERIOD
 # The clocks start at 0.5 ns and the divider counts from its first clk_d edges, so the first
 # clk_word rising edge after 1.2 ns anchors the word grid. The first run stops after it.
@@ -864,11 +860,13 @@ def figures(context, time, waves, words, anchor, folder):
     check_loaded_codes(time, waves, words, edges, level)
 
     # periods of every slicer clock outside the jumps
-    # The period errors come from the boundary steps alone, and slips from the whole run.
+    # The period errors come from the boundary steps alone, and slips from the whole run. A jump
+    # moves the count by up to 16 and is no step under test. Across a boundary it moves the first
+    # mixer's legs onto a port whose input changes only at the next falling edge, so both mixers
+    # lose pulses and settle into the word's last periods, and the whole jump word is left out.
     start = edges[MEASURED_FROM_WORD]
-    excluded = [(edges[index], edges[index] + JUMP_EXCLUDED_CYCLES * PERIOD)
-                for index, word in enumerate(words) if word["kind"] == "jump"]
     word_ends = np.append(edges[1:], edges[-1] + WORD)
+    excluded = [(edges[index], word_ends[index]) for index, word in enumerate(words) if word["kind"] == "jump"]
     step_windows = [(edges[index], word_ends[index]) for index, word in enumerate(words) if word["kind"] == "step"]
     boundary_windows = [(edges[index], word_ends[index]) for index, word in enumerate(words)
                         if word["kind"] == "step" and word["part"] == "boundary"]
