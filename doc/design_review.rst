@@ -214,7 +214,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - Y1
      - A skew actuator ahead of the cross-coupled clock buffer is averaged away, and the coupling brings half of the falling-edge dependence back into the pair.
      - high
-     - No actuator is built. The coupling was measured rather than assumed: the two mixers' falling edges carry the opposite code pattern to their rising edges, so the equal-strength coupling flattens the pair over the codes. The demultiplexer's retime hold stays at 50.5 ps at ss, where the clock buffer's duty is 52.1%.
+     - No actuator is built. The coupling was measured rather than assumed: the two mixers' falling edges carry the opposite code pattern to their rising edges, so the equal-strength coupling flattens the pair over the codes. The clock buffer's duty is 52.1% at ss, and the demultiplexer bench's retime hold there is 50.5 ps with clk and clkb at 50% and was at least 34.98 ps up to 54% (design failures).
      - The coupling comparison in the design failures, and the spacing bench (``python3 -m rowlock.pi spacing``), which gives a duty of 50.7, 52.1 and 49.2% at tt, ss and ff.
      - done
    * - Y2
