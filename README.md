@@ -144,7 +144,7 @@ Two more runs restart the lane. One asserts rst_n for three clk_d periods at 0, 
 
 The same bench outside CI, with about ten other simulations on this machine, gave the same figures at 18.7, 17.0 and 20.8 CPU-minutes. The two mixers and the two restart runs cost about twice the one-mixer bench, over the 13 CPU-minutes of the bench's budget line, which `signoff/pending` lists (glitch_cost).
 
-All eleven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run and each bench's own. The CI run of commit ab6bb6f (clean clone, empty HOME, with two PI table runs of the pair study sharing the 8 cores for its first 25 minutes) passed 1,038 tests and ended in SIGNOFF OPEN with 40 of 41 rows passed and all four faults caught, in 32 minutes and 145.5 CPU-minutes, against budgets of 45 minutes and 160 CPU-minutes. In it the blocks bench cost 5.12, 5.10 and 5.22 CPU-minutes at tt, ss and ff (budget 9), the glitch bench 18.10, 16.23 and 19.59 (budget 13), the lane 3.73, 3.36 and 3.77 CPU seconds a bit (budget 7), and the flow 8.45 CPU-minutes. The lane costs less than the one-mixer lane did in the CI run of commit 059aac0 (4.74, 4.27 and 4.83), with 1,888 devices against 1,304, so figures from different runs compare only loosely. The glitch bench's overrun stands in `signoff/pending`, and the whole run stays within its budget.
+All eleven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run and each bench's own. The CI run of commit ab6bb6f (clean clone, empty HOME, with two PI table runs of the pair study sharing the 8 cores for its first 25 minutes) passed 1,038 tests and ended in SIGNOFF OPEN with 40 of 41 rows passed and all four faults caught, in 32 minutes and 145.5 CPU-minutes, against budgets of 45 minutes and 160 CPU-minutes. In it the blocks bench cost 5.12, 5.10 and 5.22 CPU-minutes at tt, ss and ff (budget 9), the glitch bench 18.10, 16.23 and 19.59 (budget 13), the lane 3.73, 3.36 and 3.77 CPU seconds a bit (budget 7), and the flow 8.45 CPU-minutes. The lane costs less than the one-mixer lane did in the CI run of commit 059aac0 (4.74, 4.27 and 4.83), with 1,888 devices against 1,304, so figures from different runs compare only loosely. The glitch bench's overrun stands in `signoff/pending`, and the whole run stays within its budget. A second CI run, of commit 31c5274, which differs in the jump-word window of the glitch bench, two refactors and the demultiplexer bench's divider ports, gave the same figures and verdict in 30 minutes and 152.0 CPU-minutes, with the glitch bench at 18.42, 16.72 and 20.61 CPU-minutes and the lane at 3.99, 3.45 and 3.96 CPU seconds a bit.
 
 ## Studies
 
