@@ -385,13 +385,7 @@ def check_divider(word_edges_, clock_edges, cycles=WORD_CYCLES):
 
 def periods_outside(edges, excluded):
     """Periods between consecutive edges, without those that end inside an excluded window"""
-    times = pi._series("edges", edges, 2)
-    if np.any(np.diff(times) <= 0):
-        raise GlitchError("edges are not increasing")
-    keep = np.ones(times.size - 1, dtype=bool)
-    for start, stop in excluded:
-        keep &= ~((times[1:] >= start) & (times[1:] < stop))
-    return np.diff(times)[keep]
+    return periods_within(edges, [(-np.inf, np.inf)], excluded)
 
 
 def periods_within(edges, windows, excluded=()):
@@ -744,13 +738,13 @@ def restart_cases(context, mismatch, delays, anchor, reference, steps, result):
     if len(windows) != len(RESTART_PHASES):
         raise GlitchError(f"the restart run shows {len(windows)} clears, not {len(RESTART_PHASES)}")
     clock = pi.rising_crossings(time, waves["dclk"], level)
+    assertions = pi.falling_crossings(time, waves["rst_n"], level)
     for phase, (release, end) in zip(RESTART_PHASES, windows):
         case = f"at_{round(phase * 360)}deg"
         inside = time <= end
         released, taken = restart_words(time[inside], {name: wave[inside] for name, wave in waves.items()}, level,
                                         RESTART_CODE)
-        asserted = pi.falling_crossings(time, waves["rst_n"], level)
-        asserted = asserted[asserted < released]
+        asserted = assertions[assertions < released]
         measured = clock_phase(asserted[-1], clock)
         if abs((measured - phase + 0.5) % 1 - 0.5) > PHASE_TOLERANCE:
             raise GlitchError(f"the clear fell {measured:.2f} periods after a clk_d edge, not {phase:.2f}")
