@@ -9,6 +9,7 @@ import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -67,7 +68,14 @@ WORD_SAMPLE_DELAY = 500e-12
 WORD_SLICERS = {"dword": model.SLOT_SLICERS[:8], "eword": model.SLOT_SLICERS[8:]}
 WORD_CLOCKS = {"d0": "v(xlane.clk_d)", "d1": "v(xlane.clk_db)", "e0": "v(xlane.clk_e)", "e1": "v(xlane.clk_eb)"}
 WORD_LAG_EDGES = demux.WORD_LAG_EDGES
-# The offset run goes on until the decisions of the last trim code have come out in the words:
+# After the sweep, two windows hold each slicer at trim ends that give it its own two-bit
+# signature, so every word bit can be traced to its slicer whatever the crossing codes.
+# A window holds a whole word of decisions inside a margin of one UI at either end,
+# which leaves room for a slot sampled up to a UI away from its datasheet edge.
+SIGNATURE_CODES = {"d0": (7, 7), "d1": (7, -8), "e0": (-8, 7), "e1": (-8, -8)}
+SIGNATURE_HOLD = 1.375e-9
+SIGNATURE_MARGIN = UI
+# The offset run goes on until the decisions of the last window have come out in the words:
 # five clk_d periods for the oldest pair of a word, clk_1g's own delay and the sample delay
 OFFSET_WORD_TAIL = 2.0e-9
 
@@ -335,31 +343,62 @@ def sample_decisions(time_axis, clock, decision, vdd):
     return edges[:-1], picks > vdd / 2
 
 
+class OffsetRun(NamedTuple):
+    crossings: dict
+    draws: list
+    clock_timing: dict
+    levels: dict
+    word_codes: dict
+    slot_identity_errors: int
+
+
+def sweep_end_time():
+    return OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD
+
+
+def signature_windows(start=None):
+    """Start and end of each signature window, the first at the end of the trim sweep"""
+    start = sweep_end_time() if start is None else start
+    count = len(next(iter(SIGNATURE_CODES.values())))
+    return [(start + index * SIGNATURE_HOLD, start + (index + 1) * SIGNATURE_HOLD) for index in range(count)]
+
+
+def offset_schedules():
+    """Each slicer's trim schedule: the sweep from -8 to +7, then its signature codes"""
+    sweep = [(OFFSET_SETTLE + index * OFFSET_HOLD, code) for index, code in enumerate(TRIM_CODES)][1:]
+    return {slicer: (TRIM_CODES[0], sweep + [(start, code) for (start, _), code in
+                                             zip(signature_windows(), SIGNATURE_CODES[slicer])])
+            for slicer in SLICERS}
+
+
 def offset_run(context, netlist_text, nbias, far_end_v=0.0, name="lane_offset"):
     """Trim code at which each slicer of the lane's own mismatch sample turns to ones
 
     The far end idles at its common mode, by default with no differential,
     cal closes the gate across the CTLE inputs and holds the half-LSB step
     on, and every slicer steps its code upward from -8, as calibration does.
+    The signature windows that follow trace every word bit to its slicer.
     """
-    schedule = [(OFFSET_SETTLE + index * OFFSET_HOLD, code) for index, code in enumerate(TRIM_CODES)][1:]
-    trims = {slicer: (TRIM_CODES[0], schedule) for slicer in SLICERS}
-    sweep_end = OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD
-    stop = sweep_end + OFFSET_WORD_TAIL
+    trims = offset_schedules()
+    sweep_end = sweep_end_time()
+    windows = signature_windows()
+    stop = windows[-1][1] + OFFSET_WORD_TAIL
     words = {bus: [f"v({bus}{bit})" for bit in range(8)] for bus in WORD_SLICERS}
     probes = list(WORD_CLOCKS.values()) + [f"v(xlane.{slicer}p)" for slicer in SLICERS]
     probes += ["v(ck0)", "v(clk_word)", "v(clk_1g)", *CODE_CLOCKS] + words["dword"] + words["eword"] + LEVEL_PROBES
     body = deck(netlist_text, tx.quiet(differential=far_end_v), "{vdd}", trims, OFFSET_CODES["data"],
                 OFFSET_CODES["edge"], stop, probes, "offset.dat", nbias)
-    log(f"offset run: trims stepped -8 to +7, {stop * 1e9:.1f} ns, far end {far_end_v * 1e3:+.2f} mV differential")
+    log(f"offset run: trims stepped -8 to +7 and held at their signature codes, {stop * 1e9:.1f} ns, far end "
+        f"{far_end_v * 1e3:+.2f} mV differential")
     values, folder = run_deck(context, name, body, stop)
     draws = read_mismatch(run_log(folder).read_text())
     time_axis, waves = spice.read_wrdata(folder / "offset.dat", probes)
-    found = {}
+    found, at_pins = {}, {}
     for slicer in SLICERS:
         edges, ones = sample_decisions(time_axis, waves[WORD_CLOCKS[slicer]], waves[f"v(xlane.{slicer}p)"],
                                        context.vdd)
         found[slicer] = crossing_code(edges, ones)
+        at_pins[slicer] = held_signature(edges, ones, windows)
 
     # time both slicer clocks from the ck0 pin under the lane's own loads and mismatch, once the codes are in
     settled = codes_settled(time_axis, [waves[name] for name in CODE_CLOCKS], context.vdd)
@@ -371,10 +410,19 @@ def offset_run(context, netlist_text, nbias, far_end_v=0.0, name="lane_offset"):
         f"{timing_start * 1e9:.2f} ns")
 
     # read the same decisions through dword and eword in the logic's slot order
-    through_words = offset_words(time_axis, waves, words, context.vdd, timing_start)
+    read, slot_times = offset_words(time_axis, waves, words, context.vdd, timing_start)
+    through_words = word_crossings(read, slot_times, after=timing_start)
     log("offset run: crossing codes at the slicer pins " + ", ".join(
         f"{slicer} {found[slicer]:+d}" for slicer in SLICERS) + ", through the words " + ", ".join(
         f"{slicer} {through_words[slicer]:+d}" for slicer in SLICERS))
+
+    # trace every word bit to its slicer by the signatures
+    traced = slot_slicers(at_pins, slot_signatures(read, slot_times, windows))
+    identity_errors = slot_identity_errors(traced)
+    log("offset run: signatures at the pins " + ", ".join(
+        f"{slicer} {''.join(map(str, at_pins[slicer]))}" for slicer in SLICERS) + "; word bits traced to "
+        + "; ".join(f"{bus} {' '.join(name or '-' for name in traced[bus])}" for bus in WORD_SLICERS)
+        + f"; {identity_errors} differ from the datasheet")
     clock_timing = {"ck0_s": float(measure.crossings(time_axis, waves["v(ck0)"], context.vdd / 2, "rise")[0])}
     for which, clock in (("data", "v(xlane.clk_d)"), ("edge", "v(xlane.clk_e)")):
         clock_timing[which] = measure.edge_lag(time_axis, waves["v(ck0)"], waves[clock], context.vdd / 2,
@@ -385,15 +433,16 @@ def offset_run(context, netlist_text, nbias, far_end_v=0.0, name="lane_offset"):
         which: pi.pair_skew(time_axis, waves[clock], waves[complement], context.vdd / 2, timing_start)
         for which, clock, complement in (("data", "v(xlane.clk_d)", "v(xlane.clk_db)"),
                                          ("edge", "v(xlane.clk_e)", "v(xlane.clk_eb)"))}
-    return found, draws, clock_timing, sweep_levels(time_axis, waves, sweep_end), through_words
+    return OffsetRun(found, draws, clock_timing, sweep_levels(time_axis, waves, sweep_end), through_words,
+                     identity_errors)
 
 
 def offset_words(time_axis, waves, words, vdd, start):
-    """Crossing codes of the offset run read through dword and eword at the word clock
+    """Bits of dword and eword at the word clock, and the clock edge that sampled each
 
-    Decisions taken before start are left out. Until both PIs run on their codes
-    the edge slots cannot be told apart from the data slots, so start is the
-    later of the trim sweep's start and the codes' settling.
+    Decisions taken before start are given no edge. Until both PIs run on their
+    codes the edge slots cannot be told apart from the data slots, so start is
+    the later of the trim sweep's start and the codes' settling.
     """
     word_edges = measure.crossings(time_axis, waves["v(clk_1g)"], vdd / 2, "rise")
     word_edges = word_edges[(word_edges > start) & (word_edges + WORD_SAMPLE_DELAY <= time_axis[-1])]
@@ -401,7 +450,62 @@ def offset_words(time_axis, waves, words, vdd, start):
     edges = slot_edges(word_edges, clocks, start=start)
     read = {bus: demux.read_words(time_axis, [waves[name] for name in words[bus]], word_edges + WORD_SAMPLE_DELAY, vdd)
             for bus in WORD_SLICERS}
-    return word_crossings(read, edges, after=start)
+    return read, edges
+
+
+def held_signature(times, bits, windows, margin=SIGNATURE_MARGIN):
+    """Bit held through each window, None where the window holds no decision or mixed ones
+
+    Decisions within TRIM_SETTLE and margin of a window's start, or within
+    margin of its end, are not read.
+    """
+    times, bits = np.asarray(times, dtype=float), np.asarray(bits)
+    if times.shape != bits.shape or times.ndim != 1:
+        raise LaneError("a signature needs one decision for each sampling edge")
+    held = []
+    for start, stop in windows:
+        inside = (times >= start + TRIM_SETTLE + margin) & (times <= stop - margin)
+        values = set(int(bit) for bit in bits[inside])
+        if not values <= {0, 1}:
+            raise LaneError(f"undecided bits {sorted(values)} in a signature window")
+        held.append(values.pop() if len(values) == 1 else None)
+    return tuple(held)
+
+
+def slot_signatures(words, edges, windows, margin=SIGNATURE_MARGIN):
+    """Signature of every place of dword and eword, from the words whose slot there was sampled in each window"""
+    signatures = {}
+    for bus in WORD_SLICERS:
+        bits, moments = np.asarray(words[bus]), np.asarray(edges[bus], dtype=float)
+        if bits.shape != moments.shape or bits.ndim != 2 or bits.shape[1] != 8:
+            raise LaneError(f"{bus} needs one row of 8 bits and 8 edges a word")
+        signatures[bus] = []
+        for place in range(8):
+            placed = ~np.isnan(moments[:, place])
+            signatures[bus].append(held_signature(moments[placed, place], bits[placed, place], windows, margin))
+    return signatures
+
+
+def slot_slicers(pin_signatures, word_signatures):
+    """Slicer whose pin signature each word place carries, None where it matches no slicer"""
+    if set(pin_signatures) != set(SLICERS):
+        raise LaneError(f"signatures of {', '.join(SLICERS)} are needed at the pins")
+    for slicer, signature in pin_signatures.items():
+        if None in signature:
+            raise LaneError(f"{slicer} did not hold one decision through every signature window")
+        if signature != tuple(int(code >= 0) for code in SIGNATURE_CODES[slicer]):
+            raise LaneError(f"{slicer} gave the signature {signature} at its pins, not that of its trim codes "
+                            f"{SIGNATURE_CODES[slicer]}")
+    owner = {signature: slicer for slicer, signature in pin_signatures.items()}
+    return {bus: [None if None in signature else owner.get(signature) for signature in places]
+            for bus, places in word_signatures.items()}
+
+
+def slot_identity_errors(traced, slicers=WORD_SLICERS):
+    """Word bits that carry another slicer than the datasheet's, or none"""
+    if set(traced) != set(slicers) or any(len(traced[bus]) != len(slicers[bus]) for bus in slicers):
+        raise LaneError(f"every place of {' and '.join(slicers)} must be traced")
+    return sum(int(found != named) for bus in slicers for found, named in zip(traced[bus], slicers[bus]))
 
 
 # Far end, pads and CTLE output, read as differentials
@@ -835,8 +939,9 @@ def run_lane(context, netlist_text, started):
     with ThreadPoolExecutor(max_workers=1) as pool:
         offset_job = pool.submit(offset_run, context, netlist_text, nbias)
         runs = model_runs(context)
-        crossings, offset_draws, clock_timing, _, word_codes = offset_job.result()
-    word_slot_errors = slot_errors(crossings, word_codes)
+        offset = offset_job.result()
+    crossings, offset_draws, clock_timing = offset.crossings, offset.draws, offset.clock_timing
+    word_slot_errors = slot_errors(crossings, offset.word_codes)
     offsets = offsets_from_crossings(crossings, runs["trim_lsb_v"])
     log("slicer offsets of the lane: " + ", ".join(
         f"{slicer} {offsets[slicer] * 1e3:+.1f} mV (turns at code {crossings[slicer]:+d})" for slicer in SLICERS))
@@ -876,7 +981,7 @@ def run_lane(context, netlist_text, started):
     width_error = abs(model_eye.width - eye.width) / eye.width * 100
 
     cpu = time.process_time() - started + child_cpu()
-    simulated_bits = (OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD + OFFSET_WORD_TAIL) / UI + len(bits)
+    simulated_bits = (signature_windows()[-1][1] + OFFSET_WORD_TAIL) / UI + len(bits)
     print(f"errors = {figures['errors']}")
     print(f"bits = {figures['bits']}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
@@ -886,6 +991,7 @@ def run_lane(context, netlist_text, started):
     print(f"edge_word_errors = {figures['edge_word_errors']}")
     print(f"edge_bits_checked = {figures['edge_bits_checked']}")
     print(f"offset_word_slot_errors = {word_slot_errors}")
+    print(f"offset_slot_identity_errors = {offset.slot_identity_errors}")
     print(f"word_capture_setup_ps = {capture_setup * 1e12:.2f}")
     print(f"word_capture_hold_ps = {capture_hold * 1e12:.2f}")
     print(f"model_eye_width_ui = {model_eye.width:.4f}")
@@ -924,8 +1030,9 @@ def far_end_offsets(context, netlist_text, far_end_v, blocks_log, started):
         quiet_job = pool.submit(offset_run, context, netlist_text, nbias, 0.0, "lane_offset_quiet")
         driven_job = pool.submit(offset_run, context, netlist_text, nbias, far_end_v,
                                  f"lane_offset_{far_end_v * 1e3:g}mv")
-        quiet_codes, quiet_draws, _, quiet_levels, _ = quiet_job.result()
-        driven_codes, driven_draws, _, driven_levels, _ = driven_job.result()
+        quiet, driven_run = quiet_job.result(), driven_job.result()
+    quiet_codes, quiet_draws, quiet_levels = quiet.crossings, quiet.draws, quiet.levels
+    driven_codes, driven_draws, driven_levels = driven_run.crossings, driven_run.draws, driven_run.levels
     if not np.allclose(quiet_draws, driven_draws, rtol=0, atol=1e-9):
         raise LaneError(f"the two runs drew different mismatch: {quiet_draws} against {driven_draws}")
 

@@ -467,28 +467,39 @@ def word_clocks(count=80, first=0.3e-9, spacing=UI / 2):
     return {"d0": data, "d1": data + UI, "e0": data + spacing, "e1": data + UI + spacing}
 
 
-def sweep_decision(time, crossing):
-    """Decision of a slicer that turns to ones at crossing during the trim sweep"""
+def sweep_decision(time, crossing, signature=(7, 7)):
+    """Decision of a slicer that turns to ones at crossing during the trim sweep, then holds its signature codes"""
+    windows = lane.signature_windows()
+    for (start, stop), code in zip(windows, signature):
+        if start <= time < stop:
+            return int(code >= crossing)
     index = int((time - lane.OFFSET_SETTLE) // lane.OFFSET_HOLD)
     code = lane.TRIM_CODES[min(max(index, 0), len(lane.TRIM_CODES) - 1)]
+    if time >= windows[-1][1]:
+        code = signature[-1]
     return int(code >= crossing)
 
 
-def transistor_words(clocks, crossings, lag, first_word=8):
+def transistor_words(clocks, crossings, lag, first_word=8, wired=None):
     """Words as the demultiplexer puts them out, lag clk_d edges after their newest d0
 
     Each pair holds d1 one UI before d0 (d1 on the clk_db edge before the
     clk_d edge), and each edge bit is taken at the edge clock after its data bit.
+    wired names the slicer that drives each slicer's word lines, for a swap.
     """
+    wired = wired or {slicer: slicer for slicer in lane.SLICERS}
+
+    def decision(slicer, index):
+        source = wired[slicer]
+        return sweep_decision(clocks[source][index], crossings[source], lane.SIGNATURE_CODES[source])
+
     word_edges, words = [], {"dword": [], "eword": []}
     for newest in range(first_word, clocks["d0"].size - lag - 1, 4):
         word_edges.append(clocks["d0"][newest + lag] + 40e-12)
         data, edge = [], []
         for k in range(newest - 3, newest + 1):
-            data += [sweep_decision(clocks["d1"][k - 1], crossings["d1"]),
-                     sweep_decision(clocks["d0"][k], crossings["d0"])]
-            edge += [sweep_decision(clocks["e1"][k - 1], crossings["e1"]),
-                     sweep_decision(clocks["e0"][k], crossings["e0"])]
+            data += [decision("d1", k - 1), decision("d0", k)]
+            edge += [decision("e1", k - 1), decision("e0", k)]
         words["dword"].append(data)
         words["eword"].append(edge)
     return np.array(word_edges), {bus: np.array(rows) for bus, rows in words.items()}
@@ -577,6 +588,100 @@ def test_slots_before_the_start_are_left_out():
     garbled = {bus: rows.copy() for bus, rows in words.items()}
     garbled["dword"][0, 0] = -1
     assert lane.word_crossings(garbled, edges) == crossings
+
+
+# Slicer signatures
+
+def pin_signatures(clocks, crossings):
+    windows = lane.signature_windows()
+    return {slicer: lane.held_signature(
+        clocks[slicer], [sweep_decision(time, crossings[slicer], lane.SIGNATURE_CODES[slicer])
+                         for time in clocks[slicer]], windows) for slicer in lane.SLICERS}
+
+
+def traced_slots(crossings, wired=None, lag=4, first=0.3e-9):
+    clocks = word_clocks(first=first)
+    word_edges, words = transistor_words(clocks, crossings, lag, wired=wired)
+    edges = lane.slot_edges(word_edges, clocks, lag=lag)
+    traced = lane.slot_slicers(pin_signatures(clocks, crossings),
+                               lane.slot_signatures(words, edges, lane.signature_windows()))
+    return traced, lane.word_crossings(words, edges)
+
+
+def test_signature_windows_follow_the_sweep_and_each_slicer_has_its_own():
+    print("two windows after the sweep, each a word and two margins long, four unequal signatures")
+    windows = lane.signature_windows()
+    assert windows[0][0] == pytest.approx(lane.OFFSET_SETTLE + 16 * lane.OFFSET_HOLD)
+    assert all(stop - start - lane.TRIM_SETTLE - 2 * lane.SIGNATURE_MARGIN > 8 * UI for start, stop in windows)
+    assert len(set(lane.SIGNATURE_CODES.values())) == 4
+    schedules = lane.offset_schedules()
+    first, steps = schedules["d1"]
+    assert first == -8 and [code for _, code in steps[-2:]] == [7, -8]
+    assert [time for time, _ in steps[-2:]] == pytest.approx([start for start, _ in windows])
+
+
+def test_every_word_bit_traces_to_its_datasheet_slicer():
+    print("words in the transistor order: each place carries the slicer that the datasheet names")
+    traced, _ = traced_slots(CROSSINGS)
+    assert traced == {bus: list(names) for bus, names in lane.WORD_SLICERS.items()}
+    assert lane.slot_identity_errors(traced) == 0
+
+
+@pytest.mark.parametrize("first, second", [("d1", "e1"), ("e0", "e1"), ("d0", "e0"), ("d0", "d1")])
+def test_swap_of_two_slicers_that_cross_at_one_code_is_traced(first, second):
+    print(f"{first} and {second} cross at the same code and their word lines are swapped")
+    crossings = dict(CROSSINGS, **{first: -1, second: -1})
+    wired = {slicer: slicer for slicer in lane.SLICERS}
+    wired[first], wired[second] = second, first
+
+    # Place the clock edges so that no swapped decision moves across a trim step, where the crossing
+    # codes would see the swap by its timing
+    traced, found = traced_slots(crossings, wired, first=0.46e-9)
+    assert lane.slot_errors(crossings, found) == 0
+    assert lane.slot_identity_errors(traced) == 8
+    places = [index for index, name in enumerate(lane.WORD_SLICERS["dword"] + lane.WORD_SLICERS["eword"])
+              if name == first]
+    assert all((traced["dword"] + traced["eword"])[index] == second for index in places)
+
+
+def test_stuck_or_mixed_bits_trace_to_another_or_no_slicer():
+    print("a d1 place stuck at one reads as d0, a place that flips inside a window as none")
+    clocks = word_clocks()
+    word_edges, words = transistor_words(clocks, CROSSINGS, 4)
+    edges = lane.slot_edges(word_edges, clocks, lag=4)
+    windows = lane.signature_windows()
+    words["dword"][:, 0] = 1
+    start, stop = windows[1]
+    counts = [np.count_nonzero((edges["eword"][:, place] >= start + lane.TRIM_SETTLE + UI)
+                               & (edges["eword"][:, place] <= stop - UI)) for place in range(8)]
+    place = int(np.argmax(counts))
+    assert counts[place] >= 2
+    inside = np.flatnonzero((edges["eword"][:, place] >= start + lane.TRIM_SETTLE + UI)
+                            & (edges["eword"][:, place] <= stop - UI))
+    words["eword"][inside[0], place] ^= 1
+    traced = lane.slot_slicers(pin_signatures(clocks, CROSSINGS), lane.slot_signatures(words, edges, windows))
+    assert traced["dword"][0] == "d0" and traced["eword"][place] is None
+    assert lane.slot_identity_errors(traced) == 2
+
+
+def test_signatures_fail_on_missing_or_garbled_input():
+    print("a slicer missing at the pins, a pin signature against its codes, undecided bits, no decisions")
+    clocks = word_clocks()
+    pins = pin_signatures(clocks, CROSSINGS)
+    windows = lane.signature_windows()
+    with pytest.raises(lane.LaneError, match="needed at the pins"):
+        lane.slot_slicers({slicer: pins[slicer] for slicer in ("d0", "d1", "e0")}, {})
+    with pytest.raises(lane.LaneError, match="not that of its trim codes"):
+        lane.slot_slicers(dict(pins, e1=(1, 0)), {})
+    with pytest.raises(lane.LaneError, match="every signature window"):
+        lane.slot_slicers(dict(pins, e1=(0, None)), {})
+    with pytest.raises(lane.LaneError, match="undecided"):
+        lane.held_signature(clocks["d0"], np.full(clocks["d0"].size, 2), windows)
+    with pytest.raises(lane.LaneError, match="one decision for each"):
+        lane.held_signature(clocks["d0"], [1, 0], windows)
+    assert lane.held_signature(clocks["d0"][:4], [1, 1, 1, 1], windows) == (None, None)
+    with pytest.raises(lane.LaneError, match="every place"):
+        lane.slot_identity_errors({"dword": ["d1"] * 8})
 
 
 # Code register clocks
