@@ -1,6 +1,7 @@
 # rowlock build and checks
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
@@ -8,12 +9,13 @@ export TMPDIR ?= /tmp
 
 all: build
 
-# Install the pinned Python packages once
-setup: build/.setup
+# Build the virtual environment once, and again when requirements.txt changes
+setup: $(VENV)/.setup
 
-build/.setup: requirements.txt
+$(VENV)/.setup: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
-	mkdir -p build
 	touch $@
 
 # Build from source

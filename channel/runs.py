@@ -15,7 +15,7 @@ def context(corner="tt", workdir=None):
 
 def ladder_netlist():
     if not make_ladder.LADDER.is_file():
-        raise spice.SpiceError(f"no ladder netlist {make_ladder.LADDER.name}; run python3 -m channel.make_ladder")
+        raise spice.SpiceError(f"no ladder netlist {make_ladder.LADDER.name}; run build/venv/bin/python -m channel.make_ladder")
     return make_ladder.LADDER.read_text()
 
 

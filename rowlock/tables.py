@@ -379,7 +379,7 @@ def at_gm_over_id(gm_over_id, target, *columns):
 def read_csv(path):
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing, run python3 -m rowlock.tables")
+        raise FileNotFoundError(f"{path} is missing, run make tables")
     with open(path, newline="") as handle:
         return [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
 

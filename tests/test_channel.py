@@ -80,7 +80,7 @@ def test_generated_ladder_is_current():
     assert elements and all(line[0] in "RLC" for line in elements)
     assert not re.search(r"rscale|cscale", "\n".join(elements))
     regenerated, _, _ = make_ladder.ladder_text()
-    assert text == regenerated, "rerun python3 -m channel.make_ladder"
+    assert text == regenerated, "rerun build/venv/bin/python -m channel.make_ladder"
 
 
 def test_branch_time_constants():

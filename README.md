@@ -69,7 +69,7 @@ A figure marked schematic comes from a transistor simulation of the netlists in 
 
 ## Running
 
-You need ngspice 45 with the kit's OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.11 with pip, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it: only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need ngspice 45 with the kit's OSDI models under `$PDK_ROOT/asap7`, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.11 or later with its `venv` module and its shared library (on Debian 13 the packages python3-venv and libpython3.13, which `.ci/run` installs where they are missing), and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it: only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Carry PRBS7 through channel and transistor lane at the typical corner:
 
@@ -83,26 +83,26 @@ Run the tests and the whole sign-off, which is what CI runs:
 make test
 ```
 
-Both commands first install the pinned Python packages of `requirements.txt` (NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb) through `make setup`, and then build the tables and the channel ladder. `make lane CORNER=ss` runs another corner. The lane prints each step and its simulated time as it goes and writes its run folder, logs and eye plot under `build/runs/CORNER/`. `make plots` copies the newest lane eyes, statistical eyes and bathtubs from `build/` into `doc/img/`, and `make plots RUN=FOLDER` takes them from a signoff output folder instead and draws `doc/img/training_trace.png` from the logic bench's training trace. `make datasheet RUN=FOLDER NAME="signoff run of commit abc1234"` writes `doc/datasheet.md` from that folder and `doc/datasheet_source.md`. Nothing else writes to the committed tree.
+Both commands first run `make setup`, which builds a virtual environment in `build/venv` with the `python3` on your PATH and installs the pinned packages of `requirements.txt` into it (NumPy, SciPy, scikit-rf, matplotlib, pytest and cocotb), and then build the tables and the channel ladder. Nothing is installed outside `build/`, so a distribution's own Python, which refuses pip outside a virtual environment, serves as well as any other. The environment is built again when `requirements.txt` changes, and `make clean` removes it. Every make target and every sign-off bench runs `build/venv/bin/python`, and so do the commands below. `make lane CORNER=ss` runs another corner. The lane prints each step and its simulated time as it goes and writes its run folder, logs and eye plot under `build/runs/CORNER/`. `make plots` copies the newest lane eyes, statistical eyes and bathtubs from `build/` into `doc/img/`, and `make plots RUN=FOLDER` takes them from a signoff output folder instead and draws `doc/img/training_trace.png` from the logic bench's training trace. `make datasheet RUN=FOLDER NAME="signoff run of commit abc1234"` writes `doc/datasheet.md` from that folder and `doc/datasheet_source.md`. Nothing else writes to the committed tree.
 
 | Command | What it runs |
 |---|---|
-| `python3 -m rowlock.lane lane --corner tt` | the lane bench of the sign-off at one corner |
-| `python3 -m rowlock.blocks --corner tt` | the blocks bench at one corner, in `build/blocks/CORNER/` |
-| `python3 -m rowlock.lane train --case tests/cases/train_slicer_in_range.json` | the lane's training step alone, on the nominal model with a case's fields |
+| `build/venv/bin/python -m rowlock.lane lane --corner tt` | the lane bench of the sign-off at one corner |
+| `build/venv/bin/python -m rowlock.blocks --corner tt` | the blocks bench at one corner, in `build/blocks/CORNER/` |
+| `build/venv/bin/python -m rowlock.lane train --case tests/cases/train_slicer_in_range.json` | the lane's training step alone, on the nominal model with a case's fields |
 | `make logic` | the logic bench and the reset test in Icarus |
 | `make flow` | the logic through the stock OpenROAD flow, with slack at the slow and fast corners and routing violations |
 | `make synth` | Yosys maps the logic to the kit's cells, fails on a latch and prints the cell count |
-| `python3 -m rowlock.rtl train PARAMS.json --out RESULT.json` | the RTL trained on the model of a parameter file |
-| `python3 -m rowlock.ctle ac --corner tt` | CTLE DC gain, peaking at 4 GHz, zero, output common mode, power |
-| `python3 -m rowlock.ctle offset --corner tt --samples 30` | CTLE output offset sigma over fixed seeds |
-| `python3 -m rowlock.slicer resolve --corner ss` | slicer resolve time for 20 mV, power, input capacitance |
-| `python3 -m rowlock.pi table --corner tt` | PI absolute delay table, steps, turns, clock pair spacing |
-| `python3 -m rowlock.pi walk --corner tt` | both PIs through every code in steps of +1 and −2, a word a step, then a jump of 21 codes: the worst pair spacing and duty once both polarities carry each new code, and the settling after start-up and after the jump (`--ref-duty 0.48` and `--ref-quadrature-ps 2` run any PI deck with other reference clocks) |
-| `python3 -m rowlock.glitch --corner tt` | PI period error on code steps through the divider and the code register, register margins (`--at temp=125` and the like for a crossing) |
-| `python3 -m rowlock.demux --corner tt` | demultiplexer word errors, the slicer behind each word bit and the words' lag behind their decisions, power, with `--margins` the retime window, with `--clock-duty 0.57` clk and clkb at another duty, with `--short-period-ps 16` every clk_d period shortened as two code steps of 8 ps would, with `--pins` the charge of the word-load stand-in against the whole kit flop |
-| `python3 -m rowlock.lane offsets --corner tt --far-end-mv 10` | the lane's offset run with a DC differential at the far end of the channel during calibration |
-| `python3 -m rowlock.offsets blocks --corner tt` | the cal gate's on resistance and the CTLE offset over 30 receiver copies, with `--slicers` the slicer runs behind the 1,000 calibration draws |
+| `build/venv/bin/python -m rowlock.rtl train PARAMS.json --out RESULT.json` | the RTL trained on the model of a parameter file |
+| `build/venv/bin/python -m rowlock.ctle ac --corner tt` | CTLE DC gain, peaking at 4 GHz, zero, output common mode, power |
+| `build/venv/bin/python -m rowlock.ctle offset --corner tt --samples 30` | CTLE output offset sigma over fixed seeds |
+| `build/venv/bin/python -m rowlock.slicer resolve --corner ss` | slicer resolve time for 20 mV, power, input capacitance |
+| `build/venv/bin/python -m rowlock.pi table --corner tt` | PI absolute delay table, steps, turns, clock pair spacing |
+| `build/venv/bin/python -m rowlock.pi walk --corner tt` | both PIs through every code in steps of +1 and −2, a word a step, then a jump of 21 codes: the worst pair spacing and duty once both polarities carry each new code, and the settling after start-up and after the jump (`--ref-duty 0.48` and `--ref-quadrature-ps 2` run any PI deck with other reference clocks) |
+| `build/venv/bin/python -m rowlock.glitch --corner tt` | PI period error on code steps through the divider and the code register, register margins (`--at temp=125` and the like for a crossing) |
+| `build/venv/bin/python -m rowlock.demux --corner tt` | demultiplexer word errors, the slicer behind each word bit and the words' lag behind their decisions, power, with `--margins` the retime window, with `--clock-duty 0.57` clk and clkb at another duty, with `--short-period-ps 16` every clk_d period shortened as two code steps of 8 ps would, with `--pins` the charge of the word-load stand-in against the whole kit flop |
+| `build/venv/bin/python -m rowlock.lane offsets --corner tt --far-end-mv 10` | the lane's offset run with a DC differential at the far end of the channel during calibration |
+| `build/venv/bin/python -m rowlock.offsets blocks --corner tt` | the cal gate's on resistance and the CTLE offset over 30 receiver copies, with `--slicers` the slicer runs behind the 1,000 calibration draws |
 
 ## The lane bench
 
@@ -160,7 +160,7 @@ Three sweeps run outside CI, and their tables are committed in `doc/studies/` wi
 | `make contributions` | the data PI table at ss over mismatch seeds 1 to 10 with the mismatch of one device group on at a time, each device keeping its own draw, on copies of the netlists | `doc/studies/contributions_ss.md` |
 | `make studies` | the first three, from one run at the locked corners | those three |
 
-The runs of `make wireload` and `make cross` start together, and `python3 -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits. `python3 -m rowlock.studies adopt baseline --from FOLDER --command TEXT --exit N` takes a whole signoff run of the same commit as the run at the locked corners, so that a release run need not be repeated.
+The runs of `make wireload` and `make cross` start together, and `build/venv/bin/python -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits. `build/venv/bin/python -m rowlock.studies adopt baseline --from FOLDER --command TEXT --exit N` takes a whole signoff run of the same commit as the run at the locked corners, so that a release run need not be repeated.
 
 The tables committed now were made at commit 89a4d98, which holds the idle state, with the baseline taken from `signoff run --release` of that commit. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, and every block row holds at tt and ff (slicer resolve 52.0 ps at ss, largest PI step 7.8 ps at ff, glitch 4.4 and 3.2 ps at tt and ff). At ss the data code lands on the data PI's capture, the data PI loses a period a word and the glitch run stops, so that blocks run gives no model rows and signoff's table reads its rows as not measured (pi_code_window). The lane's model sampling instant of d0 lies 0.204 UI early of the transistor eye centre at ss, against 0.1, because clk_db and clk_eb rise 39.1 and 31.7 ps late there. The trim LSB falls to 6.59, 6.81 and 5.82 mV, so +7 LSB covers 2.67, 2.78 and 2.33 sigma of the combined offset, and 0.6, 0.4 and 1.9% of 1,000 drawn lanes end in cal_timeout, against none at the locked loads. The trim is not resized yet, and these misses stand in `signoff/pending`. The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt, so a far end within 6.5 mV during calibration keeps the worst residual within 10 mV (schematic). Counting whole trim codes alone, which move by 10.24 mV, bounds the limit at 2.4 mV.
 

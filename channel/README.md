@@ -52,15 +52,15 @@ The figures below are printed by `python3 -m channel.make_ladder` (model, no cor
 | cascade S21, up to 8 GHz | 0.072 dB, 1.03° |
 | cascade S21, up to 16 GHz | 0.275 dB, 1.03° |
 
-To regenerate the ladder after you change a constant, run these commands from the project root and commit the netlist and the image together:
+To regenerate the ladder after you change a constant, run these commands from the project root, after `make setup` has built the virtual environment, and commit the netlist and the image together:
 
 ```
-python3 -m channel.make_ladder
-python3 -m channel.plot
-python3 -m pytest tests/test_channel.py
+build/venv/bin/python -m channel.make_ladder
+build/venv/bin/python -m channel.plot
+build/venv/bin/python -m pytest tests/test_channel.py
 ```
 
-`python3 -m channel.make_ladder --out PATH` writes the netlist elsewhere, for example to compare a rebuild with the committed file. `tests/test_channel.py` fails when the committed netlist differs from what the generator writes, or when a branch time constant is below 3 ps.
+`build/venv/bin/python -m channel.make_ladder --out PATH` writes the netlist elsewhere, for example to compare a rebuild with the committed file. `tests/test_channel.py` fails when the committed netlist differs from what the generator writes, or when a branch time constant is below 3 ps.
 
 ## Results
 
@@ -89,7 +89,7 @@ The pulse response is the far-end voltage for a 125 ps pulse with linear 25 ps e
 The deck includes the ladder by a path relative to its run folder. Run it with a workdir two levels below `build/` and give the workdir as an absolute path, because the runner's header include is relative to it:
 
 ```
-python3 -m rowlock.spice benches/channel_tb.sp --corner tt --workdir $PWD/build/channel/tt
+build/venv/bin/python -m rowlock.spice benches/channel_tb.sp --corner tt --workdir $PWD/build/channel/tt
 ```
 
 | Figure (schematic, ngspice, tt) | Value |
