@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has a failing case, its severity, the fix carried into the design, and the test or run that covers it. A second set of cases (S1 to S5) was found later by reading the plan and the specification, a third (R1 to R5) by reading the revised plan after the first lane, a fourth (V1 to V5) by reading the netlists, benches, model and logic of the landed lane of commit 5002dd4 and running it again on cases that no bench was tuned on, and a fifth (W1 to W4) in the same way after the code register, the idle state, the flow and the faults landed (commit 229f82b). A sixth (X1 to X5) came from reading the netlists, the glitch bench, the lane's slot check and the logic after twelve attempts at the clock pair (commit 6cc0d27), of which X1, X3 and X4 are built and listed here, and a seventh (Y1 to Y5) from reading the planned pair repair against the recorded attempts before it was built. Status says what exists in this tree now.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below has a failing case, its severity, the fix carried into the design, and the test or run that covers it. A second set of cases (S1 to S5) was found later by reading the plan and the specification, a third (R1 to R5) by reading the revised plan after the first lane, a fourth (V1 to V5) by reading the netlists, benches, model and logic of the landed lane of commit 5002dd4 and running it again on cases that no bench was tuned on, and a fifth (W1 to W4) in the same way after the code register, the idle state, the flow and the faults landed (commit 229f82b). A sixth (X1 to X5) came from reading the netlists, the glitch bench, the lane's slot check and the logic after twelve attempts at the clock pair (commit 6cc0d27), all five built and listed here, and a seventh (Y1 to Y5) from reading the planned pair repair against the recorded attempts before it was built. Status says what exists in this tree now.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +199,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The logic's reset (rst_n) also clears every state flop and latch of both mixers (count, quadrant, port and hold) to code 0 asynchronously: a 2-fin pull-down on each flop output, a pull-up on each latch's inverted node and on each port select, and one inverter for the flops' clear.
      - The glitch bench asserts rst_n for three clk_d periods at 0, 120 and 240 degrees of clk_d while the lane runs at data code 40, and starts both PIs with both port latches of every mixer at mid-rail by ``.ic``, where both quadrant selects conduct and the shaper inputs sit near mid-rail. That state is an unstable balance: with the clear held off the ports resolve within 0.2 ns and the PI runs on, so no state holds a mixer stopped while the reference clocks run. Each case prints its restart in words (row glitch_restart, at most 4).
      - done; the worst restart is 1.47, 1.37 and 1.46 words at tt, ss and ff, and from the stopped state 0.82, 0.86 and 0.80 words (glitch bench at commit 1d99b98 with this bench, outside CI, schematic)
+   * - X2
+     - The slot check cannot see a swap between two slicers that cross at the same code. offset_word_slot_errors compares each slicer's crossing code through the words with the code at its pins, and in the CI run of commit 6cc0d27 the trained trims of d1 and e1 were both −1 at tt, ss and ff, so a d1/e1 swap would read 0.
+     - medium
+     - Each word bit is traced to its own slicer. After the trim sweep the offset run holds the four slicers at trim ends for two windows of 1.375 ns (d0 +7 and +7, d1 +7 and −8, e0 −8 and +7, e1 −8 and −8), so each gives a two-bit signature of its own at its pins, and each place of dword and eword is traced to the slicer whose signature it carries. The run fails if a slicer does not give its own signature at its pins.
+     - The lane bench at every corner prints offset_slot_identity_errors, the word bits that carry another slicer than the datasheet's or none (row slot_identity, at most 0), beside the kept row word_slot_errors. tests/test_lane.py builds words with d1 and e1, e0 and e1, d0 and e0 or d0 and d1 swapped, each pair crossing at one code, on which the crossing check reads 0 and the signature check 8, and words with a stuck or a mixed place.
+     - done; 0 bits at tt, ss and ff (lane bench through ``signoff sim`` at commit 610c25a, schematic)
    * - X3
      - Two-code steps where the table steps are largest are never run. The glitch bench stepped codes only at the quadrant boundaries, where single steps are 1.2 to 1.8 ps, while the tables put two-code moves of 11 to 13.5 ps mid-quadrant, and the flow timed clk_word for 7.8 ps.
      - medium
@@ -211,6 +217,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Two mixers a PI: the second takes the complement of each quadrant clock, so clkb's rising edge comes from PMOS legs as clk's does, and its own latches take the first mixer's retimed count half a period later. The clock buffer's coupling is as strong as its first stage, which halves the pattern over the codes (2.5 ps peak to peak at ss without mismatch). The per-lane spread is left to a centring of each lane's median in a later step.
      - The pair rows at the locked seeds: −2.53, −3.52 and −2.41 ps for the data pair, and +1.74, +5.59 and +1.24 ps for the edge pair at tt, ss and ff (blocks bench at commit 1d99b98, schematic). ``make contributions`` switches the mismatch on one device group at a time, and ``make pairs`` runs both tables over 10 seeds at ss, each sign judged on its own.
      - data pair met; edge pair open at ss (signoff/pending)
+   * - X5
+     - The README's set-up fails on a machine whose python3 is the distribution's own. ``make setup`` ran pip into whatever python3 came first on PATH, and with Debian's Python 3.13 first it stopped with externally-managed-environment (PEP 668) before any test.
+     - medium
+     - ``make setup`` builds a virtual environment in build/venv with the python3 on PATH and installs requirements.txt into it. Every make target and every bench command of the sign-off configuration runs build/venv/bin/python, by a relative path, so that a fault's copy of the project and its build runs its own copy. ``.ci/run`` installs the distribution's venv package and shared libpython (for cocotb) where they are missing.
+     - tests/test_setup.py checks that every bench command and the make targets run that interpreter and that the setup recipe builds the environment. A clean clone with /usr/bin first on PATH (Debian's Python 3.13) and an empty HOME ran ``make setup``, the whole pytest suite and the logic bench (``signoff sim signoff/rowlock.toml logic``), and the planted fault calibration_late_code failed logic_failures in signoff's copy. ``.ci/run`` on a clean clone with that PATH is the test of the whole.
+     - done
    * - Y1
      - A skew actuator ahead of the cross-coupled clock buffer is averaged away, and the coupling brings half of the falling-edge dependence back into the pair.
      - high

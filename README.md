@@ -51,7 +51,7 @@ The model rows of the blocks bench in the same run, on the model of each corner 
 | Sinusoidal jitter tolerated at 10 MHz | 0.55 UIpp | 0.50 UIpp | 0.55 UIpp | at least 0.3 UIpp (stretch) |
 | Timing margin at 1e-12 | 0.630 UI | 0.604 UI | 0.619 UI | at least 0.2 UI (stretch) |
 
-The stretch row jitter_tolerance read 0.25 UIpp at ss in the CI run of commit 059aac0, with the one-mixer PI, whose clk_db rose 24.6 ps late of half a period in the lane there. With two mixers the pair sits within 1 ps of half a period in the lane, and the row reads 0.50 UIpp at ss, so the drop followed the pair skew, which the model's jitter trials take into the d1 and e1 instants.
+The stretch row jitter_tolerance read 0.25 UIpp at ss in the CI run of commit 059aac0, with the one-mixer PI, whose clk_db rose 24.6 ps late of half a period in the lane there. The model's jitter trials take each pair's skew into the d1 and e1 instants. On the ss parameter file of the CI run of commit ef017fb they pass 0.50 UIpp with no skew and 0.30 UIpp with the one-mixer skews put back (model), so the drop followed the pair skew. With two mixers the pair sits within 1 ps of half a period in the lane, and the row reads 0.50 UIpp at ss.
 
 The 16 UI of the idle row is the first word after the far end resumes, while the PRBS7 checker refills its history; no trial had an error after it. That row takes the blocks bench's residual over 20 samples without noise. The datasheet's condition of use is 1.97 mV at ss from the far-end study (`make far-end`, schematic), which takes the residual that the calibration rule leaves on each corner's trim ladder and noise.
 
@@ -109,7 +109,7 @@ Both commands first run `make setup`, which builds a virtual environment in `bui
 `python3 -m rowlock.lane lane` is the signed-off lane bench. At each corner it reads the header and the leaf netlists that `signoff` hands it in `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and it fails unless every leaf is a transistor netlist with mismatch on each device. It then does the following:
 
 1. It runs the block benches that the model needs at the corner (CTLE AC and noise, the data PI table at nominal devices, the slicer sampling delay, the trim LSB from the end codes and the slicer noise estimate), and fits the CTLE in magnitude and phase.
-2. Beside them, it runs the whole lane with the far end quiet at its 0.50 V common mode and `cal` high, and steps every slicer's trim upward from −8 as calibration does. A code reaches the PIs only at the first rising edge of clk_word, so the clocks are timed from that edge on, and the PRBS run fails if the codes settle after the part of the record that it skips. The code at which each slicer turns to ones gives its offset to within half an LSB, and the model takes the middle of that interval. The same run times clk_d and clk_e from the ck0 pin at codes 0 and 16 under the lane's own loads and mismatch, and the PI table is moved onto those delays. It also reads every slicer's decisions through dword and eword at the word clock, in the logic's slot order (the even bits from d1 and e1, the odd bits from d0 and e0), places each word bit at its own slicer's clock edge two clk_d edges before the clk_1g edge that puts the word out, as the demultiplexer bench measures it, and prints `offset_word_slot_errors`, the number of slicers whose crossing code read through the words differs from the one at their pins. The run goes on 2 ns past the sweep, so that the last code's decisions have come out in the words.
+2. Beside them, it runs the whole lane with the far end quiet at its 0.50 V common mode and `cal` high, and steps every slicer's trim upward from −8 as calibration does. A code reaches the PIs only at the first rising edge of clk_word, so the clocks are timed from that edge on, and the PRBS run fails if the codes settle after the part of the record that it skips. The code at which each slicer turns to ones gives its offset to within half an LSB, and the model takes the middle of that interval. The same run times clk_d and clk_e from the ck0 pin at codes 0 and 16 under the lane's own loads and mismatch, and the PI table is moved onto those delays. It also reads every slicer's decisions through dword and eword at the word clock, in the logic's slot order (the even bits from d1 and e1, the odd bits from d0 and e0), places each word bit at its own slicer's clock edge two clk_d edges before the clk_1g edge that puts the word out, as the demultiplexer bench measures it, and prints `offset_word_slot_errors`, the number of slicers whose crossing code read through the words differs from the one at their pins. That count cannot see a swap of two slicers that cross at the same code, so after the sweep two windows of 1.375 ns hold each slicer at trim ends that give it a two-bit signature of its own (d0 +7 and +7, d1 +7 and −8, e0 −8 and +7, e1 −8 and −8). Each place of dword and eword is traced to the slicer whose signature at its pins it carries, from the decisions sampled at least one UI inside each window, and `offset_slot_identity_errors` counts the word bits whose slicer differs from the datasheet's, or that carry no slicer's signature (row slot_identity, at most 0). The run fails if a slicer does not give its own signature at its pins. It goes on 2 ns past the last window, so that its decisions have come out in the words.
 3. It runs the RTL in Icarus around the model of the corner, through calibration, wait for data, acquisition and 256 words of tracking. It stops with an error unless the RTL ends in tracking with no time-out, and prints the state, the flags, the trims and the codes.
 4. It carries PRBS7 through the transmitter, the channel and the lane with the RTL's trims and the mean data code of its last 64 tracking words, reads the words at the kit flip-flops' clock, and compares them with the bits sent. The mean is taken on the unwrapped phase accumulator and wrapped afterwards, because codes that straddle 63 and 0 would otherwise average half a UI away.
 5. It compares the model with the transistors on the eye width and on the distance of each data slicer's sampling instant from the transistor eye centre, each at its own instant from the PI table, its pair's clkb skew and the sampling delay. `model_sampling_offset_ui` is the worse of d0 and d1, and `model_offset_d0_ui` to `model_offset_e1_ui` give each slicer's signed offset (positive is late), d0 and d1 from the eye centre and e0 and e1 from the crossing centre half a UI away. It also prints the energy from the lane's supply and, beside it, the energy that the four quadrature clock sources deliver into the ck pins (`clock_input_pj_per_bit`).

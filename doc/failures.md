@@ -28,6 +28,8 @@ Each entry gives what failed, its cause and the fix now in the tree.
 
 **The logic read each data pair in the wrong order.** The demultiplexer retimes d0 through a latch that closes on clk_d and d1 through a flop on clk_db, so at each clk_2g edge the pair holds d1 from 375 ps back and d0 from 250 ps back, and bit 0 of each word, the oldest, is a clk_db decision. The demultiplexer bench aligned its words at bit 11 of a stream whose even bits drive s0 (`python3 -m rowlock.demux --corner tt` at commit 229f82b), while the calibration logic counted the even bits as d0 and e0 and the model placed d0 in slot 0. On silicon each sweep would have watched the other slicer of its pair, and most lanes would have ended in cal_timeout. No bench closed the path, because the lane found the offsets at the slicer pins, trained the logic on the model, and its PRBS compare accepts any rotation. The logic and the model now take the even bits from d1 and e1 and the odd bits from d0 and e0, the demultiplexer bench fails unless every word bit carries the slicer of that order, and the lane's offset run reads every slicer's crossing code through dword and eword in the logic's order and compares it with the code at the slicer's pins (row offset_word_slot_errors). The planted fault calibration_slot_order puts the old order back into the logic.
 
+**The slot check could not see two slicers that cross at one code.** `offset_word_slot_errors` compares each slicer's crossing code read through the words with the code at its pins, and the trained trims of d1 and e1 were both −1 at tt, ss and ff in the CI run of commit 6cc0d27, so a swap of their word lines would have read 0. After the sweep the offset run now holds the four slicers at trim ends for two windows, which gives each its own two-bit signature, and traces every word bit to the slicer whose signature it carries (row slot_identity). On words built with d1 and e1, e0 and e1, d0 and e0 or d0 and d1 swapped, each pair crossing at the same code, the crossing check reads 0 and the signature check reads 8 (tests/test_lane.py). The two windows add 22 UI to the offset run, about 1.4 CPU-minutes a corner at 3.9 CPU seconds a bit (lane bench through `signoff sim` at commit 610c25a, schematic: 0 bits traced to another slicer at tt, ss and ff, and 270 simulated bits).
+
 ## Blocks
 
 **A relative run folder broke the runner.** The deck included the header by a path relative to the project root while ngspice ran inside the run folder. `rowlock.spice.Context` now resolves the folder first.
@@ -248,6 +250,8 @@ The jitter tolerance (0.55, 0.35 and 0.6 UIpp) does not move, because the jitter
 
 
 **The far-end condition quoted the typical corner and a noiseless residual.** The datasheet's 6.565 mV came from the calibration study at tt with the blocks bench's residual, the worst of 20 mismatch samples searched without noise (5.0 mV). The crossed-corner study gave 5.168 mV at ss at −40 °C. The residual that the calibration rule leaves is larger because the count of 64 decisions carries the CTLE and slicer noise, and because the trim's largest step exceeds its LSB, 12.38 against 11.18 mV from code −8 to −7 at ss. `make far-end` now takes the operating-point share, the whole trim ladder and the noise at tt, ss, ff and the four crossings, and computes the residual that the rule exceeds with a chance of at most 1e-6 at any offset within the trim's reach. The smallest limit is 1.969 mV at ss, where the rule leaves 8.50 mV (far-end study at commit 6ce34c7, schematic), and the datasheet quotes it.
+
+**The jitter tolerance at ss fell with the one-mixer pair skew.** The stretch row read 0.40 UIpp at ss in the CI run of commit c68ac3e and 0.25 UIpp in that of commit 6cc0d27, after the shaper loads were split, against its 0.3. The model's jitter trials decide d1 and e1 at their own instants, each pair's measured clkb skew included, and with the split loads clk_db rose 24.6 ps late of half a period at ss in the lane of the CI run of commit 059aac0. On the ss parameter file of the CI run of commit ef017fb, the jitter trials alone (`rowlock.rows.sj_trials`, random generator seed 1, 10 MHz, the bench's amplitude grid and trial count) pass 0.55 UIpp with that run's two-mixer skews (−0.8 ps on the data pair and +5.5 ps on the edge pair), 0.50 UIpp with no skew, 0.30 UIpp with the one-mixer skews (+24.6 and +21.1 ps) and 0.15 UIpp with +24.6 ps on the data pair alone (model). The drop therefore came from the design's pair skew, not from the trials or the loop, and the two-mixer PI mends it: the row reads 0.55, 0.50 and 0.55 UIpp at tt, ss and ff in the CI run of commit ab6bb6f.
 
 ## Rows still open
 
