@@ -41,43 +41,53 @@ Ninvertp1 trimb1 trim1 vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*
 Ninvertn1 trimb1 trim1 vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as Ninvertp3
 Ninvertp0 trimb0 trim0 vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as Ninvertp3
 Ninvertn0 trimb0 trim0 vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as Ninvertp3
-Ninvertph trimbh trimh vdd vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as Ninvertp3
-Ninvertnh trimbh trimh vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as Ninvertp3
 
 * Each weight is a pair of cells, one per integrating node, and the code turns on exactly
 * one of them, so the node load is the same at every code. A cell of weight w is w unit
 * cells merged, with w unit wires, so the weights stay binary when the wire load changes.
+* The switch sits between the integrating node and the capacitor, so the cell's own wire
+* adds to the capacitance it switches. With the capacitor on the node and the switch at its
+* bottom plate, the wire sat in series with an off cell, and doubled wire loads cut the LSB
+* by a third. A PMOS switch conducts near vdd, where the nodes start.
 
 * trim weight 8
-Ctrimp3 intp bottomp3 {2.56f*cscale} $ 8 units of 0.32 fF, unit sized by trim runs for an LSB inside 8.7 to 16 mV at every corner
-Nswitchp3 bottomp3 trimb3 vss vss nmos_slvt l=20n nfin=8 delvtrand={agauss(0,8m,1)*mismatch} asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf} $ one fin per unit, about 8 kOhm a fin (42 uA at vds 0.35, nmos_slvt tt gm/ID table), 4 ps per unit
-Ctrimn3 intn bottomn3 {2.56f*cscale} $ 8 units
-Nswitchn3 bottomn3 trim3 vss vss nmos_slvt l=20n nfin=8 delvtrand={agauss(0,8m,1)*mismatch} asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf} $ one fin per unit
+Nswitchp3 platep3 trim3 intp vdd pmos_slvt l=20n nfin=8 delvtrand={agauss(0,8m,1)*mismatch} asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf} $ one fin per unit, about 10 kOhm a fin (34 uA at vds 0.35, pmos_slvt tt gm/ID table), 2 ps per unit with its wire
+Ctrimp3 platep3 vss {0.32f*cscale} $ 8 units of 0.04 fF, unit and ballast sized by trim runs for an LSB inside 8.7 to 16 mV at every corner with locked and doubled wire loads, and the small unit keeps the ss resolve time within 50 ps
+Nswitchn3 platen3 trimb3 intn vdd pmos_slvt l=20n nfin=8 delvtrand={agauss(0,8m,1)*mismatch} asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf} $ one fin per unit
+Ctrimn3 platen3 vss {0.32f*cscale} $ 8 units
 
 * trim weight 4
-Ctrimp2 intp bottomp2 {1.28f*cscale} $ 4 units
-Nswitchp2 bottomp2 trim2 vss vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,8m,1)*mismatch} asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf} $ one fin per unit
-Ctrimn2 intn bottomn2 {1.28f*cscale} $ 4 units
-Nswitchn2 bottomn2 trimb2 vss vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,8m,1)*mismatch} asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf} $ one fin per unit
+Nswitchp2 platep2 trimb2 intp vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,8m,1)*mismatch} asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf} $ one fin per unit
+Ctrimp2 platep2 vss {0.16f*cscale} $ 4 units
+Nswitchn2 platen2 trim2 intn vdd pmos_slvt l=20n nfin=4 delvtrand={agauss(0,8m,1)*mismatch} asej={4*ajf} adej={4*ajf} psej={4*pjf} pdej={4*pjf} $ one fin per unit
+Ctrimn2 platen2 vss {0.16f*cscale} $ 4 units
 
 * trim weight 2
-Ctrimp1 intp bottomp1 {0.64f*cscale} $ 2 units
-Nswitchp1 bottomp1 trim1 vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ one fin per unit
-Ctrimn1 intn bottomn1 {0.64f*cscale} $ 2 units
-Nswitchn1 bottomn1 trimb1 vss vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ one fin per unit
+Nswitchp1 platep1 trimb1 intp vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ one fin per unit
+Ctrimp1 platep1 vss {0.08f*cscale} $ 2 units
+Nswitchn1 platen1 trim1 intn vdd pmos_slvt l=20n nfin=2 delvtrand={agauss(0,8m,1)*mismatch} asej={2*ajf} adej={2*ajf} psej={2*pjf} pdej={2*pjf} $ one fin per unit
+Ctrimn1 platen1 vss {0.08f*cscale} $ 2 units
 
 * trim weight 1
-Ctrimp0 intp bottomp0 {0.32f*cscale} $ one unit
-Nswitchp0 bottomp0 trim0 vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ one fin per unit
-Ctrimn0 intn bottomn0 {0.32f*cscale} $ one unit
-Nswitchn0 bottomn0 trimb0 vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ one fin per unit
+Nswitchp0 platep0 trimb0 intp vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ one fin per unit
+Ctrimp0 platep0 vss {0.04f*cscale} $ one unit
+Nswitchn0 platen0 trim0 intn vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ one fin per unit
+Ctrimn0 platen0 vss {0.04f*cscale} $ one unit
 
 * The cell on intn cancels the pairs' one-unit lean toward intp. Releasing it with trimh
 * gives the half step, and the dummy, always off, balances its off cell on intp.
-Ctrimh intn bottomh {0.32f*cscale} $ one unit, half an LSB
-Nswitchh bottomh trimbh vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as a unit switch
-Cdummy intp bottomd {0.32f*cscale} $ one unit
-Nswitchd bottomd vss vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as a unit switch, held off
+Nswitchh plateh trimh intn vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as a unit switch
+Ctrimh plateh vss {0.04f*cscale} $ one unit, half an LSB
+Nswitchd plated vdd intp vdd pmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*mismatch} asej={1*ajf} adej={1*ajf} psej={1*pjf} pdej={1*pjf} $ as a unit switch, held off
+Cdummy plated vss {0.04f*cscale} $ one unit
+
+* Unit cells held on at both nodes set the share of the node capacitance that one unit
+* switches, so the LSB follows a ratio of unit counts and moves little with corner and wire
+* load. Without them the same unit gave an LSB of 15 to 21 mV.
+Nballastp ballastp vss intp vdd pmos_slvt l=20n nfin=7 delvtrand={agauss(0,8m,1)*mismatch} asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf} $ held on, one fin per unit as in the trim cells
+Cballastp ballastp vss {0.28f*cscale} $ 7 units, count sized by trim runs to centre the LSB in 8.7 to 16 mV
+Nballastn ballastn vss intn vdd pmos_slvt l=20n nfin=7 delvtrand={agauss(0,8m,1)*mismatch} asej={7*ajf} adej={7*ajf} psej={7*pjf} pdej={7*pjf} $ matched to Nballastp
+Cballastn ballastn vss {0.28f*cscale} $ 7 units
 
 * wire loads
 Cw_tail tail vss {0.15f*cscale*wscale}
@@ -93,15 +103,16 @@ Cw_trimb3 trimb3 vss {0.15f*cscale*wscale}
 Cw_trimb2 trimb2 vss {0.15f*cscale*wscale}
 Cw_trimb1 trimb1 vss {0.15f*cscale*wscale}
 Cw_trimb0 trimb0 vss {0.15f*cscale*wscale}
-Cw_trimbh trimbh vss {0.15f*cscale*wscale}
-Cw_bottomp3 bottomp3 vss {8*0.15f*cscale*wscale}
-Cw_bottomn3 bottomn3 vss {8*0.15f*cscale*wscale}
-Cw_bottomp2 bottomp2 vss {4*0.15f*cscale*wscale}
-Cw_bottomn2 bottomn2 vss {4*0.15f*cscale*wscale}
-Cw_bottomp1 bottomp1 vss {2*0.15f*cscale*wscale}
-Cw_bottomn1 bottomn1 vss {2*0.15f*cscale*wscale}
-Cw_bottomp0 bottomp0 vss {0.15f*cscale*wscale}
-Cw_bottomn0 bottomn0 vss {0.15f*cscale*wscale}
-Cw_bottomh bottomh vss {0.15f*cscale*wscale}
-Cw_bottomd bottomd vss {0.15f*cscale*wscale}
+Cw_platep3 platep3 vss {8*0.15f*cscale*wscale}
+Cw_platen3 platen3 vss {8*0.15f*cscale*wscale}
+Cw_platep2 platep2 vss {4*0.15f*cscale*wscale}
+Cw_platen2 platen2 vss {4*0.15f*cscale*wscale}
+Cw_platep1 platep1 vss {2*0.15f*cscale*wscale}
+Cw_platen1 platen1 vss {2*0.15f*cscale*wscale}
+Cw_platep0 platep0 vss {0.15f*cscale*wscale}
+Cw_platen0 platen0 vss {0.15f*cscale*wscale}
+Cw_plateh plateh vss {0.15f*cscale*wscale}
+Cw_plated plated vss {0.15f*cscale*wscale}
+Cw_ballastp ballastp vss {7*0.15f*cscale*wscale}
+Cw_ballastn ballastn vss {7*0.15f*cscale*wscale}
 .ends slicer
