@@ -48,7 +48,7 @@ Ninvertn0 trimb0 trim0 vss vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,8m,1)*
 * The switch sits between the integrating node and the capacitor, so the cell's own wire
 * adds to the capacitance it switches. With the capacitor on the node and the switch at its
 * bottom plate, the wire sat in series with an off cell, and doubled wire loads cut the LSB
-* by a third. A PMOS switch conducts near vdd, where the nodes start.
+* by more than a third. A PMOS switch conducts near vdd, where the nodes start.
 
 * trim weight 8
 Nswitchp3 platep3 trim3 intp vdd pmos_slvt l=20n nfin=8 delvtrand={agauss(0,8m,1)*mismatch} asej={8*ajf} adej={8*ajf} psej={8*pjf} pdej={8*pjf} $ one fin per unit, about 10 kOhm a fin (34 uA at vds 0.35, pmos_slvt tt gm/ID table), 2 ps per unit with its wire

@@ -198,7 +198,37 @@ Gate capacitors of slvt, lvt and rvt all scale by about 0.88 at ss and 1.2 at ff
 
 **A threshold search reads a slicer's memory.** The slicer keeps about 0.5 mV of memory of its last decision at ss, so a ramp and a successive-approximation search read thresholds up to 0.74 mV apart on three of the 20 samples (worst residual and offset sigma unchanged). The search treats a code tested twice by its last decision, as the old sweep did.
 
-**The trim range is short with doubled wire loads.** The trim capacitors are small beside the wire load on the slicer's integrating nodes, so doubling every wire load shrinks the trim LSB to 6.59, 6.81 and 5.82 mV at tt, ss and ff. The 4-bit range then covers 2.67, 2.78 and 2.33 sigma of the combined CTLE and slicer offset (17.3, 17.1 and 17.5 mV), against 4.12, 4.50 and 3.52 sigma at the locked loads, and 0.6, 0.4 and 1.9% of 1,000 drawn lanes end in cal_timeout, where none do at the locked loads (model draws on schematic figures, `python3 -m rowlock.offsets blocks --corner C --wscale 2 --slicers`). The trim is not resized yet.
+**The trim range is short with doubled wire loads.** In the slicer of commit ef017fb each trim capacitor sits on an integrating node with an NMOS switch at its bottom plate. Doubling every wire load shrinks the trim LSB from 10.24, 11.13 and 8.80 mV to 6.59, 6.81 and 5.82 mV at tt, ss and ff. The 4-bit range then covers 2.67, 2.78 and 2.33 sigma of the combined CTLE and slicer offset (17.3, 17.1 and 17.5 mV) against the 3.5 it was sized for, and 0.6, 0.4 and 1.9% of 1,000 drawn lanes end in cal_timeout (schematic LSB and sigmas, model draws, `python3 -m rowlock.offsets blocks --corner C --slicers --wscale 2` at commit ef017fb). A larger or smaller unit cannot fix this alone, because the LSB at ss with the locked loads is 1.91 times the LSB at ff with doubled loads, while 8.7 to 16 mV allows 1.84. Doubling one wire group at a time at tt showed where the loss arises. With the bottom nets doubled the LSB fell to 6.72 mV, with intp and intn doubled to 9.94 mV, and with the tail, the latch nodes or the remaining nets doubled it moved by 0.03 mV at most. The bottom-plate wire sits in series with an off cell, so it takes most of the step away.
+
+Each trim cell now has a PMOS switch between its integrating node and its capacitor, so the cell's own wire adds to the capacitance it switches. The unit is 0.04 fF with one fin. Seven unit cells are held on at each node, so one unit switches a fixed share of the node capacitance, and that share changes little with corner or wire load. The PMOS half-step switch takes trimh directly, so the half-step inverter and the wire load of its output net have gone, and the slicer has 51 devices instead of 49. The figures below are from `python3 -m rowlock.offsets blocks --corner C --slicers`, with and without `--wscale 2`, on the circuit of commit f498cfa (schematic, with cal_timeout from model draws of 1,000 lanes). The LSB and trim_range_sigma of commit ef017fb are given for comparison.
+
+| Corner | wscale | LSB (mV) | trim_range_sigma | model_cal_timeout_fraction | Residual (mV) | Noise (mV) | Slicer sigma (mV) | Combined sigma (mV) | LSB at ef017fb (mV) | trim_range_sigma at ef017fb |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 11.68 | 4.68 | 0 | 5.57 | 1.31 | 14.05 | 17.49 | 10.24 | 4.12 |
+| ss | 1 | 12.30 | 5.02 | 0 | 5.55 | 1.74 | 14.45 | 17.15 | 11.13 | 4.50 |
+| ff | 1 | 10.54 | 4.14 | 0 | 4.81 | 1.11 | 13.89 | 17.83 | 8.80 | 3.52 |
+| tt | 2 | 13.16 | 5.30 | 0 | 6.49 | 1.18 | 13.92 | 17.38 | 6.59 | 2.67 |
+| ss | 2 | 11.50 | 4.43 | 0 | 4.41 | 1.55 | 15.64 | 18.16 | 6.81 | 2.78 |
+| ff | 2 | 12.08 | 4.76 | 0 | 5.75 | 0.96 | 13.81 | 17.77 | 5.82 | 2.33 |
+
+The ladders (`rowlock.slicer.trim` on the same circuit, with the header's wscale set as `rowlock.offsets.scaled_wires` sets it) are monotonic at all six conditions, with steps of 9.29 to 14.12 mV and a half step of 0.50 to 0.52 LSB. The ss resolve time is 47.8 ps, the power 30.1 µW and the input capacitance 0.38 fF (`python3 -m rowlock.slicer resolve --corner ss` at commit f498cfa, schematic), against 46.2 ps, 28.3 µW and 0.35 fF from `rowlock.slicer.resolve` on the circuit of commit ef017fb. With doubled wire loads the ss resolve time is 57.6 ps against 52.0 ps, and the 4-fin precharge leaves intp and intn 9 and 12 mV short of vdd at the clock edge. That is why the LSB at ss falls with doubled loads while it rises at tt and ff, and why the ss ladder's steps spread from 10.11 to 14.12 mV there. With 6 precharge fins the nodes reached vdd and the ss LSB with doubled loads was 13.65 mV (7 units of 0.06 fF), but the precharge and its clock load were left as they are.
+
+Eleven kinds of trim were tried before the kept one, each on the circuit of commit ef017fb with the trim cells replaced, at tt, ss and ff with wscale 1 and 2. The LSB comes from the ends of the trim ladder (`rowlock.slicer.trim_lsb`, as in `python3 -m rowlock.slicer trim`), the steps from the whole ladder (`rowlock.slicer.trim`) and the resolve time from `rowlock.slicer.resolve` at ss with wscale 1, all on the schematic, with the header's wscale set as `rowlock.offsets.scaled_wires` sets it. The LSB column gives the smallest and largest of the six.
+
+| Trim cells | LSB (mV) | ss resolve (ps) | Outcome |
+|---|---|---|---|
+| Capacitor on the node, NMOS switch at the bottom plate, 0.32 fF unit with 0.5, 2 or 4 fins a unit | 5.00 to 9.28, 5.91 to 11.42, 5.36 to 10.38 | not run | the LSB still falls by 25 to 44% with doubled loads |
+| The same with 0.40, 0.48 or 0.64 fF and one fin a unit | 7.22 to 12.73, 8.50 to 13.90, 8.55 to 16.56 | 48.67, 50.95, not run | below 8.7 mV with doubled loads, and over 50 ps or 16 mV for the larger units |
+| The same with 0.48 fF and 0.5 or 2 fins a unit | 6.01 to 12.07, 8.695 to 14.67 | not run, 52.22 | below 8.7 mV, and over 50 ps with 2 fins |
+| PMOS switch first, 0.04, 0.08, 0.16 or 0.32 fF with one fin a unit | 15.23 to 20.70, 16.27 to 21.17, 18.06 to 22.08, 20.86 to 24.01 | 41.71 at 0.08 fF, 46.03 at 0.32 fF | over 16 mV at most conditions, because each on cell adds its own wire to the node |
+| The same with 0.16 or 0.32 fF and two fins a unit | 18.77 to 22.81, 21.34 to 24.74 | not run | over 16 mV |
+| The same with lvt, rvt or sram switches, 0.08 fF | 15.62 to 19.77, 14.70 to 18.40, 13.97 to 17.09 | not run | over 16 mV (0.32 fF gave 15.01 to 22.88) |
+| NMOS switch first, 0.32 fF, one fin a unit | 10.42 to 10.98 | 45.01 | the cell joins only once its node has fallen by a threshold, and the ladder's steps run from 0.38 to 14.46 mV (1.30 mV from code −1 to 0 at tt) |
+| The same with 8 units held on at each node, 0.32 or 0.64 fF (tt and ss, wscale 1) | 5.73 to 6.50, 1.54 to 5.95 | not run | below 8.7 mV, and not monotonic at ss with 0.64 fF |
+| NMOS varactors, gate on the node and drain and source on the code, 2, 4 or 6 fins a unit | 5.65 to 7.93, 7.93 to 10.20, 8.95 to 11.25 | not run, 39.95, 43.68 | below 8.7 mV, and not monotonic at ss with 6 fins (a step of −5.72 mV) |
+| PMOS switch first with a fixed 1.5, 2 or 2.5 fF capacitor on each node and a 0.08, 0.12 or 0.16 fF unit (nine sizes), and 3 fF with 0.08 fF | 11.56 to 14.66 at best (0.08 and 2 fF) | 50.23 for that one, and 51.76, 52.24 and 54.17 for three others | over 50 ps |
+| Capacitor first on one node and PMOS switch first on the other in every weight, 0.32 and 0.04 fF (or 0.48 and 0.04 fF) | 11.68 to 14.05 (12.60 to 15.58) | 44.00 (48.39) | the offset at code 0 moves from −2.16 to −5.48 mV with the wire load, and the half step is 0.44 to 0.48 LSB at the locked loads but 0.29 to 0.30 LSB with doubled loads |
+| PMOS switch first with 5 to 12 units held on at each node, 0.04 to 0.16 fF (19 sizes, and two with 3 or 14 fins for 7 held-on units) | 10.54 to 13.12 with 7 units of 0.04 fF (kept), 11.01 to 13.88 with 6, 10.09 to 12.51 with 8, 11.04 to 13.39 with 7 units of 0.08 fF, down to 3.34 at ss with 12 units of 0.16 fF | 47.79 (kept), 46.80, 48.77, 49.44, 57.94 | 7 units of 0.04 fF centre the LSB in 8.7 to 16 mV, and for that centre the 0.04 fF unit costs the least resolve time (48.21, 48.63 and 49.44 ps with 0.05, 0.06 and 0.08 fF) |
 
 ## Logic
 
