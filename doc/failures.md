@@ -294,6 +294,5 @@ The rows below stand in `signoff/pending`. Each names its attempts, all describe
 | reference_clock_tolerance | follows clock_duty | not stated while the pair rows miss |
 | wire_loads:model_sampling_offset | follows clock_duty | 0.204 UI at ss with doubled wire loads (wire-load study at commit 89a4d98); 0.0628 UI with the skew-stage loop, which is not in the tree |
 | crossed_corners:model_sampling_offset | follows clock_duty | 0.113 UI at ss with the passives at 0.8 (crossed-corner study at commit 89a4d98); 0.0107 UI with the skew-stage loop, which is not in the tree |
-| wire_loads:trim_range | none yet: the trim capacitors are not resized | 2.33 sigma and 1.9% of drawn lanes in cal_timeout at ff with doubled wire loads (wire-load study at commit 89a4d98) |
 
-The clock pair has three or more recorded attempts. The flow's cost, open with seven attempts, fell to 8.45 CPU-minutes in the CI run of commit ab6bb6f, under the 12.5 of its line, and the sampling offset now meets its row, so both have left the list. The trim range has none yet, so it is open rather than out of reach. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
+The clock pair has three or more recorded attempts. The flow's cost, open with seven attempts, fell to 8.45 CPU-minutes in the CI run of commit ab6bb6f, under the 12.5 of its line, and the sampling offset now meets its row, so both have left the list. The trim range meets its aim at both wire loads with the switch-first trim (the trim entry above), so it has left the list. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
