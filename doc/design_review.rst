@@ -191,8 +191,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The datasheet's largest far-end differential during calibration, 6.565 mV, is the tt figure, while the crossed-corner study gives 5.168 mV at ss at −40 °C, and the logic's counting rule leaves a larger residual than the noiseless search.
      - medium
      - The condition of use quotes the smallest limit over the corners and crossings, with the residual of the logic's own rule, from one run.
-     - ``make far-end`` (``python3 -m rowlock.studies far-end --workers 2``) runs at tt, ss, ff and the four crossings an operating point of the far end, channel, termination and CTLE with cal high, the trim ladder at every code, the slicer noise estimate and the CTLE noise. It computes the residual that the calibration rule leaves (64 decisions a code, first count past half, CTLE and slicer noise together), exceeded with a chance of at most 1e-6 at any offset within the trim's reach. The smallest limit is 1.969 mV at ss, where the step from code −8 to −7 is 12.38 mV and the rule leaves 8.50 mV (far-end study at commit 6ce34c7, schematic, 10.1 CPU-minutes). The datasheet quotes it through the study table, and tests/test_offsets.py checks the rule's residual against the model's calibration rule.
-     - done; 1.97 mV at ss
+     - ``make far-end`` (``python3 -m rowlock.studies far-end --workers 2``) runs at tt, ss, ff and the four crossings an operating point of the far end, channel, termination and CTLE with cal high, the trim ladder at every code, the slicer noise estimate and the CTLE noise. It computes the residual that the calibration rule leaves (64 decisions a code, first count past half, CTLE and slicer noise together), exceeded with a chance of at most 1e-6 at any offset within the trim's reach. The smallest limit is 0.917 mV at ss, where the ladder's largest step is 13.81 mV and the rule leaves 9.30 mV (far-end study at commit 86b235e, schematic, 5.4 CPU-minutes). Before the trim was resized it was 1.969 mV, with a 12.38 mV step and 8.50 mV left (commit 6ce34c7). The datasheet quotes it through the study table, and tests/test_offsets.py checks the rule's residual against the model's calibration rule.
+     - done; 0.92 mV at ss
    * - X1
      - The register's clear cannot restart a stopped PI. Every code bit reaches the legs only through flops clocked by the PI's own mixer, so once that clock stops code 0 never gets in, clk_word stops and the logic's reset synchroniser never releases. Asserted while the lane runs, the clear is an untimed jump to code 0 that no bench ran.
      - high

@@ -53,7 +53,7 @@ The model rows of the blocks bench in the same run, on the model of each corner 
 
 The stretch row jitter_tolerance read 0.25 UIpp at ss in the CI run of commit 059aac0, with the one-mixer PI, whose clk_db rose 24.6 ps late of half a period in the lane there. The model's jitter trials take each pair's skew into the d1 and e1 instants. On the ss parameter file of the CI run of commit ef017fb they pass 0.50 UIpp with no skew and 0.30 UIpp with the one-mixer skews put back (model), so the drop followed the pair skew. With two mixers the pair sits within 1 ps of half a period in the lane, and the row reads 0.50 UIpp at ss.
 
-The 16 UI of the idle row is the first word after the far end resumes, while the PRBS7 checker refills its history; no trial had an error after it. That row takes the blocks bench's residual over 20 samples without noise. The datasheet's condition of use is 1.97 mV at ss from the far-end study (`make far-end`, schematic), which takes the residual that the calibration rule leaves on each corner's trim ladder and noise.
+The 16 UI of the idle row is the first word after the far end resumes, while the PRBS7 checker refills its history; no trial had an error after it. That row takes the blocks bench's residual over 20 samples without noise. The datasheet's condition of use is 0.92 mV at ss from the far-end study (`make far-end` at commit 86b235e, schematic), which takes the residual that the calibration rule leaves on each corner's trim ladder and noise. It was 1.97 mV before the trim was resized, because the ss ladder's largest step grew from 12.38 to 13.81 mV and the rule's residual there from 8.50 to 9.30 mV of the 10 mV row.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 

@@ -213,6 +213,8 @@ Each trim cell now has a PMOS switch between its integrating node and its capaci
 
 The ladders (`rowlock.slicer.trim` on the same circuit, with the header's wscale set as `rowlock.offsets.scaled_wires` sets it) are monotonic at all six conditions, with steps of 9.29 to 14.12 mV and a half step of 0.50 to 0.52 LSB. The ss resolve time is 47.8 ps, the power 30.1 µW and the input capacitance 0.38 fF (`python3 -m rowlock.slicer resolve --corner ss` at commit f498cfa, schematic), against 46.2 ps, 28.3 µW and 0.35 fF from `rowlock.slicer.resolve` on the circuit of commit ef017fb. With doubled wire loads the ss resolve time is 57.6 ps against 52.0 ps, and the 4-fin precharge leaves intp and intn 9 and 12 mV short of vdd at the clock edge. That is why the LSB at ss falls with doubled loads while it rises at tt and ff, and why the ss ladder's steps spread from 10.11 to 14.12 mV there. With 6 precharge fins the nodes reached vdd and the ss LSB with doubled loads was 13.65 mV (7 units of 0.06 fF), but the precharge and its clock load were left as they are.
 
+The larger steps cost the far-end condition. On the kept trim the ss ladder's largest step is 13.81 mV, so the calibration rule leaves up to 9.30 mV with the decision noise, and a far end must stay within 0.92 mV during calibration to keep the residual within 10 mV, against 1.97 mV with the old trim (`make far-end` at commit 86b235e, schematic). More held-on units would shrink the steps at the cost of resolve time (8 units gave 10.09 to 12.51 mV and 48.77 ps in the runs below), and were not tried against the far-end condition.
+
 Eleven kinds of trim were tried before the kept one, each on the circuit of commit ef017fb with the trim cells replaced, at tt, ss and ff with wscale 1 and 2. The LSB comes from the ends of the trim ladder (`rowlock.slicer.trim_lsb`, as in `python3 -m rowlock.slicer trim`), the steps from the whole ladder (`rowlock.slicer.trim`) and the resolve time from `rowlock.slicer.resolve` at ss with wscale 1, all on the schematic, with the header's wscale set as `rowlock.offsets.scaled_wires` sets it. The LSB column gives the smallest and largest of the six.
 
 | Trim cells | LSB (mV) | ss resolve (ps) | Outcome |
