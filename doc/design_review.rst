@@ -17,7 +17,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The 4-bit trim cannot cover the CTLE and slicer offset together (14 to 18 mV sigma). At a 5 mV LSB, 3 to 12% of lanes reach cal_timeout.
      - high
      - Trim LSB 8.7 to 16 mV so +7 LSB is 3.5 sigma. Calibration keeps the first code that decides ones with a half-LSB step held on, which leaves at most half an LSB. CTLE output offset at most 12 mV sigma with tails that do not dominate it.
-     - The blocks bench prints the LSB and the worst residual over 20 mismatch samples at every corner. The logic bench case trim_range_ends puts offsets half an LSB inside each end of the range and must calibrate to codes -8 and +7. The blocks bench also draws 1,000 lanes (a CTLE offset shared by four slicers and one offset for each slicer) from the CTLE sigma over 30 receiver copies and the slicer sigma over its 20 samples, runs the calibration rule with the corner's LSB and noise, and prints model_cal_timeout_fraction and trim_range_sigma. No drawn lane ends in cal_timeout at tt, ss or ff, and the range is 4.12, 4.50 and 3.52 sigma (``signoff run --release`` at commit 89a4d98, schematic sigmas and LSB, model draws).
+     - The blocks bench prints the LSB and the worst residual over 20 mismatch samples at every corner. The logic bench case trim_range_ends puts offsets half an LSB inside each end of the range and must calibrate to codes -8 and +7. The blocks bench also draws 1,000 lanes (a CTLE offset shared by four slicers and one offset for each slicer) from the CTLE sigma over 30 receiver copies and the slicer sigma over its 20 samples, runs the calibration rule with the corner's LSB and noise, and prints model_cal_timeout_fraction and trim_range_sigma. No drawn lane ends in cal_timeout at tt, ss or ff, with the locked or with doubled wire loads. The range is 4.68, 5.02 and 4.14 sigma as locked and 5.30, 4.43 and 4.76 sigma with doubled loads, and the LSB 11.68, 12.30 and 10.54 mV and 13.16, 11.50 and 12.08 mV (wire-load study at commit 86b235e, schematic sigmas and LSB, model draws). The trim cells switch a PMOS between the integrating node and the capacitor, and seven unit cells are held on at each node, so the LSB changes little with the wire load (design failures).
      - done
    * - 2
      - Binary PI codes glitch at quadrant changes and at the wrap, so clk_d loses or gains up to 62.5 ps and the divider slips.

@@ -162,9 +162,9 @@ Three sweeps run outside CI, and their tables are committed in `doc/studies/` wi
 
 The runs of `make wireload` and `make cross` start together, and `build/venv/bin/python -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits. `build/venv/bin/python -m rowlock.studies adopt baseline --from FOLDER --command TEXT --exit N` takes a whole signoff run of the same commit as the run at the locked corners, so that a release run need not be repeated.
 
-The tables committed now were made at commit 89a4d98, which holds the idle state, with the baseline taken from `signoff run --release` of that commit. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, and every block row holds at tt and ff (slicer resolve 52.0 ps at ss, largest PI step 7.8 ps at ff, glitch 4.4 and 3.2 ps at tt and ff). At ss the data code lands on the data PI's capture, the data PI loses a period a word and the glitch run stops, so that blocks run gives no model rows and signoff's table reads its rows as not measured (pi_code_window). The lane's model sampling instant of d0 lies 0.204 UI early of the transistor eye centre at ss, against 0.1, because clk_db and clk_eb rise 39.1 and 31.7 ps late there. The trim LSB falls to 6.59, 6.81 and 5.82 mV, so +7 LSB covers 2.67, 2.78 and 2.33 sigma of the combined offset, and 0.6, 0.4 and 1.9% of 1,000 drawn lanes end in cal_timeout, against none at the locked loads. The trim is not resized yet, and these misses stand in `signoff/pending`. The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt, so a far end within 6.5 mV during calibration keeps the worst residual within 10 mV (schematic). Counting whole trim codes alone, which move by 10.24 mV, bounds the limit at 2.4 mV.
+The wire-load table was made at commit 86b235e, with both runs through `signoff sim`, on the two-mixer PI and the switch-first trim. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, every word bit traces to its own slicer, and the model's sampling instants lie within 0.043 UI of the transistor eye centre. The trim LSB stays within 11.5 to 13.16 mV with doubled loads (10.54 to 12.30 mV as locked), so +7 LSB covers at least 4.43 sigma of the combined offset, and none of 1,000 drawn lanes ends in cal_timeout. The slicer resolves 20 mV in 57.6 ps at ss against 60. At ss both PI tables step out of order around codes 24 and 56 (largest edge step 18.95 ps, smallest −9.22 ps), and the pair spacing reaches +21.23 ps there, while tt and ff hold every PI row. These misses stand in `signoff/pending` (wire_loads:pi_steps and wire_loads:pi_pair_spacing). The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt (schematic).
 
-The wire-load, crossed-corner and calibration tables were made before the word order was corrected, which moved the model's d1 slot one UI before d0 in each word, and they have not been run again since. The pair and contribution tables were made on the two-mixer PI, at commits fb13ad2 and 1d99b98. Over 10 mismatch seeds at ss each seed's median spacing has a sigma of 1.85 ps for the data pair and 1.84 ps for the edge pair, and every code lies within +1.93 and −2.67 ps of its own seed's median, so a centring of each lane's median would hold both pairs within ±4 ps. No device group dominates the spread: the seed medians' sigma is 0.96 ps from the legs, 0.88 ps from the port shapers, 0.87 ps from the restore and clock stages, 0.69 ps from the clock buffer and under 0.15 ps from each other group.
+The crossed-corner and calibration tables were made at commit 89a4d98, before the word order was corrected, which moved the model's d1 slot one UI before d0 in each word, and on the one-mixer PI and the old trim. They have not been run again since. The pair and contribution tables were made on the two-mixer PI, at commits fb13ad2 and 1d99b98. Over 10 mismatch seeds at ss each seed's median spacing has a sigma of 1.85 ps for the data pair and 1.84 ps for the edge pair, and every code lies within +1.93 and −2.67 ps of its own seed's median, so a centring of each lane's median would hold both pairs within ±4 ps. No device group dominates the spread: the seed medians' sigma is 0.96 ps from the legs, 0.88 ps from the port shapers, 0.87 ps from the restore and clock stages, 0.69 ps from the clock buffer and under 0.15 ps from each other group.
 
 At the four crossings (ss at −40 °C, ff at 0.665 V and 125 °C, ss with the passives at 0.8 and ff with them at 1.2) the lane carries PRBS7 with no error, every block row holds except the two clock pair rows at the first three (clk_db up to 15.2 ps late at ss with the passives at 0.8), and the glitch run through the register gives 3.76, 3.34, 3.80 and 3.08 ps against 8. The model locks within 688 to 736 UI and recovers from idle in 16 UI at each. The lane's model sampling instant of d1 lies 0.113 UI late of the transistor eye centre at ss with the passives at 0.8, against 0.1, because clk_db rises 15.2 ps late there at the worst code, so that crossing's miss stands in `signoff/pending` with the others that follow from the clock pair. The ff glitch run with the passives at 1.2 stalled at the 2 ps step and ran again at 1 ps, which took its blocks bench to 65.6 CPU-minutes.
 

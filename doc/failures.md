@@ -294,7 +294,7 @@ The rows below stand in `signoff/pending`. Each names its attempts, all describe
 | pi_edge_pair_spacing and clock_duty | fourteen: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the one-mixer PI with split shaper loads, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, a duty loop with a skew stage on the clkb path, and the two-mixer PI with the buffer's coupling at one fin and at two fins (kept) | the data pair meets its row (−2.53, −3.52 and −2.41 ps); the edge pair reads +1.74, +5.59 and +1.24 ps and the buffer's duty 50.7, 52.1 and 49.2% at tt, ss and ff (blocks and spacing benches at commit 1d99b98, schematic); model_sampling_offset now meets its row |
 | glitch_cost | two: every mid-quadrant step in its own words with each restart in its own deck, and the present walks from codes 5 and 37 with the three clears in one deck (kept) | 18.7, 17.0 and 20.8 CPU-minutes at tt, ss and ff against 13 (outside CI, commit 1d99b98 with this bench) |
 | reference_clock_tolerance | follows clock_duty | not stated while the pair rows miss |
-| wire_loads:model_sampling_offset | follows clock_duty | 0.204 UI at ss with doubled wire loads (wire-load study at commit 89a4d98); 0.0628 UI with the skew-stage loop, which is not in the tree |
+| wire_loads:pi_steps and wire_loads:pi_pair_spacing | none yet: found by the wire-load study of commit 86b235e, cause not analysed | 18.95 ps largest and −9.22 ps smallest edge step, +21.23 ps edge pair, at ss with doubled wire loads (same study) |
 | crossed_corners:model_sampling_offset | follows clock_duty | 0.113 UI at ss with the passives at 0.8 (crossed-corner study at commit 89a4d98); 0.0107 UI with the skew-stage loop, which is not in the tree |
 
-The clock pair has three or more recorded attempts. The flow's cost, open with seven attempts, fell to 8.45 CPU-minutes in the CI run of commit ab6bb6f, under the 12.5 of its line, and the sampling offset now meets its row, so both have left the list. The trim range meets its aim at both wire loads with the switch-first trim (the trim entry above), so it has left the list. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
+The clock pair has three or more recorded attempts. The sampling offset with doubled wire loads reads 0.043 UI at ss on the two-mixer PI (wire-load study at commit 86b235e), against 0.204 UI on the one-mixer PI, so it has left the list. The flow's cost, open with seven attempts, fell to 8.45 CPU-minutes in the CI run of commit ab6bb6f, under the 12.5 of its line, and the sampling offset now meets its row, so both have left the list. The trim range meets its aim at both wire loads with the switch-first trim (the trim entry above), so it has left the list. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
