@@ -279,6 +279,10 @@ def read_decisions(folder, count, vdd):
             fraction = (half - clock[i]) / (clock[i + 1] - clock[i])
             edges.append(time[i] + fraction * (time[i + 1] - time[i]))
         edges = np.array(edges)
+
+        # Drop the power-up edge, which comes before the clock source's first edge and decides nothing
+        edges = edges[edges > CLOCK_DELAY / 2]
+
         # Read each decision just before the next edge, where the SR latch holds it
         probe = edges + 0.8 * PERIOD
         keep = probe < time[-1]

@@ -296,6 +296,35 @@ def test_read_decisions_rejects_undecided_output(tmp_path):
         slicer.read_decisions(tmp_path, 1, vdd)
 
 
+def test_read_decisions_skips_the_power_up_edge(tmp_path):
+    print("a clock that rises at power-up with the outputs undecided, then runs from the source's first edge")
+    vdd = 0.7
+    time = np.arange(0.0, 2e-9, 1e-12)
+    phase = np.mod(time - 100e-12, slicer.PERIOD)
+    clock = np.where(phase < slicer.PERIOD / 2, vdd, 0.0)
+    clock[(time > 2e-12) & (time < 60e-12)] = vdd
+    cycle = np.floor((time - 100e-12) / slicer.PERIOD).astype(int)
+    outp = np.where(time < 100e-12, vdd / 2, np.where(cycle % 2 == 0, vdd, 0.0))
+    outn = np.where(time < 100e-12, vdd / 2, vdd - outp)
+    columns = []
+    for vector in (clock, outp, outn):
+        columns += [time, vector]
+    np.savetxt(tmp_path / "decisions.dat", np.column_stack(columns))
+    [(edges, decisions)] = slicer.read_decisions(tmp_path, 1, vdd)
+    assert edges[0] == pytest.approx(100e-12, abs=1e-12)
+    assert list(decisions[:4]) == [1, 0, 1, 0]
+
+    # An undecided output after the first real edge still fails
+    outp[(time > 150e-12) & (time < 600e-12)] = vdd / 2
+    outn[(time > 150e-12) & (time < 600e-12)] = vdd / 2
+    columns = []
+    for vector in (clock, outp, outn):
+        columns += [time, vector]
+    np.savetxt(tmp_path / "decisions.dat", np.column_stack(columns))
+    with pytest.raises(slicer.SlicerError, match="undecided at edge 99.5 ps"):
+        slicer.read_decisions(tmp_path, 1, vdd)
+
+
 # Mismatch seeds
 
 class FakeContext:
