@@ -162,7 +162,7 @@ Three sweeps run outside CI, and their tables are committed in `doc/studies/` wi
 
 The runs of `make wireload` and `make cross` start together, and `build/venv/bin/python -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits. `build/venv/bin/python -m rowlock.studies adopt baseline --from FOLDER --command TEXT --exit N` takes a whole signoff run of the same commit as the run at the locked corners, so that a release run need not be repeated.
 
-The wire-load table was made at commit 86b235e, with both runs through `signoff sim`, on the two-mixer PI and the switch-first trim. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, every word bit traces to its own slicer, and the model's sampling instants lie within 0.043 UI of the transistor eye centre. The trim LSB stays within 11.5 to 13.16 mV with doubled loads (10.54 to 12.30 mV as locked), so +7 LSB covers at least 4.43 sigma of the combined offset, and none of 1,000 drawn lanes ends in cal_timeout. The slicer resolves 20 mV in 57.6 ps at ss against 60. At ss both PI tables step out of order around codes 24 and 56 (largest edge step 18.95 ps, smallest −9.22 ps), and the pair spacing reaches +21.23 ps there, while tt and ff hold every PI row. These misses stand in `signoff/pending` (wire_loads:pi_steps and wire_loads:pi_pair_spacing). The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt (schematic).
+The wire-load table was made at commit 86b235e, with both runs through `signoff sim`, on the two-mixer PI and the switch-first trim. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, every word bit traces to its own slicer, and the model's sampling instants lie within 0.043 UI of the transistor eye centre. The trim LSB stays within 11.5 to 13.16 mV with doubled loads (10.54 to 12.30 mV as locked), so +7 LSB covers at least 4.43 sigma of the combined offset, and none of 1,000 drawn lanes ends in cal_timeout. The slicer resolves 20 mV in 57.6 ps at ss against 60. At ss both PI tables step out of order around codes 24 and 56 (largest edge step 18.95 ps, smallest −9.22 ps), and the pair spacing reaches +21.23 ps there, while tt and ff hold every PI row. These misses stand in `signoff/pending` (wire_loads:pi_steps and wire_loads:pi_pair_spacing). The glitch bench at ss with doubled wire loads, run on its own through `signoff sim` on the same circuits, finds the edge code landing on the edge PI's capture (11.8 ps of setup against 25) and 16 pulses slipped, while the data half holds and every restart case runs again within 1.39 words (wire_loads:edge_code_window in `signoff/pending`). The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt (schematic).
 
 The crossed-corner and calibration tables were made at commit 89a4d98, before the word order was corrected, which moved the model's d1 slot one UI before d0 in each word, and on the one-mixer PI and the old trim. They have not been run again since. The pair and contribution tables were made on the two-mixer PI, at commits fb13ad2 and 1d99b98. Over 10 mismatch seeds at ss each seed's median spacing has a sigma of 1.85 ps for the data pair and 1.84 ps for the edge pair, and every code lies within +1.93 and −2.67 ps of its own seed's median, so a centring of each lane's median would hold both pairs within ±4 ps. No device group dominates the spread: the seed medians' sigma is 0.96 ps from the legs, 0.88 ps from the port shapers, 0.87 ps from the restore and clock stages, 0.69 ps from the clock buffer and under 0.15 ps from each other group.
 

@@ -285,6 +285,8 @@ The jitter tolerance (0.55, 0.35 and 0.6 UIpp) does not move, because the jitter
 
 **The jitter tolerance at ss fell with the one-mixer pair skew.** The stretch row read 0.40 UIpp at ss in the CI run of commit c68ac3e and 0.25 UIpp in that of commit 6cc0d27, after the shaper loads were split, against its 0.3. The model's jitter trials decide d1 and e1 at their own instants, each pair's measured clkb skew included, and with the split loads clk_db rose 24.6 ps late of half a period at ss in the lane of the CI run of commit 059aac0. On the ss parameter file of the CI run of commit ef017fb, the jitter trials alone (`rowlock.rows.sj_trials`, random generator seed 1, 10 MHz, the bench's amplitude grid and trial count) pass 0.55 UIpp with that run's two-mixer skews (−0.8 ps on the data pair and +5.5 ps on the edge pair), 0.50 UIpp with no skew, 0.30 UIpp with the one-mixer skews (+24.6 and +21.1 ps) and 0.15 UIpp with +24.6 ps on the data pair alone (model). The drop therefore came from the design's pair skew, not from the trials or the loop, and the two-mixer PI mends it: the row reads 0.55, 0.50 and 0.55 UIpp at tt, ss and ff in the CI run of commit ab6bb6f.
 
+**With doubled wire loads the edge code lands on the two-mixer edge PI's capture at ss.** The glitch bench at ss with every wire load doubled (`signoff sim signoff/rowlock.toml glitch --corner ss --at wscale=2` on the circuits of commit 5de6cef, schematic) gives the edge code's arrival at the edge PI's retiming flops from 4.8 to 249.5 ps after its clock and the captures from 24.4 to 142.8 ps, so the edge setup is 11.8 ps and the edge PI slips 16 pulses. The data half holds 90.8 ps of setup and 125.7 ps of hold, and every restart case runs again within 1.39 words. The wire-load study of commit 86b235e shows the edge PI's table out of order at codes 23 to 25 and 55 to 56 at the same condition (largest step 18.95 ps). The one-mixer PI held 49.9 ps of edge setup there. The cause is not analysed yet, and the row stands in `signoff/pending`.
+
 ## Rows still open
 
 The rows below stand in `signoff/pending`. Each names its attempts, all described above, and its best figure.
@@ -294,6 +296,7 @@ The rows below stand in `signoff/pending`. Each names its attempts, all describe
 | pi_edge_pair_spacing and clock_duty | fourteen: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the one-mixer PI with split shaper loads, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, a duty loop with a skew stage on the clkb path, and the two-mixer PI with the buffer's coupling at one fin and at two fins (kept) | the data pair meets its row (−2.53, −3.52 and −2.41 ps); the edge pair reads +1.74, +5.59 and +1.24 ps and the buffer's duty 50.7, 52.1 and 49.2% at tt, ss and ff (blocks and spacing benches at commit 1d99b98, schematic); model_sampling_offset now meets its row |
 | glitch_cost | two: every mid-quadrant step in its own words with each restart in its own deck, and the present walks from codes 5 and 37 with the three clears in one deck (kept) | 18.7, 17.0 and 20.8 CPU-minutes at tt, ss and ff against 13 (outside CI, commit 1d99b98 with this bench) |
 | reference_clock_tolerance | follows clock_duty | not stated while the pair rows miss |
+| wire_loads:edge_code_window | none yet: found by the glitch bench at ss with doubled wire loads on the circuits of commit 5de6cef, cause not analysed | 11.8 ps of edge code setup against 25, 16 pulses slipped (same run) |
 | wire_loads:pi_steps and wire_loads:pi_pair_spacing | none yet: found by the wire-load study of commit 86b235e, cause not analysed | 18.95 ps largest and −9.22 ps smallest edge step, +21.23 ps edge pair, at ss with doubled wire loads (same study) |
 | crossed_corners:model_sampling_offset | follows clock_duty | 0.113 UI at ss with the passives at 0.8 (crossed-corner study at commit 89a4d98); 0.0107 UI with the skew-stage loop, which is not in the tree |
 
