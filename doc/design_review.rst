@@ -204,7 +204,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - Each word bit is traced to its own slicer. After the trim sweep the offset run holds the four slicers at trim ends for two windows of 1.375 ns (d0 +7 and +7, d1 +7 and −8, e0 −8 and +7, e1 −8 and −8), so each gives a two-bit signature of its own at its pins, and each place of dword and eword is traced to the slicer whose signature it carries. The run fails if a slicer does not give its own signature at its pins.
      - The lane bench at every corner prints offset_slot_identity_errors, the word bits that carry another slicer than the datasheet's or none (row slot_identity, at most 0), beside the kept row word_slot_errors. tests/test_lane.py builds words with d1 and e1, e0 and e1, d0 and e0 or d0 and d1 swapped, each pair crossing at one code, on which the crossing check reads 0 and the signature check 8, and words with a stuck or a mixed place.
-     - done; 0 bits at tt, ss and ff (lane bench through ``signoff sim`` at commit 610c25a, schematic)
+     - done; 0 bits at tt, ss and ff (lane bench through ``signoff sim`` at commit 610c25a and in the CI run of commit f1e5527, schematic), and 0 at every corner with doubled wire loads (wire-load study at commit 86b235e)
    * - X3
      - Two-code steps where the table steps are largest are never run. The glitch bench stepped codes only at the quadrant boundaries, where single steps are 1.2 to 1.8 ps, while the tables put two-code moves of 11 to 13.5 ps mid-quadrant, and the flow timed clk_word for 7.8 ps.
      - medium
@@ -221,7 +221,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The README's set-up fails on a machine whose python3 is the distribution's own. ``make setup`` ran pip into whatever python3 came first on PATH, and with Debian's Python 3.13 first it stopped with externally-managed-environment (PEP 668) before any test.
      - medium
      - ``make setup`` builds a virtual environment in build/venv with the python3 on PATH and installs requirements.txt into it. Every make target and every bench command of the sign-off configuration runs build/venv/bin/python, by a relative path, so that a fault's copy of the project and its build runs its own copy. ``.ci/run`` installs the distribution's venv package and shared libpython (for cocotb) where they are missing.
-     - tests/test_setup.py checks that every bench command and the make targets run that interpreter and that the setup recipe builds the environment. A clean clone with /usr/bin first on PATH (Debian's Python 3.13) and an empty HOME ran ``make setup``, the whole pytest suite and the logic bench (``signoff sim signoff/rowlock.toml logic``), and the planted fault calibration_late_code failed logic_failures in signoff's copy. ``.ci/run`` on a clean clone with that PATH is the test of the whole.
+     - tests/test_setup.py checks that every bench command and the make targets run that interpreter and that the setup recipe builds the environment. A clean clone with /usr/bin first on PATH (Debian's Python 3.13) and an empty HOME ran ``make setup``, the whole pytest suite and the logic bench (``signoff sim signoff/rowlock.toml logic``), and the planted fault calibration_late_code failed logic_failures in signoff's copy. The CI run of commit f1e5527 on a clean clone with Debian's Python 3.13 first on PATH and an empty HOME built the environment on that interpreter, passed 1,051 tests and ended in SIGNOFF OPEN with 41 of 42 rows and 4 of 4 faults, in 29 minutes and 151.5 CPU-minutes.
      - done
    * - Y1
      - A skew actuator ahead of the cross-coupled clock buffer is averaged away, and the coupling brings half of the falling-edge dependence back into the pair.
@@ -251,5 +251,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The cost does not close: a two-mixer lane with a loop reaches about 2,015 devices and 7 CPU seconds a simulated bit.
      - high
      - The lane is held to 2,000 devices and the whole CI to 160 CPU-minutes. The lane has 1,888 devices (two PIs of 586).
-     - ``.ci/run`` prints its CPU minutes and each bench's. The CI run of commit ab6bb6f (clean clone, empty HOME, 8 cores) took 145.5 CPU-minutes and 32 minutes, with the lane at 3.73, 3.36 and 3.77 CPU seconds a simulated bit at tt, ss and ff, the blocks bench at 5.12, 5.10 and 5.22 CPU-minutes and the glitch bench at 18.10, 16.23 and 19.59.
+     - ``.ci/run`` prints its CPU minutes and each bench's. The CI run of commit f1e5527 (clean clone, empty HOME, 8 cores) took 151.5 CPU-minutes and 29 minutes, with the lane at 3.77, 3.36 and 3.79 CPU seconds a simulated bit at tt, ss and ff over 270 bits, the blocks bench at 5.26, 5.35 and 5.34 CPU-minutes and the glitch bench at 17.76, 16.49 and 19.47.
      - done for the lane and the whole run; the glitch bench is over its own 13 CPU-minutes (signoff/pending)

@@ -232,6 +232,8 @@ Eleven kinds of trim were tried before the kept one, each on the circuit of comm
 | Capacitor first on one node and PMOS switch first on the other in every weight, 0.32 and 0.04 fF (or 0.48 and 0.04 fF) | 11.68 to 14.05 (12.60 to 15.58) | 44.00 (48.39) | the offset at code 0 moves from −2.16 to −5.48 mV with the wire load, and the half step is 0.44 to 0.48 LSB at the locked loads but 0.29 to 0.30 LSB with doubled loads |
 | PMOS switch first with 5 to 12 units held on at each node, 0.04 to 0.16 fF (19 sizes, and two with 3 or 14 fins for 7 held-on units) | 10.54 to 13.12 with 7 units of 0.04 fF (kept), 11.01 to 13.88 with 6, 10.09 to 12.51 with 8, 11.04 to 13.39 with 7 units of 0.08 fF, down to 3.34 at ss with 12 units of 0.16 fF | 47.79 (kept), 46.80, 48.77, 49.44, 57.94 | 7 units of 0.04 fF centre the LSB in 8.7 to 16 mV, and for that centre the 0.04 fF unit costs the least resolve time (48.21, 48.63 and 49.44 ps with 0.05, 0.06 and 0.08 fF) |
 
+**The small-tail fault crashed the blocks bench on the switch-first trim.** The slicer benches start from zero with uic, so each slicer clock rises once at power-up, before the clock source's first edge and before any precharge. With the planted 6-fin tail and the heavier trim load at ss, that power-up decision stayed undecided (outp 0.499 V, outn 0.530 V), the trim ladder stopped with an error, and signoff counted the fault as not caught (CI run of commit 5de6cef). No figure ever read that edge, because every search counts only the edges after its start. The benches now leave it out before they check that every decision is made, and the faulted blocks bench at ss runs to its end with a resolve time of 67.25 ps against 60 (`python3 -m rowlock.blocks --corner ss` on a copy of commit 6b5d030 with the patch applied, schematic).
+
 ## Logic
 
 **The loop update did not fit half a word.** With the vote and the phase update on the rising edge of clk_word after the word's newer half arrived on the falling edge, the path from the 1:2 stage through the vote, the integral and the clamp needed about 2 ns at the slow corner against the 0.99 ns half cycle (OpenSTA on the mapped netlist, ideal clocks, no wires). Edges 0 to 7 are now summed and registered on the rising edge, edges 8 to 15 are summed after it, and the vote picks one of three loop outcomes (vote -1, 0 and +1) computed a word earlier. The phase, the integral, pid and pie all update on the falling edge, with the same latency as before.
@@ -283,7 +285,7 @@ The jitter tolerance (0.55, 0.35 and 0.6 UIpp) does not move, because the jitter
 
 **The far-end condition quoted the typical corner and a noiseless residual.** The datasheet's 6.565 mV came from the calibration study at tt with the blocks bench's residual, the worst of 20 mismatch samples searched without noise (5.0 mV). The crossed-corner study gave 5.168 mV at ss at −40 °C. The residual that the calibration rule leaves is larger because the count of 64 decisions carries the CTLE and slicer noise, and because the trim's largest step exceeds its LSB, 12.38 against 11.18 mV from code −8 to −7 at ss. `make far-end` now takes the operating-point share, the whole trim ladder and the noise at tt, ss, ff and the four crossings, and computes the residual that the rule exceeds with a chance of at most 1e-6 at any offset within the trim's reach. The smallest limit is 1.969 mV at ss, where the rule leaves 8.50 mV (far-end study at commit 6ce34c7, schematic), and the datasheet quotes it.
 
-**The jitter tolerance at ss fell with the one-mixer pair skew.** The stretch row read 0.40 UIpp at ss in the CI run of commit c68ac3e and 0.25 UIpp in that of commit 6cc0d27, after the shaper loads were split, against its 0.3. The model's jitter trials decide d1 and e1 at their own instants, each pair's measured clkb skew included, and with the split loads clk_db rose 24.6 ps late of half a period at ss in the lane of the CI run of commit 059aac0. On the ss parameter file of the CI run of commit ef017fb, the jitter trials alone (`rowlock.rows.sj_trials`, random generator seed 1, 10 MHz, the bench's amplitude grid and trial count) pass 0.55 UIpp with that run's two-mixer skews (−0.8 ps on the data pair and +5.5 ps on the edge pair), 0.50 UIpp with no skew, 0.30 UIpp with the one-mixer skews (+24.6 and +21.1 ps) and 0.15 UIpp with +24.6 ps on the data pair alone (model). The drop therefore came from the design's pair skew, not from the trials or the loop, and the two-mixer PI mends it: the row reads 0.55, 0.50 and 0.55 UIpp at tt, ss and ff in the CI run of commit ab6bb6f.
+**The jitter tolerance at ss fell with the one-mixer pair skew.** The stretch row read 0.40 UIpp at ss in the CI run of commit c68ac3e and 0.25 UIpp in that of commit 6cc0d27, after the shaper loads were split, against its 0.3. The model's jitter trials decide d1 and e1 at their own instants, each pair's measured clkb skew included, and with the split loads clk_db rose 24.6 ps late of half a period at ss in the lane of the CI run of commit 059aac0. On the ss parameter file of the CI run of commit ef017fb, the jitter trials alone (`rowlock.rows.sj_trials`, random generator seed 1, 10 MHz, the bench's amplitude grid and trial count) pass 0.55 UIpp with that run's two-mixer skews (−0.8 ps on the data pair and +5.5 ps on the edge pair), 0.50 UIpp with no skew, 0.30 UIpp with the one-mixer skews (+24.6 and +21.1 ps) and 0.15 UIpp with +24.6 ps on the data pair alone (model). The drop therefore came from the design's pair skew, not from the trials or the loop, and the two-mixer PI mends it: the row reads 0.55, 0.50 and 0.55 UIpp at tt, ss and ff in the CI run of commit ab6bb6f, and 0.65, 0.60 and 0.55 UIpp in that of commit f1e5527 with the resized trim.
 
 **With doubled wire loads the edge code lands on the two-mixer edge PI's capture at ss.** The glitch bench at ss with every wire load doubled (`signoff sim signoff/rowlock.toml glitch --corner ss --at wscale=2` on the circuits of commit 5de6cef, schematic) gives the edge code's arrival at the edge PI's retiming flops from 4.8 to 249.5 ps after its clock and the captures from 24.4 to 142.8 ps, so the edge setup is 11.8 ps and the edge PI slips 16 pulses. The data half holds 90.8 ps of setup and 125.7 ps of hold, and every restart case runs again within 1.39 words. The wire-load study of commit 86b235e shows the edge PI's table out of order at codes 23 to 25 and 55 to 56 at the same condition (largest step 18.95 ps). The one-mixer PI held 49.9 ps of edge setup there. The cause is not analysed yet, and the row stands in `signoff/pending`.
 
