@@ -269,6 +269,12 @@ def test_noise_estimate_rejects_bad_input(gm, capacitance, time):
 
 # Waveform reading
 
+def write_decisions(folder, time, clock, outp, outn):
+    """decisions.dat as wrdata writes it, one time column before each vector"""
+    np.savetxt(folder / "decisions.dat", np.column_stack([column for vector in (clock, outp, outn)
+                                                          for column in (time, vector)]))
+
+
 def test_read_decisions_from_waveform(tmp_path):
     vdd = 0.7
     time = np.arange(0.0, 2e-9, 1e-12)
@@ -277,10 +283,7 @@ def test_read_decisions_from_waveform(tmp_path):
     cycle = np.floor((time - 100e-12) / slicer.PERIOD).astype(int)
     outp = np.where((cycle % 2 == 0) & (time > 120e-12), vdd, 0.0)
     outn = vdd - outp
-    columns = []
-    for vector in (clock, outp, outn):
-        columns += [time, vector]
-    np.savetxt(tmp_path / "decisions.dat", np.column_stack(columns))
+    write_decisions(tmp_path, time, clock, outp, outn)
     [(edges, decisions)] = slicer.read_decisions(tmp_path, 1, vdd)
     assert edges[0] == pytest.approx(100e-12, abs=1e-12)
     assert list(decisions[:4]) == [1, 0, 1, 0]
@@ -306,10 +309,7 @@ def test_read_decisions_skips_the_power_up_edge(tmp_path):
     cycle = np.floor((time - 100e-12) / slicer.PERIOD).astype(int)
     outp = np.where(time < 100e-12, vdd / 2, np.where(cycle % 2 == 0, vdd, 0.0))
     outn = np.where(time < 100e-12, vdd / 2, vdd - outp)
-    columns = []
-    for vector in (clock, outp, outn):
-        columns += [time, vector]
-    np.savetxt(tmp_path / "decisions.dat", np.column_stack(columns))
+    write_decisions(tmp_path, time, clock, outp, outn)
     [(edges, decisions)] = slicer.read_decisions(tmp_path, 1, vdd)
     assert edges[0] == pytest.approx(100e-12, abs=1e-12)
     assert list(decisions[:4]) == [1, 0, 1, 0]
@@ -317,10 +317,7 @@ def test_read_decisions_skips_the_power_up_edge(tmp_path):
     # An undecided output after the first real edge still fails
     outp[(time > 150e-12) & (time < 600e-12)] = vdd / 2
     outn[(time > 150e-12) & (time < 600e-12)] = vdd / 2
-    columns = []
-    for vector in (clock, outp, outn):
-        columns += [time, vector]
-    np.savetxt(tmp_path / "decisions.dat", np.column_stack(columns))
+    write_decisions(tmp_path, time, clock, outp, outn)
     with pytest.raises(slicer.SlicerError, match="undecided at edge 99.5 ps"):
         slicer.read_decisions(tmp_path, 1, vdd)
 
