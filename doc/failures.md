@@ -287,7 +287,7 @@ The jitter tolerance (0.55, 0.35 and 0.6 UIpp) does not move, because the jitter
 
 **The jitter tolerance at ss fell with the one-mixer pair skew.** The stretch row read 0.40 UIpp at ss in the CI run of commit c68ac3e and 0.25 UIpp in that of commit 6cc0d27, after the shaper loads were split, against its 0.3. The model's jitter trials decide d1 and e1 at their own instants, each pair's measured clkb skew included, and with the split loads clk_db rose 24.6 ps late of half a period at ss in the lane of the CI run of commit 059aac0. On the ss parameter file of the CI run of commit ef017fb, the jitter trials alone (`rowlock.rows.sj_trials`, random generator seed 1, 10 MHz, the bench's amplitude grid and trial count) pass 0.55 UIpp with that run's two-mixer skews (−0.8 ps on the data pair and +5.5 ps on the edge pair), 0.50 UIpp with no skew, 0.30 UIpp with the one-mixer skews (+24.6 and +21.1 ps) and 0.15 UIpp with +24.6 ps on the data pair alone (model). The drop therefore came from the design's pair skew, not from the trials or the loop, and the two-mixer PI mends it: the row reads 0.55, 0.50 and 0.55 UIpp at tt, ss and ff in the CI run of commit ab6bb6f, and 0.65, 0.60 and 0.55 UIpp in that of commit f1e5527 with the resized trim.
 
-**With doubled wire loads the edge code lands on the two-mixer edge PI's capture at ss.** The glitch bench at ss with every wire load doubled (`signoff sim signoff/rowlock.toml glitch --corner ss --at wscale=2` on the circuits of commit 5de6cef, schematic) gives the edge code's arrival at the edge PI's retiming flops from 4.8 to 249.5 ps after its clock and the captures from 24.4 to 142.8 ps, so the edge setup is 11.8 ps and the edge PI slips 16 pulses. The data half holds 90.8 ps of setup and 125.7 ps of hold, and every restart case runs again within 1.39 words. The wire-load study of commit 86b235e shows the edge PI's table out of order at codes 23 to 25 and 55 to 56 at the same condition (largest step 18.95 ps). The one-mixer PI held 49.9 ps of edge setup there. The cause is not analysed yet, and the row stands in `signoff/pending`.
+**With doubled wire loads the edge code lands on the two-mixer edge PI's capture at ss.** The glitch bench at ss with every wire load doubled (`signoff sim signoff/rowlock.toml glitch --corner ss --at wscale=2` on the circuits of commit 5de6cef, schematic) gives the edge code's arrival at the edge PI's retiming flops from 4.8 to 249.5 ps after its clock and the captures from 24.4 to 142.8 ps, so the edge setup is 11.8 ps and the edge PI slips 16 pulses. The data half holds 90.8 ps of setup and 125.7 ps of hold, and every restart case runs again within 1.39 words. The wire-load study of commit 86b235e shows the edge PI's table out of order at codes 23 to 25 and 55 to 56 at the same condition (largest step 18.95 ps). The one-mixer PI held 49.9 ps of edge setup there. At the locked loads the edge code arrives 183.9 to 207.1 ps after its clock and the captures fall at 31.8 to 51.4 ps (CI run of commit f1e5527), so the doubled loads move the arrival about 45 ps later against the edge PI's captures, until the arrivals straddle the end of the period and meet the next captures. Which part of the register's edge clock tap and code path carries that delay is not measured yet, and the row stands in `signoff/pending`.
 
 ## Rows still open
 
