@@ -298,7 +298,7 @@ The rows below stand in `signoff/pending`. Each names its attempts, all describe
 | pi_edge_pair_spacing and clock_duty | fourteen: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the one-mixer PI with split shaper loads, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, a duty loop with a skew stage on the clkb path, and the two-mixer PI with the buffer's coupling at one fin and at two fins (kept) | the data pair meets its row (−2.53, −3.52 and −2.41 ps); the edge pair reads +1.74, +5.59 and +1.24 ps and the buffer's duty 50.7, 52.1 and 49.2% at tt, ss and ff (blocks and spacing benches at commit 1d99b98, schematic); model_sampling_offset now meets its row |
 | glitch_cost | two: every mid-quadrant step in its own words with each restart in its own deck, and the present walks from codes 5 and 37 with the three clears in one deck (kept) | 18.7, 17.0 and 20.8 CPU-minutes at tt, ss and ff against 13 (outside CI, commit 1d99b98 with this bench) |
 | reference_clock_tolerance | follows clock_duty | not stated while the pair rows miss |
-| wire_loads:edge_code_window | none yet: found by the glitch bench at ss with doubled wire loads on the circuits of commit 5de6cef, cause not analysed | 11.8 ps of edge code setup against 25, 16 pulses slipped (same run) |
+| wire_loads:edge_code_window | none yet: found by the glitch bench at ss with doubled wire loads on the circuits of commit 5de6cef; the edge code arrives about 45 ps later against the edge PI's captures than at the locked loads | 11.8 ps of edge code setup against 25, 16 pulses slipped (same run) |
 | wire_loads:pi_steps and wire_loads:pi_pair_spacing | none yet: found by the wire-load study of commit 86b235e, cause not analysed | 18.95 ps largest and −9.22 ps smallest edge step, +21.23 ps edge pair, at ss with doubled wire loads (same study) |
 | crossed_corners:model_sampling_offset | follows clock_duty | 0.113 UI at ss with the passives at 0.8 (crossed-corner study at commit 89a4d98); 0.0107 UI with the skew-stage loop, which is not in the tree |
 
