@@ -356,9 +356,9 @@ def sweep_end_time():
     return OFFSET_SETTLE + len(TRIM_CODES) * OFFSET_HOLD
 
 
-def signature_windows(start=None):
+def signature_windows():
     """Start and end of each signature window, the first at the end of the trim sweep"""
-    start = sweep_end_time() if start is None else start
+    start = sweep_end_time()
     count = len(next(iter(SIGNATURE_CODES.values())))
     return [(start + index * SIGNATURE_HOLD, start + (index + 1) * SIGNATURE_HOLD) for index in range(count)]
 
@@ -476,9 +476,7 @@ def slot_signatures(words, edges, windows, margin=SIGNATURE_MARGIN):
     """Signature of every place of dword and eword, from the words whose slot there was sampled in each window"""
     signatures = {}
     for bus in WORD_SLICERS:
-        bits, moments = np.asarray(words[bus]), np.asarray(edges[bus], dtype=float)
-        if bits.shape != moments.shape or bits.ndim != 2 or bits.shape[1] != 8:
-            raise LaneError(f"{bus} needs one row of 8 bits and 8 edges a word")
+        bits, moments = bus_rows(words, edges, bus)
         signatures[bus] = []
         for place in range(8):
             placed = ~np.isnan(moments[:, place])
@@ -638,6 +636,14 @@ def slot_edges(word_edges, clocks, lag=WORD_LAG_EDGES, slicers=WORD_SLICERS, sta
     return {"dword": np.array(data_times), "eword": np.array(edge_times)}
 
 
+def bus_rows(words, edges, bus):
+    """Bits and sampling edges of one bus, one row of eight a word"""
+    bits, moments = np.asarray(words[bus]), np.asarray(edges[bus], dtype=float)
+    if bits.shape != moments.shape or bits.ndim != 2 or bits.shape[1] != 8:
+        raise LaneError(f"{bus} needs one row of 8 bits and 8 edges a word")
+    return bits, moments
+
+
 def word_crossings(words, edges, slicers=WORD_SLICERS, after=None):
     """Crossing code of each slicer from its decisions read through the words
 
@@ -648,9 +654,7 @@ def word_crossings(words, edges, slicers=WORD_SLICERS, after=None):
     for slicer in SLICERS:
         times, ones = [], []
         for bus in ("dword", "eword"):
-            bits, moments = np.asarray(words[bus]), np.asarray(edges[bus], dtype=float)
-            if bits.shape != moments.shape or bits.ndim != 2 or bits.shape[1] != 8:
-                raise LaneError(f"{bus} needs one row of 8 bits and 8 edges a word")
+            bits, moments = bus_rows(words, edges, bus)
             if not np.all(np.isin(bits[~np.isnan(moments)], (0, 1))):
                 raise LaneError(f"{bus} holds undecided bits")
             for place, name in enumerate(slicers[bus]):
