@@ -467,7 +467,7 @@ def word_clocks(count=80, first=0.3e-9, spacing=UI / 2):
     return {"d0": data, "d1": data + UI, "e0": data + spacing, "e1": data + UI + spacing}
 
 
-def sweep_decision(time, crossing, signature=(7, 7)):
+def sweep_decision(time, crossing, signature):
     """Decision of a slicer that turns to ones at crossing during the trim sweep, then holds its signature codes"""
     windows = lane.signature_windows()
     for (start, stop), code in zip(windows, signature):
