@@ -188,6 +188,12 @@ def shortened_period(shortening):
     return PERIOD - shortening
 
 
+def rising_pulse(start, high, period):
+    """Pulse source from 0 that first rises at start and stays high for high, in seconds"""
+    return (f"pulse(0 {{vdd}} {start * 1e12:.3f}p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p "
+            f"{high * 1e12:.3f}p {period * 1e12:.3f}p)")
+
+
 def clock_pulses(duty=0.5, shortening=0.0):
     """Pulse sources of clk and clkb, whose rising edges lie half a period apart at the given duty
 
@@ -198,10 +204,21 @@ def clock_pulses(duty=0.5, shortening=0.0):
         raise ValueError(f"a clock duty of {duty} lies outside 0.3 to 0.7")
     period = shortened_period(shortening)
     high = duty * period - EDGE
-    return {"clk": f"pulse(0 {{vdd}} {SOURCE_START * 1e12:.3f}p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p "
-                   f"{high * 1e12:.3f}p {period * 1e12:.3f}p)",
+    return {"clk": rising_pulse(SOURCE_START, high, period),
             "clkb": f"pulse({{vdd}} 0 {(SOURCE_START + (duty - 0.5) * period) * 1e12:.3f}p {EDGE * 1e12:.1f}p "
                     f"{EDGE * 1e12:.1f}p {(period - high - 2 * EDGE) * 1e12:.3f}p {period * 1e12:.3f}p)"}
+
+
+def edge_clock_pulse(duty=0.5, shortening=0.0):
+    """Pulse source of clk_e, a quarter period after clk as pie = pid + 16 places it
+
+    Only the divider's edge code clock takes clk_e, so the bench drives it at
+    the duty of clk.
+    """
+    if not 0.3 <= duty <= 0.7:
+        raise ValueError(f"a clock duty of {duty} lies outside 0.3 to 0.7")
+    period = shortened_period(shortening)
+    return rising_pulse(SOURCE_START + period / 4, duty * period - EDGE, period)
 
 
 def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text, duty=0.5, shortening=0.0):
@@ -213,14 +230,15 @@ def deck(vdd, bits, delays, driver_delay, buffer_delay, stop, load_text, duty=0.
         lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
 
     # clock sources and buffers
-    for name, pulse in clock_pulses(duty, shortening).items():
+    pulses = clock_pulses(duty, shortening) | {"clk_e": edge_clock_pulse(duty, shortening)}
+    for name, pulse in pulses.items():
         lines.append(f"V{name}_source {name}_source 0 {pulse}")
         lines.append(f"R{name}_source {name}_source {name}_gate 100")
         lines += inverter(f"{name}_first", f"{name}_gate", f"{name}_mid", 3)
         lines += inverter(f"{name}_last", f"{name}_mid", name, 8)
 
     # clock divider and its loads
-    lines.append("Xclkdiv clk clk_2g clk_1g clk_word clk_code_d clk_code_e vdd_clkdiv 0 clkdiv")
+    lines.append("Xclkdiv clk clk_e clk_2g clk_1g clk_word clk_code_d clk_code_e vdd_clkdiv 0 clkdiv")
     for k in range(4):
         lines.append(f"Xword_load{k} clk_word 0 word_load_qn{k} vdd_bench 0 {LOAD_CELL}")
 

@@ -264,9 +264,9 @@ def register_and_pis(reset=None):
               for prefix in ("d", "e") for bit in range(6)]
     lines += [f"Cw_{group}{bit} {group}{bit} 0 {{0.15f*cscale*wscale}}" for group in ("pid", "pie") for bit in range(6)]
 
-    # both PIs with their buffers and slicer pins, the real divider on clk_d
-    lines += pi.pi_lane("d", "edge", "rst_n") + pi.pi_lane("e", "edge", "rst_n")
-    lines.append("Xdiv dclk clk_2g clk_1g clk_word clk_code_d clk_code_e vdd_pi vss clkdiv")
+    # both PIs with their buffers and slicer pins, the real divider on clk_d and clk_e
+    lines += pi.pi_lane("d", False, "rst_n") + pi.pi_lane("e", False, "rst_n")
+    lines.append("Xdiv dclk eclk clk_2g clk_1g clk_word clk_code_d clk_code_e vdd_pi vss clkdiv")
     return lines + divider_loads()
 
 

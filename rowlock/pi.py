@@ -213,14 +213,18 @@ def divider_load(pin):
             f"Cw_div_{pin} div_{pin} 0 {{0.15f*cscale*wscale}}"]
 
 
-def pi_lane(prefix, which, reset="vdd_pi"):
-    """One PI with its clock buffer and the loads of its slicer clock pins, cleared while reset is low"""
+def pi_lane(prefix, divider=True, reset="vdd_pi"):
+    """One PI with its clock buffer and the loads of its slicer clock pins, cleared while reset is low
+
+    Both clk_d and clk_e drive one inverter of the divider, which a bench that
+    holds the divider itself leaves out.
+    """
     codes = " ".join(f"{prefix}code{bit}" for bit in range(5, -1, -1))
     clk, clkb = f"{prefix}clk", f"{prefix}clkb"
     lines = [f"X{prefix}pi ck0 ck90 ck180 ck270 {codes} {reset} {prefix}pi_out {prefix}pi_outb vdd_pi vss pi",
              f"X{prefix}buf {prefix}pi_out {prefix}pi_outb {clk} {clkb} vdd_pi vss clkbuf"]
     lines += slicer_load(clk) + slicer_load(clkb)
-    if which == "data":
+    if divider:
         lines += divider_load(clk)
     return lines
 
@@ -325,7 +329,7 @@ def delay_table(context, which="data", mismatch=1, hold=HOLD_CYCLES, codes=None,
     schedule = table_schedule(codes, hold, lead + TABLE_ARRIVAL, track=True)
     windows = table_windows(codes, hold, lead + TABLE_ARRIVAL, track=True)
     stop = windows[-1][1]
-    lines = code_sources("", schedule) + pi_lane("", which)
+    lines = code_sources("", schedule) + pi_lane("")
     data_name = "table.dat"
 
     # Drive the table from clocks without breakpoints. The corners of the four PULSE sources
@@ -433,7 +437,7 @@ def spacing(context, mismatch=1, data_codes=(0, 21, 42, 63), hold=SPACING_HOLD_C
     edge_schedule = [(when, (code + 16) % CODES) for when, code in data_schedule]
     stop = START + len(data_codes) * hold * PERIOD
     lines = code_sources("d", data_schedule) + code_sources("e", edge_schedule)
-    lines += pi_lane("d", "data") + pi_lane("e", "edge")
+    lines += pi_lane("d") + pi_lane("e")
     data_name = "spacing.dat"
     probes = ["v(dclk)", "v(dclkb)", "v(eclk)", "v(eclkb)"]
     folder = run_deck(context, "pi_spacing", deck(lines, stop, probes, data_name, mismatch, step))
@@ -543,7 +547,7 @@ def walk(context, mismatch=1, step=TIME_STEP, duty=0.5, quadrature=0.0):
     data_schedule = [(0.0, codes[0])] + list(zip(arrivals[1:], codes[1:]))
     edge_schedule = [(when, (code + 16) % CODES) for when, code in data_schedule]
     lines = code_sources("d", data_schedule) + code_sources("e", edge_schedule)
-    lines += pi_lane("d", "data") + pi_lane("e", "edge")
+    lines += pi_lane("d") + pi_lane("e")
     data_name = "walk.dat"
     probes = ["v(dclk)", "v(dclkb)", "v(eclk)", "v(eclkb)"]
     folder = run_deck(context, "pi_walk", deck(lines, stop, probes, data_name, mismatch, step, duty, quadrature))

@@ -380,3 +380,29 @@ def test_deck_drives_the_slicers_on_the_short_clock():
     edge = pwl_switches(body, "Vedge_s0")
     assert edge - s0 == pytest.approx(np.full(31, 97.5), abs=1e-3)
     assert "234.000p)" in next(line for line in body.splitlines() if line.startswith("Vclk_source"))
+
+
+@pytest.mark.parametrize("duty, shortening", [(0.5, 0.0), (0.57, 0.0), (0.5, 16e-12)])
+def test_edge_clock_rises_a_quarter_period_after_clk(duty, shortening):
+    print(f"clk_e at {duty:.0%} duty, each period {shortening * 1e12:.0f} ps short")
+    clk = pulse_fields(demux.clock_pulses(duty, shortening)["clk"])
+    edge_clock = pulse_fields(demux.edge_clock_pulse(duty, shortening))
+    period = demux.shortened_period(shortening) * 1e12
+    assert edge_clock[:2] == ["0", "{vdd}"]
+    assert edge_clock[6] == pytest.approx(period)
+    assert edge_clock[2] - clk[2] == pytest.approx(period / 4)
+    assert edge_clock[5] == pytest.approx(clk[5])
+
+
+@pytest.mark.parametrize("duty", [0.2, 0.8])
+def test_edge_clock_outside_its_range_fails(duty):
+    with pytest.raises(ValueError):
+        demux.edge_clock_pulse(duty)
+
+
+def test_bench_drives_the_divider_edge_clock_from_its_own_source():
+    print("the divider's clk_e pin takes a buffered source of its own, not clk or clkb")
+    text, _ = demux.deck(0.63, prbs(64), demux.NOMINAL, 10e-12, 30e-12, 2e-9, "* load")
+    divider = next(line for line in text.splitlines() if line.startswith("Xclkdiv "))
+    assert divider.split()[1:3] == ["clk", "clk_e"]
+    assert any(line.startswith("Vclk_e_source clk_e_source 0 pulse(") for line in text.splitlines())

@@ -570,3 +570,11 @@ def test_clear_windows_run_from_each_release_to_the_next_assertion():
     rst = np.where((time < 0.3e-9) | ((time >= 4e-9) & (time < 5e-9)) | ((time >= 12e-9) & (time < 13e-9)), 0.0, 0.7)
     windows = glitch.clear_windows(time, {"rst_n": rst}, 0.35)
     assert [(round(a * 1e9, 2), round(b * 1e9, 2)) for a, b in windows] == [(0.3, 4.0), (5.0, 12.0), (13.0, 20.0)]
+
+
+def test_glitch_bench_clocks_the_real_divider_from_both_pis():
+    print("the divider takes clk_d and clk_e from the two PIs, and no stand-in inverter doubles it")
+    lines = glitch.register_and_pis()
+    divider = next(line for line in lines if line.startswith("Xdiv "))
+    assert divider.split()[1:3] == ["dclk", "eclk"]
+    assert not any(line.startswith("Cw_div_") for line in lines)

@@ -773,3 +773,32 @@ def test_no_stand_in_device_has_drain_and_source_on_one_node():
             fields = line.split()
             if fields[0][0].upper() == "N":
                 assert fields[1] != fields[3], f"{name}: {line}"
+
+
+def subckt_ports(text, name):
+    """Port names of one subcircuit, continuation lines included"""
+    lines = text.replace("\n+", " ").splitlines()
+    header = next(line for line in lines if line.startswith(f".subckt {name} "))
+    return header.split()[2:]
+
+
+def instance_nets(text, instance):
+    lines = text.replace("\n+", " ").splitlines()
+    return next(line for line in lines if line.startswith(f"{instance} ")).split()[1:-1]
+
+
+def test_lane_divider_pins_meet_the_pi_clocks_and_register():
+    print("the divider's clk pin is on clk_d, clk_e on the edge PI's clk_e, and its code clocks on the register's")
+    from rowlock import spice
+    top = (spice.ROOT / "circuits" / "top" / "rowlock_lane.spice").read_text()
+    divider = dict(zip(subckt_ports((spice.ROOT / "circuits" / "clkdiv.spice").read_text(), "clkdiv"),
+                       instance_nets(top, "Xdiv")))
+    register = dict(zip(subckt_ports((spice.ROOT / "circuits" / "coderegister.spice").read_text(), "coderegister"),
+                        instance_nets(top, "Xcodes")))
+    buffer_ports = subckt_ports((spice.ROOT / "circuits" / "clkbuf.spice").read_text(), "clkbuf")
+    edge_buffer = dict(zip(buffer_ports, instance_nets(top, "Xbufe")))
+    data_buffer = dict(zip(buffer_ports, instance_nets(top, "Xbufd")))
+    assert divider["clk"] == data_buffer[buffer_ports[2]] == "clk_d"
+    assert divider["clk_e"] == edge_buffer[buffer_ports[2]] == "clk_e"
+    assert divider["clk_code_d"] == register["clk_code_d"]
+    assert divider["clk_code_e"] == register["clk_code_e"]

@@ -459,3 +459,12 @@ def test_behavioural_clocks_cross_where_the_pulses_do():
         assert level(name, rise0 + lag + 5e-12) == pytest.approx(0.7)
         assert level(name, fall0 + lag) == pytest.approx(0.5)
         assert level(name, fall0 + lag + 5e-12) == pytest.approx(0.3)
+
+
+def test_both_pi_lanes_carry_the_divider_input():
+    print("clk_d and clk_e each drive one divider inverter in the lane, so both PI benches load them")
+    for prefix in ("d", "e"):
+        text = "\n".join(pi.pi_lane(prefix))
+        assert f"Cw_div_{prefix}clk " in text
+        assert f"div_{prefix}clkb" not in text
+    assert "Cw_div_" not in "\n".join(pi.pi_lane("e", divider=False))

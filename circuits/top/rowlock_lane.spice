@@ -24,7 +24,7 @@ Xpid ck0 ck90 ck180 ck270 cd5 cd4 cd3 cd2 cd1 cd0 rst_n pdo pdob vdd vss pi
 Xbufd pdo pdob clk_d clk_db vdd vss clkbuf
 Xpie ck0 ck90 ck180 ck270 ce5 ce4 ce3 ce2 ce1 ce0 rst_n peo peob vdd vss pi
 Xbufe peo peob clk_e clk_eb vdd vss clkbuf
-Xdiv clk_d clk_2g clk_1g clk_word clk_code_d clk_code_e vdd vss clkdiv
+Xdiv clk_d clk_e clk_2g clk_1g clk_word clk_code_d clk_code_e vdd vss clkdiv
 
 * demultiplexers, edge samples retimed on the data clocks
 Xdmd d0p d1p clk_d clk_db clk_2g clk_1g dword0 dword1 dword2 dword3 dword4 dword5 dword6 dword7 vdd vss demux
