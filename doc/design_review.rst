@@ -178,8 +178,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - W2
      - The code register took its clock from the clk_word output net, which would also carry the logic's clock root. At ss with doubled wire loads the data code reaches the data PI's retiming flops 206 to 233 ps after the clk_d rising edge, on its capture at 230 to 239 ps, and the register has no reset.
      - high
-     - A private register clock retimed on clk_d for the data half and a buffered ripple tap for the edge half, a separate buffer for the logic's clock root loaded with the flow's root and route, the 1:2 stage's capture flops on clk_word, and an asynchronous reset for the register.
-     - The glitch bench (its own sign-off bench) at tt, ss and ff, and at ss with doubled wire loads, prints each half's setup and hold against its own PI's captures (rows code_window_data_setup, code_window_data_hold, code_window_edge_setup and code_window_edge_hold, at least 25 ps). The least margin is 32.2 ps (edge hold at ff), and 49.9 ps of edge setup at ss with doubled wire loads, where the data PI no longer loses a period (worst clk_d period error 7.21 ps; glitch bench with the circuits of commit de5c4bd, schematic). The lane's offset and PRBS runs take their codes through the register with its clear, and the lane prints the word bits' margins at both clk_word edges.
+     - A private register clock retimed on clk_d for the data half and on clk_e for the edge half (a buffered ripple tap until the two-mixer PI, whose edge code it brought onto the edge PI's capture with doubled wire loads), a separate buffer for the logic's clock root loaded with the flow's root and route, the 1:2 stage's capture flops on clk_word, and an asynchronous reset for the register.
+     - The glitch bench (its own sign-off bench) at tt, ss and ff, and at ss with doubled wire loads, prints each half's setup and hold against its own PI's captures (rows code_window_data_setup, code_window_data_hold, code_window_edge_setup and code_window_edge_hold, at least 25 ps). With the edge half retimed on clk_e the least margin is 44.6 ps (data hold at ff), and at ss with doubled wire loads the edge setup is 84.2 ps, with no pulse slipped (glitch bench through ``signoff sim`` at one corner each on the circuits of commit 6f689f6, schematic). The ripple tap gave 11.8 ps of edge setup and 16 slipped pulses there on the two-mixer PI (circuits of commit 5de6cef). The lane's offset and PRBS runs take their codes through the register with its clear, and the lane prints the word bits' margins at both clk_word edges.
      - done
    * - W3
      - An idle request made before idle_ready waits in track with the votes open, so a link layer that stops the far end when it asks leaves the loop voting on a quiet line for up to 512 words, and the integral then needs some 1,400 UI after the resume.
@@ -250,6 +250,6 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - Y5
      - The cost does not close: a two-mixer lane with a loop reaches about 2,015 devices and 7 CPU seconds a simulated bit.
      - high
-     - The lane is held to 2,000 devices and the whole CI to 160 CPU-minutes. The lane has 1,888 devices (two PIs of 586).
+     - The lane is held to 2,000 devices and the whole CI to 160 CPU-minutes. The lane has 1,898 devices (two PIs of 586).
      - ``.ci/run`` prints its CPU minutes and each bench's. The CI run of commit f1e5527 (clean clone, empty HOME, 8 cores) took 151.5 CPU-minutes and 29 minutes, with the lane at 3.77, 3.36 and 3.79 CPU seconds a simulated bit at tt, ss and ff over 270 bits, the blocks bench at 5.26, 5.35 and 5.34 CPU-minutes and the glitch bench at 17.76, 16.49 and 19.47.
      - done for the lane and the whole run; the glitch bench is over its own 13 CPU-minutes (signoff/pending)

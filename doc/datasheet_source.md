@@ -156,11 +156,12 @@ The clock pair figures are measured from the rising crossing of out to that of o
 
 | Port | Direction | Function |
 |---|---|---|
-| clk, clkb | in | clk_d and clk_db, 4 GHz |
+| clk | in | clk_d, 4 GHz |
+| clk_e | in | clk_e, 4 GHz, a quarter period after clk, clocks only the edge code clock's retiming flop |
 | clk_2g | out | clk divided by 2 on its rising edge |
 | clk_1g | out | clk_2g divided by 2 on its falling edge, word output clock |
 | clk_word | out | clk_1g divided by 2, 500 MHz, the logic's clock root |
-| clk_code_e | out | the word stage through two delay stages, in phase with clk_word, clocks the register's edge half |
+| clk_code_e | out | the word stage retimed on the rising edge of clk_e that follows the data retiming, clocks the register's edge half |
 | clk_code_d | out | the word stage retimed on the next rising edge of clk, clocks the register's data half |
 | vdd, vss | supply | |
 
@@ -168,7 +169,7 @@ The clock pair figures are measured from the rising crossing of out to that of o
 
 ### coderegister
 
-The logic launches pid and pie on the falling edge of clk_word. The register's edge half takes pie on the next rising edge of clk_code_e, and its data half takes pid a clk_d period later on clk_code_d, so each half's code reaches its PI between that PI's captures. Both halves clear to code 0 while rst_n is low. The flops are dynamic, and each closed latch holds its node for 1 ns. The glitch bench times the logic's launch from one kit flip-flop run at the corner, on buffer chains of two lengths, and launches the codes from shift registers on the simulated clk_word's falling edges.
+The logic launches pid and pie on the falling edge of clk_word. The divider retimes the word stage on the next rising edge of clk_d for the data half, which takes pid on clk_code_d, and on the rising edge of clk_e a quarter period later for the edge half, which takes pie on clk_code_e. pie is always pid + 16, so each half's code reaches its PI between that PI's captures at every corner. Both halves clear to code 0 while rst_n is low. The flops are dynamic, and each closed latch holds its node for 1 ns. The glitch bench times the logic's launch from one kit flip-flop run at the corner, on buffer chains of two lengths, and launches the codes from shift registers on the simulated clk_word's falling edges.
 
 | Port | Direction | Function |
 |---|---|---|

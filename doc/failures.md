@@ -287,7 +287,16 @@ The jitter tolerance (0.55, 0.35 and 0.6 UIpp) does not move, because the jitter
 
 **The jitter tolerance at ss fell with the one-mixer pair skew.** The stretch row read 0.40 UIpp at ss in the CI run of commit c68ac3e and 0.25 UIpp in that of commit 6cc0d27, after the shaper loads were split, against its 0.3. The model's jitter trials decide d1 and e1 at their own instants, each pair's measured clkb skew included, and with the split loads clk_db rose 24.6 ps late of half a period at ss in the lane of the CI run of commit 059aac0. On the ss parameter file of the CI run of commit ef017fb, the jitter trials alone (`rowlock.rows.sj_trials`, random generator seed 1, 10 MHz, the bench's amplitude grid and trial count) pass 0.55 UIpp with that run's two-mixer skews (−0.8 ps on the data pair and +5.5 ps on the edge pair), 0.50 UIpp with no skew, 0.30 UIpp with the one-mixer skews (+24.6 and +21.1 ps) and 0.15 UIpp with +24.6 ps on the data pair alone (model). The drop therefore came from the design's pair skew, not from the trials or the loop, and the two-mixer PI mends it: the row reads 0.55, 0.50 and 0.55 UIpp at tt, ss and ff in the CI run of commit ab6bb6f, and 0.65, 0.60 and 0.55 UIpp in that of commit f1e5527 with the resized trim.
 
-**With doubled wire loads the edge code lands on the two-mixer edge PI's capture at ss.** The glitch bench at ss with every wire load doubled (`signoff sim signoff/rowlock.toml glitch --corner ss --at wscale=2` on the circuits of commit 5de6cef, schematic) gives the edge code's arrival at the edge PI's retiming flops from 4.8 to 249.5 ps after its clock and the captures from 24.4 to 142.8 ps, so the edge setup is 11.8 ps and the edge PI slips 16 pulses. The data half holds 90.8 ps of setup and 125.7 ps of hold, and every restart case runs again within 1.39 words. The wire-load study of commit 86b235e shows the edge PI's table out of order at codes 23 to 25 and 55 to 56 at the same condition (largest step 18.95 ps). The one-mixer PI held 49.9 ps of edge setup there. At the locked loads the edge code arrives 183.9 to 207.1 ps after its clock and the captures fall at 31.8 to 51.4 ps (CI run of commit f1e5527), so the doubled loads move the arrival about 45 ps later against the edge PI's captures, until the arrivals straddle the end of the period and meet the next captures. Which part of the register's edge clock tap and code path carries that delay is not measured yet, and the row stands in `signoff/pending`.
+**With doubled wire loads the edge code lands on the two-mixer edge PI's capture at ss.** The glitch bench at ss with every wire load doubled (`signoff sim signoff/rowlock.toml glitch --corner ss --at wscale=2` on the circuits of commit 5de6cef, schematic) gives the edge code's arrival at the edge PI's retiming flops from 4.8 to 249.5 ps after its clock and the captures from 24.4 to 142.8 ps, so the edge setup is 11.8 ps and the edge PI slips 16 pulses. The data half holds 90.8 ps of setup and 125.7 ps of hold, and every restart case runs again within 1.39 words. The wire-load study of commit 86b235e shows the edge PI's table out of order at codes 23 to 25 and 55 to 56 at the same condition (largest step 18.95 ps). The one-mixer PI held 49.9 ps of edge setup there. At the locked loads the edge code arrives 183.9 to 207.1 ps after its clock and the captures fall at 31.8 to 51.4 ps (CI run of commit f1e5527), so the doubled loads move the arrival about 45 ps later against the edge PI's captures, until the arrivals straddle the end of the period and meet the next captures. Measured on the waves of both runs, the word stage's ripple path carries most of it: clk_code_e rises 153.5 ps after the clk_d rising edge at the locked loads and 201.8 ps with doubled loads (clk_word 146.0 and 191.2 ps), the register's clock to output grows from 31.7 to 36.3 ps to 41.4 to 46.9 ps, and the fold adds about 8 ps. The data half, retimed on clk_d, moved 14.7 ps in the same runs. The edge half is now retimed on clk_e. pie is always pid + 16, so the edge PI captures a quarter period after the data PI, and a flop on clk_e (through a local pair of 2-fin inverters, as clk_d has) takes the data retiming flop's master, which holds from each clk_d rising edge for half a period. The edge half's clock then follows clk_e by one flop and two inverters, as the data half's follows clk_d, and its codes arrive 62 to 74 ps after the data codes at every corner. The divider grows from 56 to 66 devices and the lane from 1,888 to 1,898, and clk_e carries the divider's 2-fin input, as clk_d does. The glitch bench gives (schematic, mismatch on, circuits of commit 6f689f6, `signoff sim` at one corner each, outside CI):
+
+| Corner | Edge code arrival (ps after clk_d) | Edge captures (ps after clk_d) | Edge code setup (ps) | Edge code hold (ps) | Slipped pulses | Worst period error, clk_d and clk_e / clk_db and clk_eb (ps) |
+|---|---|---|---|---|---|---|
+| tt | 114.1 to 133.6 | 47.6 to 52.6 | 167.2 | 65.0 | 0 | 3.77 / 4.49 |
+| ss | 138.2 to 164.2 | 34.1 to 45.7 | 124.5 | 99.8 | 0 | 4.58 / 6.20 |
+| ff | 98.9 to 113.5 | 52.5 to 55.3 | 191.1 | 45.3 | 0 | 3.03 / 2.99 |
+| ss, wscale = 2 | 166.9 to 198.0 | 24.4 to 39.5 | 84.2 | 134.6 | 0 | 5.05 / 6.36 |
+
+The data half keeps 170.2/62.2, 129.5/93.7, 192.5/44.6 and 90.4/126.2 ps of setup and hold, and every restart case runs again within 1.47 words. With the divider's input on clk_e the edge PI's pair moves from +1.74, +5.59 and +1.24 ps to +1.31, +4.98 and +0.86 ps at tt, ss and ff (blocks bench at one corner each on the same circuits), so the edge pair row still misses at ss.
 
 ## Rows still open
 
@@ -295,11 +304,10 @@ The rows below stand in `signoff/pending`. Each names its attempts, all describe
 
 | Row | Attempts | Best figure so far (run) |
 |---|---|---|
-| pi_edge_pair_spacing and clock_duty | fourteen: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the one-mixer PI with split shaper loads, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, a duty loop with a skew stage on the clkb path, and the two-mixer PI with the buffer's coupling at one fin and at two fins (kept) | the data pair meets its row (−2.53, −3.52 and −2.41 ps); the edge pair reads +1.74, +5.59 and +1.24 ps and the buffer's duty 50.7, 52.1 and 49.2% at tt, ss and ff (blocks and spacing benches at commit 1d99b98, schematic); model_sampling_offset now meets its row |
+| pi_edge_pair_spacing and clock_duty | fourteen: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the one-mixer PI with split shaper loads, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, a duty loop with a skew stage on the clkb path, and the two-mixer PI with the buffer's coupling at one fin and at two fins (kept) | the data pair meets its row (−2.53, −3.52 and −2.41 ps); the edge pair reads +1.31, +4.98 and +0.86 ps at tt, ss and ff with the divider's input on clk_e (blocks bench at one corner each on the circuits of commit 6f689f6, schematic), +1.74, +5.59 and +1.24 ps before, and the buffer's duty 50.7, 52.1 and 49.2% (spacing bench at commit 1d99b98, schematic); model_sampling_offset now meets its row |
 | glitch_cost | two: every mid-quadrant step in its own words with each restart in its own deck, and the present walks from codes 5 and 37 with the three clears in one deck (kept) | 18.7, 17.0 and 20.8 CPU-minutes at tt, ss and ff against 13 (outside CI, commit 1d99b98 with this bench) |
 | reference_clock_tolerance | follows clock_duty | not stated while the pair rows miss |
-| wire_loads:edge_code_window | none yet: found by the glitch bench at ss with doubled wire loads on the circuits of commit 5de6cef; the edge code arrives about 45 ps later against the edge PI's captures than at the locked loads | 11.8 ps of edge code setup against 25, 16 pulses slipped (same run) |
 | wire_loads:pi_steps and wire_loads:pi_pair_spacing | none yet: found by the wire-load study of commit 86b235e, cause not analysed | 18.95 ps largest and −9.22 ps smallest edge step, +21.23 ps edge pair, at ss with doubled wire loads (same study) |
 | crossed_corners:model_sampling_offset | follows clock_duty | 0.113 UI at ss with the passives at 0.8 (crossed-corner study at commit 89a4d98); 0.0107 UI with the skew-stage loop, which is not in the tree |
 
-The clock pair has three or more recorded attempts. The sampling offset with doubled wire loads reads 0.043 UI at ss on the two-mixer PI (wire-load study at commit 86b235e), against 0.204 UI on the one-mixer PI, so it has left the list. The flow's cost, open with seven attempts, fell to 8.45 CPU-minutes in the CI run of commit ab6bb6f, under the 12.5 of its line, and the sampling offset now meets its row, so both have left the list. The trim range meets its aim at both wire loads with the switch-first trim (the trim entry above), so it has left the list. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
+The edge code window with doubled wire loads meets its rows with the edge half retimed on clk_e (the entry above), so it has left the list. The clock pair has three or more recorded attempts. The sampling offset with doubled wire loads reads 0.043 UI at ss on the two-mixer PI (wire-load study at commit 86b235e), against 0.204 UI on the one-mixer PI, so it has left the list. The flow's cost, open with seven attempts, fell to 8.45 CPU-minutes in the CI run of commit ab6bb6f, under the 12.5 of its line, and the sampling offset now meets its row, so both have left the list. The trim range meets its aim at both wire loads with the switch-first trim (the trim entry above), so it has left the list. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
