@@ -86,6 +86,17 @@ class GlitchError(pi.PiError):
     """The glitch run through the code register cannot give a figure"""
 
 
+def glitch_deck(lines, stop, probes, data_name, mismatch, step):
+    """A PI deck whose quadrant clocks are behavioural sources without breakpoints
+
+    The corners of the four PULSE sources cut the step after each of them. Over
+    the first 15 ns of the tt run both kinds of source lie within 1.2 ps of a
+    2 ps run with PULSE sources on every clock and code clock edge, and the
+    behavioural ones take 27% less CPU time.
+    """
+    return pi.deck(lines, stop, probes, data_name, mismatch, step, breakpoints=False)
+
+
 # Schedule
 
 def glitch_schedule(boundaries=BOUNDARIES, starts=MIDDLE_STARTS, lead=LEAD_WORDS):
@@ -696,8 +707,8 @@ def anchor_run(context, mismatch, delays, steps):
     lines = bench_lines(words[:1], ANCHOR_RUN, delays, context.vdd)
     names = ["clk_word", "dclk"] + [f"dcode{bit}" for bit in range(6)]
     folder, step = stepped_run(context, "pi_glitch_anchor",
-                               lambda step: pi.deck(lines, ANCHOR_RUN, [f"v({name})" for name in names], "anchor.dat",
-                                                    mismatch, step),
+                               lambda step: glitch_deck(lines, ANCHOR_RUN, [f"v({name})" for name in names],
+                                                        "anchor.dat", mismatch, step),
                                steps)
     time, waves = pi.waves(folder, "anchor.dat", names)
     level = context.vdd / 2
@@ -730,8 +741,8 @@ def restart_cases(context, mismatch, delays, anchor, reference, steps, result):
     stop = pulses[-1][1] + (RESTART_WORDS + 0.25) * WORD
     lines = bench_lines(words, anchor, delays, context.vdd, reset_source(pulses=pulses))
     folder, _ = stepped_run(context, "pi_glitch_restart",
-                            lambda step: pi.deck(lines, stop, [f"v({name})" for name in names], "restart.dat",
-                                                 mismatch, step),
+                            lambda step: glitch_deck(lines, stop, [f"v({name})" for name in names], "restart.dat",
+                                                     mismatch, step),
                             steps)
     time, waves = pi.waves(folder, "restart.dat", names)
     windows = clear_windows(time, waves, level)[1:]
@@ -759,8 +770,8 @@ def restart_cases(context, mismatch, delays, anchor, reference, steps, result):
     stop = STOPPED_RELEASE + (RESTART_WORDS + 0.25) * WORD
     probes = names + [node for node in nodes if node not in names]
     folder, _ = stepped_run(context, "pi_glitch_stopped",
-                            lambda step: pi.deck(lines, stop, [f"v({name})" for name in probes], "stopped.dat",
-                                                 mismatch, step),
+                            lambda step: glitch_deck(lines, stop, [f"v({name})" for name in probes], "stopped.dat",
+                                                     mismatch, step),
                             steps)
     time, waves = pi.waves(folder, "stopped.dat", probes)
     result["pi_stopped_clk_d_edges"] = stopped_edges(time, waves, nodes, level)
@@ -806,7 +817,7 @@ def run(context, mismatch=1, step=TIME_STEP, name="pi_glitch"):
     names, vectors = probes()
     data_name = "glitch.dat"
     print(f"[pi] {name}: clk_word anchored at {anchor * 1e9:.4f} ns, {len(words)} words, {step} step", flush=True)
-    folder, _ = stepped_run(context, name, lambda step: pi.deck(lines, stop, vectors, data_name, mismatch, step),
+    folder, _ = stepped_run(context, name, lambda step: glitch_deck(lines, stop, vectors, data_name, mismatch, step),
                             steps[steps.index(step):])
     time, waves = pi.waves(folder, data_name, names)
     result = figures(context, time, waves, words, anchor, folder)

@@ -578,3 +578,12 @@ def test_glitch_bench_clocks_the_real_divider_from_both_pis():
     divider = next(line for line in lines if line.startswith("Xdiv "))
     assert divider.split()[1:3] == ["dclk", "eclk"]
     assert not any(line.startswith("Cw_div_") for line in lines)
+
+
+def test_glitch_decks_drive_behavioural_quadrant_clocks():
+    print("every glitch deck takes its four quadrant clocks from B sources, with no PULSE breakpoints")
+    text = glitch.glitch_deck(["* body"], 2e-9, ["v(dclk)"], "glitch.dat", 1, "4p")
+    for name in ("ck0", "ck90", "ck180", "ck270"):
+        assert f"B{name} {name}_drive 0 v=" in text
+        assert f"V{name} " not in text
+    assert "tran 4p 2e-09 uic" in text
