@@ -137,7 +137,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The lane's cost cuts came after the step that needs the most lane runs, and the idle state would leave the study tables stale.
      - medium
      - Logic and model first, then the PI, the lane's cost and both studies, which are run again after the idle state.
-     - ``make wireload`` and ``make cross`` write doc/studies/wireload.md and doc/studies/cross.md, which name their runs, the commit and any paths that differed from it. The tables of commit bf87f3d hold every figure at every corner and crossing. Both were run again at commit 89a4d98, which holds the idle state, with the release run of that commit as their baseline.
+     - ``make wireload`` and ``make cross`` write doc/studies/wireload.md and doc/studies/cross.md, which name their runs, the commit and any paths that differed from it. The tables of commit bf87f3d hold every figure at every corner and crossing. Both were run again at commit 89a4d98, which holds the idle state, with the release run of that commit as their baseline. The wire-load table was run again at commit 86b235e on the two-mixer PI, and the crossed-corner table at commit 3844cc3.
      - done
    * - V1
      - The sampling-offset row read d0 alone. The one-mixer PI puts clk_db 24 to 25 ps late of half a period at ss, so with d0 0.021 UI early of the transistor eye centre d1 samples about 0.18 UI late of it, while the 0.9 UI eye hides this from the error count.

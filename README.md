@@ -1,15 +1,15 @@
 # rowlock
 
-rowlock is an 8 Gb/s NRZ receiver slice for a die-to-die port on an organic package, designed on the ASAP7 predictive FinFET kit at 0.70 V ±5% from −40 to 125 °C. The pads feed a 100 Ω termination and a source-degenerated CTLE. Four StrongARM slicers, clocked at half rate, take data and edge samples, and each has a 4-bit capacitive offset trim. Two 6-bit phase interpolators with clock buffers place the data and edge clocks from quadrature 4 GHz clocks, and CMOS demultiplexers bring both sample streams down to 8-bit words at 1 GHz. A code register of 12 flops, clocked by the lane's own clk_word, takes the PI codes from the logic half a word after the logic launches them, so that each code reaches its PI a short, fixed time after a clk_d edge. Every clock block is CMOS with no static current, so only the CTLE and its bias draw standing current.
+rowlock is an 8 Gb/s NRZ receiver slice for a die-to-die port on an organic package, designed on the ASAP7 predictive FinFET kit at 0.70 V ±5% from −40 to 125 °C. The pads feed a 100 Ω termination and a source-degenerated CTLE. Four StrongARM slicers, clocked at half rate, take data and edge samples, and each has a 4-bit capacitive offset trim. Two 6-bit phase interpolators with clock buffers place the data and edge clocks from quadrature 4 GHz clocks, and CMOS demultiplexers bring both sample streams down to 8-bit words at 1 GHz. A code register of 12 flops takes the PI codes from the logic, its data half on a clock that the divider retimes on clk_d and its edge half on one that it retimes on clk_e, so that each code reaches its PI a fixed time after that PI's own clock edge at every corner. Every clock block is CMOS with no static current, so only the CTLE and its bias draw standing current.
 
 ```
  rxp,rxn ── rx_term ── ctle ──┬── slicer d0 (clk_d)  ─┐
  (pads)     100 Ω,150 fF  cal ├── slicer d1 (clk_db) ─┴─ demux data ── dword[7:0]
                               ├── slicer e0 (clk_e)  ─┐
                               └── slicer e1 (clk_eb) ─┴─ demux edge ── eword[7:0]
- ck0,ck90,ck180,ck270 ─┬─ pi data ── clkbuf ── clk_d, clk_db ── clkdiv ── clk_2g, clk_1g, clk_word
-  (4 GHz)              └─ pi edge ── clkbuf ── clk_e, clk_eb
- bias ── ctle tails         coderegister (clk_word) ◄── pid[5:0], pie[5:0]
+ ck0,ck90,ck180,ck270 ─┬─ pi data ── clkbuf ── clk_d, clk_db ─┬─ clkdiv ── clk_2g, clk_1g, clk_word
+  (4 GHz)              └─ pi edge ── clkbuf ── clk_e, clk_eb ─┘    └── clk_code_d, clk_code_e
+ bias ── ctle tails         coderegister (clk_code_d, clk_code_e) ◄── pid[5:0], pie[5:0]
                             trims 4 × [3:0], cal
 ```
 
@@ -127,9 +127,9 @@ The lane holds 1,888 devices: two PIs of 586, two demultiplexers of 164, the cod
 
 ## The glitch bench
 
-The glitch bench (`python3 -m rowlock.glitch`, sign-off bench `glitch` at tt, ss and ff) drives the codes the way the lane does. A short run first times the logic's launch at the corner: a kit DFFLQNx1 flip-flop stands for the logic's pid and pie flops on each of four taps of a kit buffer chain, which delay the launch by 0 and by about 100 ps and skew the bits by about 30 ps. In the main run, digital shift registers (XSPICE flops, preset to each word's bits) shift on the falling edges of the simulated clk_word and drive each register input after its tap's measured delay, so each code leaves at the edge that the divider really gave. The code register takes pie on its edge clock and pid on its data clock, clears to code 0 until the logic's reset is released, and feeds both PIs with their clock buffers and slicer-pin loads, and the real divider runs from clk_d with the logic's clock root, its route and the 1:2 stage's capture pins on clk_word. After one lead word, each word steps pid by +1, −1, +2 or −2 across each boundary (16, 32, 48) and the wrap, and walks by +2, −2, +1 and −1 from codes 5 and 37, where the ff tables' largest two-code steps start, with pie = pid + 16. The groups follow in code order, and a jump of up to 16 codes moves the pair to the next one. A jump across a boundary moves the first mixer's legs onto a port whose input changes only at the next falling edge, so both mixers lose pulses in that word, and every jump word is left out of the period check. The run fails when clk_word does not hold exactly 8 clk_d rising edges, when the register holds another code than the one launched, or when a clock stops. It prints the worst period error of clk_d and clk_e and, apart, of clk_db and clk_eb over the boundary steps, the largest period change of any of the four clocks over every step (`pi_largest_step_period_change_ps`), the pulses that any of the four lost or gained, each half's code arrival at its PI's retiming flops and its setup and hold against that PI's captures, the register's input margins against each half's clock, and the launch delays.
+The glitch bench (`python3 -m rowlock.glitch`, sign-off bench `glitch` at tt, ss and ff) drives the codes the way the lane does. A short run first times the logic's launch at the corner: a kit DFFLQNx1 flip-flop stands for the logic's pid and pie flops on each of four taps of a kit buffer chain, which delay the launch by 0 and by about 100 ps and skew the bits by about 30 ps. In the main run, digital shift registers (XSPICE flops, preset to each word's bits) shift on the falling edges of the simulated clk_word and drive each register input after its tap's measured delay, so each code leaves at the edge that the divider really gave. The code register takes pie on its edge clock and pid on its data clock, clears to code 0 until the logic's reset is released, and feeds both PIs with their clock buffers and slicer-pin loads, and the real divider runs from clk_d and clk_e with the logic's clock root, its route and the 1:2 stage's capture pins on clk_word. After one lead word, each word steps pid by +1, −1, +2 or −2 across each boundary (16, 32, 48) and the wrap, and walks by +2, −2, +1 and −1 from codes 5 and 37, where the ff tables' largest two-code steps start, with pie = pid + 16. The groups follow in code order, and a jump of up to 16 codes moves the pair to the next one. A jump across a boundary moves the first mixer's legs onto a port whose input changes only at the next falling edge, so both mixers lose pulses in that word, and every jump word is left out of the period check. The run fails when clk_word does not hold exactly 8 clk_d rising edges, when the register holds another code than the one launched, or when a clock stops. It prints the worst period error of clk_d and clk_e and, apart, of clk_db and clk_eb over the boundary steps, the largest period change of any of the four clocks over every step (`pi_largest_step_period_change_ps`), the pulses that any of the four lost or gained, each half's code arrival at its PI's retiming flops and its setup and hold against that PI's captures, the register's input margins against each half's clock, and the launch delays.
 
-Two more runs restart the lane. One asserts rst_n for three clk_d periods at 0, 120 and 240 degrees of clk_d while both PIs run at data code 40, each clear 3 words after the one before. The other sets both port latches of every mixer to mid-rail by `.ic`, with the clear held off and the reference clocks starting at 0.5 ns, which is as close to a stopped mixer as the circuit allows: the ports resolve within 0.2 ns and the PI runs on by itself. Each case prints the words from the release, or from the clocks' start, until clk_d, clk_db, clk_word and both register clocks run at their rates and both register halves hold their codes, and `pi_restart_words` is the worst. It runs at a 4 ps step and prints `cpu_minutes`.
+Two more runs restart the lane. One asserts rst_n for three clk_d periods at 0, 120 and 240 degrees of clk_d while both PIs run at data code 40, each clear 3 words after the one before. The other sets both port latches of every mixer to mid-rail by `.ic`, with the clear held off and the reference clocks starting at 0.5 ns, which is as close to a stopped mixer as the circuit allows: the ports resolve within 0.2 ns and the PI runs on by itself. Each case prints the words from the release, or from the clocks' start, until clk_d, clk_db, clk_word and both register clocks run at their rates and both register halves hold their codes, and `pi_restart_words` is the worst. It runs at a 4 ps step with the quadrant clocks from behavioural sources, as the PI table has them, and prints `cpu_minutes`.
 
 | Glitch bench (schematic, seed 1, CI run of commit f1e5527) | tt | ss | ff |
 |---|---|---|---|
@@ -163,11 +163,11 @@ Three sweeps run outside CI, and their tables are committed in `doc/studies/` wi
 
 The runs of `make wireload` and `make cross` start together, and `build/venv/bin/python -m rowlock.studies table NAME` writes a table again from the runs under `build/studies/`. It fails when the runs come from different commits. `build/venv/bin/python -m rowlock.studies adopt baseline --from FOLDER --command TEXT --exit N` takes a whole signoff run of the same commit as the run at the locked corners, so that a release run need not be repeated.
 
-The wire-load table was made at commit 86b235e, with both runs through `signoff sim`, on the two-mixer PI and the switch-first trim. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, every word bit traces to its own slicer, and the model's sampling instants lie within 0.043 UI of the transistor eye centre. The trim LSB stays within 11.5 to 13.16 mV with doubled loads (10.54 to 12.30 mV as locked), so +7 LSB covers at least 4.43 sigma of the combined offset, and none of 1,000 drawn lanes ends in cal_timeout. The slicer resolves 20 mV in 57.6 ps at ss against 60. At ss both PI tables step out of order around codes 24 and 56 (largest edge step 18.95 ps, smallest −9.22 ps), and the pair spacing reaches +21.23 ps there, while tt and ff hold every PI row. These misses stand in `signoff/pending` (wire_loads:pi_steps and wire_loads:pi_pair_spacing). The glitch bench at ss with doubled wire loads, run on its own through `signoff sim` on the same circuits, finds the edge code landing on the edge PI's capture (11.8 ps of setup against 25) and 16 pulses slipped, while the data half holds and every restart case runs again within 1.39 words (wire_loads:edge_code_window in `signoff/pending`). The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt (schematic).
+The wire-load table was made at commit 86b235e, with both runs through `signoff sim`, on the two-mixer PI and the switch-first trim. With every wire load doubled the lane carries PRBS7 with no error at tt, ss and ff, every word bit traces to its own slicer, and the model's sampling instants lie within 0.043 UI of the transistor eye centre. The trim LSB stays within 11.5 to 13.16 mV with doubled loads (10.54 to 12.30 mV as locked), so +7 LSB covers at least 4.43 sigma of the combined offset, and none of 1,000 drawn lanes ends in cal_timeout. The slicer resolves 20 mV in 57.6 ps at ss against 60. At ss both PI tables step out of order around codes 24 and 56 (largest edge step 18.95 ps, smallest −9.22 ps), and the pair spacing reaches +21.23 ps there, while tt and ff hold every PI row. A table of codes 20 to 28 shows why: the second mixer's retiming latches are open only while second_fclk is high and fclk is low, 91 ps at ss as locked and 63 ps with doubled loads, and at the step from 23 to 24, where all four count bits flip, the slowest latch output needs about 74 ps, so with doubled loads the second mixer runs a cycle on the wrong count. These misses stand in `signoff/pending` (wire_loads:pi_steps and wire_loads:pi_pair_spacing), with the repair not built. The glitch bench at ss with doubled wire loads, run on its own through `signoff sim` on the same circuits, found the edge code landing on the edge PI's capture (11.8 ps of setup against 25) and 16 pulses slipped, because the word stage's ripple path that clocked the register's edge half slowed by about 45 ps. With that half retimed on clk_e the same run gives 84.1 ps of edge setup and 134.7 ps of hold with no pulse slipped, and every restart case runs again within 1.39 words (commit 3844cc3). The far-end run finds that 0.762 of a far-end differential reaches the CTLE output at tt (schematic).
 
-The crossed-corner and calibration tables were made at commit 89a4d98, before the word order was corrected, which moved the model's d1 slot one UI before d0 in each word, and on the one-mixer PI and the old trim. They have not been run again since. The pair and contribution tables were made on the two-mixer PI, at commits fb13ad2 and 1d99b98. Over 10 mismatch seeds at ss each seed's median spacing has a sigma of 1.85 ps for the data pair and 1.84 ps for the edge pair, and every code lies within +1.93 and −2.67 ps of its own seed's median, so a centring of each lane's median would hold both pairs within ±4 ps. No device group dominates the spread: the seed medians' sigma is 0.96 ps from the legs, 0.88 ps from the port shapers, 0.87 ps from the restore and clock stages, 0.69 ps from the clock buffer and under 0.15 ps from each other group.
+The calibration table was made at commit 89a4d98, before the word order was corrected, which moved the model's d1 slot one UI before d0 in each word, and on the one-mixer PI and the old trim, and it has not been run again since. The crossed-corner table was made again at commit 3844cc3, on the two-mixer PI with the edge code half retimed on clk_e. The pair and contribution tables were made on the two-mixer PI, at commits fb13ad2 and 1d99b98. Over 10 mismatch seeds at ss each seed's median spacing has a sigma of 1.85 ps for the data pair and 1.84 ps for the edge pair, and every code lies within +1.93 and −2.67 ps of its own seed's median, so a centring of each lane's median would hold both pairs within ±4 ps. No device group dominates the spread: the seed medians' sigma is 0.96 ps from the legs, 0.88 ps from the port shapers, 0.87 ps from the restore and clock stages, 0.69 ps from the clock buffer and under 0.15 ps from each other group.
 
-At the four crossings (ss at −40 °C, ff at 0.665 V and 125 °C, ss with the passives at 0.8 and ff with them at 1.2) the lane carries PRBS7 with no error, every block row holds except the two clock pair rows at the first three (clk_db up to 15.2 ps late at ss with the passives at 0.8), and the glitch run through the register gives 3.76, 3.34, 3.80 and 3.08 ps against 8. The model locks within 688 to 736 UI and recovers from idle in 16 UI at each. The lane's model sampling instant of d1 lies 0.113 UI late of the transistor eye centre at ss with the passives at 0.8, against 0.1, because clk_db rises 15.2 ps late there at the worst code, so that crossing's miss stands in `signoff/pending` with the others that follow from the clock pair. The ff glitch run with the passives at 1.2 stalled at the 2 ps step and ran again at 1 ps, which took its blocks bench to 65.6 CPU-minutes.
+At the four crossings (ss at −40 °C, ff at 0.665 V and 125 °C, ss with the passives at 0.8 and ff with them at 1.2) the lane carries PRBS7 with no error and every row of the blocks and lane benches holds (crossed-corner study at commit 3844cc3, schematic and model). The edge pair reads +2.14, +1.21, +3.19 and +1.32 ps there and the data pair −2.49, −2.70, −2.85 and −2.52 ps, the lane's model sampling instant of the worse data slicer lies 0.0115, 0.0155, 0.0173 and 0.0437 UI from the transistor eye centre, and the model locks within 672 to 768 UI and recovers from idle in 16 UI at each. On the one-mixer PI (commit 89a4d98) clk_db rose up to 15.2 ps late at ss with the passives at 0.8, and the sampling instant of d1 lay 0.113 UI late there.
 
 ## The logic
 

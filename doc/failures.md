@@ -310,6 +310,5 @@ The rows below stand in `signoff/pending`. Each names its attempts, all describe
 | glitch_cost | two: every mid-quadrant step in its own words with each restart in its own deck, and the present walks from codes 5 and 37 with the three clears in one deck (kept) | 18.7, 17.0 and 20.8 CPU-minutes at tt, ss and ff against 13 (outside CI, commit 1d99b98 with this bench) |
 | reference_clock_tolerance | follows clock_duty | not stated while the pair rows miss |
 | wire_loads:pi_steps and wire_loads:pi_pair_spacing | none yet: found by the wire-load study of commit 86b235e; cause measured (the second mixer's latch window, entry above) | 18.95 ps largest and −9.22 ps smallest edge step, +21.23 ps edge pair, at ss with doubled wire loads (same study); 19.03, −9.34 and +20.72 ps at commit 3844cc3 |
-| crossed_corners:model_sampling_offset | follows clock_duty | 0.113 UI at ss with the passives at 0.8 (crossed-corner study at commit 89a4d98); 0.0107 UI with the skew-stage loop, which is not in the tree |
 
-The edge code window with doubled wire loads meets its rows with the edge half retimed on clk_e (the entry above), so it has left the list. The clock pair has three or more recorded attempts. The sampling offset with doubled wire loads reads 0.043 UI at ss on the two-mixer PI (wire-load study at commit 86b235e), against 0.204 UI on the one-mixer PI, so it has left the list. The flow's cost, open with seven attempts, fell to 8.45 CPU-minutes in the CI run of commit ab6bb6f, under the 12.5 of its line, and the sampling offset now meets its row, so both have left the list. The trim range meets its aim at both wire loads with the switch-first trim (the trim entry above), so it has left the list. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
+The edge code window with doubled wire loads meets its rows with the edge half retimed on clk_e (the entry above), so it has left the list. The crossed-corner study, run again at commit 3844cc3 on the two-mixer PI, gives a model sampling offset of 0.0115, 0.0155, 0.0173 and 0.0437 UI at ss at −40 °C, ff at 0.665 V and 125 °C, ss with the passives at 0.8 and ff with them at 1.2 (0.113 UI at ss with the passives at 0.8 at commit 89a4d98, on the one-mixer PI), with every row of the blocks and lane benches met at the four crossings, so crossed_corners:model_sampling_offset has left the list. The clock pair has three or more recorded attempts. The sampling offset with doubled wire loads reads 0.043 UI at ss on the two-mixer PI (wire-load study at commit 86b235e), against 0.204 UI on the one-mixer PI, so it has left the list. The flow's cost, open with seven attempts, fell to 8.45 CPU-minutes in the CI run of commit ab6bb6f, under the 12.5 of its line, and the sampling offset now meets its row, so both have left the list. The trim range meets its aim at both wire loads with the switch-first trim (the trim entry above), so it has left the list. The PI's largest steps at ff, open since the CI run of commit 672fe54, are met with the split shaper loads (6.97 and 7.08 ps in the CI run of commit 059aac0), and the lane's cost with the clocked D stage (4.74, 4.27 and 4.83 CPU seconds a bit at tt, ss and ff in the same run).
