@@ -251,5 +251,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The cost does not close: a two-mixer lane with a loop reaches about 2,015 devices and 7 CPU seconds a simulated bit.
      - high
      - The lane is held to 2,000 devices and the whole CI to 160 CPU-minutes. The lane has 1,898 devices (two PIs of 586).
-     - ``.ci/run`` prints its CPU minutes and each bench's. The CI run of commit f1e5527 (clean clone, empty HOME, 8 cores) took 151.5 CPU-minutes and 29 minutes, with the lane at 3.77, 3.36 and 3.79 CPU seconds a simulated bit at tt, ss and ff over 270 bits, the blocks bench at 5.26, 5.35 and 5.34 CPU-minutes and the glitch bench at 17.76, 16.49 and 19.47.
+     - ``.ci/run`` prints its CPU minutes and each bench's. The CI run of commit 7efa64f (clean clone, empty HOME, 8 cores) took 142.1 CPU-minutes and 30 minutes, with the lane at 3.67, 3.35 and 5.34 CPU seconds a simulated bit at tt, ss and ff over 270 bits (the ff offset run stalled at 2 ps and ran again at 1 ps), the blocks bench at 4.78, 4.83 and 5.00 CPU-minutes and the glitch bench at 13.59, 13.02 and 14.39, over its 13 (glitch_cost in ``signoff/pending``); that of commit f1e5527 took 151.5 CPU-minutes, with the glitch bench at 17.76, 16.49 and 19.47 on PULSE quadrant clocks.
      - done for the lane and the whole run; the glitch bench is over its own 13 CPU-minutes (signoff/pending)

@@ -17,7 +17,7 @@ The circuits are hand-written ngspice netlists in `circuits/`, one block a file,
 
 ## Results
 
-The lane figures below come from the lane bench (`build/venv/bin/python -m rowlock.lane lane`) in the CI run of commit f1e5527 (clean clone, empty HOME, Debian's Python 3.13 first on PATH, 8 cores, nothing else running), which runs the blocks, glitch and lane benches at tt, ss and ff, with the lane's own mismatch sample. Each PI there holds two mixers, and each slicer the switch-first trim.
+The lane figures below come from the lane bench (`build/venv/bin/python -m rowlock.lane lane`) in the CI run of commit 7efa64f (clean clone, empty HOME, Debian's Python 3.13 first on PATH, 8 cores, nothing else running), which runs the blocks, glitch and lane benches at tt, ss and ff, with the lane's own mismatch sample. Each PI there holds two mixers, each slicer the switch-first trim, and the code register's edge half is retimed on clk_e.
 
 | Figure (schematic unless marked) | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -26,18 +26,18 @@ The lane figures below come from the lane bench (`build/venv/bin/python -m rowlo
 | Horizontal eye at the slicer input | 0.938 UI | 0.911 UI | 0.950 UI |  |
 | Horizontal eye (model) | 0.931 UI | 0.908 UI | 0.952 UI |  |
 | Model against transistors, eye width | 0.64% | 0.37% | 0.23% | at most 20% |
-| Model sampling instant of the worse data slicer from the transistor eye centre | 0.002 UI (d0) | 0.018 UI (d0) | 0.017 UI (d1) | at most 0.1 UI |
-| Signed model offsets of d0, d1, e0 and e1 (late is positive) | +0.002, −0.001, +0.004, −0.013 UI | +0.018, +0.011, +0.001, −0.024 UI | −0.014, −0.017, −0.007, −0.019 UI |  |
+| Model sampling instant of the worse data slicer from the transistor eye centre | 0.002 UI (d0) | 0.018 UI (d0) | 0.018 UI (d1) | at most 0.1 UI |
+| Signed model offsets of d0, d1, e0 and e1 (late is positive) | +0.002, −0.001, +0.007, −0.012 UI | +0.018, +0.010, +0.005, −0.024 UI | −0.015, −0.018, −0.005, −0.020 UI |  |
 | Edge samples that differ from the held data | 0 of 72 | 0 of 72 | 0 of 67 | 0 |
-| Lane energy from its supply | 0.214 pJ/bit | 0.174 pJ/bit | 0.279 pJ/bit | at most 1.2 pJ/bit at tt |
+| Lane energy from its supply | 0.214 pJ/bit | 0.175 pJ/bit | 0.279 pJ/bit | at most 1.2 pJ/bit at tt |
 | Clock input energy from the four ck sources | 0.00177 pJ/bit | 0.00161 pJ/bit | 0.00204 pJ/bit |  |
-| clk_db and clk_eb from half a period after clk_d and clk_e, median in the lane's own sample | −0.4 and −2.1 ps | −1.0 and −3.1 ps | −0.4 and −1.6 ps |  |
-| RTL trims (d0, d1, e0, e1) | −1, −1, +1, −1 | −1, −1, +1, −1 | −2, −1, +1, −1 |  |
+| clk_db and clk_eb from half a period after clk_d and clk_e, median in the lane's own sample | −0.4 and −2.4 ps | −1.0 and −3.6 ps | −0.4 and −1.9 ps |  |
+| RTL trims (d0, d1, e0, e1) | −1, −1, +1, −1 | −1, −1, +1, −1 | −1, −1, +1, −1 |  |
 | Data and edge PI codes, RTL | 52, 4 | 11, 27 | 56, 8 |  |
 | Slicers whose crossing code through the words differs from their pins | 0 | 0 | 0 | 0 |
 | Word bits traced by their trim signature to another slicer than the datasheet's | 0 | 0 | 0 | 0 |
-| Word bits before and after either clk_word edge, least | 497.9, 486.7 ps | 494.5, 479.3 ps | 498.6, 491.2 ps |  |
-| Lane CPU seconds a simulated bit | 3.77 | 3.36 | 3.79 | budget 7 |
+| Word bits before and after either clk_word edge, least | 497.3, 487.5 ps | 492.9, 480.6 ps | 498.4, 491.6 ps |  |
+| Lane CPU seconds a simulated bit | 3.67 | 3.35 | 5.34 | budget 7 |
 
 The model rows of the blocks bench in the same run, on the model of each corner fitted to that corner's block runs:
 
@@ -50,15 +50,15 @@ The model rows of the blocks bench in the same run, on the model of each corner 
 | Trim range (+7 LSB) over the combined CTLE and slicer offset sigma | 4.68 | 5.02 | 4.14 | |
 | Largest far-end differential during calibration within the residual row | 5.74 mV | 5.77 mV | 7.29 mV | |
 | Sinusoidal jitter tolerated at 10 MHz | 0.65 UIpp | 0.60 UIpp | 0.55 UIpp | at least 0.3 UIpp (stretch) |
-| Timing margin at 1e-12 | 0.610 UI | 0.606 UI | 0.593 UI | at least 0.2 UI (stretch) |
+| Timing margin at 1e-12 | 0.626 UI | 0.607 UI | 0.610 UI | at least 0.2 UI (stretch) |
 
-The stretch row jitter_tolerance read 0.25 UIpp at ss in the CI run of commit 059aac0, with the one-mixer PI, whose clk_db rose 24.6 ps late of half a period in the lane there. The model's jitter trials take each pair's skew into the d1 and e1 instants. On the ss parameter file of the CI run of commit ef017fb they pass 0.50 UIpp with no skew and 0.30 UIpp with the one-mixer skews put back (model), so the drop followed the pair skew. With two mixers the pair sits within 1 ps of half a period in the lane, and the row reads 0.60 UIpp at ss in the CI run of commit f1e5527 (0.50 UIpp in that of commit ab6bb6f, before the trim was resized).
+The stretch row jitter_tolerance read 0.25 UIpp at ss in the CI run of commit 059aac0, with the one-mixer PI, whose clk_db rose 24.6 ps late of half a period in the lane there. The model's jitter trials take each pair's skew into the d1 and e1 instants. On the ss parameter file of the CI run of commit ef017fb they pass 0.50 UIpp with no skew and 0.30 UIpp with the one-mixer skews put back (model), so the drop followed the pair skew. With two mixers the pair sits within 1 ps of half a period in the lane, and the row reads 0.60 UIpp at ss in the CI runs of commits f1e5527 and 7efa64f (0.50 UIpp in that of commit ab6bb6f, before the trim was resized).
 
 The 16 UI of the idle row is the first word after the far end resumes, while the PRBS7 checker refills its history; no trial had an error after it. That row takes the blocks bench's residual over 20 samples without noise. The datasheet's condition of use is 0.92 mV at ss from the far-end study (`make far-end` at commit 86b235e, schematic), which takes the residual that the calibration rule leaves on each corner's trim ladder and noise. It was 1.97 mV before the trim was resized, because the ss ladder's largest step grew from 12.38 to 13.81 mV and the rule's residual there from 8.50 to 9.30 mV of the 10 mV row.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
-Each PI holds two mixers. The second takes the complement of each quadrant clock and its own latches take the first mixer's retimed count half a period later, so clk and clkb both rise on PMOS legs through the same chain of stages, and the clock buffer couples the two mixers at the strength of its first stage. Over the 64 table codes with mismatch, clk_db rises −2.53, −3.52 and −2.41 ps from half a period after clk_d at tt, ss and ff, and clk_eb +1.74, +5.59 and +1.24 ps after clk_e (blocks bench at commit 1d99b98, schematic), against ±4 ps. The edge pair misses at ss through its own mismatch sample, whose median spacing is +5.5 ps there, while the pattern over the codes is 2.5 ps peak to peak without mismatch, so pi_edge_pair_spacing stands in `signoff/pending`. A centring of each lane's median set at calibration is the planned fix, and `make contributions` shows where the spread arises. The model takes the median clkb skew of each pair into the d1 and e1 sampling instants, and the lane's worse data slicer samples 0.005, 0.008 and 0.027 UI from the transistor eye centre at tt, ss and ff (lane bench at commit 1d99b98 outside signoff, schematic). The logic's reset also clears every PI state flop and latch to code 0, so a PI restarts whatever state its own clock left it in. Every row of the specification at every corner, the block tables, the assumptions of the error-rate estimates and the study tables are in the rowlock datasheet (`doc/datasheet.md`), generated from that run. The register map is in the section on the logic below. The lane eyes come from the lane bench and the statistical eyes and bathtubs from the blocks bench of the same run. The channel's loss comes from its analytic model.
+Each PI holds two mixers. The second takes the complement of each quadrant clock and its own latches take the first mixer's retimed count half a period later, so clk and clkb both rise on PMOS legs through the same chain of stages, and the clock buffer couples the two mixers at the strength of its first stage. Over the 64 table codes with mismatch, clk_db rises −2.53, −3.52 and −2.41 ps from half a period after clk_d at tt, ss and ff, and clk_eb +1.31, +4.98 and +0.86 ps after clk_e (blocks bench in the CI run of commit 7efa64f, schematic), against ±4 ps. Both pairs now carry the divider's input on clk, as the lane loads clk_d and clk_e; without it on clk_e the edge pair read +1.74, +5.59 and +1.24 ps (blocks bench at commit 1d99b98). The edge pair misses at ss through its own mismatch sample, whose median spacing was +5.5 ps there, while the pattern over the codes is 2.5 ps peak to peak without mismatch, so pi_edge_pair_spacing stands in `signoff/pending`. A centring of each lane's median set at calibration is the planned fix, and `make contributions` shows where the spread arises. The model takes the median clkb skew of each pair into the d1 and e1 sampling instants, and the lane's worse data slicer samples 0.005, 0.008 and 0.027 UI from the transistor eye centre at tt, ss and ff (lane bench at commit 1d99b98 outside signoff, schematic). The logic's reset also clears every PI state flop and latch to code 0, so a PI restarts whatever state its own clock left it in. Every row of the specification at every corner, the block tables, the assumptions of the error-rate estimates and the study tables are in the rowlock datasheet (`doc/datasheet.md`), generated from that run. The register map is in the section on the logic below. The lane eyes come from the lane bench and the statistical eyes and bathtubs from the blocks bench of the same run. The channel's loss comes from its analytic model.
 
 ![Statistical eye at tt](doc/img/stat_eye_tt.png)
 
@@ -119,11 +119,11 @@ Each lane run starts from a 200 ps supply ramp rather than an operating point, b
 
 The lane's mismatch sample is drawn from seed 1, the header's own seed, with 8 mV sigma on every device. Both lane runs expand the same instances in the same order and print the same three draws, and the command fails if they differ.
 
-The lane holds 1,888 devices: two PIs of 586, two demultiplexers of 164, the code register of 130, a divider of 56, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins) with their clock pins on clk_word, the same D pin stage for the second capture flop of each bit, clocked from ideal copies of clk_word and its complement, and the logic's clock root and its route on clk_word. Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a). With the keeperless register it cost 4.14, 3.64 and 6.46 in the CI run of commit c68ac3e, where the ff PRBS run stalled on a bench load of bare gates and ran again at 1 ps. With the clocked D stage in that load it cost 4.74, 4.27 and 4.83 at tt, ss and ff in the CI run of commit 059aac0. With two mixers a PI it cost 3.73, 3.36 and 3.77 in the CI run of commit ab6bb6f, and with the two signature windows, which take the run to 270 simulated bits, 3.77, 3.36 and 3.79 in the CI run of commit f1e5527, against the budget of 7. The figure grows with the load on the machine.
+The lane holds 1,898 devices: two PIs of 586, two demultiplexers of 164, the code register of 130, a divider of 66, four slicers of 39 and the rest, and it loads its word outputs with the D and CK pin stages of the kit flip-flop (8 devices each, and 0.13 fF for the rest of the master latch on its inner node, within 0.5% of the whole flop's charge on both pins) with their clock pins on clk_word, the same D pin stage for the second capture flop of each bit, clocked from ideal copies of clk_word and its complement, and the logic's clock root and its route on clk_word. Before the code register it cost 4.2, 3.9 and 4.3 CPU seconds a simulated bit at tt, ss and ff, its own block runs included (the CI run of commit 187c57a). With the keeperless register it cost 4.14, 3.64 and 6.46 in the CI run of commit c68ac3e, where the ff PRBS run stalled on a bench load of bare gates and ran again at 1 ps. With the clocked D stage in that load it cost 4.74, 4.27 and 4.83 at tt, ss and ff in the CI run of commit 059aac0. With two mixers a PI it cost 3.73, 3.36 and 3.77 in the CI run of commit ab6bb6f, and with the two signature windows, which take the run to 270 simulated bits, 3.77, 3.36 and 3.79 in the CI run of commit f1e5527. In the CI run of commit 7efa64f it cost 3.67, 3.35 and 5.34: the ff offset run stalled at the 2 ps step at 7.01 ns ("trouble with node xchannel.p24_s1") and ran again at 1 ps. All are within the budget of 7. The figure grows with the load on the machine.
 
 ## The blocks bench
 
-`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code. It also measures the cal gate's on resistance in a DC run and the CTLE output offset over 30 receiver copies, each with its own mismatch draw. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the recovery after a 1 µs idle over 128 entry instants at each of +100 and −100 ppm with the held frequency error, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. It draws 1,000 lanes (one CTLE offset shared by the four slicers and one offset for each slicer, from the two measured sigmas), runs the calibration rule on each with the corner's LSB and noise, and prints the share that ends in cal_timeout and the trim range over the combined sigma. The model takes `cal` as the measured gate across the CTLE inputs, so a far-end differential during calibration reaches the slicers as the gate and the termination divide it. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The PI table's four clocks are behavioural sources with the same trapezoid as PULSE sources, which set no breakpoints. The bench costs 5.26, 5.35 and 5.34 CPU-minutes at tt, ss and ff in the CI run of commit f1e5527, against its budget of 9.
+`python3 -m rowlock.lane blocks` runs at tt, ss and ff under `signoff`. It runs the CTLE AC, noise and offset benches, the slicer residual offset over 20 mismatch samples with the calibration rule, the slicer resolve time, trim LSB, sampling delay, aperture and noise estimate, both PI tables over 64 codes with mismatch (the edge PI draws its own sample from seed 2) with the clock pair spacing of every code. It also measures the cal gate's on resistance in a DC run and the CTLE output offset over 30 receiver copies, each with its own mismatch draw. It then builds the model of the corner from those runs and prints the model's rows: the lock time over 1,000 random start phases at +100 ppm and 1,000 at −100 ppm, the recovery after a 1 µs idle over 128 entry instants at each of +100 and −100 ppm with the held frequency error, the jitter tolerance at 10 MHz, the statistical eye and the timing and voltage budgets. It draws 1,000 lanes (one CTLE offset shared by the four slicers and one offset for each slicer, from the two measured sigmas), runs the calibration rule on each with the corner's LSB and noise, and prints the share that ends in cal_timeout and the trim range over the combined sigma. The model takes `cal` as the measured gate across the CTLE inputs, so a far-end differential during calibration reaches the slicers as the gate and the termination divide it. Its error rates are estimates, printed with the noise and jitter they assume (clock and transmitter random jitter of 0.4 and 0.3 ps rms are assumptions). Its last figure is `cpu_minutes`. The PI and slicer decks run on KLU. The slicer benches find each threshold by a successive-approximation search: a bench source follows the slicer's own decisions and halves its step each cycle, so a sample's calibration and residual take 12 cycles. The PI table's four clocks are behavioural sources with the same trapezoid as PULSE sources, which set no breakpoints. The bench costs 4.78, 4.83 and 5.00 CPU-minutes at tt, ss and ff in the CI run of commit 7efa64f (5.26, 5.35 and 5.34 in that of commit f1e5527), against its budget of 9.
 
 ## The glitch bench
 
@@ -131,21 +131,21 @@ The glitch bench (`python3 -m rowlock.glitch`, sign-off bench `glitch` at tt, ss
 
 Two more runs restart the lane. One asserts rst_n for three clk_d periods at 0, 120 and 240 degrees of clk_d while both PIs run at data code 40, each clear 3 words after the one before. The other sets both port latches of every mixer to mid-rail by `.ic`, with the clear held off and the reference clocks starting at 0.5 ns, which is as close to a stopped mixer as the circuit allows: the ports resolve within 0.2 ns and the PI runs on by itself. Each case prints the words from the release, or from the clocks' start, until clk_d, clk_db, clk_word and both register clocks run at their rates and both register halves hold their codes, and `pi_restart_words` is the worst. It runs at a 4 ps step with the quadrant clocks from behavioural sources, as the PI table has them, and prints `cpu_minutes`.
 
-| Glitch bench (schematic, seed 1, CI run of commit f1e5527) | tt | ss | ff |
+| Glitch bench (schematic, seed 1, CI run of commit 7efa64f) | tt | ss | ff |
 |---|---|---|---|
-| Period error, worst of clk_d and clk_e, boundary steps (row at most 8 ps) | 3.74 ps | 4.62 ps | 3.12 ps |
-| Period error, worst of clk_db and clk_eb, boundary steps (row at most 8 ps) | 4.56 ps | 6.16 ps | 3.01 ps |
-| Largest period change of any step (row at most 16 ps) | 10.2 ps | 8.1 ps | 12.0 ps |
+| Period error, worst of clk_d and clk_e, boundary steps (row at most 8 ps) | 3.41 ps | 4.81 ps | 3.07 ps |
+| Period error, worst of clk_db and clk_eb, boundary steps (row at most 8 ps) | 4.35 ps | 6.24 ps | 2.15 ps |
+| Largest period change of any step (row at most 16 ps) | 9.8 ps | 8.1 ps | 12.4 ps |
 | Pulses lost or gained (row 0) | 0 | 0 | 0 |
 | Restart after a clear, worst of three phases (row at most 4 words) | 1.47 words | 1.37 words | 1.46 words |
 | Restart from the mid-rail port state, clear held off | 0.82 words | 0.86 words | 0.80 words |
-| Data code setup and hold at the data PI (rows at least 25 ps) | 169.9, 62.5 ps | 129.1, 94.1 ps | 192.4, 44.8 ps |
-| Edge code setup and hold at the edge PI (rows at least 25 ps) | 153.8, 80.7 ps | 81.6, 144.9 ps | 196.7, 42.1 ps |
-| CPU-minutes | 17.76 | 16.49 | 19.47 |
+| Data code setup and hold at the data PI (rows at least 25 ps) | 169.7, 62.4 ps | 129.2, 93.9 ps | 191.8, 45.0 ps |
+| Edge code setup and hold at the edge PI (rows at least 25 ps) | 167.2, 65.3 ps | 124.3, 99.8 ps | 189.9, 45.6 ps |
+| CPU-minutes | 13.59 | 13.02 | 14.39 |
 
-The same bench outside CI, with about ten other simulations on this machine, gave the same figures at 18.7, 17.0 and 20.8 CPU-minutes. The two mixers and the two restart runs cost about twice the one-mixer bench, over the 13 CPU-minutes of the bench's budget line, which `signoff/pending` lists (glitch_cost).
+Until commit 3844cc3 the four quadrant clocks of every glitch deck were PULSE sources, whose corners cut the simulator's step, and the bench cost 17.76, 16.49 and 19.47 CPU-minutes in the CI run of commit f1e5527. Behavioural sources with the same trapezoid, as the PI table has, lie within 1.2 ps of a 2 ps run on every clock edge over the first 15 ns at tt, and brought it to 13.59, 13.02 and 14.39 in the CI run of commit 7efa64f, and to 12.5, 11.6 and 13.0 outside CI with four glitch runs at once. That is still over the 13 CPU-minutes of the bench's budget line at all three corners in CI, so glitch_cost stays in `signoff/pending`.
 
-All eleven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run and each bench's own. The CI run of commit f1e5527 (clean clone, empty HOME, with Debian's Python 3.13 first on PATH, so that `make setup` built the virtual environment on it, and nothing else running) passed 1,051 tests and ended in SIGNOFF OPEN with 41 of 42 rows passed and all four faults caught, in 29 minutes and 151.5 CPU-minutes, against budgets of 45 minutes and 160 CPU-minutes. In it the blocks bench cost 5.26, 5.35 and 5.34 CPU-minutes at tt, ss and ff (budget 9), the glitch bench 17.76, 16.49 and 19.47 (budget 13), the lane 3.77, 3.36 and 3.79 CPU seconds a bit (budget 7), and the flow 8.73 CPU-minutes. The lane costs less than the one-mixer lane did in the CI run of commit 059aac0 (4.74, 4.27 and 4.83), with 1,888 devices against 1,304, so figures from different runs compare only loosely. The glitch bench's overrun stands in `signoff/pending`, and the whole run stays within its budget. The CI run of commit ab6bb6f, before the signature windows, the trim and the virtual environment, took 32 minutes and 145.5 CPU-minutes with two study runs beside it.
+All eleven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run and each bench's own. The CI run of commit 7efa64f (clean clone, empty HOME, with Debian's Python 3.13 first on PATH, so that `make setup` built the virtual environment on it, and nothing else running) passed 1,061 tests and ended in SIGNOFF OPEN with 41 of 42 rows passed and all four faults caught, in 30 minutes and 142.1 CPU-minutes, against budgets of 45 minutes and 160 CPU-minutes. In it the blocks bench cost 4.78, 4.83 and 5.00 CPU-minutes at tt, ss and ff (budget 9), the glitch bench 13.59, 13.02 and 14.39 (budget 13), the lane 3.67, 3.35 and 5.34 CPU seconds a bit (budget 7), and the flow 8.74 CPU-minutes. The CI run of commit f1e5527, with the glitch decks on PULSE sources and the ripple-path edge code clock, took 29 minutes and 151.5 CPU-minutes, with the glitch bench at 17.76, 16.49 and 19.47 CPU-minutes. Runs of the same work have differed by 20%, so figures from different runs compare only loosely. The glitch bench's overrun stands in `signoff/pending`, and the whole run stays within its budget.
 
 ## Studies
 
@@ -187,7 +187,7 @@ The states are 0 reset, 1 calibrate, 2 wait for data, 3 acquire, 4 track, 5 idle
 
 The link layer waits for idle_ready and sets the idle bit no later than the word in which the far end stops. idle_ready is set at the end of the 512th tracking word in a row and cleared in any other state, and a write that sets the idle bit moves acquire or track to idle on its own rising edge, so the vote of the next word is blocked. While tracking, a 19-bit register holds 64 times a running mean of the integral with a weight of 1/64 (mean += integral − held, where held is the mean rounded to whole LSBs), so no history is kept. In idle both gains are zero, so the vote selects nothing, the integral is loaded with the held mean, and the phase advances by it every word. Clearing the bit returns to track, and the 512-word count starts again, because the mean is learned only while tracking. A request while idle_ready is low is taken all the same and sets idle_early, which a write to status clears. Once the lane has tracked 512 words in a row since acquire, which a return from idle keeps, such an idle holds the mean and returns to track. Before that the mean still carries the acquire integral, so clearing the bit returns to acquire with a new lock timer and clears locked. The model's row idle_recovery enters idle at 128 instants at each of +100 and −100 ppm, from word 513 of tracking (the earliest allowed) on, holds it for 1 µs with the far end stopped and measures when errors end after the far end resumes.
 
-`make synth` maps the logic to 2,793 cells of the kit (372.6 µm²) with no latch (CI run of commit f1e5527).
+`make synth` maps the logic to 2,793 cells of the kit (372.6 µm²) with no latch (CI run of commit 7efa64f).
 
 ### The flow
 
@@ -195,7 +195,7 @@ The link layer waits for idle_ready and sets the idle bit no later than the word
 
 The bench then times the routed design with OpenSTA, with the slow and the fast libraries loaded one corner at a time and a 5% derate (0.95 early and 1.05 late) applied to both. It reads the derate back from the clock tree delays at every register clock pin, and it fails on a missing tool, a failed step, a time-out, or a report section or number that it cannot read.
 
-| Figure (routed, flow bench of the CI run of commit f1e5527) | Value |
+| Figure (routed, flow bench of the CI run of commit 7efa64f) | Value |
 |---|---|
 | Cells after routing, tap and tie cells included | 3,676 (421.9 µm²) |
 | Routing violations | 0 |
@@ -217,14 +217,14 @@ Four faults are planted by `signoff run` in a copy of the project, each from a p
 
 | Fault | Patch | Row that must fail | Without | With (confirming run, schematic unless marked) |
 |---|---|---|---|---|
-| The slicer's clocked tail has 6 fins instead of 16 | `slicer_small_tail.patch` | slicer_resolve at ss (blocks bench) | 47.8 ps | 67.3 ps, limit 60 (CI run of commit f1e5527) |
-| Both CTLE load resistors carry the termination's 50 Ω instead of 740 Ω | `ctle_termination_load.patch` | idle_recovery (blocks bench, model) | 16 UI at tt, ss and ff | 656 to 976 UI at tt, ss and ff, 976 at tt, limit 256 (CI run of commit f1e5527) |
-| Calibration advances a trim on the word where the slicer first passes half, so it keeps the code one above its first crossing | `calibration_late_code.patch` | logic_failures (logic bench) | 0 | 6 of 19 cases fail (CI run of commit f1e5527) |
-| Calibration takes the even bits of each word for d0 and e0, where the demultiplexer puts the d1 and e1 decisions | `calibration_slot_order.patch` | logic_failures (logic bench) | 0 | 15 of 19 cases fail (CI run of commit f1e5527, RTL on the model) |
+| The slicer's clocked tail has 6 fins instead of 16 | `slicer_small_tail.patch` | slicer_resolve at ss (blocks bench) | 47.8 ps | 67.3 ps, limit 60 (CI run of commit 7efa64f) |
+| Both CTLE load resistors carry the termination's 50 Ω instead of 740 Ω | `ctle_termination_load.patch` | idle_recovery (blocks bench, model) | 16 UI at tt, ss and ff | 656 to 976 UI at tt, ss and ff, 976 at tt, limit 256 (CI run of commit 7efa64f) |
+| Calibration advances a trim on the word where the slicer first passes half, so it keeps the code one above its first crossing | `calibration_late_code.patch` | logic_failures (logic bench) | 0 | 6 of 19 cases fail (CI run of commit 7efa64f) |
+| Calibration takes the even bits of each word for d0 and e0, where the demultiplexer puts the d1 and e1 decisions | `calibration_slot_order.patch` | logic_failures (logic bench) | 0 | 15 of 19 cases fail (CI run of commit 7efa64f, RTL on the model) |
 
 The model-row fault was chosen from the margin of the lock row and shown on the model before it was planted. A CTLE load resistor at a tenth of its value (74 Ω) is not caught: the model's lock time stays at 832, 1,088 and 768 UI at tt, ss and ff, and only the two stretch rows miss at ss. With 50 Ω the CTLE's DC gain falls to −25.3 dB at ss and the model's eye closes to about 20 mV. Lock then took 2,608 UI at ss in the release run of commit f371fa1, but the model's lock takes 1,712 UI there now, under the row, so the fault names the idle recovery row, which it breaks at every corner (design failures). A tail of 4 or 5 fins slows the slicer further, but then a mismatch sample stayed undecided at the first clock edge and the blocks bench stopped before it printed the resolve time, which is a crash and not a catch, so the patch uses 6 fins. The slicer benches now leave out their power-up edge, at which the 6-fin tail itself stopped the trim ladder once (design failures). Whether the smaller tails stopped at that edge was not checked, and they were not tried again.
 
-The sign-off runs the CTLE fault's blocks bench at all three corners and the slicer fault's at ss, and every fault runs in every sign-off run, CI included. In the CI run of commit f1e5527 the four faults took 288 s of wall time. The fault in the layout study is not built, because no layout of rowlock is drawn on ASAP7, so there is no layout in which to plant it.
+The sign-off runs the CTLE fault's blocks bench at all three corners and the slicer fault's at ss, and every fault runs in every sign-off run, CI included. In the CI run of commit 7efa64f the four faults took 273 s of wall time. The fault in the layout study is not built, because no layout of rowlock is drawn on ASAP7, so there is no layout in which to plant it.
 
 ## Release check
 
