@@ -188,6 +188,11 @@ def shortened_period(shortening):
     return PERIOD - shortening
 
 
+def check_duty(duty):
+    if not 0.3 <= duty <= 0.7:
+        raise ValueError(f"a clock duty of {duty} lies outside 0.3 to 0.7")
+
+
 def rising_pulse(start, high, period):
     """Pulse source from 0 that first rises at start and stays high for high, in seconds"""
     return (f"pulse(0 {{vdd}} {start * 1e12:.3f}p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p "
@@ -200,8 +205,7 @@ def clock_pulses(duty=0.5, shortening=0.0):
     clkb starts high, so that at 50% the two are complementary from the
     first instant and no divider stage starts as a ring oscillator.
     """
-    if not 0.3 <= duty <= 0.7:
-        raise ValueError(f"a clock duty of {duty} lies outside 0.3 to 0.7")
+    check_duty(duty)
     period = shortened_period(shortening)
     high = duty * period - EDGE
     return {"clk": rising_pulse(SOURCE_START, high, period),
@@ -215,8 +219,7 @@ def edge_clock_pulse(duty=0.5, shortening=0.0):
     Only the divider's edge code clock takes clk_e, so the bench drives it at
     the duty of clk.
     """
-    if not 0.3 <= duty <= 0.7:
-        raise ValueError(f"a clock duty of {duty} lies outside 0.3 to 0.7")
+    check_duty(duty)
     period = shortened_period(shortening)
     return rising_pulse(SOURCE_START + period / 4, duty * period - EDGE, period)
 
