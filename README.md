@@ -143,7 +143,7 @@ Two more runs restart the lane. One asserts rst_n for three clk_d periods at 0, 
 | Edge code setup and hold at the edge PI (rows at least 25 ps) | 167.2, 65.3 ps | 124.3, 99.8 ps | 189.9, 45.6 ps |
 | CPU-minutes | 13.59 | 13.02 | 14.39 |
 
-Until commit 3844cc3 the four quadrant clocks of every glitch deck were PULSE sources, whose corners cut the simulator's step, and the bench cost 17.76, 16.49 and 19.47 CPU-minutes in the CI run of commit f1e5527. Behavioural sources with the same trapezoid, as the PI table has, lie within 1.2 ps of a 2 ps run on every clock edge over the first 15 ns at tt, and brought it to 13.59, 13.02 and 14.39 in the CI run of commit 7efa64f, and to 12.5, 11.6 and 13.0 outside CI with four glitch runs at once. That is still over the 13 CPU-minutes of the bench's budget line at all three corners in CI, so glitch_cost stays in `signoff/pending`.
+Until commit 3844cc3 the four quadrant clocks of every glitch deck were PULSE sources, whose corners cut the simulator's step, and the bench cost 17.76, 16.49 and 19.47 CPU-minutes in the CI run of commit f1e5527. Behavioural sources with the same trapezoid, as the PI table has, lie within 1.2 ps of a 2 ps run on every clock edge over the first 15 ns at tt, and brought it to 13.59, 13.02 and 14.39 in the CI run of commit 7efa64f, and to 12.5, 11.6 and 13.0 outside CI with four glitch runs at once. That is over the 13 CPU-minutes of the bench's budget line at all three corners in that run, while the clean-clone CI run of commit fd6a179, with the same benches and nothing else running, gave 11.75, 11.32 and 12.56 (127.6 CPU-minutes for the whole run, 28 minutes). The line is not held from run to run, so glitch_cost stays in `signoff/pending`.
 
 All eleven sign-off runs start together on the 8 cores, and `.ci/run` prints the CPU minutes of the whole run and each bench's own. The CI run of commit 7efa64f (clean clone, empty HOME, with Debian's Python 3.13 first on PATH, so that `make setup` built the virtual environment on it, and nothing else running) passed 1,061 tests and ended in SIGNOFF OPEN with 41 of 42 rows passed and all four faults caught, in 30 minutes and 142.1 CPU-minutes, against budgets of 45 minutes and 160 CPU-minutes. In it the blocks bench cost 4.78, 4.83 and 5.00 CPU-minutes at tt, ss and ff (budget 9), the glitch bench 13.59, 13.02 and 14.39 (budget 13), the lane 3.67, 3.35 and 5.34 CPU seconds a bit (budget 7), and the flow 8.74 CPU-minutes. The CI run of commit f1e5527, with the glitch decks on PULSE sources and the ripple-path edge code clock, took 29 minutes and 151.5 CPU-minutes, with the glitch bench at 17.76, 16.49 and 19.47 CPU-minutes. Runs of the same work have differed by 20%, so figures from different runs compare only loosely. The glitch bench's overrun stands in `signoff/pending`, and the whole run stays within its budget.
 

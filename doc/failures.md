@@ -123,7 +123,7 @@ An exploration deck with an ideal transconductor in place of the averages and am
 
 **No state holds a two-mixer PI stopped while its reference clocks run.** The restart case from a stopped PI first set both port latches of every mixer of both PIs to mid-rail by `.ic`, so both quadrant selects conduct and each shaper input sits near mid-rail. With the clear held off, porti and portq left mid-rail within 1 to 4 ps and the port selects reached the rails within 0.5 ns at tt, ss and ff, and clk_d rose six times in the first 2 ns. Setting ini, inq, the shaper and mixer nodes and both mixers' clocks to mid-rail as well, with the clocks running from the start, still let clk_d run from 0.3 ns (scratch deck, schematic). The port latch output is driven whenever its clock is low, and a mid-rail state is an unstable balance of the whole loop that the quadrant clocks' ripple breaks. The glitch bench keeps the case as a restart from that state with the clear held off and prints how long the PI takes to run again (0.80 to 0.86 words), while the clear is run at three phases of a running lane.
 
-**The glitch bench with every mid-quadrant step cost 26 to 34 CPU-minutes a corner.** Walking codes 4 to 6 and 33 to 38 by every step of one and two codes took 24 words and three jumps after the 20 boundary words, and each of the three clears and the stopped state ran as its own deck of over 6 words (runs of an earlier version of this bench, outside CI). Its ss run also read 10.78 ps on clk_db, a period that ended 6.2 cycles into the jump word from 15 to 31, after the 6 excluded cycles, because a jump across a boundary loses pulses in both mixers. The bench now walks by +2, −2, +1 and −1 from codes 5 and 37 only, puts the walks between the boundary groups in code order, leaves out the whole of every jump word, and runs the three clears in one deck with 3 words between them. It then cost 18.7, 17.0 and 20.8 CPU-minutes at tt, ss and ff, still over its 13 (signoff/pending). The third cut drives the quadrant clocks of every glitch deck from behavioural sources with the PULSE trapezoid, as the PI table already does, because ngspice cut the step after each of the PULSE corners. Over the first 15 ns of the tt run at a 4 ps step, the clk_d, clk_db, clk_e, clk_eb and code clock edges lie within 1.2 ps of a 2 ps run with PULSE sources with either kind of source (periods within 0.93 ps), and the run took 118.8 CPU seconds against 161.7. The whole bench then cost 12.5, 11.6 and 13.0 CPU-minutes at tt, ss and ff, and 11.4 at ss with doubled wire loads (`signoff sim` at one corner each at commit 3844cc3, four runs at once on this 8-core machine, user time of the whole command), with the same rows met as before the cut. In the CI run of commit 7efa64f, beside the other benches, it cost 13.59, 13.02 and 14.39 CPU-minutes, so the line is still missed by up to 1.4 CPU-minutes.
+**The glitch bench with every mid-quadrant step cost 26 to 34 CPU-minutes a corner.** Walking codes 4 to 6 and 33 to 38 by every step of one and two codes took 24 words and three jumps after the 20 boundary words, and each of the three clears and the stopped state ran as its own deck of over 6 words (runs of an earlier version of this bench, outside CI). Its ss run also read 10.78 ps on clk_db, a period that ended 6.2 cycles into the jump word from 15 to 31, after the 6 excluded cycles, because a jump across a boundary loses pulses in both mixers. The bench now walks by +2, −2, +1 and −1 from codes 5 and 37 only, puts the walks between the boundary groups in code order, leaves out the whole of every jump word, and runs the three clears in one deck with 3 words between them. It then cost 18.7, 17.0 and 20.8 CPU-minutes at tt, ss and ff, still over its 13 (signoff/pending). The third cut drives the quadrant clocks of every glitch deck from behavioural sources with the PULSE trapezoid, as the PI table already does, because ngspice cut the step after each of the PULSE corners. Over the first 15 ns of the tt run at a 4 ps step, the clk_d, clk_db, clk_e, clk_eb and code clock edges lie within 1.2 ps of a 2 ps run with PULSE sources with either kind of source (periods within 0.93 ps), and the run took 118.8 CPU seconds against 161.7. The whole bench then cost 12.5, 11.6 and 13.0 CPU-minutes at tt, ss and ff, and 11.4 at ss with doubled wire loads (`signoff sim` at one corner each at commit 3844cc3, four runs at once on this 8-core machine, user time of the whole command), with the same rows met as before the cut. In the CI run of commit 7efa64f, beside the other benches, it cost 13.59, 13.02 and 14.39 CPU-minutes, so the line was missed by up to 1.4 CPU-minutes there; the clean-clone CI run of commit fd6a179, with the same benches, gave 11.75, 11.32 and 12.56, within it.
 
 **A delay-locked half period spreads with mismatch at ff.** A clkb rising edge taken from clk's own rising edge, through a line locked to one period and tapped at its middle, would not depend on the mixer's duty or on the code. A test of the line alone was run first, with an ideal supply standing in for the loop (32 inverters of one slvt fin on that supply, a 4:1 restoring inverter at each tap, mismatch on, seeds 1 to 10, an exploration deck outside the tree, schematic). One period needs the line supply at 0.60 V at ss, 0.45 V at tt and 0.39 V at ff, because the inverters are 2.1 times faster at ff, and a longer line no longer fits one period at ss. The middle tap then lay +0.3 to +2.6 ps from half the line at ss, +0.8 to +3.9 ps at tt and +0.8 to +5.7 ps at ff (means +1.2, +1.8 and +2.3 ps, sigma about 0.6, 1.0 and 1.6 ps), before a phase detector, the loop, an edge combiner and the clock buffer add their own error. At 0.39 V the inverters have little overdrive, so each device's 8 mV moves its delay most at ff. The line, its phase detector and loop and an edge combiner would add about 150 devices to each PI, and the loop would have to settle within the lane's first 3 ns. The design was not built.
 
@@ -307,7 +307,7 @@ The rows below stand in `signoff/pending`. Each names its attempts, all describe
 | Row | Attempts | Best figure so far (run) |
 |---|---|---|
 | pi_edge_pair_spacing and clock_duty | fourteen: phase splitter, AC-coupled duty corrector, complement mixer with shared selects, three static rebalances of the port shapers and legs, a slow duty loop of 301 devices, a duty loop at the clock buffer pins (commit 7c7e62d) and the same loop on the one-mixer PI with split shaper loads, a complement mixer with its own retiming (commit 2453c8c), a delay-locked half period tested on its line alone, a duty loop with a skew stage on the clkb path, and the two-mixer PI with the buffer's coupling at one fin and at two fins (kept) | the data pair meets its row (−2.53, −3.52 and −2.41 ps); the edge pair reads +1.31, +4.98 and +0.86 ps at tt, ss and ff with the divider's input on clk_e (blocks bench at one corner each on the circuits of commit 6f689f6, schematic), +1.74, +5.59 and +1.24 ps before, and the buffer's duty 50.7, 52.1 and 49.2% (spacing bench at commit 1d99b98, schematic); model_sampling_offset now meets its row |
-| glitch_cost | three: every mid-quadrant step in its own words with each restart in its own deck, the present walks from codes 5 and 37 with the three clears in one deck (kept), and behavioural quadrant clocks in every glitch deck (kept) | 13.59, 13.02 and 14.39 CPU-minutes at tt, ss and ff against 13 (CI run of commit 7efa64f); 12.5, 11.6 and 13.0 outside CI (commit 3844cc3) |
+| glitch_cost | three: every mid-quadrant step in its own words with each restart in its own deck, the present walks from codes 5 and 37 with the three clears in one deck (kept), and behavioural quadrant clocks in every glitch deck (kept) | 11.75, 11.32 and 12.56 CPU-minutes at tt, ss and ff against 13 (clean-clone CI run of commit fd6a179), but 13.59, 13.02 and 14.39 in the CI run of commit 7efa64f, so the line is not held from run to run; 12.5, 11.6 and 13.0 outside CI (commit 3844cc3) |
 | reference_clock_tolerance | follows clock_duty | not stated while the pair rows miss |
 | wire_loads:pi_steps and wire_loads:pi_pair_spacing | none yet: found by the wire-load study of commit 86b235e; cause measured (the second mixer's latch window, entry above) | 18.95 ps largest and −9.22 ps smallest edge step, +21.23 ps edge pair, at ss with doubled wire loads (same study); 19.03, −9.34 and +20.72 ps at commit 3844cc3 |
 
